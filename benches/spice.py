@@ -1,0 +1,210 @@
+"""ngspice runs for the Drynx benches, at a corner of the specification."""
+
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "drynx.limits.toml"
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+MODELS = PDK / "libs.tech" / "ngspice" / "models"
+OSDI = PDK / "libs.tech" / "ngspice" / "osdi"
+STDCELLS = PDK / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+
+# ngspice prints these for a failed run, a failed measure or a device beyond
+# its safe operating area (the latter only with option warn=1)
+FAILURE = re.compile(
+    r"error|has exceeded|warning from checkvalid|timestep too small"
+    r"|singular matrix|no convergence|aborted|fatal",
+    re.IGNORECASE,
+)
+
+LEVEL = {"typ": "typ", "wcs": "wcs", "bcs": "bcs"}
+MOS = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "sf", "fs": "fs"}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    return {corner["name"]: corner for corner in table["corner"]}
+
+
+def header(name):
+    """Model and condition lines for one corner, as the sign-off header has them."""
+    corner = corners()[name]
+    process = MOS[corner["process"]]
+    res = LEVEL[corner.get("res", "typ")]
+    cap = LEVEL[corner.get("cap", "typ")]
+    hbt = LEVEL[corner.get("hbt", "typ")]
+    lines = [
+        f"* {name}",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{process}",
+        f".lib {MODELS}/cornerRES.lib res_{res}",
+        f".lib {MODELS}/cornerCAP.lib cap_{cap}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{hbt}",
+        f".lib {MODELS}/cornerDIO.lib dio_{process}",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+    ]
+    for key, value in corner.get("params", {}).items():
+        lines.append(f".param {key}={value}")
+    return "\n".join(lines) + "\n"
+
+
+def subcircuits_used(text):
+    """Names of the subcircuits that the instance lines of a netlist call."""
+    names = set()
+    lines = text.splitlines()
+    index = 0
+    while index < len(lines):
+        line = lines[index]
+        while index + 1 < len(lines) and lines[index + 1].startswith("+"):
+            index += 1
+            line += " " + lines[index][1:]
+        index += 1
+        words = line.split()
+        if words and words[0][0] in "xX":
+            plain = [word for word in words[1:] if "=" not in word]
+            if plain:
+                names.add(plain[-1].lower())
+    return names
+
+
+def netlist(deck_text=None):
+    """The kit's standard cells and the blocks that the deck calls, with their own."""
+    blocks = {path.stem.lower(): path for path in (ROOT / "blocks").glob("*.spice")}
+    wanted = []
+    if deck_text is None:
+        wanted = sorted(name for name in blocks if name != "drynx")
+    else:
+        text = deck_text
+        if re.search(r"^\.include\s+top\.spice", deck_text, re.MULTILINE | re.IGNORECASE):
+            text += "\n" + blocks["drynx"].read_text()
+        queue = sorted(subcircuits_used(text))
+        while queue:
+            name = queue.pop(0)
+            if name in blocks and name != "drynx" and name not in wanted:
+                wanted.append(name)
+                queue.extend(sorted(subcircuits_used(blocks[name].read_text())))
+    parts = [f".include {STDCELLS}"]
+    parts += [f".include {blocks[name]}" for name in wanted]
+    return "\n".join(parts) + "\n"
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER", "tt")
+
+
+def spiceinit():
+    lines = ["set num_threads=1", "set ngbehavior=hsa"]
+    for model in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"):
+        lines.append(f"osdi '{OSDI / (model + '.osdi')}'")
+    return "\n".join(lines) + "\n"
+
+
+def set_params(deck, params):
+    """Replace the value of each named .param line of a deck."""
+    for name, value in params.items():
+        pattern = re.compile(rf"^(\.param\s+{re.escape(name)}\s*=\s*)(\S+)(.*)$", re.MULTILINE | re.IGNORECASE)
+        deck, count = pattern.subn(lambda match: f"{match.group(1)}{value}{match.group(3)}", deck)
+        if count != 1:
+            raise SimulationError(f"deck has {count} '.param {name}' lines, expected one")
+    return deck
+
+
+def prepare(folder, corner=None, deck_text=None):
+    """Write header.spice, cells.spice and .spiceinit into a run folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_NETLIST"):
+        shutil.copyfile(os.environ["SIGNOFF_HEADER"], folder / "header.spice")
+        cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    else:
+        (folder / "header.spice").write_text(header(corner or corner_name()))
+        cells = netlist(deck_text)
+    # safe-operating-area checks of the kit's models print only with warn=1
+    (folder / "cells.spice").write_text(cells + "\n.option warn=1 maxwarns=10\n")
+    (folder / ".spiceinit").write_text(spiceinit())
+    top = ROOT / "blocks" / "drynx.spice"
+    if top.exists():
+        shutil.copyfile(top, folder / "top.spice")
+    return folder
+
+
+def run(deck, folder, params=None, corner=None, timeout=None, name="deck"):
+    """Run one deck in a folder; raise on any ngspice error or limit warning."""
+    text = set_params(Path(deck).read_text() if isinstance(deck, Path) else deck, params or {})
+    folder = prepare(folder, corner, text)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        try:
+            result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out,
+                                    stderr=subprocess.STDOUT, timeout=timeout)
+        except subprocess.TimeoutExpired as exc:
+            raise SimulationError(f"{path}: ngspice timed out") from exc
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines() if FAILURE.search(line)]
+    if result.returncode != 0 or bad:
+        detail = "; ".join(bad[:5]) or f"exit {result.returncode}"
+        raise SimulationError(f"{path}: {detail}")
+    return text
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path}: missing")
+    lines = path.read_text().splitlines()
+    if len(lines) < 2:
+        raise SimulationError(f"{path}: no data")
+    names = lines[0].split()
+    data = np.loadtxt(lines[1:], ndmin=2)
+    if data.shape[1] != len(names):
+        raise SimulationError(f"{path}: {len(names)} names for {data.shape[1]} columns")
+    return {key: data[:, index] for index, key in enumerate(names)}
+
+
+def measures(log):
+    """name = value lines of ngspice's meas and print output."""
+    found = {}
+    for match in re.finditer(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE):
+        found[match.group(1).lower()] = float(match.group(2))
+    return found
+
+
+def main():
+    import argparse
+
+    parser = argparse.ArgumentParser(description="run one ngspice deck at a corner")
+    parser.add_argument("deck", type=Path)
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--folder", type=Path, default=None)
+    parser.add_argument("-p", "--param", action="append", default=[], help="NAME=VALUE for a .param line")
+    args = parser.parse_args()
+    params = dict(item.split("=", 1) for item in args.param)
+    corner = args.corner or corner_name()
+    folder = args.folder or ROOT / "runs" / f"{args.deck.stem}.{corner}"
+    try:
+        log = run(args.deck.resolve(), folder, params=params, corner=corner, name=args.deck.stem)
+    except SimulationError as exc:
+        raise SystemExit(f"FAILED: {exc}")
+    for key, value in measures(log).items():
+        print(f"{key} = {value:.6g}")
+    print(f"run folder: {folder}")
+
+
+if __name__ == "__main__":
+    main()

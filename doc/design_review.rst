@@ -1,0 +1,135 @@
+Design review
+=============
+
+The plan was reviewed once, before any design work, by reviewers who had no part
+in it and were given only the specification and the plan. Each finding below came
+with a failing case worked through by hand, and the plan was fixed before the first
+block was drawn. The last column names the test or run that covers the fix, or the
+part that will cover it where none does yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - fatal
+     - The tail of s0 is shared by both halves, so a tail pulse acts alike on a
+       state and its mirror and the ring has two lock states half a period apart.
+       A sampler on s0 alone pumps the wrong way in one of them and drives the ring
+       to the edge of its locking range.
+     - Timing latch on the stage that crosses at the stable zero, polarity latch on
+       the stage 90 degrees away, decision = timing XOR polarity.
+     - ``loop`` bench, run twice with the preset phase half a ring period apart, so
+       that one run lands in each lock state; the sampler testbench
+       (``benches/sampler.sp``) in both states; the kicks part of the ``blocks``
+       bench prints both stable zeros.
+   * - R2
+     - fatal
+     - With the response periodic in T/2, a pulse T/2 wide has no locking force,
+       and a 25 to 30% spread of a CMOS pulse width near it flips the sign between
+       corners.
+     - Pulse width between T/8 and T/4 at every corner, pw per mode from a width
+       sweep, samp_clk taken from the inj_p net.
+     - Width sweep of the kicks in the ``blocks`` bench at every corner; the refbuf
+       testbench (``benches/refbuf.sp``) prints the width of each pw code.
+   * - R3
+     - fatal
+     - A pulse that only adds tail current cannot make s0 switch before its input,
+       so it gives at most one stage delay (45 degrees) of advance, against the
+       57.6 degrees that 1% at N = 16 needs.
+     - The pulsed pair steers all of s0's tail current away from both loads for
+       the pulse; at least 70 degrees of advance and of retard at the slow corner.
+     - Kicks in the ``blocks`` bench at typical and slow (c_max and c_min); the
+       lock_range rows.
+   * - R4
+     - fatal as written
+     - A V-to-I whose current rises with vctl, fed to the cross-coupled pair, slows
+       the ring (K_ring < 0) while the pumps assume K_ring > 0; acquisition slews
+       vctl to a rail and fails.
+     - The V-to-I steers a fixed stage current from the cross-coupled pair to the
+       switching pair as vctl rises, at constant swing.
+     - Tuning in the ``blocks`` bench prints the sign of K_ring in every band and
+       fails its figure where one is not positive.
+   * - R5
+     - serious
+     - Coherent spur sources were added as if random; their amplitudes add, which
+       gives -29.4 dBc against -35 dBc.
+     - Amplitude budget with a plain sum held to -38 dBc.
+     - Not covered yet: the ``spur`` bench on the closed loop with the extracted
+       ring.
+   * - R6
+     - serious
+     - The 75 MHz logic sees only some 1 ns decisions, a dead injection after ACQ
+       looks locked, TRACK has no time-out and LOL retries for ever.
+     - A ref_clk front end takes every decision and polarity bit; lock needs the
+       polarity unchanged for 256 cycles and the count within 1; TRACK times out
+       after 512 cycles; two LOL retries, then FAIL.
+     - Not covered yet: the ``logic`` bench cases (dead injection, second lock
+       state, every decision counted).
+   * - R7
+     - serious
+     - If the reference stops, the logic freezes with lock = 1 while the ring
+       drifts.
+     - A div_clk watchdog clears lock and returns the state machine to BAND.
+     - Not covered yet: the ``logic`` bench case of a reference that stops and
+       returns.
+   * - R8
+     - serious
+     - With the ring off or vcc ramping, an off band switch's floating bottom plate
+       rises to 2.1 to 2.3 V across a 1.5 V device, an uncascoded lv V-to-I drain
+       reaches 2 V, and an npn13G2 tail passes its 1.6 V Vce limit.
+     - A 100 kohm rppd bleeder on each bottom plate, every lv device that can reach
+       a 2.5 V node cascoded or hv, no npn13G2 beyond 1.6 V in any state.
+     - The vcc ramp with the bias off in the ``blocks`` bench; every bench runs with
+       the kit's safe-operating-area checks on and fails on any "has exceeded" or
+       "Warning from checkvalid" line.
+   * - R9
+     - serious
+     - The band plan assumed a 20% spread, but rppd and cap_cmim alone move the
+       ring by +24.7% at fast and -19% at slow, leaving 1.3% and 2.3% of margin
+       against 3%.
+     - Bands cover 1.33 to 3.2 GHz at typical in five bits, fine span at least
+       12.8%, the divider toggles to 4.0 GHz.
+     - band_margin rows from the ``blocks`` bench at every corner (schematic).
+   * - R10
+     - serious
+     - Each npn13G2 instance draws its own area, and m = 4 shares one draw, so the
+       phase spacing row passes for only 41% of seed sets.
+     - Matched HBTs from four separate instances, converter pair at least 2 um2,
+       swing at least 0.4 V.
+     - Not covered yet: phase_spacing_mismatch row of the ``phases`` bench.
+   * - R11
+     - serious
+     - The injection's beta is about 1, where the first-order corner formula is
+       undefined, and above 1 the response overshoots.
+     - The model uses the map's own noise transfer, valid for 0 < beta < 2.
+     - Not covered yet: model tests at beta = 0.5, 1.0 and 1.5.
+   * - R12
+     - minor
+     - A five-step binary search never counts its final neighbours.
+     - Count the final candidate and its neighbours; the closest wins.
+     - Not covered yet: ``logic`` bench case with the target at a band edge.
+   * - R13
+     - minor
+     - Recomputed power is 36 to 39 mW against the plan's 32.5 mW.
+     - Budget rebalanced to 35.5 mW with 4.5 mW of reserve.
+     - power row at typical, ``loop`` bench.
+   * - R14
+     - minor
+     - At 9 ppm a tracking step, the hand-over from ACQ takes 5.8 us and lock time
+       approaches 20 us.
+     - Tracking starts with larger steps until its first sign change.
+     - Not covered yet: lock_time row of the model.
+   * - R15
+     - minor
+     - At 3 us per device per time point, the blocks bench takes about 30 minutes a
+       corner.
+     - The bench's minutes are set, bisection is trimmed first, and the first loop
+       measures its own time.
+     - CPU time of the ``loop`` and ``blocks`` benches, measured by each run and
+       recorded in the README.
