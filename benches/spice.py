@@ -61,19 +61,24 @@ def header(name):
     return "\n".join(lines) + "\n"
 
 
+def logical_lines(text):
+    """Lines of a netlist with inline comments dropped and continuations joined."""
+    joined = []
+    for raw in text.splitlines():
+        line = re.split(r"\s[$;]", " " + raw, maxsplit=1)[0].strip()
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            joined.append(line)
+    return joined
+
+
 def subcircuits_used(text):
     """Names of the subcircuits that the instance lines of a netlist call."""
     names = set()
-    lines = text.splitlines()
-    index = 0
-    while index < len(lines):
-        line = lines[index]
-        while index + 1 < len(lines) and lines[index + 1].startswith("+"):
-            index += 1
-            line += " " + lines[index][1:]
-        index += 1
+    for line in logical_lines(text):
         words = line.split()
-        if words and words[0][0] in "xX":
+        if words[0][0] in "xX":
             plain = [word for word in words[1:] if "=" not in word]
             if plain:
                 names.add(plain[-1].lower())
@@ -96,8 +101,9 @@ def netlist(deck_text=None):
             if name in blocks and name != "drynx" and name not in wanted:
                 wanted.append(name)
                 queue.extend(sorted(subcircuits_used(blocks[name].read_text())))
+    # copies, so that a run keeps the blocks as they were when it started
     parts = [f".include {STDCELLS}"]
-    parts += [f".include {blocks[name]}" for name in wanted]
+    parts += [f"* {blocks[name].name}\n{blocks[name].read_text()}" for name in wanted]
     return "\n".join(parts) + "\n"
 
 

@@ -1,0 +1,92 @@
+* loop: the whole Drynx transistor loop, started from a preset band, vctl and phase
+.include header.spice
+.include cells.spice
+.include top.spice
+
+.param tdelay = 5n
+.param tstop = 1.5u
+.param tstep = 8p
+.param fref = 150e6
+.param vpreset = 0.6
+.param b4 = 0
+.param b3 = 1
+.param b2 = 1
+.param b1 = 1
+.param b0 = 0
+.param bpw1 = 0
+.param bpw0 = 1
+.param bsel34 = 1
+
+* supplies
+vvcc vcc 0 {vcc}
+vvdd vdd 0 {vdd}
+
+* reference: 50 ohm source, 100 ps edges
+vref refsrc 0 pulse(0 {vdd} {tdelay} 100p 100p {0.5/fref-100p} {1/fref})
+rref refsrc ref 50
+
+* logic outputs held in TRACK: injection and sampler on, pfd off, preset off
+vhigh high 0 {vdd}
+rlogic_en high en 1k
+rlogic_rst high rst_n 1k
+vb4 b4 0 {b4*vdd}
+vb3 b3 0 {b3*vdd}
+vb2 b2 0 {b2*vdd}
+vb1 b1 0 {b1*vdd}
+vb0 b0 0 {b0*vdd}
+rb4 b4 band4 1k
+rb3 b3 band3 1k
+rb2 b2 band2 1k
+rb1 b1 band1 1k
+rb0 b0 band0 1k
+vpw1 pw1src 0 {bpw1*vdd}
+vpw0 pw0src 0 {bpw0*vdd}
+rpw1 pw1src pw1 1k
+rpw0 pw0src pw0 1k
+vsel sel34src 0 {bsel34*vdd}
+rsel sel34src sel34 1k
+rinj high inj_en 1k
+rtrk high trk_en 1k
+rpfd 0 pfd_en 1k
+rpreset 0 preset 1k
+rbuf high buf_en 1k
+
+xdut ref en rst_n band4 band3 band2 band1 band0 pw1 pw0 sel34
++ inj_en trk_en pfd_en preset buf_en
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div_clk ref_clk clk75 early late polarity vctl
++ vcc vdd 0 drynx
+
+* ADC clock inputs, 30 fF each, and 20 fF of estimated wire
+cph0 ph0 0 50f
+cph1 ph1 0 50f
+cph2 ph2 0 50f
+cph3 ph3 0 50f
+cph4 ph4 0 50f
+cph5 ph5 0 50f
+cph6 ph6 0 50f
+cph7 ph7 0 50f
+
+* logic inputs: ref_clk, clk75 and div_clk each clock flip-flops of the logic
+xlog1 q1 q1n ref_clk q1n vdd vdd 0 sg13g2_dfrbp_1
+xlog2 q2 q2n clk75 q2n vdd vdd 0 sg13g2_dfrbp_1
+xlog3 q3 q3n div_clk q3n vdd vdd 0 sg13g2_dfrbp_1
+cearly early 0 5f
+clate late 0 5f
+cpol polarity 0 5f
+
+* vc1 follows vctl through R1 in the operating point
+.ic v(vctl)=0.6
+
+* Without noopiter the whole chip's operating point fails in gmin and source
+* stepping; with it, the operating point converges at every corner.
+.option noopiter
+.csparam tstop = {tstop}
+.csparam tstep = {tstep}
+.control
+tran $&tstep $&tstop 0 $&tstep
+let s0 = v(xdut.s0p) - v(xdut.s0n)
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt s0 v(xdut.inj_p) v(vctl) v(xdut.vc1) v(ph0) v(vcc) v(vdd) i(vvcc) i(vvdd) v(early) v(late) v(polarity)
+.endc
+.end

@@ -1,0 +1,90 @@
+"""Pulse width sweep of refbuf over the four pw codes at one corner."""
+
+import argparse
+import math
+import resource
+from pathlib import Path
+
+from benches import spice
+
+DECK = Path(__file__).resolve().parent / "refbuf.sp"
+
+# ring period of each mode, ps
+MODES = {"2g4": 1e12 / 2.4e9, "1g8": 1e12 / 1.8e9}
+
+SHOWN = (
+    "width_p_ps", "width_n_ps", "skew_lead_ps", "skew_trail_ps", "rise_p_ps", "fall_p_ps",
+    "fall_n_ps", "rise_n_ps", "peak_p_pct", "trough_n_pct", "samp_delay_rise_ps",
+    "samp_delay_fall_ps", "samp_width_ps", "ref_to_pulse_ps", "power_uw",
+)
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def sweep(corner, folder):
+    results = {}
+    for code in range(4):
+        start = child_cpu()
+        log = spice.run(DECK, folder / f"code{code}", params={"pw1": code >> 1, "pw0": code & 1},
+                        corner=corner, name="refbuf")
+        figures = spice.measures(log)
+        figures["cpu_s"] = child_cpu() - start
+        results[code] = figures
+    return results
+
+
+def usable(figures):
+    """A code is usable where the pulse reaches both 20/80 % levels and clocks the sampler."""
+    return "rise_p_ps" in figures and "rise_n_ps" in figures and "samp_delay_rise_ps" in figures
+
+
+def fits(figures, period):
+    """Both pulses of a usable code lie inside T/8 to T/4."""
+    return usable(figures) and all(period / 8 <= figures[key] <= period / 4
+                                   for key in ("width_p_ps", "width_n_ps"))
+
+
+def choose(results, period):
+    """The fitting code nearest the window's geometric centre, or -1."""
+    centre = period / math.sqrt(32)
+    inside = [code for code, figures in results.items() if fits(figures, period)]
+    if not inside:
+        return -1
+    return min(inside, key=lambda code: abs(math.log(results[code]["width_p_ps"] / centre)))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=spice.corner_name())
+    parser.add_argument("--folder", type=Path, default=None)
+    args = parser.parse_args()
+    folder = args.folder or spice.ROOT / "runs" / "refbuf" / args.corner
+    results = sweep(args.corner, folder)
+
+    for code, figures in results.items():
+        for key in SHOWN:
+            if key in figures:
+                print(f"code{code}_{key} = {figures[key]:.4g}")
+        print(f"code{code}_cpu_s = {figures['cpu_s']:.1f}")
+    for key in ("overshoot_mv", "undershoot_mv"):
+        print(f"{key} = {max(figures[key] for figures in results.values()):.4g}")
+    first = results[0]
+    for key in ("ref_clk_mhz", "ref_clk_duty_pct", "clk75_mhz", "clk75_duty_pct", "ref_to_ref_clk_ps",
+                "off_inj_p_mv", "off_inj_n_drop_mv", "off_samp_mv", "power_gated_uw"):
+        print(f"{key} = {first[key]:.4g}")
+    for mode, period in MODES.items():
+        for code, figures in results.items():
+            print(f"pw_fits_{mode}_code{code} = {int(fits(figures, period))}")
+        code = choose(results, period)
+        print(f"pw_code_{mode} = {code}")
+        if code >= 0:
+            width = results[code]["width_p_ps"]
+            print(f"pw_width_{mode}_ps = {width:.4g}")
+            print(f"pw_width_{mode}_of_period = {width / period:.4f}")
+
+
+if __name__ == "__main__":
+    main()

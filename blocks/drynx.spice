@@ -1,0 +1,43 @@
+* drynx: injection-locked ring clock multiplier, analog top level
+
+.subckt drynx ref en rst_n band4 band3 band2 band1 band0 pw1 pw0 sel34
++ inj_en trk_en pfd_en preset buf_en
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div_clk ref_clk clk75 early late polarity vctl
++ vcc vdd gnd
+
+* bias
+xbias en ibias_ring ibias_div ibias_buf ibias_smp icp_ref vmid vcc vdd gnd bias
+
+* reference and injection pulse
+xrefbuf ref inj_en pw1 pw0 ref_clk clk75 inj_p inj_n samp_clk vdd gnd refbuf
+
+* ring
+xring inj_p inj_n band4 band3 band2 band1 band0 vctl ibias_ring
++ s0p s1p s2p s3p s0n s1n s2n s3n vcc vdd gnd ring
+
+* phase buffers, phase k+4 inverted from phase k
+xph0 s0p s0n buf_en ph0 ibias_buf vcc vdd gnd phbuf
+xph1 s1p s1n buf_en ph1 ibias_buf vcc vdd gnd phbuf
+xph2 s2p s2n buf_en ph2 ibias_buf vcc vdd gnd phbuf
+xph3 s3p s3n buf_en ph3 ibias_buf vcc vdd gnd phbuf
+xph4 s0n s0p buf_en ph4 ibias_buf vcc vdd gnd phbuf
+xph5 s1n s1p buf_en ph5 ibias_buf vcc vdd gnd phbuf
+xph6 s2n s2p buf_en ph6 ibias_buf vcc vdd gnd phbuf
+xph7 s3n s3p buf_en ph7 ibias_buf vcc vdd gnd phbuf
+
+* feedback divider: /2 /2 in CML, then /3 or /4 in CMOS
+xdiv1 s2p s2n d1p d1n ibias_div vcc gnd div2
+xdiv2 d1p d1n d2p d2n ibias_div vcc gnd div2
+xdivbuf d2p d2n vdd d2 ibias_buf vcc vdd gnd phbuf
+xdiv34 d2 sel34 rst_n div_clk vdd gnd div34
+
+* acquisition and tracking
+xpfd ref_clk div_clk pfd_en up dn vdd gnd pfd
+* The pulse forces s0 positive, so the ring's strong lock state has s2 crossing
+* upwards at the pulse and s0 at its positive peak: s2 is timed, s0 (inverted)
+* gives the polarity, and an early ring then gives early = 1.
+xsampler s2p s2n s0n s0p samp_clk trk_en early late polarity ibias_smp vcc vdd gnd sampler
+xcp up dn late early pfd_en trk_en preset vmid vctl vc1 icp_ref vdd gnd cp
+xlpf vctl vc1 gnd lpf
+
+.ends drynx

@@ -1,0 +1,102 @@
+* refbuf: reference squarer, logic clocks and injection pulse generator
+.subckt refbuf ref inj_en pw1 pw0 ref_clk clk75 inj_p inj_n samp_clk vdd gnd
+
+* input squarer
+Xsquare_n ref_n ref gnd gnd sg13_lv_nmos w=1.5u l=0.13u ng=1 $ small pin load on the 50 ohm line
+Xsquare_p ref_n ref vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ p/n 2: threshold near vdd/2
+
+* clock branch
+Xclean_n ref_sq ref_n gnd gnd sg13_lv_nmos w=0.74u l=0.13u ng=1 $ feeds the clock branches only
+Xclean_p ref_sq ref_n vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 $ p/n 2
+Xrefclk1_n ref_clk_n ref_sq gnd gnd sg13_lv_nmos w=0.74u l=0.13u ng=1 $ fanout about 3
+Xrefclk1_p ref_clk_n ref_sq vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 $ p/n 2
+Xrefclk2_n ref_clk ref_clk_n gnd gnd sg13_lv_nmos w=1.5u l=0.13u ng=1 $ two flip-flop clocks plus wire
+Xrefclk2_p ref_clk ref_clk_n vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ p/n 2
+
+* toggle for clk75
+Xtoggle half half_n ref_sq half_n vdd vdd gnd sg13g2_dfrbp_1 $ kit flip-flop, q_n back to d: toggles on every reference edge
+Xclk75_n clk75 half_n gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 $ one flip-flop clock plus wire
+Xclk75_p clk75 half_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ p/n 2
+
+* leading edge with enable
+Xpositive_n ref_pos ref_n gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 $ same size as delay1: ref_n splits its load evenly
+Xpositive_p ref_pos ref_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ p/n 2
+Xlead_a lead_src ref_pos lead_stack gnd sg13_lv_nmos w=3u l=0.13u ng=2 $ two-high stack, edge speed of the trail source
+Xlead_b lead_stack inj_en gnd gnd sg13_lv_nmos w=3u l=0.13u ng=2 $ two-high stack
+Xlead_c lead_src ref_pos vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ parallel pull-up
+Xlead_d lead_src inj_en vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ holds lead_src high when off
+
+* delay line
+Xdelay1_n delay1 ref_n gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 $ pw loads set this stage's delay
+Xdelay1_p delay1 ref_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ p/n 2
+Xdelay2_n delay2 delay1 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 $ weak fixed stage: sets the shortest width
+Xdelay2_p delay2 delay1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ p/n 2
+Xdelay3_n delay3 delay2 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 $ weak fixed stage
+Xdelay3_p delay3 delay2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ p/n 2
+Xdelay4_n trail_src delay3 gnd gnd sg13_lv_nmos w=1.5u l=0.13u ng=1 $ drives the trail splitter as the lead gate does
+Xdelay4_p trail_src delay3 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ p/n 2
+
+* pulse width loads
+Xload0 delay1 bottom0 cap_cmim w=2.2u l=2.2u $ 7.3 fF: about 20 ps a step
+Xswitch0 bottom0 pw0 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 $ low on-resistance next to the load
+Xload1 delay1 bottom1 cap_cmim w=3.25u l=3.25u $ 15.8 fF: two width steps
+Xswitch1 bottom1 pw1 gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 $ twice switch0 for twice the load
+
+* lead splitter
+* Each splitter makes a signal and its complement that cross together, which
+* lets the nor and the nand switch at the same instant.
+Xlead_pass_n lead_src vdd lead_true gnd sg13_lv_nmos w=1u l=0.13u ng=1 $ always-on pass gate, trimmed to the inverter's delay
+Xlead_pass_p lead_src gnd lead_true vdd sg13_lv_pmos w=2u l=0.13u ng=2 $ p/n 2
+Xlead_inv_n lead_comp lead_src gnd gnd sg13_lv_nmos w=1.5u l=0.13u ng=1 $ drives one output buffer
+Xlead_inv_p lead_comp lead_src vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ p/n 2
+Xlead_align1_n lead_comp lead_true gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 $ weak cross-coupled pair aligns the two crossings
+Xlead_align1_p lead_comp lead_true vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ p/n 2
+Xlead_align2_n lead_true lead_comp gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as align1
+Xlead_align2_p lead_true lead_comp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ p/n 2
+Xlead_buf1_n lead_bar lead_comp gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 $ drives the output nor
+Xlead_buf1_p lead_bar lead_comp vdd vdd sg13_lv_pmos w=10.4u l=0.13u ng=4 $ p/n 2.6: equal rise and fall into the output gate
+Xlead_buf2_n lead lead_true gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 $ drives the output nand
+Xlead_buf2_p lead lead_true vdd vdd sg13_lv_pmos w=10.4u l=0.13u ng=4 $ p/n 2.6: equal rise and fall into the output gate
+
+* trail splitter
+Xtrail_pass_n trail_src vdd trail_true gnd sg13_lv_nmos w=1.27u l=0.13u ng=1 $ trimmed on its own: here the pass side feeds the nor
+Xtrail_pass_p trail_src gnd trail_true vdd sg13_lv_pmos w=2.54u l=0.13u ng=2 $ p/n 2
+Xtrail_inv_n trail_comp trail_src gnd gnd sg13_lv_nmos w=1.5u l=0.13u ng=1 $ as the lead splitter
+Xtrail_inv_p trail_comp trail_src vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ p/n 2
+Xtrail_align1_n trail_comp trail_true gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as the lead splitter
+Xtrail_align1_p trail_comp trail_true vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ p/n 2
+Xtrail_align2_n trail_true trail_comp gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as the lead splitter
+Xtrail_align2_p trail_true trail_comp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ p/n 2
+Xtrail_buf1_n trail trail_comp gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 $ drives the output nand
+Xtrail_buf1_p trail trail_comp vdd vdd sg13_lv_pmos w=10.4u l=0.13u ng=4 $ p/n 2.6: equal rise and fall into the output gate
+Xtrail_buf2_n trail_bar trail_true gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 $ drives the output nor
+Xtrail_buf2_p trail_bar trail_true vdd vdd sg13_lv_pmos w=10.4u l=0.13u ng=4 $ p/n 2.6: equal rise and fall into the output gate
+
+* inj_p: nor of lead_bar and trail_bar
+* The late input (lead_bar) must sit next to the output: trail_bar's device at
+* vdd then keeps nor_stack charged, and the pulse starts without charging it.
+Xnor_lead_p inj_p lead_bar nor_stack vdd sg13_lv_pmos w=26u l=0.13u ng=10 $ series pull-up: 20u switch gate plus own drains
+Xnor_trail_p nor_stack trail_bar vdd vdd sg13_lv_pmos w=26u l=0.13u ng=10 $ series pull-up
+Xnor_lead_n inj_p lead_bar gnd gnd sg13_lv_nmos w=14.6u l=0.13u ng=5 $ parallel pull-down, trimmed so inj_p falls as inj_n rises
+Xnor_trail_n inj_p trail_bar gnd gnd sg13_lv_nmos w=14.6u l=0.13u ng=5 $ ends the pulse
+
+* inj_n: nand of lead and trail
+Xnand_lead_n inj_n lead nand_stack gnd sg13_lv_nmos w=10u l=0.13u ng=5 $ series pull-down, matched to the nor's pull-up
+Xnand_trail_n nand_stack trail gnd gnd sg13_lv_nmos w=10u l=0.13u ng=5 $ series pull-down
+Xnand_lead_p inj_n lead vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10 $ parallel pull-up, matched to the nor's pull-down
+Xnand_trail_p inj_n trail vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10 $ ends the pulse
+
+* output alignment
+Xkeep_p_n inj_p inj_n gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 $ cross-coupled pair pulls the two crossings together
+Xkeep_p_p inj_p inj_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ p/n 2
+Xkeep_n_n inj_n inj_p gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 $ as keep_p
+Xkeep_n_p inj_n inj_p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ p/n 2
+
+* sampler clock from the inj_p net
+Xsample1_n sample_n inj_p gnd gnd sg13_lv_nmos w=3u l=0.13u ng=2 $ fast enough to pass the shortest pulse
+Xsample1_p sample_n inj_p vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=2 $ p/n 1.5: early switch on the slower inj_p rise
+Xsample2_n samp_clk sample_n gnd gnd sg13_lv_nmos w=2.5u l=0.13u ng=1 $ 6u sampler clock gate plus wire
+Xsample2_p samp_clk sample_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ p/n 3.2: equal rise and fall delay keeps the width
+Xdummy_n sample_dummy inj_n gnd gnd sg13_lv_nmos w=3u l=0.13u ng=2 $ copies the sampler buffer's load onto inj_n
+Xdummy_p sample_dummy inj_n vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=2 $ as sample1
+.ends refbuf

@@ -1,0 +1,120 @@
+* ring: four-stage npn13G2 CML ring
+
+* matched half of a pair
+.subckt ring_quad c b e gnd
+XQ1 c b e gnd npn13G2 Nx=1 $ four Nx=1 instances: four mismatch draws
+XQ2 c b e gnd npn13G2 Nx=1 $ as XQ1
+XQ3 c b e gnd npn13G2 Nx=1 $ as XQ1
+XQ4 c b e gnd npn13G2 Nx=1 $ as XQ1
+.ends ring_quad
+
+* one tail with its injection switches
+* The normal switch passes the tail current to the pair, and the steer switch passes
+* it to the stage's dump cascode. The balance switch never conducts. It copies the
+* steer switch's load on the tail and on the idle cascode of the other output.
+.subckt ring_tail normal steer fixed steered casc e dump balance gnd fixed_units=16 steered_units=7 switch=10u cascode=60u fingers=4
+XMfixed t fixed gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=fixed_units $ bias unit copies: fixed share of the stage current
+XMsteered t steered gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=steered_units $ unit copies: share set by vctl
+XMnormal a normal t gnd sg13_lv_nmos w=switch l=0.13u ng=fingers $ minimum length: fast, small gate load
+XMcasc e casc a gnd sg13_hv_nmos w=cascode l=0.45u ng=fingers $ wide: keeps the tail above 0.3 V
+XMsteer dump steer t gnd sg13_lv_nmos w=switch l=0.13u ng=fingers $ as XMnormal
+XMbalance balance gnd t gnd sg13_lv_nmos w=switch l=0.13u ng=fingers $ as XMnormal, always off
+.ends ring_tail
+
+* one band bit
+* Each bleed is four segments because the kit puts half of a resistor's body
+* capacitance at each end. The plate then sees only its own segment's share.
+.subckt ring_bit sp sn band gnd side=1.96u switch=0.25u wire=0.5f
+XCp sp bp cap_cmim w=side l=side $ 1.5 fF/um2, sized for binary steps with its plate load
+XCn sn bn cap_cmim w=side l=side $ as XCp
+Cwp bp gnd wire $ estimated bottom-plate and wire capacitance
+Cwn bn gnd wire $ estimated bottom-plate and wire capacitance
+XMswitch bp band bn gnd sg13_lv_nmos w=switch l=0.13u ng=1 $ width with the bit: same RC in every bit
+XRp1 bp bp1 gnd rppd w=0.5u l=48u $ 25 kohm: four make the 100 kohm bleed
+XRp2 bp1 bp2 gnd rppd w=0.5u l=48u $ as XRp1
+XRp3 bp2 bp3 gnd rppd w=0.5u l=48u $ as XRp1
+XRp4 bp3 gnd gnd rppd w=0.5u l=48u $ as XRp1
+XRn1 bn bn1 gnd rppd w=0.5u l=48u $ as XRp1
+XRn2 bn1 bn2 gnd rppd w=0.5u l=48u $ as XRp1
+XRn3 bn2 bn3 gnd rppd w=0.5u l=48u $ as XRp1
+XRn4 bn3 gnd gnd rppd w=0.5u l=48u $ as XRp1
+.ends ring_bit
+
+* one stage
+.subckt ring_stage inp inn outp outn normal steer ibias sw_bias cc_bias casc band4 band3 band2 band1 band0 vcc gnd
+
+* loads and pairs
+XRp vcc outp gnd rppd w=2u l=3.27u $ 460 ohm: 0.42 V swing at about 0.9 mA switched
+XRn vcc outn gnd rppd w=2u l=3.27u $ as XRp
+XQsw_p outn inp esw gnd ring_quad
+XQsw_n outp inn esw gnd ring_quad
+XQcc_p outn outp ecc gnd ring_quad
+XQcc_n outp outn ecc gnd ring_quad
+
+* tails, 25 bias units: 18 fixed, 7 split by vctl
+XTsw normal steer ibias sw_bias casc esw dump balance gnd ring_tail fixed_units=16 steered_units=7 switch=10u cascode=60u fingers=4 $ carries up to 1.0 mA
+XTcc normal steer ibias cc_bias casc ecc dump balance gnd ring_tail fixed_units=2 steered_units=7 switch=3u cascode=18u fingers=2 $ carries up to 0.35 mA
+
+* dump cascode into outn and its idle twin on outp
+* The bleeds hold the idle cascode sources near 0.9 V. Left floating, they charge to
+* about 1.25 V and put the lv switches beyond 1.2 V.
+XMdump outn casc dump gnd sg13_hv_nmos w=20u l=0.45u ng=4 $ 8 fF on the ring node for 1.1 mA
+XMbalance outp casc balance gnd sg13_hv_nmos w=20u l=0.45u ng=4 $ load twin of XMdump
+XRdump dump gnd gnd rhigh w=0.5u l=74u $ 200 kohm: about 4 uA through the idle cascode
+XRbalance balance gnd gnd rhigh w=0.5u l=74u $ as XRdump
+
+* band bank, code 31 slowest
+XB4 outp outn band4 gnd ring_bit side=6.69u switch=4u wire=2f $ 67 fF
+XB3 outp outn band3 gnd ring_bit side=4.82u switch=2u wire=1.5f $ 35 fF
+XB2 outp outn band2 gnd ring_bit side=3.5u switch=1u wire=1f $ 18 fF
+XB1 outp outn band1 gnd ring_bit side=2.59u switch=0.5u wire=0.7f $ 10 fF
+XB0 outp outn band0 gnd ring_bit side=1.96u switch=0.25u wire=0.5f $ 5.8 fF
+Cwp outp gnd 10f $ estimated wire
+Cwn outn gnd 10f $ estimated wire
+.ends ring_stage
+
+* tap load copy
+.subckt ring_tap inp inn bias vcc gnd
+XQp vcc inp ep gnd npn13G2 Nx=1 $ as the sampler's and divider's inputs
+XQn vcc inn en gnd npn13G2 Nx=1 $ as XQp
+XMp ep bias gnd gnd sg13_hv_nmos w=5u l=1u ng=1 $ one bias unit, 50 uA
+XMn en bias gnd gnd sg13_hv_nmos w=5u l=1u ng=1 $ one bias unit, 50 uA
+.ends ring_tap
+
+* fine control
+* A rising vctl moves the pmos pair's current from cc_bias to sw_bias. Each stage
+* copies both currents 3.5 times, so the sum in a stage stays constant.
+.subckt ring_vtoi vctl ibias sw_bias cc_bias casc vcc vdd gnd
+XMref pg ibias gnd gnd sg13_hv_nmos w=5u l=1u ng=1 $ one bias unit, 50 uA
+XMpd pg pg vcc vcc sg13_hv_pmos w=20u l=1u ng=2 $ long: low flicker
+XMpt tail pg vcc vcc sg13_hv_pmos w=40u l=1u ng=4 $ twice XMpd: 100 uA pair tail
+XMa cc_bias vctl sa vcc sg13_hv_pmos w=20u l=1u ng=2 $ long: low flicker
+XMb sw_bias vref sb vcc sg13_hv_pmos w=20u l=1u ng=2 $ as XMa
+XRa sa tail gnd rppd w=0.5u l=6u $ 3.2 kohm: linear over vctl 0.3 to 0.9 V
+XRb sb tail gnd rppd w=0.5u l=6u $ as XRa
+XMda cc_bias cc_bias gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=2 $ two units: takes up to 100 uA
+XMdb sw_bias sw_bias gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=2 $ as XMda
+XRv1 vdd vref gnd rppd w=0.5u l=40u $ 21 kohm: vref = vdd / 2
+XRv2 vref gnd gnd rppd w=0.5u l=40u $ as XRv1
+XRc1 vcc casc gnd rhigh w=0.5u l=25u $ 68 kohm: casc = 0.66 vcc, 1.65 V
+XRc2 casc gnd gnd rhigh w=0.5u l=48.5u $ 132 kohm
+XCc casc gnd cap_cmim w=20u l=20u $ 0.6 pF: holds casc through the pulses
+.ends ring_vtoi
+
+.subckt ring inj_p inj_n band4 band3 band2 band1 band0 vctl ibias_ring s0p s1p s2p s3p s0n s1n s2n s3n vcc vdd gnd
+XV vctl ibias_ring sw_bias cc_bias casc vcc vdd gnd ring_vtoi
+
+* stages, one inversion from s3 to s0
+* Only s0 is injected. The other stages hold the same switches idle.
+XS0 s3n s3p s0p s0n inj_n inj_p ibias_ring sw_bias cc_bias casc band4 band3 band2 band1 band0 vcc gnd ring_stage
+XS1 s0p s0n s1p s1n vdd gnd ibias_ring sw_bias cc_bias casc band4 band3 band2 band1 band0 vcc gnd ring_stage
+XS2 s1p s1n s2p s2n vdd gnd ibias_ring sw_bias cc_bias casc band4 band3 band2 band1 band0 vcc gnd ring_stage
+XS3 s2p s2n s3p s3n vdd gnd ibias_ring sw_bias cc_bias casc band4 band3 band2 band1 band0 vcc gnd ring_stage
+
+* dummy tap loads: two taps on every stage with the sampler on s0 and s2 and the divider on s2
+XD0 s0p s0n ibias_ring vcc gnd ring_tap
+XD1a s1p s1n ibias_ring vcc gnd ring_tap
+XD1b s1p s1n ibias_ring vcc gnd ring_tap
+XD3a s3p s3n ibias_ring vcc gnd ring_tap
+XD3b s3p s3n ibias_ring vcc gnd ring_tap
+.ends ring

@@ -1,0 +1,165 @@
+* sampler: npn13G2 timing and polarity latches with CMOS early/late pulses
+
+* master latch: about 110 uA tracking, 230 uA holding
+.subckt sampler_master inp inn outp outn track hold ibias vcc gnd
+* a diode drop keeps the input pair's Vce under 1.6 V at fast whatever the tail current
+XQT vcc vcc top gnd npn13G2 Nx=2 $ Nx=2: low re, drop nearly fixed from 110 to 230 uA
+XRP top outp gnd rppd w=1u l=4.4u $ 1.2 kohm: 0.13 V tracking, 0.28 V holding
+XRN top outn gnd rppd w=1u l=4.4u $ 1.2 kohm: 0.13 V tracking, 0.28 V holding
+
+* input pair
+XQP1 outn inp ein gnd npn13G2 Nx=1 $ 4 x Nx=1: matched pair, four draws
+XQP2 outn inp ein gnd npn13G2 Nx=1 $ 4 x Nx=1: matched pair, four draws
+XQP3 outn inp ein gnd npn13G2 Nx=1 $ 4 x Nx=1: matched pair, four draws
+XQP4 outn inp ein gnd npn13G2 Nx=1 $ 4 x Nx=1: matched pair, four draws
+XQN1 outp inn ein gnd npn13G2 Nx=1 $ 4 x Nx=1: matched pair, four draws
+XQN2 outp inn ein gnd npn13G2 Nx=1 $ 4 x Nx=1: matched pair, four draws
+XQN3 outp inn ein gnd npn13G2 Nx=1 $ 4 x Nx=1: matched pair, four draws
+XQN4 outp inn ein gnd npn13G2 Nx=1 $ 4 x Nx=1: matched pair, four draws
+
+* While the input pair is off its emitter node still follows the higher base and injects
+* current; this pair, with swapped collectors and a matched emitter node, injects the opposite.
+XQDP outp inp edummy gnd npn13G2 Nx=1 $ Nx=1: carries only the injected current
+XQDN outn inn edummy gnd npn13G2 Nx=1 $ Nx=1: carries only the injected current
+XMD edummy gnd gnd gnd sg13_hv_nmos w=5u l=0.45u ng=1 $ copy of XMT, held off: same drain capacitance
+XCD edummy gnd cap_cmim w=3.5u l=3.5u $ 18 fF: the six emitters this pair lacks
+
+* cross-coupled pair
+XQXP1 outn outp ex gnd npn13G2 Nx=1 $ 2 x Nx=1: 115 uA a side when holding
+XQXP2 outn outp ex gnd npn13G2 Nx=1 $ 2 x Nx=1: 115 uA a side when holding
+XQXN1 outp outn ex gnd npn13G2 Nx=1 $ 2 x Nx=1: 115 uA a side when holding
+XQXN2 outp outn ex gnd npn13G2 Nx=1 $ 2 x Nx=1: 115 uA a side when holding
+
+* clock switches and tails; holding takes more current only for the short hold
+XMT ein track track_tail gnd sg13_hv_nmos w=5u l=0.45u ng=1 $ 5 um: light clock load, tail near 0.15 V at 1.2 V gate
+XIT track_tail ibias gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=4 $ 4 units: about 110 uA with the tail in triode
+XMH ex hold hold_tail gnd sg13_hv_nmos w=10u l=0.45u ng=2 $ 10 um: passes 230 uA with the gate at 1.2 V
+XIH hold_tail ibias gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=6 $ 6 units: about 230 uA, drawn only while holding
+.ends
+
+* slave latch, about 125 uA
+.subckt sampler_slave inp inn outp outn track hold ibias vcc gnd
+* 0.35 V common drop sets the level shifter's hv pair below the 1.2 V domain
+XRC vcc top gnd rppd w=1u l=10.6u $ 2.8 kohm: 0.35 V common drop
+XRP top outp gnd rppd w=1u l=8.3u $ 2.2 kohm: 0.28 V swing for the level shifter
+XRN top outn gnd rppd w=1u l=8.3u $ 2.2 kohm: 0.28 V swing for the level shifter
+XCT top vcc cap_cmim w=8.2u l=8.2u $ 100 fF: steadies top while the tail changes pairs
+
+* input pair
+XQP outn inp ein gnd npn13G2 Nx=1 $ Nx=1: input is already full swing
+XQN outp inn ein gnd npn13G2 Nx=1 $ Nx=1: input is already full swing
+
+* cross-coupled pair
+XQXP outn outp ex gnd npn13G2 Nx=1 $ Nx=1: 125 uA when holding
+XQXN outp outn ex gnd npn13G2 Nx=1 $ Nx=1: 125 uA when holding
+
+* clock switches and tail
+XMT ein track tail gnd sg13_hv_nmos w=5u l=0.45u ng=1 $ 5 um: same tail voltage as the master
+XMH ex hold tail gnd sg13_hv_nmos w=5u l=0.45u ng=1 $ 5 um: same tail voltage as the master
+XMI tail ibias gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=4 $ 4 units: about 125 uA
+.ends
+
+* CML to 1.2 V CMOS
+.subckt sampler_level inp inn out out_n ibias vcc vdd gnd
+* level shift; the collector drop keeps Vce under 1.6 V at fast
+XRF vcc follow gnd rppd w=1u l=15.2u $ 4 kohm: 0.4 V below vcc at 100 uA
+XCF follow vcc cap_cmim w=5.8u l=5.8u $ 50 fF: steadies the shared collector
+XQP follow inp shp gnd npn13G2 Nx=1 $ Nx=1: follower on a one-unit tail
+XQN follow inn shn gnd npn13G2 Nx=1 $ Nx=1: follower on a one-unit tail
+XMP shp ibias gnd gnd sg13_hv_nmos w=5u l=1u ng=1 $ one unit, 50 uA
+XMN shn ibias gnd gnd sg13_hv_nmos w=5u l=1u ng=1 $ one unit, 50 uA
+
+* hv pair into an lv mirror
+XMA mirror shp common gnd sg13_hv_nmos w=4u l=0.45u ng=1 $ 4 um: steers fully with the 0.28 V swing
+XMB amp shn common gnd sg13_hv_nmos w=4u l=0.45u ng=1 $ 4 um: steers fully with the 0.28 V swing
+XMC common ibias gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=3 $ 3 units: 150 uA from vdd for speed
+XMD mirror mirror vdd vdd sg13_lv_pmos w=3u l=0.26u ng=1 $ 3 um, 2 x Lmin: mirror for 150 uA
+XME amp mirror vdd vdd sg13_lv_pmos w=3u l=0.26u ng=1 $ 3 um, 2 x Lmin: mirror for 150 uA
+
+* squaring
+XIA out_n amp vdd gnd sg13g2_inv_1 $ inv_1: light load on the mirror output
+XIB out out_n vdd gnd sg13g2_inv_2 $ inv_2: drives the decision gates
+.ends
+
+.subckt sampler s0p s0n s2p s2n samp_clk trk_en early late polarity ibias_smp vcc vdd gnd
+* tap load on the ring
+XQ0P vcc s0p f0p gnd npn13G2 Nx=1 $ Nx=1: standard tap load
+XQ0N vcc s0n f0n gnd npn13G2 Nx=1 $ Nx=1: standard tap load
+XQ2P vcc s2p f2p gnd npn13G2 Nx=1 $ Nx=1: standard tap load
+XQ2N vcc s2n f2n gnd npn13G2 Nx=1 $ Nx=1: standard tap load
+XM0P f0p ibias_smp gnd gnd sg13_hv_nmos w=5u l=1u ng=1 $ one unit: standard tap load
+XM0N f0n ibias_smp gnd gnd sg13_hv_nmos w=5u l=1u ng=1 $ one unit: standard tap load
+XM2P f2p ibias_smp gnd gnd sg13_hv_nmos w=5u l=1u ng=1 $ one unit: standard tap load
+XM2N f2n ibias_smp gnd gnd sg13_hv_nmos w=5u l=1u ng=1 $ one unit: standard tap load
+
+* clock: samp_clk rising sets a small latch, an RC ends the hold about 0.7 ns later at tt
+* Gates here are skewed for a fast rising samp_clk edge; their other edges only end the hold.
+XNS catch_n samp_clk gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 $ 2 um: fast catch on the samp_clk edge
+XNF catch_n catch keep gnd sg13_lv_nmos w=1.5u l=0.13u ng=1 $ 1.5 um: holds the latch once samp_clk falls
+XNK keep reset_n gnd gnd sg13_lv_nmos w=1.5u l=0.13u ng=1 $ 1.5 um: in series with XNF
+XPS catch_mid samp_clk vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 $ 1.5 um: weak, keeps samp_clk load and threshold low
+XPF catch_n catch catch_mid vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ 0.5 um: weak latch pull-up
+XPK catch_n reset_n catch_mid vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ 1 um: releases the latch at reset
+XIC catch catch_n vdd gnd sg13g2_inv_2 $ inv_2: feedback, reset RC and clock_n gate
+XRR catch reset_rc gnd rppd w=0.5u l=5.6u $ 3 kohm with 50 fF: sets the hold length
+XCR reset_rc gnd cap_cmim w=5.8u l=5.8u $ 50 fF: sets the hold length
+XIR1 reset_early_n reset_rc vdd gnd sg13g2_inv_1 $ inv_1: squares the RC ramp
+XIR2 reset reset_early_n vdd gnd sg13g2_inv_1 $ inv_1: reset for the slave clocks
+XIR3 reset_n reset vdd gnd sg13g2_inv_1 $ inv_1: later reset for the latch, after the slave
+
+* master clocks, the track phase one gate from samp_clk
+XPP clock catch_n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ 6 um: fast rise into two hold switches
+XNP clock catch_n gnd gnd sg13_lv_nmos w=1.5u l=0.13u ng=1 $ 1.5 um: only ends the hold
+XNT clock_n samp_clk gnd gnd sg13_lv_nmos w=3u l=0.13u ng=2 $ 3 um: the sampling edge, one gate from samp_clk
+XNC clock_n catch gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 $ 1 um: keeps clock_n low through the hold
+XPT clock_mid samp_clk vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 $ 1.5 um: light samp_clk load
+XPC clock_n catch clock_mid vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ 3 um: with XPT ends the hold
+
+* slave clocks: inside the master's hold, overlapping so the slave tail never floats
+XST slave_track catch_n reset vdd gnd sg13g2_nor2_2 $ nor2_2: four slave switch gates
+XSH slave_hold catch reset_early_n vdd gnd sg13g2_nand2_2 $ nand2_2: four slave switch gates
+
+CWN clock_n gnd 5f $ estimated wire
+CWP clock gnd 5f $ estimated wire
+
+* timing latch
+XMA f0p f0n ap an clock_n clock ibias_smp vcc gnd sampler_master
+XSA ap an aqp aqn slave_track slave_hold ibias_smp vcc gnd sampler_slave
+XLA aqp aqn a a_n ibias_smp vcc vdd gnd sampler_level
+
+* polarity latch
+XMB f2p f2n bp bn clock_n clock ibias_smp vcc gnd sampler_master
+XSB bp bn bqp bqn slave_track slave_hold ibias_smp vcc gnd sampler_slave
+XLB bqp bqn b b_n ibias_smp vcc vdd gnd sampler_level
+XPO polarity b_n vdd gnd sg13g2_inv_2 $ inv_2: drives the polarity port
+
+* decision: d = a xor b, pass-gate muxes on b
+XT1N d b_n a gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 $ 0.5 um: pass gate into two gate loads
+XT1P d b a vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ 1 um: pass gate into two gate loads
+XT2N d b a_n gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 $ 0.5 um: pass gate into two gate loads
+XT2P d b_n a_n vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ 1 um: pass gate into two gate loads
+XT3N d_n b_n a_n gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 $ 0.5 um: pass gate into two gate loads
+XT3P d_n b a_n vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ 1 um: pass gate into two gate loads
+XT4N d_n b a gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 $ 0.5 um: pass gate into two gate loads
+XT4P d_n b_n a vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ 1 um: pass gate into two gate loads
+
+* one-shot: latch set by the clock, reset by the end of the window
+XSR1 armed armed_n finish vdd gnd sg13g2_nor2_1 $ nor2_1: one-shot latch
+XSR2 armed_n clock armed vdd gnd sg13g2_nor2_1 $ nor2_1: one-shot latch
+XAD arm_drive armed_n vdd gnd sg13g2_inv_2 $ inv_2: drives the start RC
+* 0.4 ns start delay, two inverters square the RC ramp
+XRS arm_drive start_rc gnd rppd w=0.5u l=4.6u $ 2.5 kohm with 100 fF: start delay
+XCS start_rc gnd cap_cmim w=8.2u l=8.2u $ 100 fF: start delay
+XIS1 start_n start_rc vdd gnd sg13g2_inv_1 $ inv_1: squares the RC ramp
+XIS2 start start_n vdd gnd sg13g2_inv_2 $ inv_2: drives the width RC and the window gate
+* 1 ns window
+XRW start width_rc gnd rppd w=0.5u l=20u $ 10.5 kohm with 100 fF: 1 ns width
+XCW width_rc gnd cap_cmim w=8.2u l=8.2u $ 100 fF: 1 ns width
+XIW finish_n width_rc vdd gnd sg13g2_inv_1 $ inv_1: squares the RC ramp
+XIF finish finish_n vdd gnd sg13g2_inv_1 $ inv_1: resets the one-shot latch
+XWN window_n start finish_n trk_en vdd gnd sg13g2_nand3_1 $ nand3_1: window, gated by trk_en
+
+* outputs
+XOE early window_n d_n vdd gnd sg13g2_nor2_2 $ nor2_2: drives the pump input
+XOL late window_n d vdd gnd sg13g2_nor2_2 $ nor2_2: drives the pump input
+.ends
