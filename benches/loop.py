@@ -10,12 +10,14 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import measure, spice
+from benches import measure, ring_tune, spice
 
 DECK = Path(__file__).with_name("loop.sp")
 F_REF = 150e6
 N = 16
 CYCLES_JUDGED = 40
+# pw code for 2.4 GHz at each corner, from the refbuf width sweep (benches/refbuf.py)
+PW_2G4 = {"tt": 1, "slow": 0, "fast": 2}
 
 
 def reference_pwl(vdd, start, shift, stop, edge=100e-12):
@@ -32,6 +34,33 @@ def reference_pwl(vdd, start, shift, stop, edge=100e-12):
         k += 1
     text = " ".join(f"{time:.6e} {value:g}" for time, value in points)
     return f"vref refsrc 0 pwl({text})"
+
+
+def preset(corner, folder):
+    """Band and vctl for 2.4 GHz, as the band search would leave them: a binary search on the
+    ring's frequency at vctl 0.6 V, then the final code and its neighbours, the best margin wins."""
+    curves = {}
+
+    def curve(code):
+        if code not in curves:
+            band = ring_tune.run_band(code, corner, folder / f"band{code:02d}", 1 / (50 * 3.4e9), 1 / 2.0e9)
+            curves[code] = band["f"]
+        return curves[code]
+
+    low, high = 0, 31
+    while high - low > 1:
+        middle = (low + high) // 2
+        if curve(middle)[1] > N * F_REF:
+            low = middle
+        else:
+            high = middle
+    candidates = [code for code in (low - 1, low, high, high + 1) if 0 <= code <= 31]
+    margin = {code: min(1 - curve(code)[0] / (N * F_REF), curve(code)[2] / (N * F_REF) - 1) for code in candidates}
+    band = max(margin, key=margin.get)
+    f = np.asarray(curve(band))
+    if not (np.all(np.diff(f) > 0) and f[0] < N * F_REF < f[-1]):
+        raise spice.SimulationError(f"no band holds {N * F_REF:.4g} Hz: best {band} spans {f}")
+    return band, float(np.interp(N * F_REF, f, ring_tune.VCTL)), 100 * margin[band]
 
 
 def deck_text(band, vctl, start, shift, stop, vdd, pw, sel34=1):
@@ -90,20 +119,28 @@ def analyse(data):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=spice.corner_name())
-    parser.add_argument("--band", type=int, required=True)
-    parser.add_argument("--vctl", type=float, required=True)
-    parser.add_argument("--pw", type=int, default=1)
-    parser.add_argument("--stop", type=float, default=1.0e-6)
+    parser.add_argument("--band", type=int, default=None, help="preset band; searched when left out")
+    parser.add_argument("--vctl", type=float, default=None, help="preset vctl; from the band's curve when left out")
+    parser.add_argument("--pw", type=int, default=None)
+    parser.add_argument("--stop", type=float, default=0.6e-6, help="run length; the last 40 cycles are judged")
     parser.add_argument("--shift", type=float, default=0.3, help="preset phase error, ring cycles")
     parser.add_argument("--folder", type=Path, default=None)
     args = parser.parse_args(argv)
 
     folder = args.folder or Path(os.environ.get("SIGNOFF_DIR", spice.ROOT / "runs" / f"loop.{args.corner}"))
     vdd = spice.corners()[args.corner]["vdd"]
+    pw = args.pw if args.pw is not None else PW_2G4.get(args.corner, 1)
+    if args.band is None or args.vctl is None:
+        band, vctl, margin = preset(args.corner, folder / "preset")
+        print(f"preset_band = {band}")
+        print(f"preset_margin_pct = {margin:.2f}")
+        args.band = band if args.band is None else args.band
+        args.vctl = vctl if args.vctl is None else args.vctl
+    print(f"preset_vctl_v = {args.vctl:.4f}")
     ring_period = 1 / (N * F_REF)
     runs = []
     for name, shift in (("a", args.shift), ("b", args.shift + 0.5)):
-        text = deck_text(args.band, args.vctl, 2e-9, shift * ring_period, args.stop, vdd, args.pw)
+        text = deck_text(args.band, args.vctl, 2e-9, shift * ring_period, args.stop, vdd, pw)
         runs.append((name, folder / f"state_{name}", text, args.corner))
 
     with ProcessPoolExecutor(max_workers=2) as pool:
@@ -114,6 +151,7 @@ def main(argv=None):
             print(f"{key} = {value:.6g}")
             print(f"{key}_{name} = {value:.6g}")
         print(f"cpu_s_{name} = {cpu:.1f}")
+    print(f"cpu_s = {sum(cpu for _, _, cpu in results):.1f}")
     return 0
 
 

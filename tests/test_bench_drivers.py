@@ -1,0 +1,119 @@
+"""Tests of the measurements made by the blocks and loop bench drivers."""
+
+import numpy as np
+import pytest
+
+from benches import blocks, loop, ring_tune
+from benches.spice import SimulationError
+
+F_REF = 150e6
+RING = 16 * F_REF
+
+
+def clock(frequency, stop, phase=0.0, step=8e-12, seed=1):
+    rng = np.random.default_rng(seed)
+    t = np.cumsum(rng.uniform(0.5, 1.0, int(stop / step * 1.4)) * step)
+    t = t[t < stop]
+    return t, np.sin(2 * np.pi * (frequency * t + phase))
+
+
+def test_figures_reads_name_value_lines():
+    text = "pulse width 75 ps\nlock_plus_pct = 2.5\n  span_min_pct = -1e-3\nnot = a number"
+    assert blocks.figures(text) == {"lock_plus_pct": 2.5, "span_min_pct": -1e-3}
+
+
+def test_figures_rejects_a_value_that_is_not_finite():
+    with pytest.raises(SimulationError):
+        blocks.figures("lock_plus_pct = nan")
+
+
+def test_vctl_for_interpolates_a_rising_curve():
+    curve = [2.2e9, 2.4e9, 2.7e9]
+    assert blocks.vctl_for(curve, 2.4e9) == pytest.approx(0.6)
+    assert blocks.vctl_for(curve, 2.55e9) == pytest.approx(0.75)
+    assert blocks.vctl_for(curve, 2.3e9) == pytest.approx(0.45)
+
+
+def test_vctl_for_refuses_a_falling_curve_or_a_target_outside():
+    with pytest.raises(SimulationError):
+        blocks.vctl_for([2.7e9, 2.4e9, 2.2e9], 2.4e9)
+    with pytest.raises(SimulationError):
+        blocks.vctl_for([2.2e9, 2.3e9, 2.35e9], 2.4e9)
+
+
+def test_band_margin_takes_the_nearer_edge_in_either_order():
+    assert ring_tune.margin(2.4e9, 2.2e9, 2.5e9) == pytest.approx(100 * (2.5 / 2.4 - 1))
+    assert ring_tune.margin(2.4e9, 2.35e9, 2.8e9) == pytest.approx(100 * (1 - 2.35 / 2.4))
+    assert ring_tune.margin(2.4e9, 2.45e9, 2.8e9) < 0
+
+
+def test_tuning_frequency_of_a_sine():
+    t, s = clock(2.4e9, 6e-9)
+    table = {"time": t, "v(s0p)": 2.3 + 0.2 * s, "v(s0n)": 2.3 - 0.2 * s}
+    assert ring_tune.frequency(table) == pytest.approx(2.4e9, rel=1e-5)
+    t, s = clock(1.2e9, 6e-9)
+    table = {"time": t, "v(s0p)": 2.3 + 0.2 * s, "v(s0n)": 2.3 - 0.2 * s}
+    assert ring_tune.frequency(table) == pytest.approx(1.2e9, rel=1e-5)
+
+
+def test_tuning_frequency_of_a_stopped_ring_fails():
+    t = np.linspace(0, 6e-9, 1000)
+    table = {"time": t, "v(s0p)": np.full_like(t, 2.3), "v(s0n)": np.full_like(t, 2.1)}
+    with pytest.raises(Exception):
+        ring_tune.frequency(table)
+
+
+def test_reference_moves_every_edge_after_the_first():
+    text = loop.reference_pwl(1.2, 2e-9, 50e-12, 30e-9)
+    values = [float(word) for word in text.split("pwl(")[1].rstrip(")").split()]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    assert np.all(np.diff(times) >= 0)
+    rises = times[1:][(levels[1:] > 0.6) & (levels[:-1] < 0.6)]
+    assert rises[0] == pytest.approx(2e-9 + 100e-12)
+    assert np.diff(rises) == pytest.approx([1 / F_REF + 50e-12] + [1 / F_REF] * (rises.size - 2))
+
+
+def locked_table(frequency, stop=0.5e-6, current_vcc=-8e-3, current_vdd=-2e-3):
+    """A run as loop.sp writes it: s0, pulses at the reference, supplies, ph0 and vctl."""
+    t, s0 = clock(frequency, stop, phase=0.1)
+    pulse = ((t * F_REF) % 1.0 < 0.0123).astype(float) * 1.2
+    return {
+        "time": t,
+        "s0": 0.4 * s0,
+        "v(xdut.inj_p)": pulse,
+        "v(ph0)": 0.6 + 0.6 * np.tanh(4 * s0),
+        "v(vctl)": np.full_like(t, 0.61),
+        "v(vcc)": np.full_like(t, 2.5),
+        "v(vdd)": np.full_like(t, 1.2),
+        "i(vvcc)": np.full_like(t, current_vcc),
+        "i(vvdd)": np.full_like(t, current_vdd),
+    }
+
+
+def test_analyse_a_locked_run():
+    found = loop.analyse(locked_table(RING))
+    assert found["locked"] == 1
+    assert found["freq_err_ppm"] == pytest.approx(0, abs=5)
+    assert found["power_mw"] == pytest.approx(2.5 * 8 + 1.2 * 2, rel=1e-6)
+    assert found["vctl_end_v"] == pytest.approx(0.61)
+
+
+def test_analyse_an_unlocked_run():
+    found = loop.analyse(locked_table(RING * (1 + 1e-3)))
+    assert found["locked"] == 0
+    assert found["freq_err_ppm"] == pytest.approx(1000, rel=0.02)
+    slow = loop.analyse(locked_table(RING * (1 - 1e-3)))
+    assert slow["locked"] == 0
+    assert slow["freq_err_ppm"] == pytest.approx(1000, rel=0.02)
+
+
+def test_analyse_a_run_too_short_fails():
+    with pytest.raises(ValueError):
+        loop.analyse(locked_table(RING, stop=0.1e-6))
+
+
+def test_analyse_a_run_without_supplies_fails():
+    table = locked_table(RING)
+    del table["i(vvcc)"]
+    with pytest.raises(KeyError):
+        loop.analyse(table)
