@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import spice
+from benches import ring_lock, spice
 
 TARGET = 2.4e9
 F_REF = 150e6
@@ -35,12 +35,26 @@ def figures(text):
     return found
 
 
+class NoAnswer(RuntimeError):
+    """A driver's simulations ran, but its measurement found no answer; figures holds
+    what it printed before that."""
+
+    def __init__(self, message, figures):
+        super().__init__(message)
+        self.figures = figures
+
+
 def driver(module, *args):
-    """Run one of the bench drivers; its figures, or an error carrying its output."""
+    """Run one of the bench drivers; its figures, or an error carrying its output.
+
+    Exit code 3 is a measurement that found no answer (NoAnswer); any other
+    non-zero code is a failed simulation."""
     command = [sys.executable, "-m", f"benches.{module}", *map(str, args)]
     result = subprocess.run(command, cwd=spice.ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         tail = (result.stdout + result.stderr)[-2000:]
+        if result.returncode == ring_lock.NO_ANSWER:
+            raise NoAnswer(f"{module} found no answer:\n{tail}", figures(result.stdout))
         raise spice.SimulationError(f"{module} failed (exit {result.returncode}):\n{tail}")
     return figures(result.stdout)
 
@@ -126,10 +140,18 @@ def main(argv=None):
     plus = nominal["w75_c_max_deg"] / 360 * F_REF / TARGET
     minus = -nominal["w75_c_min_deg"] / 360 * F_REF / TARGET
     kring = (curves[band][2] - curves[band][0]) / (VCTL[2] - VCTL[0])
-    lock = driver("ring_lock", "--corner", corner, "--band", band, "--vctl", f"{vctl:.5f}", "--pw", pw,
-                  "--kring", f"{kring:.6g}",
-                  "--plus", f"{plus:.5f}", "--minus", f"{minus:.5f}", "--folder", folder / "lock")
     print(f"lock_pw_code = {pw}")
+    try:
+        lock = driver("ring_lock", "--corner", corner, "--band", band, "--vctl", f"{vctl:.5f}", "--pw", pw,
+                      "--kring", f"{kring:.6g}",
+                      "--plus", f"{plus:.5f}", "--minus", f"{minus:.5f}", "--folder", folder / "lock")
+    except NoAnswer as exc:
+        # the figures it found stand; a locking range row without its figure fails as unmeasured
+        print(f"blocks bench: part of the locking range has no answer at {corner}: {exc}", file=sys.stderr)
+        lock = exc.figures
+        print("lock_answered = 0")
+    else:
+        print("lock_answered = 1")
     for key, value in lock.items():
         if key != "lock_cpu_s":
             print(f"{key} = {value:.6g}")

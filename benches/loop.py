@@ -16,6 +16,8 @@ DECK = Path(__file__).with_name("loop.sp")
 F_REF = 150e6
 N = 16
 CYCLES_JUDGED = 40
+# 2 ns before the first pulse, ten reference cycles to acquire, then the 40 judged
+STOP = 2e-9 + (10 + CYCLES_JUDGED + 0.5) / F_REF
 # pw code for 2.4 GHz at each corner, from the refbuf width sweep (benches/refbuf.py)
 PW_2G4 = {"tt": 1, "slow": 0, "fast": 2}
 
@@ -122,7 +124,8 @@ def main(argv=None):
     parser.add_argument("--band", type=int, default=None, help="preset band; searched when left out")
     parser.add_argument("--vctl", type=float, default=None, help="preset vctl; from the band's curve when left out")
     parser.add_argument("--pw", type=int, default=None)
-    parser.add_argument("--stop", type=float, default=0.6e-6, help="run length; the last 40 cycles are judged")
+    parser.add_argument("--stop", type=float, default=STOP,
+                        help="run length; the last 40 reference cycles are judged")
     parser.add_argument("--shift", type=float, default=0.3, help="preset phase error, ring cycles")
     parser.add_argument("--folder", type=Path, default=None)
     args = parser.parse_args(argv)

@@ -2,6 +2,7 @@
 
 import argparse
 import resource
+import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
@@ -14,12 +15,23 @@ F_REF = 150e6
 N = 16
 TARGET = N * F_REF
 START = 1e-9
-# cycles of a bisection run, and the last ones judged
-RUN_CYCLES = 30
+# cycles of every injected run, and the last ones judged; near an edge the pull-in
+# is slow, so a run just inside an edge can read unlocked and the edges read
+# slightly inside the true ones
+RUN_CYCLES = 24
 JUDGED = 12
 WINDOW = 4
-BEAT_CYCLES = 40
-BEAT_TRIES = 3
+# each edge: runs from the kicks' estimate outwards, each SEARCH_STEP times the last,
+# until one is unlocked (at most SEARCH_RUNS), then bisection steps between the last
+# locked and the first unlocked offset
+SEARCH_STEP = 1.6
+SEARCH_RUNS = 4
+# exit code of a run whose simulations ran but whose measurement found no answer
+NO_ANSWER = 3
+
+
+class NoAnswer(RuntimeError):
+    """The simulations ran, but the measurement found no answer."""
 
 
 def cpu_seconds():
@@ -49,25 +61,43 @@ def free_running(setup, folder):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def locked(setup, folder, f0, offset):
-    """True when the ring locks to a reference of f0 * (1 + offset) / N."""
+def injected(setup, folder, f0, offset):
+    """One injected run at f0 * (1 + offset) / N: (locked, beat extremes or None)."""
     f_ref = f0 * (1 + offset) / N
     t, s0, t_ref = simulate(setup, folder, f_ref, RUN_CYCLES)
     decision = measure.lock_decision(t, s0, t_ref, N, f_ref, cycles=JUDGED, window=WINDOW)
-    return decision["locked"]
+    if decision["locked"]:
+        return True, None
+    try:
+        return False, measure.beat_extremes(t, s0, t_ref, N)
+    except ValueError:
+        return False, None
 
 
 def edge(job):
-    """Bisection of one edge: (side, last locked offset, first unlocked offset, runs)."""
-    setup, folder, f0, side, inside, outside, steps = job
+    """One edge: (side, last locked, first unlocked, runs, beat extremes of the first unlocked run).
+
+    `run` is the injected run, given so that tests can stand in for the simulator."""
+    setup, folder, f0, side, estimate, steps, run = job
+    verdicts = {}
     count = [0]
 
-    def predicate(offset):
-        count[0] += 1
-        return locked(setup, Path(folder) / f"run{count[0]:02d}", f0, side * offset)
+    def judge(offset):
+        if offset not in verdicts:
+            count[0] += 1
+            verdicts[offset] = run(setup, Path(folder) / f"run{count[0]:02d}", f0, side * offset)
+        return verdicts[offset][0]
 
-    last_in, last_out = measure.bisect(predicate, inside, outside, steps)
-    return side, last_in, last_out, count[0]
+    offsets = [estimate * SEARCH_STEP ** k for k in range(-1, SEARCH_RUNS)]
+    first = next((k for k in range(1, len(offsets)) if not judge(offsets[k])), None)
+    if first is None:
+        raise NoAnswer(f"still locked {100 * offsets[-1]:.3f}% from f0 on the {'upper' if side > 0 else 'lower'} side")
+    inside, outside = offsets[first - 1], offsets[first]
+    if not judge(inside):
+        raise NoAnswer(f"unlocked at {100 * inside:.3f}% from f0, inside the kicks' estimate")
+    beat = verdicts[outside][1]
+    last_in, last_out = measure.bisect(judge, inside, outside, steps)
+    return side, last_in, last_out, count[0], beat
 
 
 def main(argv=None):
@@ -79,7 +109,7 @@ def main(argv=None):
     parser.add_argument("--pw", type=int, default=1)
     parser.add_argument("--plus", type=float, required=True, help="expected upper edge, fraction")
     parser.add_argument("--minus", type=float, required=True, help="expected lower edge, fraction")
-    parser.add_argument("--steps", type=int, default=4)
+    parser.add_argument("--steps", type=int, default=2)
     parser.add_argument("--folder", type=Path, default=None)
     args = parser.parse_args(argv)
     folder = args.folder or spice.ROOT / "runs" / "ring" / f"lock.{args.corner}"
@@ -95,45 +125,40 @@ def main(argv=None):
     print(f"lock_free_running_ghz = {f0 / 1e9:.5f}")
     print(f"lock_free_running_err_pct = {100 * (f0 / TARGET - 1):.3f}")
 
-    # one unlocked run above the upper edge gives both extremes of the pulled frequency;
-    # the kicks' first guess of the edge can be short, so a run that locks is repeated
-    # farther out, at most BEAT_TRIES times
-    beat_offset = 1.3 * args.plus
-    for attempt in range(BEAT_TRIES):
-        f_ref = f0 * (1 + beat_offset) / N
-        t, s0, t_ref = simulate(setup, folder / f"beat{attempt}", f_ref, BEAT_CYCLES)
-        if not measure.lock_decision(t, s0, t_ref, N, f_ref, cycles=JUDGED, window=WINDOW)["locked"]:
-            break
-        if attempt == BEAT_TRIES - 1:
-            raise spice.SimulationError(f"the ring still locks {100 * beat_offset:.2f}% above f0")
-        beat_offset *= 1.6
-    f_min, f_max = measure.beat_extremes(t, s0, t_ref, N)
-    beat_plus, beat_minus = f_max / f0 - 1, 1 - f_min / f0
-    print(f"lock_beat_offset_pct = {100 * beat_offset:.3f}")
-    print(f"lock_beat_plus_pct = {100 * beat_plus:.3f}")
-    print(f"lock_beat_minus_pct = {100 * beat_minus:.3f}")
-
-    # each edge bracketed around its beat estimate, both edges at once
-    jobs = []
-    for side, estimate in ((1, beat_plus), (-1, beat_minus)):
-        name = "plus" if side > 0 else "minus"
-        jobs.append((setup, folder / name, f0, side, 0.6 * estimate, 1.4 * estimate, args.steps))
+    # both edges at once, each searched outwards from the kicks' estimate and bisected;
+    # the first unlocked run above the upper edge gives the beat extremes
+    jobs = [(setup, folder / name, f0, side, estimate, args.steps, injected)
+            for side, name, estimate in ((1, "plus", args.plus), (-1, "minus", args.minus))]
     with ProcessPoolExecutor(max_workers=2) as pool:
-        edges = {side: (last_in, last_out, runs) for side, last_in, last_out, runs in pool.map(edge, jobs)}
+        edges = {side: found for side, *found in pool.map(edge, jobs)}
 
-    gaps = []
-    for side, beat, name in ((1, beat_plus, "plus"), (-1, beat_minus, "minus")):
-        last_in, last_out, runs = edges[side]
-        bisected = (last_in + last_out) / 2
-        gaps.append(100 * abs(beat - bisected) / bisected)
-        print(f"lock_{name}_pct = {100 * bisected:.3f}")
+    for side, name in ((1, "plus"), (-1, "minus")):
+        last_in, last_out, runs, _ = edges[side]
+        print(f"lock_{name}_pct = {100 * (last_in + last_out) / 2:.3f}")
         print(f"lock_{name}_inside_pct = {100 * last_in:.3f}")
         print(f"lock_{name}_outside_pct = {100 * last_out:.3f}")
         print(f"lock_{name}_runs = {runs}")
+    beat = edges[1][3]
+    if beat is None:
+        raise NoAnswer("the first unlocked run above the upper edge gives no whole beat")
+    f_min, f_max = beat
+    beat_plus, beat_minus = f_max / f0 - 1, 1 - f_min / f0
+    print(f"lock_beat_offset_pct = {100 * edges[1][1]:.3f}")
+    print(f"lock_beat_plus_pct = {100 * beat_plus:.3f}")
+    print(f"lock_beat_minus_pct = {100 * beat_minus:.3f}")
+    gaps = []
+    for side, estimate in ((1, beat_plus), (-1, beat_minus)):
+        last_in, last_out, _, _ = edges[side]
+        bisected = (last_in + last_out) / 2
+        gaps.append(100 * abs(estimate - bisected) / bisected)
     print(f"lock_method_gap_pct = {max(gaps):.2f}")
     print(f"lock_cpu_s = {cpu_seconds() - start:.1f}")
     return 0
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    try:
+        raise SystemExit(main())
+    except NoAnswer as exc:
+        print(f"ring_lock: no answer: {exc}", file=sys.stderr)
+        raise SystemExit(NO_ANSWER)

@@ -133,3 +133,82 @@ part that will cover it where none does yet.
        measures its own time.
      - CPU time of the ``loop`` and ``blocks`` benches, measured by each run and
        recorded in the README.
+
+Second review
+-------------
+
+A second reading of the plan and the specification, with nothing simulated by the
+reviewers, found five more cases. Each entry says whether the case holds for the
+design as built and what covers it. S1 was checked against the block benches; S3
+was checked by working the tracking rate through the loop bench's run length; S2,
+S4 and S5 concern parts that are not built yet, whose rule is written into their
+row of ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - serious
+     - samp_clk comes from the inj_p net, so the latch decides at an edge of the
+       pulse, while the correction's stable zero lies inside the pulse. Tracking
+       then parks the ring's edge away from the zero, and every pulse corrects a
+       standing error: a spur and a free-running offset far above the 2 ps budget.
+       Holds: the sampler testbench decides 27.6 ps after samp_clk, which comes
+       47 ps after inj_p at tt, so the decision instant lies about 23 ps from the
+       stable zero of the kicks (schematic, ``blocks`` bench and sampler testbench
+       at tt).
+     - A trimmable delay between the pulse and samp_clk, half a pulse width at
+       every corner in steps under 2 ps, set from the extracted ring's correction
+       curve.
+     - Still open: the ``sampler_alignment`` row of ``signoff/pending``; the delay
+       and its trim are not built.
+   * - S2
+     - serious
+     - A spur run started centred can end before tracking reaches its resting
+       point, so a skewed sampler reads near -40 dBc where the settled spur is
+       -32 dBc.
+     - The spur run starts at the vctl where the sampler's decisions alternate,
+       found with the same deck, and measures only after decisions of both signs;
+       otherwise the run fails.
+     - Not built yet: the ``spur`` bench; its row in ``signoff/pending`` carries
+       the rule.
+   * - S3
+     - serious
+     - The lock rows pass with tracking reversed or dead: tracking moves the
+       free-running frequency about 10 ppm a reference cycle, so in the loop run
+       it moves by well under the locking range and injection holds lock either
+       way. Holds for the loop bench as built: its 50 reference cycles move vctl
+       by about 2 mV, and its locked figure reads injection lock only.
+     - Start vctl off centre on each side in turn, and set locked only when the
+       free-running error shrinks and the decisions then change sign. This needs
+       hundreds of reference cycles, so it belongs in the settling run of the
+       specification's two-run scheme.
+     - Still open: the ``tracking_direction`` row of ``signoff/pending``; the
+       behavioural loop deck (``benches/loop_behavioural.sp``) shows the right
+       direction from both sides on behavioural blocks only.
+   * - S4
+     - serious
+     - A frequency step that injection holds (0.3%) needs about 300 tracking
+       decisions of one sign to remove, but 32 same-sign decisions declare loss of
+       lock, turn injection off and search the bands.
+     - The same-sign limit is longer than tracking needs to cross the locking
+       range at its smallest step, and a logic case steps the free-running
+       frequency inside that range.
+     - Not built yet: the logic; its row in ``signoff/pending`` carries the rule.
+   * - S5
+     - serious
+     - One sampler output, early, is both the pump's 1 ns pulse and the logic's
+       held level, so one side is built wrong. Holds in part: the sampler as built
+       gives early and late as pulses of 1.03 ns at tt (sampler testbench) for the
+       pump and polarity
+       as a level; the logic is not built.
+     - Separate ports: pulsed early and late for the pump, and a held decision
+       for the logic, captured at a named ref_clk edge.
+     - Not built yet: the held decision output comes with the logic; its row in
+       ``signoff/pending`` carries the rule.

@@ -117,3 +117,55 @@ def test_analyse_a_run_without_supplies_fails():
     del table["i(vvcc)"]
     with pytest.raises(KeyError):
         loop.analyse(table)
+
+
+
+def edge_run(limit, beat=(2.35e9, 2.45e9)):
+    """Stand-in for one injected run: locked inside |offset| < limit; records each offset."""
+    calls = []
+
+    def run(setup, folder, f0, offset):
+        calls.append(round(offset, 9))
+        inside = abs(offset) < limit
+        return inside, None if inside else beat
+
+    return run, calls
+
+
+def test_edge_searches_outwards_then_bisects_on_the_lower_side():
+    from benches import ring_lock
+
+    run, calls = edge_run(0.025)
+    job = (None, "unused", 2.4e9, -1, 0.01, 2, run)
+    side, last_in, last_out, runs, beat = ring_lock.edge(job)
+    assert side == -1
+    # 1%, 1.6%, 2.56% searched, then 2.08% and 2.32% bisected, every offset negative
+    assert calls == [-0.01, -0.016, -0.0256, -0.0208, -0.0232]
+    assert last_in == pytest.approx(0.0232) and last_out == pytest.approx(0.0256)
+    assert runs == 5
+    assert beat == (2.35e9, 2.45e9)
+
+
+def test_edge_tries_below_the_estimate_when_the_estimate_is_outside():
+    from benches import ring_lock
+
+    run, calls = edge_run(0.008)
+    side, last_in, last_out, runs, _ = ring_lock.edge((None, "unused", 2.4e9, 1, 0.01, 1, run))
+    assert calls == [0.01, 0.00625, 0.008125]
+    assert (last_in, last_out) == (pytest.approx(0.00625), pytest.approx(0.008125))
+
+
+def test_edge_without_an_unlocked_run_has_no_answer():
+    from benches import ring_lock
+
+    run, _ = edge_run(1.0)
+    with pytest.raises(ring_lock.NoAnswer):
+        ring_lock.edge((None, "unused", 2.4e9, 1, 0.01, 2, run))
+
+
+def test_edge_unlocked_below_the_estimate_has_no_answer():
+    from benches import ring_lock
+
+    run, _ = edge_run(0.001)
+    with pytest.raises(ring_lock.NoAnswer):
+        ring_lock.edge((None, "unused", 2.4e9, 1, 0.01, 2, run))
