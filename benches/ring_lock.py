@@ -96,6 +96,10 @@ def edge(job):
     if not judge(inside):
         raise NoAnswer(f"unlocked at {100 * inside:.3f}% from f0, inside the kicks' estimate")
     beat = verdicts[outside][1]
+    if side > 0 and beat is None:
+        # just outside the edge a beat outlasts the run: one run farther out for the beat
+        beat = run(setup, Path(folder) / "beat", f0, outside * SEARCH_STEP)[1]
+        count[0] += 1
     last_in, last_out = measure.bisect(judge, inside, outside, steps)
     return side, last_in, last_out, count[0], beat
 
@@ -126,7 +130,8 @@ def main(argv=None):
     print(f"lock_free_running_err_pct = {100 * (f0 / TARGET - 1):.3f}")
 
     # both edges at once, each searched outwards from the kicks' estimate and bisected;
-    # the first unlocked run above the upper edge gives the beat extremes
+    # the first unlocked run above the upper edge gives the beat extremes, or, where it
+    # lies too near the edge for a whole beat, one run SEARCH_STEP farther out
     jobs = [(setup, folder / name, f0, side, estimate, args.steps, injected)
             for side, name, estimate in ((1, "plus", args.plus), (-1, "minus", args.minus))]
     with ProcessPoolExecutor(max_workers=2) as pool:
@@ -140,7 +145,7 @@ def main(argv=None):
         print(f"lock_{name}_runs = {runs}")
     beat = edges[1][3]
     if beat is None:
-        raise NoAnswer("the first unlocked run above the upper edge gives no whole beat")
+        raise NoAnswer("no unlocked run above the upper edge gives a whole beat")
     f_min, f_max = beat
     beat_plus, beat_minus = f_max / f0 - 1, 1 - f_min / f0
     print(f"lock_beat_offset_pct = {100 * edges[1][1]:.3f}")

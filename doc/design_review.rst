@@ -24,10 +24,12 @@ part that will cover it where none does yet.
        to the edge of its locking range.
      - Timing latch on the stage that crosses at the stable zero, polarity latch on
        the stage 90 degrees away, decision = timing XOR polarity.
-     - ``loop`` bench, run twice with the preset phase half a ring period apart, so
-       that one run lands in each lock state; the sampler testbench
-       (``benches/sampler.sp``) in both states; the kicks part of the ``blocks``
-       bench prints both stable zeros.
+     - ``loop`` bench, run twice with the preset phase half a ring period apart
+       (0.3 and 0.8 ring cycles); the sampler testbench (``benches/sampler.sp``)
+       in both states; the kicks part of the ``blocks`` bench prints both stable
+       zeros (tt, 75 ps: 79.2 degrees, beta 0.97, and 352.5 degrees, beta 0.04).
+       At tt both loop runs lock and end at the same lock phase, in the strong
+       state (``make lock-plot``, schematic); WEAK_RESULT
    * - R2
      - fatal
      - With the response periodic in T/2, a pulse T/2 wide has no locking force,
@@ -45,7 +47,10 @@ part that will cover it where none does yet.
      - The pulsed pair steers all of s0's tail current away from both loads for
        the pulse; at least 70 degrees of advance and of retard at the slow corner.
      - Kicks in the ``blocks`` bench at typical and slow (c_max and c_min); the
-       lock_range rows.
+       lock_range rows. Slow, 75 ps: +77.3 and -101.5 degrees, so the 70 degree
+       bar holds; tt, 75 ps: +55.6 and -114.0 degrees (schematic, ``blocks``
+       bench). The 20 kicks sample c(phi) coarsely, and the bisected locking
+       range at tt lies well beyond what c_max alone gives.
    * - R4
      - fatal as written
      - A V-to-I whose current rises with vctl, fed to the cross-coupled pair, slows
@@ -54,7 +59,8 @@ part that will cover it where none does yet.
      - The V-to-I steers a fixed stage current from the cross-coupled pair to the
        switching pair as vctl rises, at constant swing.
      - Tuning in the ``blocks`` bench prints the sign of K_ring in every band and
-       fails its figure where one is not positive.
+       fails its figure where one is not positive: 32 of 32 bands rise at tt,
+       slow and fast (schematic).
    * - R5
      - serious
      - Coherent spur sources were added as if random; their amplitudes add, which
@@ -87,7 +93,9 @@ part that will cover it where none does yet.
        a 2.5 V node cascoded or hv, no npn13G2 beyond 1.6 V in any state.
      - The vcc ramp with the bias off in the ``blocks`` bench; every bench runs with
        the kit's safe-operating-area checks on and fails on any "has exceeded" or
-       "Warning from checkvalid" line.
+       "Warning from checkvalid" line. With enable low the ramp keeps every lv
+       device at or under vdd and every npn13G2 under 0.57 V Vce at tt
+       (schematic); running, some lv devices exceed the domain (pending).
    * - R9
      - serious
      - The band plan assumed a 20% spread, but rppd and cap_cmim alone move the
@@ -118,7 +126,8 @@ part that will cover it where none does yet.
      - minor
      - Recomputed power is 36 to 39 mW against the plan's 32.5 mW.
      - Budget rebalanced to 35.5 mW with 4.5 mW of reserve.
-     - power row at typical, ``loop`` bench.
+     - power row at typical, ``loop`` bench: 33.58 mW locked, both supplies
+       (``make lock-plot``, schematic).
    * - R14
      - minor
      - At 9 ppm a tracking step, the hand-over from ACQ takes 5.8 us and lock time
@@ -132,7 +141,8 @@ part that will cover it where none does yet.
      - The bench's minutes are set, bisection is trimmed first, and the first loop
        measures its own time.
      - CPU time of the ``loop`` and ``blocks`` benches, measured by each run and
-       recorded in the README.
+       recorded in the README: the loop at tt takes 64 minutes of CPU a state,
+       so the specification's two-run scheme is the next step.
 
 Second review
 -------------

@@ -169,3 +169,21 @@ def test_edge_unlocked_below_the_estimate_has_no_answer():
     run, _ = edge_run(0.001)
     with pytest.raises(ring_lock.NoAnswer):
         ring_lock.edge((None, "unused", 2.4e9, 1, 0.01, 2, run))
+
+
+def test_edge_runs_once_farther_out_when_the_first_unlocked_run_has_no_beat():
+    from benches import ring_lock
+
+    calls = []
+
+    def run(setup, folder, f0, offset):
+        calls.append(round(offset, 9))
+        if abs(offset) < 0.0123:
+            return True, None
+        return False, ((2.3e9, 2.5e9) if abs(offset) > 0.02 else None)
+
+    side, last_in, last_out, runs, beat = ring_lock.edge((None, "unused", 2.4e9, 1, 0.01, 1, run))
+    assert calls == [0.01, 0.016, 0.0256, 0.013]
+    assert beat == (2.3e9, 2.5e9)
+    assert runs == 4
+    assert (last_in, last_out) == (pytest.approx(0.01), pytest.approx(0.013))

@@ -14,5 +14,11 @@ state an early ring has s2 already high, in the weak state s0. The top level
 therefore times s2 and takes the polarity from s0, inverted, which is right in the
 strong state. In the weak state the decision then pushes the free-running frequency
 away from the weak zero until the ring leaves it for the strong one. The loop bench
-starts one run half a period from the other, so that one of them starts in the weak
+starts one run half a period from the other, meant to put one of them in the weak
 state's basin.
+
+At tt that did not happen (``make lock-plot``, schematic, pw code 1). The loop
+bench reads the ring's phase at inj_p's rising crossing, counted from s0's last
+rising crossing: the runs started at 84.6 and 296.4 degrees and both ended at
+289.5 degrees, settled within about six reference cycles, as only the strong
+state's beta near 1 allows. WEAK_NOTE
