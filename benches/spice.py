@@ -134,7 +134,10 @@ def prepare(folder, corner=None, deck_text=None):
     folder.mkdir(parents=True, exist_ok=True)
     if os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_NETLIST"):
         shutil.copyfile(os.environ["SIGNOFF_HEADER"], folder / "header.spice")
-        cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        # sign-off's netlist carries only the kit cells that the blocks use; the
+        # benches' own sources and loads use others, so the kit's library comes first
+        # (its cells are then defined once more in the netlist, and ngspice keeps the first)
+        cells = f".include {STDCELLS}\n" + Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     else:
         (folder / "header.spice").write_text(header(corner or corner_name()))
         cells = netlist(deck_text)
