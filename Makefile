@@ -38,7 +38,7 @@ lock-plot: doc/lock_transient.png
 
 runs/lock-plot.txt: $(PYTHON) blocks/*.spice benches/loop.sp benches/loop.py
 	mkdir -p runs
-	$(PYTHON) -m benches.loop --corner tt --folder runs/lock-plot > runs/lock-plot.part
+	$(PYTHON) -m benches.loop --corner tt --stop 3.386667e-7 --folder runs/lock-plot > runs/lock-plot.part
 	mv runs/lock-plot.part $@
 	cat $@
 

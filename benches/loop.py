@@ -16,8 +16,8 @@ DECK = Path(__file__).with_name("loop.sp")
 F_REF = 150e6
 N = 16
 CYCLES_JUDGED = 40
-# 2 ns before the first pulse, ten reference cycles to acquire, then the 40 judged
-STOP = 2e-9 + (10 + CYCLES_JUDGED + 0.5) / F_REF
+# 2 ns before the first pulse, six reference cycles to acquire, then the 40 judged
+STOP = 2e-9 + (6 + CYCLES_JUDGED + 0.5) / F_REF
 # pw code for 2.4 GHz at each corner, from the refbuf width sweep (benches/refbuf.py)
 PW_2G4 = {"tt": 1, "slow": 0, "fast": 2}
 

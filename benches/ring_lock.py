@@ -18,7 +18,7 @@ START = 1e-9
 # cycles of every injected run, and the last ones judged; near an edge the pull-in
 # is slow, so a run just inside an edge can read unlocked and the edges read
 # slightly inside the true ones
-RUN_CYCLES = 24
+RUN_CYCLES = 20
 JUDGED = 12
 WINDOW = 4
 # each edge: runs from the kicks' estimate outwards, each SEARCH_STEP times the last,
@@ -113,7 +113,7 @@ def main(argv=None):
     parser.add_argument("--pw", type=int, default=1)
     parser.add_argument("--plus", type=float, required=True, help="expected upper edge, fraction")
     parser.add_argument("--minus", type=float, required=True, help="expected lower edge, fraction")
-    parser.add_argument("--steps", type=int, default=2)
+    parser.add_argument("--steps", type=int, default=1)
     parser.add_argument("--folder", type=Path, default=None)
     args = parser.parse_args(argv)
     folder = args.folder or spice.ROOT / "runs" / "ring" / f"lock.{args.corner}"
