@@ -59,6 +59,11 @@ def driver(module, *args):
     return figures(result.stdout)
 
 
+def rising_bands(curves):
+    """How many bands' tuning curves rise at every step of vctl (K_ring > 0)."""
+    return sum(bool(np.all(np.diff(np.asarray(curve, dtype=float)) > 0)) for curve in curves.values())
+
+
 def vctl_for(frequencies, target):
     """vctl at which a band's piecewise-linear tuning curve reaches target."""
     f = np.asarray(frequencies)
@@ -97,10 +102,13 @@ def main(argv=None):
     if sorted(bands) != list(range(32)):
         raise spice.SimulationError(f"band table has codes {sorted(bands)}")
     curves = {code: [bands[code][key] for key in ("low", "mid", "high")] for code in bands}
-    rising = sum(bool(np.all(np.diff(curve) > 0)) for curve in curves.values())
+    rising = rising_bands(curves)
     slopes = [(curve[2] - curve[0]) / (VCTL[2] - VCTL[0]) for curve in curves.values()]
     spans = [100 * (curve[2] - curve[0]) / curve[1] for curve in curves.values()]
     print(f"k_ring_positive_bands = {rising}")
+    if rising != len(curves):
+        # a band whose frequency falls with vctl turns every pump the wrong way
+        raise spice.SimulationError(f"K_ring is not positive in {len(curves) - rising} of {len(curves)} bands")
     print(f"k_ring_min_mhz_per_v = {min(slopes) / 1e6:.1f}")
     print(f"span_min_pct = {min(spans):.2f}")
     print(f"f_top_ghz = {max(curve[2] for curve in curves.values()) / 1e9:.4f}")

@@ -29,7 +29,11 @@ part that will cover it where none does yet.
        in both states; the kicks part of the ``blocks`` bench prints both stable
        zeros (tt, 75 ps: 79.2 degrees, beta 0.97, and 352.5 degrees, beta 0.04).
        At tt both loop runs lock and end at the same lock phase, in the strong
-       state (``make lock-plot``, schematic); WEAK_RESULT
+       state (``make lock-plot``, schematic); a run started at 1.8 degrees, near
+       the weak zero, also ends there, so at tt the loop holds one lock state
+       (``doc/failures/ring-lock-states.rst``). In ``signoff run`` the slow
+       run from 0.3 ring cycles does not lock within its 46 reference cycles
+       and the one from 0.8 does; the fast loop ran past its time-out.
    * - R2
      - fatal
      - With the response periodic in T/2, a pulse T/2 wide has no locking force,
@@ -59,8 +63,8 @@ part that will cover it where none does yet.
      - The V-to-I steers a fixed stage current from the cross-coupled pair to the
        switching pair as vctl rises, at constant swing.
      - Tuning in the ``blocks`` bench prints the sign of K_ring in every band and
-       fails its figure where one is not positive: 32 of 32 bands rise at tt,
-       slow and fast (schematic).
+       the bench fails at a corner where one is not positive: 32 of 32 bands
+       rise at tt, slow and fast (schematic, ``signoff run``).
    * - R5
      - serious
      - Coherent spur sources were added as if random; their amplitudes add, which
@@ -193,8 +197,9 @@ row of ``signoff/pending``.
      - The lock rows pass with tracking reversed or dead: tracking moves the
        free-running frequency about 10 ppm a reference cycle, so in the loop run
        it moves by well under the locking range and injection holds lock either
-       way. Holds for the loop bench as built: its 50 reference cycles move vctl
-       by about 2 mV, and its locked figure reads injection lock only.
+       way. Holds for the loop bench as built: its 46 reference cycles move vctl
+       by about 1 mV at tt (0.6127 to 0.6120 V), and its locked figure reads
+       injection lock only.
      - Start vctl off centre on each side in turn, and set locked only when the
        free-running error shrinks and the decisions then change sign. This needs
        hundreds of reference cycles, so it belongs in the settling run of the

@@ -187,3 +187,9 @@ def test_edge_runs_once_farther_out_when_the_first_unlocked_run_has_no_beat():
     assert beat == (2.3e9, 2.5e9)
     assert runs == 4
     assert (last_in, last_out) == (pytest.approx(0.01), pytest.approx(0.013))
+
+
+def test_rising_bands_counts_only_curves_that_rise_at_every_step():
+    curves = {0: [2.0e9, 2.2e9, 2.4e9], 1: [2.0e9, 2.2e9, 2.1e9], 2: [2.4e9, 2.2e9, 2.0e9], 3: [2.1e9, 2.1e9, 2.2e9]}
+    assert blocks.rising_bands(curves) == 1
+    assert blocks.rising_bands({0: [1.0, 2.0, 3.0], 1: [1.5, 2.5, 3.5]}) == 2

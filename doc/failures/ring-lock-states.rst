@@ -21,4 +21,12 @@ At tt that did not happen (``make lock-plot``, schematic, pw code 1). The loop
 bench reads the ring's phase at inj_p's rising crossing, counted from s0's last
 rising crossing: the runs started at 84.6 and 296.4 degrees and both ended at
 289.5 degrees, settled within about six reference cycles, as only the strong
-state's beta near 1 allows. WEAK_NOTE
+state's beta near 1 allows. Two more runs, with preset errors of 0.04 and 0.54
+ring cycles (``python -m benches.loop --corner tt --band 7 --vctl 0.6127 --shift
+0.04``, 46 reference cycles), started at 1.8 degrees, near where the kicks put
+the weak zero, and at 289.6 degrees; both ended at 289.5 to 289.6 degrees and
+locked. At tt with pw code 1 the loop therefore holds one lock state only: a ring
+started in the weak state leaves it for the strong one within the run. In ``signoff run`` at slow
+the run from 0.3 ring cycles was still drifting (0.25 ring cycles over the judged
+40) and the one from 0.8 locked at 272.3 degrees; at fast the loop bench ran
+past its 110-minute time-out.

@@ -46,6 +46,8 @@ were made with the blocks as committed here. The sign-off benches (`blocks`,
 | phase drift over the last 40 reference cycles, a / b | -0.0012 / -0.0014 ring cycles | `make lock-plot` | schematic |
 | power, both supplies, locked, eight phase buffers on, a / b | 33.58 / 33.58 mW | `make lock-plot` | schematic |
 | vctl at start and end of the run, a / b | 0.6127 to 0.6118 V / 0.6127 to 0.6117 V | `make lock-plot` | schematic |
+| lock phase, s0 at inj_p's rising crossing, a / b | 289.5 / 289.5 degrees (one lock state) | `make lock-plot` | schematic |
+| loop started near the kicks' weak zero (preset 0.04 ring cycles, start 1.8 degrees) and at 0.54 | locked / locked, both end at 289.6 / 289.5 degrees | `python -m benches.loop --corner tt --band 7 --vctl 0.6127 --shift 0.04` (46 reference cycles) | schematic |
 | bands with K_ring > 0 | 32 of 32 | `blocks` bench at tt | schematic |
 | band table, vctl 0.3 to 0.9 V | 1.2348 to 3.2011 GHz | `make tuning-plot` and `blocks` bench | schematic |
 | narrowest band span; smallest K_ring | 16.42%; 467.2 MHz/V | `blocks` bench at tt | schematic |
@@ -54,8 +56,8 @@ were made with the blocks as committed here. The sign-off benches (`blocks`,
 | ring power (four stages and V-to-I); dummy loads | 11.93 mW; 1.28 mW | `make tuning-plot` | schematic |
 | kicks, band 7: c_max / c_min at 53.5, 75.1 and 104 ps pulses | +47.8 / -82.5, +55.6 / -114.0, +52.3 / -175.0 degrees | `blocks` bench at tt | schematic |
 | kicks at 75 ps: stable zeros (beta) | 79.2 degrees (0.97) and 352.5 degrees (0.04) | `blocks` bench at tt | schematic |
-| locking range by bisection, + / - | LOCK_BISECT | `blocks` bench at tt | schematic |
-| locking range from the beat extremes of one unlocked run, + / - | LOCK_BEAT | `blocks` bench at tt | schematic |
+| locking range by bisection, + / - | +2.24% (locked at 2.01, not at 2.47) / -2.28% (1.98, 2.57) | `blocks` bench at tt in `signoff run` | schematic |
+| beat extremes of one unlocked run 2.47% above f0, as f_max / f0 - 1 and 1 - f_min / f0 | -0.56% / +0.91%: the reference-cycle means stay below f0, so this method does not measure the range here (pending) | `blocks` bench at tt in `signoff run` | schematic |
 | vcc ramp with enable low: worst lv device; worst npn13G2 Vce | 1.200 V; 0.568 V | `blocks` bench at tt | schematic |
 | running: worst lv device (inj_n); band switch | 1.264 V; 1.249 V (over 1.2 V, pending) | `blocks` bench at tt | schematic |
 | injection pulse width, pw codes 0 to 3 | 57.5, 81.7, 104.7, 122.7 ps | `python -m benches.refbuf --corner tt` | schematic |
@@ -67,11 +69,14 @@ were made with the blocks as committed here. The sign-off benches (`blocks`,
 | bias lines; settling after enable; power | 50.02 uA; 138.9 ns; 0.67 mW | `python -m benches.bias --corner tt` | schematic |
 | phase buffer at 2.4 GHz: delay, duty cycle, power | 269.5 ps, 50.08%, 1.52 mW | `python -m benches.phbuf --corner tt` | schematic |
 
-The loop runs show lock by injection; in 50 reference cycles the tracking loop
-moves vctl by only a few millivolts, so they do not show that tracking centres the
-free-running frequency (see `signoff/pending`, `tracking_direction`). The
-model's figures (jitter, lock time, edge settling, model agreement) are not made
-yet and stay pending.
+`make lock-plot` runs the loop bench for 50 reference cycles (339 ns); the sign-off
+`loop` bench runs 46 (312 ns); both judge the last 40. The `blocks` bench rows come
+from `python -m benches.blocks --corner tt`, whose tuning, kicks and ramp parts
+sign-off runs unchanged. The loop runs show lock by injection; in 50 reference
+cycles the tracking loop moves vctl by about 1 mV, so they do not show that
+tracking centres the free-running frequency (see `signoff/pending`,
+`tracking_direction`). The model's figures (jitter, lock time, edge settling,
+model agreement) are not made yet and stay pending.
 
 ## Commands
 
@@ -105,7 +110,7 @@ project's 8-core machine with other runs beside them:
 | `make lock-plot`, loop at tt, state a, 339 ns (50 reference cycles) | 3844 s |
 | `make lock-plot`, loop at tt, state b, 339 ns | 3875 s |
 | `make tuning-plot`, 32 bands at tt | 1694 s |
-| `blocks` bench at tt | BLOCKS_CPU |
+| `blocks` bench at tt, in `signoff run` beside the other benches | 6082 s |
 
 The whole transistor loop costs about 11 s of CPU a simulated nanosecond, one
 thread, 8 ps steps (50 a ring cycle). Its two runs at one corner take about 128
@@ -115,7 +120,9 @@ two-run scheme (a settling run on behavioural oscillator and dividers, then ten
 reference cycles on transistors started in lock) is therefore the next step; it
 is not built, and `signoff/pending` lists it. `signoff run` runs every bench at
 every corner side by side, so the whole check takes about as long as its longest
-run, the loop at one corner: CI_WALL.
+run, the loop at one corner. The clean-clone run of `.ci/run` took 111 minutes;
+the loop at fast was stopped there by its 110-minute time-out, a failure that
+`signoff/pending` lists.
 
 ## Layout of the repository
 
