@@ -75,7 +75,7 @@ def injected(setup, folder, f0, offset):
 
 
 def edge(job):
-    """One edge: (side, last locked, first unlocked, runs, beat extremes of the first unlocked run).
+    """One edge: (side, last locked, first unlocked, runs, beat extremes, offset of the beat run).
 
     `run` is the injected run, given so that tests can stand in for the simulator."""
     setup, folder, f0, side, estimate, steps, run = job
@@ -95,13 +95,14 @@ def edge(job):
     inside, outside = offsets[first - 1], offsets[first]
     if not judge(inside):
         raise NoAnswer(f"unlocked at {100 * inside:.3f}% from f0, inside the kicks' estimate")
-    beat = verdicts[outside][1]
+    beat, beat_offset = verdicts[outside][1], outside
     if side > 0 and beat is None:
         # just outside the edge a beat outlasts the run: one run farther out for the beat
-        beat = run(setup, Path(folder) / "beat", f0, outside * SEARCH_STEP)[1]
+        beat_offset = outside * SEARCH_STEP
+        beat = run(setup, Path(folder) / "beat", f0, beat_offset)[1]
         count[0] += 1
     last_in, last_out = measure.bisect(judge, inside, outside, steps)
-    return side, last_in, last_out, count[0], beat
+    return side, last_in, last_out, count[0], beat, beat_offset
 
 
 def main(argv=None):
@@ -138,22 +139,22 @@ def main(argv=None):
         edges = {side: found for side, *found in pool.map(edge, jobs)}
 
     for side, name in ((1, "plus"), (-1, "minus")):
-        last_in, last_out, runs, _ = edges[side]
+        last_in, last_out, runs, _, _ = edges[side]
         print(f"lock_{name}_pct = {100 * (last_in + last_out) / 2:.3f}")
         print(f"lock_{name}_inside_pct = {100 * last_in:.3f}")
         print(f"lock_{name}_outside_pct = {100 * last_out:.3f}")
         print(f"lock_{name}_runs = {runs}")
-    beat = edges[1][3]
+    beat, beat_offset = edges[1][3], edges[1][4]
     if beat is None:
         raise NoAnswer("no unlocked run above the upper edge gives a whole beat")
     f_min, f_max = beat
     beat_plus, beat_minus = f_max / f0 - 1, 1 - f_min / f0
-    print(f"lock_beat_offset_pct = {100 * edges[1][1]:.3f}")
+    print(f"lock_beat_offset_pct = {100 * beat_offset:.3f}")
     print(f"lock_beat_plus_pct = {100 * beat_plus:.3f}")
     print(f"lock_beat_minus_pct = {100 * beat_minus:.3f}")
     gaps = []
     for side, estimate in ((1, beat_plus), (-1, beat_minus)):
-        last_in, last_out, _, _ = edges[side]
+        last_in, last_out, _, _, _ = edges[side]
         bisected = (last_in + last_out) / 2
         gaps.append(100 * abs(estimate - bisected) / bisected)
     print(f"lock_method_gap_pct = {max(gaps):.2f}")

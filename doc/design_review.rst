@@ -99,7 +99,8 @@ part that will cover it where none does yet.
        the kit's safe-operating-area checks on and fails on any "has exceeded" or
        "Warning from checkvalid" line. With enable low the ramp keeps every lv
        device at or under vdd and every npn13G2 under 0.57 V Vce at tt
-       (schematic); running, some lv devices exceed the domain (pending).
+       (schematic, ``blocks`` bench); running, some lv devices exceed the
+       domain (pending).
    * - R9
      - serious
      - The band plan assumed a 20% spread, but rppd and cap_cmim alone move the
@@ -198,8 +199,9 @@ row of ``signoff/pending``.
        free-running frequency about 10 ppm a reference cycle, so in the loop run
        it moves by well under the locking range and injection holds lock either
        way. Holds for the loop bench as built: its 46 reference cycles move vctl
-       by about 1 mV at tt (0.6127 to 0.6120 V), and its locked figure reads
-       injection lock only.
+       by about 1 mV at tt (0.6127 to 0.6120 V; schematic, ``python -m
+       benches.loop --corner tt --band 7 --vctl 0.6127 --shift 0.04``), and its
+       locked figure reads injection lock only.
      - Start vctl off centre on each side in turn, and set locked only when the
        free-running error shrinks and the decisions then change sign. This needs
        hundreds of reference cycles, so it belongs in the settling run of the

@@ -137,8 +137,9 @@ def test_edge_searches_outwards_then_bisects_on_the_lower_side():
 
     run, calls = edge_run(0.025)
     job = (None, "unused", 2.4e9, -1, 0.01, 2, run)
-    side, last_in, last_out, runs, beat = ring_lock.edge(job)
+    side, last_in, last_out, runs, beat, beat_offset = ring_lock.edge(job)
     assert side == -1
+    assert beat_offset == pytest.approx(0.0256)
     # 1%, 1.6%, 2.56% searched, then 2.08% and 2.32% bisected, every offset negative
     assert calls == [-0.01, -0.016, -0.0256, -0.0208, -0.0232]
     assert last_in == pytest.approx(0.0232) and last_out == pytest.approx(0.0256)
@@ -150,7 +151,7 @@ def test_edge_tries_below_the_estimate_when_the_estimate_is_outside():
     from benches import ring_lock
 
     run, calls = edge_run(0.008)
-    side, last_in, last_out, runs, _ = ring_lock.edge((None, "unused", 2.4e9, 1, 0.01, 1, run))
+    side, last_in, last_out, runs, _, _ = ring_lock.edge((None, "unused", 2.4e9, 1, 0.01, 1, run))
     assert calls == [0.01, 0.00625, 0.008125]
     assert (last_in, last_out) == (pytest.approx(0.00625), pytest.approx(0.008125))
 
@@ -182,9 +183,11 @@ def test_edge_runs_once_farther_out_when_the_first_unlocked_run_has_no_beat():
             return True, None
         return False, ((2.3e9, 2.5e9) if abs(offset) > 0.02 else None)
 
-    side, last_in, last_out, runs, beat = ring_lock.edge((None, "unused", 2.4e9, 1, 0.01, 1, run))
+    side, last_in, last_out, runs, beat, beat_offset = ring_lock.edge((None, "unused", 2.4e9, 1, 0.01, 1, run))
     assert calls == [0.01, 0.016, 0.0256, 0.013]
     assert beat == (2.3e9, 2.5e9)
+    # the beat came from the run 1.6 times beyond the first unlocked one, not from the bisection
+    assert beat_offset == pytest.approx(0.0256)
     assert runs == 4
     assert (last_in, last_out) == (pytest.approx(0.01), pytest.approx(0.013))
 
@@ -193,3 +196,29 @@ def test_rising_bands_counts_only_curves_that_rise_at_every_step():
     curves = {0: [2.0e9, 2.2e9, 2.4e9], 1: [2.0e9, 2.2e9, 2.1e9], 2: [2.4e9, 2.2e9, 2.0e9], 3: [2.1e9, 2.1e9, 2.2e9]}
     assert blocks.rising_bands(curves) == 1
     assert blocks.rising_bands({0: [1.0, 2.0, 3.0], 1: [1.5, 2.5, 3.5]}) == 2
+
+
+def stand_in_injected(setup, folder, f0, offset):
+    """Locked from -2% to +1.23%; only a run far above the upper edge shows a whole beat."""
+    if -0.02 < offset < 0.0123:
+        return True, None
+    return False, ((2.376e9, 2.424e9) if offset > 0.02 else None)
+
+
+def test_ring_lock_prints_both_edges_the_beat_run_and_the_gap(monkeypatch, tmp_path, capsys):
+    from benches import ring_lock
+
+    monkeypatch.setattr(ring_lock, "free_running", lambda setup, folder: 2.4e9)
+    monkeypatch.setattr(ring_lock, "injected", stand_in_injected)
+    assert ring_lock.main(["--corner", "tt", "--band", "7", "--vctl", "0.6", "--kring", "8e8",
+                           "--plus", "0.01", "--minus", "0.01", "--folder", str(tmp_path)]) == 0
+    found = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()}
+    assert found["lock_plus_inside_pct"] == pytest.approx(1.0)
+    assert found["lock_plus_outside_pct"] == pytest.approx(1.3)
+    assert found["lock_minus_inside_pct"] == pytest.approx(1.6)
+    assert found["lock_minus_outside_pct"] == pytest.approx(2.08)
+    assert found["lock_beat_offset_pct"] == pytest.approx(2.56)
+    assert found["lock_beat_plus_pct"] == pytest.approx(1.0)
+    assert found["lock_beat_minus_pct"] == pytest.approx(1.0)
+    # plus bisected to 1.15%, minus to 1.84%: the beat's 1% is 45.7% off the minus edge
+    assert found["lock_method_gap_pct"] == pytest.approx(100 * (1.84 - 1.0) / 1.84, abs=0.01)
