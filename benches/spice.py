@@ -183,6 +183,12 @@ def read_table(path):
     data = np.loadtxt(lines[1:], ndmin=2)
     if data.shape[1] != len(names):
         raise SimulationError(f"{path}: {len(names)} names for {data.shape[1]} columns")
+    if names[0] == "time" and data.shape[0] > 1:
+        # ngspice can write a time point twice (seen at the stop time); the later row stands
+        step = np.diff(data[:, 0])
+        if np.any(step < 0):
+            raise SimulationError(f"{path}: time runs backwards")
+        data = data[np.append(step > 0, True)]
     return {key: data[:, index] for index, key in enumerate(names)}
 
 

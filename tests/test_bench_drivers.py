@@ -222,3 +222,24 @@ def test_ring_lock_prints_both_edges_the_beat_run_and_the_gap(monkeypatch, tmp_p
     assert found["lock_beat_minus_pct"] == pytest.approx(1.0)
     # plus bisected to 1.15%, minus to 1.84%: the beat's 1% is 45.7% off the minus edge
     assert found["lock_method_gap_pct"] == pytest.approx(100 * (1.84 - 1.0) / 1.84, abs=0.01)
+
+
+def test_read_table_keeps_the_later_of_two_rows_at_one_time(tmp_path):
+    from benches import spice
+
+    path = tmp_path / "run.dat"
+    path.write_text("time s0\n0 0.0\n1e-12 0.5\n2e-12 0.25\n2e-12 0.75\n")
+    table = spice.read_table(path)
+    assert list(table["time"]) == [0.0, 1e-12, 2e-12]
+    assert list(table["s0"]) == [0.0, 0.5, 0.75]
+
+
+def test_read_table_refuses_time_that_runs_backwards_or_a_missing_file(tmp_path):
+    from benches import spice
+
+    path = tmp_path / "run.dat"
+    path.write_text("time s0\n0 0.0\n2e-12 0.5\n1e-12 0.25\n")
+    with pytest.raises(SimulationError):
+        spice.read_table(path)
+    with pytest.raises(SimulationError):
+        spice.read_table(tmp_path / "absent.dat")
