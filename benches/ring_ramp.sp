@@ -1,4 +1,4 @@
-* ring_ramp: vcc ramp with the bias off, then the ring running with injection
+* ring_ramp: vcc ramp with the bias cell off, then the ring running with injection
 .include header.spice
 .include cells.spice
 
@@ -11,15 +11,9 @@
 vcc vcc 0 pwl(0 0 {ramp} {vcc})
 vdd vdd 0 {vdd}
 
-* bias lines off during the ramp, one unit each in the running check
-iring vcc ibias_ring pwl(0 0 1 0)
-XMring ibias_ring ibias_ring 0 0 sg13_hv_nmos w=5u l=1u ng=1
-ibuf vcc ibias_buf pwl(0 0 1 0)
-XMbuf ibias_buf ibias_buf 0 0 sg13_hv_nmos w=5u l=1u ng=1
-ismp vcc ibias_smp pwl(0 0 1 0)
-XMsmp ibias_smp ibias_smp 0 0 sg13_hv_nmos w=5u l=1u ng=1
-idiv vcc ibias_div pwl(0 0 1 0)
-XMdiv ibias_div ibias_div 0 0 sg13_hv_nmos w=5u l=1u ng=1
+* bias cell, enable low during the ramp and high in the running check
+ven en 0 pwl(0 0 1 0)
+xbias en ibias_ring ibias_div ibias_buf ibias_smp icp_ref vmid vcc vdd 0 bias
 
 * control inputs, band bits 4, 2 and 0 on
 .param bit4={floor(band/16)}
@@ -74,6 +68,7 @@ XMp ep bias gnd gnd sg13_hv_nmos w=5u l=1u ng=1
 XMn en bias gnd gnd sg13_hv_nmos w=5u l=1u ng=1
 .ends bench_tap
 
+.option noopiter
 .tran 20p {stop} 0 1n
 
 * The running check starts from its own operating point with vcc up, the bias on
@@ -87,10 +82,7 @@ wrdata ring_ramp.dat all
 let supply = v(vcc)[length(v(vcc)) - 1]
 let logic = v(vdd)[0]
 alter @vcc[pwl] = [ 0 $&supply 1 $&supply ]
-alter @iring[pwl] = [ 0 50u 1 50u ]
-alter @ibuf[pwl] = [ 0 50u 1 50u ]
-alter @ismp[pwl] = [ 0 50u 1 50u ]
-alter @idiv[pwl] = [ 0 50u 1 50u ]
+alter @ven[pwl] = [ 0 $&logic 1 $&logic ]
 alter @vpulse_p[pulse] = [ $&logic 0 1n 30p 30p 45p 6.667n ]
 alter @vpulse_n[pulse] = [ 0 $&logic 1n 30p 30p 45p 6.667n ]
 tran 8p 16n 0 8p

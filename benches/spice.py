@@ -28,8 +28,27 @@ LEVEL = {"typ": "typ", "wcs": "wcs", "bcs": "bcs"}
 MOS = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "sf", "fs": "fs"}
 
 
+# A zero pivot in the operating point's first Newton pass or inside its gmin
+# stepping is noted and then solved by the stepping itself; such a warning is
+# excused only when a completed gmin stepping follows it in the log.
+RECOVERED = re.compile(r"gmin stepping completed", re.IGNORECASE)
+
+
 class SimulationError(RuntimeError):
     pass
+
+
+def failures(log):
+    """Lines of an ngspice log that void the run."""
+    lines = log.splitlines()
+    bad = []
+    for k, line in enumerate(lines):
+        if not FAILURE.search(line):
+            continue
+        if "singular matrix" in line.lower() and any(RECOVERED.search(later) for later in lines[k + 1:]):
+            continue
+        bad.append(line)
+    return bad
 
 
 def corners():
@@ -164,7 +183,7 @@ def run(deck, folder, params=None, corner=None, timeout=None, name="deck"):
         except subprocess.TimeoutExpired as exc:
             raise SimulationError(f"{path}: ngspice timed out") from exc
     text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines() if FAILURE.search(line)]
+    bad = failures(text)
     if result.returncode != 0 or bad:
         detail = "; ".join(bad[:5]) or f"exit {result.returncode}"
         raise SimulationError(f"{path}: {detail}")

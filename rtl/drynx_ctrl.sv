@@ -1,0 +1,713 @@
+// Drynx start-up sequencer, band search, lock detection and register block.
+//
+// The sequencer runs on clk75 and walks OFF, BIAS, BAND, ACQ, TRACK and LOCK, falling
+// back through LOL to a new band search or ending in FAIL. A ref_clk front end takes
+// every sampler decision and polarity bit and hands them to clk75 in pairs, a Gray
+// counter on div_clk is read over windows of 128 reference cycles, and a watchdog on
+// div_clk forces the sequencer back to BAND when the reference (and so clk75) stops.
+
+module drynx_ctrl (
+    input  logic        rst_n,
+    input  logic        clk75,
+    input  logic        ref_clk,
+    input  logic        div_clk,
+
+    input  logic        early_level,
+    input  logic        polarity,
+    input  logic [2:0]  cmos_probe,
+
+    input  logic [5:0]  addr,
+    input  logic [15:0] wdata,
+    input  logic        we,
+    output logic [15:0] rdata,
+
+    output logic        bias_en,
+    output logic [4:0]  band,
+    output logic        sel34,
+    output logic        preset,
+    output logic        pfd_en,
+    output logic        inj_en,
+    output logic        trk_en,
+    output logic        trk_coarse,
+    output logic [3:0]  coarse_steps,
+    output logic        buf_en,
+    output logic [1:0]  pw,
+    output logic [6:0]  dly,
+    output logic        lock,
+    output logic        lol,
+    output logic        cal_fail
+);
+
+    // sequencing constants
+    localparam int IGNORE_CYCLES = 16;
+    localparam int COARSE_RUN = 64;
+    localparam int LOCK_WINDOW = 64;
+    localparam int LOCK_SIGN_CHANGES = 4;
+    localparam int POLARITY_STABLE = 256;
+    localparam int TRACK_TIMEOUT = 512;
+    localparam int SAME_SIGN_LIMIT = 512;
+    localparam int COUNT_CYCLES = 128;
+    localparam int LOL_RETRIES = 2;
+    localparam int COARSE_STEPS = 8;
+    localparam int BIAS_CYCLES_75 = 75;
+
+    localparam int WINDOW_75 = COUNT_CYCLES / 2;
+    localparam int BAND_SETTLE_75 = 15;
+    // The search fails when the closest band counts more than 3 (2.3%) from the target.
+    // A target between two bands lies within half a band step (1.6%) of one of them, so
+    // only a target beyond an edge band can fail, and one just past it still passes.
+    localparam int BAND_TOLERANCE = 3;
+    localparam int ACQ_WINDOWS = 16;
+    localparam int WATCHDOG_CYCLES = 16;
+    localparam int RUN_MAX = 1023;
+
+    // register map
+    localparam logic [5:0] ADDR_CONTROL = 6'h00;
+    localparam logic [5:0] ADDR_PUMP    = 6'h01;
+    localparam logic [5:0] ADDR_STATUS  = 6'h02;
+    localparam logic [5:0] ADDR_COUNT   = 6'h03;
+    localparam logic [5:0] ADDR_EARLY   = 6'h04;
+    localparam logic [5:0] ADDR_LATE    = 6'h05;
+    localparam logic [5:0] ADDR_TABLE   = 6'h10;
+
+    typedef enum logic [2:0] {
+        OFF   = 3'd0,
+        BIAS  = 3'd1,
+        BAND  = 3'd2,
+        ACQ   = 3'd3,
+        TRACK = 3'd4,
+        LOCK  = 3'd5,
+        LOL   = 3'd6,
+        FAIL  = 3'd7
+    } state_t;
+
+    // reset release per clock
+    logic [1:0] rst75_sync, rstref_sync, rstdiv_sync;
+    logic rst75_n, rstref_n, rstdiv_n;
+
+    always_ff @(posedge clk75 or negedge rst_n)
+        if (!rst_n) rst75_sync <= 2'b00;
+        else        rst75_sync <= {rst75_sync[0], 1'b1};
+
+    always_ff @(posedge ref_clk or negedge rst_n)
+        if (!rst_n) rstref_sync <= 2'b00;
+        else        rstref_sync <= {rstref_sync[0], 1'b1};
+
+    always_ff @(posedge div_clk or negedge rst_n)
+        if (!rst_n) rstdiv_sync <= 2'b00;
+        else        rstdiv_sync <= {rstdiv_sync[0], 1'b1};
+
+    assign rst75_n  = rst75_sync[1];
+    assign rstref_n = rstref_sync[1];
+    assign rstdiv_n = rstdiv_sync[1];
+
+    // ref_clk front end
+    //
+    // Each rising ref_clk edge takes the decision and polarity of the previous pulse, about
+    // 6 ns after its samp_clk. The levels change again only after the next samp_clk, so
+    // the hold margin at this edge is the pulse delay plus dly (about 50 to 300 ps), which
+    // the flow must keep against the refbuf's skew. clk75 is sampled at the falling
+    // ref_clk edge, half a period from its own edges, to find the ref_clk edges on which
+    // clk75 falls. The pairs are launched only on those edges and are captured by clk75
+    // one reference period later, so that crossing has a whole ref_clk period of setup
+    // and of hold against the skew between the two clocks.
+    logic       clk75_high;
+    logic       early_held, polarity_held;
+    logic [1:0] early_pair, polarity_pair;
+    logic [2:0] probe_held;
+
+    always_ff @(negedge ref_clk or negedge rstref_n)
+        if (!rstref_n) clk75_high <= 1'b0;
+        else           clk75_high <= clk75;
+
+    always_ff @(posedge ref_clk or negedge rstref_n)
+        if (!rstref_n) begin
+            early_held    <= 1'b0;
+            polarity_held <= 1'b0;
+            early_pair    <= 2'b00;
+            polarity_pair <= 2'b00;
+            probe_held    <= 3'd0;
+        end else begin
+            early_held    <= early_level;
+            polarity_held <= polarity;
+            if (clk75_high) begin
+                early_pair    <= {early_held, early_level};
+                polarity_pair <= {polarity_held, polarity};
+                probe_held    <= cmos_probe;
+            end
+        end
+
+    // div_clk counter and watchdog
+    logic [9:0] div_binary, div_gray;
+    logic [2:0] toggle_sync;
+    logic [1:0] armed_sync;
+    logic [4:0] quiet_cycles;
+    logic       ref_lost;
+    logic       clk75_toggle, armed;
+    logic       running;
+
+    always_ff @(posedge div_clk or negedge rstdiv_n)
+        if (!rstdiv_n) begin
+            div_binary   <= 10'd0;
+            div_gray     <= 10'd0;
+            toggle_sync  <= 3'b000;
+            armed_sync   <= 2'b00;
+            quiet_cycles <= 5'd0;
+            ref_lost     <= 1'b0;
+        end else begin
+            div_binary  <= div_binary + 10'd1;
+            div_gray    <= (div_binary + 10'd1) ^ ((div_binary + 10'd1) >> 1);
+            toggle_sync <= {toggle_sync[1:0], clk75_toggle};
+            armed_sync  <= {armed_sync[0], armed};
+            if (toggle_sync[2] != toggle_sync[1])
+                quiet_cycles <= 5'd0;
+            else if (quiet_cycles != 5'(WATCHDOG_CYCLES))
+                quiet_cycles <= quiet_cycles + 5'd1;
+            ref_lost <= armed_sync[1] && quiet_cycles == 5'(WATCHDOG_CYCLES)
+                        && toggle_sync[2] == toggle_sync[1];
+        end
+
+    // Watchdog hold: ref_lost acts at once on the outputs, with clk75 stopped, and is
+    // released to the sequencer through two clk75 stages when the reference returns.
+    logic [1:0] lost_sync;
+    logic       watchdog_hold, watchdog_75;
+
+    always_ff @(posedge clk75 or negedge rst75_n)
+        if (!rst75_n) lost_sync <= 2'b00;
+        else          lost_sync <= {lost_sync[0], ref_lost};
+
+    assign watchdog_hold = ref_lost | lost_sync[0] | lost_sync[1];
+    assign watchdog_75   = lost_sync[1];
+
+    // register block
+    logic        enable, mode_2g4, buf_enable, band_override;
+    logic [4:0]  band_value;
+    logic [3:0]  coarse_setting;
+    logic [8:0]  table_entry [16];
+    logic        lol_clear;
+    logic [2:0]  speed;
+
+    function automatic logic [8:0] table_default(input logic [3:0] index);
+        logic [1:0] code;
+        logic       mode;
+        logic [2:0] reading;
+        mode    = index[3];
+        reading = index[2:0];
+        // slower CMOS (a larger reading) widens every code, so it takes a smaller one
+        if (mode) code = (reading <= 3'd2) ? 2'd2 : (reading <= 3'd5) ? 2'd1 : 2'd0;
+        else      code = (reading <= 3'd2) ? 2'd3 : (reading <= 3'd5) ? 2'd2 : 2'd1;
+        return {code, 7'd64};
+    endfunction
+
+    always_ff @(posedge clk75 or negedge rst75_n)
+        if (!rst75_n) begin
+            enable         <= 1'b0;
+            mode_2g4       <= 1'b1;
+            buf_enable     <= 1'b1;
+            band_override  <= 1'b0;
+            band_value     <= 5'd0;
+            coarse_setting <= 4'(COARSE_STEPS);
+            lol_clear      <= 1'b0;
+            for (int i = 0; i < 16; i++) table_entry[i] <= table_default(4'(i));
+        end else begin
+            lol_clear <= 1'b0;
+            if (we) begin
+                case (addr)
+                    ADDR_CONTROL: begin
+                        enable        <= wdata[0];
+                        mode_2g4      <= wdata[1];
+                        buf_enable    <= wdata[2];
+                        band_override <= wdata[3];
+                        band_value    <= wdata[8:4];
+                    end
+                    ADDR_PUMP:   coarse_setting <= wdata[3:0];
+                    ADDR_STATUS: lol_clear      <= wdata[9];
+                    default:
+                        if (addr[5:4] == ADDR_TABLE[5:4])
+                            table_entry[addr[3:0]] <= {wdata[9:8], wdata[6:0]};
+                endcase
+            end
+        end
+
+    // count windows
+    //
+    // The Gray count crosses into clk75 through two stages, and its difference over
+    // WINDOW_75 clk75 cycles is the count of div_clk over 128 reference cycles.
+    logic [9:0] gray_meta, gray_sync, div_now, window_start, last_count;
+    logic [4:0] settle_left;
+    logic [5:0] window_left;
+    logic       counting, count_on, count_done;
+    logic       count_restart;
+    logic [4:0] restart_settle;
+
+    function automatic logic [9:0] gray_to_binary(input logic [9:0] gray);
+        logic [9:0] binary;
+        binary[9] = gray[9];
+        for (int i = 8; i >= 0; i--) binary[i] = binary[i + 1] ^ gray[i];
+        return binary;
+    endfunction
+
+    assign div_now = gray_to_binary(gray_sync);
+
+    always_ff @(posedge clk75 or negedge rst75_n)
+        if (!rst75_n) begin
+            gray_meta    <= 10'd0;
+            gray_sync    <= 10'd0;
+            window_start <= 10'd0;
+            last_count   <= 10'd0;
+            settle_left  <= 5'd0;
+            window_left  <= 6'd0;
+            counting     <= 1'b0;
+            count_done   <= 1'b0;
+        end else begin
+            gray_meta  <= div_gray;
+            gray_sync  <= gray_meta;
+            count_done <= 1'b0;
+            if (count_restart || !count_on) begin
+                settle_left <= restart_settle;
+                counting    <= 1'b0;
+            end else if (!counting) begin
+                if (settle_left != 5'd0)
+                    settle_left <= settle_left - 5'd1;
+                else begin
+                    counting     <= 1'b1;
+                    window_start <= div_now;
+                    window_left  <= 6'(WINDOW_75 - 1);
+                end
+            end else if (window_left == 6'd0) begin
+                count_done   <= 1'b1;
+                last_count   <= div_now - window_start;
+                window_start <= div_now;
+                window_left  <= 6'(WINDOW_75 - 1);
+            end else
+                window_left <= window_left - 6'd1;
+        end
+
+    // decision rules
+    //
+    // Two decisions arrive each clk75 cycle, the older first. A polarity change restarts
+    // the ignore window and the same-sign run. Only decisions outside the ignore window
+    // enter the run and the window of sign changes.
+    logic [4:0]             ignore_left;
+    logic                   polarity_known, polarity_last;
+    logic [8:0]             polarity_age;
+    logic                   decision_last;
+    logic [9:0]             run;
+    logic [LOCK_WINDOW-1:0] change_history;
+    logic [6:0]             change_count;
+    logic [1:0]             early_75, polarity_75;
+
+    logic [4:0]             ignore_next;
+    logic                   known_next, polarity_next;
+    logic [8:0]             age_next;
+    logic                   decision_next;
+    logic [9:0]             run_next;
+    logic [LOCK_WINDOW-1:0] history_next;
+    logic [6:0]             changes_next;
+    logic                   polarity_flip;
+    logic [1:0]             early_taken, late_taken;
+    logic [15:0]            early_total, late_total;
+
+    always @* begin : rules
+        logic [4:0]             ignore;
+        logic                   known, last_polarity, last_decision, flip;
+        logic [8:0]             age;
+        logic [9:0]             length;
+        logic [LOCK_WINDOW-1:0] history;
+        logic [6:0]             changes;
+
+        ignore        = ignore_left;
+        known         = polarity_known;
+        last_polarity = polarity_last;
+        age           = polarity_age;
+        last_decision = decision_last;
+        length        = run;
+        history       = change_history;
+        changes       = change_count;
+        flip          = 1'b0;
+        early_taken   = 2'd0;
+        late_taken    = 2'd0;
+        for (int i = 1; i >= 0; i--) begin
+            if (!known) begin
+                known         = 1'b1;
+                last_polarity = polarity_75[i];
+            end
+            if (polarity_75[i] != last_polarity) begin
+                last_polarity = polarity_75[i];
+                flip          = 1'b1;
+                age           = 9'd0;
+                ignore        = 5'(IGNORE_CYCLES);
+                length        = 10'd0;
+            end else begin
+                if (age != 9'(POLARITY_STABLE)) age = age + 9'd1;
+                if (ignore != 5'd0)
+                    ignore = ignore - 5'd1;
+                else begin
+                    if (length != 10'd0 && early_75[i] != last_decision) begin
+                        changes = changes + 7'd1 - 7'(history[LOCK_WINDOW-1]);
+                        history = {history[LOCK_WINDOW-2:0], 1'b1};
+                        length  = 10'd1;
+                    end else begin
+                        changes = changes - 7'(history[LOCK_WINDOW-1]);
+                        history = {history[LOCK_WINDOW-2:0], 1'b0};
+                        if (length != 10'(RUN_MAX)) length = length + 10'd1;
+                    end
+                    last_decision = early_75[i];
+                    if (early_75[i]) early_taken = early_taken + 2'd1;
+                    else             late_taken  = late_taken + 2'd1;
+                end
+            end
+        end
+
+        ignore_next   = ignore;
+        known_next    = known;
+        polarity_next = last_polarity;
+        age_next      = age;
+        decision_next = last_decision;
+        run_next      = length;
+        history_next  = history;
+        changes_next  = changes;
+        polarity_flip = flip;
+    end
+
+    // sequencer
+    state_t     state;
+    logic [6:0] bias_timer;
+    logic [2:0] search_step;
+    logic [4:0] search_result, candidate, best_band;
+    logic [9:0] best_diff;
+    logic [4:0] acq_windows;
+    logic [1:0] exact_run;
+    logic [9:0] track_cycles;
+    logic [1:0] retries;
+    logic       lock_flag, lol_flag, fail_flag, coarse_flag;
+    logic       rules_on;
+
+    logic [9:0] count_diff;
+    logic       count_near, count_high, better;
+    logic [4:0] final_band;
+    logic [9:0] final_diff;
+    logic       lock_ready, lock_lost;
+
+    assign count_high = last_count >= 10'(COUNT_CYCLES);
+    assign count_diff = count_high ? last_count - 10'(COUNT_CYCLES) : 10'(COUNT_CYCLES) - last_count;
+    assign count_near = count_diff <= 10'd1;
+    assign better     = count_diff < best_diff;
+    assign final_band = better ? band : best_band;
+    assign final_diff = better ? count_diff : best_diff;
+
+    assign lock_ready = changes_next >= 7'(LOCK_SIGN_CHANGES) && age_next == 9'(POLARITY_STABLE)
+                        && count_near && !polarity_flip;
+    assign lock_lost  = polarity_flip || run_next > 10'(SAME_SIGN_LIMIT)
+                        || (count_done && !count_restart && !count_near);
+
+    assign running  = state == BAND || state == ACQ || state == TRACK || state == LOCK || state == LOL;
+    assign count_on = state == BAND || state == ACQ || state == TRACK || state == LOCK;
+
+    // the watchdog is armed from a flop, since armed crosses into div_clk
+    always_ff @(posedge clk75 or negedge rst75_n)
+        if (!rst75_n) begin
+            clk75_toggle <= 1'b0;
+            armed        <= 1'b0;
+        end else begin
+            clk75_toggle <= ~clk75_toggle;
+            armed        <= running;
+        end
+
+    always_ff @(posedge clk75 or negedge rst75_n)
+        if (!rst75_n) begin
+            early_75    <= 2'b00;
+            polarity_75 <= 2'b00;
+        end else begin
+            early_75    <= early_pair;
+            polarity_75 <= polarity_pair;
+        end
+
+    always_ff @(posedge clk75 or negedge rst75_n)
+        if (!rst75_n) begin
+            state          <= OFF;
+            bias_timer     <= 7'd0;
+            band           <= 5'd0;
+            search_step    <= 3'd0;
+            search_result  <= 5'd0;
+            candidate      <= 5'd0;
+            best_band      <= 5'd0;
+            best_diff      <= 10'h3ff;
+            acq_windows    <= 5'd0;
+            exact_run      <= 2'd0;
+            track_cycles   <= 10'd0;
+            retries        <= 2'd0;
+            lock_flag      <= 1'b0;
+            lol_flag       <= 1'b0;
+            fail_flag      <= 1'b0;
+            coarse_flag    <= 1'b0;
+            rules_on       <= 1'b0;
+            speed          <= 3'd0;
+            count_restart  <= 1'b0;
+            restart_settle <= 5'd0;
+            ignore_left    <= 5'd0;
+            polarity_known <= 1'b0;
+            polarity_last  <= 1'b0;
+            polarity_age   <= 9'd0;
+            decision_last  <= 1'b0;
+            run            <= 10'd0;
+            change_history <= '0;
+            change_count   <= 7'd0;
+            early_total    <= 16'd0;
+            late_total     <= 16'd0;
+        end else begin
+            count_restart <= 1'b0;
+
+            // decision rules, on in TRACK and LOCK
+            if (rules_on) begin
+                ignore_left    <= ignore_next;
+                polarity_known <= known_next;
+                polarity_last  <= polarity_next;
+                polarity_age   <= age_next;
+                decision_last  <= decision_next;
+                run            <= run_next;
+                change_history <= history_next;
+                change_count   <= changes_next;
+                coarse_flag    <= run_next >= 10'(COARSE_RUN);
+                early_total    <= early_total + 16'(early_taken);
+                late_total     <= late_total + 16'(late_taken);
+            end else begin
+                ignore_left    <= 5'(IGNORE_CYCLES);
+                polarity_known <= 1'b0;
+                polarity_age   <= 9'd0;
+                run            <= 10'd0;
+                change_history <= '0;
+                change_count   <= 7'd0;
+                coarse_flag    <= 1'b0;
+            end
+
+            if (lol_clear) lol_flag <= 1'b0;
+
+            if (!enable) begin
+                state     <= OFF;
+                lock_flag <= 1'b0;
+                lol_flag  <= 1'b0;
+                fail_flag <= 1'b0;
+                rules_on  <= 1'b0;
+                retries   <= 2'd0;
+            end else if (watchdog_75 && running) begin
+                state         <= BAND;
+                lock_flag     <= 1'b0;
+                lol_flag      <= 1'b1;
+                rules_on      <= 1'b0;
+                search_step   <= 3'd0;
+                search_result <= 5'd0;
+                band          <= band_override ? band_value : 5'b10000;
+                count_restart  <= 1'b1;
+                restart_settle <= 5'(BAND_SETTLE_75);
+            end else begin
+                case (state)
+                    OFF: begin
+                        bias_timer <= 7'd0;
+                        band       <= band_override ? band_value : 5'b10000;
+                        state      <= BIAS;
+                    end
+
+                    BIAS: begin
+                        bias_timer <= bias_timer + 7'd1;
+                        if (bias_timer == 7'(BIAS_CYCLES_75 - 1)) begin
+                            speed         <= probe_held;
+                            state         <= BAND;
+                            search_step   <= 3'd0;
+                            search_result <= 5'd0;
+                            band          <= band_override ? band_value : 5'b10000;
+                            count_restart  <= 1'b1;
+                            restart_settle <= 5'(BAND_SETTLE_75);
+                        end
+                    end
+
+                    BAND: begin
+                        if (band_override) begin
+                            state          <= ACQ;
+                            band           <= band_value;
+                            acq_windows    <= 5'd0;
+                            exact_run      <= 2'd0;
+                            count_restart  <= 1'b1;
+                            restart_settle <= 5'(BAND_SETTLE_75);
+                        end else if (count_done && !count_restart) begin
+                            count_restart  <= 1'b1;
+                            restart_settle <= 5'(BAND_SETTLE_75);
+                            case (search_step)
+                                3'd0, 3'd1, 3'd2, 3'd3: begin
+                                    // A count at or above the target keeps the bit,
+                                    // since a higher band code is slower.
+                                    search_result <= count_high ? band : search_result;
+                                    band          <= (count_high ? band : search_result)
+                                                     | (5'b01000 >> search_step);
+                                    search_step   <= search_step + 3'd1;
+                                end
+                                3'd4: begin
+                                    candidate <= count_high ? band : search_result;
+                                    best_diff <= 10'h3ff;
+                                    if ((count_high ? band : search_result) != 5'd0) begin
+                                        band        <= (count_high ? band : search_result) - 5'd1;
+                                        search_step <= 3'd5;
+                                    end else begin
+                                        band        <= 5'd0;
+                                        search_step <= 3'd6;
+                                    end
+                                end
+                                3'd5: begin
+                                    best_band   <= final_band;
+                                    best_diff   <= final_diff;
+                                    band        <= candidate;
+                                    search_step <= 3'd6;
+                                end
+                                3'd6: begin
+                                    best_band <= final_band;
+                                    best_diff <= final_diff;
+                                    if (candidate != 5'd31) begin
+                                        band        <= candidate + 5'd1;
+                                        search_step <= 3'd7;
+                                    end else if (final_diff <= 10'(BAND_TOLERANCE)) begin
+                                        band           <= final_band;
+                                        state          <= ACQ;
+                                        acq_windows    <= 5'd0;
+                                        exact_run      <= 2'd0;
+                                        restart_settle <= 5'd0;
+                                    end else
+                                        state <= FAIL;
+                                end
+                                default: begin
+                                    best_band <= final_band;
+                                    best_diff <= final_diff;
+                                    if (final_diff <= 10'(BAND_TOLERANCE)) begin
+                                        band           <= final_band;
+                                        state          <= ACQ;
+                                        acq_windows    <= 5'd0;
+                                        exact_run      <= 2'd0;
+                                        restart_settle <= 5'd0;
+                                    end else
+                                        state <= FAIL;
+                                end
+                            endcase
+                        end
+                    end
+
+                    ACQ: begin
+                        if (count_done && !count_restart) begin
+                            acq_windows <= acq_windows + 5'd1;
+                            if (last_count == 10'(COUNT_CYCLES) && exact_run == 2'd1) begin
+                                state        <= TRACK;
+                                rules_on     <= 1'b1;
+                                track_cycles <= 10'd0;
+                            end else begin
+                                exact_run <= last_count == 10'(COUNT_CYCLES) ? 2'd1 : 2'd0;
+                                if (acq_windows >= 5'(ACQ_WINDOWS - 1)) state <= FAIL;
+                            end
+                        end
+                    end
+
+                    TRACK: begin
+                        track_cycles <= track_cycles + 10'd2;
+                        if (lock_ready) begin
+                            state     <= LOCK;
+                            lock_flag <= 1'b1;
+                            retries   <= 2'd0;
+                        end else if (track_cycles >= 10'(TRACK_TIMEOUT - 2))
+                            state <= LOL;
+                    end
+
+                    LOCK: begin
+                        if (count_done) speed <= probe_held;
+                        if (lock_lost) begin
+                            state     <= LOL;
+                            lock_flag <= 1'b0;
+                        end
+                    end
+
+                    LOL: begin
+                        lol_flag <= 1'b1;
+                        rules_on <= 1'b0;
+                        if (retries == 2'(LOL_RETRIES))
+                            state <= FAIL;
+                        else begin
+                            retries       <= retries + 2'd1;
+                            state         <= BAND;
+                            search_step   <= 3'd0;
+                            search_result <= 5'd0;
+                            band          <= band_override ? band_value : 5'b10000;
+                            count_restart  <= 1'b1;
+                            restart_settle <= 5'(BAND_SETTLE_75);
+                        end
+                    end
+
+                    default: begin
+                        fail_flag <= 1'b1;
+                        rules_on  <= 1'b0;
+                    end
+                endcase
+            end
+        end
+
+    // outputs
+    //
+    // Every control is a decoded flop. The watchdog hold then forces the BAND values
+    // through one gate each, since clk75 is not running when it acts.
+    logic [2:0] state_shown;
+    logic       bias_q, preset_q, pfd_q, inj_q, trk_q, buf_q, sel34_q;
+    logic [1:0] pw_q;
+    logic [6:0] dly_q;
+    logic [3:0] coarse_steps_q;
+
+    always_ff @(posedge clk75 or negedge rst75_n)
+        if (!rst75_n) begin
+            bias_q         <= 1'b0;
+            preset_q       <= 1'b0;
+            pfd_q          <= 1'b0;
+            inj_q          <= 1'b0;
+            trk_q          <= 1'b0;
+            buf_q          <= 1'b0;
+            sel34_q        <= 1'b0;
+            pw_q           <= 2'd0;
+            dly_q          <= 7'd0;
+            coarse_steps_q <= 4'd0;
+            rdata          <= 16'd0;
+        end else begin
+            bias_q         <= state != OFF;
+            preset_q       <= state == BIAS || state == BAND || state == LOL || state == FAIL;
+            pfd_q          <= state == ACQ;
+            inj_q          <= state == TRACK || state == LOCK;
+            trk_q          <= state == TRACK || state == LOCK;
+            buf_q          <= buf_enable && (state == TRACK || state == LOCK);
+            sel34_q        <= mode_2g4;
+            {pw_q, dly_q}  <= table_entry[{mode_2g4, speed}];
+            coarse_steps_q <= coarse_setting;
+            case (addr)
+                ADDR_CONTROL: rdata <= {7'd0, band_value, band_override, buf_enable, mode_2g4, enable};
+                ADDR_PUMP:    rdata <= {12'd0, coarse_setting};
+                ADDR_STATUS:  rdata <= {speed, retries, cal_fail, lol, lock, band, state_shown};
+                ADDR_COUNT:   rdata <= {6'd0, last_count};
+                ADDR_EARLY:   rdata <= early_total;
+                ADDR_LATE:    rdata <= late_total;
+                default:
+                    if (addr[5:4] == ADDR_TABLE[5:4])
+                        rdata <= {6'd0, table_entry[addr[3:0]][8:7], 1'b0, table_entry[addr[3:0]][6:0]};
+                    else
+                        rdata <= 16'd0;
+            endcase
+        end
+
+    assign state_shown  = watchdog_hold && armed ? BAND : state;
+
+    assign bias_en      = bias_q;
+    assign sel34        = sel34_q;
+    assign pw           = pw_q;
+    assign dly          = dly_q;
+    assign coarse_steps = coarse_steps_q;
+    assign preset       = preset_q | (watchdog_hold & armed);
+    assign pfd_en       = pfd_q & ~watchdog_hold;
+    assign inj_en       = inj_q & ~watchdog_hold;
+    assign trk_en       = trk_q & ~watchdog_hold;
+    assign trk_coarse   = coarse_flag & ~watchdog_hold;
+    assign buf_en       = buf_q & ~watchdog_hold;
+    assign lock         = lock_flag & ~watchdog_hold;
+    assign lol          = lol_flag | (watchdog_hold & armed);
+    assign cal_fail     = fail_flag;
+
+endmodule

@@ -1,0 +1,275 @@
+"""cocotb driver that closes the logic's loops through the plant, one reference cycle a step."""
+
+import json
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import Timer
+
+from rtl.tb.plant import T_REF_PS, Controls, Plant
+
+PULSE_DELAY_PS = 300
+LOCK_GRACE = 32
+DECISION_LATENCY = 6
+CONTROLS = ("bias_en", "band", "sel34", "preset", "pfd_en", "inj_en", "trk_en", "trk_coarse", "coarse_steps")
+STATUS = ("lock", "lol", "cal_fail", "buf_en", "pw", "dly")
+OUTPUTS = CONTROLS + STATUS + ("rdata",)
+
+ADDR_CONTROL = 0x00
+ADDR_PUMP = 0x01
+ADDR_STATUS = 0x02
+ADDR_COUNT = 0x03
+ADDR_EARLY = 0x04
+ADDR_LATE = 0x05
+ADDR_TABLE = 0x10
+
+STATES = ("OFF", "BIAS", "BAND", "ACQ", "TRACK", "LOCK", "LOL", "FAIL")
+
+
+def unknown_bits(value):
+    """Bits of a cocotb value that are neither 0 nor 1."""
+    return sum(1 for bit in str(value) if bit not in "01")
+
+
+def control_word(enable=1, mode_2g4=1, buf_enable=1, band_override=0, band_value=0):
+    return (enable & 1) | (mode_2g4 & 1) << 1 | (buf_enable & 1) << 2 | (band_override & 1) << 3 | (band_value & 31) << 4
+
+
+def table_word(pw, dly):
+    return (pw & 3) << 8 | (dly & 127)
+
+
+def status_fields(word):
+    return {
+        "state": STATES[word & 7],
+        "band": word >> 3 & 31,
+        "lock": word >> 8 & 1,
+        "lol": word >> 9 & 1,
+        "cal_fail": word >> 10 & 1,
+        "retries": word >> 11 & 3,
+        "speed": word >> 13 & 7,
+    }
+
+
+@dataclass
+class Sample:
+    cycle: int
+    time_ps: int
+    outputs: dict
+    locked: bool
+    delta: float
+    ring_state: int
+    polarity: int
+    reference: bool
+    state: str
+    early: int
+
+
+class Bench:
+    def __init__(self, dut, plant=None, probe=4):
+        self.dut = dut
+        self.plant = plant or Plant()
+        self.probe = probe
+        self.reference = True
+        self.cycle = 0
+        self.now = 0
+        self.start_ps = 0
+        self.div_level = 0.0
+        self.div_value = 0
+        self.samples = []
+        self.checks = []
+        self.unknown_outputs = 0
+        self.operations = []
+        self.write_active = False
+        self.pending_read = None
+        self.read_value = None
+        self.read_cycle = None
+
+    # checks
+    def check(self, name, passed, detail=""):
+        self.checks.append({"check": name, "passed": bool(passed), "detail": str(detail)})
+        self.dut._log.info("%s %s %s", "pass" if passed else "MISS", name, detail)
+
+    def report(self, case, **figures):
+        folder = Path(os.environ.get("DRYNX_LOGIC_RESULTS", "."))
+        folder.mkdir(parents=True, exist_ok=True)
+        record = {"case": case, "checks": self.checks, "trace": self.trace(), **figures}
+        (folder / f"{case}.json").write_text(json.dumps(record, indent=1))
+
+    def common_checks(self):
+        """Rules that every case must keep over its whole run."""
+        both = [s.cycle for s in self.samples if s.outputs["pfd_en"] == 1 and s.outputs["inj_en"] == 1]
+        self.check("pfd and injection never together", not both, f"{len(both)} cycles")
+        held = [s.cycle for s in self.samples if s.outputs["preset"] == 1 and s.outputs["pfd_en"] == 1]
+        self.check("preset and pfd never together", not held, f"{len(held)} cycles")
+        run, false = 0, []
+        for sample in self.samples:
+            run = run + 1 if sample.outputs["lock"] == 1 and not sample.locked else 0
+            if run > LOCK_GRACE:
+                false.append(sample.cycle)
+        self.check(f"lock never held {LOCK_GRACE} reference cycles past the ring's lock", not false,
+                   f"{len(false)} cycles" + (f", from cycle {false[0]}" if false else ""))
+        self.check("no unknown output after reset", self.unknown_outputs == 0, f"{self.unknown_outputs} bits")
+
+    # stimulus
+    async def start(self, mode_2g4=1, reset_cycles=8, band_override=None):
+        dut = self.dut
+        self.start_ps = self.now = int(round(get_sim_time(unit="ps")))
+        dut.rst_n.value = 0
+        dut.we.value = 0
+        dut.addr.value = 0
+        dut.wdata.value = 0
+        dut.early_level.value = 0
+        dut.polarity.value = 0
+        dut.cmos_probe.value = self.probe
+        dut.div_clk.value = 0
+        dut.ref_clk.value = 0
+        dut.clk75.value = 0
+        await Timer(1000, unit="ps")
+        self.start_ps = self.now = self.now + 1000
+        self._edge()
+        await self.run(reset_cycles)
+        dut.rst_n.value = 1
+        await self.run(8)
+        word = control_word(1, mode_2g4, 1, band_override is not None, band_override or 0)
+        self.write(ADDR_CONTROL, word)
+
+    def write(self, addr, data):
+        self.operations.append(("write", addr, data))
+
+    def read(self, addr):
+        self.operations.append(("read", addr, None))
+
+    async def read_now(self, addr):
+        self.read_value = None
+        self.read(addr)
+        if await self.run_until(lambda: self.read_value is not None, 16) is None:
+            raise RuntimeError(f"register {addr:#04x} gave no read data")
+        return self.read_value
+
+    async def run(self, cycles):
+        for _ in range(cycles):
+            await self._cycle()
+
+    async def run_until(self, condition, limit):
+        """Cycles until condition holds, or None after limit cycles."""
+        for taken in range(limit):
+            await self._cycle()
+            if condition():
+                return taken + 1
+        return None
+
+    # one reference cycle, pulse to pulse
+    def _read_outputs(self):
+        values = {}
+        for name in OUTPUTS:
+            value = getattr(self.dut, name).value
+            bad = unknown_bits(value)
+            if bad:
+                if self.dut.rst_n.value == 1:
+                    self.unknown_outputs += bad
+                values[name] = 0
+            else:
+                values[name] = int(value)
+        return values
+
+    def _register_port(self):
+        dut = self.dut
+        if self.pending_read is not None:
+            self.read_value = int(dut.rdata.value)
+            self.read_cycle = self.cycle
+            self.pending_read = None
+        if self.write_active:
+            dut.we.value = 0
+            self.write_active = False
+        if self.operations:
+            kind, addr, data = self.operations.pop(0)
+            dut.addr.value = addr
+            if kind == "write":
+                dut.wdata.value = data
+                dut.we.value = 1
+                self.write_active = True
+            else:
+                self.pending_read = addr
+
+    def _edge(self):
+        """The reference edge that opens a cycle; clk75 rises on even cycles."""
+        if self.reference:
+            self.dut.ref_clk.value = 1
+            self.dut.clk75.value = 1 if self.cycle % 2 == 0 else 0
+
+    async def _cycle(self):
+        dut = self.dut
+        rise = self.start_ps + round(self.cycle * T_REF_PS)
+        pulse_at = rise + PULSE_DELAY_PS
+        await self._wait(pulse_at)
+
+        outputs = self._read_outputs()
+        if self.reference and self.cycle % 2 == 0:
+            self._register_port()
+        controls = Controls(**{name: outputs[name] for name in CONTROLS})
+        after, frequency = self.plant.pulse(controls, self.reference)
+        if self.reference:
+            dut.early_level.value = self.plant.early
+            dut.polarity.value = self.plant.polarity
+            dut.cmos_probe.value = self.probe
+        state = self.dut.state.value
+        state = STATES[int(state)] if unknown_bits(state) == 0 else "X"
+        self.samples.append(Sample(self.cycle, pulse_at, outputs, self.plant.locked(), self.plant.delta,
+                                   self.plant.state(), self.plant.polarity, self.reference, state,
+                                   self.plant.early))
+
+        next_rise = self.start_ps + round((self.cycle + 1) * T_REF_PS)
+        events = []
+        if self.reference:
+            events.append((rise + round(T_REF_PS / 2), "ref_fall"))
+        events.append((next_rise, "ref_rise"))
+        half = self.plant.n / 2
+        if self.div_level <= after - half:
+            self.div_level = float(int(after / half) * half + half)
+        if frequency > 0:
+            end = next_rise + PULSE_DELAY_PS
+            while True:
+                at = pulse_at + max(1, round((self.div_level - after) / frequency * 1e12))
+                if at >= end:
+                    break
+                events.append((at, "div"))
+                self.div_level += half
+        events.sort(key=lambda event: event[0])
+
+        for at, kind in events:
+            await self._wait(at)
+            if kind == "ref_fall":
+                dut.ref_clk.value = 0
+            elif kind == "div":
+                self.div_value ^= 1
+                dut.div_clk.value = self.div_value
+            else:
+                self.cycle += 1
+                self._edge()
+
+    async def _wait(self, at):
+        if at > self.now:
+            await Timer(at - self.now, unit="ps")
+            self.now = at
+
+    # views of the record
+    def trace(self):
+        """State changes of the sequencer: cycle, state, band, ring offset in ppm."""
+        changes, last = [], None
+        for sample in self.samples:
+            if sample.state != last:
+                changes.append((sample.cycle, sample.state, sample.outputs["band"], round(sample.delta * 1e6)))
+                last = sample.state
+        return changes
+
+    def first(self, condition, after=0):
+        for sample in self.samples:
+            if sample.cycle >= after and condition(sample):
+                return sample
+        return None
+
+    def ever(self, name, value=1, after=0):
+        return any(s.outputs[name] == value for s in self.samples if s.cycle >= after)

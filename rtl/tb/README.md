@@ -1,0 +1,92 @@
+# Logic bench
+
+The logic bench runs `rtl/drynx_ctrl.sv` in Icarus Verilog under cocotb, with a
+Python plant in place of the analog blocks. At every injection pulse the plant
+reads the logic's controls (band, sel34, preset, pfd_en, inj_en, trk_en,
+trk_coarse, coarse_steps) and answers with the ring's next reference cycle:
+div_clk edges from the ring's phase, the sampler's early_level and polarity,
+and the CMOS speed reading on cmos_probe. The clocks are driven by the plant
+too, with clk75 rising on every second ref_clk edge.
+
+Run it from the project root:
+
+    .venv/bin/python -B -m rtl.tb.run
+
+It builds with iverilog, runs every case in one simulation and prints one line
+a case, then `failures`, `cal_fail_flagged` and `reset_unknowns`. Everything it
+writes goes to `$SIGNOFF_DIR/logic/` (or `runs/logic/` without it), including
+`simulation.log` and one JSON record a case with its checks and the sequencer's
+state changes. It exits with 2 when iverilog, vvp or cocotb cannot run, and
+with 1 when a case leaves no record. A failed check is counted, not fatal.
+
+## Plant
+
+The ring's phase at the pulse follows the model's cycle map (`step` of
+`model/cycle_map.py`), so the plant holds no second copy of it. Between pulses
+the phase runs at the ring's frequency and div_clk toggles every N/2 ring
+cycles. The rest is first order:
+
+| part | plant |
+|---|---|
+| band table | 3.1 GHz at band 0, 3.2% lower each band, 470 MHz/V over vctl 0.3 to 0.9 V |
+| correction | two lock states half a ring cycle apart, stable zeros at 0.2 (beta 1.51) and 0.7 (beta 1.01), range about +-0.8% at N = 16 |
+| ACQ | vctl pulled towards N f_ref with a time constant of 24 reference cycles, leaving a 0.1% residual |
+| hand-over | phase at the first pulse set to 0.3 ring cycles (0.8 for the second state) |
+| tracking | 10 ppm of the ring's frequency a decision on vc1 (coarse_steps times that with trk_coarse), vctl following vc1 with a lag of 6.4 reference cycles |
+| sampler | timing latch split at the stable zero, polarity latch a quarter cycle away, decision their exclusive or, 0.36 degrees rms of seeded noise |
+
+Lock of the plant itself is injection on and alive, the offset inside the
+locking range and the phase at the pulse within 0.1 cycles over 16 pulses. The
+logic's lock output may lag it by at most 32 reference cycles.
+
+## Cases
+
+Every case checks, over its whole run, that the PFD and injection are never on
+together, preset and PFD never together, and no output is unknown.
+
+| case | stimulus | checks |
+|---|---|---|
+| reset | reset held with every input but the clocks floating, then released | no unknown output bit |
+| lock_2g4, lock_1g8 | cold start in each mode | lock within 20 us, closest band, sel34, pw and dly from the table, offset at lock under 0.1%, held 1500 cycles, status and count registers, every decision counted pulse by pulse |
+| impossible_calibration | bands at 0.74 of the table, none near 2.4 GHz | cal_fail, never locked, injection never on, cleared by re-enable |
+| dead_injection | no injection after an ACQ that left the ring 0.3% fast | never locked, three tracking attempts, FAIL |
+| dead_pump | tracking pump without effect | never locked, three tracking attempts, FAIL |
+| second_state | hand-over in the basin of the weaker state | lock held with polarity 1 |
+| handover_low, handover_high | hand-over 0.5% below and above | coarse tracking used, lock, offset under 0.1% |
+| step_in_lock | 0.3% free-running step in LOCK, CMOS reading moved from 4 to 5 | lock held 3000 cycles, offset back under 0.05%, pw and dly re-read |
+| loss_and_recovery | 2% free-running step in LOCK, outside the range | lock drops, lol, new search finds the new band, lock again, lol cleared by its write |
+| reference_stops | reference and clk75 stopped for 2 us in LOCK | lock cleared within 24 div_clk cycles, with the clocks stopped lol 1 and the BAND controls, then a new search and lock |
+| dead_pfd | the PFD cannot pull and the chosen band counts 130 | ACQ times out to FAIL, injection never on |
+| same_sign_limit | in LOCK the pump dies and a 0.3% step follows | lock dropped after 512 to 600 same-sign decisions while the ring is still injection locked, lol |
+| band_override | band override set to 8 | no other band presented, lock |
+| band_edge_0, band_edge_31 | 2.4 GHz 0.6% above band 0, 1.8 GHz 0.6% below band 31 | the edge band chosen, lock |
+
+## Register port
+
+The port is synchronous to clk75 (addr, wdata, we, rdata); rdata follows addr
+one clk75 cycle later.
+
+| address | register | bits |
+|---|---|---|
+| 0x00 | control | 0 enable, 1 mode (1 for 2.4 GHz), 2 phase buffers, 3 band override, 8:4 override band |
+| 0x01 | pump | 3:0 coarse step in fine steps (8 after reset) |
+| 0x02 | status | 2:0 state, 7:3 band, 8 lock, 9 lol (write 1 to clear), 10 cal_fail, 12:11 retries, 15:13 CMOS reading |
+| 0x03 | count | 9:0 last count of div_clk over 128 reference cycles |
+| 0x04, 0x05 | decisions | early and late decisions taken into the lock rules, 16-bit totals |
+| 0x10 to 0x1f | pw and dly table | entry {mode, reading}: 9:8 pw, 6:0 dly |
+
+The table starts with pw 1 (2.4 GHz) and 2 (1.8 GHz) at readings 3 to 5, one
+code more at 0 to 2 and one less at 6 and 7, and dly 64 in every entry.
+
+## Results
+
+The run of `.venv/bin/python -B -m rtl.tb.run` with this bench and logic passed
+all 17 cases: failures = 0, cal_fail_flagged = 1, reset_unknowns = 0. It took
+71 s of wall time and 70 s of CPU. The cold starts locked 13.2 us after enable
+in both modes, against the plant above, so the figure is a bench figure, not
+the model's lock time.
+
+`tests/faults/logic_watchdog_synchronous.patch` takes the watchdog's hold to the
+outputs only through its clk75 synchroniser. On a patched copy the bench gives
+failures = 3, all in reference_stops: lock stays 1 and injection stays on while
+the reference is stopped.
