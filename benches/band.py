@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import measure, spice
+from benches import measure, ring_ramp, spice
 
 DECK = Path(__file__).with_name("band.sp")
 DIVIDER_DECK = Path(__file__).with_name("band_div.sp")
@@ -120,11 +120,10 @@ def search(target, vmid, measure_mid, measure_curve):
     return best, curves, visited + candidates
 
 
-def preset(corner, target, folder, mid_vctl=None):
-    """Band and vctl for target at the corner, as the band search leaves them.
-
-    Returns band, vctl (target on the band's curve), k_ring_hz_per_v there, margin_pct,
-    curve (Hz at VCTL), visited codes and the ring power at the target."""
+def survey(corner, target, folder, mid_vctl=None):
+    """The band search for target at the corner and the chosen band's curve, whether or not
+    the band holds target: band, curve (Hz at VCTL), margin_pct (negative outside), holds,
+    visited codes, and the tuning figures of the band where it holds target."""
     folder = Path(folder)
     vmid = mid_vctl if mid_vctl is not None else spice.corners()[corner]["vdd"] / 2
     mids, full = {}, {}
@@ -144,19 +143,34 @@ def preset(corner, target, folder, mid_vctl=None):
     if not np.all(np.diff(curve) > 0):
         # a band whose frequency falls with vctl turns every pump the wrong way
         raise spice.SimulationError(f"band {band}: tuning curve {curve} does not rise with vctl")
-    if not curve[0] < target < curve[-1]:
-        raise spice.SimulationError(f"band {band} spans {curve[0]:.4g} to {curve[-1]:.4g} Hz, not {target:.4g}")
-    vctl = float(np.interp(target, curve, VCTL))
-    k = int(np.clip(np.searchsorted(curve, target), 1, len(VCTL) - 1))
-    slope = (curve[k] - curve[k - 1]) / (VCTL[k] - VCTL[k - 1])
-    power = float(np.interp(vctl, VCTL, full[band]["power"]))
-    return {
-        "band": band, "vctl": vctl, "k_ring_hz_per_v": float(slope),
-        "margin_pct": margin_pct(target, curve[0], curve[-1]), "curve": curve.tolist(),
-        "visited": visited, "swing_v": min(full[band]["swing"]), "power_w": power,
+    found = {
+        "band": band, "curve": curve.tolist(), "visited": visited,
+        "margin_pct": margin_pct(target, curve[0], curve[-1]),
+        "holds": bool(curve[0] < target < curve[-1]),
+        "swing_v": min(full[band]["swing"]),
         "rising": {c: bool(np.all(np.diff(v) > 0)) for c, v in curves.items()},
         "span_pct": {c: 100 * (v[-1] - v[0]) / v[VCTL.index(0.6)] for c, v in curves.items()},
     }
+    if found["holds"]:
+        vctl = float(np.interp(target, curve, VCTL))
+        k = int(np.clip(np.searchsorted(curve, target), 1, len(VCTL) - 1))
+        found["vctl"] = vctl
+        found["k_ring_hz_per_v"] = float((curve[k] - curve[k - 1]) / (VCTL[k] - VCTL[k - 1]))
+        found["power_w"] = float(np.interp(vctl, VCTL, full[band]["power"]))
+    return found
+
+
+def preset(corner, target, folder, mid_vctl=None):
+    """Band and vctl for target at the corner, as the band search leaves them.
+
+    Returns band, vctl (target on the band's curve), k_ring_hz_per_v there, margin_pct,
+    curve (Hz at VCTL), visited codes and the ring power at the target; raises where no
+    band holds target."""
+    found = survey(corner, target, folder, mid_vctl)
+    if not found["holds"]:
+        curve = found["curve"]
+        raise spice.SimulationError(f"band {found['band']} spans {curve[0]:.4g} to {curve[-1]:.4g} Hz, not {target:.4g}")
+    return found
 
 
 def main(argv=None):
@@ -169,11 +183,16 @@ def main(argv=None):
 
     # the dividers at the fastest setting the band search can reach, in both modes
     with ThreadPoolExecutor(max_workers=len(TARGETS) + 2) as pool:
-        jobs = {name: pool.submit(preset, args.corner, target, folder / name) for name, target in TARGETS.items()}
+        jobs = {name: pool.submit(survey, args.corner, target, folder / name) for name, target in TARGETS.items()}
         dividers = {sel34: pool.submit(run_dividers, 0, VCTL[-1], sel34, args.corner, folder / f"div{sel34}")
                     for sel34 in (1, 0)}
+        ramp = pool.submit(ring_ramp.check, args.corner, folder / "ramp")
         found = {name: job.result() for name, job in jobs.items()}
         divided = {sel34: job.result() for sel34, job in dividers.items()}
+        ramp = ramp.result()
+
+    for line in ramp:
+        print(line)
 
     for sel34, (n, counts) in divided.items():
         print(f"divide by {n} at band 0, vctl {VCTL[-1]} V: {' '.join(str(c) for c in counts)} ring cycles a div_clk cycle")
@@ -186,12 +205,16 @@ def main(argv=None):
         print(f"{name}: band {result['band']} from {result['curve'][0] / 1e9:.4f} to {result['curve'][-1] / 1e9:.4f} GHz")
         print(f"band_{name} = {result['band']}")
         print(f"margin_{name}_pct = {result['margin_pct']:.2f}")
-        print(f"vctl_{name}_v = {result['vctl']:.4f}")
-        print(f"k_ring_{name}_mhz_per_v = {result['k_ring_hz_per_v'] / 1e6:.1f}")
+        if result["holds"]:
+            print(f"vctl_{name}_v = {result['vctl']:.4f}")
+            print(f"k_ring_{name}_mhz_per_v = {result['k_ring_hz_per_v'] / 1e6:.1f}")
+        else:
+            print(f"{name}: no band holds {TARGETS[name] / 1e9:.2f} GHz; the nearest is band {result['band']}")
         print(f"span_{name}_min_pct = {min(result['span_pct'].values()):.2f}")
         print(f"swing_{name}_v = {result['swing_v']:.3f}")
         print(f"rising_{name}_bands = {sum(result['rising'].values())}")
-    print(f"ring_power_2g4_mw = {found['2g4']['power_w'] * 1e3:.3f}")
+    if found["2g4"]["holds"]:
+        print(f"ring_power_2g4_mw = {found['2g4']['power_w'] * 1e3:.3f}")
     print(f"cpu_s = {cpu_seconds() - start:.1f}")
     return 0
 

@@ -37,6 +37,19 @@ xrefbuf ref 0 0 0 ref_clk clk75 inj_p inj_n samp_clk vdd 0 refbuf
 
 xring inj_p inj_n band4 band3 band2 band1 band0 vctl ibias_ring s0p s1p s2p s3p s0n s1n s2n s3n vccring vddring 0 ring
 
+* estimated wire as in the top level: two tap routes and two phase buffer routes a
+* ring node, and the injection lines from the refbuf
+cw_s0p s0p 0 10f
+cw_s0n s0n 0 10f
+cw_s1p s1p 0 10f
+cw_s1n s1n 0 10f
+cw_s2p s2p 0 10f
+cw_s2n s2n 0 10f
+cw_s3p s3p 0 10f
+cw_s3n s3n 0 10f
+cw_inj_p inj_p 0 12f
+cw_inj_n inj_n 0 12f
+
 * phase buffer input stages: follower, two-unit tail and the coupling capacitor
 * into an estimated 25 fF of inverter input, Miller part included
 xph0 s0p s0n ibias_buf vcc 0 bench_buffer_input

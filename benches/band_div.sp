@@ -39,6 +39,19 @@ xrefbuf ref 0 0 0 ref_clk clk75 inj_p inj_n samp_clk vdd 0 refbuf
 
 xring inj_p inj_n band4 band3 band2 band1 band0 vctl ibias_ring s0p s1p s2p s3p s0n s1n s2n s3n vccring vddring 0 ring
 
+* estimated wire as in the top level: two tap routes and two phase buffer routes a
+* ring node, and the injection lines from the refbuf
+cw_s0p s0p 0 10f
+cw_s0n s0n 0 10f
+cw_s1p s1p 0 10f
+cw_s1n s1n 0 10f
+cw_s2p s2p 0 10f
+cw_s2n s2n 0 10f
+cw_s3p s3p 0 10f
+cw_s3n s3n 0 10f
+cw_inj_p inj_p 0 12f
+cw_inj_n inj_n 0 12f
+
 * phase buffer input stages: follower, two-unit tail and the coupling capacitor
 * into an estimated 25 fF of inverter input, Miller part included
 xph0 s0p s0n ibias_buf vcc 0 bench_buffer_input
@@ -75,6 +88,12 @@ xdiv2 d1p d1n d2p d2n ibias_div vcc 0 div2
 xdivbuf d2p d2n vdd d2 ibias_buf vcc vdd 0 phbuf
 xdiv34 d2 sel34 rst_n div_clk vdd 0 div34
 xload qload qload_n div_clk qload_n vdd vdd 0 sg13g2_dfrbp_1
+cw_d1p d1p 0 6f
+cw_d1n d1n 0 6f
+cw_d2p d2p 0 6f
+cw_d2n d2n 0 6f
+cw_d2 d2 0 4f
+cw_div_clk div_clk 0 8f
 
 .subckt bench_tap inp inn bias vcc gnd
 XQp vcc inp ep gnd npn13G2 Nx=1

@@ -1,18 +1,15 @@
-* loop: the whole Drynx transistor loop, started from a preset band, vctl and phase
+* loop: the whole Drynx transistor loop, started in lock, with a reference phase step
 .include header.spice
 .include cells.spice
 .include top.spice
 
-.param tdelay = 5n
-.param tstop = 1.5u
+.param tstop = 72n
 .param tstep = 8p
-.param fref = 150e6
-.param vpreset = 0.6
 .param b4 = 0
-.param b3 = 1
+.param b3 = 0
 .param b2 = 1
 .param b1 = 1
-.param b0 = 0
+.param b0 = 1
 .param bpw1 = 0
 .param bpw0 = 1
 .param bsel34 = 1
@@ -21,8 +18,8 @@
 vvcc vcc 0 {vcc}
 vvdd vdd 0 {vdd}
 
-* reference: 50 ohm source, 100 ps edges
-vref refsrc 0 pulse(0 {vdd} {tdelay} 100p 100p {0.5/fref-100p} {1/fref})
+* reference: 50 ohm source, 100 ps edges; the driver writes the edges and the step
+vref refsrc 0 0
 rref refsrc ref 50
 
 * logic outputs held in TRACK: injection and sampler on, pfd off, preset off
@@ -74,19 +71,25 @@ cearly early 0 5f
 clate late 0 5f
 cpol polarity 0 5f
 
-* vc1 follows vctl through R1 in the operating point
+* The ring starts by itself from the chip's operating point, the same way in every
+* run, so the driver places the first reference edge from a short probe run.
+
+* vctl and vc1 from the end of the settling run
 .ic v(vctl)=0.6
 
 * Without noopiter the whole chip's operating point fails in gmin and source
 * stepping; with it, the operating point converges at every corner.
-.option noopiter
+.option noopiter klu
+.save v(xdut.s0p) v(xdut.s0n) v(xdut.s2p) v(xdut.s2n) v(xdut.inj_p) v(vctl) v(xdut.vc1)
++ v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(vcc) v(vdd) i(vvcc) i(vvdd)
++ v(early) v(late) v(polarity)
 .csparam tstop = {tstop}
 .csparam tstep = {tstep}
 .control
 tran $&tstep $&tstop 0 $&tstep
-let s0 = v(xdut.s0p) - v(xdut.s0n)
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt s0 v(xdut.inj_p) v(vctl) v(xdut.vc1) v(ph0) v(vcc) v(vdd) i(vvcc) i(vvdd) v(early) v(late) v(polarity)
+wrdata loop.txt v(xdut.s0p) v(xdut.s0n) v(xdut.s2p) v(xdut.s2n) v(xdut.inj_p) v(vctl) v(xdut.vc1) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(vcc) v(vdd) i(vvcc) i(vvdd) v(early) v(late) v(polarity)
+quit
 .endc
 .end

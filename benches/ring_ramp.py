@@ -76,6 +76,32 @@ def worst_hbt(table, kept):
     return vce, vbe
 
 
+def check(corner, folder):
+    """Printed lines of the ramp with the bias cell off and of the ring running: the worst
+    lv device and HBT terminal voltages of each part."""
+    spice.run(DECK, folder, corner=corner, name="ring_ramp")
+    lines = []
+    for name in ("ramp", "running"):
+        table = {key.replace("v(", "").rstrip(")"): value
+                 for key, value in spice.read_table(Path(folder) / f"ring_{name}.dat").items()}
+        kept = np.ones(table["time"].size, dtype=bool)
+        found = worst_lv(table, kept)
+        vce, vbe = worst_hbt(table, kept)
+        for value, device, pair in found[:3]:
+            lines.append(f"{name}: {device} {pair} {value:.4f} V")
+        band = [value for value, device, _ in found if ".xb" in device]
+        internal = [value for value, device, _ in worst_lv(table, kept, gate=False) if ".xb" not in device]
+        lines.append(f"{name}_lv_worst_v = {found[0][0]:.4f}")
+        lines.append(f"{name}_lv_band_switch_worst_v = {max(band):.4f}")
+        lines.append(f"{name}_lv_injection_drain_source_worst_v = {max(internal):.4f}")
+        for line in ("inj_p", "inj_n"):
+            lines.append(f"{name}_{line}_min_v = {float(np.min(table[line][kept])):.4f}")
+            lines.append(f"{name}_{line}_max_v = {float(np.max(table[line][kept])):.4f}")
+        lines.append(f"{name}_hbt_vce_max_v = {vce:.4f}")
+        lines.append(f"{name}_hbt_vbe_max_v = {vbe:.4f}")
+    return lines
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=spice.corner_name())
@@ -84,27 +110,9 @@ def main():
     folder = args.folder or spice.ROOT / "runs" / "ring" / f"ramp.{args.corner}"
 
     start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    spice.run(DECK, folder, corner=args.corner, name="ring_ramp")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
-    for name in ("ramp", "running"):
-        table = {key.replace("v(", "").rstrip(")"): value
-                 for key, value in spice.read_table(folder / f"ring_{name}.dat").items()}
-        kept = np.ones(table["time"].size, dtype=bool)
-        found = worst_lv(table, kept)
-        vce, vbe = worst_hbt(table, kept)
-        for value, device, pair in found[:3]:
-            print(f"{name}: {device} {pair} {value:.4f} V")
-        band = [value for value, device, _ in found if ".xb" in device]
-        internal = [value for value, device, _ in worst_lv(table, kept, gate=False) if ".xb" not in device]
-        print(f"{name}_lv_worst_v = {found[0][0]:.4f}")
-        print(f"{name}_lv_band_switch_worst_v = {max(band):.4f}")
-        print(f"{name}_lv_injection_drain_source_worst_v = {max(internal):.4f}")
-        for line in ("inj_p", "inj_n"):
-            print(f"{name}_{line}_min_v = {float(np.min(table[line][kept])):.4f}")
-            print(f"{name}_{line}_max_v = {float(np.max(table[line][kept])):.4f}")
-        print(f"{name}_hbt_vce_max_v = {vce:.4f}")
-        print(f"{name}_hbt_vbe_max_v = {vbe:.4f}")
-    print(f"cpu_s = {cpu:.1f}")
+    for line in check(args.corner, folder):
+        print(line)
+    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start:.1f}")
 
 
 if __name__ == "__main__":

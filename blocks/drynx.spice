@@ -40,4 +40,39 @@ xsampler s2p s2n s0n s0p samp_clk trk_en early late polarity ibias_smp vcc vdd g
 xcp up dn late early pfd_en trk_en preset vmid vctl vc1 icp_ref vdd gnd cp
 xlpf vctl vc1 gnd lpf
 
+* estimated wire, 0.2 fF/um of route
+* Every ring node carries two 15 um tap routes and two 10 um phase buffer routes.
+* s0 and s2 have one and two real taps; the dummies of s0, s1 and s3 get copies
+* of those routes, so the four stages stay equally loaded.
+cw_s0p s0p gnd 10f $ sampler tap, dummy copy, ph0 and ph4 routes
+cw_s0n s0n gnd 10f $ as cw_s0p
+cw_s1p s1p gnd 10f $ two dummy copies, ph1 and ph5 routes
+cw_s1n s1n gnd 10f $ as cw_s1p
+cw_s2p s2p gnd 10f $ sampler and divider taps, ph2 and ph6 routes
+cw_s2n s2n gnd 10f $ as cw_s2p
+cw_s3p s3p gnd 10f $ two dummy copies, ph3 and ph7 routes
+cw_s3n s3n gnd 10f $ as cw_s3p
+cw_inj_p inj_p gnd 12f $ 60 um, refbuf to the tail of s0
+cw_inj_n inj_n gnd 12f $ 60 um, as inj_p
+cw_samp_clk samp_clk gnd 16f $ 80 um, refbuf to sampler
+cw_d1p d1p gnd 6f $ 30 um, divider to divider
+cw_d1n d1n gnd 6f $ 30 um
+cw_d2p d2p gnd 6f $ 30 um, divider to its phase buffer
+cw_d2n d2n gnd 6f $ 30 um
+cw_d2 d2 gnd 4f $ 20 um, phase buffer to div34
+cw_div_clk div_clk gnd 8f $ 40 um, div34 to pfd
+cw_ref_clk ref_clk gnd 12f $ 60 um, refbuf to pfd
+cw_up up gnd 6f $ 30 um, pfd to cp
+cw_dn dn gnd 6f $ 30 um
+cw_early early gnd 8f $ 40 um, sampler to cp
+cw_late late gnd 8f $ 40 um
+cw_vctl vctl gnd 16f $ 80 um, cp and lpf to the V-to-I
+cw_vc1 vc1 gnd 8f $ 40 um, cp to lpf
+cw_ibias_ring ibias_ring gnd 20f $ 100 um, bias to ring
+cw_ibias_div ibias_div gnd 20f $ 100 um, bias to dividers
+cw_ibias_buf ibias_buf gnd 30f $ 150 um, bias to the nine phase buffers
+cw_ibias_smp ibias_smp gnd 16f $ 80 um, bias to sampler
+cw_icp_ref icp_ref gnd 16f $ 80 um, bias to cp
+cw_vmid vmid gnd 16f $ 80 um, bias to cp
+
 .ends drynx

@@ -404,3 +404,48 @@ def test_noise_lines_name_each_spectrum_plot():
         "wrdata noise_2.dat noise5.onoise_spectrum"]
     assert sum(line.startswith("alter") for line in lines) == 12
 
+
+
+# supply ripple
+
+def test_ring_frequency_of_a_sine():
+    t = np.arange(0.0, 12e-9, 1e-12)
+    assert bench.ring_frequency(t, np.sin(2 * np.pi * 2.4e9 * t + 0.4), 2e-9) == pytest.approx(2.4e9, rel=1e-6)
+    with pytest.raises(ValueError):
+        bench.ring_frequency(t, np.full_like(t, 0.3), 2e-9)
+
+
+def test_supply_jitter_of_a_known_shift_picks_the_worse_supply_in_either_order():
+    from model import noise
+
+    shifted = {"nominal": 2.4e9, "vcc": 2.4e9 * (1 + 1e-3), "vdd": 2.4e9 * (1 - 2e-4)}
+    worst, jitter = bench.supply_jitter(shifted, 0.9)
+    assert worst == "vcc"
+    assert jitter["vcc"] == pytest.approx(noise.tone_jitter(1e6, 2.4e6, 0.9, 150e6))
+    assert jitter["vdd"] == pytest.approx(jitter["vcc"] / 5)
+    swapped = {"nominal": 2.4e9, "vcc": shifted["vdd"], "vdd": shifted["vcc"]}
+    assert bench.supply_jitter(swapped, 0.9)[0] == "vdd"
+
+
+def test_supply_jitter_scales_with_the_ripple():
+    shifted = {"nominal": 2.4e9, "vcc": 2.4e9 * (1 + 1e-3), "vdd": 2.4e9}
+    one = bench.supply_jitter(shifted, 0.9)[1]
+    two = bench.supply_jitter(shifted, 0.9, ripple=0.04)[1]
+    assert two["vcc"] == pytest.approx(2 * one["vcc"])
+    assert two["vdd"] == 0.0
+
+
+def test_supply_jitter_refuses_missing_or_garbled_frequencies():
+    with pytest.raises(ValueError, match="vdd"):
+        bench.supply_jitter({"nominal": 2.4e9, "vcc": 2.41e9}, 0.9)
+    with pytest.raises(ValueError):
+        bench.supply_jitter({"nominal": 2.4e9, "vcc": np.nan, "vdd": 2.4e9}, 0.9)
+    with pytest.raises(ValueError):
+        bench.supply_jitter({"nominal": 2.4e9, "vcc": 2.41e9, "vdd": 2.4e9}, 2.5)
+
+
+def test_supply_lines_raise_one_supply_at_a_time():
+    lines = bench.supply_lines(0.02).splitlines()
+    assert lines.count("run") == 3 and lines.count("reset") == 2
+    assert lines.index("alterparam dvcc = 0.02") < lines.index("wrdata supply_1.dat v(s2p) v(s2n)")
+    assert lines.index("alterparam dvdd = 0.02") > lines.index("wrdata supply_1.dat v(s2p) v(s2n)")

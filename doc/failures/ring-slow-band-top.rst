@@ -20,3 +20,14 @@ This is not fixed in this cut. The fix is a faster top band and more tail headro
 for example a cascode bias that does not fall with vcc and wider tail switches, with
 the top band at typical raised from 3.2 GHz to about 3.35 GHz. The extracted ring
 will be slower still, so this must be settled before layout.
+
+With the bias cell in place of ideal lines and the top level's wire loads on the
+ring nodes (10 fF a node and 12 fF on each injection line), the ``band`` bench at
+slow puts band 0 at 2.020 to 2.279 GHz, so no band holds 2.4 GHz (margin -5.04%).
+A second attempt, on a copy of the ring with the loads lowered from 460 to 368 ohm
+and the tail units raised from 25 to 31 (1.15 mA switched, the swing kept), gave
+band 0 from 2.368 to 2.661 GHz at slow and 2.866 to 3.449 GHz at tt, at 15.0 mW for
+the ring against 12.1 mW (``benches.band.run_band`` on band 0, schematic). Band 1
+would then hold 2.4 GHz at slow with about 4% of margin, but the 0.85 extraction
+allowance (about 2.9 GHz at slow) is still not reached. That change is not in the
+ring yet.

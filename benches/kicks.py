@@ -1,0 +1,324 @@
+"""Correction curve c(phi) of the injection: single refbuf pulses into the free-running ring."""
+
+import argparse
+import math
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from benches import judge, measure, spice
+
+DECK = Path(__file__).with_name("injection.sp")
+F_REF = 150e6
+N = 16
+TARGET = N * F_REF
+EDGE = 100e-12
+HIGH = 1.5e-9
+FIRST = 5e-9
+LEAD_IN = 2e-9
+SPACING = 10
+SETTLE = 3
+FIT = 6
+GOLDEN = (5**0.5 - 1) / 2
+# kicks closer than this are averaged into one point: two shifts a few hundredths of a
+# degree apart would otherwise make a slope that no pulse sees
+MERGE = 1.0 / 360
+PW_CODES = (0, 1, 2, 3)
+# the pw probe: two reference edges, the second one read; the ring runs free before them
+PROBE_EDGES = (6e-9, 6e-9 + 1 / F_REF)
+
+
+def cpu_seconds():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+
+def reference_source(edges, vdd):
+    """The reference's PWL: a 100 ps rising edge at each instant, high for HIGH, then low."""
+    points = [(0.0, 0.0)]
+    for start in edges:
+        points += [(start, 0.0), (start + EDGE, vdd), (start + EDGE + HIGH, vdd), (start + 2 * EDGE + HIGH, 0.0)]
+    text = " ".join(f"{t:.6g} {v:.4g}" for t, v in points)
+    return f"vref refsrc 0 pwl({text})\n"
+
+
+def deck_text(pulsed):
+    text = DECK.read_text()
+    if pulsed is not None:
+        text = text.replace(" ring\n", f" ring pulsed={int(pulsed)}\n", 1)
+    return text
+
+
+def simulate(setup, folder, edges, stop, injection=1):
+    """One run of the injection deck with reference edges at `edges` (a list) or a given source line."""
+    corner, band, vctl, pw, pulsed = setup
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = spice.corners()[corner]["vdd"]
+    source = edges if isinstance(edges, str) else reference_source(edges, vdd)
+    (folder / "reference.spice").write_text(source)
+    params = {"band": band, "vctl": f"{vctl:.6g}", "stop": f"{stop:.6g}", "step": f"{1 / (50 * TARGET):.4g}",
+              "injection": injection, "bpw1": (pw >> 1) & 1, "bpw0": pw & 1}
+    spice.run(deck_text(pulsed), folder, params=params, corner=corner, name="injection")
+    return spice.read_table(folder / "injection.dat")
+
+
+def pulse_edges(table, vdd):
+    t = table["time"]
+    return measure.crossings(t, table["v(inj_p)"], vdd / 2, "rise"), measure.crossings(t, table["v(inj_p)"], vdd / 2, "fall")
+
+
+def pulse_width(setup, folder):
+    """(width of the second probe pulse at inj_p at vdd / 2, free-running frequency before the first)."""
+    vdd = spice.corners()[setup[0]]["vdd"]
+    table = simulate(setup, folder, PROBE_EDGES, PROBE_EDGES[1] + 1.5e-9)
+    leading, trailing = pulse_edges(table, vdd)
+    if leading.size != 2 or trailing.size != 2:
+        raise spice.SimulationError(f"{folder}: {leading.size} pulses on inj_p, 2 expected")
+    return float(trailing[1] - leading[1]), 1 / ring_period(table["time"], table["s2"], leading[0] - 0.1e-9)
+
+
+def choose_pw(corner, band, vctl, folder, pulsed=None, period=1 / TARGET, workers=4):
+    """(code, widths, free-running Hz): the pw code whose pulse lies inside T/8 to T/4, nearest the middle."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        jobs = {code: pool.submit(pulse_width, (corner, band, vctl, code, pulsed), Path(folder) / f"pw{code}")
+                for code in PW_CODES}
+        probes = {code: job.result() for code, job in jobs.items()}
+    widths = {code: probe[0] for code, probe in probes.items()}
+    free = float(np.median([probe[1] for probe in probes.values()]))
+    low, high = period / 8, period / 4
+    inside = [code for code, width in widths.items() if low <= width <= high]
+    if not inside:
+        listed = ", ".join(f"{code}: {width * 1e12:.1f} ps" for code, width in widths.items())
+        raise spice.SimulationError(f"no pw code gives a pulse from {low * 1e12:.1f} to {high * 1e12:.1f} ps ({listed})")
+    code = min(inside, key=lambda c: abs(widths[c] - 3 * period / 16))
+    return code, widths, free
+
+
+def ring_period(t, v, before):
+    kept = (t >= LEAD_IN) & (t < before)
+    _, periods = measure.periods(t[kept], v[kept])
+    return float(np.mean(periods))
+
+
+def s0_lead(t, s0, s2, before, period):
+    """How far s0's rising crossings run ahead of s2's in the free-running stretch, in cycles."""
+    kept = (t >= LEAD_IN) & (t < before)
+    rise0 = measure.crossings(t[kept], s0[kept])
+    rise2 = measure.crossings(t[kept], s2[kept])
+    rise2 = rise2[rise2 > rise0[0]]
+    last0 = rise0[np.searchsorted(rise0, rise2, side="right") - 1]
+    lead = (rise2 - last0) / period
+    return float(np.angle(np.mean(np.exp(2j * np.pi * lead))) / (2 * np.pi) % 1.0)
+
+
+def runt_counts(t, s0, leading, trailing, period):
+    """Runts of s0 from one period before each pulse to two after its end."""
+    return np.array([judge.runts(t, s0, lead - period, trail + 2 * period)
+                     for lead, trail in zip(leading, trailing)])
+
+
+def run_kicks(setup, folder, edges):
+    """One transient with a pulse from each reference edge: per-pulse phase, shift and runts."""
+    vdd = spice.corners()[setup[0]]["vdd"]
+    stop = edges[-1] + (SPACING + 2) / TARGET + 1e-9
+    table = simulate(setup, folder, edges, stop)
+    t = table["time"]
+    s0, s2 = table["s0"], table["s2"]
+    leading, trailing = pulse_edges(table, vdd)
+    if leading.size != len(edges) or trailing.size != len(edges):
+        raise spice.SimulationError(f"{folder}: {leading.size} pulses on inj_p, {len(edges)} expected")
+    period = ring_period(t, s2, leading[0] - 0.1e-9)
+    centres = (leading + trailing) / 2
+    # counted on s2, which the pulse never drives, so a runt on s0 adds no crossing
+    phase, shift = measure.kick_shifts(t, s2, centres, period=period, settle=SETTLE, fit=FIT)
+    free = (t >= LEAD_IN) & (t < leading[0] - 0.1e-9)
+    return {
+        "phase_s2": phase, "shift": shift, "period": period,
+        "lead": s0_lead(t, s0, s2, leading[0] - 0.1e-9, period),
+        "delay": float(np.median(centres - np.asarray(edges))),
+        "width": float(np.mean(trailing - leading)),
+        "runts": runt_counts(t, s0, leading, trailing, period),
+        "free_rise": measure.crossings(t[free], s2[free]),
+    }
+
+
+def first_schedule(workers, kicks, period):
+    """Reference edges of the first round: spacing SPACING periods plus a golden-ratio fraction."""
+    plans = []
+    for w in range(workers):
+        fractions = ((w * kicks + np.arange(kicks)) * GOLDEN) % 1.0
+        gaps = (SPACING + fractions) * period
+        plans.append(list(FIRST + w * period / workers + np.concatenate(([0.0], np.cumsum(gaps[:-1])))))
+    return plans
+
+
+def gap_targets(phases, count):
+    """`count` phases, each put in the middle of the widest gap left so far."""
+    known = sorted(np.mod(phases, 1.0))
+    targets = []
+    for _ in range(count):
+        ring = np.append(known, known[0] + 1)
+        k = int(np.argmax(np.diff(ring)))
+        middle = (ring[k] + ring[k + 1]) / 2 % 1.0
+        targets.append(middle)
+        known = sorted(known + [middle])
+    return targets
+
+
+def second_schedule(first, targets, workers, period):
+    """Reference edges that put the pulse centres at the target s2 phases.
+
+    Every run is the same up to its first pulse, so the free-running crossings of the first
+    round place the first pulse; each later one allows for the shifts that the first round's
+    curve predicts for the pulses before it."""
+    rise = first["free_rise"]
+    order = np.argsort(first["phase_s2"])
+    known_phase, known_shift = first["phase_s2"][order], first["shift"][order]
+    knots = np.concatenate((known_phase - 1, known_phase, known_phase + 1))
+    values = np.tile(known_shift, 3)
+    chunks = [targets[w::workers] for w in range(workers)]
+    plans = []
+    for chunk in chunks:
+        centre, shifted, edges = FIRST + first["delay"], 0.0, []
+        for target in chunk:
+            phase = (centre - rise[-1]) / period + shifted
+            centre += ((target - phase) % 1.0) * period
+            edges.append(centre - first["delay"])
+            shifted += float(np.interp(target, knots, values))
+            centre += SPACING * period
+        plans.append(edges)
+    return plans
+
+
+def scan(corner, band, vctl, pw, folder, phases=72, workers=4, pulsed=None):
+    """c(phi) at `phases` or more pulse phases, in two rounds of `workers` parallel transients.
+
+    The first round spreads its pulses by golden-ratio spacing, the second fills the widest
+    gaps. phase is s0's at the pulse centre, in cycles after its last rising crossing; shift
+    is in cycles, > 0 an advance."""
+    folder = Path(folder)
+    setup = (corner, band, vctl, pw, pulsed)
+    per_round = math.ceil(phases / 2 / workers)
+    period = 1 / TARGET
+
+    def round_of(plans, name):
+        with ThreadPoolExecutor(max_workers=workers) as pool:
+            jobs = [pool.submit(run_kicks, setup, folder / f"{name}{w}", plan) for w, plan in enumerate(plans)]
+            return [job.result() for job in jobs]
+
+    first = round_of(first_schedule(workers, per_round, period), "first")
+    period = float(np.median([run["period"] for run in first]))
+    merged = {key: np.concatenate([run[key] for run in first]) for key in ("phase_s2", "shift")}
+    seed = dict(first[0], **merged)
+    targets = gap_targets(merged["phase_s2"], workers * (per_round + 3))
+    second = round_of(second_schedule(seed, targets, workers, period), "second")
+
+    runs = first + second
+    phase_s2 = np.concatenate([run["phase_s2"] for run in runs])
+    shift = np.concatenate([run["shift"] for run in runs])
+    runts = np.concatenate([run["runts"] for run in runs])
+    lead = float(np.median([run["lead"] for run in runs]))
+    phase, shift, runts = merged_kicks((phase_s2 + lead) % 1.0, shift, runts)
+
+    found = figures(phase, shift)
+    found.update(phase=phase, shift=shift, runts=runts, ring_period_s=period,
+                 pulse_width_s=float(np.mean([run["width"] for run in runs])), s0_lead_cycles=lead,
+                 pulse_delay_s=float(np.median([run["delay"] for run in runs])))
+    return found
+
+
+def merged_kicks(phase, shift, runts, within=MERGE):
+    """Kicks sorted by phase, with each run of phases closer than `within` averaged into one."""
+    order = np.argsort(phase)
+    phase, shift, runts = phase[order], shift[order], runts[order]
+    group = np.concatenate(([0], np.cumsum(np.diff(phase) >= within)))
+    if group[-1] > 0 and phase[0] + 1 - phase[-1] < within:
+        group[group == group[-1]] = 0
+        phase = np.where(group == 0, np.where(phase > 0.5, phase - 1, phase), phase)
+    count = np.bincount(group)
+    merged_phase = np.bincount(group, phase) / count % 1.0
+    merged_shift = np.bincount(group, shift) / count
+    merged_runts = np.bincount(group, runts).astype(int)
+    order = np.argsort(merged_phase)
+    return merged_phase[order], merged_shift[order], merged_runts[order]
+
+
+def figures(phase, shift, n=N):
+    """c_max, c_min, the stable zeros with beta, the largest gap and the map's locking range."""
+    from model.correction import Correction
+    from model.cycle_map import locking_range
+
+    zero = measure.stable_zero(phase, shift)
+    gaps = np.diff(np.append(phase, phase[0] + 1))
+    curve = Correction(phase, shift, kind="linear", max_gap=max(0.125, gaps.max() * 1.001))
+    try:
+        minus, plus = locking_range(curve, n)
+    except ValueError:
+        minus = plus = None
+    return {"c_max": zero["c_max"], "c_min": zero["c_min"], "zeros": zero["zeros"], "beta": zero["beta"],
+            "largest_gap": float(gaps.max()), "plus": plus, "minus": minus}
+
+
+def report(found, prefix="kicks"):
+    print("  phase deg  shift deg  runts")
+    for p, s, r in zip(found["phase"], found["shift"], found["runts"]):
+        print(f"  {p * 360:9.1f}  {s * 360:9.2f}  {r:5d}")
+    print(f"{prefix}.phases = {found['phase'].size}")
+    print(f"{prefix}.largest_gap_deg = {found['largest_gap'] * 360:.2f}")
+    print(f"{prefix}.ring_ghz = {1e-9 / found['ring_period_s']:.4f}")
+    print(f"{prefix}.pulse_width_ps = {found['pulse_width_s'] * 1e12:.1f}")
+    print(f"{prefix}.c_max_deg = {found['c_max'] * 360:.2f}")
+    print(f"{prefix}.c_min_deg = {found['c_min'] * 360:.2f}")
+    for k, (phi, beta) in enumerate(zip(found["zeros"], found["beta"])):
+        print(f"{prefix}.zero_{k}_deg = {phi * 360:.1f}")
+        print(f"{prefix}.beta_{k} = {beta:.3f}")
+    print(f"{prefix}.runts = {int(np.sum(found['runts']))}")
+    if found["plus"] is None:
+        print(f"{prefix}: the map finds no stable fixed point at delta = 0")
+    else:
+        print(f"{prefix}.map_plus_pct = {100 * found['plus']:.3f}")
+        print(f"{prefix}.map_minus_pct = {100 * found['minus']:.3f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=spice.corner_name())
+    parser.add_argument("--band", type=int, default=None)
+    parser.add_argument("--vctl", type=float, default=None)
+    parser.add_argument("--pw", type=int, default=None, help="pw code; chosen from the probe runs when left out")
+    parser.add_argument("--pulsed", type=int, default=None, help="pulsed tail units of s0, for design scans")
+    parser.add_argument("--phases", type=int, default=72)
+    parser.add_argument("--workers", type=int, default=4)
+    parser.add_argument("--folder", type=Path, default=None)
+    args = parser.parse_args(argv)
+    folder = args.folder or spice.ROOT / "runs" / f"kicks.{args.corner}"
+    start = cpu_seconds()
+
+    band, vctl = args.band, args.vctl
+    if band is None or vctl is None:
+        from benches import band as bands
+        preset = bands.preset(args.corner, TARGET, folder / "band")
+        band, vctl = preset["band"], preset["vctl"]
+    print(f"kicks.band = {band}")
+    print(f"kicks.vctl_v = {vctl:.4f}")
+    pw = args.pw
+    if pw is None:
+        pw, widths, _ = choose_pw(args.corner, band, vctl, folder, args.pulsed, workers=args.workers)
+        for code, width in widths.items():
+            print(f"kicks.pw{code}_width_ps = {width * 1e12:.1f}")
+    print(f"kicks.pw = {pw}")
+    found = scan(args.corner, band, vctl, pw, folder, args.phases, args.workers, args.pulsed)
+    report(found)
+    print(f"kicks.cpu_s = {cpu_seconds() - start:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, ValueError) as exc:
+        print(f"kicks bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)

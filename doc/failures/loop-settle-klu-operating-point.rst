@@ -1,0 +1,26 @@
+Settling deck's operating point
+===============================
+
+The loop's settling run (behavioural ring and dividers, with the refbuf, sampler,
+charge pump, filter, PFD and bias cell as transistors) stopped before its first
+time point at tt. With ``.option noopiter klu``, dynamic gmin stepping, true gmin
+stepping and source stepping all failed on "singular matrix" warnings, at nodes
+that moved from run to run (inside the charge pump's pumps, the sampler's slave and
+level shifter, an rppd's inner node), and VBIC's temperature limiting received NaN.
+Taking out the behavioural ring, the ring's injected stage, the sampler or the
+XSPICE divider one at a time did not cure it, and neither did ``rshunt``.
+
+The first build of the behavioural ring gave NaN by itself: its unit pair was
+normalised by its own length, which is zero at the first iteration. With that
+fixed and the default solver, the operating point converged by source stepping in
+one of the two settling runs of ``python -m benches.loop --corner tt`` and failed
+in the other, whose only difference was the .ic of vctl and of the ring's starting
+phase. Without noopiter the outcome was the other way round. The model's CML
+levels were stiff voltages on the bases of the sampler's inputs and of the ring's
+injected stage, which gmin stepping starts with every other node at zero.
+
+The model's levels now scale with vcc and leave through 50 ohm each. With that, dynamic
+gmin stepping completes in both runs, under the default solver. KLU still fails, so
+the settling deck keeps the default solver, while the whole transistor deck converges
+under KLU. A development run of eight reference cycles at tt cost about 6 s of CPU a
+simulated ns, at 8.3 ps steps almost throughout.

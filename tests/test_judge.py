@@ -1,0 +1,280 @@
+"""Tests of the lock judges on synthetic ring runs with known answers."""
+
+import numpy as np
+import pytest
+
+from benches import judge
+
+F_REF = 150e6
+T_REF = 1 / F_REF
+N = 16
+CYCLES = 40
+PULSES = np.arange(1, CYCLES + 2) * T_REF
+
+
+def sampled(theta_at_pulses, points=50, dip=None):
+    """sin(2 pi theta) with theta linear in time between pulses; an optional dip at each pulse.
+
+    theta_at_pulses holds the ring phase at t = 0 and at every pulse; dip(k, theta) gives the
+    depth of a 15 ps dip at pulse k, which makes a runt where the stage is high."""
+    knots = np.concatenate(([0.0], PULSES))
+    t = np.linspace(0.0, PULSES[-1] + 0.5 * T_REF, int(points * N * (CYCLES + 2.5)))
+    slope_end = (theta_at_pulses[-1] - theta_at_pulses[-2]) / T_REF
+    theta = np.interp(t, knots, theta_at_pulses)
+    beyond = t > knots[-1]
+    theta[beyond] = theta_at_pulses[-1] + slope_end * (t[beyond] - knots[-1])
+    v = np.sin(2 * np.pi * theta)
+    if dip is not None:
+        for k, pulse in enumerate(PULSES):
+            depth = dip(k, np.interp(pulse, knots, theta_at_pulses))
+            v -= depth * np.exp(-0.5 * ((t - pulse - 20e-12) / 6e-12) ** 2)
+    return t, v
+
+
+def from_residual(residual, n=N):
+    """Ring phase at t = 0 and at the pulses for a residual phase (cycles) per pulse."""
+    k = np.arange(1, residual.size + 1)
+    theta = n * k + residual
+    return np.concatenate(([theta[0] - n], theta))
+
+
+def lock_residual(phase=0.3, start=0.1):
+    return phase + start * 0.6 ** np.arange(CYCLES + 1)
+
+
+def runt_where_high(k, theta):
+    return 1.6 if np.sin(2 * np.pi * theta) > 0.3 else 0.0
+
+
+# pulse_phase and ring_counts
+
+def test_pulse_phase_and_counts_known_answer():
+    t, v = sampled(from_residual(np.full(CYCLES + 1, 0.3)))
+    phase = judge.pulse_phase(t, v, PULSES)
+    assert phase[0] == pytest.approx(0.3, abs=1e-3)
+    assert np.diff(phase) == pytest.approx(np.full(CYCLES, 16.0), abs=1e-3)
+    assert np.all(judge.ring_counts(t, v, PULSES) == 16)
+
+
+def test_counts_follow_a_runt_but_phase_stage_does_not():
+    residual = np.full(CYCLES + 1, 0.3)
+    s2 = sampled(from_residual(residual))
+    s0 = sampled(from_residual(residual), dip=lambda k, theta: 1.6)
+    assert np.all(judge.ring_counts(*s2, PULSES) == 16)
+    assert np.all(judge.ring_counts(*s0, PULSES) == 17)
+
+
+# injected_run
+
+def test_true_lock():
+    t, v = sampled(from_residual(lock_residual()))
+    result = judge.injected_run(t, v, PULSES, N)
+    assert result["locked"] and result["kind"] == "lock"
+    assert result["spread_deg"] < 0.1
+    assert result["phase_deg"] == pytest.approx(108.0, abs=0.5)
+
+
+def test_true_lock_with_a_runt_on_the_injected_stage():
+    residual = lock_residual()
+    s2 = sampled(from_residual(residual))
+    s0 = sampled(from_residual(residual), dip=runt_where_high)
+    assert np.any(judge.ring_counts(*s0, PULSES) != N)
+    assert judge.injected_run(*s2, PULSES, N)["kind"] == "lock"
+    assert not judge.injected_run(*s0, PULSES, N)["locked"]
+
+
+def test_spread_just_over_the_limit_is_not_lock():
+    k = np.arange(CYCLES + 1)
+    t, v = sampled(from_residual(0.3 + 5.0 / 360 * k / CYCLES))
+    result = judge.injected_run(t, v, PULSES, N)
+    assert not result["locked"] and result["kind"] == "slip"
+
+
+def test_growing_wobble_is_not_lock():
+    k = np.arange(CYCLES + 1)
+    t, v = sampled(from_residual(0.3 + 0.9 / 360 * (-1.0) ** k * 1.06 ** (k - CYCLES)))
+    result = judge.injected_run(t, v, PULSES, N)
+    assert result["spread_deg"] < 2.0
+    assert not result["locked"]
+
+
+def test_period_two_hop():
+    k = np.arange(CYCLES + 1)
+    t, v = sampled(from_residual(0.3 + 0.1 * (-1.0) ** k))
+    result = judge.injected_run(t, v, PULSES, N)
+    assert not result["locked"] and result["kind"] == "period2"
+    assert result["spread_deg"] == pytest.approx(72.0, abs=2.0)
+    assert "f_min" not in result
+
+
+def test_fractional_31_to_2_with_a_runt():
+    k = np.arange(CYCLES + 1)
+    residual = 0.3 - 0.5 * k + 0.04 * (-1.0) ** k
+    s2 = sampled(from_residual(residual))
+    s0 = sampled(from_residual(residual), dip=runt_where_high)
+    result = judge.injected_run(*s2, PULSES, N)
+    assert result["kind"] == "fractional" and result["orbit"] == (31, 2)
+    assert result["coverage"] < 0.6
+    assert sorted(set(result["counts"])) == [15, 16]
+    # the runt's extra crossing makes the injected stage read as if locked
+    assert np.all(judge.ring_counts(*s0, PULSES)[-20:] == 16)
+
+
+def test_fractional_33_to_2():
+    k = np.arange(CYCLES + 1)
+    t, v = sampled(from_residual(0.3 + 0.5 * k))
+    result = judge.injected_run(t, v, PULSES, N)
+    assert result["kind"] == "fractional" and result["orbit"] == (33, 2)
+
+
+def beat_residual(detune, strength):
+    residual = [0.0]
+    for _ in range(CYCLES):
+        residual.append(residual[-1] + detune - strength * np.sin(2 * np.pi * residual[-1]))
+    return np.array(residual)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_beat_covers_the_circle_with_its_extremes(sign):
+    detune, strength = sign * 0.1, 0.06
+    t, v = sampled(from_residual(beat_residual(detune, strength)))
+    result = judge.injected_run(t, v, PULSES, N)
+    assert result["kind"] == "beat" and not result["locked"]
+    assert result["coverage"] > 0.8
+    assert result["extremes"] == "reference-cycle means"
+    assert result["f_max"] / F_REF == pytest.approx(N + detune + strength, abs=0.01)
+    assert result["f_min"] / F_REF == pytest.approx(N + detune - strength, abs=0.01)
+
+
+def test_beat_with_large_steps_through_a_deep_correction():
+    detune, strength = -0.3, 0.22
+    residual = [0.0]
+    for _ in range(CYCLES):
+        phase = residual[-1] % 1.0
+        residual.append(residual[-1] + detune + strength * np.exp(-((phase - 0.3) / 0.12) ** 2))
+    t, v = sampled(from_residual(np.array(residual)))
+    result = judge.injected_run(t, v, PULSES, N)
+    assert result["kind"] == "beat"
+    assert 0.5 < result["coverage"] < 0.8
+    # one sample a reference cycle can fall short of the peak, never beyond it
+    assert N + detune + 0.5 * strength < result["f_max"] / F_REF < N + detune + strength + 0.005
+    assert result["f_min"] / F_REF == pytest.approx(N + detune, abs=0.01)
+
+
+def test_slip_that_turns_back_is_not_a_beat():
+    k = np.arange(CYCLES + 1)
+    t, v = sampled(from_residual(0.07 * k + 0.3 * np.sin(0.9 * k)))
+    result = judge.injected_run(t, v, PULSES, N)
+    assert result["kind"] == "slip" and "f_min" not in result
+
+
+def test_runs_too_short_or_garbled_fail():
+    t, v = sampled(from_residual(lock_residual()))
+    with pytest.raises(ValueError, match="at least 36"):
+        judge.injected_run(t, v, PULSES[:30], N)
+    with pytest.raises(ValueError):
+        judge.injected_run(t, v, PULSES, N, judged=10)
+    with pytest.raises(ValueError):
+        judge.injected_run(t, v, PULSES, 0)
+    with pytest.raises(ValueError):
+        judge.injected_run(t, v, None, N)
+    with pytest.raises(ValueError):
+        judge.injected_run(t, v, PULSES[::-1], N)
+    with pytest.raises(ValueError):
+        judge.injected_run(t, v[:-5], PULSES, N)
+    with pytest.raises(ValueError):
+        judge.injected_run(t, np.full_like(v, 0.5), PULSES, N)
+    stopped = v.copy()
+    stopped[t > PULSES[30]] = 0.5
+    with pytest.raises(ValueError, match="do not cover"):
+        judge.injected_run(t, stopped, PULSES, N)
+    with pytest.raises(ValueError):
+        judge.pulse_phase(t, v, ["a", "b"])
+
+
+# loop_lock
+
+def loop_run(residual_s):
+    """Ring phase from a timing error (s, > 0 leads) at every pulse."""
+    return sampled(from_residual(residual_s * N * F_REF))
+
+
+def test_loop_true_lock():
+    t, v = loop_run(np.full(CYCLES + 1, 1e-10))
+    result = judge.loop_lock(t, v, PULSES, N, F_REF, judged=CYCLES)
+    assert result["locked"]
+    assert abs(result["slope_ppm"]) < 1 and result["excursion_ps"] < 0.05
+    assert np.all(result["counts"] == N)
+
+
+def test_loop_wander_that_returns_is_not_lock():
+    k = np.arange(CYCLES + 1)
+    t, v = loop_run(1e-10 + 8e-12 * np.sin(np.pi * k / CYCLES) ** 2)
+    result = judge.loop_lock(t, v, PULSES, N, F_REF, judged=CYCLES)
+    assert abs(result["worst_mean_ppm"]) < 500
+    assert result["excursion_ps"] > 3
+    assert not result["locked"]
+
+
+@pytest.mark.parametrize("ppm", [31.0, -31.0])
+def test_loop_slow_drift_is_not_lock(ppm):
+    k = np.arange(CYCLES + 1)
+    t, v = loop_run(1e-10 + ppm * 1e-6 * k * T_REF)
+    result = judge.loop_lock(t, v, PULSES, N, F_REF, judged=CYCLES)
+    assert result["slope_ppm"] == pytest.approx(ppm, abs=0.5)
+    assert result["worst_mean_ppm"] == pytest.approx(ppm, abs=0.5)
+    assert result["drift_ps"] == pytest.approx(abs(ppm) * 1e-6 * CYCLES * T_REF * 1e12, rel=0.02)
+    assert not result["locked"]
+
+
+@pytest.mark.parametrize("first, second", [(300e-6, -700e-6), (-700e-6, 300e-6)])
+def test_loop_worst_mean_picks_the_larger_in_either_order(first, second):
+    k = np.arange(CYCLES + 1)
+    step = np.zeros(CYCLES)
+    step[10], step[25] = first, second
+    residual_s = 1e-10 + np.concatenate(([0.0], np.cumsum(step))) * T_REF
+    t, v = loop_run(residual_s)
+    result = judge.loop_lock(t, v, PULSES, N, F_REF, judged=CYCLES)
+    assert result["worst_mean_ppm"] == pytest.approx(-700, abs=25)
+    assert not result["locked"]
+
+
+def test_loop_garbled_inputs_fail():
+    t, v = loop_run(np.full(CYCLES + 1, 1e-10))
+    with pytest.raises(ValueError):
+        judge.loop_lock(t, v, PULSES, N, F_REF, judged=CYCLES + 5)
+    with pytest.raises(ValueError):
+        judge.loop_lock(t, v, PULSES, N, -F_REF, judged=CYCLES)
+    with pytest.raises(ValueError):
+        judge.loop_lock(t, v, PULSES * 2, N, F_REF, judged=CYCLES)
+    with pytest.raises(ValueError):
+        judge.loop_lock(None, v, PULSES, N, F_REF, judged=CYCLES)
+    with pytest.raises(ValueError):
+        judge.loop_lock(t, v, PULSES, 16.0, F_REF, judged=CYCLES)
+
+
+# runts
+
+def test_runts_counts_each_dip_across_zero():
+    residual = np.full(CYCLES + 1, 0.3)
+    clean = sampled(from_residual(residual))
+    dipped = sampled(from_residual(residual), dip=lambda k, theta: 1.6 if k % 2 == 0 else 0.0)
+    assert judge.runts(*clean, PULSES[0], PULSES[-1]) == 0
+    assert judge.runts(*dipped, PULSES[0] - 1e-12, PULSES[-1] + T_REF / 4) == 21
+    assert judge.runts(*dipped, PULSES[10] - 1e-12, PULSES[20] - 1e-12) == 5
+
+
+def test_runts_finds_a_shallow_wide_runt():
+    residual = np.full(CYCLES + 1, 0.7)
+    t, v = sampled(from_residual(residual))
+    bump = 1.15 * np.exp(-0.5 * ((t[:, None] - PULSES[None, ::4] - 20e-12) / 25e-12) ** 2).sum(axis=1)
+    assert judge.runts(t, v + bump, PULSES[0] - 1e-12, PULSES[-1] + T_REF / 4) == 11
+    assert judge.runts(t, v + 0.3 * bump, PULSES[0] - 1e-12, PULSES[-1] + T_REF / 4) == 0
+
+
+def test_runts_needs_a_running_stage():
+    t = np.linspace(0, 1e-8, 1000)
+    with pytest.raises(ValueError):
+        judge.runts(t, np.full_like(t, 0.4), 0, 1e-8)
+    with pytest.raises(ValueError):
+        judge.runts(t, None, 0, 1e-8)

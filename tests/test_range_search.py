@@ -1,0 +1,128 @@
+"""Tests of the locking range bench's search on verdicts with known answers."""
+
+import numpy as np
+import pytest
+
+from benches import kicks
+from benches import range as lock_range
+
+
+def verdicts(pairs):
+    return {offset: {"locked": locked} for offset, locked in pairs}
+
+
+def test_bracket_finds_the_edge_on_each_side():
+    found = verdicts([(0.010, True), (0.012, True), (0.014, False), (-0.011, True), (-0.015, False)])
+    assert lock_range.bracket(found, 1) == (0.012, 0.014)
+    assert lock_range.bracket(found, -1) == (0.011, 0.015)
+
+
+def test_bracket_is_none_without_a_locked_unlocked_pair():
+    assert lock_range.bracket(verdicts([(0.01, True), (0.02, True)]), 1) is None
+    assert lock_range.bracket(verdicts([(0.01, False), (0.02, False)]), 1) is None
+    assert lock_range.bracket(verdicts([(0.01, False), (0.02, True)]), 1) is None
+    assert lock_range.bracket(verdicts([(0.01, True), (-0.02, False)]), 1) is None
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_next_offset_bisects_or_steps_out_and_in(side):
+    inner, outer = side * 0.0075, side * 0.0125
+    found = verdicts([(inner, True), (outer, False)])
+    assert lock_range.next_offset(inner, outer, found) == pytest.approx(side * 0.01)
+    found = verdicts([(inner, True), (outer, True)])
+    assert lock_range.next_offset(inner, outer, found) == pytest.approx(outer * 1.5)
+    found = verdicts([(inner, False), (outer, False)])
+    assert lock_range.next_offset(inner, outer, found) == pytest.approx(inner * 0.5)
+    found = verdicts([(inner, False), (outer, True)])
+    assert lock_range.next_offset(inner, outer, found) is None
+
+
+def test_reference_pulse_has_the_period_and_edges():
+    line = lock_range.reference_pulse(150e6, 1.2)
+    words = line.replace("(", " ").replace(")", " ").split()
+    assert words[:4] == ["vref", "refsrc", "0", "pulse"]
+    assert float(words[-1]) == pytest.approx(1 / 150e6)
+    assert words[7:9] == ["100p", "100p"]
+    assert float(words[9]) == pytest.approx(0.5 / 150e6 - 100e-12)
+
+
+def test_gap_targets_fill_the_widest_gaps_first():
+    targets = kicks.gap_targets([0.0, 0.1, 0.5], 3)
+    assert targets[0] == pytest.approx(0.75)
+    assert targets[1] == pytest.approx(0.3)
+    assert sorted(targets[2:]) == [pytest.approx(0.625)] or sorted(targets[2:]) == [pytest.approx(0.875)]
+
+
+def test_reference_source_rises_at_each_edge():
+    line = kicks.reference_source([1e-9, 5e-9], 1.2)
+    values = [float(x) for x in line[line.index("(") + 1:line.index(")")].split()]
+    times, levels = values[0::2], values[1::2]
+    assert np.all(np.diff(times) >= 0)
+    assert np.interp(1.05e-9, times, levels) == pytest.approx(0.6)
+    assert np.interp(5.1e-9, times, levels) == pytest.approx(1.2)
+    assert np.interp(4.9e-9, times, levels) == 0.0
+
+
+def test_merged_kicks_average_close_phases_also_across_one():
+    phase = np.array([0.5, 0.9995, 0.2, 0.0003, 0.2001])
+    shift = np.array([0.1, -0.02, 0.05, -0.04, 0.07])
+    runts = np.array([0, 1, 0, 0, 2])
+    merged_phase, merged_shift, merged_runts = kicks.merged_kicks(phase, shift, runts)
+    assert merged_phase == pytest.approx([0.20005, 0.5, 0.9999])
+    assert merged_shift == pytest.approx([0.06, 0.1, -0.03])
+    assert list(merged_runts) == [2, 0, 1]
+
+
+def beat(offset, f_min, f_max):
+    return {"locked": False, "kind": "beat", "offset": offset, "f_min": f_min, "f_max": f_max}
+
+
+F0 = 2.4e9
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_beat_reading_takes_one_run_the_nearest_its_edge(order):
+    runs = [beat(0.009, F0 * 0.983, F0 * 1.0066), beat(-0.019, F0 * 0.981, F0 * 1.0042),
+            {"locked": True, "kind": "lock", "offset": 0.005}][::order]
+    verdicts = {run["offset"]: run for run in runs}
+    reading = lock_range.beat_reading(verdicts, {1: 0.0064, -1: 0.017}, F0)
+    assert reading["offset"] == -0.019
+    assert reading["plus"] == pytest.approx(0.0042)
+    assert reading["minus"] == pytest.approx(0.019)
+    assert reading["gap"] == pytest.approx(0.0022 / 0.0064)
+
+
+def test_beat_reading_compares_edges_relative_to_their_size():
+    verdicts = {0.0075: beat(0.0075, F0 * 0.983, F0 * 1.0066), -0.021: beat(-0.021, F0 * 0.981, F0 * 1.0042)}
+    reading = lock_range.beat_reading(verdicts, {1: 0.0064, -1: 0.017}, F0)
+    assert reading["offset"] == 0.0075
+    assert reading["plus"] == pytest.approx(0.0066) and reading["minus"] == pytest.approx(0.017)
+    assert reading["gap"] == pytest.approx(0.0002 / 0.0064)
+
+
+def test_beat_reading_needs_a_beat_and_both_edges():
+    slip = {0.009: {"locked": False, "kind": "slip", "offset": 0.009}}
+    assert lock_range.beat_reading(slip, {1: 0.0064, -1: 0.017}, F0) is None
+    one = {0.009: beat(0.009, F0 * 0.983, F0 * 1.0066)}
+    assert lock_range.beat_reading(one, {1: 0.0064}, F0) is None
+
+
+def test_figures_of_a_sine_curve_give_its_edges_and_zero():
+    phase = (np.arange(80) + 0.5) / 80
+    shift = -0.05 * np.sin(2 * np.pi * (phase - 0.3))
+    found = kicks.figures(phase, shift)
+    assert found["c_max"] == pytest.approx(0.05, rel=1e-3) and found["c_min"] == pytest.approx(-0.05, rel=1e-3)
+    assert found["zeros"] == pytest.approx([0.3], abs=1e-3)
+    assert found["beta"] == pytest.approx([2 * np.pi * 0.05], rel=0.01)
+    assert found["plus"] == pytest.approx(0.05 / (16 - 0.05), rel=2e-3)
+    assert found["minus"] == pytest.approx(0.05 / (16 + 0.05), rel=2e-3)
+
+
+def test_figures_cut_an_edge_where_beta_reaches_two():
+    # falls gently from +0.1 through zero to -0.02, then at a slope of 4 towards -0.12
+    phase = np.linspace(0, 1, 200, endpoint=False)
+    shift = np.interp(phase, [0.0, 0.6, 0.625, 1.0], [0.1, -0.02, -0.12, 0.1])
+    found = kicks.figures(phase, shift)
+    assert found["c_min"] == pytest.approx(-0.12, rel=0.01)
+    assert found["plus"] == pytest.approx(0.1 / (16 - 0.1), rel=0.01)
+    assert found["minus"] == pytest.approx(0.02 / (16 + 0.02), rel=0.02)
