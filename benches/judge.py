@@ -4,6 +4,8 @@ import numpy as np
 
 from benches import measure
 
+from model.checks import positive as _positive
+
 # A run beats when the phase at the pulse slips one way at every pulse, by at least
 # one whole ring cycle over the judged cycles, and its samples leave no gap of half
 # the circle. Where c(phi) is deep, the phase crosses that part in a few large steps,
@@ -31,16 +33,6 @@ def _whole(value, name, minimum=1):
     if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < minimum:
         raise ValueError(f"{name} must be an integer of at least {minimum}, got {value!r}")
     return int(value)
-
-
-def _positive(value, name):
-    try:
-        value = float(value)
-    except (TypeError, ValueError) as exc:
-        raise ValueError(f"{name} is not a number: {value!r}") from exc
-    if not np.isfinite(value) or value <= 0:
-        raise ValueError(f"{name} must be a finite positive number, got {value}")
-    return value
 
 
 def _edges_over(t, v, t_pulse):

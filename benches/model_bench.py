@@ -13,6 +13,7 @@ import numpy as np
 from benches import band as bands
 from benches import kicks, measure, spice
 from model import noise, startup
+from model.checks import positive as _positive
 from model.correction import Correction
 
 CP_DECK = Path(__file__).with_name("model_cp.sp")
@@ -76,16 +77,6 @@ def _trace(t, values):
     if np.any(np.diff(t) <= 0):
         raise ValueError("time is not strictly increasing")
     return t, values
-
-
-def _positive(value, name):
-    try:
-        value = float(value)
-    except (TypeError, ValueError) as exc:
-        raise ValueError(f"{name} is not a number: {value!r}") from exc
-    if not np.isfinite(value) or value <= 0:
-        raise ValueError(f"{name} must be a finite positive number, got {value}")
-    return value
 
 
 def window_charge(t, current, start, stop):

@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed once, before any design work, by reviewers who had no part
-in it and were given only the specification and the plan. Each finding below came
-with a failing case worked through by hand, and the plan was fixed before the first
-block was drawn. The last column names the test or run that covers the fix, or the
-part that will cover it where none does yet.
+The plan was reviewed before any design work by reviewers who had no part in it
+and were given only the specification and the plan. Each finding came with a
+failing case worked through by hand, and the plan was fixed before the first block
+was drawn. The last column names the test or run that covers the fix as the
+project stands, or says plainly that nothing covers it yet.
 
 .. list-table::
    :header-rows: 1
@@ -24,16 +24,12 @@ part that will cover it where none does yet.
        to the edge of its locking range.
      - Timing latch on the stage that crosses at the stable zero, polarity latch on
        the stage 90 degrees away, decision = timing XOR polarity.
-     - ``loop`` bench, run twice with the preset phase half a ring period apart
-       (0.3 and 0.8 ring cycles); the sampler testbench (``benches/sampler.sp``)
-       in both states; the kicks part of the ``blocks`` bench prints both stable
-       zeros (tt, 75 ps: 79.2 degrees, beta 0.97, and 352.5 degrees, beta 0.04).
-       At tt both loop runs lock and end at the same lock phase, in the strong
-       state (``make lock-plot``, schematic); a run started at 1.8 degrees, near
-       the weak zero, also ends there, so at tt the loop holds one lock state
-       (``doc/failures/ring-lock-states.rst``). In ``signoff run`` the slow
-       run from 0.3 ring cycles does not lock within its 46 reference cycles
-       and the one from 0.8 does; the fast loop ran past its time-out.
+     - The kicks scan (``benches/kicks.py``, used by ``range``, ``model`` and
+       ``loop``) prints both stable zeros with their beta; the ``loop`` bench's
+       settling runs at tt include one started half a ring cycle from the others,
+       in the second lock state. The sampler's timing and polarity stages are still
+       s2 and s0, not yet taken from the lock state that the loop holds (B1), so the
+       sign on both sides in both states is not shown yet.
    * - R2
      - fatal
      - With the response periodic in T/2, a pulse T/2 wide has no locking force,
@@ -41,20 +37,20 @@ part that will cover it where none does yet.
        corners.
      - Pulse width between T/8 and T/4 at every corner, pw per mode from a width
        sweep, samp_clk taken from the inj_p net.
-     - Width sweep of the kicks in the ``blocks`` bench at every corner; the refbuf
-       testbench (``benches/refbuf.sp``) prints the width of each pw code.
+     - Every bench that injects chooses its pw code from a refbuf run at its corner
+       (the code whose width lies nearest the middle of T/8 to T/4); the logic
+       takes it from its table. The kicks scan runs at that width.
    * - R3
      - fatal
      - A pulse that only adds tail current cannot make s0 switch before its input,
        so it gives at most one stage delay (45 degrees) of advance, against the
        57.6 degrees that 1% at N = 16 needs.
-     - The pulsed pair steers all of s0's tail current away from both loads for
-       the pulse; at least 70 degrees of advance and of retard at the slow corner.
-     - Kicks in the ``blocks`` bench at typical and slow (c_max and c_min); the
-       lock_range rows. Slow, 75 ps: +77.3 and -101.5 degrees, so the 70 degree
-       bar holds; tt, 75 ps: +55.6 and -114.0 degrees (schematic, ``blocks``
-       bench). The 20 kicks sample c(phi) coarsely, and the bisected locking
-       range at tt lies well beyond what c_max alone gives.
+     - The pulsed pair steers s0's tail current into one load (s0n) for the
+       pulse; at least 70 degrees of advance and of retard at the slow corner.
+     - c_max and c_min of the kicks scan in the ``range`` bench at every corner, and
+       the lock_range rows. No share of s0's tail tried gives 70 degrees of
+       advance at slow (``doc/failures/ring-injection-strength.rst``); the ring
+       keeps the full-tail steer.
    * - R4
      - fatal as written
      - A V-to-I whose current rises with vctl, fed to the cross-coupled pair, slows
@@ -62,9 +58,9 @@ part that will cover it where none does yet.
        vctl to a rail and fails.
      - The V-to-I steers a fixed stage current from the cross-coupled pair to the
        switching pair as vctl rises, at constant swing.
-     - Tuning in the ``blocks`` bench prints the sign of K_ring in every band and
-       the bench fails at a corner where one is not positive: 32 of 32 bands
-       rise at tt, slow and fast (schematic, ``signoff run``).
+     - The ``band`` bench fails at a corner where a candidate band of either search
+       (three bands a target) does not rise with vctl; ``make tuning-plot`` runs
+       all 32 bands at tt.
    * - R5
      - serious
      - Coherent spur sources were added as if random; their amplitudes add, which
@@ -79,15 +75,15 @@ part that will cover it where none does yet.
      - A ref_clk front end takes every decision and polarity bit; lock needs the
        polarity unchanged for 256 cycles and the count within 1; TRACK times out
        after 512 cycles; two LOL retries, then FAIL.
-     - Not covered yet: the ``logic`` bench cases (dead injection, second lock
-       state, every decision counted).
+     - ``logic`` bench cases ``dead_injection`` (ends in FAIL), ``second_state`` and
+       the count of every decision in ``lock_2g4`` (Icarus, plant on the model's
+       cycle map).
    * - R7
      - serious
      - If the reference stops, the logic freezes with lock = 1 while the ring
        drifts.
      - A div_clk watchdog clears lock and returns the state machine to BAND.
-     - Not covered yet: the ``logic`` bench case of a reference that stops and
-       returns.
+     - ``logic`` bench case ``reference_stops``.
    * - R8
      - serious
      - With the ring off or vcc ramping, an off band switch's floating bottom plate
@@ -95,12 +91,11 @@ part that will cover it where none does yet.
        reaches 2 V, and an npn13G2 tail passes its 1.6 V Vce limit.
      - A 100 kohm rppd bleeder on each bottom plate, every lv device that can reach
        a 2.5 V node cascoded or hv, no npn13G2 beyond 1.6 V in any state.
-     - The vcc ramp with the bias off in the ``blocks`` bench; every bench runs with
-       the kit's safe-operating-area checks on and fails on any "has exceeded" or
-       "Warning from checkvalid" line. With enable low the ramp keeps every lv
-       device at or under vdd and every npn13G2 under 0.57 V Vce at tt
-       (schematic, ``blocks`` bench); running, some lv devices exceed the
-       domain (pending).
+     - The vcc ramp with the bias cell's enable low, then the ring running, in the
+       ``band`` bench at every corner; every bench fails on a "has exceeded" or
+       "Warning from checkvalid" line. The ramp checks the ring's lv devices and
+       HBTs only, not every block, and running some lv devices exceed the domain
+       (``lv_overvoltage`` in ``signoff/pending``).
    * - R9
      - serious
      - The band plan assumed a 20% spread, but rppd and cap_cmim alone move the
@@ -108,7 +103,9 @@ part that will cover it where none does yet.
        against 3%.
      - Bands cover 1.33 to 3.2 GHz at typical in five bits, fine span at least
        12.8%, the divider toggles to 4.0 GHz.
-     - band_margin rows from the ``blocks`` bench at every corner (schematic).
+     - band_margin rows from the ``band`` bench at every corner, with the bias cell
+       and the top level's wire loads. 2.4 GHz at slow is not held
+       (``band_margin_2g4`` in ``signoff/pending``).
    * - R10
      - serious
      - Each npn13G2 instance draws its own area, and m = 4 shares one draw, so the
@@ -121,43 +118,40 @@ part that will cover it where none does yet.
      - The injection's beta is about 1, where the first-order corner formula is
        undefined, and above 1 the response overshoots.
      - The model uses the map's own noise transfer, valid for 0 < beta < 2.
-     - Not covered yet: model tests at beta = 0.5, 1.0 and 1.5.
+     - ``tests/test_model_cycle_map.py``: the noise transfer against a direct run of
+       the map at beta 0.5, 1.0 and 1.5, and the corner frequency only below 1.
    * - R12
      - minor
      - A five-step binary search never counts its final neighbours.
      - Count the final candidate and its neighbours; the closest wins.
-     - Not covered yet: ``logic`` bench case with the target at a band edge.
+     - ``logic`` bench cases ``band_edge_0`` and ``band_edge_31``; the ``band``
+       bench's search counts the final code and its neighbours.
    * - R13
      - minor
      - Recomputed power is 36 to 39 mW against the plan's 32.5 mW.
      - Budget rebalanced to 35.5 mW with 4.5 mW of reserve.
-     - power row at typical, ``loop`` bench: 33.58 mW locked, both supplies
-       (``make lock-plot``, schematic).
+     - power row at tt, from the ``loop`` bench's transistor run (all eight buffers
+       on, both supplies).
    * - R14
      - minor
      - At 9 ppm a tracking step, the hand-over from ACQ takes 5.8 us and lock time
        approaches 20 us.
      - Tracking starts with larger steps until its first sign change.
-     - Not covered yet: lock_time row of the model.
+     - lock_time row from the ``model`` bench at every corner; at slow no band
+       holds 2.4 GHz, so that corner is open.
    * - R15
      - minor
      - At 3 us per device per time point, the blocks bench takes about 30 minutes a
        corner.
      - The bench's minutes are set, bisection is trimmed first, and the first loop
        measures its own time.
-     - CPU time of the ``loop`` and ``blocks`` benches, measured by each run and
-       recorded in the README: the loop at tt takes 64 minutes of CPU a state,
-       so the specification's two-run scheme is the next step.
-
+     - CPU time of every sign-off bench at each corner, measured by the
+       clean-clone run and kept in the README.
 Second review
 -------------
 
-A second reading of the plan and the specification, with nothing simulated by the
-reviewers, found five more cases. Each entry says whether the case holds for the
-design as built and what covers it. S1 was checked against the block benches; S3
-was checked by working the tracking rate through the loop bench's run length; S2,
-S4 and S5 concern parts that are not built yet, whose rule is written into their
-row of ``signoff/pending``.
+A second reading of the plan and the specification found five more cases. The
+fixes are in the plan; the last column says what runs now.
 
 .. list-table::
    :header-rows: 1
@@ -171,61 +165,207 @@ row of ``signoff/pending``.
    * - S1
      - serious
      - samp_clk comes from the inj_p net, so the latch decides at an edge of the
-       pulse, while the correction's stable zero lies inside the pulse. Tracking
-       then parks the ring's edge away from the zero, and every pulse corrects a
-       standing error: a spur and a free-running offset far above the 2 ps budget.
-       Holds: the sampler testbench decides 27.6 ps after samp_clk, which comes
-       47 ps after inj_p at tt, so the decision instant lies about 23 ps from the
-       stable zero of the kicks (schematic, ``blocks`` bench and sampler testbench
-       at tt).
-     - A trimmable delay between the pulse and samp_clk, half a pulse width at
-       every corner in steps under 2 ps, set from the extracted ring's correction
-       curve.
-     - Still open: the ``sampler_alignment`` row of ``signoff/pending``; the delay
-       and its trim are not built.
+       pulse, while the correction's stable zero lies inside it. Tracking then
+       parks the ring's edge 13 to 26 ps from the zero.
+     - A trimmable delay (dly) between the pulse and samp_clk, set by the logic
+       from a CMOS speed reading.
+     - Not covered yet. The logic holds the dly table indexed by mode and speed
+       reading (``logic`` bench), but the refbuf has no dly trim and no
+       cmos_probe replica; ``sampler_alignment`` in ``signoff/pending``.
    * - S2
      - serious
-     - A spur run started centred can end before tracking reaches its resting
-       point, so a skewed sampler reads near -40 dBc where the settled spur is
-       -32 dBc.
-     - The spur run starts at the vctl where the sampler's decisions alternate,
-       found with the same deck, and measures only after decisions of both signs;
-       otherwise the run fails.
-     - Not built yet: the ``spur`` bench; its row in ``signoff/pending`` carries
-       the rule.
+     - A spur run started centred can end before tracking reaches its rest point,
+       so a skewed sampler passes.
+     - Start at the vctl where decisions alternate; read the spur only after both
+       signs have appeared, and fail otherwise.
+     - Not built yet: the ``spur`` bench (``reference_spur`` in
+       ``signoff/pending``).
    * - S3
      - serious
-     - The lock rows pass with tracking reversed or dead: tracking moves the
-       free-running frequency about 10 ppm a reference cycle, so in the loop run
-       it moves by well under the locking range and injection holds lock either
-       way. Holds for the loop bench as built: its 46 reference cycles move vctl
-       by about 1 mV at tt (0.6127 to 0.6120 V; schematic, ``python -m
-       benches.loop --corner tt --band 7 --vctl 0.6127 --shift 0.04``), and its
-       locked figure reads injection lock only.
-     - Start vctl off centre on each side in turn, and set locked only when the
-       free-running error shrinks and the decisions then change sign. This needs
-       hundreds of reference cycles, so it belongs in the settling run of the
-       specification's two-run scheme.
-     - Still open: the ``tracking_direction`` row of ``signoff/pending``; the
-       behavioural loop deck (``benches/loop_behavioural.sp``) shows the right
-       direction from both sides on behavioural blocks only.
+     - The lock rows pass with tracking reversed or dead, because injection holds
+       the ring while tracking moves it by a few ppm.
+     - The settling run starts off the rest point on each side and is locked only
+       when the phase has settled, the free-running error has shrunk and the
+       decisions have changed sign.
+     - ``loop`` and ``loop_1g8`` benches, settling run; the tests of the settling
+       verdict feed it a reversed and a dead pump and expect 0
+       (``tests/test_loop_settle.py``).
    * - S4
      - serious
-     - A frequency step that injection holds (0.3%) needs about 300 tracking
-       decisions of one sign to remove, but 32 same-sign decisions declare loss of
-       lock, turn injection off and search the bands.
-     - The same-sign limit is longer than tracking needs to cross the locking
-       range at its smallest step, and a logic case steps the free-running
-       frequency inside that range.
-     - Not built yet: the logic; its row in ``signoff/pending`` carries the rule.
+     - 32 same-sign decisions in LOCK drop a good lock after a 0.3% step that
+       injection holds.
+     - Coarse tracking after 64 same-sign decisions, LOL only after 512.
+     - ``logic`` bench cases ``step_in_lock`` and ``same_sign_limit`` (Icarus,
+       plant on the model's cycle map).
    * - S5
      - serious
-     - One sampler output, early, is both the pump's 1 ns pulse and the logic's
-       held level, so one side is built wrong. Holds in part: the sampler as built
-       gives early and late as pulses of 1.03 ns at tt (sampler testbench) for the
-       pump and polarity
-       as a level; the logic is not built.
-     - Separate ports: pulsed early and late for the pump, and a held decision
-       for the logic, captured at a named ref_clk edge.
-     - Not built yet: the held decision output comes with the logic; its row in
-       ``signoff/pending`` carries the rule.
+     - One port is both the pump's 1 ns pulse and the logic's held level.
+     - trk_up and trk_dn pulses for the pump, early_level and polarity held for
+       the logic and captured on the ref_clk edge after samp_clk.
+     - In part. The logic captures held levels on ref_clk and counts every
+       decision (``logic`` bench, ``lock_2g4``). The sampler still gives early,
+       late and polarity only; the held early_level output is not built.
+
+Review of the first transistor build
+------------------------------------
+
+The first whole loop was read against its netlists, benches and waveforms. The
+fixes are in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - B1
+     - fatal
+     - The loop holds a lock state in which the timing latch's stage does not
+       cross at the sampling instant, so nine decisions in ten are early and the
+       old loop's lock was injection's alone.
+     - Take the timed stage from the state the transistor loop holds, never time
+       an edge that the pulse makes, and print the phase at the pulse and the
+       early and late counts.
+     - The ``loop`` bench's settling run counts early and late decisions and is
+       locked only with both signs; the transistor run prints the correction's
+       sign. The sampler's taps and timed stage are not moved yet, so these rows
+       are expected to read unmet (``tracking_direction`` and
+       ``sampler_alignment`` in ``signoff/pending``).
+   * - B2
+     - fatal
+     - ph0 and ph4 lose edges to the pulse on s0, and ph1 to ph7 were never
+       recorded in lock.
+     - Phase buffers that follow the differential crossing; every loop deck
+       writes all eight phases.
+     - The transistor run counts the edges of every phase in each reference
+       cycle and prints freq_err_ppm over all eight. The phase buffer is not
+       redesigned yet (``lock_frequency_error`` in ``signoff/pending``).
+   * - B3
+     - serious
+     - The kicks, driven by kit inverters, predicted an upper edge half the
+       bisection's.
+     - Kicks through the refbuf at 72 or more phases over the whole cycle; no
+       kicks figure is used until the map's edges match the bisection.
+     - ``benches/kicks.py`` drives the pulses through the refbuf at 72 phases,
+       unfolded; the ``range`` bench prints the map's edges beside the
+       bisection's and their gap.
+   * - B4
+     - serious
+     - Every block bench used ideal 50 uA bias lines at every corner.
+     - Bias every sign-off bench from the bias cell at its corner.
+     - ``band``, ``range``, ``model``, ``loop`` and ``loop_1g8`` decks take their
+       bias lines from ``blocks/bias.spice``; so does the vcc ramp. The design
+       testbenches outside sign-off (refbuf, sampler, div2, phbuf) still use
+       ideal lines.
+   * - B5
+     - serious
+     - The lock judge compared only the first and last phases, so a wander of
+       28 ps or a drift of 31 ppm read as lock.
+     - Judge the largest excursion from a line fitted over all judged instants,
+       at most 3 ps.
+     - ``benches/judge.py`` (``loop_lock``, ``injected_run``) with the tests of
+       ``tests/test_judge.py``: a wander that returns, a slow drift, a period-2
+       hop, a 31:2 orbit with a runt, a true lock with a runt on the injected
+       stage.
+   * - B6
+     - serious
+     - Dividers at the top band at fast, the pump near the ends of vctl and the
+       refbuf's pw codes at slow and fast were never simulated, and benches typed
+       the pw code by corner name.
+     - Block benches cover them at every corner; pw and dly come from the logic.
+     - The ``band`` bench runs both dividers, the divider's phase buffer and div34
+       at band 0, vctl 0.9 V, in both modes at every corner. The pw code is chosen
+       by each bench from a refbuf run at the corner, and by the logic from its
+       table. The pump at vctl 0.3 and 0.9 V is not yet a sign-off figure.
+   * - B7
+     - serious
+     - The review table claimed coverage that the benches did not give.
+     - Each cell says what actually runs.
+     - This table; the R1 and R8 rows are corrected.
+   * - B8
+     - serious
+     - No wire load on any net between blocks.
+     - Estimated capacitance on every inter-block net, tap routes copied onto the
+       dummies.
+     - ``blocks/drynx.spice`` carries 0.2 fF/um on every net between blocks; the
+       ring's benches carry the same loads on the ring nodes and injection lines
+       (``doc/failures/loop-wire-load-band.rst``).
+   * - B9
+     - serious
+     - The clean-clone CI took 111 of its 120 minutes.
+     - Two-run scheme, KLU and save, short benches split by row.
+     - The ``loop`` benches are the two-run scheme; ``band``, ``range`` and
+       ``model`` are short benches; the README's CPU table is from the
+       clean-clone run.
+   * - B10
+     - serious
+     - No injected run beyond either edge beats; the beat extremes were the two
+       means of a 31:2 orbit.
+     - Judge each run's kind before reading extremes; the method comparison stays
+       a row, printed unmet while the ring does not beat.
+     - The ``range`` bench prints each run's kind and reads extremes only from a
+       run that beats (``injected_run``, coverage of the circle).
+   * - B11
+     - fatal
+     - The locking-range rows read met on a false count: runts on s0 were counted
+       as ring cycles.
+     - Count on an uninjected stage, judge lock by the phase at every pulse, and
+       make the injection strength a design variable.
+     - The ``range`` bench counts on s2 with ``injected_run``; the ring's pulse
+       now steers a set share of s0's tail (``doc/failures/ring-injection-strength.rst``
+       records the shares tried). The advance at slow is still short of
+       70 degrees.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - fatal
+     - In the state the loop holds, no s2 crossing falls in the window that
+       samp_clk can reach, and s0's edge there is the pulse's own.
+     - Tap s1 and s3 too, never time s0's pulse-made edge, allow samp_clk from the
+       lead square, and give dly about seven bits at 2 ps steps.
+     - Not covered yet: the sampler's taps and the dly trim are not built
+       (``sampler_alignment`` in ``signoff/pending``).
+   * - P2
+     - serious
+     - Injection pulls the phase in within a pulse or two, so coarse tracking
+       until the first sign change stops at once and LOCK comes off centre.
+     - Ignore decisions for 16 cycles after inj_en and after a polarity change;
+       coarse after 64 same-sign decisions; LOCK after four sign changes in the
+       last 64.
+     - ``logic`` bench cases ``dead_pump``, ``handover_low``, ``handover_high``,
+       ``step_in_lock``.
+   * - P3
+     - serious
+     - pw and dly chosen from the band do not follow the CMOS.
+     - A CMOS speed probe read by the logic indexes the pw and dly tables.
+     - In part: the logic reads a speed code and indexes its tables (``logic``
+       bench). The refbuf's cmos_probe replica is not built.
+   * - P4
+     - fatal at slow
+     - At slow the top band holds 2.4 GHz with 1.2% margin, and wire loads use it
+       up.
+     - Plan the bands from slow with bias-cell currents, wire loads and an
+       extraction allowance of 0.85.
+     - ``band`` bench at every corner with the bias cell and the wire loads: at
+       slow no band holds 2.4 GHz. Loads of 368 ohm at 1.15 mA, tried on a copy of
+       the ring, hold it in band 1 with about 4% but not with the 0.85 allowance;
+       they are not in the ring yet (``band_margin_2g4`` in ``signoff/pending``).
+   * - P5
+     - serious
+     - The revised benches need about 1,350 core-minutes against 420.
+     - Short benches split by row, budget 360, aim 240.
+     - The README's CPU table from the clean-clone run.

@@ -4,6 +4,8 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
 
+from model.checks import positive as _positive
+
 KINDS = ("cubic", "linear")
 GRID_POINTS = 4096
 MIN_KICKS = 8
@@ -22,16 +24,6 @@ def _series(values, name):
     if not np.all(np.isfinite(values)):
         raise ValueError(f"{name} has non-finite values")
     return values
-
-
-def _positive(value, name):
-    try:
-        value = float(value)
-    except (TypeError, ValueError) as exc:
-        raise ValueError(f"{name} is not a number: {value!r}") from exc
-    if not np.isfinite(value) or value <= 0:
-        raise ValueError(f"{name} must be a finite positive number, got {value}")
-    return value
 
 
 def wrap(phi):

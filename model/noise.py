@@ -2,6 +2,7 @@
 
 import numpy as np
 
+from model.checks import positive as _positive
 from model.cycle_map import noise_transfer
 
 F_LOW = 10e3
@@ -11,16 +12,6 @@ F_CARRIER = 2.4e9
 # Spectra are single-sided S_phi(f) in rad^2/Hz at the output carrier, so L(f) = S_phi / 2.
 # Free-running and control-path noise see the injection's high pass, the reference path
 # its complement, and the buffers neither.
-
-
-def _positive(value, name):
-    try:
-        value = float(value)
-    except (TypeError, ValueError) as exc:
-        raise ValueError(f"{name} is not a number: {value!r}") from exc
-    if not np.isfinite(value) or value <= 0:
-        raise ValueError(f"{name} must be a finite positive number, got {value}")
-    return value
 
 
 def _array(values, name):

@@ -6,6 +6,8 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
+from model.checks import positive as _positive
+
 TUNING_VCTL = (0.3, 0.6, 0.9)
 FIGURE = re.compile(r"^f_(low|mid|high)_(\d+)_ghz$")
 
@@ -22,16 +24,6 @@ def _table(values, name, dimensions):
     if values.size == 0 or not np.all(np.isfinite(values)):
         raise ValueError(f"{name} must be non-empty and finite")
     return values
-
-
-def _positive(value, name):
-    try:
-        value = float(value)
-    except (TypeError, ValueError) as exc:
-        raise ValueError(f"{name} is not a number: {value!r}") from exc
-    if not np.isfinite(value) or value <= 0:
-        raise ValueError(f"{name} must be a finite positive number, got {value}")
-    return value
 
 
 class RingTuning:
