@@ -105,7 +105,7 @@ XMn en bias gnd gnd sg13_hv_nmos w=5u l=1u ng=1
 * start-up kick
 ikick s2p 0 pulse(0 300u 20p 20p 20p 100p)
 
-.option klu noopiter
+.option noopiter
 .save v(s2p) v(s2n) v(div_clk)
 .tran {step} {stop} 0 {step}
 

@@ -21,11 +21,14 @@ def lv_devices():
     for stage in STAGES:
         injected = stage == "xs0"
         normal, steer = ("inj_n", "inj_p") if injected else ("vdd", "0")
+        # only the switching pair's tail carries the pulsed units and their switches
+        node = f"xr.{stage}.xtsw"
+        devices.append((f"{node}.xmnormal", f"{node}.a", normal, f"{node}.t"))
+        devices.append((f"{node}.xmsteer", f"xr.{stage}.dump", steer, f"{node}.t"))
+        devices.append((f"{node}.xmbalance", f"xr.{stage}.balance", "0", f"{node}.t"))
         for tail in TAILS:
             node = f"xr.{stage}.{tail}"
-            devices.append((f"{node}.xmnormal", f"{node}.a", normal, f"{node}.t"))
-            devices.append((f"{node}.xmsteer", f"xr.{stage}.dump", steer, f"{node}.t"))
-            devices.append((f"{node}.xmbalance", f"xr.{stage}.balance", "0", f"{node}.t"))
+            devices.append((f"{node}.xmkeep", f"{node}.a", "vdd", f"{node}.k"))
         for k, bit in enumerate(BITS):
             node = f"xr.{stage}.{bit}"
             devices.append((f"{node}.xmswitch", f"{node}.bp", f"band{4 - k}", f"{node}.bn"))

@@ -9,17 +9,29 @@ XQ4 c b e gnd npn13G2 Nx=1 $ as XQ1
 .ends ring_quad
 
 * one tail with its injection switches
-* The normal switch passes the tail current to the pair, and the steer switch passes
-* it to the stage's dump cascode. The balance switch never conducts. It copies the
-* steer switch's load on the tail and on the idle cascode of the other output.
-.subckt ring_tail normal steer fixed steered casc e dump balance gnd fixed_units=16 steered_units=7 switch=10u cascode=60u fingers=4
-XMfixed t fixed gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=fixed_units $ bias unit copies: fixed share of the stage current
-XMsteered t steered gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=steered_units $ unit copies: share set by vctl
+* Only the pulsed units pass the normal or the steer switch. The steer switch sends
+* them to the stage's dump cascode, while the kept and tuning units always feed the
+* pair, so the pulse steers a set share of the stage current. The balance switch
+* never conducts. It copies the steer switch's load on the tail and on the idle
+* cascode of the other output.
+.subckt ring_tail normal steer on fixed tune casc e dump balance gnd pulsed_units=15 kept_units=1 tune_units=7 switch=6.6u keep=3.5u cascode=60u fingers=2
+XMpulsed t fixed gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=pulsed_units $ bias unit copies: the share that the pulse steers
+XMkept k fixed gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=kept_units $ bias unit copies: never steered
+XMtune k tune gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=tune_units $ unit copies: share set by vctl
 XMnormal a normal t gnd sg13_lv_nmos w=switch l=0.13u ng=fingers $ minimum length: fast, small gate load
-XMcasc e casc a gnd sg13_hv_nmos w=cascode l=0.45u ng=fingers $ wide: keeps the tail above 0.3 V
 XMsteer dump steer t gnd sg13_lv_nmos w=switch l=0.13u ng=fingers $ as XMnormal
 XMbalance balance gnd t gnd sg13_lv_nmos w=switch l=0.13u ng=fingers $ as XMnormal, always off
+XMkeep a on k gnd sg13_lv_nmos w=keep l=0.13u ng=fingers $ always on: same drop as XMnormal at its current
+XMcasc e casc a gnd sg13_hv_nmos w=cascode l=0.45u ng=4 $ wide: keeps the tail above 0.3 V
 .ends ring_tail
+
+* latch tail, never pulsed
+.subckt ring_latch_tail on fixed tune casc e gnd kept_units=2 tune_units=7 keep=3u cascode=18u
+XMkept k fixed gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=kept_units $ bias unit copies: fixed share
+XMtune k tune gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=tune_units $ unit copies: share set by vctl
+XMkeep a on k gnd sg13_lv_nmos w=keep l=0.13u ng=1 $ always on: the same drop as the switching tail's
+XMcasc e casc a gnd sg13_hv_nmos w=cascode l=0.45u ng=2 $ wide: keeps the tail above 0.3 V
+.ends ring_latch_tail
 
 * one band bit
 * Each bleed is four segments because the kit puts half of a resistor's body
@@ -41,7 +53,7 @@ XRn4 bn3 gnd gnd rppd w=0.5u l=48u $ as XRp1
 .ends ring_bit
 
 * one stage
-.subckt ring_stage inp inn outp outn normal steer ibias sw_bias cc_bias casc band4 band3 band2 band1 band0 vcc gnd
+.subckt ring_stage inp inn outp outn normal steer on ibias sw_bias cc_bias casc band4 band3 band2 band1 band0 vcc gnd pulsed=15
 
 * loads and pairs
 XRp vcc outp gnd rppd w=2u l=3.27u $ 460 ohm: 0.42 V swing at about 0.9 mA switched
@@ -52,14 +64,18 @@ XQcc_p outn outp ecc gnd ring_quad
 XQcc_n outp outn ecc gnd ring_quad
 
 * tails, 25 bias units: 18 fixed, 7 split by vctl
-XTsw normal steer ibias sw_bias casc esw dump balance gnd ring_tail fixed_units=16 steered_units=7 switch=10u cascode=60u fingers=4 $ carries up to 1.0 mA
-XTcc normal steer ibias cc_bias casc ecc dump balance gnd ring_tail fixed_units=2 steered_units=7 switch=3u cascode=18u fingers=2 $ carries up to 0.35 mA
+* The pulse steers `pulsed` of the switching pair's 16 fixed units (15 of 25, 0.6 of
+* the stage current). Only a share above half makes s0 cross during a pulse on its
+* low half-cycle, which is where the advance comes from. Switches keep 0.44 um a unit.
+XTsw normal steer on ibias sw_bias casc esw dump balance gnd ring_tail pulsed_units={pulsed} kept_units={16-pulsed} tune_units=7
++ switch={0.44e-6*pulsed} keep={0.44e-6*(23-pulsed)} cascode=60u fingers=2 $ 50 uA a pulsed unit, up to 1.15 mA in all
+XTcc on ibias cc_bias casc ecc gnd ring_latch_tail kept_units=2 tune_units=7 keep=3u cascode=18u $ carries up to 0.35 mA
 
 * dump cascode into outn and its idle twin on outp
 * The bleeds hold the idle cascode sources near 0.9 V. Left floating, they charge to
 * about 1.25 V and put the lv switches beyond 1.2 V.
-XMdump outn casc dump gnd sg13_hv_nmos w=20u l=0.45u ng=4 $ 8 fF on the ring node for 1.1 mA
-XMbalance outp casc balance gnd sg13_hv_nmos w=20u l=0.45u ng=4 $ load twin of XMdump
+XMdump outn casc dump gnd sg13_hv_nmos w={1e-6*pulsed} l=0.45u ng=2 $ 1 um a pulsed unit: small load on the ring node
+XMbalance outp casc balance gnd sg13_hv_nmos w={1e-6*pulsed} l=0.45u ng=2 $ load twin of XMdump
 XRdump dump gnd gnd rhigh w=0.5u l=74u $ 200 kohm: about 4 uA through the idle cascode
 XRbalance balance gnd gnd rhigh w=0.5u l=74u $ as XRdump
 
@@ -101,15 +117,15 @@ XRc2 casc gnd gnd rhigh w=0.5u l=48.5u $ 132 kohm
 XCc casc gnd cap_cmim w=20u l=20u $ 0.6 pF: holds casc through the pulses
 .ends ring_vtoi
 
-.subckt ring inj_p inj_n band4 band3 band2 band1 band0 vctl ibias_ring s0p s1p s2p s3p s0n s1n s2n s3n vcc vdd gnd
+.subckt ring inj_p inj_n band4 band3 band2 band1 band0 vctl ibias_ring s0p s1p s2p s3p s0n s1n s2n s3n vcc vdd gnd pulsed=15
 XV vctl ibias_ring sw_bias cc_bias casc vcc vdd gnd ring_vtoi
 
 * stages, one inversion from s3 to s0
 * Only s0 is injected. The other stages hold the same switches idle.
-XS0 s3n s3p s0p s0n inj_n inj_p ibias_ring sw_bias cc_bias casc band4 band3 band2 band1 band0 vcc gnd ring_stage
-XS1 s0p s0n s1p s1n vdd gnd ibias_ring sw_bias cc_bias casc band4 band3 band2 band1 band0 vcc gnd ring_stage
-XS2 s1p s1n s2p s2n vdd gnd ibias_ring sw_bias cc_bias casc band4 band3 band2 band1 band0 vcc gnd ring_stage
-XS3 s2p s2n s3p s3n vdd gnd ibias_ring sw_bias cc_bias casc band4 band3 band2 band1 band0 vcc gnd ring_stage
+XS0 s3n s3p s0p s0n inj_n inj_p vdd ibias_ring sw_bias cc_bias casc band4 band3 band2 band1 band0 vcc gnd ring_stage pulsed={pulsed}
+XS1 s0p s0n s1p s1n vdd gnd vdd ibias_ring sw_bias cc_bias casc band4 band3 band2 band1 band0 vcc gnd ring_stage pulsed={pulsed}
+XS2 s1p s1n s2p s2n vdd gnd vdd ibias_ring sw_bias cc_bias casc band4 band3 band2 band1 band0 vcc gnd ring_stage pulsed={pulsed}
+XS3 s2p s2n s3p s3n vdd gnd vdd ibias_ring sw_bias cc_bias casc band4 band3 band2 band1 band0 vcc gnd ring_stage pulsed={pulsed}
 
 * dummy tap loads: two taps on every stage with the sampler on s0 and s2 and the divider on s2
 XD0 s0p s0n ibias_ring vcc gnd ring_tap

@@ -50,7 +50,7 @@ project stands, or says plainly that nothing covers it yet.
      - c_max and c_min of the kicks scan in the ``range`` bench at every corner, and
        the lock_range rows. No share of s0's tail tried gives 70 degrees of
        advance at slow (``doc/failures/ring-injection-strength.rst``); the ring
-       keeps the full-tail steer.
+       keeps a share of 0.6, and its upper edge is short of +1%.
    * - R4
      - fatal as written
      - A V-to-I whose current rises with vctl, fed to the cross-coupled pair, slows

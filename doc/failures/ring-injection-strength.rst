@@ -134,9 +134,10 @@ binding locking range rows fail with this ring, where the first build read about
 injection, for instance a pulse on both halves of s0 that pushes s0 towards the
 state that comes next, or a stronger stage s1, and neither is built.
 
-The ring is therefore back at the first build's full-tail steer, in which the
-pulse sends the whole of s0's tail (switching and cross-coupled pairs) into the
-dump cascode. Its upper edge meets +1% at tt by a narrow margin, at the cost of
-the jump in c(phi), runts on s0 near the lower edge's lock states and beta above 2
-near the upper edge. The ``pulsed`` parameter and its per-unit switches are kept
-out of the ring until an injection that advances s0 by 70 degrees at slow is found.
+The first build's full-tail steer was put back for one clean-clone run, because
+its upper edge had read about +1.2% at tt. Its kicks shift the ring by half a
+cycle or more next to the jump, which the model's correction curve refuses as a
+shift that cannot be told from a slip, so the ``range``, ``model`` and ``loop``
+benches stopped at tt and fast. The ring therefore keeps the share of 0.6, and
+the upper edge stays short of +1% until an injection that advances s0 by 70
+degrees at slow is found.
