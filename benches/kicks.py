@@ -266,21 +266,21 @@ def report(found, prefix="kicks"):
     print("  phase deg  shift deg  runts")
     for p, s, r in zip(found["phase"], found["shift"], found["runts"]):
         print(f"  {p * 360:9.1f}  {s * 360:9.2f}  {r:5d}")
-    print(f"{prefix}.phases = {found['phase'].size}")
-    print(f"{prefix}.largest_gap_deg = {found['largest_gap'] * 360:.2f}")
-    print(f"{prefix}.ring_ghz = {1e-9 / found['ring_period_s']:.4f}")
-    print(f"{prefix}.pulse_width_ps = {found['pulse_width_s'] * 1e12:.1f}")
-    print(f"{prefix}.c_max_deg = {found['c_max'] * 360:.2f}")
-    print(f"{prefix}.c_min_deg = {found['c_min'] * 360:.2f}")
+    print(f"{prefix}_phases = {found['phase'].size}")
+    print(f"{prefix}_largest_gap_deg = {found['largest_gap'] * 360:.2f}")
+    print(f"{prefix}_ring_ghz = {1e-9 / found['ring_period_s']:.4f}")
+    print(f"{prefix}_pulse_width_ps = {found['pulse_width_s'] * 1e12:.1f}")
+    print(f"{prefix}_c_max_deg = {found['c_max'] * 360:.2f}")
+    print(f"{prefix}_c_min_deg = {found['c_min'] * 360:.2f}")
     for k, (phi, beta) in enumerate(zip(found["zeros"], found["beta"])):
-        print(f"{prefix}.zero_{k}_deg = {phi * 360:.1f}")
-        print(f"{prefix}.beta_{k} = {beta:.3f}")
-    print(f"{prefix}.runts = {int(np.sum(found['runts']))}")
+        print(f"{prefix}_zero_{k}_deg = {phi * 360:.1f}")
+        print(f"{prefix}_beta_{k} = {beta:.3f}")
+    print(f"{prefix}_runts = {int(np.sum(found['runts']))}")
     if found["plus"] is None:
         print(f"{prefix}: the map finds no stable fixed point at delta = 0")
     else:
-        print(f"{prefix}.map_plus_pct = {100 * found['plus']:.3f}")
-        print(f"{prefix}.map_minus_pct = {100 * found['minus']:.3f}")
+        print(f"{prefix}_map_plus_pct = {100 * found['plus']:.3f}")
+        print(f"{prefix}_map_minus_pct = {100 * found['minus']:.3f}")
 
 
 def main(argv=None):

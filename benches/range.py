@@ -111,18 +111,18 @@ def main(argv=None):
     preset = bands.preset(args.corner, TARGET, folder / "band")
     code, widths, free = kicks.choose_pw(args.corner, preset["band"], preset["vctl"], folder, workers=WORKERS)
     vctl = preset["vctl"] - (free - TARGET) / preset["k_ring_hz_per_v"]
-    print(f"range.band = {preset['band']}")
-    print(f"range.vctl_v = {vctl:.5f}")
+    print(f"band = {preset['band']}")
+    print(f"vctl_v = {vctl:.5f}")
     for pw, width in widths.items():
-        print(f"range.pw{pw}_width_ps = {width * 1e12:.1f}")
-    print(f"range.pw = {code}")
+        print(f"pw{pw}_width_ps = {width * 1e12:.1f}")
+    print(f"pw = {code}")
 
     # kicks and the map's edges
     scan = kicks.scan(args.corner, preset["band"], vctl, code, folder / "kicks", workers=WORKERS)
-    kicks.report(scan, prefix="range.kicks")
+    kicks.report(scan)
     f0 = 1 / scan["ring_period_s"]
-    print(f"range.f0_ghz = {f0 / 1e9:.5f}")
-    print(f"range.f0_err_pct = {100 * (f0 / TARGET - 1):.3f}")
+    print(f"f0_ghz = {f0 / 1e9:.5f}")
+    print(f"f0_err_pct = {100 * (f0 / TARGET - 1):.3f}")
     if scan["plus"] is None:
         raise NoAnswer("the kicks give no stable fixed point at delta = 0, so no edge to search from")
     predicted = {1: scan["plus"], -1: scan["minus"]}
@@ -147,29 +147,29 @@ def main(argv=None):
     for side, name in ((1, "plus"), (-1, "minus")):
         edges = bracket(verdicts, side)
         if edges is None:
-            print(f"range.{name}: no locked run next to an unlocked one")
+            print(f"range {name}: no locked run next to an unlocked one")
             continue
         inside, outside = edges
         found[side] = (inside + outside) / 2
-        print(f"range.{name}_pct = {100 * found[side]:.3f}")
-        print(f"range.{name}_inside_pct = {100 * inside:.3f}")
-        print(f"range.{name}_outside_pct = {100 * outside:.3f}")
-        print(f"range.{name}_step_pct = {100 * (outside - inside) / 2:.3f}")
+        print(f"{name}_pct = {100 * found[side]:.3f}")
+        print(f"{name}_inside_pct = {100 * inside:.3f}")
+        print(f"{name}_outside_pct = {100 * outside:.3f}")
+        print(f"{name}_step_pct = {100 * (outside - inside) / 2:.3f}")
     if found:
         gaps = [100 * abs(predicted[side] - edge) / edge for side, edge in found.items()]
-        print(f"range.map_gap_pct = {max(gaps):.2f}")
+        print(f"map_gap_pct = {max(gaps):.2f}")
 
     reading = beat_reading(verdicts, found, f0)
     if reading is not None:
-        print(f"range.beat_offset_pct = {100 * reading['offset']:.3f}")
-        print(f"range.beat_plus_pct = {100 * reading['plus']:.3f}")
-        print(f"range.beat_minus_pct = {100 * reading['minus']:.3f}")
-        print(f"range.method_gap_pct = {100 * reading['gap']:.2f}")
+        print(f"beat_offset_pct = {100 * reading['offset']:.3f}")
+        print(f"beat_plus_pct = {100 * reading['plus']:.3f}")
+        print(f"beat_minus_pct = {100 * reading['minus']:.3f}")
+        print(f"method_gap_pct = {100 * reading['gap']:.2f}")
     else:
         kinds = ", ".join(f"{100 * o:+.3f}% {v['kind']}" for o, v in sorted(verdicts.items()) if not v["locked"])
         print(f"range: no unlocked run beats ({kinds}), so the method gap is not measured")
-    print(f"range.lock_runts = {sum(v['runts'] for v in verdicts.values() if v['locked'])}")
-    print(f"range.cpu_s = {cpu_seconds() - start:.1f}")
+    print(f"lock_runts = {sum(v['runts'] for v in verdicts.values() if v['locked'])}")
+    print(f"cpu_s = {cpu_seconds() - start:.1f}")
     if len(found) < 2:
         raise NoAnswer("an edge was not bracketed")
     return 0
