@@ -4,26 +4,12 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
 
-from model.checks import positive as _positive
+from model.checks import positive as _positive, series as _series
 
 KINDS = ("cubic", "linear")
 GRID_POINTS = 4096
 MIN_KICKS = 8
 MAX_GAP = 0.125
-
-
-def _series(values, name):
-    if values is None:
-        raise ValueError(f"{name} is missing")
-    try:
-        values = np.asarray(values, dtype=float)
-    except (TypeError, ValueError) as exc:
-        raise ValueError(f"{name} is not numeric: {exc}") from exc
-    if values.ndim != 1:
-        raise ValueError(f"{name} must be one-dimensional, got shape {values.shape}")
-    if not np.all(np.isfinite(values)):
-        raise ValueError(f"{name} has non-finite values")
-    return values
 
 
 def wrap(phi):

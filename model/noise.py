@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from model.checks import positive as _positive
+from model.checks import positive as _positive, series as _array
 from model.cycle_map import noise_transfer
 
 F_LOW = 10e3
@@ -12,20 +12,6 @@ F_CARRIER = 2.4e9
 # Spectra are single-sided S_phi(f) in rad^2/Hz at the output carrier, so L(f) = S_phi / 2.
 # Free-running and control-path noise see the injection's high pass, the reference path
 # its complement, and the buffers neither.
-
-
-def _array(values, name):
-    if values is None:
-        raise ValueError(f"{name} is missing")
-    try:
-        values = np.asarray(values, dtype=float)
-    except (TypeError, ValueError) as exc:
-        raise ValueError(f"{name} is not numeric: {exc}") from exc
-    if values.ndim != 1 or values.size == 0:
-        raise ValueError(f"{name} must be a non-empty one-dimensional array")
-    if not np.all(np.isfinite(values)):
-        raise ValueError(f"{name} has non-finite values")
-    return values
 
 
 def _frequencies(f):
