@@ -75,16 +75,10 @@ XRn gn gnd gnd rhigh w=0.5u l=24u
 .ends bench_buffer_input
 
 * sampler and divider input stages
-xts0 s0p s0n ibias_smp vcc 0 bench_tap
-xts2 s2p s2n ibias_smp vcc 0 bench_tap
-xtd2 s2p s2n ibias_div vcc 0 bench_tap
+xts0 s0p s0n ibias_smp vcc 0 ring_tap side=3.3u
+xts2 s2p s2n ibias_smp vcc 0 ring_tap side=3.3u
+xtd2 s2p s2n ibias_div vcc 0 ring_tap side=2.1u
 
-.subckt bench_tap inp inn bias vcc gnd
-XQp vcc inp ep gnd npn13G2 Nx=1
-XQn vcc inn en gnd npn13G2 Nx=1
-XMp ep bias gnd gnd sg13_hv_nmos w=5u l=1u ng=1
-XMn en bias gnd gnd sg13_hv_nmos w=5u l=1u ng=1
-.ends bench_tap
 
 * start-up kick
 ikick s2p 0 pulse(0 300u 20p 20p 20p 100p)

@@ -77,8 +77,8 @@ XRn gn gnd gnd rhigh w=0.5u l=24u
 .ends bench_buffer_input
 
 * sampler input stages
-xts0 s0p s0n ibias_smp vcc 0 bench_tap
-xts2 s2p s2n ibias_smp vcc 0 bench_tap
+xts0 s0p s0n ibias_smp vcc 0 ring_tap side=3.3u
+xts2 s2p s2n ibias_smp vcc 0 ring_tap side=3.3u
 
 * feedback divider as in the chip, div_clk into a flip-flop clock (the pfd's)
 vsel sel34 0 {sel34*vdd}
@@ -95,12 +95,6 @@ cw_d2n d2n 0 6f
 cw_d2 d2 0 4f
 cw_div_clk div_clk 0 8f
 
-.subckt bench_tap inp inn bias vcc gnd
-XQp vcc inp ep gnd npn13G2 Nx=1
-XQn vcc inn en gnd npn13G2 Nx=1
-XMp ep bias gnd gnd sg13_hv_nmos w=5u l=1u ng=1
-XMn en bias gnd gnd sg13_hv_nmos w=5u l=1u ng=1
-.ends bench_tap
 
 * start-up kick
 ikick s2p 0 pulse(0 300u 20p 20p 20p 100p)

@@ -2,12 +2,11 @@
 
 .subckt div2 inp inn outp outn ibias_div vcc gnd
 
-* input followers, the tap load
-* Nx=1, one unit each: the tap load that the ring copies as dummies
-XQfp vcc inp clkp gnd npn13G2 Nx=1
-XQfn vcc inn clkn gnd npn13G2 Nx=1
-XMfp clkp ibias_div gnd gnd sg13_hv_nmos w=5u l=1u ng=1
-XMfn clkn ibias_div gnd gnd sg13_hv_nmos w=5u l=1u ng=1
+* input followers, the tap load that the ring copies as dummies
+XQfp vcc inp clkp gnd npn13G2 Nx=1 $ Nx=1: the least base load on the ring
+XQfn vcc inn clkn gnd npn13G2 Nx=1 $ as XQfp
+XMfp clkp ibias_div gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=2 $ two units: follows the ring's edges without slewing
+XMfn clkn ibias_div gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=2 $ as XMfp
 
 * master, transparent while clkp is high
 XLmaster clkp clkn outn outp masterp mastern ibias_div vcc gnd div2_latch

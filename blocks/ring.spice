@@ -90,11 +90,16 @@ Cwn outn gnd 10f $ estimated wire
 .ends ring_stage
 
 * tap load copy
-.subckt ring_tap inp inn bias vcc gnd
+* The emitter capacitor stands for what the real tap's follower drives. Its side was
+* fitted at tt, band 4, on the tuning deck's frequency against the real sampler and
+* divider: 3.3 um for a sampler input, 2.1 um for a divider input.
+.subckt ring_tap inp inn bias vcc gnd side=3.3u
 XQp vcc inp ep gnd npn13G2 Nx=1 $ as the sampler's and divider's inputs
 XQn vcc inn en gnd npn13G2 Nx=1 $ as XQp
-XMp ep bias gnd gnd sg13_hv_nmos w=5u l=1u ng=1 $ one bias unit, 50 uA
-XMn en bias gnd gnd sg13_hv_nmos w=5u l=1u ng=1 $ one bias unit, 50 uA
+XMp ep bias gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=2 $ two bias units, as the real followers
+XMn en bias gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=2 $ as XMp
+XCp ep gnd cap_cmim w=side l=side $ the latch or divider input behind the follower
+XCn en gnd cap_cmim w=side l=side $ as XCp
 .ends ring_tap
 
 * fine control
@@ -128,9 +133,9 @@ XS2 s1p s1n s2p s2n vdd gnd vdd ibias_ring sw_bias cc_bias casc band4 band3 band
 XS3 s2p s2n s3p s3n vdd gnd vdd ibias_ring sw_bias cc_bias casc band4 band3 band2 band1 band0 vcc gnd ring_stage pulsed={pulsed}
 
 * dummy tap loads: two taps on every stage with the sampler on s0 and s2 and the divider on s2
-XD0 s0p s0n ibias_ring vcc gnd ring_tap
-XD1a s1p s1n ibias_ring vcc gnd ring_tap
-XD1b s1p s1n ibias_ring vcc gnd ring_tap
-XD3a s3p s3n ibias_ring vcc gnd ring_tap
-XD3b s3p s3n ibias_ring vcc gnd ring_tap
+XD0 s0p s0n ibias_ring vcc gnd ring_tap side=2.1u $ divider copy
+XD1a s1p s1n ibias_ring vcc gnd ring_tap side=3.3u $ sampler copy
+XD1b s1p s1n ibias_ring vcc gnd ring_tap side=2.1u $ divider copy
+XD3a s3p s3n ibias_ring vcc gnd ring_tap side=3.3u $ sampler copy
+XD3b s3p s3n ibias_ring vcc gnd ring_tap side=2.1u $ divider copy
 .ends ring

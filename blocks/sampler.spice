@@ -82,15 +82,18 @@ XIB out out_n vdd gnd sg13g2_inv_2 $ inv_2: drives the decision gates
 .ends
 
 .subckt sampler s0p s0n s2p s2n samp_clk trk_en early late polarity ibias_smp vcc vdd gnd
-* tap load on the ring
+* tap on the ring
+* A one-unit follower slews into the master's input pair, and that pulled the ring
+* 0.65% slower than a bare tap. At two units the ring sees about 11 um2 of cmim through
+* each follower, which is what the ring's dummy copies carry.
 XQ0P vcc s0p f0p gnd npn13G2 Nx=1 $ Nx=1: standard tap load
 XQ0N vcc s0n f0n gnd npn13G2 Nx=1 $ Nx=1: standard tap load
 XQ2P vcc s2p f2p gnd npn13G2 Nx=1 $ Nx=1: standard tap load
 XQ2N vcc s2n f2n gnd npn13G2 Nx=1 $ Nx=1: standard tap load
-XM0P f0p ibias_smp gnd gnd sg13_hv_nmos w=5u l=1u ng=1 $ one unit: standard tap load
-XM0N f0n ibias_smp gnd gnd sg13_hv_nmos w=5u l=1u ng=1 $ one unit: standard tap load
-XM2P f2p ibias_smp gnd gnd sg13_hv_nmos w=5u l=1u ng=1 $ one unit: standard tap load
-XM2N f2n ibias_smp gnd gnd sg13_hv_nmos w=5u l=1u ng=1 $ one unit: standard tap load
+XM0P f0p ibias_smp gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=2 $ two units: keeps up with the ring's edges into the latch inputs
+XM0N f0n ibias_smp gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=2 $ as XM0P
+XM2P f2p ibias_smp gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=2 $ as XM0P
+XM2N f2n ibias_smp gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=2 $ as XM0P
 
 * clock: samp_clk rising sets a small latch, an RC ends the hold about 0.7 ns later at tt
 * Gates here are skewed for a fast rising samp_clk edge; their other edges only end the hold.

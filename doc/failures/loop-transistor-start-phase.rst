@@ -27,4 +27,5 @@ correction at 79 degrees is about -44 degrees a pulse, where the kicks scan and 
 behavioural ring give about -1. ph0 to ph4 lost edges in several reference cycles and
 ph5 to ph7 in the last one. The kicks scan, whose deck carries neither the top's wire
 loads nor the real sampler and dividers, therefore does not describe the ring as
-the top holds it, and the cause is not found yet.
+the top holds it. The cause was the sampler's tap load (see "Sampler taps loaded the
+ring more than their copies"): the top's ring ran 0.77% slower than the benches'.
