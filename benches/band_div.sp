@@ -80,14 +80,14 @@ XRn gn gnd gnd rhigh w=0.5u l=24u
 xts0 s0p s0n ibias_smp vcc 0 ring_tap side=3.3u
 xts2 s2p s2n ibias_smp vcc 0 ring_tap side=3.3u
 
-* feedback divider as in the chip, div_clk into a flip-flop clock (the pfd's)
+* feedback divider as in the chip, div_clk into a flip-flop clock pin (the pfd's)
 vsel sel34 0 {sel34*vdd}
 vrst rst_n 0 {vdd}
 xdiv1 s2p s2n d1p d1n ibias_div vcc 0 div2
 xdiv2 d1p d1n d2p d2n ibias_div vcc 0 div2
 xdivbuf d2p d2n vdd d2 ibias_buf vcc vdd 0 phbuf
 xdiv34 d2 sel34 rst_n div_clk vdd 0 div34
-xload qload qload_n div_clk qload_n vdd vdd 0 sg13g2_dfrbp_1
+cclk_div_clk div_clk 0 2.796f $ CLK of sg13g2_dfrbp_1, 0.00279631 pF in the kit Liberty, typical corner
 cw_d1p d1p 0 6f
 cw_d1n d1n 0 6f
 cw_d2p d2p 0 6f

@@ -7,8 +7,6 @@
 .param stop = 20n
 .param step = 8p
 .param injection = 1
-.param bpw1 = 0
-.param bpw0 = 1
 .param bit4 = {floor(band/16)}
 .param bit3 = {floor(band/8)-2*floor(band/16)}
 .param bit2 = {floor(band/4)-2*floor(band/8)}
@@ -37,8 +35,8 @@ rb3 b3 band3 1k
 rb2 b2 band2 1k
 rb1 b1 band1 1k
 rb0 b0 band0 1k
-vpw1 pw1src 0 {bpw1*vdd}
-vpw0 pw0src 0 {bpw0*vdd}
+* pw sources, written by the driver: a code held, or steps between reference edges
+.include pw.spice
 rpw1 pw1src pw1 1k
 rpw0 pw0src pw0 1k
 vinj injsrc 0 {injection*vdd}
@@ -49,8 +47,9 @@ vc vctl 0 {vctl}
 .include reference.spice
 rref refsrc ref 50
 xrefbuf ref inj_en pw1 pw0 ref_clk clk75 inj_p inj_n samp_clk vdd 0 refbuf
-xlog1 q1 q1n ref_clk q1n vdd vdd 0 sg13g2_dfrbp_1
-xlog2 q2 q2n clk75 q2n vdd vdd 0 sg13g2_dfrbp_1
+* clock pins of the logic's flip-flops
+cclk_ref_clk ref_clk 0 2.796f $ CLK of sg13g2_dfrbp_1, 0.00279631 pF in the kit Liberty, typical corner
+cclk_clk75 clk75 0 2.796f $ as cclk_ref_clk
 xsamp_clk 0 samp_clk 0 0 sg13_lv_nmos w=6u l=0.13u ng=3
 
 xring inj_p inj_n band4 band3 band2 band1 band0 vctl ibias_ring s0p s1p s2p s3p s0n s1n s2n s3n vcc vdd 0 ring

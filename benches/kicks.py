@@ -26,9 +26,14 @@ GOLDEN = (5**0.5 - 1) / 2
 # kicks closer than this are averaged into one point: two shifts a few hundredths of a
 # degree apart would otherwise make a slope that no pulse sees
 MERGE = 1.0 / 360
+# second-round kicks beyond what `phases` needs: at tt five of its 41 landed within MERGE
+# of another, and the third round makes up what the spare ones do not
+SPARE = 4
 PW_CODES = (0, 1, 2, 3)
-# the pw probe: two reference edges, the second one read; the ring runs free before them
-PROBE_EDGES = (6e-9, 6e-9 + 1 / F_REF)
+# The pw probe pulses once a code at reference spacing from FIRST, each code set half a
+# reference cycle before its edge, with the ring free-running before the first. The first
+# pulse after the idle lead-in is as wide as the next to 0.01 ps, so every pulse is read.
+PROBE_TAIL = 1.5e-9
 
 
 def cpu_seconds():
@@ -51,16 +56,39 @@ def deck_text(pulsed):
     return text
 
 
+def pw_source(pw, vdd):
+    """The pw lines' sources: one code held, or (instant, code) steps from 0 s, each with a 100 ps edge."""
+    steps = [(0.0, pw)] if np.ndim(pw) == 0 else [(float(start), code) for start, code in pw]
+    if steps[0][0] != 0.0 or any(later <= earlier + EDGE for (earlier, _), (later, _) in zip(steps, steps[1:])):
+        raise ValueError(f"pw steps {steps} do not start at 0 s with more than {EDGE:g} s between them")
+    if any(code not in PW_CODES for _, code in steps):
+        raise ValueError(f"pw steps {steps} hold a code outside {PW_CODES}")
+    lines = []
+    for bit in (1, 0):
+        levels = [((code >> bit) & 1) * vdd for _, code in steps]
+        if len(steps) == 1:
+            lines.append(f"vpw{bit} pw{bit}src 0 {levels[0]:.4g}")
+            continue
+        points = [(0.0, levels[0])]
+        for (start, _), before, after in zip(steps[1:], levels, levels[1:]):
+            points += [(start, before), (start + EDGE, after)]
+        lines.append(f"vpw{bit} pw{bit}src 0 pwl({' '.join(f'{t:.6g} {v:.4g}' for t, v in points)})")
+    return "\n".join(lines) + "\n"
+
+
 def simulate(setup, folder, edges, stop, injection=1):
-    """One run of the injection deck with reference edges at `edges` (a list) or a given source line."""
+    """One run of the injection deck with reference edges at `edges` (a list) or a given source line.
+
+    The pw of setup is a code, or (instant, code) steps for pw_source."""
     corner, band, vctl, pw, pulsed = setup
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = spice.corners()[corner]["vdd"]
     source = edges if isinstance(edges, str) else reference_source(edges, vdd)
     (folder / "reference.spice").write_text(source)
+    (folder / "pw.spice").write_text(pw_source(pw, vdd))
     params = {"band": band, "vctl": f"{vctl:.6g}", "stop": f"{stop:.6g}", "step": f"{1 / (50 * TARGET):.4g}",
-              "injection": injection, "bpw1": (pw >> 1) & 1, "bpw0": pw & 1}
+              "injection": injection}
     spice.run(deck_text(pulsed), folder, params=params, corner=corner, name="injection")
     return spice.read_table(folder / "injection.dat")
 
@@ -70,24 +98,41 @@ def pulse_edges(table, vdd):
     return measure.crossings(t, table["v(inj_p)"], vdd / 2, "rise"), measure.crossings(t, table["v(inj_p)"], vdd / 2, "fall")
 
 
-def pulse_width(setup, folder):
-    """(width of the second probe pulse at inj_p at vdd / 2, free-running frequency before the first)."""
-    vdd = spice.corners()[setup[0]]["vdd"]
-    table = simulate(setup, folder, PROBE_EDGES, PROBE_EDGES[1] + 1.5e-9)
+def probe_plan(codes=PW_CODES):
+    """(reference edges, pw steps) of the probe: one edge a code, each code set half a reference cycle before it."""
+    edges = [FIRST + k / F_REF for k in range(len(codes))]
+    steps = [(0.0, codes[0])] + [(edge - 0.5 / F_REF, code) for edge, code in zip(edges[1:], codes[1:])]
+    return edges, steps
+
+
+def probe_reading(table, vdd, edges, codes=PW_CODES):
+    """({code: width of its pulse at inj_p at vdd / 2}, free-running Hz before the first reference edge)."""
+    missing = [name for name in ("time", "v(inj_p)", "s2") if name not in table]
+    if missing:
+        raise spice.SimulationError(f"the probe run has no {', '.join(missing)}")
+    if len(edges) != len(codes):
+        raise ValueError(f"{len(edges)} probe edges for {len(codes)} codes")
     leading, trailing = pulse_edges(table, vdd)
-    if leading.size != 2 or trailing.size != 2:
-        raise spice.SimulationError(f"{folder}: {leading.size} pulses on inj_p, 2 expected")
-    return float(trailing[1] - leading[1]), 1 / ring_period(table["time"], table["s2"], leading[0] - 0.1e-9)
+    if leading.size != len(edges) or trailing.size != len(edges):
+        raise spice.SimulationError(f"{leading.size} pulses start and {trailing.size} end on inj_p, "
+                                    f"{len(edges)} expected")
+    start = np.asarray(edges, dtype=float)
+    inside = (leading > start) & (trailing > leading) & (trailing < start + PROBE_TAIL)
+    if not inside.all():
+        k = int(np.argmin(inside))
+        raise spice.SimulationError(f"the pulse from {leading[k]:.6g} to {trailing[k]:.6g} s does not follow "
+                                    f"its reference edge at {start[k]:.6g} s")
+    widths = {code: float(width) for code, width in zip(codes, trailing - leading)}
+    return widths, 1 / ring_period(table["time"], table["s2"], start[0])
 
 
-def choose_pw(corner, band, vctl, folder, pulsed=None, period=1 / TARGET, workers=4):
-    """(code, widths, free-running Hz): the pw code whose pulse lies inside T/8 to T/4, nearest the middle."""
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        jobs = {code: pool.submit(pulse_width, (corner, band, vctl, code, pulsed), Path(folder) / f"pw{code}")
-                for code in PW_CODES}
-        probes = {code: job.result() for code, job in jobs.items()}
-    widths = {code: probe[0] for code, probe in probes.items()}
-    free = float(np.median([probe[1] for probe in probes.values()]))
+def choose_pw(corner, band, vctl, folder, pulsed=None, period=1 / TARGET):
+    """(code, widths, free-running Hz): the pw code whose pulse lies inside T/8 to T/4, nearest the middle.
+
+    One probe run steps through the codes, in folder/pw."""
+    edges, steps = probe_plan()
+    table = simulate((corner, band, vctl, steps, pulsed), Path(folder) / "pw", edges, edges[-1] + PROBE_TAIL)
+    widths, free = probe_reading(table, spice.corners()[corner]["vdd"], edges)
     low, high = period / 8, period / 4
     inside = [code for code, width in widths.items() if low <= width <= high]
     if not inside:
@@ -123,21 +168,25 @@ def runt_counts(t, s0, leading, trailing, period):
 def run_kicks(setup, folder, edges):
     """One transient with a pulse from each reference edge: per-pulse phase, shift and runts."""
     vdd = spice.corners()[setup[0]]["vdd"]
-    stop = edges[-1] + (SPACING + 2) / TARGET + 1e-9
+    # the last pulse's centre comes under 1 ns after its edge, and its fit ends SETTLE + FIT
+    # crossings after it
+    stop = edges[-1] + 1e-9 + (SETTLE + FIT + 1) / TARGET
     table = simulate(setup, folder, edges, stop)
     t = table["time"]
     s0, s2 = table["s0"], table["s2"]
     leading, trailing = pulse_edges(table, vdd)
     if leading.size != len(edges) or trailing.size != len(edges):
         raise spice.SimulationError(f"{folder}: {leading.size} pulses on inj_p, {len(edges)} expected")
-    period = ring_period(t, s2, leading[0] - 0.1e-9)
+    # The free stretch ends at the first reference edge. The refbuf moves s2 by a millivolt
+    # within 150 ps of it, and a stretch that ran on to the pulse read the period up to 1e-4 long.
+    period = ring_period(t, s2, edges[0])
     centres = (leading + trailing) / 2
     # counted on s2, which the pulse never drives, so a runt on s0 adds no crossing
     phase, shift = measure.kick_shifts(t, s2, centres, period=period, settle=SETTLE, fit=FIT)
-    free = (t >= LEAD_IN) & (t < leading[0] - 0.1e-9)
+    free = (t >= LEAD_IN) & (t < edges[0])
     return {
         "phase_s2": phase, "shift": shift, "period": period,
-        "lead": s0_lead(t, s0, s2, leading[0] - 0.1e-9, period),
+        "lead": s0_lead(t, s0, s2, edges[0], period),
         "delay": float(np.median(centres - np.asarray(edges))),
         "width": float(np.mean(trailing - leading)),
         "runts": runt_counts(t, s0, leading, trailing, period),
@@ -168,20 +217,32 @@ def gap_targets(phases, count):
     return targets
 
 
-def second_schedule(first, targets, workers, period):
-    """Reference edges that put the pulse centres at the target s2 phases.
+def growth(targets, knots, values):
+    """|1 + dc/dphi| of the joined curve at each target, the factor by which a kick there carries
+    a phase error on to the next kick of its run."""
+    targets = np.asarray(targets, dtype=float)
+    h = MERGE / 2
+    slope = (np.interp(targets + h, knots, values) - np.interp(targets - h, knots, values)) / (2 * h)
+    return np.abs(1 + slope)
+
+
+def gap_schedule(first, targets, runs, period):
+    """Reference edges of a gap-filling round that put the pulse centres at the target s2 phases, one list a run.
 
     Every run is the same up to its first pulse, so the free-running crossings of the first
-    round place the first pulse; each later one allows for the shifts that the first round's
-    curve predicts for the pulses before it."""
+    round place the first pulse; each later one allows for the shifts that the known curve
+    predicts for the pulses before it. Each run takes its targets in rising order of growth,
+    so that a kick on the curve's jump, whose shift no curve predicts, comes late and
+    misplaces few later kicks."""
     rise = first["free_rise"]
     order = np.argsort(first["phase_s2"])
     known_phase, known_shift = first["phase_s2"][order], first["shift"][order]
     knots = np.concatenate((known_phase - 1, known_phase, known_phase + 1))
     values = np.tile(known_shift, 3)
-    chunks = [targets[w::workers] for w in range(workers)]
+    targets = np.asarray(targets, dtype=float)
+    ordered = targets[np.argsort(growth(targets, knots, values), kind="stable")]
     plans = []
-    for chunk in chunks:
+    for chunk in (ordered[k::runs] for k in range(runs)):
         centre, shifted, edges = FIRST + first["delay"], 0.0, []
         for target in chunk:
             phase = (centre - rise[-1]) / period + shifted
@@ -189,16 +250,31 @@ def second_schedule(first, targets, workers, period):
             edges.append(centre - first["delay"])
             shifted += float(np.interp(target, knots, values))
             centre += SPACING * period
-        plans.append(edges)
+        if edges:
+            plans.append(edges)
     return plans
 
 
-def scan(corner, band, vctl, pw, folder, phases=72, workers=4, pulsed=None):
-    """c(phi) at `phases` or more pulse phases, in two rounds of `workers` parallel transients.
+def joined(runs):
+    """(phase, shift, runts, lead) of all kicks of the runs, merged, with phase moved onto s0."""
+    phase_s2 = np.concatenate([run["phase_s2"] for run in runs])
+    shift = np.concatenate([run["shift"] for run in runs])
+    runts = np.concatenate([run["runts"] for run in runs])
+    lead = float(np.median([run["lead"] for run in runs]))
+    return (*merged_kicks((phase_s2 + lead) % 1.0, shift, runts), lead)
 
-    The first round spreads its pulses by golden-ratio spacing, the second fills the widest
-    gaps. phase is s0's at the pulse centre, in cycles after its last rising crossing; shift
-    is in cycles, > 0 an advance."""
+
+def scan(corner, band, vctl, pw, folder, phases=72, workers=4, pulsed=None):
+    """c(phi) at `phases` or more pulse phases after merging, in rounds of up to `workers` parallel transients.
+
+    The first round spreads half the pulses by golden-ratio spacing. Its phases also carry
+    the shifts of the pulses before them, so some land within MERGE of another; the second
+    round fills the widest gaps with what merging leaves short, and SPARE more. Its later
+    pulses land a few degrees off target where the first round's curve bends, so some of
+    them merge too. Where merging still leaves fewer than `phases`, a third round fills the
+    widest gaps with the shortfall, one pulse a run, which places each pulse to a hundredth
+    of a degree. phase is s0's at the pulse centre, in cycles after its last rising crossing;
+    shift is in cycles, > 0 an advance."""
     folder = Path(folder)
     setup = (corner, band, vctl, pw, pulsed)
     per_round = math.ceil(phases / 2 / workers)
@@ -211,20 +287,22 @@ def scan(corner, band, vctl, pw, folder, phases=72, workers=4, pulsed=None):
 
     first = round_of(first_schedule(workers, per_round, period), "first")
     period = float(np.median([run["period"] for run in first]))
-    merged = {key: np.concatenate([run[key] for run in first]) for key in ("phase_s2", "shift")}
-    seed = dict(first[0], **merged)
-    targets = gap_targets(merged["phase_s2"], workers * (per_round + 3))
-    second = round_of(second_schedule(seed, targets, workers, period), "second")
-
-    runs = first + second
-    phase_s2 = np.concatenate([run["phase_s2"] for run in runs])
-    shift = np.concatenate([run["shift"] for run in runs])
-    runts = np.concatenate([run["runts"] for run in runs])
-    lead = float(np.median([run["lead"] for run in runs]))
-    phase, shift, runts = merged_kicks((phase_s2 + lead) % 1.0, shift, runts)
+    runs = list(first)
+    count, split = phases - joined(first)[0].size + SPARE, workers
+    for name in ("second", "third"):
+        known = {key: np.concatenate([run[key] for run in runs]) for key in ("phase_s2", "shift")}
+        seed = dict(first[0], **known)
+        runs += round_of(gap_schedule(seed, gap_targets(known["phase_s2"], count), split, period), name)
+        phase, shift, runts, lead = joined(runs)
+        if phase.size >= phases:
+            break
+        count = split = phases - phase.size
+    else:
+        raise spice.SimulationError(f"{phase.size} kick phases after merging, {phases} needed")
 
     found = figures(phase, shift)
     found.update(phase=phase, shift=shift, runts=runts, ring_period_s=period,
+                 kicks=sum(run["shift"].size for run in runs), rounds=2 if name == "second" else 3,
                  pulse_width_s=float(np.mean([run["width"] for run in runs])), s0_lead_cycles=lead,
                  pulse_delay_s=float(np.median([run["delay"] for run in runs])))
     return found
@@ -266,6 +344,8 @@ def report(found, prefix="kicks"):
     print("  phase deg  shift deg  runts")
     for p, s, r in zip(found["phase"], found["shift"], found["runts"]):
         print(f"  {p * 360:9.1f}  {s * 360:9.2f}  {r:5d}")
+    print(f"{prefix}_simulated = {found['kicks']}")
+    print(f"{prefix}_rounds = {found['rounds']}")
     print(f"{prefix}_phases = {found['phase'].size}")
     print(f"{prefix}_largest_gap_deg = {found['largest_gap'] * 360:.2f}")
     print(f"{prefix}_ring_ghz = {1e-9 / found['ring_period_s']:.4f}")
@@ -306,7 +386,7 @@ def main(argv=None):
     print(f"kicks.vctl_v = {vctl:.4f}")
     pw = args.pw
     if pw is None:
-        pw, widths, _ = choose_pw(args.corner, band, vctl, folder, args.pulsed, workers=args.workers)
+        pw, widths, _ = choose_pw(args.corner, band, vctl, folder, args.pulsed)
         for code, width in widths.items():
             print(f"kicks.pw{code}_width_ps = {width * 1e12:.1f}")
     print(f"kicks.pw = {pw}")

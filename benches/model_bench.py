@@ -561,7 +561,7 @@ def main(argv=None):
     # pump, filter, pulse width and stage noise, two runs at a time
     def pump_and_width():
         pump = run_cp(corner, folder / "cp", vctl)
-        width = kicks.choose_pw(corner, band, vctl, folder / "pw", workers=1)
+        width = kicks.choose_pw(corner, band, vctl, folder)
         return pump, width, run_supply(corner, band, vctl, folder / "supply")
 
     def stage_noise():

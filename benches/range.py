@@ -40,7 +40,9 @@ def injected(setup, folder, f0, offset):
     """One injected run at N f_ref = f0 (1 + offset), judged on s2; the judge's verdict with runts."""
     f_ref = f0 * (1 + offset) / N
     vdd = spice.corners()[setup[0]]["vdd"]
-    stop = FIRST + (CYCLES + 0.6) / f_ref
+    # the last pulse, under 1 ns after its edge, needs a crossing of s2 after it and two
+    # cycles of s0 for its runts
+    stop = FIRST + CYCLES / f_ref + 1e-9 + 3 / TARGET
     table = kicks.simulate(setup, folder, reference_pulse(f_ref, vdd), stop)
     t = table["time"]
     t_pulse = measure.crossings(t, table["v(inj_p)"], vdd / 2, "rise")
@@ -109,7 +111,7 @@ def main(argv=None):
     # band, vctl and the pw code at this corner
     from benches import band as bands
     preset = bands.preset(args.corner, TARGET, folder / "band")
-    code, widths, free = kicks.choose_pw(args.corner, preset["band"], preset["vctl"], folder, workers=WORKERS)
+    code, widths, free = kicks.choose_pw(args.corner, preset["band"], preset["vctl"], folder)
     vctl = preset["vctl"] - (free - TARGET) / preset["k_ring_hz_per_v"]
     print(f"band = {preset['band']}")
     print(f"vctl_v = {vctl:.5f}")
