@@ -35,7 +35,7 @@ vb0 band0 0 {bit0*vdd}
 * refbuf with injection off, as in the band search; reference held through 50 ohm
 vref refsrc 0 0
 rref refsrc ref 50
-xrefbuf ref 0 0 0 ref_clk clk75 inj_p inj_n samp_clk vdd 0 refbuf
+xrefbuf ref 0 0 0 0 0 0 0 0 0 0 ref_clk clk75 inj_p inj_n samp_clk vdd 0 refbuf
 
 xring inj_p inj_n band4 band3 band2 band1 band0 vctl ibias_ring s0p s1p s2p s3p s0n s1n s2n s3n vccring vddring 0 ring
 

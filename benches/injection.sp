@@ -9,6 +9,7 @@
 .param injection = 1
 .param bpw1 = 0
 .param bpw0 = 1
+.param dly = 64
 .param bit4 = {floor(band/16)}
 .param bit3 = {floor(band/8)-2*floor(band/16)}
 .param bit2 = {floor(band/4)-2*floor(band/8)}
@@ -41,6 +42,20 @@ vpw1 pw1src 0 {bpw1*vdd}
 vpw0 pw0src 0 {bpw0*vdd}
 rpw1 pw1src pw1 1k
 rpw0 pw0src pw0 1k
+vd6 dlyb6 0 {floor(dly/64)*vdd}
+vd5 dlyb5 0 {(floor(dly/32)-2*floor(dly/64))*vdd}
+vd4 dlyb4 0 {(floor(dly/16)-2*floor(dly/32))*vdd}
+vd3 dlyb3 0 {(floor(dly/8)-2*floor(dly/16))*vdd}
+vd2 dlyb2 0 {(floor(dly/4)-2*floor(dly/8))*vdd}
+vd1 dlyb1 0 {(floor(dly/2)-2*floor(dly/4))*vdd}
+vd0 dlyb0 0 {(dly-2*floor(dly/2))*vdd}
+rd6 dlyb6 dly6 1k
+rd5 dlyb5 dly5 1k
+rd4 dlyb4 dly4 1k
+rd3 dlyb3 dly3 1k
+rd2 dlyb2 dly2 1k
+rd1 dlyb1 dly1 1k
+rd0 dlyb0 dly0 1k
 vinj injsrc 0 {injection*vdd}
 rinj injsrc inj_en 1k
 vc vctl 0 {vctl}
@@ -48,7 +63,7 @@ vc vctl 0 {vctl}
 * reference through 50 ohm, written by the driver with 100 ps edges
 .include reference.spice
 rref refsrc ref 50
-xrefbuf ref inj_en pw1 pw0 ref_clk clk75 inj_p inj_n samp_clk vdd 0 refbuf
+xrefbuf ref inj_en pw1 pw0 dly6 dly5 dly4 dly3 dly2 dly1 dly0 ref_clk clk75 inj_p inj_n samp_clk vdd 0 refbuf
 xlog1 q1 q1n ref_clk q1n vdd vdd 0 sg13g2_dfrbp_1
 xlog2 q2 q2n clk75 q2n vdd vdd 0 sg13g2_dfrbp_1
 xsamp_clk 0 samp_clk 0 0 sg13_lv_nmos w=6u l=0.13u ng=3

@@ -14,7 +14,7 @@ import numpy as np
 
 from benches import band as band_bench
 from benches import judge, kicks, measure, refbuf, spice
-from model import cycle_map
+from model import cycle_map, startup
 from model.correction import Correction
 
 HERE = Path(__file__).resolve().parent
@@ -34,6 +34,10 @@ TUNE_SETTLE = 1.5e-9
 TUNE_CYCLES = 8
 
 SETTLE_CYCLES = 30
+# rest point search: cycles to settle, then a ramp of the free-running offset
+REST_SETTLE = 4
+REST_CYCLES = 16
+REST_SPAN_PPM = 500.0
 SETTLE_JUDGED = 20
 SETTLE_OFFSET_PPM = 120.0
 SETTLE_PHASE_ERROR = 0.2
@@ -276,7 +280,7 @@ def settle_text(setup, vctl, phase_start):
                f" v(xmodel.hx)={x:.6f} v(xmodel.hy)={y:.6f}")
     text = text.replace("* INITIAL", initial)
     params = band_bits(setup["band"])
-    params.update(bpw1=(setup["pw"] >> 1) & 1, bpw0=setup["pw"] & 1,
+    params.update(bpw1=(setup["pw"] >> 1) & 1, bpw0=setup["pw"] & 1, dly=setup["dly"],
                   tstep=f"{1 / (50 * target):.4g}",
                   tstop=f"{FIRST_EDGE + (SETTLE_CYCLES + 0.5) / F_REF:.6g}")
     return spice.set_params(text, params)
@@ -330,7 +334,8 @@ def stage_at(phase):
 
 # settling run
 
-def analyse_settle(data, curve, n, target, vdd, judged=SETTLE_JUDGED):
+def analyse_settle(data, curve, n, rest, vdd, judged=SETTLE_JUDGED):
+    """Lock, decisions and free-running error against the rest point's frequency rest."""
     t = data["time"]
     s0 = data["v(s0p)"] - data["v(s0n)"]
     s2 = data["v(s2p)"] - data["v(s2n)"]
@@ -340,9 +345,9 @@ def analyse_settle(data, curve, n, target, vdd, judged=SETTLE_JUDGED):
 
     vctl = data["v(vctl)"]
     last = t >= t_pulse[-2]
-    start_ppm = error_ppm(curve, vctl[0], target)
-    end_ppm = error_ppm(curve, float(np.mean(vctl[last])), target)
-    vc1_end_ppm = error_ppm(curve, float(np.mean(data["v(vc1)"][last])), target)
+    start_ppm = error_ppm(curve, vctl[0], rest)
+    end_ppm = error_ppm(curve, float(np.mean(vctl[last])), rest)
+    vc1_end_ppm = error_ppm(curve, float(np.mean(data["v(vc1)"][last])), rest)
 
     phase = np.mod(judge.pulse_phase(t, s0, t_pulse), 1.0)
     clock = measure.crossings(t, data["v(samp_clk)"], vdd / 2, "rise")
@@ -356,7 +361,7 @@ def analyse_settle(data, curve, n, target, vdd, judged=SETTLE_JUDGED):
     shrunk = abs(end_ppm) < abs(start_ppm)
     changes = sign_changes(decided)
     # a right decision says early while the ring runs fast
-    fast = np.sign(error_ppm(curve, np.interp(t_pulse, t, vctl), target))
+    fast = np.sign(error_ppm(curve, np.interp(t_pulse, t, vctl), rest))
     agree = int(np.count_nonzero((decided != 0) & (decided == fast)))
     return {
         "locked": int(lock["locked"] and shrunk and changes > 0),
@@ -378,22 +383,64 @@ def analyse_settle(data, curve, n, target, vdd, judged=SETTLE_JUDGED):
         "start_phase_deg": 360 * float(phase[0]),
         "clock_phase_deg": 360 * float(at_clock[-1]),
         "nearest_crossing": nearest,
-        "nearest_crossing_ps": distance / target * 1e12,
-        "s2_crossing_ps": s2_distance / target * 1e12,
+        "nearest_crossing_ps": distance / (n * F_REF) * 1e12,
+        "s2_crossing_ps": s2_distance / (n * F_REF) * 1e12,
         "pulse_delay_s": float(t_pulse[0] - FIRST_EDGE - EDGE / 2),
         "cycles": int(t_pulse.size - 1),
     }
 
 
 def run_settle(job):
-    name, folder, text, curve, n, target, vdd, assumed_delay = job
+    name, folder, text, curve, n, rest, vdd, assumed_delay = job
     before = cpu_seconds()
     spice.run(text, folder, name="loop_settle")
     cpu = cpu_seconds() - before
-    figures = analyse_settle(spice.read_table(Path(folder) / "loop_settle.txt"), curve, n, target, vdd)
+    figures = analyse_settle(spice.read_table(Path(folder) / "loop_settle.txt"), curve, n, rest, vdd)
     # the behavioural ring reads its phase at the pulse centre that the kicks scan measured
     figures["model_pulse_centre_error_ps"] = (figures["pulse_delay_s"] - assumed_delay) * 1e12
     return name, figures, cpu
+
+
+# rest point
+
+def rest_text(setup, phase_start):
+    """Settling deck with the pump's tracking input off and vctl forced along a ramp.
+
+    After REST_SETTLE cycles at -REST_SPAN_PPM the ring's free-running offset rises
+    linearly to +REST_SPAN_PPM over REST_CYCLES cycles."""
+    curve, target = setup["curve"], setup["target"]
+    text = settle_text(setup, vctl_for(curve, target * (1 - REST_SPAN_PPM * 1e-6)), phase_start)
+    ramp_start = FIRST_EDGE + (REST_SETTLE - 0.5) / F_REF
+    points = []
+    for k in range(REST_CYCLES + 1):
+        ppm = -REST_SPAN_PPM + 2 * REST_SPAN_PPM * k / REST_CYCLES
+        points.append((ramp_start + k / F_REF, vctl_for(curve, target * (1 + ppm * 1e-6))))
+    pwl = " ".join(f"{time:.6e} {value:.6f}" for time, value in [(0.0, points[0][1])] + points)
+    text, count = re.subn(r"^xlpf vctl vc1 0 lpf$", f"vforce vctl 0 pwl({pwl})\nxlpf vforced vc1 0 lpf", text, flags=re.MULTILINE)
+    text, count2 = re.subn(r"^(xcp up dn late early pfd_en) trk_en ", r"\1 0 ", text, flags=re.MULTILINE)
+    if count != 1 or count2 != 1:
+        raise spice.SimulationError("the settling deck has no single lpf and pump line to change for the rest search")
+    text = re.sub(r"^\.ic v\(vctl\)=\S+ ", ".ic ", text, flags=re.MULTILINE)
+    stop = FIRST_EDGE + (REST_SETTLE + REST_CYCLES + 0.5) / F_REF
+    return spice.set_params(text, {"tstop": f"{stop:.6g}"})
+
+
+def find_rest(data, correction, n, vdd):
+    """Phase at the pulse where the ramp's decisions turn from late to early, and the offset it needs.
+
+    None when the ramp shows no such turn."""
+    t = data["time"]
+    s0 = data["v(s0p)"] - data["v(s0n)"]
+    t_pulse = pulse_centres(t, data["v(inj_p)"], vdd)
+    decided = decisions(t, data["v(early)"], data["v(late)"], t_pulse, vdd)[REST_SETTLE:]
+    phase = np.mod(judge.pulse_phase(t, s0, t_pulse), 1.0)[REST_SETTLE:]
+    turns = [k for k in range(decided.size - 1) if decided[k] == -1 and decided[k + 1] == 1]
+    if len(turns) != 1:
+        return None
+    k = turns[0]
+    phi = float(np.angle(np.exp(2j * np.pi * phase[k]) + np.exp(2j * np.pi * phase[k + 1])) / (2 * np.pi) % 1.0)
+    delta = cycle_map.offset_for(float(correction(phi)), n)
+    return {"phase": phi, "delta": delta, "cycle": k, "step_deg": 360 * float(abs((phase[k + 1] - phase[k] + 0.5) % 1.0 - 0.5))}
 
 
 # transistor run
@@ -407,7 +454,7 @@ def transistor_text(setup, vctl, vc1, first_edge, stop):
     text = re.sub(r"^vref .*$", pwl, text, flags=re.MULTILINE)
     text = re.sub(r"^\.ic .*$", f".ic v(vctl)={vctl:.6f} v(xdut.vc1)={vc1:.6f}", text, flags=re.MULTILINE)
     params = band_bits(setup["band"])
-    params.update(bpw1=(setup["pw"] >> 1) & 1, bpw0=setup["pw"] & 1, bsel34=MODES[setup["mode"]]["sel34"],
+    params.update(bpw1=(setup["pw"] >> 1) & 1, bpw0=setup["pw"] & 1, dly=setup["dly"], bsel34=MODES[setup["mode"]]["sel34"],
                   tstep=f"{1 / (50 * target):.4g}", tstop=f"{stop:.6g}")
     return spice.set_params(text, params)
 
@@ -471,7 +518,7 @@ def analyse_transistor(data, setup, correction):
     # ring runs fast), after it the step's own displacement; the first pulse, where the
     # ring's start may still settle, and small errors are not judged.
     decided = decisions(t, data["v(early)"], data["v(late)"], t_pulse, vdd)[:TRANSISTOR_CYCLES]
-    free_ppm = error_ppm(setup["curve"], float(np.mean(data["v(vctl)"])), target)
+    free_ppm = error_ppm(setup["curve"], float(np.mean(data["v(vctl)"])), setup["rest"])
     moved = 360 * (phase[:TRANSISTOR_CYCLES] - phase[STEP_AFTER])
     right = np.zeros(TRANSISTOR_CYCLES, dtype=int)
     if abs(free_ppm) >= SIGN_MIN_PPM:
@@ -573,11 +620,9 @@ def main(argv=None):
     start = cpu_seconds()
     curve, shape, first = tune(corner, preset["band"], preset["vctl"], preset["k_ring_hz_per_v"], target, folder / "tune")
     cpu["tune"] = cpu_seconds() - start
-    rest = vctl_for(curve, target)
     print(f"tune_f_preset_ghz = {first['f'] / 1e9:.6f}")
     print(f"tune_f_mid_ghz = {curve['f0'] / 1e9:.6f}")
     print(f"tune_k_ring_mhz_per_v = {curve['k1'] / 1e6:.1f}")
-    print(f"tune_rest_vctl_v = {rest:.5f}")
     print(f"tune_swing_v = {shape['swing']:.4f}")
 
     start = cpu_seconds()
@@ -591,26 +636,56 @@ def main(argv=None):
         print(f"kicks_zero_{k}_deg = {360 * phi:.1f}")
         print(f"kicks_beta_{k} = {beta:.3f}")
 
+    # The tracking loop rests on the kicks' stable zero, where the pulse corrects nothing and
+    # the ring runs free at N f_ref; the sampler's trim code is the logic's default entry.
+    try:
+        minus, plus = cycle_map.locking_range(correction, n)
+    except ValueError as exc:
+        raise spice.SimulationError(f"the kicks give no locking range: {exc}") from exc
+    rest = target
+    print(f"map_minus_pct = {100 * minus:.3f}")
+    print(f"map_plus_pct = {100 * plus:.3f}")
+    print(f"rest_vctl_v = {vctl_for(curve, rest):.5f}")
+    print(f"dly_code = {startup.DLY_DEFAULT}")
+
     setup = {
         "mode": args.mode, "n": n, "target": target, "vdd": vdd, "band": preset["band"], "pw": pw,
-        "curve": curve, "s2_offset": shape["offsets"][2],
+        "curve": curve, "s2_offset": shape["offsets"][2], "rest": rest, "dly": startup.DLY_DEFAULT,
         "pulse_delay": scan["pulse_delay_s"] - EDGE / 2,
     }
     setup["model"] = model_text(curve, shape, table, scan["pulse_width_s"], vdd, spice.corners()[corner]["params"]["vcc"],
                                 target, FIRST_EDGE + EDGE / 2 + setup["pulse_delay"])
+
+    # rest point: where the sampler's decisions turn along a ramp of the free-running offset
+    start = cpu_seconds()
+    low = vctl_for(curve, target * (1 - REST_SPAN_PPM * 1e-6))
+    found = cycle_map.fixed_point(target / free_frequency(curve, low) - 1, correction, n)
+    spice.run(rest_text(setup, found[0] if found is not None else 0.0), folder / "rest", name="loop_settle")
+    cpu["rest"] = cpu_seconds() - start
+    turn = find_rest(spice.read_table(folder / "rest" / "loop_settle.txt"), correction, n, vdd)
+    if turn is None:
+        print(f"rest: no single turn from late to early decisions over +-{REST_SPAN_PPM:.0f} ppm, "
+              "so the settling runs start around N f_ref")
+        print("rest_found = 0")
+    else:
+        rest = setup["rest"] = target / (1 + turn["delta"])
+        print("rest_found = 1")
+        print(f"rest_phase_deg = {360 * turn['phase']:.2f}")
+        print(f"rest_phase_step_deg = {turn['step_deg']:.3f}")
+        print(f"rest_ppm = {(rest / target - 1) * 1e6:.1f}")
 
     jobs = []
     runs = [("fast", SETTLE_OFFSET_PPM, SETTLE_PHASE_ERROR), ("slow", -SETTLE_OFFSET_PPM, SETTLE_PHASE_ERROR)]
     if corner == "tt" and args.mode == "2g4":
         runs.append(("second_state", SETTLE_OFFSET_PPM, 0.5))
     for name, offset, error in runs:
-        vctl = vctl_for(curve, target * (1 + offset * 1e-6))
+        vctl = vctl_for(curve, rest * (1 + offset * 1e-6))
         delta = target / free_frequency(curve, vctl) - 1
         found = cycle_map.fixed_point(delta, correction, n)
         if found is None:
             raise spice.SimulationError(f"the kicks give no stable lock {offset:+.0f} ppm from the rest point")
         jobs.append((name, folder / f"settle_{name}", settle_text(setup, vctl, found[0] + error),
-                     curve, n, target, vdd, setup["pulse_delay"]))
+                     curve, n, rest, vdd, setup["pulse_delay"]))
 
     with ProcessPoolExecutor(max_workers=2) as pool:
         settled = {name: (figures, seconds) for name, figures, seconds in pool.map(run_settle, jobs[:2])}

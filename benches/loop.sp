@@ -12,6 +12,7 @@
 .param b0 = 1
 .param bpw1 = 0
 .param bpw0 = 1
+.param dly = 64
 .param bsel34 = 1
 
 * supplies
@@ -40,6 +41,20 @@ vpw1 pw1src 0 {bpw1*vdd}
 vpw0 pw0src 0 {bpw0*vdd}
 rpw1 pw1src pw1 1k
 rpw0 pw0src pw0 1k
+vd6 dlyb6 0 {floor(dly/64)*vdd}
+vd5 dlyb5 0 {(floor(dly/32)-2*floor(dly/64))*vdd}
+vd4 dlyb4 0 {(floor(dly/16)-2*floor(dly/32))*vdd}
+vd3 dlyb3 0 {(floor(dly/8)-2*floor(dly/16))*vdd}
+vd2 dlyb2 0 {(floor(dly/4)-2*floor(dly/8))*vdd}
+vd1 dlyb1 0 {(floor(dly/2)-2*floor(dly/4))*vdd}
+vd0 dlyb0 0 {(dly-2*floor(dly/2))*vdd}
+rd6 dlyb6 dly6 1k
+rd5 dlyb5 dly5 1k
+rd4 dlyb4 dly4 1k
+rd3 dlyb3 dly3 1k
+rd2 dlyb2 dly2 1k
+rd1 dlyb1 dly1 1k
+rd0 dlyb0 dly0 1k
 vsel sel34src 0 {bsel34*vdd}
 rsel sel34src sel34 1k
 rinj high inj_en 1k
@@ -48,7 +63,7 @@ rpfd 0 pfd_en 1k
 rpreset 0 preset 1k
 rbuf high buf_en 1k
 
-xdut ref en rst_n band4 band3 band2 band1 band0 pw1 pw0 sel34
+xdut ref en rst_n band4 band3 band2 band1 band0 pw1 pw0 dly6 dly5 dly4 dly3 dly2 dly1 dly0 sel34
 + inj_en trk_en pfd_en preset buf_en
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div_clk ref_clk clk75 early late polarity vctl
 + vcc vdd 0 drynx

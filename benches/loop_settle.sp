@@ -14,6 +14,7 @@
 .param b0 = 1
 .param bpw1 = 0
 .param bpw0 = 1
+.param dly = 64
 
 * supplies
 vvcc vcc 0 {vcc}
@@ -40,6 +41,20 @@ vpw1 pw1src 0 {bpw1*vdd}
 vpw0 pw0src 0 {bpw0*vdd}
 rpw1 pw1src pw1 1k
 rpw0 pw0src pw0 1k
+vd6 dlyb6 0 {floor(dly/64)*vdd}
+vd5 dlyb5 0 {(floor(dly/32)-2*floor(dly/64))*vdd}
+vd4 dlyb4 0 {(floor(dly/16)-2*floor(dly/32))*vdd}
+vd3 dlyb3 0 {(floor(dly/8)-2*floor(dly/16))*vdd}
+vd2 dlyb2 0 {(floor(dly/4)-2*floor(dly/8))*vdd}
+vd1 dlyb1 0 {(floor(dly/2)-2*floor(dly/4))*vdd}
+vd0 dlyb0 0 {(dly-2*floor(dly/2))*vdd}
+rd6 dlyb6 dly6 1k
+rd5 dlyb5 dly5 1k
+rd4 dlyb4 dly4 1k
+rd3 dlyb3 dly3 1k
+rd2 dlyb2 dly2 1k
+rd1 dlyb1 dly1 1k
+rd0 dlyb0 dly0 1k
 rinj high inj_en 1k
 rtrk high trk_en 1k
 rpfd 0 pfd_en 1k
@@ -47,7 +62,7 @@ rpreset 0 preset 1k
 
 * transistor blocks, wired as in the top
 xbias en ibias_ring ibias_div ibias_buf ibias_smp icp_ref vmid vcc vdd 0 bias
-xrefbuf ref inj_en pw1 pw0 ref_clk clk75 inj_p inj_n samp_clk vdd 0 refbuf
+xrefbuf ref inj_en pw1 pw0 dly6 dly5 dly4 dly3 dly2 dly1 dly0 ref_clk clk75 inj_p inj_n samp_clk vdd 0 refbuf
 xsampler s2p s2n s0n s0p samp_clk trk_en early late polarity ibias_smp vcc vdd 0 sampler
 xpfd ref_clk div_clk pfd_en up dn vdd 0 pfd
 xcp up dn late early pfd_en trk_en preset vmid vctl vc1 icp_ref vdd 0 cp

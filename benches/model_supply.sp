@@ -39,7 +39,7 @@ vc vctl 0 {vctl}
 * refbuf with injection off, as in TRACK before inj_en; reference held through 50 ohm
 vref refsrc 0 0
 rref refsrc ref 50 $ reference source impedance
-xrefbuf ref 0 0 0 ref_clk clk75 inj_p inj_n samp_clk vdd 0 refbuf
+xrefbuf ref 0 0 0 0 0 0 0 0 0 0 ref_clk clk75 inj_p inj_n samp_clk vdd 0 refbuf
 
 xring inj_p inj_n band4 band3 band2 band1 band0 vctl ibias_ring s0p s1p s2p s3p s0n s1n s2n s3n vcc vdd 0 ring
 

@@ -25,7 +25,7 @@ Xcode0 pw0 code0_n vdd_load gnd sg13g2_inv_1
 Venable enable_n gnd PWL(0 0 {gate_off} 0 {gate_off+100p} {vdd})
 Xenable inj_en enable_n vdd_load gnd sg13g2_inv_1
 
-Xdut ref inj_en pw1 pw0 ref_clk clk75 inj_p inj_n samp_clk vdd_block gnd refbuf
+Xdut ref inj_en pw1 pw0 0 0 0 0 0 0 0 ref_clk clk75 inj_p inj_n samp_clk vdd_block gnd refbuf
 
 * Stand-in for the ring's injection pair until the ring exists: two 20u switches
 * whose common source sits near 0.4 V on an rppd, as on the ring's s0 tail.

@@ -1,6 +1,6 @@
 * drynx: injection-locked ring clock multiplier, analog top level
 
-.subckt drynx ref en rst_n band4 band3 band2 band1 band0 pw1 pw0 sel34
+.subckt drynx ref en rst_n band4 band3 band2 band1 band0 pw1 pw0 dly6 dly5 dly4 dly3 dly2 dly1 dly0 sel34
 + inj_en trk_en pfd_en preset buf_en
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div_clk ref_clk clk75 early late polarity vctl
 + vcc vdd gnd
@@ -9,7 +9,7 @@
 xbias en ibias_ring ibias_div ibias_buf ibias_smp icp_ref vmid vcc vdd gnd bias
 
 * reference and injection pulse
-xrefbuf ref inj_en pw1 pw0 ref_clk clk75 inj_p inj_n samp_clk vdd gnd refbuf
+xrefbuf ref inj_en pw1 pw0 dly6 dly5 dly4 dly3 dly2 dly1 dly0 ref_clk clk75 inj_p inj_n samp_clk vdd gnd refbuf
 
 * ring
 xring inj_p inj_n band4 band3 band2 band1 band0 vctl ibias_ring

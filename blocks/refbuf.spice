@@ -1,5 +1,5 @@
 * refbuf: reference squarer, logic clocks and injection pulse generator
-.subckt refbuf ref inj_en pw1 pw0 ref_clk clk75 inj_p inj_n samp_clk vdd gnd
+.subckt refbuf ref inj_en pw1 pw0 dly6 dly5 dly4 dly3 dly2 dly1 dly0 ref_clk clk75 inj_p inj_n samp_clk vdd gnd
 
 * input squarer
 Xsquare_n ref_n ref gnd gnd sg13_lv_nmos w=1.5u l=0.13u ng=1 $ small pin load on the 50 ohm line
@@ -18,17 +18,30 @@ Xtoggle half half_n ref_sq half_n vdd vdd gnd sg13g2_dfrbp_1 $ kit flip-flop, q_
 Xclk75_n clk75 half_n gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 $ one flip-flop clock plus wire
 Xclk75_p clk75 half_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ p/n 2
 
+* pulse path delay
+* The sampler must time a crossing that the pulse has not yet reached, within about
+* 60 ps after the pulse centre, and its latch decides some 55 ps after samp_clk. The
+* pulse therefore starts about 150 ps after the edge that samp_clk's trim starts from.
+Xlate1_n late1 ref_n gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 $ light load on ref_n
+Xlate1_p late1 ref_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ p/n 2
+Xlate2_n late2 late1 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum stage of the delay
+Xlate2_p late2 late1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ p/n 2
+Xlate3_n late3 late2 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum stage of the delay
+Xlate3_p late3 late2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ p/n 2
+Xlate4_n ref_late late3 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 $ drives what ref_n drove: positive and delay1
+Xlate4_p ref_late late3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ p/n 2
+
 * leading edge with enable
-Xpositive_n ref_pos ref_n gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 $ same size as delay1: ref_n splits its load evenly
-Xpositive_p ref_pos ref_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ p/n 2
+Xpositive_n ref_pos ref_late gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 $ same size as delay1: ref_late splits its load evenly
+Xpositive_p ref_pos ref_late vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ p/n 2
 Xlead_a lead_src ref_pos lead_stack gnd sg13_lv_nmos w=3u l=0.13u ng=2 $ two-high stack, edge speed of the trail source
 Xlead_b lead_stack inj_en gnd gnd sg13_lv_nmos w=3u l=0.13u ng=2 $ two-high stack
 Xlead_c lead_src ref_pos vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ parallel pull-up
 Xlead_d lead_src inj_en vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ holds lead_src high when off
 
 * delay line
-Xdelay1_n delay1 ref_n gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 $ pw loads set this stage's delay
-Xdelay1_p delay1 ref_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ p/n 2
+Xdelay1_n delay1 ref_late gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 $ pw loads set this stage's delay
+Xdelay1_p delay1 ref_late vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ p/n 2
 Xdelay2_n delay2 delay1 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 $ weak fixed stage: sets the shortest width
 Xdelay2_p delay2 delay1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ p/n 2
 Xdelay3_n delay3 delay2 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 $ weak fixed stage
@@ -92,11 +105,38 @@ Xkeep_p_p inj_p inj_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ p/n 2
 Xkeep_n_n inj_n inj_p gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 $ as keep_p
 Xkeep_n_p inj_n inj_p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ p/n 2
 
-* sampler clock from the inj_p net
-Xsample1_n sample_n inj_p gnd gnd sg13_lv_nmos w=3u l=0.13u ng=2 $ fast enough to pass the shortest pulse
-Xsample1_p sample_n inj_p vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=2 $ p/n 1.5: early switch on the slower inj_p rise
-Xsample2_n samp_clk sample_n gnd gnd sg13_lv_nmos w=2.5u l=0.13u ng=1 $ 6u sampler clock gate plus wire
-Xsample2_p samp_clk sample_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ p/n 3.2: equal rise and fall delay keeps the width
-Xdummy_n sample_dummy inj_n gnd gnd sg13_lv_nmos w=3u l=0.13u ng=2 $ copies the sampler buffer's load onto inj_n
-Xdummy_p sample_dummy inj_n vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=2 $ as sample1
+* sampler clock: the reference edge, gated, through the dly trim, then a pulse
+* The trim works on an edge, not on the pulse: 127 units on one node would swallow a
+* 50 ps pulse. Its steps are about 1.7 ps at fast, 2.3 ps at tt and 4.2 ps at slow.
+Xtrim_n trim_a ref_n trim_stack gnd sg13_lv_nmos w=2u l=0.13u ng=1 $ nand with inj_en: only resets the node
+Xtrim_en_n trim_stack inj_en gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 $ series pull-down
+Xtrim_p trim_a ref_n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ sets the step with the unit capacitor
+Xtrim_en_p trim_a inj_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ holds the trim high, samp_clk low, when off
+Xtrim_c0 trim_a trim_b0 cap_cmim w=1.4u l=1.4u $ 3.1 fF unit
+Xtrim_s0 trim_b0 dly0 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 $ switch width with the bit: one RC for every bit
+Xtrim_c1 trim_a trim_b1 cap_cmim w=1.98u l=1.98u $ two units
+Xtrim_s1 trim_b1 dly1 gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 $ twice s0
+Xtrim_c2 trim_a trim_b2 cap_cmim w=2.8u l=2.8u $ four units
+Xtrim_s2 trim_b2 dly2 gnd gnd sg13_lv_nmos w=1.2u l=0.13u ng=1 $ twice s1
+Xtrim_c3 trim_a trim_b3 cap_cmim w=3.96u l=3.96u $ eight units
+Xtrim_s3 trim_b3 dly3 gnd gnd sg13_lv_nmos w=2.4u l=0.13u ng=1 $ twice s2
+Xtrim_c4 trim_a trim_b4 cap_cmim w=5.6u l=5.6u $ 16 units
+Xtrim_s4 trim_b4 dly4 gnd gnd sg13_lv_nmos w=4.8u l=0.13u ng=2 $ twice s3
+Xtrim_c5 trim_a trim_b5 cap_cmim w=7.92u l=7.92u $ 32 units
+Xtrim_s5 trim_b5 dly5 gnd gnd sg13_lv_nmos w=9.6u l=0.13u ng=4 $ twice s4
+Xtrim_c6 trim_a trim_b6 cap_cmim w=11.5u l=11.5u $ 64 units and 5%: the node slows less than linearly
+Xtrim_s6 trim_b6 dly6 gnd gnd sg13_lv_nmos w=19.2u l=0.13u ng=8 $ twice s5
+Xsquare2_n trim_sq trim_a gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 $ squares the trimmed ramp
+Xsquare2_p trim_sq trim_a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ p/n 2
+Xlate_n trim_late trim_sq gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 $ only resets the pulse's end
+Xlate_p trim_late trim_sq vdd vdd sg13_lv_pmos w=0.5u l=0.35u ng=1 $ weak and long: sets the pulse width
+Xlate_c trim_late gnd cap_cmim w=1.8u l=1.8u $ 5 fF: about 175 ps wide at tt
+Xclock_p1 clock_mid trim_sq vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ series pull-up of the nor
+Xclock_p2 clock_pulse trim_late clock_mid vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ series pull-up
+Xclock_n1 clock_pulse trim_sq gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 $ parallel pull-down
+Xclock_n2 clock_pulse trim_late gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 $ ends the pulse
+Xclock1_n clock_pulse_n clock_pulse gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 $ light load on the nor
+Xclock1_p clock_pulse_n clock_pulse vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ p/n 2
+Xclock2_n samp_clk clock_pulse_n gnd gnd sg13_lv_nmos w=2.5u l=0.13u ng=1 $ sampler clock gates plus wire
+Xclock2_p samp_clk clock_pulse_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ p/n 3.2: a fast sampling edge
 .ends refbuf

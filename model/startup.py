@@ -35,6 +35,10 @@ LOGIC_CONSTANTS = {
     "BIAS_CYCLES_75": BIAS_CYCLES_75,
 }
 
+# the sampler trim code of every default table entry, from the tt loop bench
+DLY_DEFAULT = 64
+TABLE_CONSTANTS = {"DLY_DEFAULT": DLY_DEFAULT}
+
 # further constants of the logic that the sequence's timing depends on
 BAND_SETTLE_75 = 15
 BAND_TOLERANCE = 3

@@ -49,6 +49,7 @@ module drynx_ctrl (
     localparam int COUNT_CYCLES = 128;
     localparam int LOL_RETRIES = 2;
     localparam int COARSE_STEPS = 8;
+    localparam int DLY_DEFAULT = 64;
     localparam int BIAS_CYCLES_75 = 75;
 
     localparam int WINDOW_75 = COUNT_CYCLES / 2;
@@ -196,7 +197,7 @@ module drynx_ctrl (
         // slower CMOS (a larger reading) widens every code, so it takes a smaller one
         if (mode) code = (reading <= 3'd2) ? 2'd2 : (reading <= 3'd5) ? 2'd1 : 2'd0;
         else      code = (reading <= 3'd2) ? 2'd3 : (reading <= 3'd5) ? 2'd2 : 2'd1;
-        return {code, 7'd64};
+        return {code, 7'(DLY_DEFAULT)};
     endfunction
 
     always_ff @(posedge clk75 or negedge rst75_n)

@@ -13,7 +13,7 @@ VDD = 1.2
 VCC = 2.5
 CURVE = {"v0": 0.65, "f0": TARGET, "k1": 776e6, "k2": 0.0, "low": 0.6, "high": 0.75}
 ZERO = 0.9
-SETUP = {"n": N, "target": TARGET, "vdd": VDD, "s2_offset": 0.25, "curve": CURVE}
+SETUP = {"n": N, "target": TARGET, "rest": TARGET, "vdd": VDD, "s2_offset": 0.25, "curve": CURVE}
 CORRECTION = Correction.sine(0.12, zero_phase=ZERO)
 
 

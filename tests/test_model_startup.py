@@ -58,7 +58,7 @@ def test_rtl_declares_the_same_constants():
     declared = {}
     for name, value in re.findall(r"localparam\b[^;=]*?\b([A-Z][A-Z0-9_]*)\s*=\s*([^;,]+)", text):
         declared[name] = value
-    shared = {**startup.LOGIC_CONSTANTS, **startup.SEQUENCE_CONSTANTS}
+    shared = {**startup.LOGIC_CONSTANTS, **startup.SEQUENCE_CONSTANTS, **startup.TABLE_CONSTANTS}
     missing = [name for name in shared if name not in declared]
     assert not missing, f"rtl/drynx_ctrl.sv does not declare {missing}"
     for name, value in shared.items():

@@ -5,6 +5,7 @@ from cocotb.triggers import Timer
 
 from rtl.tb.bench import (ADDR_COUNT, ADDR_EARLY, ADDR_LATE, ADDR_STATUS, ADDR_TABLE, DECISION_LATENCY, OUTPUTS,
                           Bench, control_word, status_fields, table_word, unknown_bits)
+from model import startup
 from rtl.tb.plant import T_REF_PS, BandTable, Plant, ratio
 
 US = 1e6 / T_REF_PS
@@ -19,7 +20,7 @@ def table_default(mode_2g4, reading):
         code = 2 if reading <= 2 else 1 if reading <= 5 else 0
     else:
         code = 3 if reading <= 2 else 2 if reading <= 5 else 1
-    return code, 64
+    return code, startup.DLY_DEFAULT
 
 
 async def lock_from_cold(bench, mode_2g4=1, band=None, band_override=None):
