@@ -23,6 +23,10 @@ XMsteer dump steer t gnd sg13_lv_nmos w=switch l=0.13u ng=fingers $ as XMnormal
 XMbalance balance gnd t gnd sg13_lv_nmos w=switch l=0.13u ng=fingers $ as XMnormal, always off
 XMkeep a on k gnd sg13_lv_nmos w=keep l=0.13u ng=fingers $ always on: same drop as XMnormal at its current
 XMcasc e casc a gnd sg13_hv_nmos w=cascode l=0.45u ng=4 $ wide: keeps the tail above 0.3 V
+* With the bias off no unit conducts and leakage alone sets k and a, which reached
+* 1.94 V at fast. The bleed then draws about 1 uA through the cascode, which holds
+* node a one threshold below casc, near 1 V at fast.
+XRbleed k gnd gnd rhigh w=0.5u l=309u $ 1 Mohm: at most 0.6 uA while running
 .ends ring_tail
 
 * latch tail, never pulsed
@@ -31,12 +35,16 @@ XMkept k fixed gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=kept_units $ bias unit copi
 XMtune k tune gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=tune_units $ unit copies: share set by vctl
 XMkeep a on k gnd sg13_lv_nmos w=keep l=0.13u ng=1 $ always on: the same drop as the switching tail's
 XMcasc e casc a gnd sg13_hv_nmos w=cascode l=0.45u ng=2 $ wide: keeps the tail above 0.3 V
+XRbleed k gnd gnd rhigh w=0.5u l=309u $ as in ring_tail
 .ends ring_latch_tail
 
 * one band bit
 * Each bleed is four segments because the kit puts half of a resistor's body
 * capacitance at each end. The plate then sees only its own segment's share.
-.subckt ring_bit sp sn band gnd side=1.96u switch=0.25u wire=0.5f
+* The bleeds end on `bleed`, vdd / 16 above gnd. The ring's common-mode ripple takes
+* an on bit's plates up to 50 mV below their mean, and with the mean at gnd the gate
+* would see more than vdd.
+.subckt ring_bit sp sn band bleed gnd side=1.96u switch=0.25u wire=0.5f
 XCp sp bp cap_cmim w=side l=side $ 1.5 fF/um2, sized for binary steps with its plate load
 XCn sn bn cap_cmim w=side l=side $ as XCp
 Cwp bp gnd wire $ estimated bottom-plate and wire capacitance
@@ -45,11 +53,11 @@ XMswitch bp band bn gnd sg13_lv_nmos w=switch l=0.13u ng=1 $ width with the bit:
 XRp1 bp bp1 gnd rppd w=0.5u l=48u $ 25 kohm: four make the 100 kohm bleed
 XRp2 bp1 bp2 gnd rppd w=0.5u l=48u $ as XRp1
 XRp3 bp2 bp3 gnd rppd w=0.5u l=48u $ as XRp1
-XRp4 bp3 gnd gnd rppd w=0.5u l=48u $ as XRp1
+XRp4 bp3 bleed gnd rppd w=0.5u l=48u $ as XRp1
 XRn1 bn bn1 gnd rppd w=0.5u l=48u $ as XRp1
 XRn2 bn1 bn2 gnd rppd w=0.5u l=48u $ as XRp1
 XRn3 bn2 bn3 gnd rppd w=0.5u l=48u $ as XRp1
-XRn4 bn3 gnd gnd rppd w=0.5u l=48u $ as XRp1
+XRn4 bn3 bleed gnd rppd w=0.5u l=48u $ as XRp1
 .ends ring_bit
 
 * one stage
@@ -80,11 +88,15 @@ XRdump dump gnd gnd rhigh w=0.5u l=74u $ 200 kohm: about 4 uA through the idle c
 XRbalance balance gnd gnd rhigh w=0.5u l=74u $ as XRdump
 
 * band bank, code 31 slowest
-XB4 outp outn band4 gnd ring_bit side=6.69u switch=4u wire=2f $ 67 fF
-XB3 outp outn band3 gnd ring_bit side=4.82u switch=2u wire=1.5f $ 35 fF
-XB2 outp outn band2 gnd ring_bit side=3.5u switch=1u wire=1f $ 18 fF
-XB1 outp outn band1 gnd ring_bit side=2.59u switch=0.5u wire=0.7f $ 10 fF
-XB0 outp outn band0 gnd ring_bit side=1.96u switch=0.25u wire=0.5f $ 5.8 fF
+* The plates' bleed level comes from `on`, which is vdd in every stage.
+XRbleed_top on bleed gnd rhigh w=0.5u l=76u $ 246 kohm: 4.6 uA from vdd
+XRbleed_bottom bleed gnd gnd rhigh w=0.5u l=5u $ 16.5 kohm: bleed at vdd / 16, clear of the plates' 48 mV dip at slow
+XCbleed bleed gnd cap_cmim w=10u l=10u $ 150 fF: holds bleed against the plates' ripple
+XB4 outp outn band4 bleed gnd ring_bit side=6.69u switch=4u wire=2f $ 67 fF
+XB3 outp outn band3 bleed gnd ring_bit side=4.82u switch=2u wire=1.5f $ 35 fF
+XB2 outp outn band2 bleed gnd ring_bit side=3.5u switch=1u wire=1f $ 18 fF
+XB1 outp outn band1 bleed gnd ring_bit side=2.59u switch=0.5u wire=0.7f $ 10 fF
+XB0 outp outn band0 bleed gnd ring_bit side=1.96u switch=0.25u wire=0.5f $ 5.8 fF
 Cwp outp gnd 10f $ estimated wire
 Cwn outn gnd 10f $ estimated wire
 .ends ring_stage
@@ -124,6 +136,15 @@ XCc casc gnd cap_cmim w=20u l=20u $ 0.6 pF: holds casc through the pulses
 
 .subckt ring inj_p inj_n band4 band3 band2 band1 band0 vctl ibias_ring s0p s1p s2p s3p s0n s1n s2n s3n vcc vdd gnd pulsed=15
 XV vctl ibias_ring sw_bias cc_bias casc vcc vdd gnd ring_vtoi
+
+* band lines
+* The on switches' gates couple the plates' ripple back into the band lines, a few
+* mV above vdd through a 1 kohm logic output. The capacitors hold the lines.
+XCband4 band4 gnd cap_cmim w=20u l=20u $ 0.6 pF: 90 ohm at 3 GHz against the driver's 1 kohm
+XCband3 band3 gnd cap_cmim w=20u l=20u $ as XCband4
+XCband2 band2 gnd cap_cmim w=20u l=20u $ as XCband4
+XCband1 band1 gnd cap_cmim w=20u l=20u $ as XCband4
+XCband0 band0 gnd cap_cmim w=20u l=20u $ as XCband4
 
 * stages, one inversion from s3 to s0
 * Only s0 is injected. The other stages hold the same switches idle.
