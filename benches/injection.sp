@@ -7,6 +7,7 @@
 .param stop = 20n
 .param step = 8p
 .param injection = 1
+.param dly = 59
 .param bit4 = {floor(band/16)}
 .param bit3 = {floor(band/8)-2*floor(band/16)}
 .param bit2 = {floor(band/4)-2*floor(band/8)}
@@ -39,6 +40,20 @@ rb0 b0 band0 1k
 .include pw.spice
 rpw1 pw1src pw1 1k
 rpw0 pw0src pw0 1k
+vd6 dlyb6 0 {floor(dly/64)*vdd}
+vd5 dlyb5 0 {(floor(dly/32)-2*floor(dly/64))*vdd}
+vd4 dlyb4 0 {(floor(dly/16)-2*floor(dly/32))*vdd}
+vd3 dlyb3 0 {(floor(dly/8)-2*floor(dly/16))*vdd}
+vd2 dlyb2 0 {(floor(dly/4)-2*floor(dly/8))*vdd}
+vd1 dlyb1 0 {(floor(dly/2)-2*floor(dly/4))*vdd}
+vd0 dlyb0 0 {(dly-2*floor(dly/2))*vdd}
+rd6 dlyb6 dly6 1k
+rd5 dlyb5 dly5 1k
+rd4 dlyb4 dly4 1k
+rd3 dlyb3 dly3 1k
+rd2 dlyb2 dly2 1k
+rd1 dlyb1 dly1 1k
+rd0 dlyb0 dly0 1k
 vinj injsrc 0 {injection*vdd}
 rinj injsrc inj_en 1k
 vc vctl 0 {vctl}
@@ -46,7 +61,7 @@ vc vctl 0 {vctl}
 * reference through 50 ohm, written by the driver with 100 ps edges
 .include reference.spice
 rref refsrc ref 50
-xrefbuf ref inj_en pw1 pw0 ref_clk clk75 inj_p inj_n samp_clk vdd 0 refbuf
+xrefbuf ref inj_en pw1 pw0 dly6 dly5 dly4 dly3 dly2 dly1 dly0 ref_clk clk75 inj_p inj_n samp_clk vdd 0 refbuf
 * clock pins of the logic's flip-flops
 cclk_ref_clk ref_clk 0 2.796f $ CLK of sg13g2_dfrbp_1, 0.00279631 pF in the kit Liberty, typical corner
 cclk_clk75 clk75 0 2.796f $ as cclk_ref_clk
