@@ -37,7 +37,7 @@ SETTLE_CYCLES = 30
 # rest point search: cycles to settle, then a ramp of the free-running offset
 REST_SETTLE = 4
 REST_CYCLES = 16
-REST_SPAN_PPM = 500.0
+REST_SPAN_PPM = 800.0
 SETTLE_JUDGED = 20
 SETTLE_OFFSET_PPM = 120.0
 SETTLE_PHASE_ERROR = 0.2

@@ -107,7 +107,7 @@ Xkeep_n_p inj_n inj_p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ p/n 2
 
 * sampler clock: the reference edge, gated, through the dly trim, then a pulse
 * The trim works on an edge, not on the pulse: 127 units on one node would swallow a
-* 50 ps pulse. Its steps are about 1.7 ps at fast, 2.3 ps at tt and 4.2 ps at slow.
+* 50 ps pulse. Its steps are about 1.7 ps at fast, 2.1 ps at tt and 4.2 ps at slow.
 Xtrim_n trim_a ref_n trim_stack gnd sg13_lv_nmos w=2u l=0.13u ng=1 $ nand with inj_en: only resets the node
 Xtrim_en_n trim_stack inj_en gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 $ series pull-down
 Xtrim_p trim_a ref_n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ sets the step with the unit capacitor
@@ -124,7 +124,7 @@ Xtrim_c4 trim_a trim_b4 cap_cmim w=5.6u l=5.6u $ 16 units
 Xtrim_s4 trim_b4 dly4 gnd gnd sg13_lv_nmos w=4.8u l=0.13u ng=2 $ twice s3
 Xtrim_c5 trim_a trim_b5 cap_cmim w=7.92u l=7.92u $ 32 units
 Xtrim_s5 trim_b5 dly5 gnd gnd sg13_lv_nmos w=9.6u l=0.13u ng=4 $ twice s4
-Xtrim_c6 trim_a trim_b6 cap_cmim w=11.5u l=11.5u $ 64 units and 5%: the node slows less than linearly
+Xtrim_c6 trim_a trim_b6 cap_cmim w=11.2u l=11.2u $ 64 units
 Xtrim_s6 trim_b6 dly6 gnd gnd sg13_lv_nmos w=19.2u l=0.13u ng=8 $ twice s5
 Xsquare2_n trim_sq trim_a gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 $ squares the trimmed ramp
 Xsquare2_p trim_sq trim_a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ p/n 2
