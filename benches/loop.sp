@@ -78,10 +78,10 @@ cph5 ph5 0 50f
 cph6 ph6 0 50f
 cph7 ph7 0 50f
 
-* logic inputs: ref_clk, clk75 and div_clk each clock flip-flops of the logic
-xlog1 q1 q1n ref_clk q1n vdd vdd 0 sg13g2_dfrbp_1
-xlog2 q2 q2n clk75 q2n vdd vdd 0 sg13g2_dfrbp_1
-xlog3 q3 q3n div_clk q3n vdd vdd 0 sg13g2_dfrbp_1
+* logic inputs: the clock pins of the logic's flip-flops
+cclk_ref_clk ref_clk 0 2.796f $ CLK of sg13g2_dfrbp_1, 0.00279631 pF in the kit Liberty, typical corner
+cclk_clk75 clk75 0 2.796f $ as cclk_ref_clk
+cclk_div_clk div_clk 0 2.796f $ as cclk_ref_clk
 cearly early 0 5f
 clate late 0 5f
 cpol polarity 0 5f

@@ -85,9 +85,9 @@ adac [divided] [divided_analog] divided_bridge
 * DAC_MODEL
 xdivbuf div_clk divided_analog vdd 0 sg13g2_buf_1
 
-* logic inputs: ref_clk and clk75 each clock flip-flops of the logic
-xlog1 q1 q1n ref_clk q1n vdd vdd 0 sg13g2_dfrbp_1
-xlog2 q2 q2n clk75 q2n vdd vdd 0 sg13g2_dfrbp_1
+* logic inputs: the clock pins of the logic's flip-flops
+cclk_ref_clk ref_clk 0 2.796f $ CLK of sg13g2_dfrbp_1, 0.00279631 pF in the kit Liberty, typical corner
+cclk_clk75 clk75 0 2.796f $ as cclk_ref_clk
 cearly_logic early 0 5f
 clate_logic late 0 5f
 cpol_logic polarity 0 5f

@@ -169,9 +169,13 @@ fixes are in the plan; the last column says what runs now.
        parks the ring's edge 13 to 26 ps from the zero.
      - A trimmable delay (dly) between the pulse and samp_clk, set by the logic
        from a CMOS speed reading.
-     - Not covered yet. The logic holds the dly table indexed by mode and speed
-       reading (``logic`` bench), but the refbuf has no dly trim and no
-       cmos_probe replica; ``sampler_alignment`` in ``signoff/pending``.
+     - In part. The refbuf has a 7-bit dly trim on samp_clk, and the pulse path
+       starts about 150 ps after the trim's edge, so samp_clk can come ahead of the
+       pulse. The logic's default table entry (code 59) comes from a sweep of the
+       code in the tt settling deck, and the ``loop`` bench finds the rest point
+       that it gives with a ramp of the free-running offset. No cmos_probe replica
+       is built, so the same code stands at every corner (``sampler_alignment``
+       in ``signoff/pending``).
    * - S2
      - serious
      - A spur run started centred can end before tracking reaches its rest point,
@@ -337,8 +341,10 @@ Review of the revised plan
        samp_clk can reach, and s0's edge there is the pulse's own.
      - Tap s1 and s3 too, never time s0's pulse-made edge, allow samp_clk from the
        lead square, and give dly about seven bits at 2 ps steps.
-     - Not covered yet: the sampler's taps and the dly trim are not built
-       (``sampler_alignment`` in ``signoff/pending``).
+     - In part. samp_clk now comes from the reference edge through the dly trim,
+       ahead of the pulse, and the timing latch decides on s2's rising crossing
+       near the pulse centre, before the pulse reaches s2. The taps on s1 and s3
+       are not built (``sampler_alignment`` in ``signoff/pending``).
    * - P2
      - serious
      - Injection pulls the phase in within a pulse or two, so coarse tracking

@@ -14,7 +14,7 @@ under the control logic `rtl/drynx_ctrl.sv`.
  ref 150 MHz
    |
  [refbuf]--inj_p/inj_n------------------------------+
-   |  |  \--samp_clk (from the inj_p net)            |
+   |  |  \--samp_clk (dly trim, ahead of the pulse)   |
    |  |                      v                       v
    |  |                 [sampler]<--s2, s0--[ring]==s0..s3==[phbuf] x 8 ==> ph0..ph7
    |  |                      | early/late    ^  ^           \
