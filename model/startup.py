@@ -36,7 +36,7 @@ LOGIC_CONSTANTS = {
 }
 
 # the sampler trim code of every default table entry, from the tt loop bench
-DLY_DEFAULT = 59
+DLY_DEFAULT = 63
 TABLE_CONSTANTS = {"DLY_DEFAULT": DLY_DEFAULT}
 
 # further constants of the logic that the sequence's timing depends on

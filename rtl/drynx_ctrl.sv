@@ -49,7 +49,7 @@ module drynx_ctrl (
     localparam int COUNT_CYCLES = 128;
     localparam int LOL_RETRIES = 2;
     localparam int COARSE_STEPS = 8;
-    localparam int DLY_DEFAULT = 59;
+    localparam int DLY_DEFAULT = 63;
     localparam int BIAS_CYCLES_75 = 75;
 
     localparam int WINDOW_75 = COUNT_CYCLES / 2;
