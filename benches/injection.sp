@@ -7,7 +7,7 @@
 .param stop = 20n
 .param step = 8p
 .param injection = 1
-.param dly = 59
+.param dly = 63
 .param bit4 = {floor(band/16)}
 .param bit3 = {floor(band/8)-2*floor(band/16)}
 .param bit2 = {floor(band/4)-2*floor(band/8)}

@@ -12,7 +12,7 @@
 .param b0 = 1
 .param bpw1 = 0
 .param bpw0 = 1
-.param dly = 64
+.param dly = 63
 .param bsel34 = 1
 
 * supplies

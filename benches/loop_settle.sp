@@ -14,7 +14,7 @@
 .param b0 = 1
 .param bpw1 = 0
 .param bpw0 = 1
-.param dly = 64
+.param dly = 63
 
 * supplies
 vvcc vcc 0 {vcc}

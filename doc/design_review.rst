@@ -171,11 +171,11 @@ fixes are in the plan; the last column says what runs now.
        from a CMOS speed reading.
      - In part. The refbuf has a 7-bit dly trim on samp_clk, and the pulse path
        starts about 150 ps after the trim's edge, so samp_clk can come ahead of the
-       pulse. The logic's default table entry (code 59) comes from a sweep of the
-       code in the tt settling deck, and the ``loop`` bench finds the rest point
-       that it gives with a ramp of the free-running offset. No cmos_probe replica
-       is built, so the same code stands at every corner (``sampler_alignment``
-       in ``signoff/pending``).
+       pulse. The logic's default table entry (code 63) comes from a sweep of the
+       code and a ramp of the free-running offset in the tt settling deck, and the
+       ``loop`` bench finds the rest point that it gives with the same ramp. No
+       cmos_probe replica is built, so the same code stands at every corner
+       (``sampler_alignment`` in ``signoff/pending``).
    * - S2
      - serious
      - A spur run started centred can end before tracking reaches its rest point,

@@ -22,3 +22,11 @@ from (four inverters between the squarer and the lead and trail gates), and the 
 starts from the squarer's output through a nand with inj_en. The latch can then decide
 on s3's rising crossing, about 55 ps after the pulse centre in the strong lock state,
 before the pulse reaches s3.
+
+The default table entry was then set from the settling deck at tt. With the pulse
+path delayed, code 59 put samp_clk 51.7 ps ahead of the pulse centre, and a ramp of
+the free-running offset from -800 to +800 ppm (tracking pump off) moved s2's rising
+crossing only from 65.4 to 58.6 ps after samp_clk, all of it read late. The behavioural
+ring applies the pulse's correction to every stage at once, so its s2 follows the
+offset more weakly than the transistor ring's would. The crossing must come about
+54 ps after samp_clk, so the entry is code 63, four steps (about 8 ps) later.
