@@ -18,3 +18,11 @@ differ in the decisions that came before (late during the ramp, early in the
 settling runs) and in the pump, which acts on every decision in the settling runs
 and on none during the ramp. Which of the two moves the turn is not found yet: a
 ramp in the other direction, and a ramp with the pump on, would tell them apart.
+
+The transistor run that followed (every block as transistors, started from the end
+of the run that began above the rest point, ten reference cycles, the ring 190 ppm
+below the rest point) read 9 late decisions and 1 early, the right sign for its slow
+ring, where the behavioural ring's settling runs read early. The behavioural ring
+applies the pulse's correction to all four stages during the pulse, while in the
+transistor ring it reaches s2 only some 60 ps after the pulse centre, so the
+settling deck's sampler does not see the crossing that the chip's sampler sees.

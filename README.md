@@ -38,9 +38,12 @@ The whole transistor loop costs about 10 s of CPU a simulated nanosecond, so the
 loop is judged by two runs at each corner. The settling run keeps the refbuf,
 sampler, charge pump, filter, PFD and bias cell as transistors and replaces the
 ring and dividers by a behavioural ring fitted to this corner's tuning run and
-kicks scan. It starts off the tracking rest point on each side in turn (at tt also
-in the second lock state) and is locked only when the phase has settled, the
-free-running error has shrunk and the sampler's decisions have changed sign. The
+kicks scan. The tracking rest point is found first, in the same deck with the pump's
+tracking input off, as the offset where the sampler's decisions turn from late to
+early along a ramp of the free-running offset over 16 reference cycles. Each settling
+run starts 120 ppm off that point on each side in turn (at tt also in the second
+lock state) and is locked only when the phase has settled, the free-running error
+has shrunk and the sampler's decisions have changed sign. The
 transistor run then starts every block in lock from the settling run's end for ten
 reference cycles, with a reference phase step after the third.
 
@@ -52,46 +55,48 @@ period-2 hop, a p:q orbit and a beat are told apart and never read as lock.
 
 ## Results
 
-Every figure here comes from the clean-clone run of `.ci/run` (`signoff run
-signoff/drynx.toml`, which runs each bench at tt, slow and fast) unless a row names
+Every figure here comes from the clean-clone run of `.ci/run` on commit 5fb64bc
+(`signoff run signoff/drynx.toml`, each bench at tt, slow and fast) unless a row names
 another run. Transistor figures are from the schematic with estimated wire loads;
 rows marked model are model estimates from block runs that the same bench made at
-that corner. In that run the `range` bench printed its figures with a `range.`
-prefix, which sign-off did not take as the rows' figures, so its rows read
-unmeasured there; the figures below are the ones it printed, and the prefix has
-been dropped since.
+that corner.
 
 | figure | tt | slow | fast | bench, source |
 |---|---|---|---|---|
-| band for 2.4 GHz, margin to its nearer edge | 4, 9.14% | none holds it: band 0 spans 2.020 to 2.279 GHz (-5.04%) | 12, 11.32% | `band`, schematic |
-| band for 1.8 GHz, margin | 15, 9.77% | 6, 5.49% | 25, 12.62% | `band`, schematic |
-| K_ring at 2.4 GHz; fine span of the candidate bands, least | 772.8 MHz/V; 19.0% | (no band); 12.1% | 1078.9 MHz/V; 26.9% | `band`, schematic |
-| ring swing at 2.4 GHz; ring power | 0.420 V; 12.94 mW | 0.441 V | 0.348 V; 12.35 mW | `band`, schematic |
+| band for 2.4 GHz, margin to its nearer edge | 4, 9.35% | none holds it: band 0 spans 2.009 to 2.263 GHz (-5.69%) | 12, 11.21% | `band`, schematic |
+| band for 1.8 GHz, margin | 15, 9.64% | 6, 5.42% | 25, 12.69% | `band`, schematic |
+| K_ring at 2.4 GHz; fine span of the candidate bands, least | 762.9 MHz/V; 18.8% | (no band); 12.0% | 1074.0 MHz/V; 26.8% | `band`, schematic |
+| ring swing at 2.4 GHz; ring power | 0.422 V; 14.22 mW | 0.443 V | 0.348 V; 13.54 mW | `band`, schematic |
 | ring cycles a div_clk cycle at band 0, vctl 0.9 V, divide by 16 and by 12 | 16 and 12 | 16 and 12 | 16 and 12 | `band`, schematic |
-| vcc ramp, enable low: worst lv device; worst npn13G2 Vce | 1.200 V; 0.569 V | 1.140 V; 0.402 V | 1.941 V (latch tail keep switch, pending); 0.676 V | `band`, schematic |
-| ring running: worst lv device; worst npn13G2 Vce | 1.281 V; 1.250 V | 1.239 V; 1.173 V | 1.330 V; 1.216 V | `band`, schematic |
-| locking range by bisection, + and - (inside and outside runs) | +0.736% (0.655, 0.818), -1.639% (1.405, 1.874) | bench stops: no band holds 2.4 GHz | +0.923%, -1.632% | `range`, schematic |
-| kicks scan: c_max, c_min; stable zero (beta); map's edges | +37.5, -110.0 deg; 83.1 deg (0.95); +0.655%, -1.874% | | +46.9, -109.5 deg; 84.4 deg (0.77); +0.820%, -1.866% | `range`, schematic and model |
-| beat extremes of one beating run, method gap | run at +0.818%: +0.616%, -1.651%, gap 16.4% | | run at +1.025%: +0.806%, -1.670%, gap 12.6% | `range`, schematic |
+| vcc ramp, enable low: worst lv device; worst npn13G2 Vce | 1.200 V; 0.607 V | 1.140 V; 0.453 V | 1.260 V; 0.711 V | `band`, schematic |
+| ring running: worst lv device (the injection lines' gates); worst npn13G2 Vce | 1.280 V; 1.278 V | 1.238 V; 1.194 V | 1.330 V; 1.231 V | `band`, schematic |
+| locking range by bisection, + and - (inside and outside runs) | +0.798% (0.710, 0.887), -1.695% (1.452, 1.937) | bench stops: no band holds 2.4 GHz | +0.587% (0.503, 0.670), -1.800% (1.600, 2.000) | `range`, schematic |
+| kicks scan: c_max, c_min; stable zero (beta); map's edges | +40.6, -113.8 deg; 81.2 deg (0.84); +0.710%, -1.937% | | +38.4, -93.7 deg; 88.6 deg (0.74); +0.670%, -1.600% | `range`, schematic and model |
+| beat extremes of one beating run, method gap | run at +0.887%: +0.671%, -1.687%, gap 16.0% | | run at -2.000%: +0.424%, -1.235%, gap 31.4% | `range`, schematic |
 | runts on s0 in the locked runs | 0 | | 0 | `range`, schematic |
-| settling runs (behavioural ring): early and late decisions, free-running error start to end | above the rest point 31 and 0, +120 to -167 ppm; below 31 and 0, -120 to -408 ppm; second state 6 and 25, +120 to +273 ppm; none locked | bench stops: no band holds 2.4 GHz | above 31 and 0, +120 to -221 ppm; below 31 and 0, -120 to -461 ppm; none locked | `loop`, schematic and behavioural ring |
-| transistor run: locked; worst output frequency error; correction sign right | 0; 38157 ppm; no | | 0; 2653 ppm; no (power 35.84 mW) | `loop`, schematic |
-| power, both supplies, eight buffers on (transistor run) | 33.70 mW | | | `loop`, schematic |
-| step response against the model, worst error as a share of the step | 2583% (the run is not in lock) | | | `loop`, schematic and model |
-| lock time, cold start to LOCK (band search included) | 13.75 us (bias 1.00, band 8.43, ACQ 2.56, TRACK 1.76) | no band holds 2.4 GHz | 13.71 us | `model`, model |
-| pump: I_cp up and down; tracking charge; tracking step | 30.31 and 30.62 uA; 3.85 fC; 14.2 ppm | | | `model`, schematic |
+| rest search: rest point found, its offset from N f_ref (dly code 63) | yes, -82.7 ppm | bench stops: no band holds 2.4 GHz | no turn within +-800 ppm | `loop`, schematic and behavioural ring |
+| settling runs (behavioural ring): early and late decisions, free-running error from the rest point, start to end | above 31 and 0, +120 to -165 ppm; below 31 and 0, -120 to -405 ppm; second state 31 and 0, +120 to -164 ppm; none locked | | around N f_ref, as no rest was found: from +120 ppm 1 early and 30 late, to +431 ppm; from -120 ppm 1 and 30, to +190 ppm; none locked | `loop`, schematic and behavioural ring |
+| transistor run: N ring cycles and N edges on every phase; early and late; locked | yes; 1 and 9, the right sign for the ring 190 ppm below the rest point; 0 (the settling runs are not locked) | | no (a reference cycle without N edges or ring cycles); 0 and 10; 0 | `loop`, schematic |
+| transistor run: worst output frequency error | 85 ppm | | 19.5 ppm (power 37.99 mW) | `loop`, schematic |
+| power, both supplies, eight buffers on (transistor run) | 36.08 mW | | | `loop`, schematic |
+| step response against the model, worst error as a share of the step | 7.5% | | 8.7% | `loop`, schematic and model |
+| lock time, cold start to LOCK (band search included) | 13.71 us (bias 1.00, band 8.43, ACQ 2.56, TRACK 1.73) | no band holds 2.4 GHz | 13.71 us | `model`, model |
+| pump: I_cp up and down; tracking charge; tracking step | 30.31 and 30.62 uA; 3.85 fC; 14.0 ppm | | 27.49 and 27.84 uA; 3.49 fC; 19.9 ppm | `model`, schematic |
 | filter R1, C1, C2 (C2 with the V-to-I's load) | 7.60 kohm, 82.0 pF, 5.56 pF | | | `model`, schematic |
-| jitter of the ring's own devices, 10 kHz to 75 MHz (not the row's figure) | 1.69 ps | | | `model`, model |
-| supply-induced jitter, 20 mV at 1 MHz on vdd (stretch row, unmet) | 12.4 ps | | | `model`, model |
+| jitter of the ring's own devices, 10 kHz to 75 MHz (not the row's figure) | 1.03 ps | | 1.02 ps | `model`, model |
+| supply-induced jitter, 20 mV at 1 MHz on vdd (stretch row, unmet) | 14.9 ps | | 27.8 ps | `model`, model |
 | logic bench: failed checks, impossible calibration flagged, unknown outputs after reset | 0, 1, 0 (17 cases) | | | `logic`, Icarus on the model's plant |
 
-The ring's injection steers 0.6 of the switching pair's tail of s0; the scans of
-other shares and the reason are in `doc/failures/ring-injection-strength.rst`. The
-sampler reads the timed stage s2 high on both sides of the tracking rest point, so
-the settling runs give decisions of one sign and the loop rows are unmet
-(`doc/failures/loop-sampler-late-on-s2.rst`). At slow no band holds 2.4 GHz with
-the wire loads of the top level (`doc/failures/ring-slow-band-top.rst`), so the
-`range`, `model` and `loop` benches stop there at their band search.
+The ring's injection steers 0.6 of the switching pair's tail of s0
+(`doc/failures/ring-injection-strength.rst`). The refbuf's dly trim puts samp_clk
+ahead of the pulse, and the logic's default entry, code 63, comes from the tt
+settling deck; no CMOS speed probe sets it at the other corners, so at fast the rest
+search finds no turn. At tt the settling runs still read early throughout on both
+sides of the rest point that the ramp found, while the transistor run reads late for
+a slow ring (`doc/failures/loop-sampler-decision-memory.rst`), so the loop rows are
+unmet. At slow no band holds 2.4 GHz with the wire loads of the top level
+(`doc/failures/ring-slow-band-top.rst`), so the `range`, `model` and `loop` benches
+stop there at their band search.
 
 ## Commands
 
@@ -121,22 +126,22 @@ means that everything that failed is on the pending list.
 ## CPU time
 
 User time of ngspice (and of the model), as each bench prints it in `cpu_s`, in
-the clean-clone run of `.ci/run` on this project's 8-core machine, with every bench
-at every corner running side by side. A bench that stopped at its band search
-printed no time; its cost there is a few minutes.
+the clean-clone run of `.ci/run` on commit 5fb64bc on this project's 8-core machine,
+with every bench at every corner running side by side. A bench that stopped at its
+band search printed no time; its cost there is a few minutes.
 
 | bench | tt | slow | fast |
 |---|---|---|---|
-| `band` | 866 s | 867 s | 1113 s |
-| `range` | 5544 s | stopped at its band search | 7323 s |
-| `model` | 1646 s | stopped at its band search | 2157 s |
-| `loop` | 4724 s (kicks 1040, each settling run about 830, transistor run 789) | stopped at its band search | 5022 s (kicks 1345, each settling run about 1075, transistor run 1069) |
-| `logic` | 129 s of wall time, no corners | | |
+| `band` | 857 s | 868 s | 1091 s |
+| `range` | 4615 s | stopped at its band search | 6363 s |
+| `model` | 1395 s | stopped at its band search | 1744 s |
+| `loop` | 5013 s (kicks 840, rest search 582, settling runs 915, 900 and 723, transistor run 659) | stopped at its band search | 5387 s (kicks 1357, rest search 712, settling runs 914 and 940, transistor run 1009) |
+| `logic` | 123 s of wall time, no corners | | |
 
-The whole run took 82 minutes of wall time (497 minutes of user time), over the 60 minutes that the
-plan allows. The kicks scan that `range`, `model` and `loop` each make costs
-about 15 to 17 core-minutes a corner, and the injected runs of `range` (36
-reference cycles each, about 3 s of CPU a simulated nanosecond) most of the rest.
+The whole run took 88 minutes of wall time, over the 60 minutes that the plan
+allows. `range` at fast (36-cycle injected runs of the bisection) and the `loop`
+chain (kicks, rest search, settling runs, transistor run, one after another) set
+the length of the run.
 
 ## Layout of the repository
 
