@@ -335,7 +335,7 @@ def stage_at(phase):
 # settling run
 
 def analyse_settle(data, curve, n, rest, vdd, judged=SETTLE_JUDGED):
-    """Lock, decisions and free-running error against the rest point's frequency rest."""
+    """Lock, decisions and free-running error; errors are taken against rest, the ring's frequency at the rest point."""
     t = data["time"]
     s0 = data["v(s0p)"] - data["v(s0n)"]
     s2 = data["v(s2p)"] - data["v(s2n)"]

@@ -1,7 +1,8 @@
 Sampler's turn depends on its earlier decisions
 ===============================================
 
-With the dly trim at code 63, the loop bench's rest search at tt (settling deck,
+With the dly trim at code 63, the loop bench's rest search at tt (a run of
+``python -m benches.loop --corner tt`` by hand, schematic, settling deck,
 behavioural ring, tracking pump off, free-running offset ramped from -800 to
 +800 ppm in 16 reference cycles) found the timing latch turning from late to early
 between two pulses with s2's rising crossing 54.46 and 54.03 ps after samp_clk's
@@ -26,3 +27,7 @@ ring, where the behavioural ring's settling runs read early. The behavioural rin
 applies the pulse's correction to all four stages during the pulse, while in the
 transistor ring it reaches s2 only some 60 ps after the pulse centre, so the
 settling deck's sampler does not see the crossing that the chip's sampler sees.
+
+The clean-clone run of commit 5fb64bc repeated this: its rest search found the turn
+at -82.7 ppm, all three settling runs read 31 early and 0 late, and its transistor
+run read 9 late and 1 early with the ring 190 ppm below the rest point.
