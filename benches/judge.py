@@ -60,6 +60,35 @@ def ring_counts(t, v, t_pulse):
     return np.diff(np.searchsorted(edges, t_pulse, side="right"))
 
 
+def cycle_counts(edges, t_pulse):
+    """Edges in each reference cycle, its bounds the pulses moved by one offset half an edge spacing from the edges.
+
+    Bounds at the pulses themselves miscount a locked ring whose edges fall within a
+    reference step of a pulse: the step carries the bound across an edge, which reads as
+    N + 1 then N - 1. Here every bound is the pulse moved by the same offset, chosen from
+    the mean place of the pulses between the edges, so a ring that gains or loses a
+    cycle still shows it in some reference cycle."""
+    t_pulse = _pulses(t_pulse)
+    try:
+        edges = np.asarray(edges, dtype=float)
+    except (TypeError, ValueError) as exc:
+        raise ValueError(f"edges are not numeric: {exc}") from exc
+    if edges.ndim != 1 or edges.size < 3 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ValueError("edges must be at least three finite, strictly increasing instants")
+    spacing = float(np.median(np.diff(edges)))
+    if t_pulse[0] < edges[0] or t_pulse[-1] + spacing > edges[-1]:
+        raise ValueError(
+            f"edges span {edges[0]:.6g} to {edges[-1]:.6g} s and do not cover the pulses at "
+            f"{t_pulse[0]:.6g} to {t_pulse[-1]:.6g} s and one spacing after"
+        )
+    # where each pulse falls between two edges, as a share of the spacing
+    place = np.mod(np.interp(t_pulse, edges, np.arange(edges.size, dtype=float)), 1.0)
+    mean = np.angle(np.mean(np.exp(2j * np.pi * place))) / (2 * np.pi)
+    offset = np.mod(0.5 - mean, 1.0) * spacing
+    bounds = t_pulse + offset
+    return np.diff(np.searchsorted(edges, bounds, side="right"))
+
+
 def coverage(residual):
     """Share of the circle that the wrapped phases visit: one less the widest gap between them."""
     wrapped = np.sort(np.mod(residual, 1.0))

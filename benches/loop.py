@@ -47,7 +47,6 @@ EDGE = 100e-12
 TRANSISTOR_CYCLES = 10
 STEP_AFTER = 3
 STEP_DEGREES = 10.0
-SIGN_DEADBAND_DEG = 1.0
 SIGN_MIN_PPM = 20.0
 TRANSISTOR_FIRST_EDGE = 4e-9
 # the probe run for the ring's start: its end, and the start-up left out of it
@@ -492,12 +491,14 @@ def analyse_transistor(data, setup, correction):
     if t_pulse.size < TRANSISTOR_CYCLES + 1:
         raise ValueError(f"{t_pulse.size} pulses, {TRANSISTOR_CYCLES + 1} needed")
     t_pulse = t_pulse[:TRANSISTOR_CYCLES + 1]
-    ring = judge.ring_counts(t, s2, t_pulse)
+    # counted in reference cycles whose bounds sit between the ring's edges, since s2's
+    # crossing can fall within the reference step of a pulse
+    ring = judge.cycle_counts(measure.crossings(t, s2, 0.0, "rise"), t_pulse)
 
     edges, counts, worst = {}, {}, 0.0
     for name in PHASES:
         edges[name] = measure.crossings(t, data[f"v({name})"], vdd / 2, "rise")
-        counts[name] = np.diff(np.searchsorted(edges[name], t_pulse, side="right"))
+        counts[name] = judge.cycle_counts(edges[name], t_pulse)
         error = cycles_between(edges[name], t_pulse[0], t_pulse[-1]) / (n * TRANSISTOR_CYCLES) - 1
         worst = max(worst, abs(error) * 1e6)
     locked = bool(np.all(ring == n) and all(np.all(c == n) for c in counts.values()))
@@ -515,23 +516,29 @@ def analyse_transistor(data, setup, correction):
     error = (wrapped - zero + 0.5) % 1.0 - 0.5
 
     # The right decision before the step follows the free-running error (early when the
-    # ring runs fast), after it the step's own displacement; the first pulse, where the
-    # ring's start may still settle, and small errors are not judged.
+    # ring runs fast), and in the cycle of the step the step's own lead. The sampler
+    # compares the ring's phase with its turn, which in the transistor ring need not sit
+    # on the kicks' zero, so every judged decision must also fit one turn: early at every
+    # phase above it, late at every phase below. The first pulse, where the ring's start
+    # may still settle, and small free-running errors are not judged.
     decided = decisions(t, data["v(early)"], data["v(late)"], t_pulse, vdd)[:TRANSISTOR_CYCLES]
     free_ppm = error_ppm(setup["curve"], float(np.mean(data["v(vctl)"])), setup["rest"])
     moved = 360 * (phase[:TRANSISTOR_CYCLES] - phase[STEP_AFTER])
     right = np.zeros(TRANSISTOR_CYCLES, dtype=int)
     if abs(free_ppm) >= SIGN_MIN_PPM:
         right[1:STEP_AFTER + 1] = np.sign(free_ppm)
-    after = np.arange(TRANSISTOR_CYCLES) > STEP_AFTER
-    right[after] = np.where(np.abs(moved[after]) >= SIGN_DEADBAND_DEG, np.sign(moved[after]), 0)
+    right[STEP_AFTER + 1] = int(np.sign(STEP_DEGREES))
     agree = int(np.count_nonzero((decided != 0) & (right != 0) & (decided == right)))
     disagree = int(np.count_nonzero((decided != 0) & (right != 0) & (decided != right)))
+    judged = np.arange(TRANSISTOR_CYCLES) >= 1
+    early_at = moved[judged & (decided == 1)]
+    late_at = moved[judged & (decided == -1)]
+    one_turn = bool(early_at.size and late_at.size and early_at.min() > late_at.max())
 
     step = STEP_DEGREES / 360
     response = phase[STEP_AFTER + 1:] - phase[STEP_AFTER]
     figures = {
-        "locked": int(locked and agree > 0 and disagree == 0),
+        "locked": int(locked and agree > 0 and disagree == 0 and one_turn),
         "counts_locked": int(locked),
         "ring_cycles": ring,
         "edges": counts,
@@ -541,7 +548,10 @@ def analyse_transistor(data, setup, correction):
         "late": int(np.count_nonzero(decided == -1)),
         "decisions_agreeing": agree,
         "decisions_disagreeing": disagree,
-        "correction_sign_ok": int(agree > 0 and disagree == 0),
+        "one_turn": int(one_turn),
+        "turn_between_deg": (float(late_at.max()) if late_at.size else float("nan"),
+                             float(early_at.min()) if early_at.size else float("nan")),
+        "correction_sign_ok": int(agree > 0 and disagree == 0 and one_turn),
         "free_running_ppm": free_ppm,
         "phase_deg": 360 * wrapped,
         "phase_error_deg": 360 * error,

@@ -95,7 +95,7 @@ XM0N f0n ibias_smp gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=2 $ as XM0P
 XM2P f2p ibias_smp gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=2 $ as XM0P
 XM2N f2n ibias_smp gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=2 $ as XM0P
 
-* clock: samp_clk rising sets a small latch, an RC ends the hold about 0.7 ns later at tt
+* clock: samp_clk rising sets a small latch, an RC ends the hold about 1 ns later at tt
 * Gates here are skewed for a fast rising samp_clk edge; their other edges only end the hold.
 XNS catch_n samp_clk gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 $ 2 um: fast catch on the samp_clk edge
 XNF catch_n catch keep gnd sg13_lv_nmos w=1.5u l=0.13u ng=1 $ 1.5 um: holds the latch once samp_clk falls
@@ -104,7 +104,7 @@ XPS catch_mid samp_clk vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 $ 1.5 um: weak, 
 XPF catch_n catch catch_mid vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ 0.5 um: weak latch pull-up
 XPK catch_n reset_n catch_mid vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ 1 um: releases the latch at reset
 XIC catch catch_n vdd gnd sg13g2_inv_2 $ inv_2: feedback, reset RC and clock_n gate
-XRR catch reset_rc gnd rppd w=0.5u l=5.6u $ 3 kohm with 50 fF: sets the hold length
+XRR catch reset_rc gnd rppd w=0.5u l=22u $ 11.4 kohm with 50 fF: sets the hold length, long enough for the late slave
 XCR reset_rc gnd cap_cmim w=5.8u l=5.8u $ 50 fF: sets the hold length
 XIR1 reset_early_n reset_rc vdd gnd sg13g2_inv_1 $ inv_1: squares the RC ramp
 XIR2 reset reset_early_n vdd gnd sg13g2_inv_1 $ inv_1: reset for the slave clocks
@@ -118,9 +118,19 @@ XNC clock_n catch gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 $ 1 um: keeps clock_n l
 XPT clock_mid samp_clk vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 $ 1.5 um: light samp_clk load
 XPC clock_n catch clock_mid vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ 3 um: with XPT ends the hold
 
-* slave clocks: inside the master's hold, overlapping so the slave tail never floats
-XST slave_track catch_n reset vdd gnd sg13g2_nor2_2 $ nor2_2: four slave switch gates
-XSH slave_hold catch reset_early_n vdd gnd sg13g2_nand2_2 $ nand2_2: four slave switch gates
+* slave clocks: inside the master's hold, overlapping so the slave tail never floats.
+* The master is still settling for about 0.3 ns after samp_clk at tt; a slave that
+* tracked from the start of the hold kicked the master's outputs through its input
+* pair with the last decision, and the turn moved by 2.6 ps with the direction of
+* approach. The slave now tracks only once the master has resolved.
+XISL0 slave_drive_n catch vdd gnd sg13g2_inv_1 $ inv_1: drives the slave delay RC
+XRSL slave_drive_n slave_rc gnd rppd w=0.5u l=1.6u $ 1 kohm with 50 fF: slave tracks from about 0.3 ns after samp_clk at tt, 0.45 ns at slow
+XCSL slave_rc gnd cap_cmim w=5.8u l=5.8u $ 50 fF: slave delay
+XISL1 slave_late slave_rc vdd gnd sg13g2_inv_1 $ inv_1: squares the RC ramp
+XISL2 slave_late_n slave_late vdd gnd sg13g2_inv_1 $ inv_1: drives the track gate
+XISL3 slave_late_d slave_late_n vdd gnd sg13g2_inv_1 $ inv_1: one gate later, so the track switch is on before the hold switch turns off
+XST slave_track slave_late_n reset vdd gnd sg13g2_nor2_2 $ nor2_2: four slave switch gates
+XSH slave_hold slave_late_d reset_early_n vdd gnd sg13g2_nand2_2 $ nand2_2: four slave switch gates
 
 CWN clock_n gnd 5f $ estimated wire
 CWP clock gnd 5f $ estimated wire
@@ -150,8 +160,9 @@ XT4P d_n b_n a vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ 1 um: pass gate into two gat
 XSR1 armed armed_n finish vdd gnd sg13g2_nor2_1 $ nor2_1: one-shot latch
 XSR2 armed_n clock armed vdd gnd sg13g2_nor2_1 $ nor2_1: one-shot latch
 XAD arm_drive armed_n vdd gnd sg13g2_inv_2 $ inv_2: drives the start RC
-* 0.4 ns start delay, two inverters square the RC ramp
-XRS arm_drive start_rc gnd rppd w=0.5u l=4.6u $ 2.5 kohm with 100 fF: start delay
+* about 1.4 ns start delay at tt, after the late slave's decision has reached the gates; two
+* inverters square the RC ramp
+XRS arm_drive start_rc gnd rppd w=0.5u l=16u $ 8.4 kohm with 100 fF: start delay
 XCS start_rc gnd cap_cmim w=8.2u l=8.2u $ 100 fF: start delay
 XIS1 start_n start_rc vdd gnd sg13g2_inv_1 $ inv_1: squares the RC ramp
 XIS2 start start_n vdd gnd sg13g2_inv_2 $ inv_2: drives the width RC and the window gate

@@ -278,3 +278,80 @@ def test_runts_needs_a_running_stage():
         judge.runts(t, np.full_like(t, 0.4), 0, 1e-8)
     with pytest.raises(ValueError):
         judge.runts(t, None, 0, 1e-8)
+
+
+# cycle_counts: reference cycles bounded between the ring's edges
+
+RING = N * F_REF
+STEP = 10.0 / 360 / RING  # a 10 degree reference step, 11.6 ps
+STEP_AFTER = 3
+COUNT = 10
+
+
+def stepped_pulses():
+    pulses = 4e-9 + np.arange(COUNT + 1) * T_REF
+    pulses[STEP_AFTER + 1:] += STEP
+    return pulses
+
+
+def edges_following(pulses, lead, follow=(0.8, 1.0)):
+    """A locked ring's rising edges, lead seconds after each pulse before the step;
+    after it the ring takes the step in the shares of follow, one per reference cycle.
+    A pulse moves only the edges after it, so the first edge of each cycle keeps the
+    shift of the cycle before."""
+    def shift(k):
+        after = k - STEP_AFTER - 1
+        return 0.0 if after < 0 else STEP * follow[min(after, len(follow) - 1)]
+    edges = []
+    for k in range(-1, COUNT + 2):
+        base = 4e-9 + k * T_REF + lead
+        moved = np.where(np.arange(N) == 0, shift(k - 1), shift(k))
+        edges.extend(base + moved + np.arange(N) / RING)
+    return np.array(edges)
+
+
+def test_cycle_counts_keep_a_locked_ring_whose_edge_sits_at_the_pulse():
+    pulses = stepped_pulses()
+    edges = edges_following(pulses, lead=3e-12)
+    # bounds at the pulses themselves read the step as a gained and a lost cycle
+    naive = np.diff(np.searchsorted(edges, pulses, side="right"))
+    assert sorted(set(naive.tolist())) == [15, 16, 17]
+    assert np.all(judge.cycle_counts(edges, pulses) == N)
+
+
+def test_cycle_counts_show_a_ring_that_gains_a_cycle():
+    pulses = 4e-9 + np.arange(COUNT + 1) * T_REF
+    # one ring cycle more over the ten reference cycles, edges starting 3 ps after the first pulse
+    period = COUNT * T_REF / (N * COUNT + 1)
+    edges = pulses[0] - 2 * period + 3e-12 + np.arange(N * (COUNT + 2)) * period
+    counts = judge.cycle_counts(edges, pulses)
+    assert counts.sum() == N * COUNT + 1
+    assert np.count_nonzero(counts == N + 1) == 1 and np.count_nonzero(counts != N) == 1
+
+
+def test_cycle_counts_show_a_ring_that_loses_a_cycle():
+    pulses = 4e-9 + np.arange(COUNT + 1) * T_REF
+    period = COUNT * T_REF / (N * COUNT - 1)
+    edges = pulses[0] - 2 * period + 100e-12 + np.arange(N * (COUNT + 2)) * period
+    counts = judge.cycle_counts(edges, pulses)
+    assert counts.sum() == N * COUNT - 1
+    assert np.count_nonzero(counts == N - 1) == 1
+
+
+@pytest.mark.parametrize("case", ["short", "nan", "unsorted", "uncovered", "pulses_backwards"])
+def test_cycle_counts_refuse_bad_input(case):
+    pulses = stepped_pulses()
+    edges = edges_following(pulses, lead=3e-12)
+    if case == "short":
+        edges = edges[:2]
+    elif case == "nan":
+        edges = edges.copy()
+        edges[40] = np.nan
+    elif case == "unsorted":
+        edges = edges[::-1]
+    elif case == "uncovered":
+        edges = edges[edges < pulses[-1]]
+    elif case == "pulses_backwards":
+        pulses = pulses[::-1]
+    with pytest.raises(ValueError):
+        judge.cycle_counts(edges, pulses)

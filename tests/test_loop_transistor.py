@@ -24,9 +24,11 @@ def pulse_train(t, starts, width, high=VDD, edge=20e-12):
     return v
 
 
-def transistor_run(lock_phase=ZERO, step_after=3, step_deg=10.0, missing=None, decision=1, stuck=False, seed=5):
+def transistor_run(lock_phase=ZERO, step_after=3, step_deg=10.0, missing=None, decision=1, stuck=False, seed=5,
+                   turn_deg=0.0, flipped=None):
     """Ten reference cycles locked at lock_phase, with a reference step; the ring follows the
-    step as the sine correction's map does. missing names a phase that skips one edge."""
+    step as the sine correction's map does. missing names a phase that skips one edge; the
+    sampler turns turn_deg above the zero, and flipped names a cycle whose decision is reversed."""
     rng = np.random.default_rng(seed)
     first = 4e-9
     step = step_deg / 360 / TARGET
@@ -64,9 +66,12 @@ def transistor_run(lock_phase=ZERO, step_after=3, step_deg=10.0, missing=None, d
         data[f"v(ph{k})"] = VDD / 2 * (1 + wave)
     width = 78e-12
     data["v(xdut.inj_p)"] = pulse_train(t, pulses - width / 2 - 10e-12, width)
-    error = (np.mod(phi, 1.0) - ZERO + 0.5) % 1.0 - 0.5
-    early = [p + 0.4e-9 for p, e in zip(pulses, error) if stuck or decision * e > 0]
-    late = [p + 0.4e-9 for p, e in zip(pulses, error) if not stuck and decision * e <= 0]
+    error = (np.mod(phi, 1.0) - ZERO - turn_deg / 360 + 0.5) % 1.0 - 0.5
+    says_early = np.array([stuck or decision * e > 0 for e in error])
+    if flipped is not None:
+        says_early[flipped] = not says_early[flipped]
+    early = [p + 0.4e-9 for p, e in zip(pulses, says_early) if e]
+    late = [p + 0.4e-9 for p, e in zip(pulses, says_early) if not e]
     data["v(early)"] = pulse_train(t, early, 1e-9)
     data["v(late)"] = pulse_train(t, late, 1e-9)
     data["v(vctl)"] = np.full_like(t, 0.65)
@@ -98,7 +103,8 @@ def test_right_decisions_give_the_right_sign():
     figures = loop.analyse_transistor(data, SETUP, CORRECTION)
     # 10 degrees after the step the ring leads its zero and must read early
     assert figures["early"] >= 1
-    assert figures["decisions_agreeing"] >= 2
+    assert figures["decisions_agreeing"] >= 1
+    assert figures["one_turn"] == 1
     assert figures["decisions_disagreeing"] == 0
     assert figures["correction_sign_ok"] == 1
     assert figures["locked"] == 1
@@ -107,7 +113,7 @@ def test_right_decisions_give_the_right_sign():
 def test_swapped_decisions_fail_the_sign():
     data, _ = transistor_run(decision=-1)
     figures = loop.analyse_transistor(data, SETUP, CORRECTION)
-    assert figures["decisions_disagreeing"] >= 2
+    assert figures["decisions_disagreeing"] >= 1
     assert figures["decisions_agreeing"] == 0
     assert figures["correction_sign_ok"] == 0
     assert figures["locked"] == 0
@@ -178,3 +184,25 @@ def test_first_edge_refuses_a_probe_without_a_running_ring():
     data = {"time": t, "v(xdut.s2p)": np.full_like(t, 2.3), "v(xdut.s2n)": np.full_like(t, 2.2)}
     with pytest.raises(ValueError):
         loop.first_edge_for(data, dict(SETUP, pulse_delay=325e-12), 0.2)
+
+
+def test_a_sampler_turning_above_the_zero_passes():
+    # the ring sits 3 degrees below the sampler's turn: late before the step, early in the
+    # step's cycle, late again once it has come back within 3 degrees
+    data, _ = transistor_run(turn_deg=3.0)
+    figures = loop.analyse_transistor(data, SETUP, CORRECTION)
+    assert figures["early"] >= 1 and figures["late"] >= 4
+    assert figures["one_turn"] == 1
+    assert figures["decisions_disagreeing"] == 0
+    assert figures["correction_sign_ok"] == 1
+    assert figures["locked"] == 1
+
+
+@pytest.mark.parametrize("cycle", [2, 8])
+def test_a_decision_that_fits_no_turn_fails(cycle):
+    # one early decision at a phase below the late ones, before or after the step
+    data, _ = transistor_run(turn_deg=3.0, flipped=cycle)
+    figures = loop.analyse_transistor(data, SETUP, CORRECTION)
+    assert figures["one_turn"] == 0
+    assert figures["correction_sign_ok"] == 0
+    assert figures["locked"] == 0

@@ -1,33 +1,70 @@
 Sampler's turn depends on its earlier decisions
 ===============================================
 
-With the dly trim at code 63, the loop bench's rest search at tt (a run of
-``python -m benches.loop --corner tt`` by hand, schematic, settling deck,
-behavioural ring, tracking pump off, free-running offset ramped from -800 to
-+800 ppm in 16 reference cycles) found the timing latch turning from late to early
-between two pulses with s2's rising crossing 54.46 and 54.03 ps after samp_clk's
-mid-swing, at a ring phase of 80.2 degrees and an offset of -157 ppm. The two
-settling runs then started 120 ppm above and below that rest point with the pump
-on. Both gave 31 early decisions out of 31: the run started above tracked down
-through the rest point to 164 ppm below it, with s2's crossing at 54.84 ps at the
-end, and the run started below went on to 404 ppm below it, with the crossing at
-55.96 ps.
+Symptom
+-------
 
-The same latch read late at 54.46 ps during the ramp and early at 55.96 ps in the
-settling run, so its turn moved by at least 1.5 ps between the two runs. The runs
-differ in the decisions that came before (late during the ramp, early in the
-settling runs) and in the pump, which acts on every decision in the settling runs
-and on none during the ramp. Which of the two moves the turn is not found yet: a
-ramp in the other direction, and a ramp with the pump on, would tell them apart.
+With the dly trim at code 63, the loop bench's rest search at tt (settling deck,
+schematic, behavioural ring, tracking pump off, free-running offset ramped from
+-800 to +800 ppm in 16 reference cycles; clean-clone run of commit 5fb64bc) found the
+timing latch turning from late to early at -82.7 ppm. The three settling runs then
+started 120 ppm each side of that rest point with the pump on, and all three read 31
+early decisions and 0 late: the run started below the rest point went on to 405 ppm
+below it.
 
-The transistor run that followed (every block as transistors, started from the end
-of the run that began above the rest point, ten reference cycles, the ring 190 ppm
-below the rest point) read 9 late decisions and 1 early, the right sign for its slow
-ring, where the behavioural ring's settling runs read early. The behavioural ring
-applies the pulse's correction to all four stages during the pulse, while in the
-transistor ring it reaches s2 only some 60 ps after the pulse centre, so the
-settling deck's sampler does not see the crossing that the chip's sampler sees.
+Runs that found the cause
+-------------------------
 
-The clean-clone run of commit 5fb64bc repeated this: its rest search found the turn
-at -82.7 ppm, all three settling runs read 31 early and 0 late, and its transistor
-run read 9 late and 1 early with the ring 190 ppm below the rest point.
+All by hand at tt, schematic.
+
+- The rest search's deck, copied with its ramp reversed (+800 to -800 ppm), pump off:
+  the latch read early down to s2's rising crossing 56.47 ps after samp_clk's
+  mid-swing and turned late at 56.89 ps, where the upward ramp had turned early
+  between 54.55 and 54.06 ps. With the pump on (tracking input connected, vctl still
+  forced) both directions turned at the same crossings as with it off. The latch
+  therefore has about 2.4 ps of hysteresis, and the pump plays no part in it.
+- The sampler bench's deck (benches/sampler.sp: ring stand-ins driven by ideal
+  sources, samp_clk from an ideal pulse), the ring's crossing stepped 0.6 ps a
+  reference cycle in each direction: turns at 49.9 ps going earlier and 52.5 ps going
+  later, 2.6 ps apart.
+- The master's differential output in that deck is still -141 mV at samp_clk's
+  mid-swing, crosses zero about 150 ps later and reaches full swing about 300 ps
+  after samp_clk: the master goes on settling well into its hold. The slave began to
+  track one gate after samp_clk, so its input pair, whose collectors still held the
+  previous decision, kicked the master's outputs through its base-collector
+  capacitance while the master was resolving, towards the previous decision.
+- Two more inverters before the slave's clock gates cut the hysteresis to 0.2 to
+  1.4 ps (0.6 ps steps); six, which put the slave's start on the master's own
+  resolution, moved the turn out of the swept 17 ps window altogether.
+
+Fix
+---
+
+The slave tracks only once the master has resolved: an RC of 1 kohm and 50 fF from
+the latch node delays its clocks to about 0.45 ns after samp_clk at tt (0.35 ns at
+fast, 0.7 ns at slow), its track switch turns on one gate before its hold switch turns
+off, the master's hold lasts about 1.1 ns (11.4 kohm with 50 fF), and the early/late
+window opens about 1.2 ns after samp_clk (0.95 ns at fast, 1.5 ns at slow), after the
+slave's decision has reached the decision gates. A first version drove the hold
+switch off before the track switch came on; the slave's differential then collapsed
+at the hand-over, and at slow its output had not recovered when the window opened.
+
+With the fix, the sampler bench's deck at tt with the crossing stepped 0.1 ps a
+reference cycle turns at 47.37 ps going earlier and 48.03 ps going later: 0.66 ps of
+hysteresis is left. A diagnostic copy with self-heating off in the sampler's HBTs
+(`selft=0`, the slave delay of the first RC version) gave 0.46 ps against 0.66 ps with
+it on, so about 0.2 ps of what is left is thermal (VBIC self-heating, a time constant
+of about 5 ns for an Nx = 1 device); the source of the rest is not found.
+
+The timing latch's turn now sits at very different crossings at the corners (sampler
+bench's deck, 5 ps steps: about 20 ps after samp_clk at fast, 47 ps at tt, and beyond
+95 ps at slow, where only the falling crossing's turn fell in the swept window), which
+the dly trim has to absorb; only tt has a loop run.
+
+The transistor run
+------------------
+
+The transistor run after the failed settling runs (every block as transistors, ten
+reference cycles, the ring 190 ppm below the rest point) read 9 late decisions and 1
+early, the right sign for its slow ring: its decisions were late from its start, and
+the ring stayed below the turn in both directions.
