@@ -124,7 +124,7 @@ XPC clock_n catch clock_mid vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ 3 um: with XPT 
 * pair with the last decision, and the turn moved by 2.6 ps with the direction of
 * approach. The slave now tracks only once the master has resolved.
 XISL0 slave_drive_n catch vdd gnd sg13g2_inv_1 $ inv_1: drives the slave delay RC
-XRSL slave_drive_n slave_rc gnd rppd w=0.5u l=1.6u $ 1 kohm with 50 fF: slave tracks from about 0.3 ns after samp_clk at tt, 0.45 ns at slow
+XRSL slave_drive_n slave_rc gnd rppd w=0.5u l=1.6u $ 1 kohm with 50 fF: slave tracks from about 0.45 ns after samp_clk at tt, 0.7 ns at slow
 XCSL slave_rc gnd cap_cmim w=5.8u l=5.8u $ 50 fF: slave delay
 XISL1 slave_late slave_rc vdd gnd sg13g2_inv_1 $ inv_1: squares the RC ramp
 XISL2 slave_late_n slave_late vdd gnd sg13g2_inv_1 $ inv_1: drives the track gate
@@ -160,7 +160,7 @@ XT4P d_n b_n a vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ 1 um: pass gate into two gat
 XSR1 armed armed_n finish vdd gnd sg13g2_nor2_1 $ nor2_1: one-shot latch
 XSR2 armed_n clock armed vdd gnd sg13g2_nor2_1 $ nor2_1: one-shot latch
 XAD arm_drive armed_n vdd gnd sg13g2_inv_2 $ inv_2: drives the start RC
-* about 1.4 ns start delay at tt, after the late slave's decision has reached the gates; two
+* about 1.2 ns start delay at tt, after the late slave's decision has reached the gates; two
 * inverters square the RC ramp
 XRS arm_drive start_rc gnd rppd w=0.5u l=16u $ 8.4 kohm with 100 fF: start delay
 XCS start_rc gnd cap_cmim w=8.2u l=8.2u $ 100 fF: start delay

@@ -26,10 +26,13 @@ project stands, or says plainly that nothing covers it yet.
        the stage 90 degrees away, decision = timing XOR polarity.
      - The kicks scan (``benches/kicks.py``, used by ``range``, ``model`` and
        ``loop``) prints both stable zeros with their beta; the ``loop`` bench's
-       settling runs at tt include one started half a ring cycle from the others,
-       in the second lock state. The sampler's timing and polarity stages are still
-       s2 and s0, not yet taken from the lock state that the loop holds (B1), so the
-       sign on both sides in both states is not shown yet.
+       settling runs at tt include one started in the second lock state. With the
+       pulse steering s0's tail into one load the two zeros are not half a period
+       apart: 81.0 and 332.5 degrees at tt. The sampler's timing and polarity
+       stages are s2 and s0, which time the first state (its settling run from
+       above the rest point locks at tt) but not the second, where s2 crosses 31 ps
+       after samp_clk and every decision reads early; taps on the other stages for
+       the second state are not built.
    * - R2
      - fatal
      - With the response periodic in T/2, a pulse T/2 wide has no locking force,
@@ -235,9 +238,14 @@ fixes are in the plan.
        early and late counts.
      - The ``loop`` bench's settling run counts early and late decisions and is
        locked only with both signs; the transistor run prints the correction's
-       sign. The sampler's taps and timed stage are not moved yet, so these rows
-       are expected to read unmet (``tracking_direction`` and
-       ``sampler_alignment`` in ``signoff/pending``).
+       sign and fails unless every judged decision fits one turn of the sampler.
+       Since the sampler's slave follows the master only after it has resolved
+       (``doc/failures/loop-sampler-decision-memory.rst``), the settling run from
+       above the rest point locks at tt and the transistor run's decisions fit one
+       turn; the run from below does not reach the turn in its 30 cycles, as the
+       rest point found lies below the settling deck's turn, and the second state
+       is not timed (R1, ``lock_transistors_tt`` and ``sampler_alignment`` in
+       ``signoff/pending``).
    * - B2
      - fatal
      - ph0 and ph4 lose edges to the pulse on s0, and ph1 to ph7 were never

@@ -56,6 +56,18 @@ hysteresis is left. A diagnostic copy with self-heating off in the sampler's HBT
 it on, so about 0.2 ps of what is left is thermal (VBIC self-heating, a time constant
 of about 5 ns for an Nx = 1 device); the source of the rest is not found.
 
+In the loop bench by hand at tt with a first version of the fix (the slave's RC at
+1.5 kohm, the hold at 8.4 kohm, the window's at 5.5 kohm, the hold switch turned off
+before the track switch came on), both settling runs locked: from above the rest
+point 19 early and 12 late decisions, +120 to -21 ppm; from below 5 and 26, -120 to
++118 ppm, the turn coming in the 28th cycle. With the fix as it stands, the
+clean-clone run of commit 78db993 locked the run from above (17 and 14, +120 to
++20.7 ppm), while the run from below read late for 29 cycles, to +120 ppm, without
+reaching the turn; by hand, the same deck run for 40 cycles turned early in its 33rd
+cycle at 84.08 degrees, where the rest search's ramp had turned (84.05). The rest
+point that the ramp's turn gives through the kicks' correction curve lies below the
+settling deck's own turn, so the run from below has further to go than 120 ppm.
+
 The timing latch's turn now sits at very different crossings at the corners (sampler
 bench's deck, 5 ps steps: about 20 ps after samp_clk at fast, 47 ps at tt, and beyond
 95 ps at slow, where only the falling crossing's turn fell in the swept window), which

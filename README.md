@@ -45,7 +45,11 @@ run starts 120 ppm off that point on each side in turn (at tt also in the second
 lock state) and is locked only when the phase has settled, the free-running error
 has shrunk and the sampler's decisions have changed sign. The
 transistor run then starts every block in lock from the settling run's end for ten
-reference cycles, with a reference phase step after the third.
+reference cycles, with a reference phase step after the third. It counts s2's cycles
+and every phase's edges in reference cycles whose bounds sit between the edges, and
+takes the correction's sign as right when the decisions before the step follow the
+free-running error, the step's own cycle reads early, and every early decision lies
+at a higher phase than every late one (one turn of the sampler).
 
 Lock of an injected ring is judged by the ring's phase at every pulse, counted on
 s2, which the pulse does not drive (`benches/judge.py`). A run is locked when that
@@ -55,7 +59,7 @@ period-2 hop, a p:q orbit and a beat are told apart and never read as lock.
 
 ## Results
 
-Every figure here comes from the clean-clone run of `.ci/run` on commit 5fb64bc
+Every figure here comes from the clean-clone run of `.ci/run` on commit 78db993
 (`signoff run signoff/drynx.toml`, each bench at tt, slow and fast) unless a row names
 another run. Transistor figures are from the schematic with estimated wire loads;
 rows marked model are model estimates from block runs that the same bench made at
@@ -74,12 +78,12 @@ that corner.
 | kicks scan: c_max, c_min; stable zero (beta); map's edges | +40.6, -113.8 deg; 81.2 deg (0.84); +0.710%, -1.937% | | +38.4, -93.7 deg; 88.6 deg (0.74); +0.670%, -1.600% | `range`, schematic and model |
 | beat extremes of one beating run, method gap | run at +0.887%: +0.671%, -1.687%, gap 16.0% | | run at -2.000%: +0.424%, -1.235%, gap 31.4% | `range`, schematic |
 | runts on s0 in the locked runs | 0 | | 0 | `range`, schematic |
-| rest search: rest point found, its offset from N f_ref (dly code 63) | yes, -82.7 ppm | bench stops: no band holds 2.4 GHz | no turn within +-800 ppm | `loop`, schematic and behavioural ring |
-| settling runs (behavioural ring): early and late decisions, free-running error from the rest point, start to end | above 31 and 0, +120 to -165 ppm; below 31 and 0, -120 to -405 ppm; second state 31 and 0, +120 to -164 ppm; none locked | | around N f_ref, as no rest was found: from +120 ppm 1 early and 30 late, to +431 ppm; from -120 ppm 1 and 30, to +190 ppm; none locked | `loop`, schematic and behavioural ring |
-| transistor run: N ring cycles and N edges on every phase; early and late; locked | yes; 1 and 9, the right sign for the ring 190 ppm below the rest point; 0 (the settling runs are not locked) | | no (a reference cycle without N edges or ring cycles); 0 and 10; 0 | `loop`, schematic |
-| transistor run: worst output frequency error | 85 ppm | | 19.5 ppm (power 37.99 mW) | `loop`, schematic |
-| power, both supplies, eight buffers on (transistor run) | 36.08 mW | | | `loop`, schematic |
-| step response against the model, worst error as a share of the step | 7.5% | | 8.7% | `loop`, schematic and model |
+| rest search: rest point found, its offset from N f_ref (dly code 63) | yes, +429.4 ppm (turn at 84.05 degrees) | bench stops: no band holds 2.4 GHz | no turn within +-800 ppm | `loop`, schematic and behavioural ring |
+| settling runs (behavioural ring): early and late decisions, free-running error from the rest point, start to end | above 17 and 14, +120 to +20.7 ppm, locked; below 2 and 29, -120 to +120 ppm, not locked (no turn in its 30 cycles); second state 31 and 0, +120 to -158 ppm, not locked | | around N f_ref, as no rest was found: from +120 ppm 1 early and 30 late, to +423 ppm; from -120 ppm 1 and 30, to +182 ppm; none locked | `loop`, schematic and behavioural ring |
+| transistor run: N ring cycles and N edges on every phase; early and late; locked | yes; 2 and 8, fitting one turn, but the three before the step read late with the ring 60 ppm above the rest point; 0 | | yes; 0 and 10 with the ring 254 ppm above N f_ref; 0 | `loop`, schematic |
+| transistor run: worst output frequency error | 58.5 ppm | | 20.6 ppm (power 38.04 mW) | `loop`, schematic |
+| power, both supplies, eight buffers on (transistor run) | 36.13 mW | | | `loop`, schematic |
+| step response against the model, worst error as a share of the step | 6.6% | | 8.5% | `loop`, schematic and model |
 | lock time, cold start to LOCK (band search included) | 13.71 us (bias 1.00, band 8.43, ACQ 2.56, TRACK 1.73) | no band holds 2.4 GHz | 13.71 us | `model`, model |
 | pump: I_cp up and down; tracking charge; tracking step | 30.31 and 30.62 uA; 3.85 fC; 14.0 ppm | | 27.49 and 27.84 uA; 3.49 fC; 19.9 ppm | `model`, schematic |
 | filter R1, C1, C2 (C2 with the V-to-I's load) | 7.60 kohm, 82.0 pF, 5.56 pF | | | `model`, schematic |
@@ -91,10 +95,18 @@ The ring's injection steers 0.6 of the switching pair's tail of s0
 (`doc/failures/ring-injection-strength.rst`). The refbuf's dly trim puts samp_clk
 ahead of the pulse, and the logic's default entry, code 63, comes from the tt
 settling deck; no CMOS speed probe sets it at the other corners, so at fast the rest
-search finds no turn. At tt the settling runs still read early throughout on both
-sides of the rest point that the ramp found, while the transistor run reads late for
-a slow ring (`doc/failures/loop-sampler-decision-memory.rst`), so the loop rows are
-unmet. At slow no band holds 2.4 GHz with the wire loads of the top level
+search finds no turn. At tt the sampler's slave now follows the master only after
+it has resolved, which cut the timing latch's hysteresis from 2.6 to 0.66 ps
+(`doc/failures/loop-sampler-decision-memory.rst`): the settling run from above the
+rest point locks, and the transistor run keeps N cycles and edges with decisions
+that fit one turn (`doc/failures/loop-transistor-count-bounds.rst`). The run from
+below does not reach the sampler's turn within its 30 cycles, because the rest point
+that the ramp's turn gives through the kicks' correction curve lies below the
+settling deck's own turn (the behavioural ring sits at 83.8 degrees 120 ppm above it,
+where the curve puts 84.9); the same run by hand with 40 cycles turned early in its
+33rd, at 84.08 degrees. The second lock state's zero lies 251 degrees from the
+first's, not half a cycle, and the sampler's taps on s2 and s0 cannot time it. So the
+loop rows are unmet. At slow no band holds 2.4 GHz with the wire loads of the top level
 (`doc/failures/ring-slow-band-top.rst`), so the `range`, `model` and `loop` benches
 stop there at their band search.
 
@@ -126,22 +138,25 @@ means that everything that failed is on the pending list.
 ## CPU time
 
 User time of ngspice (and of the model), as each bench prints it in `cpu_s`, in
-the clean-clone run of `.ci/run` on commit 5fb64bc on this project's 8-core machine,
+the clean-clone run of `.ci/run` on commit 78db993 on this project's 8-core machine,
 with every bench at every corner running side by side. A bench that stopped at its
 band search printed no time; its cost there is a few minutes.
 
 | bench | tt | slow | fast |
 |---|---|---|---|
-| `band` | 857 s | 868 s | 1091 s |
-| `range` | 4615 s | stopped at its band search | 6363 s |
-| `model` | 1395 s | stopped at its band search | 1744 s |
-| `loop` | 5013 s (kicks 840, rest search 582, settling runs 915, 900 and 723, transistor run 659) | stopped at its band search | 5387 s (kicks 1357, rest search 712, settling runs 914 and 940, transistor run 1009) |
-| `logic` | 123 s of wall time, no corners | | |
+| `band` | 1032 s | 1049 s | 1328 s |
+| `range` | 5256 s | stopped at its band search | 6890 s |
+| `model` | 1639 s | stopped at its band search | 2057 s |
+| `loop` | 5146 s (kicks 1022, rest search 598, settling runs 834, 825 and 735, transistor run 676) | stopped at its band search | 5392 s (kicks 1499, rest search 664, settling runs 929 and 905, transistor run 877) |
+| `logic` | about 114 s of wall time, no corners | | |
 
-The whole run took 88 minutes of wall time, over the 60 minutes that the plan
-allows. `range` at fast (36-cycle injected runs of the bisection) and the `loop`
-chain (kicks, rest search, settling runs, transistor run, one after another) set
-the length of the run.
+The whole run took 90 minutes of wall time (5379 s), over the 60 minutes that the
+plan allows. Sign-off started the `band`, `range` and `model` benches first and the
+`loop` benches some 6 to 11 minutes later, whatever their order in the
+configuration, and the `loop` chain at fast (kicks, rest search, settling runs,
+transistor run, one after another) ended the run. The `band`, `range` and `model`
+decks are the same as in the clean-clone run of commit 5fb64bc, yet their user time
+is 10 to 20% higher in this one.
 
 ## Layout of the repository
 
