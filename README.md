@@ -102,8 +102,8 @@ rest point locks, and the transistor run keeps N cycles and edges with decisions
 that fit one turn (`doc/failures/loop-transistor-count-bounds.rst`). The run from
 below does not reach the sampler's turn within its 30 cycles, because the rest point
 that the ramp's turn gives through the kicks' correction curve lies below the
-settling deck's own turn (the behavioural ring sits at 83.8 degrees 120 ppm above it,
-where the curve puts 84.9); the same run by hand with 40 cycles turned early in its
+settling deck's own turn (the behavioural ring sits at 83.8 to 84.0 degrees 120 ppm
+above it, where the curve's slope, beta = 0.76, puts about 84.9); the same run by hand with 40 cycles turned early in its
 33rd, at 84.08 degrees. The second lock state's zero lies 251 degrees from the
 first's, not half a cycle, and the sampler's taps on s2 and s0 cannot time it. So the
 loop rows are unmet. At slow no band holds 2.4 GHz with the wire loads of the top level
