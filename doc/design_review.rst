@@ -28,7 +28,8 @@ project stands, or says plainly that nothing covers it yet.
        ``loop``) prints both stable zeros with their beta; the ``loop`` bench's
        settling runs at tt include one started in the second lock state. With the
        pulse steering s0's tail into one load the two zeros are not half a period
-       apart: 81.0 and 332.5 degrees at tt. The sampler's timing and polarity
+       apart: 81.0 and 332.5 degrees at tt (the ``loop`` bench's kicks scan in the
+       clean-clone run of commit 78db993, schematic). The sampler's timing and polarity
        stages are s2 and s0, which time the first state (its settling run from
        above the rest point locks at tt) but not the second, where s2 crosses 31 ps
        after samp_clk and every decision reads early; taps on the other stages for

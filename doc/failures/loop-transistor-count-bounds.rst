@@ -5,7 +5,7 @@ Symptom
 -------
 
 Once the sampler's slave followed the master only after it had resolved, the loop
-bench's transistor run at tt (every block as transistors, ten reference cycles, a
+bench's transistor run at tt (schematic, every block as transistors, ten reference cycles, a
 10 degree reference step after the third; run by hand with the settling runs of the
 same bench) counted 16, 16, 16, 17, 15, 16, ... rising crossings of s2 between
 pulses, and its correction sign read wrong in one cycle, so the run was judged
