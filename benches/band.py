@@ -99,10 +99,11 @@ def margin_pct(target, low, high):
 
 def search(target, vmid, measure_mid, measure_curve):
     """Band search as the logic runs it: MSB first on the frequency at mid-range vctl (higher
-    codes are slower), then the final code and its neighbours, the nearest to target wins.
+    codes are slower), then the final code and its neighbours at mid-range vctl, the nearest
+    to target wins.
 
-    measure_mid(code) gives the frequency at vmid, measure_curve(code) the curve over VCTL; returns
-    (code, curves of the candidates, codes visited in order)."""
+    measure_mid(code) gives the frequency at vmid, measure_curve(code) the curve over VCTL,
+    read for the winner alone; returns (code, {code: curve}, codes visited in order)."""
     visited = []
 
     def mid(code):
@@ -115,15 +116,17 @@ def search(target, vmid, measure_mid, measure_curve):
         if mid(trial) >= target:
             code = trial
     candidates = [c for c in (code - 1, code, code + 1) if 0 <= c < 2 ** BITS]
-    curves = {c: np.asarray(measure_curve(c), dtype=float) for c in candidates}
-    best = min(candidates, key=lambda c: abs(np.interp(vmid, VCTL, curves[c]) - target))
-    return best, curves, visited + candidates
+    counted = {c: mid(c) for c in candidates}
+    best = min(candidates, key=lambda c: abs(counted[c] - target))
+    return best, {best: np.asarray(measure_curve(best), dtype=float)}, visited
 
 
-def survey(corner, target, folder, mid_vctl=None):
+def survey(corner, target, folder, mid_vctl=None, neighbours=True):
     """The band search for target at the corner and the chosen band's curve, whether or not
     the band holds target: band, curve (Hz at VCTL), margin_pct (negative outside), holds,
-    visited codes, and the tuning figures of the band where it holds target."""
+    visited codes, and the tuning figures of the band where it holds target. With neighbours,
+    the curves of the final candidate's neighbours are simulated too, for their span and
+    their sign of K_ring."""
     folder = Path(folder)
     vmid = mid_vctl if mid_vctl is not None else spice.corners()[corner]["vdd"] / 2
     mids, full = {}, {}
@@ -139,6 +142,10 @@ def survey(corner, target, folder, mid_vctl=None):
         return full[code]["f"]
 
     band, curves, visited = search(target, vmid, measure_mid, measure_curve)
+    if neighbours:
+        for code in (band - 1, band + 1):
+            if 0 <= code < 2 ** BITS:
+                curves[code] = np.asarray(measure_curve(code), dtype=float)
     curve = curves[band]
     if not np.all(np.diff(curve) > 0):
         # a band whose frequency falls with vctl turns every pump the wrong way
@@ -165,8 +172,8 @@ def preset(corner, target, folder, mid_vctl=None):
 
     Returns band, vctl (target on the band's curve), k_ring_hz_per_v there, margin_pct,
     curve (Hz at VCTL), visited codes and the ring power at the target; raises where no
-    band holds target."""
-    found = survey(corner, target, folder, mid_vctl)
+    band holds target. Only the chosen band's whole curve is simulated."""
+    found = survey(corner, target, folder, mid_vctl, neighbours=False)
     if not found["holds"]:
         curve = found["curve"]
         raise spice.SimulationError(f"band {found['band']} spans {curve[0]:.4g} to {curve[-1]:.4g} Hz, not {target:.4g}")

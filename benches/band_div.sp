@@ -99,7 +99,7 @@ cw_div_clk div_clk 0 8f
 * start-up kick
 ikick s2p 0 pulse(0 300u 20p 20p 20p 100p)
 
-.option noopiter
+.option klu noopiter
 .save v(s2p) v(s2n) v(div_clk)
 .tran {step} {stop} 0 {step}
 

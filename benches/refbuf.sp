@@ -43,6 +43,7 @@ Xpfd_ref pfd_q pfd_q_n ref_clk pfd_q_n vdd_load vdd_load gnd sg13g2_dfrbp_1
 Xlogic_ref logic_q logic_q_n ref_clk logic_q_n vdd_load vdd_load gnd sg13g2_dfrbp_1
 Xlogic_half half_q half_q_n clk75 half_q_n vdd_load vdd_load gnd sg13g2_dfrbp_1
 
+.option klu
 .tran 1p {stop} 0 10p
 
 .control

@@ -68,7 +68,7 @@ XMp ep bias gnd gnd sg13_hv_nmos w=5u l=1u ng=1
 XMn en bias gnd gnd sg13_hv_nmos w=5u l=1u ng=1
 .ends bench_tap
 
-.option noopiter
+.option klu noopiter
 .tran 20p {stop} 0 1n
 
 * The running check starts from its own operating point with vcc up, the bias on

@@ -19,8 +19,34 @@ def test_search_finds_the_code_nearest_the_target_and_counts_its_neighbours():
     target = mid(7) * 1.004
     code, curves, visited = band.search(target, 0.6, mid, curve)
     assert code == 7
-    assert sorted(curves) == [5, 6, 7]
-    assert visited[:5] == [16, 8, 4, 6, 7]
+    assert visited == [16, 8, 4, 6, 7, 5, 6, 7]
+
+
+def test_search_reads_the_whole_curve_of_the_chosen_band_alone():
+    mid, curve = table()
+    read = []
+
+    def counted_curve(code):
+        read.append(code)
+        return curve(code)
+
+    code, curves, _ = band.search(mid(7) * 1.004, 0.6, mid, counted_curve)
+    assert read == [7]
+    assert sorted(curves) == [7]
+    assert curves[7] == pytest.approx(curve(7))
+
+
+def test_search_compares_neighbours_at_mid_range_not_on_their_curves():
+    # band 7's curve is skewed so that its interpolation at vmid would pick it, while its
+    # frequency at vmid is the farthest of the three from the target
+    mid, curve = table()
+    target = mid(6) * 0.998
+
+    def skewed(code):
+        values = curve(code)
+        return [values[0], target, values[2]] if code == 7 else values
+
+    assert band.search(target, 0.6, mid, skewed)[0] == 6
 
 
 def test_search_picks_the_closer_neighbour_either_side():
