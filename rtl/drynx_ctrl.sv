@@ -286,9 +286,11 @@ module drynx_ctrl (
 
     // decision rules
     //
-    // Two decisions arrive each clk75 cycle, the older first. A polarity change restarts
-    // the ignore window and the same-sign run. Only decisions outside the ignore window
-    // enter the run and the window of sign changes.
+    // Two decisions arrive each clk75 cycle, the older first, each marked with whether its
+    // pulse was injected. Unmarked ones are dropped, so the ignore window starts at the
+    // first injected pulse. A polarity change restarts the ignore window and the same-sign
+    // run. Only decisions outside the ignore window enter the run and the window of sign
+    // changes.
     logic [4:0]             ignore_left;
     logic                   polarity_known, polarity_last;
     logic [8:0]             polarity_age;
@@ -296,7 +298,8 @@ module drynx_ctrl (
     logic [9:0]             run;
     logic [LOCK_WINDOW-1:0] change_history;
     logic [6:0]             change_count;
-    logic [1:0]             early_75, polarity_75;
+    logic [1:0]             early_75, polarity_75, injected_75;
+    logic                   injected_last, inj_q;
 
     logic [4:0]             ignore_next;
     logic                   known_next, polarity_next;
@@ -329,33 +332,35 @@ module drynx_ctrl (
         early_taken   = 2'd0;
         late_taken    = 2'd0;
         for (int i = 1; i >= 0; i--) begin
-            if (!known) begin
-                known         = 1'b1;
-                last_polarity = polarity_75[i];
-            end
-            if (polarity_75[i] != last_polarity) begin
-                last_polarity = polarity_75[i];
-                flip          = 1'b1;
-                age           = 9'd0;
-                ignore        = 5'(IGNORE_CYCLES);
-                length        = 10'd0;
-            end else begin
-                if (age != 9'(POLARITY_STABLE)) age = age + 9'd1;
-                if (ignore != 5'd0)
-                    ignore = ignore - 5'd1;
-                else begin
-                    if (length != 10'd0 && early_75[i] != last_decision) begin
-                        changes = changes + 7'd1 - 7'(history[LOCK_WINDOW-1]);
-                        history = {history[LOCK_WINDOW-2:0], 1'b1};
-                        length  = 10'd1;
-                    end else begin
-                        changes = changes - 7'(history[LOCK_WINDOW-1]);
-                        history = {history[LOCK_WINDOW-2:0], 1'b0};
-                        if (length != 10'(RUN_MAX)) length = length + 10'd1;
+            if (injected_75[i]) begin
+                if (!known) begin
+                    known         = 1'b1;
+                    last_polarity = polarity_75[i];
+                end
+                if (polarity_75[i] != last_polarity) begin
+                    last_polarity = polarity_75[i];
+                    flip          = 1'b1;
+                    age           = 9'd0;
+                    ignore        = 5'(IGNORE_CYCLES);
+                    length        = 10'd0;
+                end else begin
+                    if (age != 9'(POLARITY_STABLE)) age = age + 9'd1;
+                    if (ignore != 5'd0)
+                        ignore = ignore - 5'd1;
+                    else begin
+                        if (length != 10'd0 && early_75[i] != last_decision) begin
+                            changes = changes + 7'd1 - 7'(history[LOCK_WINDOW-1]);
+                            history = {history[LOCK_WINDOW-2:0], 1'b1};
+                            length  = 10'd1;
+                        end else begin
+                            changes = changes - 7'(history[LOCK_WINDOW-1]);
+                            history = {history[LOCK_WINDOW-2:0], 1'b0};
+                            if (length != 10'(RUN_MAX)) length = length + 10'd1;
+                        end
+                        last_decision = early_75[i];
+                        if (early_75[i]) early_taken = early_taken + 2'd1;
+                        else             late_taken  = late_taken + 2'd1;
                     end
-                    last_decision = early_75[i];
-                    if (early_75[i]) early_taken = early_taken + 2'd1;
-                    else             late_taken  = late_taken + 2'd1;
                 end
             end
         end
@@ -415,13 +420,19 @@ module drynx_ctrl (
             armed        <= running;
         end
 
+    // A pair taken at a clk75 edge holds the second pulse of the cycle before last and the
+    // first pulse of the last cycle, so inj_q in those two cycles marks them.
     always_ff @(posedge clk75 or negedge rst75_n)
         if (!rst75_n) begin
-            early_75    <= 2'b00;
-            polarity_75 <= 2'b00;
+            early_75      <= 2'b00;
+            polarity_75   <= 2'b00;
+            injected_last <= 1'b0;
+            injected_75   <= 2'b00;
         end else begin
-            early_75    <= early_pair;
-            polarity_75 <= polarity_pair;
+            early_75      <= early_pair;
+            polarity_75   <= polarity_pair;
+            injected_last <= inj_q;
+            injected_75   <= {injected_last, inj_q};
         end
 
     always_ff @(posedge clk75 or negedge rst75_n)
@@ -460,7 +471,11 @@ module drynx_ctrl (
             count_restart <= 1'b0;
 
             // decision rules, on in TRACK and LOCK
-            if (rules_on) begin
+            //
+            // The first pulses after the reference returns are not injected, since the
+            // watchdog's hold keeps inj_en low, but they reach the rules in the pair of the
+            // edge at which the hold reaches the sequencer. The rules take nothing there.
+            if (rules_on && !watchdog_75) begin
                 ignore_left    <= ignore_next;
                 polarity_known <= known_next;
                 polarity_last  <= polarity_next;
@@ -651,7 +666,7 @@ module drynx_ctrl (
     // Every control is a decoded flop. The watchdog hold then forces the BAND values
     // through one gate each, since clk75 is not running when it acts.
     logic [2:0] state_shown;
-    logic       bias_q, preset_q, pfd_q, inj_q, trk_q, buf_q, sel34_q;
+    logic       bias_q, preset_q, pfd_q, trk_q, buf_q, sel34_q;
     logic [1:0] pw_q;
     logic [6:0] dly_q;
     logic [3:0] coarse_steps_q;

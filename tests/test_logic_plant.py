@@ -4,7 +4,8 @@ import math
 
 import pytest
 
-from rtl.tb.plant import F_REF, BandTable, Controls, Plant, dead_curve, ratio, sampler, two_state_curve
+from model.cycle_map import locking_range
+from rtl.tb.plant import F_REF, TWO_STATES, BandTable, Controls, Plant, dead_curve, ratio, sampler, two_state_curve
 
 
 @pytest.mark.parametrize("offset, expected", [
@@ -112,3 +113,33 @@ def test_second_state_is_held_from_its_basin():
     plant = run_plant(Plant(handover_phase=0.8), Controls(bias_en=1, band=8, pfd_en=1), 400)
     run_plant(plant, Controls(bias_en=1, band=8, inj_en=1, trk_en=1), 100)
     assert plant.state() == 1 and plant.polarity == 1 and plant.locked()
+
+
+def test_ring_at_17_16_is_held_at_n_plus_one():
+    plant = run_plant(Plant(), Controls(bias_en=1, band=8, pfd_en=1), 400)
+    plant.scale *= 17 / 16
+    tracking = Controls(bias_en=1, band=8, inj_en=1, trk_en=1)
+    run_plant(plant, tracking, 150)
+    _, frequency = plant.pulse(tracking)
+    assert plant.harmonic == 17 and plant.locked()
+    assert frequency / F_REF == pytest.approx(17, abs=0.05)
+    assert plant.delta == pytest.approx(16 / 17 - 1, abs=2e-3)
+    assert plant.locking_range() == pytest.approx(locking_range(TWO_STATES, 17), rel=1e-9)
+
+
+def test_locking_range_follows_the_harmonic():
+    plant = Plant()
+    ranges = {}
+    for harmonic in (12, 16, 17):
+        plant.harmonic = harmonic
+        ranges[harmonic] = plant.locking_range()
+    assert ranges[12] == pytest.approx(locking_range(TWO_STATES, 12), rel=1e-9)
+    assert ranges[16][1] == pytest.approx(ranges[12][1] * 12 / 16, rel=0.02)
+    assert ranges[17][0] < ranges[16][0] < ranges[12][0]
+
+
+def test_ring_between_harmonics_is_not_held():
+    plant = run_plant(Plant(), Controls(bias_en=1, band=8, pfd_en=1), 400)
+    plant.scale *= 16.5 / 16
+    run_plant(plant, Controls(bias_en=1, band=8, inj_en=1, trk_en=1), 150)
+    assert not plant.locked()

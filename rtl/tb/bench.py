@@ -13,6 +13,9 @@ from rtl.tb.plant import T_REF_PS, Controls, Plant
 PULSE_DELAY_PS = 300
 LOCK_GRACE = 32
 DECISION_LATENCY = 6
+TOTALS_LATENCY = 4
+IGNORED = 16
+POLARITY_STABLE = 256
 CONTROLS = ("bias_en", "band", "sel34", "preset", "pfd_en", "inj_en", "trk_en", "trk_coarse", "coarse_steps")
 STATUS = ("lock", "lol", "cal_fail", "buf_en", "pw", "dly")
 OUTPUTS = CONTROLS + STATUS + ("rdata",)
@@ -53,6 +56,85 @@ def status_fields(word):
     }
 
 
+def injected(sample):
+    return sample.reference and sample.outputs["inj_en"] == 1
+
+
+def countable(pulses):
+    """Per reference pulse, the decision that the lock rules must count, or None.
+
+    The first IGNORED pulses after inj_en rises are ignored, and so are a pulse whose
+    polarity differs from the one before and the IGNORED after it."""
+    taken, until, last = [], 0, None
+    for index, sample in enumerate(pulses):
+        if not injected(sample):
+            taken.append(None)
+            last = None
+            continue
+        if last is None:
+            until = index + IGNORED
+        elif sample.polarity != last:
+            until = index + IGNORED + 1
+        last = sample.polarity
+        taken.append(sample.early if index >= until else None)
+    return taken
+
+
+def lock_rises(samples):
+    return [b for a, b in zip(samples, samples[1:]) if a.outputs["lock"] == 0 and b.outputs["lock"] == 1]
+
+
+def quiet_since(samples, rise):
+    """Cycle of the last inj_en rise or polarity change before a lock rise, or None."""
+    start, last = None, None
+    for sample in samples:
+        if sample.cycle > rise.cycle:
+            break
+        if not injected(sample):
+            start, last = None, None
+        elif last is None or sample.polarity != last:
+            start = sample.cycle
+        if injected(sample):
+            last = sample.polarity
+    return start
+
+
+def early_locks(samples):
+    """Lock rises that came sooner than POLARITY_STABLE cycles after inj_en or a polarity change."""
+    early = []
+    for rise in lock_rises(samples):
+        start = quiet_since(samples, rise)
+        if start is None or rise.cycle - start < POLARITY_STABLE:
+            early.append(f"cycle {rise.cycle} from {start}")
+    return early
+
+
+def totals_misses(pulses):
+    """The reference pulses' totals against their decisions, at every clk75 edge.
+
+    At a clk75 edge the totals have taken the pair of pulses TOTALS_LATENCY + 1 and
+    TOTALS_LATENCY edges back. Returns the cycles with unknown totals, the edges whose
+    last edge is not two pulses back, and the edges whose step is wrong."""
+    taken = countable(pulses)
+    unknown = [s.cycle for s in pulses if s.outputs["bias_en"] == 1 and s.totals is None]
+    broken, wrong = [], []
+    for index in range(TOTALS_LATENCY + 3, len(pulses)):
+        sample, last = pulses[index], pulses[index - 2]
+        if sample.cycle % 2 or sample.totals is None or last.totals is None:
+            continue
+        if last.cycle % 2:
+            broken.append(sample.cycle)
+            continue
+        step = tuple((now - before) % 65536 for now, before in zip(sample.totals, last.totals))
+        pair = [taken[index - TOTALS_LATENCY - 1], taken[index - TOTALS_LATENCY]]
+        expected = (sum(1 for d in pair if d == 1), sum(1 for d in pair if d == 0))
+        # Leaving TRACK or LOCK, the rules drop the decisions still on their way.
+        allowed = {expected} if sample.state in ("TRACK", "LOCK") else {expected, (0, 0)}
+        if step not in allowed:
+            wrong.append(f"cycle {sample.cycle} {sample.state}: {step} for {expected}")
+    return unknown, broken, wrong
+
+
 @dataclass
 class Sample:
     cycle: int
@@ -65,6 +147,8 @@ class Sample:
     reference: bool
     state: str
     early: int
+    harmonic: int
+    totals: tuple
 
 
 class Bench:
@@ -112,6 +196,21 @@ class Bench:
         self.check(f"lock never held {LOCK_GRACE} reference cycles past the ring's lock", not false,
                    f"{len(false)} cycles" + (f", from cycle {false[0]}" if false else ""))
         self.check("no unknown output after reset", self.unknown_outputs == 0, f"{self.unknown_outputs} bits")
+        self.polarity_rule_checks()
+        self.totals_checks()
+
+    def polarity_rule_checks(self):
+        early = early_locks(self.samples)
+        self.check(f"lock rises {POLARITY_STABLE} reference cycles or more after inj_en and the last polarity change",
+                   not early, ", ".join(early))
+
+    def totals_checks(self):
+        unknown, broken, wrong = totals_misses([s for s in self.samples if s.reference])
+        self.check("decision totals known", not unknown, f"{len(unknown)} cycles")
+        self.check("reference stopped for whole clk75 cycles", not broken,
+                   f"{len(broken)} clk75 cycles" + (f", first {broken[0]}" if broken else ""))
+        self.check("decision totals take each counted pulse's decision and none of the ignored ones", not wrong,
+                   f"{len(wrong)} clk75 cycles" + (f", first {wrong[0]}" if wrong else ""))
 
     # stimulus
     async def start(self, mode_2g4=1, reset_cycles=8, band_override=None):
@@ -217,9 +316,11 @@ class Bench:
             dut.cmos_probe.value = self.probe
         state = self.dut.state.value
         state = STATES[int(state)] if unknown_bits(state) == 0 else "X"
+        totals = (self.dut.early_total.value, self.dut.late_total.value)
+        totals = None if any(unknown_bits(total) for total in totals) else tuple(int(total) for total in totals)
         self.samples.append(Sample(self.cycle, pulse_at, outputs, self.plant.locked(), self.plant.delta,
                                    self.plant.state(), self.plant.polarity, self.reference, state,
-                                   self.plant.early))
+                                   self.plant.early, self.plant.harmonic, totals))
 
         next_rise = self.start_ps + round((self.cycle + 1) * T_REF_PS)
         events = []

@@ -11,6 +11,10 @@ from rtl.tb.plant import T_REF_PS, BandTable, Plant, ratio
 US = 1e6 / T_REF_PS
 LOCK_BUDGET = round(20 * US)
 HOLD = 1500
+RESET_CYCLES = 48
+RESET_RELEASE = 12
+COUNT_WINDOW = 128
+HARMONIC = 17 / 16
 CENTRED = 1e-3
 TIMEOUT = {"timeout_time": 2, "timeout_unit": "ms"}
 
@@ -80,23 +84,36 @@ async def every_decision_counted(bench, cycles=400):
 
 @cocotb.test(**TIMEOUT)
 async def reset_unknowns(dut):
-    """Outputs with reset held and every other input left floating, then after release."""
+    """Reset held and released with addr and we at 0, the data inputs floating and no enable written."""
     period = round(T_REF_PS)
     dut.rst_n.value = 0
-    worst = 0
-    for cycle in range(24):
+    dut.addr.value = 0
+    dut.we.value = 0
+    dut.div_clk.value = 0
+    unknowns, unknown_at, awake = 0, [], []
+    for cycle in range(RESET_CYCLES):
+        if cycle == RESET_RELEASE:
+            dut.rst_n.value = 1
         dut.ref_clk.value = 1
         dut.clk75.value = 1 if cycle % 2 == 0 else 0
-        await Timer(period // 2, unit="ps")
-        dut.ref_clk.value = 0
-        await Timer(period - period // 2, unit="ps")
-        if cycle == 11:
-            dut.rst_n.value = 1
-        if cycle in (1, 10, 23):
-            worst = max(worst, sum(unknown_bits(getattr(dut, name).value) for name in OUTPUTS))
+        dut.div_clk.value = cycle % 2
+        for half in range(2):
+            await Timer(period // 2, unit="ps")
+            if half == 0:
+                dut.ref_clk.value = 0
+            values = [getattr(dut, name).value for name in OUTPUTS + ("state", "enable")]
+            bad = sum(unknown_bits(value) for value in values)
+            if bad:
+                unknowns += bad
+                unknown_at.append(cycle)
+            elif int(dut.state.value) != 0 or int(dut.enable.value) != 0:
+                awake.append(cycle)
     bench = Bench(dut)
-    bench.check("no output unknown with reset held or just after it", worst == 0, f"{worst} bits")
-    bench.report("reset", unknowns=worst)
+    bench.check("no output, state or enable bit unknown on any cycle during or after reset", unknowns == 0,
+                f"{unknowns} bits" + (f", first at cycle {unknown_at[0]}" if unknown_at else ""))
+    bench.check("state OFF and enable 0 until enable is written", not awake,
+                f"{len(awake)} samples" + (f", first at cycle {awake[0]}" if awake else ""))
+    bench.report("reset", unknowns=unknowns)
 
 
 @cocotb.test(**TIMEOUT)
@@ -366,3 +383,72 @@ async def band_edge_31(dut):
         await hold_lock(bench, 500)
     bench.common_checks()
     bench.report("band_edge_31")
+
+
+@cocotb.test(**TIMEOUT)
+async def harmonic_track(dut):
+    """From the start of TRACK the ring runs at 17/16 of its frequency, held by the pulses at N + 1."""
+    bench = Bench(dut)
+    await bench.start(1)
+    entered = await bench.run_until(lambda: bench.samples[-1].state == "TRACK", LOCK_BUDGET)
+    bench.check("reaches TRACK", entered is not None, "")
+    if entered is not None:
+        bench.plant.scale *= HARMONIC
+        since = bench.cycle
+        await bench.run(2 * COUNT_WINDOW)
+        count = await bench.read_now(ADDR_COUNT)
+        bench.check("count of 136 +- 1 within two count windows", abs(count - 136) <= 1, count)
+        left = await bench.run_until(lambda: bench.samples[-1].state != "TRACK", 512)
+        bench.check("TRACK times out to LOL", left is not None and bench.samples[-1].state == "LOL",
+                    bench.samples[-1].state)
+        held = [s for s in bench.samples if s.cycle >= since and s.locked and s.harmonic == 17]
+        bench.check("ring held at N + 1 in TRACK", len(held) > 256, f"{len(held)} cycles")
+        bench.check("lock never rises at N + 1", not bench.ever("lock", after=since), "")
+    bench.common_checks()
+    bench.report("harmonic_track")
+
+
+@cocotb.test(**TIMEOUT)
+async def harmonic_lock(dut):
+    """In LOCK the ring moves to 17/16 of its frequency and the pulses hold it at N + 1."""
+    bench = Bench(dut)
+    if await lock_from_cold(bench, 1) is not None:
+        await bench.run(300)
+        bench.plant.scale *= HARMONIC
+        since = bench.cycle
+        lost = await bench.run_until(lambda: bench.samples[-1].outputs["lock"] == 0, 2 * COUNT_WINDOW)
+        bench.check("lock drops within two count windows", lost is not None, f"{lost} cycles after the move")
+        sample = bench.samples[-1]
+        bench.check("ring held at N + 1 when lock dropped", sample.locked and sample.harmonic == 17,
+                    f"locked {sample.locked}, {sample.harmonic} ring cycles a reference cycle")
+        flips = sum(1 for a, b in zip(bench.samples, bench.samples[1:]) if b.cycle > since and a.polarity != b.polarity)
+        bench.check("polarity unchanged until lock dropped", flips == 0, f"{flips} changes")
+        await bench.run(4)
+        bench.check("lol set", bench.ever("lol", after=since), "")
+    bench.common_checks()
+    bench.report("harmonic_lock")
+
+
+@cocotb.test(**TIMEOUT)
+async def state_change_in_track(dut):
+    """100 reference cycles into TRACK the ring is knocked half a cycle, into the second lock state."""
+    bench = Bench(dut)
+    await bench.start(1)
+    entered = await bench.run_until(lambda: bench.samples[-1].outputs["inj_en"] == 1, LOCK_BUDGET)
+    bench.check("reaches TRACK", entered is not None, "")
+    if entered is not None:
+        await bench.run(100)
+        bench.plant.theta += 0.5
+        since = bench.cycle
+        taken = await bench.run_until(lambda: bench.samples[-1].outputs["lock"] == 1, 512)
+        bench.check("locks in the same TRACK", taken is not None and not bench.ever("lol"), f"{taken} cycles")
+        changed = bench.first(lambda s: s.polarity == 1, after=since)
+        bench.check("polarity changed at the knock", changed is not None and changed.cycle <= since + 1,
+                    "never" if changed is None else f"cycle {changed.cycle}, knock {since}")
+        if taken is not None:
+            sample = bench.samples[-1]
+            bench.check("held in the second lock state", sample.ring_state == 1 and sample.polarity == 1,
+                        f"state {sample.ring_state}, polarity {sample.polarity}")
+            await hold_lock(bench, 500)
+    bench.common_checks()
+    bench.report("state_change_in_track")

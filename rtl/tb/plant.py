@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from model.correction import Correction, wrap
-from model.cycle_map import locking_range, step
+from model.cycle_map import locking_range, offset_for, required_correction, step
 
 F_REF = 150e6
 T_REF_PS = 1e12 / F_REF
@@ -139,6 +139,8 @@ class Plant:
         self.frequency = 0.0
         self.delta = 0.0
         self.n = 16
+        self.harmonic = 16
+        self.offset = 0.0
 
     def ring_frequency(self, band):
         return self.scale * self.table.frequency(band, self.vctl)
@@ -173,13 +175,17 @@ class Plant:
             self.history.clear()
         self.injecting = injecting
 
+        # The pulses hold the ring at the harmonic of the reference nearest its frequency,
+        # which is N + 1 for a ring at 17/16: only the count tells it from N.
         self.delta = self.n * F_REF / frequency - 1
+        self.harmonic = max(1, round(frequency / F_REF))
+        self.offset = self.harmonic * F_REF / frequency - 1
         self.frequency = frequency
         if injecting:
             phi = float(wrap(self.theta))
             curve = self.curve if self.injection_alive else self.dead
             after = self.theta + float(curve(phi))
-            following = self.theta - phi + float(step(phi, self.delta, curve, self.n)) + self.n
+            following = self.theta - phi + float(step(phi, self.offset, curve, self.harmonic)) + self.harmonic
             measured = phi + self.rng.normal(0.0, self.sampler_noise)
             self.early, self.polarity = sampler(measured, self.zero_phase)
             self.history.append(phi)
@@ -201,18 +207,24 @@ class Plant:
         return after, (following - after) * F_REF
 
     def locking_range(self):
-        key = (id(self.curve), self.n)
+        """The range about the held harmonic, from the one at N = 16.
+
+        Its edges are levels of the correction, the same at every harmonic, so the model's
+        search runs once a curve."""
+        key = id(self.curve)
         if key not in RANGES:
-            RANGES[key] = locking_range(self.curve, self.n)
-        return RANGES[key]
+            RANGES[key] = locking_range(self.curve, 16)
+        minus, plus = RANGES[key]
+        return (-offset_for(required_correction(-minus, 16), self.harmonic),
+                offset_for(required_correction(plus, 16), self.harmonic))
 
     def locked(self):
-        """Injection on and alive, the offset inside the locking range and the phase at the
-        pulse within a tenth of a cycle of where it was 16 pulses ago."""
+        """Injection on and alive, the offset from the held harmonic inside the locking range
+        and the phase at the pulse within a tenth of a cycle of where it was 16 pulses ago."""
         if not (self.injecting and self.injection_alive) or len(self.history) < 16:
             return False
         minus, plus = self.locking_range()
-        if not -minus < self.delta < plus:
+        if not -minus < self.offset < plus:
             return False
         travel = np.unwrap(np.asarray(self.history) * 2 * np.pi) / (2 * np.pi)
         return bool(abs(travel[-1] - travel[0]) < 0.1)

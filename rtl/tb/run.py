@@ -16,7 +16,8 @@ SOURCES = [ROOT / "rtl" / "drynx_ctrl.sv"]
 TOP = "drynx_ctrl"
 CASES = ("reset", "lock_2g4", "lock_1g8", "impossible_calibration", "dead_injection", "dead_pump",
          "second_state", "handover_low", "handover_high", "step_in_lock", "loss_and_recovery", "reference_stops",
-         "dead_pfd", "same_sign_limit", "band_override", "band_edge_0", "band_edge_31")
+         "dead_pfd", "same_sign_limit", "band_override", "band_edge_0", "band_edge_31", "harmonic_track",
+         "harmonic_lock", "state_change_in_track")
 
 
 class BenchError(RuntimeError):
@@ -121,6 +122,8 @@ def main():
         print(f"cal_fail_flagged = {flagged}")
     if reset_unknowns is not None:
         print(f"reset_unknowns = {reset_unknowns}")
+    used = os.times()
+    print(f"cpu_s = {used.user + used.system + used.children_user + used.children_system:.1f}")
     print(f"wall time {time.monotonic() - started:.1f} s, {len(ran)} cocotb tests")
     return 1 if missing or flagged is None or reset_unknowns is None else 0
 

@@ -13,7 +13,8 @@ Run it from the project root:
     .venv/bin/python -B -m rtl.tb.run
 
 It builds with iverilog, runs every case in one simulation and prints one line
-a case, then `failures`, `cal_fail_flagged` and `reset_unknowns`. Everything it
+a case, then `failures`, `cal_fail_flagged`, `reset_unknowns` and `cpu_s` (its own
+CPU time and that of iverilog and vvp). Everything it
 writes goes to `$SIGNOFF_DIR/logic/` (or `runs/logic/` without it), including
 `simulation.log` and one JSON record a case with its checks and the sequencer's
 state changes. It exits with 2 when iverilog, vvp or cocotb cannot run, and
@@ -34,19 +35,32 @@ cycles. The rest is first order:
 | hand-over | phase at the first pulse set to 0.3 ring cycles (0.8 for the second state) |
 | tracking | 10 ppm of the ring's frequency a decision on vc1 (coarse_steps times that with trk_coarse), vctl following vc1 with a lag of 6.4 reference cycles |
 | sampler | timing latch split at the stable zero, polarity latch a quarter cycle away, decision their exclusive or, 0.36 degrees rms of seeded noise |
+| harmonic | the pulses hold the ring at the harmonic of the reference nearest its frequency, so a ring at 17/16 is held at N + 1 while div_clk still divides by N |
 
-Lock of the plant itself is injection on and alive, the offset inside the
-locking range and the phase at the pulse within 0.1 cycles over 16 pulses. The
-logic's lock output may lag it by at most 32 reference cycles.
+Lock of the plant itself is injection on and alive, the offset from the held
+harmonic inside the locking range and the phase at the pulse within 0.1 cycles
+over 16 pulses. The logic's lock output may lag it by at most 32 reference
+cycles. The locking range at each harmonic comes from the model's range at
+N = 16, since its edges are levels of the correction.
 
 ## Cases
 
 Every case checks, over its whole run, that the PFD and injection are never on
-together, preset and PFD never together, and no output is unknown.
+together, preset and PFD never together, and no output is unknown. It also
+checks the lock rules pulse by pulse:
+
+- lock rises 256 reference cycles or more after inj_en rose and after the last
+  polarity change the plant gave;
+- at every clk75 edge the decision totals (the design's early and late
+  registers, read at every pulse) step by the decisions of the two pulses four
+  and five reference edges back, except those of the 16 pulses after inj_en
+  rose, of a pulse whose polarity changed and of the 16 after it, and of pulses
+  without injection. Leaving TRACK or LOCK, the rules may drop the decisions
+  still on their way.
 
 | case | stimulus | checks |
 |---|---|---|
-| reset | reset held with every input but the clocks floating, then released | no unknown output bit |
+| reset | reset held 12 reference cycles and released, addr and we at 0, div_clk running, the other data inputs floating, no enable written | over 48 cycles, at both ref_clk edges: no unknown bit on any output, on state or on enable; state OFF and enable 0 |
 | lock_2g4, lock_1g8 | cold start in each mode | lock within 20 us, closest band, sel34, pw and dly from the table, offset at lock under 0.1%, held 1500 cycles, status and count registers, every decision counted pulse by pulse |
 | impossible_calibration | bands at 0.74 of the table, none near 2.4 GHz | cal_fail, never locked, injection never on, cleared by re-enable |
 | dead_injection | no injection after an ACQ that left the ring 0.3% fast | never locked, three tracking attempts, FAIL |
@@ -60,6 +74,9 @@ together, preset and PFD never together, and no output is unknown.
 | same_sign_limit | in LOCK the pump dies and a 0.3% step follows | lock dropped after 512 to 600 same-sign decisions while the ring is still injection locked, lol |
 | band_override | band override set to 8 | no other band presented, lock |
 | band_edge_0, band_edge_31 | 2.4 GHz 0.6% above band 0, 1.8 GHz 0.6% below band 31 | the edge band chosen, lock |
+| harmonic_track | the ring at 17/16 of its frequency from the start of TRACK, held at N + 1 | count register 136 +- 1 within two count windows, lock never rises, TRACK times out to LOL |
+| harmonic_lock | the ring moved to 17/16 of its frequency in LOCK, held at N + 1 with its polarity unchanged | lock drops within two count windows, lol |
+| state_change_in_track | 100 reference cycles into TRACK the ring's phase moves half a cycle, into the second lock state | polarity changes at once, lock in the same TRACK, held in the second state for 500 cycles |
 
 ## Register port
 
