@@ -49,18 +49,18 @@ Every case checks, over its whole run, that the PFD and injection are never on
 together, preset and PFD never together, and no output is unknown. It also
 checks the lock rules pulse by pulse:
 
-- lock rises 256 reference cycles or more after inj_en rose and after the last
-  polarity change the plant gave;
-- at every clk75 edge the decision totals (the design's early and late
+- Lock rises 256 reference cycles or more after inj_en rose and after the last
+  polarity change that the plant gave.
+- At every clk75 edge the decision totals (the design's early and late
   registers, read at every pulse) step by the decisions of the two pulses four
-  and five reference edges back, except those of the 16 pulses after inj_en
-  rose, of a pulse whose polarity changed and of the 16 after it, and of pulses
-  without injection. Leaving TRACK or LOCK, the rules may drop the decisions
-  still on their way.
+  and five reference edges back. The 16 pulses after inj_en rises, a pulse whose
+  polarity changed and the 16 after it, and pulses without injection add
+  nothing. Leaving TRACK or LOCK, the rules may drop the decisions still on
+  their way.
 
 | case | stimulus | checks |
 |---|---|---|
-| reset | reset held 12 reference cycles and released, addr and we at 0, div_clk running, the other data inputs floating, no enable written | over 48 cycles, at both ref_clk edges: no unknown bit on any output, on state or on enable; state OFF and enable 0 |
+| reset | reset held 12 reference cycles and released, addr and we at 0, div_clk running, the other data inputs floating, no enable written | over 48 cycles, at both ref_clk edges: no unknown bit on any output, on state or on enable, and state OFF and enable 0 |
 | lock_2g4, lock_1g8 | cold start in each mode | lock within 20 us, closest band, sel34, pw and dly from the table, offset at lock under 0.1%, held 1500 cycles, status and count registers, every decision counted pulse by pulse |
 | impossible_calibration | bands at 0.74 of the table, none near 2.4 GHz | cal_fail, never locked, injection never on, cleared by re-enable |
 | dead_injection | no injection after an ACQ that left the ring 0.3% fast | never locked, three tracking attempts, FAIL |
@@ -97,13 +97,37 @@ code more at 0 to 2 and one less at 6 and 7, and dly 64 in every entry.
 
 ## Results
 
-The run of `.venv/bin/python -B -m rtl.tb.run` with this bench and logic passed
-all 17 cases: failures = 0, cal_fail_flagged = 1, reset_unknowns = 0. It took
-71 s of wall time and 70 s of CPU. The cold starts locked 13.2 us after enable
-in both modes, against the plant above, so the figure is a bench figure, not
-the model's lock time.
+The run of `.venv/bin/python -B -m rtl.tb.run` on commit 92c7b8f passed all 20
+cases: failures = 0, cal_fail_flagged = 1, reset_unknowns = 0, cpu_s =
+61.4, with 60.6 s of wall time on the 8-core machine while other jobs kept its
+load near 8. The bench and logic of commit 24455c4, with 17 cases, took 59.8 s
+of wall time and 59.3 s of CPU in the run that followed. The cold starts locked
+13.27 us after enable in both modes, 260 reference cycles after inj_en, against
+the plant above, so the figure is a bench figure, not the model's lock time.
 
-`tests/faults/logic_watchdog_synchronous.patch` takes the watchdog's hold to the
-outputs only through its clk75 synchroniser. On a patched copy the bench gives
-failures = 3, all in reference_stops: lock stays 1 and injection stays on while
-the reference is stopped.
+On the logic of commit 24455c4, the new bench gave failures = 28 in 16
+cases: decisions of pulses without injection entered the rules, and lock rose
+254 reference cycles after inj_en (`doc/failures/logic-ignore-window-start.rst`).
+
+## Planted faults
+
+Each patch in `tests/faults/` plants one fault of the logic.
+`tests/test_logic_faults.py` copies `rtl/` and `model/` into a temporary folder
+for each of the first five, applies the patch with `patch -p1` (an offset or
+fuzz fails the test), runs the bench there, five at a time, and expects failures
+or reset_unknowns above 0 with a miss in the case named in the test. A patch that
+the bench passes stays in that test as a listed miss, marked `xfail`, and in the
+table below. None is at present.
+
+| patch | fault | bench on a patched copy |
+|---|---|---|
+| `logic_track_no_count` | TRACK declares lock without the count | 3 failed checks, all in harmonic_track: lock rises at N + 1, TRACK leaves for LOCK instead of timing out |
+| `logic_lock_no_count` | LOCK keeps lock whatever the count | 2 failed checks, in harmonic_lock: lock does not drop within two count windows, no lol |
+| `logic_polarity_rule_halved` | polarity unchanged for 128 reference cycles instead of 256 | 14 failed checks, one in each locking case: lock rises 132 reference cycles after inj_en in lock_2g4 |
+| `logic_no_ignore_window` | no ignore window | 17 failed checks, one in each case that reaches TRACK: the decision totals take the first pulses after inj_en |
+| `logic_enable_no_reset` | enable without a reset value | reset_unknowns = 160 in the reset case, from its first cycle; also 8 unknown output bits in lock_2g4 and a band other than the override presented in band_override |
+| `logic_watchdog_synchronous` | watchdog's hold through its clk75 synchroniser only | 3 failed checks, all in reference_stops: lock stays 1 and injection stays on while the reference is stopped |
+
+The figures come from the run of `make test` on commit 92c7b8f (the last row
+from a bench run by hand on a patched copy of it). That pytest took 217 s of wall
+time for the five runs with the machine's other jobs beside it.
