@@ -4,7 +4,7 @@ PYTHON ?= .venv/bin/python
 CONFIGS := signoff/drynx.toml
 CORNER ?= tt
 
-.PHONY: check test signoff pending venv behavioural tuning-plot plots
+.PHONY: check test signoff pending venv behavioural tuning-plot plots flow
 
 check: test signoff pending
 
@@ -30,6 +30,9 @@ pending:
 	@cat signoff/pending
 
 # design runs, not part of the check
+flow:
+	tclsh flow/drynx_ctrl.tcl
+
 behavioural: venv
 	$(PYTHON) -m benches.spice benches/loop_behavioural.sp --folder runs/behavioural
 
