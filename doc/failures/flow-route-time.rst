@@ -21,3 +21,7 @@ passes left 752 and 182 violations instead of 982 and 330, and the whole flow to
 padding, the same single-thread flow took 1299 s, 807 s of it in detailed routing.
 The core keeps its utilisation of 40%, and the cell area grows by 2%, mostly in the
 clock tree.
+
+With these settings, ``make flow`` on two threads took 579 s of CPU and 346 s of
+wall time, and ``signoff sim`` of the flow bench 615 s and 380 s, both with the same
+slacks and no violation.
