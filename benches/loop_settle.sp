@@ -116,14 +116,14 @@ cw_vmid vmid 0 16f
 * The operating point needs noopiter (VBIC self-heating). Under KLU its gmin and source
 * stepping stop on singular matrices here, so this deck keeps the default solver.
 .option noopiter
-.save v(s0p) v(s0n) v(s2p) v(s2n) v(inj_p) v(samp_clk) v(vctl) v(vc1) v(early) v(late) v(polarity) v(xmodel.phase) v(xmodel.correction)
+.save v(s0p) v(s0n) v(s2p) v(s2n) v(inj_p) v(samp_clk) v(vctl) v(vc1) v(early) v(late) v(polarity) v(xmodel.phase) v(xmodel.correction) v(xmodel.inside)
 .csparam tstop = {tstop}
 .csparam tstep = {tstep}
 .control
 tran $&tstep $&tstop 0 $&tstep
 set wr_singlescale
 set wr_vecnames
-wrdata loop_settle.txt v(s0p) v(s0n) v(s2p) v(s2n) v(inj_p) v(samp_clk) v(vctl) v(vc1) v(early) v(late) v(polarity) v(xmodel.phase) v(xmodel.correction)
+wrdata loop_settle.txt v(s0p) v(s0n) v(s2p) v(s2n) v(inj_p) v(samp_clk) v(vctl) v(vc1) v(early) v(late) v(polarity) v(xmodel.phase) v(xmodel.correction) v(xmodel.inside)
 quit
 .endc
 .end

@@ -33,6 +33,9 @@ chy hy gnd 1p
 bphase phase gnd v = atan(v(hy)/(sqrt(v(hx)^2 + v(hy)^2) + v(hx) + 1e-12))/3.141592654 + $phase_offset
 bcorrection correction gnd v = pwl(v(phase), $table)
 
+* 1 where the kicks scan was filled in, 0 where the table rests on its coarse round only
+binside inside gnd v = pwl(v(phase), $inside)
+
 * stage outputs, CML levels, each through 50 ohm
 * Stiff levels on the sampler's and the injected stage's bases drove their HBTs to NaN
 * in gmin stepping; 50 ohm lets the operating point converge and, with some 10 fF of

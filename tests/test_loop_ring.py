@@ -1,0 +1,132 @@
+"""Tests of the loop bench's behavioural ring: tuning fit, tables and the subcircuit text."""
+
+import numpy as np
+import pytest
+
+from benches import loop_ring
+from benches.spice import SimulationError
+
+F_REF = 150e6
+N = 16
+TARGET = N * F_REF
+VDD = 1.2
+CURVE = {"v0": 0.65, "f0": TARGET, "k1": 776e6, "k2": -2e8, "low": 0.6, "high": 0.75}
+WINDOW = (0.1, 0.45)
+
+
+def test_fitted_curve_and_its_inverse():
+    points = [0.6, 0.65, 0.72]
+    f = [2.35e9, 2.39e9, 2.44e9]
+    curve = loop_ring.fit_curve(points, f)
+    for v, target in zip(points, f):
+        assert loop_ring.free_frequency(curve, v) == pytest.approx(target, rel=1e-12)
+        assert loop_ring.vctl_for(curve, target) == pytest.approx(v, abs=1e-9)
+    assert loop_ring.error_ppm(curve, 0.65, 2.4e9) == pytest.approx((2.39 / 2.4 - 1) * 1e6)
+
+
+def test_fitted_curve_refuses_a_falling_curve_and_a_target_outside():
+    with pytest.raises(SimulationError):
+        loop_ring.fit_curve([0.6, 0.65, 0.7], [2.44e9, 2.40e9, 2.35e9])
+    with pytest.raises(ValueError):
+        loop_ring.fit_curve([0.6, 0.65], [2.4e9, 2.5e9])
+    curve = loop_ring.fit_curve([0.6, 0.65, 0.7], [2.35e9, 2.40e9, 2.44e9])
+    with pytest.raises(SimulationError):
+        loop_ring.vctl_for(curve, 2.5e9)
+
+
+
+RING_TEXT = """
+.subckt ring inj_p inj_n band4 band3 band2 band1 band0 vctl ibias_ring s0p s1p s2p s3p s0n s1n s2n s3n vcc vdd gnd pulsed=8
+XV vctl ibias_ring sw_bias cc_bias casc vcc vdd gnd ring_vtoi $ V-to-I
+XS0 s3n s3p s0p s0n inj_n inj_p vdd ibias_ring sw_bias cc_bias casc band4 band3 band2 band1 band0 vcc gnd ring_stage
++ pulsed={pulsed}
+XS1 s0p s0n s1p s1n vdd gnd vdd ibias_ring sw_bias cc_bias casc band4 band3 band2 band1 band0 vcc gnd ring_stage pulsed={pulsed}
+.ends ring
+"""
+
+
+def test_injected_stage_copies_s0_and_the_v_to_i():
+    text = loop_ring.injected_stage(RING_TEXT)
+    lines = text.splitlines()
+    assert len(lines) == 2
+    assert lines[0].split()[0] == "xring_v" and lines[0].split()[-2:] == ["0", "ring_vtoi"]
+    words = lines[1].split()
+    assert words[:5] == ["xring_s0", "s3n", "s3p", "stage_p", "stage_n"]
+    assert words[-1] == "pulsed=8"
+    assert "s0p" not in words and "gnd" not in words
+
+
+def test_injected_stage_refuses_a_ring_without_s0():
+    with pytest.raises(SimulationError):
+        loop_ring.injected_stage(RING_TEXT.replace("XS0 ", "XS9 "))
+
+
+def test_model_text_fills_every_value():
+    shape = {"f": TARGET, "offsets": [0.0, 0.125, 0.25, 0.375], "common": 2.24, "swing": 0.4, "slope": 6e9}
+    phase = np.arange(72) / 72
+    table, _ = loop_ring.correction_table(phase, -0.1 * np.sin(2 * np.pi * (phase - 0.2)))
+    # a pulse centre 0.1 ring cycle after a whole number of nominal cycles
+    text = loop_ring.model_text(CURVE, shape, table, WINDOW, 80e-12, VDD, 2.5, TARGET, 2.4e-9 + 0.1 / TARGET)
+    assert "$" not in text
+    line = next(line for line in text.splitlines() if line.startswith("bphase"))
+    assert line.endswith("+ 0.860000")
+    assert any(line.startswith("binside inside gnd v = pwl(v(phase), ") for line in text.splitlines())
+
+
+def table_points(text):
+    values = [float(x) for x in text.replace("+", "").replace("\n", "").split(",")]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+@pytest.mark.parametrize("window", [(0.1, 0.45), (0.8, 1.15), (-0.3, 0.05)])
+def test_window_table_marks_the_window_in_every_cycle(window):
+    x, y = table_points(loop_ring.window_table(window))
+    assert np.all(np.diff(x) > 0)
+    assert x[0] == pytest.approx(loop_ring.TABLE_SPAN[0]) and x[-1] == pytest.approx(loop_ring.TABLE_SPAN[1])
+    low, high = window
+    for k in (-1, 0, 1):
+        for phi, mark in ((low + 0.002, 1), ((low + high) / 2, 1), (high - 0.002, 1), (low - 0.002, 0),
+                          (high + 0.002, 0), (high + 0.3, 0)):
+            if loop_ring.TABLE_SPAN[0] < phi + k < loop_ring.TABLE_SPAN[1]:
+                assert np.interp(phi + k, x, y) == pytest.approx(mark), (phi + k, mark)
+
+
+def test_window_table_refuses_an_empty_or_whole_window():
+    for window in ((0.3, 0.3), (0.4, 0.2), (0.0, 1.0)):
+        with pytest.raises(ValueError):
+            loop_ring.window_table(window)
+
+
+def test_correction_table_is_periodic_and_in_order():
+    phase = np.arange(72) / 72
+    shift = -0.1 * np.sin(2 * np.pi * (phase - 0.2))
+    table, curve = loop_ring.correction_table(phase[::-1], shift[::-1])
+    x, y = table_points(table)
+    assert np.all(np.diff(x) > 0) and x[0] < -0.5 and x[-1] > 1.5
+    assert np.interp(0.2, x, y) == pytest.approx(0.0, abs=2e-3)
+    assert np.interp(1.2, x, y) == pytest.approx(np.interp(0.2, x, y), abs=1e-6)
+    assert np.interp(-0.05, x, y) == pytest.approx(0.1 * np.sin(2 * np.pi * 0.25), abs=2e-3)
+
+
+def test_shape_gain_matches_the_crossing_slope():
+    sine = {"f": TARGET, "swing": 0.4, "slope": 2 * np.pi * TARGET * 0.4}
+    assert loop_ring.shape_gain(sine) == pytest.approx(0.01)
+    steep = dict(sine, slope=1.5 * sine["slope"])
+    gain = loop_ring.shape_gain(steep)
+    assert gain / np.tanh(gain) == pytest.approx(1.5, rel=1e-6)
+
+
+def test_choose_pw_takes_the_code_nearest_the_middle_of_the_window():
+    period = 1e12 / TARGET
+    figures = {code: {"width_p_ps": width, "width_n_ps": width, "rise_p_ps": 30.0, "rise_n_ps": 30.0,
+                      "samp_delay_rise_ps": 47.0} for code, width in enumerate((57.5, 81.7, 104.7, 122.7))}
+    assert loop_ring.choose_pw(figures, period) == 1
+    # 104.7 ps lies beyond T/4 (104.2 ps), so code 2 counts only once it is shortened
+    figures[1]["width_p_ps"] = figures[1]["width_n_ps"] = 60.0
+    assert loop_ring.choose_pw(figures, period) == 1
+    figures[2]["width_p_ps"] = figures[2]["width_n_ps"] = 95.0
+    assert loop_ring.choose_pw(figures, period) == 2
+    for code in figures:
+        figures[code]["width_p_ps"] = figures[code]["width_n_ps"] = 200.0
+    with pytest.raises(SimulationError):
+        loop_ring.choose_pw(figures, period)
