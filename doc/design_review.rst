@@ -24,16 +24,17 @@ project stands, or says plainly that nothing covers it yet.
        to the edge of its locking range.
      - Timing latch on the stage that crosses at the stable zero, polarity latch on
        the stage 90 degrees away, decision = timing XOR polarity.
-     - The kicks scan (``benches/kicks.py``, used by ``range``, ``model`` and
-       ``loop``) prints both stable zeros with their beta; the ``loop`` bench's
-       settling runs at tt include one started in the second lock state. With the
-       pulse steering s0's tail into one load the two zeros are not half a period
-       apart: 81.0 and 332.5 degrees at tt (the ``loop`` bench's kicks scan in the
-       clean-clone run of commit 78db993, schematic). The sampler's timing and polarity
-       stages are s2 and s0, which time the first state (its settling run from
-       above the rest point locks at tt) but not the second, where s2 crosses 31 ps
-       after samp_clk and every decision reads early; taps on the other stages for
-       the second state are not built.
+     - The kicks scan (``benches/kicks.py``, used by ``range`` and ``model``)
+       prints both stable zeros with their beta; the ``loop`` bench fills in its
+       kicks only around the zero its runs use and prints the zeros inside that
+       window. With the pulse steering s0's tail into one load the two zeros are
+       not half a period apart: 81.0 and 332.5 degrees at tt (the ``loop`` bench's
+       kicks scan in the clean-clone run of commit 78db993, schematic). The
+       sampler's timing and polarity stages are s2 and s0, which time the first
+       state but not the second, where s2 crosses 31 ps after samp_clk and every
+       decision of the settling run started there read early (same run). The
+       ``loop`` bench no longer runs a settling run in the second state, and taps
+       on the other stages for it are not built.
    * - R2
      - fatal
      - With the response periodic in T/2, a pulse T/2 wide has no locking force,
@@ -192,11 +193,15 @@ fixes are in the plan; the last column says what runs now.
      - serious
      - The lock rows pass with tracking reversed or dead, because injection holds
        the ring while tracking moves it by a few ppm.
-     - The settling run starts off the rest point on each side and is locked only
-       when the phase has settled, the free-running error has shrunk and the
-       decisions have changed sign.
+     - One settling run starts 120 ppm off the rest point on the side of the
+       map's nearer edge and is locked only when the phase has settled, vc1's
+       free-running error has reached the far side of the rest point (or come
+       within one tracking step of it) during the run, and decisions of both signs
+       appear after the cycles that the map takes to pull in the start's phase.
      - ``loop`` and ``loop_1g8`` benches, settling run; the tests of the settling
-       verdict feed it a reversed and a dead pump and expect 0
+       verdict feed it a reversed and a dead pump, a sampler stuck on one decision,
+       runs that stop short of the rest point from each side, and a run whose only
+       change of sign falls in the pull-in, and expect 0
        (``tests/test_loop_settle.py``).
    * - S4
      - serious
@@ -241,12 +246,14 @@ fixes are in the plan.
        locked only with both signs; the transistor run prints the correction's
        sign and fails unless every judged decision fits one turn of the sampler.
        Since the sampler's slave follows the master only after it has resolved
-       (``doc/failures/loop-sampler-decision-memory.rst``), the settling run from
-       above the rest point locks at tt and the transistor run's decisions fit one
-       turn; the run from below does not reach the turn in its 30 cycles, as the
-       rest point found lies below the settling deck's turn, and the second state
-       is not timed (R1, ``lock_transistors_tt`` and ``sampler_alignment`` in
-       ``signoff/pending``).
+       (``doc/failures/loop-sampler-decision-memory.rst``), the transistor run's
+       decisions fit one turn at tt. The bench's one settling run at tt starts
+       below the rest point, the side of the nearer edge; on commit 27faca3 it read
+       28 late decisions and turned early only at its last, with vc1 189 ppm above
+       the rest point, as the rest point found lies below the settling deck's
+       turn, and the same start on the whole-cycle curve of commit 24455c4 read
+       late to its end. The second state is not timed (R1, ``lock_transistors_tt``
+       and ``sampler_alignment`` in ``signoff/pending``).
    * - B2
      - fatal
      - ph0 and ph4 lose edges to the pulse on s0, and ph1 to ph7 were never

@@ -24,3 +24,37 @@ gmin stepping completes in both runs, under the default solver. KLU still fails,
 the settling deck keeps the default solver, while the whole transistor deck converges
 under KLU. A development run of eight reference cycles at tt cost about 6 s of CPU a
 simulated ns, at 8.3 ps steps almost throughout.
+
+A second try with KLU
+---------------------
+
+The decks were tried once more with ``.option noopiter klu`` at tt, by hand on the decks
+that the loop bench wrote on commit 24455c4 (schematic blocks, behavioural ring fitted to
+that run's tuning and kicks). Two of the three runs failed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - operating point under KLU
+     - transient under KLU
+   * - rest search (pump's tracking input off, vctl forced along its ramp)
+     - converged by dynamic gmin stepping, after a singular matrix at the injected
+       stage's steering switch
+     - aborted at 2.73 ns, at the first pulse, with "timestep too small" at node
+       ``trk_en``, after 164 s of CPU
+   * - settling run built from the same deck, vctl 0.5867 V, 4 ns
+     - converged by dynamic gmin stepping, after singular matrices in the bias cell
+       and the sampler
+     - ran its 4 ns, in 35.5 s of CPU against 24.7 s under the default solver
+   * - the bench's settling run from below the rest point, vctl 0.5901 V, 30 cycles
+     - dynamic gmin, true gmin and source stepping and the transient operating
+       point all failed, on singular matrices at ``inj_p``, in the pump's tracking
+       gate, the bias cell and the sampler's slave
+     - not run
+
+Both solvers print VBIC's message that its temperature limiting received NaN during
+gmin stepping, so that message does not tell them apart. Whether the operating point
+converges under KLU still depends on the start's vctl and ring phase, and where it does
+the transient is no faster in the one case measured. The settling deck and the rest
+search keep the default solver.
