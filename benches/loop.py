@@ -113,14 +113,15 @@ def main(argv=None):
         raise spice.SimulationError(f"on the filled curve the runs pass through {360 * inner[0]:.1f} to "
                                     f"{360 * inner[1]:.1f} degrees, beyond the kicks window")
 
-    # Extremes and edges need the whole cycle, so they rest on the coarse phases outside the
-    # window; they choose the settling run's side and are not read elsewhere.
-    print(f"kicks_c_max_deg = {360 * correction.c_max:.2f}")
-    print(f"kicks_c_min_deg = {360 * correction.c_min:.2f}")
     zeros, betas = loop_kicks.window_zeros(correction, window)
     for k, (phi, beta) in enumerate(zip(zeros, betas)):
         print(f"kicks_zero_{k}_deg = {360 * phi:.1f}")
         print(f"kicks_beta_{k} = {beta:.3f}")
+
+    # Extremes and edges need the whole cycle, so they rest on the coarse phases outside the
+    # window; they choose the settling run's side and are not read elsewhere.
+    print(f"kicks_c_max_deg = {360 * correction.c_max:.2f}")
+    print(f"kicks_c_min_deg = {360 * correction.c_min:.2f}")
     try:
         minus, plus = cycle_map.locking_range(correction, n)
     except ValueError as exc:

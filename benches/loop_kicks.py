@@ -1,4 +1,4 @@
-"""Kicks for the loop bench: a coarse round over the whole cycle, then gap-filling inside the settling window."""
+"""Kicks for the loop bench: a first round over the whole cycle, then filling that is coarse outside the settling window and fine inside."""
 
 import math
 import resource
@@ -11,8 +11,9 @@ from benches import kicks, spice
 from model import cycle_map
 from model.correction import Correction
 
-# The first round is the kicks bench's own, golden-ratio spacing. Where c(phi) is steep the
-# pulse resets the ring's phase, so that round can leave a hole of a quarter cycle.
+# The first round is the kicks bench's own, golden-ratio spacing. Where c(phi) falls at a
+# slope near -1 the pulse resets the ring's phase, so that round can leave a wide hole
+# (89.6 degrees at tt in the loop bench on commit 24455c4, schematic).
 FIRST_KICKS = 36
 FIRST_GAP = 0.5
 # after filling, 36 phases or more over the whole cycle, no gap over 1.5 times their spacing

@@ -118,7 +118,6 @@ def stage_at(phase):
     return best
 
 
-
 def window_marks(t, data, t_pulse):
     """Ring phase in cycles and the ring model's window mark at each pulse centre, as the model holds them."""
     mark = np.interp(t_pulse, t, data["v(xmodel.inside)"])
@@ -137,8 +136,8 @@ def outside_reason(phase, inside, window):
         return None
     k = int(outside[0])
     counted = f"{outside.size} pulses" if outside.size > 1 else "one pulse"
-    return (f"{counted} met the ring outside the kicks window ({360 * window[0]:.1f} to "
-            f"{360 * window[1]:.1f} degrees), the first in cycle {k} at {360 * phase[k]:.1f} degrees")
+    return (f"{counted} met the ring outside the kicks window ({360 * (window[0] % 1.0):.1f} to "
+            f"{360 * (window[1] % 1.0):.1f} degrees), the first in cycle {k} at {360 * phase[k]:.1f} degrees")
 
 
 # settling run
