@@ -38,6 +38,7 @@ Vtest_cp test_cp 0 0.6
 * vmid source impedance probe: a current step well after settling
 Iprobe vmid 0 PULSE(0 {i_probe} {t_probe} 10n 10n 0.4u 10u)
 
+.option klu
 .control
 tran 1n 4u 0 2n
 let i_ring = -i(Vtest_ring)

@@ -34,6 +34,7 @@ Vtest_buf test_buf 0 1.5
 Vtest_smp test_smp 0 1.5
 Vtest_cp test_cp 0 0.6
 
+.option klu
 .control
 tran 1n 3u 0 2n
 let i_ring = -i(Vtest_ring)

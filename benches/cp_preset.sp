@@ -35,6 +35,7 @@ XHIGHF high_ctl high_c1 0 lpf
 XHIGHR vcc high_ctl vcc vcc sg13_hv_pmos w=20u l=1u ng=1
 .ic v(low_ctl)=0.2 v(low_c1)=0.2 v(high_ctl)=1.0 v(high_c1)=1.0
 
+.option klu
 .control
 tran 1n 4u 0 2n
 

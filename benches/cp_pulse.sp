@@ -32,6 +32,7 @@ Vdn hold dn_c1 0
 XUP low low pulse low low high low vmid hold up_c1 icp_ref vdd 0 cp
 XDN low low low pulse low high low vmid hold dn_c1 icp_ref vdd 0 cp
 
+.option klu
 .control
 * Pulses run from 20 ns, and three of them are measured from 60 ns, once the
 * cascode on-levels have settled under the gate charge of every cycle.

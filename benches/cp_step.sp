@@ -44,6 +44,7 @@ Vacq_dn hold acq_dn_ctl 0
 XAUP pulse low low low enable low low vmid acq_up_ctl hold icp_ref vdd 0 cp
 XADN low pulse low low enable low low vmid acq_dn_ctl hold icp_ref vdd 0 cp
 
+.option klu
 .control
 tran 20p 350n 0 50p
 

@@ -42,6 +42,7 @@ XQbufn vcc div2n bufn 0 npn13G2 Nx=1
 XMbufp bufp ibias_buf 0 0 sg13_hv_nmos w=5u l=1u ng=1 m=2
 XMbufn bufn ibias_buf 0 0 sg13_hv_nmos w=5u l=1u ng=1 m=2
 
+.option klu
 .control
 tran 0.5n 4.2u 0 1n
 

@@ -33,6 +33,7 @@ Xdut clk sel34 rst_n div_clk vdd_div 0 div34
 Xload1 load1_q load1_qn div_clk load1_qn vdd vdd 0 sg13g2_dfrbp_1
 Xload2 load2_q load2_qn div_clk load1_q vdd vdd 0 sg13g2_dfrbp_1
 
+.option klu
 .control
 tran $&tstep $&tstop 0 $&tstep
 set wr_singlescale

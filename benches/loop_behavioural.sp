@@ -91,7 +91,7 @@ c1 a b {c}
 
 .ic v(vctl)={vcentre} v(vc1)={vcentre} v(psi)=0.3
 
-.options reltol=1e-5 abstol=1e-12 vntol=1e-7
+.options klu reltol=1e-5 abstol=1e-12 vntol=1e-7
 .csparam tstop = {tstop}
 .csparam thandover = {thandover}
 .csparam tref = {tref}

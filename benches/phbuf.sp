@@ -65,6 +65,7 @@ CWIRE out 0 20f
 CADCB outb 0 30f
 CWIREB outb 0 20f
 
+.option klu
 .tran {tstep} {tstop}
 
 .control

@@ -38,6 +38,7 @@ CLOAD out 0 50f
 .csparam bias_start = {bias_on}
 .csparam vdd_level = {vdd}
 
+.option klu
 .tran 1n {tstop}
 
 .control

@@ -11,7 +11,7 @@
 * The run starts from all nodes at 0 V with vdd up, as at power-on, so it needs no
 * operating point. At the slow corner the default reltol stops at the first clock with
 * "timestep too small" in a level-shift follower; 1e-4 runs through.
-.option reltol=1e-4
+.option klu reltol=1e-4
 
 * ring stand-in with its bases at the supply, as the ring sits with its tail off; a 1 %
 * divider on one base gives a static input once the bias is on, so that no latch is left
