@@ -4,7 +4,7 @@ PYTHON ?= .venv/bin/python
 CONFIGS := signoff/drynx.toml
 CORNER ?= tt
 
-.PHONY: check test signoff pending venv behavioural tuning-plot plots
+.PHONY: check test signoff pending venv behavioural tuning-plot plots replay-check
 
 check: test signoff pending
 
@@ -47,3 +47,12 @@ doc/ring_tuning.png: runs/tuning-plot.txt benches/plots.py
 	  --title "Ring tuning per band at tt, schematic (make tuning-plot)"
 
 plots: tuning-plot
+
+# c(phi) of the ring benches' replayed refbuf against the full deck at eight phases, at tt;
+# the file is written whatever the verdict, and the target fails when the replay is not usable
+replay-check: runs/replay-check.txt
+
+runs/replay-check.txt: $(PYTHON) blocks/*.spice benches/injection.sp benches/kicks.py benches/replay.py benches/replay_check.py
+	mkdir -p runs
+	$(PYTHON) -m benches.replay_check --corner tt --folder runs/replay-check > runs/replay-check.part 2>&1; \
+	  status=$$?; mv runs/replay-check.part $@; cat $@; exit $$status

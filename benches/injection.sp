@@ -58,7 +58,9 @@ vinj injsrc 0 {injection*vdd}
 rinj injsrc inj_en 1k
 vc vctl 0 {vctl}
 
-* reference through 50 ohm, written by the driver with 100 ps edges
+* refbuf
+* The driver may replace this group, down to its closing label, by the refbuf's output
+* recorded at this corner and replayed through its output resistance.
 .include reference.spice
 rref refsrc ref 50
 xrefbuf ref inj_en pw1 pw0 dly6 dly5 dly4 dly3 dly2 dly1 dly0 ref_clk clk75 inj_p inj_n samp_clk vdd 0 refbuf
@@ -66,6 +68,9 @@ xrefbuf ref inj_en pw1 pw0 dly6 dly5 dly4 dly3 dly2 dly1 dly0 ref_clk clk75 inj_
 cclk_ref_clk ref_clk 0 2.796f $ CLK of sg13g2_dfrbp_1, 0.00279631 pF in the kit Liberty, typical corner
 cclk_clk75 clk75 0 2.796f $ as cclk_ref_clk
 xsamp_clk 0 samp_clk 0 0 sg13_lv_nmos w=6u l=0.13u ng=3
+cw_samp_clk samp_clk 0 16f
+cw_ref_clk ref_clk 0 12f
+* end of refbuf
 
 xring inj_p inj_n band4 band3 band2 band1 band0 vctl ibias_ring s0p s1p s2p s3p s0n s1n s2n s3n vcc vdd 0 ring
 
@@ -81,8 +86,6 @@ cw_s3p s3p 0 10f
 cw_s3n s3n 0 10f
 cw_inj_p inj_p 0 12f
 cw_inj_n inj_n 0 12f
-cw_samp_clk samp_clk 0 16f
-cw_ref_clk ref_clk 0 12f
 
 * Each phase buffer loads the ring only through its input follower, so the eight
 * buffers are their input stages here: follower, two-unit tail and the coupling

@@ -162,6 +162,25 @@ def injected_run(t, v, t_pulse, n, judged=20, least=36, spread_deg=2.0):
     return result
 
 
+def stopped_run(t, v, t_pulse, n, first):
+    """Verdict of a run stopped at a slip: its first reference cycle from `first` on without n ring cycles.
+
+    v is a stage that the pulse does not drive, t_pulse the pulse instants up to the stop.
+    None when every such cycle holds n, so that the stop was not a slip."""
+    n = _whole(n, "n")
+    first = _whole(first, "first", 0)
+    t_pulse = _pulses(t_pulse)
+    counts = ring_counts(t, v, t_pulse)
+    if counts.size <= first:
+        raise ValueError(f"{counts.size} reference cycles before the stop, cycle {first} is the first checked")
+    slips = np.flatnonzero(counts[first:] != n)
+    if slips.size == 0:
+        return None
+    cycle = first + int(slips[0])
+    return {"locked": False, "kind": "stopped", "cycle": cycle, "count": int(counts[cycle]), "counts": counts,
+            "orbit": None}
+
+
 def loop_lock(t, v, t_pulse, n, f_ref, judged, mean_tol=5e-4, excursion_s=3e-12):
     """Closed-loop lock over the last `judged` reference cycles, by cycle means and phase excursion.
 

@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -9,12 +10,14 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import judge, measure, spice
+from benches import judge, measure, replay, spice
 
 DECK = Path(__file__).with_name("injection.sp")
 F_REF = 150e6
 N = 16
 TARGET = N * F_REF
+# 50 time points a ring cycle
+STEP = 1 / (50 * TARGET)
 EDGE = 100e-12
 HIGH = 1.5e-9
 FIRST = 5e-9
@@ -34,25 +37,52 @@ PW_CODES = (0, 1, 2, 3)
 # reference cycle before its edge, with the ring free-running before the first. The first
 # pulse after the idle lead-in is as wide as the next to 0.01 ps, so every pulse is read.
 PROBE_TAIL = 1.5e-9
+REFBUF_GROUP = re.compile(r"^\* refbuf\n.*?^\* end of refbuf\n", re.MULTILINE | re.DOTALL)
+SAVE_LINE = re.compile(r"^\.save .*$", re.MULTILINE)
+WRITE_LINE = re.compile(r"^wrdata injection\.dat .*$", re.MULTILINE)
+RUN_LINE = re.compile(r"^run$", re.MULTILINE)
+DRIVE_TABLE = "drive.txt"
 
 
 def cpu_seconds():
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
-def reference_source(edges, vdd):
-    """The reference's PWL: a 100 ps rising edge at each instant, high for HIGH, then low."""
+def reference_source(edges, vdd, high=HIGH):
+    """The reference's PWL: a 100 ps rising edge at each instant, high for `high`, then low.
+
+    Instants keep 12 digits: at six, an edge 245 ns into a run moved by up to 0.5 ps."""
     points = [(0.0, 0.0)]
     for start in edges:
-        points += [(start, 0.0), (start + EDGE, vdd), (start + EDGE + HIGH, vdd), (start + 2 * EDGE + HIGH, 0.0)]
-    text = " ".join(f"{t:.6g} {v:.4g}" for t, v in points)
+        points += [(start, 0.0), (start + EDGE, vdd), (start + EDGE + high, vdd), (start + 2 * EDGE + high, 0.0)]
+    text = " ".join(f"{t:.12g} {v:.4g}" for t, v in points)
     return f"vref refsrc 0 pwl({text})\n"
 
 
-def deck_text(pulsed):
+def deck_text(pulsed, drive_lines=None, outputs=(), watch=None):
+    """The injection deck, with the refbuf group replaced by drive_lines when given, `outputs`
+    (ngspice vectors) saved and written after its own, and watch, (netlist lines, vector,
+    files), added with a stop when that vector passes 0.5."""
     text = DECK.read_text()
     if pulsed is not None:
         text = text.replace(" ring\n", f" ring pulsed={int(pulsed)}\n", 1)
+    if drive_lines is not None:
+        text, count = REFBUF_GROUP.subn(lambda _: drive_lines, text)
+        if count != 1:
+            raise spice.SimulationError(f"{DECK.name} has {count} refbuf groups, expected one")
+    if outputs:
+        extra = " " + " ".join(outputs)
+        for pattern in (SAVE_LINE, WRITE_LINE):
+            text, count = pattern.subn(lambda match: match.group(0) + extra, text)
+            if count != 1:
+                raise spice.SimulationError(f"{DECK.name} has {count} lines matching {pattern.pattern!r}")
+    if watch is not None:
+        lines, vector, _ = watch
+        text, count = RUN_LINE.subn(lambda match: f"stop when {vector} > 0.5\n" + match.group(0), text)
+        if count != 1:
+            raise spice.SimulationError(f"{DECK.name} has {count} run lines, expected one")
+        text = SAVE_LINE.sub(lambda match: f"{match.group(0)} {vector}", text, count=1)
+        text = text.replace("\n.option klu", "\n" + lines + "\n.option klu", 1)
     return text
 
 
@@ -76,21 +106,97 @@ def pw_source(pw, vdd):
     return "\n".join(lines) + "\n"
 
 
-def simulate(setup, folder, edges, stop, injection=1):
+def simulate(setup, folder, edges, stop, injection=1, drive=None, high=HIGH, watch=None):
     """One run of the injection deck with reference edges at `edges` (a list) or a given source line.
 
-    The pw of setup is a code, or (instant, code) steps for pw_source."""
+    The pw of setup is a code, or (instant, code) steps for pw_source. With a drive from
+    record_drive the refbuf's recorded output stands in for the refbuf, with its edges
+    placed at each reference edge; the reference then stays high for `high` after each
+    100 ps edge. watch is passed to deck_text."""
+    corner = setup[0]
+    source = edges if isinstance(edges, str) else reference_source(edges, spice.corners()[corner]["vdd"], high)
+    if drive is None:
+        return run_deck(setup, folder, stop, injection, source=source, watch=watch)
+    if isinstance(edges, str):
+        raise ValueError("a replayed drive needs the reference edges as instants, not a source line")
+    if not injection:
+        raise ValueError("a replayed drive pulses at every edge: hold inj_en low with the refbuf itself")
+    matching(drive, setup)
+    rises, falls = replay.events(edges, EDGE, high)
+    files = {DRIVE_TABLE: replay.table_text(replay.source_table(drive["record"], rises, falls))}
+    return run_deck(setup, folder, stop, injection, source=source, drive_lines=replay.netlist(DRIVE_TABLE),
+                    files=files, watch=watch)
+
+
+def run_deck(setup, folder, stop, injection, source=None, drive_lines=None, outputs=(), files=None, watch=None,
+             step=STEP):
     corner, band, vctl, pw, pulsed = setup
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = spice.corners()[corner]["vdd"]
-    source = edges if isinstance(edges, str) else reference_source(edges, vdd)
-    (folder / "reference.spice").write_text(source)
+    if source is not None:
+        (folder / "reference.spice").write_text(source)
+    for name, text in {**(files or {}), **(watch[2] if watch else {})}.items():
+        (folder / name).write_text(text)
     (folder / "pw.spice").write_text(pw_source(pw, vdd))
-    params = {"band": band, "vctl": f"{vctl:.6g}", "stop": f"{stop:.6g}", "step": f"{1 / (50 * TARGET):.4g}",
+    params = {"band": band, "vctl": f"{vctl:.6g}", "stop": f"{stop:.6g}", "step": f"{step:.4g}",
               "injection": injection}
-    spice.run(deck_text(pulsed), folder, params=params, corner=corner, name="injection")
+    spice.run(deck_text(pulsed, drive_lines, outputs, watch), folder, params=params, corner=corner, name="injection")
     return spice.read_table(folder / "injection.dat")
+
+
+def matching(drive, setup):
+    corner, _, _, pw, pulsed = setup
+    if not isinstance(drive, dict) or "record" not in drive:
+        raise ValueError("a drive is the dict that record_drive returns")
+    if (drive["corner"], drive["pw"], drive["pulsed"]) != (corner, pw, pulsed):
+        raise ValueError(f"the drive was recorded at {drive['corner']}, pw {drive['pw']}, pulsed {drive['pulsed']}, "
+                         f"not at {corner}, pw {pw}, pulsed {pulsed}")
+
+
+# Test current into each line for its output resistance. In make replay-check at tt it
+# moved the lines by 1 to 5 mV and their edges by at most 0.4 ps, a small signal to the
+# output stage.
+TEST_CURRENT = 20e-6
+RECORDED = ("v(inj_n)", "i(vout_p)", "i(vout_n)")
+
+
+def recording_lines(test_current):
+    """The refbuf group with an ammeter in each output and a test current into each line."""
+    group = REFBUF_GROUP.search(DECK.read_text()).group(0)
+    group, count = re.subn(r" inj_p inj_n samp_clk ", " out_p out_n samp_clk ", group)
+    if count != 1:
+        raise spice.SimulationError(f"{DECK.name}'s refbuf instance does not end in inj_p inj_n samp_clk")
+    extra = "vout_p out_p inj_p 0\nvout_n out_n inj_n 0\n"
+    if test_current:
+        extra += f"itest_p 0 inj_p {test_current:.4g}\nitest_n 0 inj_n {test_current:.4g}\n"
+    return group.replace("* end of refbuf\n", extra + "* end of refbuf\n")
+
+
+def record_drive(corner, band, vctl, pw, folder, pulsed=None):
+    """The refbuf's output at this corner and pw code, loaded by the ring, for simulate(drive=...).
+
+    Two runs with one reference edge each, the second with a test current into both lines,
+    in folder/drive and folder/drive_test."""
+    folder = Path(folder)
+    setup = (corner, band, vctl, pw, pulsed)
+    vdd = spice.corners()[corner]["vdd"]
+    source = reference_source([FIRST], vdd)
+    stop = FIRST + 2 * EDGE + HIGH + replay.AFTER + 0.1e-9
+
+    def one(name, current):
+        return run_deck(setup, folder / name, stop, 1, source=source, drive_lines=recording_lines(current),
+                        outputs=RECORDED)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        plain, test = [job.result() for job in [pool.submit(one, "drive", 0.0),
+                                                  pool.submit(one, "drive_test", TEST_CURRENT)]]
+    leading, trailing = pulse_edges(plain, vdd)
+    if leading.size != 1 or trailing.size != 1:
+        raise spice.SimulationError(f"the drive's run shows {leading.size} pulses on inj_p, one expected")
+    return {"corner": corner, "band": band, "vctl": vctl, "pw": pw, "pulsed": pulsed,
+            "record": replay.record(plain, test, FIRST, FIRST + EDGE + HIGH, vdd),
+            "delay_s": float(leading[0] - FIRST), "width_s": float(trailing[0] - leading[0])}
 
 
 def pulse_edges(table, vdd):
@@ -165,13 +271,13 @@ def runt_counts(t, s0, leading, trailing, period):
                      for lead, trail in zip(leading, trailing)])
 
 
-def run_kicks(setup, folder, edges):
+def run_kicks(setup, folder, edges, drive=None):
     """One transient with a pulse from each reference edge: per-pulse phase, shift and runts."""
     vdd = spice.corners()[setup[0]]["vdd"]
     # the last pulse's centre comes under 1 ns after its edge, and its fit ends SETTLE + FIT
     # crossings after it
     stop = edges[-1] + 1e-9 + (SETTLE + FIT + 1) / TARGET
-    table = simulate(setup, folder, edges, stop)
+    table = simulate(setup, folder, edges, stop, drive=drive)
     t = table["time"]
     s0, s2 = table["s0"], table["s2"]
     leading, trailing = pulse_edges(table, vdd)
@@ -264,7 +370,7 @@ def joined(runs):
     return (*merged_kicks((phase_s2 + lead) % 1.0, shift, runts), lead)
 
 
-def scan(corner, band, vctl, pw, folder, phases=72, workers=4, pulsed=None):
+def scan(corner, band, vctl, pw, folder, phases=72, workers=4, pulsed=None, drive=None):
     """c(phi) at `phases` or more pulse phases after merging, in rounds of up to `workers` parallel transients.
 
     The first round spreads half the pulses by golden-ratio spacing. Its phases also carry
@@ -282,7 +388,8 @@ def scan(corner, band, vctl, pw, folder, phases=72, workers=4, pulsed=None):
 
     def round_of(plans, name):
         with ThreadPoolExecutor(max_workers=workers) as pool:
-            jobs = [pool.submit(run_kicks, setup, folder / f"{name}{w}", plan) for w, plan in enumerate(plans)]
+            jobs = [pool.submit(run_kicks, setup, folder / f"{name}{w}", plan, drive=drive)
+                    for w, plan in enumerate(plans)]
             return [job.result() for job in jobs]
 
     first = round_of(first_schedule(workers, per_round, period), "first")
@@ -373,6 +480,7 @@ def main(argv=None):
     parser.add_argument("--phases", type=int, default=72)
     parser.add_argument("--workers", type=int, default=4)
     parser.add_argument("--folder", type=Path, default=None)
+    parser.add_argument("--replay", action="store_true", help="replay the refbuf's recorded output in the scan")
     args = parser.parse_args(argv)
     folder = args.folder or spice.ROOT / "runs" / f"kicks.{args.corner}"
     start = cpu_seconds()
@@ -390,7 +498,8 @@ def main(argv=None):
         for code, width in widths.items():
             print(f"kicks.pw{code}_width_ps = {width * 1e12:.1f}")
     print(f"kicks.pw = {pw}")
-    found = scan(args.corner, band, vctl, pw, folder, args.phases, args.workers, args.pulsed)
+    drive = record_drive(args.corner, band, vctl, pw, folder, args.pulsed) if args.replay else None
+    found = scan(args.corner, band, vctl, pw, folder, args.phases, args.workers, args.pulsed, drive=drive)
     report(found)
     print(f"kicks.cpu_s = {cpu_seconds() - start:.1f}")
     return 0

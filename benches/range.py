@@ -9,17 +9,25 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import judge, kicks, measure, spice
+from benches import judge, kicks, measure, monitor, spice
 
 N = kicks.N
 TARGET = kicks.TARGET
 FIRST = kicks.FIRST
 CYCLES = 36
 JUDGED = 20
-# the first four runs sit this far inside and outside each predicted edge, as a fraction
-# of the edge; one bisection step follows on each side
-BRACKET = 0.25
+# the first reference cycle that the judge reads; a run is stopped only at a slip from here on
+CHECKED = CYCLES - JUDGED
+PHASES = 36
+# Runs sit on a ladder of steps of BRACKET of each predicted edge: the first two one step
+# inside and one outside, then one step further out while both lock, or further in while
+# neither does, up to STEPS more, and one bisection step inside the bracket that forms.
+BRACKET = 0.125
+STEPS = 3
 WORKERS = 4
+# Runs beyond this side's predicted edge run their full length: the first of them that
+# does not lock is the run whose beat is read.
+BEAT_SIDE = 1
 # exit code of a run whose simulations ran but whose search found no edge
 NO_ANSWER = 3
 
@@ -32,31 +40,47 @@ def cpu_seconds():
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
-def reference_pulse(f_ref, vdd):
-    return f"vref refsrc 0 pulse(0 {vdd:.4g} {FIRST:.6g} 100p 100p {0.5 / f_ref - 100e-12:.6g} {1 / f_ref:.9g})\n"
+def injected(setup, folder, f0, offset, drive=None, watched=True):
+    """One injected run at N f_ref = f0 (1 + offset), judged on s2; the judge's verdict with runts.
 
-
-def injected(setup, folder, f0, offset):
-    """One injected run at N f_ref = f0 (1 + offset), judged on s2; the judge's verdict with runts."""
+    A watched run stops at its first slip from reference cycle CHECKED on and is judged by
+    where it stopped; a run that goes its full length is judged by judge.injected_run."""
     f_ref = f0 * (1 + offset) / N
     vdd = spice.corners()[setup[0]]["vdd"]
+    edges = list(FIRST + np.arange(CYCLES + 1) / f_ref)
     # the last pulse, under 1 ns after its edge, needs a crossing of s2 after it and two
     # cycles of s0 for its runts
     stop = FIRST + CYCLES / f_ref + 1e-9 + 3 / TARGET
-    table = kicks.simulate(setup, folder, reference_pulse(f_ref, vdd), stop)
+    watch = monitor.watch(N, FIRST + (CHECKED + 0.5) / f_ref, vdd) if watched else None
+    table = kicks.simulate(setup, folder, edges, stop, drive=drive, high=0.5 / f_ref - kicks.EDGE, watch=watch)
     t = table["time"]
     t_pulse = measure.crossings(t, table["v(inj_p)"], vdd / 2, "rise")
+    if watched and t[-1] < stop - 1e-12:
+        verdict = judge.stopped_run(t, table["s2"], t_pulse, N, CHECKED)
+        if verdict is None:
+            # the monitor placed a crossing within one time step of a pulse on its other side
+            print(f"range run {100 * offset:+.3f}%: stopped at {t[-1]:.4g} s without a slip on s2, run again in full")
+            return injected(setup, Path(folder).with_name(Path(folder).name + "_full"), f0, offset, drive, False)
+        verdict.update(offset=offset, runts=None, full=False)
+        return verdict
     verdict = judge.injected_run(t, table["s2"], t_pulse, N, judged=JUDGED, least=CYCLES)
-    verdict["offset"] = offset
+    verdict.update(offset=offset, full=True)
     verdict["runts"] = judge.runts(t, table["s0"], t_pulse[-JUDGED - 1], t[-1])
+    early = verdict["counts"][:CHECKED]
+    verdict["early_slips"] = int(np.count_nonzero(early != N))
     return verdict
 
 
 def describe(verdict):
+    head = f"offset {100 * verdict['offset']:+.3f}%: "
+    if verdict["kind"] == "stopped":
+        return head + (f"stopped, cycle {verdict['cycle']} held {verdict['count']} ring cycles "
+                       f"(counts from cycle {CHECKED} {verdict['counts'][CHECKED:].tolist()})")
     counts = verdict["counts"][-JUDGED:]
-    text = (f"offset {100 * verdict['offset']:+.3f}%: {verdict['kind']}, spread {verdict['spread_deg']:.2f} deg, "
-            f"coverage {verdict['coverage']:.2f}, counts {counts.min()} to {counts.max()}, "
-            f"s0 runts {verdict['runts']}")
+    text = head + (f"{verdict['kind']}, spread {verdict['spread_deg']:.2f} deg, coverage {verdict['coverage']:.2f}, "
+                   f"counts {counts.min()} to {counts.max()}, s0 runts {verdict['runts']}")
+    if verdict["early_slips"]:
+        text += f", {verdict['early_slips']} reference cycles before cycle {CHECKED} without {N}"
     if verdict["orbit"] is not None:
         text += f", orbit {verdict['orbit'][0]}:{verdict['orbit'][1]}"
     if verdict["kind"] == "lock":
@@ -64,15 +88,22 @@ def describe(verdict):
     return text
 
 
-def next_offset(inner, outer, verdicts):
-    """The one further run of a side: the midpoint of a bracket, else one step outwards or inwards."""
-    locked_in, locked_out = verdicts[inner]["locked"], verdicts[outer]["locked"]
-    if locked_in and not locked_out:
-        return (inner + outer) / 2
-    if locked_in and locked_out:
-        return outer * (1 + 2 * BRACKET)
-    if not locked_in and not locked_out:
-        return inner * (1 - 2 * BRACKET)
+def rung(edge, step):
+    """The offset of a ladder step: the predicted edge moved by `step` brackets, same sign."""
+    return edge * (1 + step * BRACKET)
+
+
+def next_step(steps):
+    """The next ladder step of a side from {step: locked}, or None once a bracket has formed.
+
+    Further out while every run locks, further in while none does, never down to 0."""
+    if not steps:
+        return None
+    if all(steps.values()):
+        return max(steps) + 1
+    if not any(steps.values()):
+        low = min(steps) - 1
+        return low if 1 + low * BRACKET > 0 else None
     return None
 
 
@@ -100,10 +131,67 @@ def beat_reading(verdicts, edges, f0):
     return {"plus": plus, "minus": minus, "gap": gap, "offset": run["offset"]}
 
 
+def search(predicted, run, workers=WORKERS):
+    """Ladder runs on both sides, `run(offset, watched)` giving each verdict; {offset: verdict}.
+
+    predicted is {side: edge magnitude}. Both sides run side by side."""
+    verdicts = {}
+    steps = {side: {} for side in predicted}
+    budget = {side: STEPS for side in predicted}
+
+    def go(jobs):
+        with ThreadPoolExecutor(max_workers=workers) as pool:
+            futures = {offset: pool.submit(run, offset, watched) for offset, watched in jobs}
+            for offset, future in futures.items():
+                verdicts[offset] = future.result()
+                print(f"range run {describe(verdicts[offset])}", flush=True)
+
+    def offset(side, step):
+        return side * rung(predicted[side], step)
+
+    def watched(side, step):
+        return not (side == BEAT_SIDE and step >= 1)
+
+    go([(offset(side, step), watched(side, step)) for side in predicted for step in (-1, 1)])
+    for side in predicted:
+        steps[side] = {step: verdicts[offset(side, step)]["locked"] for step in (-1, 1)}
+    while True:
+        jobs = []
+        for side in predicted:
+            step = next_step(steps[side])
+            if step is not None and budget[side] > 0:
+                budget[side] -= 1
+                jobs.append((side, step))
+        if not jobs:
+            break
+        go([(offset(side, step), watched(side, step)) for side, step in jobs])
+        for side, step in jobs:
+            steps[side][step] = verdicts[offset(side, step)]["locked"]
+
+    # one bisection step inside each bracket
+    middles = []
+    for side in predicted:
+        formed = bracket(verdicts, side)
+        if formed is not None:
+            middles.append(side * sum(formed) / 2)
+    go([(middle, True) for middle in middles])
+
+    # the beat's run: the first unlocked run beyond the beat side's edge, else the other side's
+    if not any(v["kind"] == "beat" for v in verdicts.values() if v["full"]):
+        for side in sorted(predicted, key=lambda s: s != -BEAT_SIDE):
+            beyond = sorted((o for o, v in verdicts.items()
+                             if np.sign(o) == side and abs(o) > predicted[side] and not v["locked"]), key=abs)
+            if beyond and not verdicts[beyond[0]]["full"]:
+                go([(beyond[0], False)])
+                break
+    return verdicts
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=spice.corner_name())
     parser.add_argument("--folder", type=Path, default=None)
+    parser.add_argument("--workers", type=int, default=WORKERS)
     args = parser.parse_args(argv)
     folder = args.folder or Path(os.environ.get("SIGNOFF_DIR", spice.ROOT / "runs" / f"range.{args.corner}"))
     start = cpu_seconds()
@@ -118,10 +206,22 @@ def main(argv=None):
     for pw, width in widths.items():
         print(f"pw{pw}_width_ps = {width * 1e12:.1f}")
     print(f"pw = {code}")
+    print(f"preset_cpu_s = {cpu_seconds() - start:.1f}")
+
+    # the refbuf's output at this corner, replayed in every ring run below
+    mark = cpu_seconds()
+    drive = kicks.record_drive(args.corner, preset["band"], vctl, code, folder)
+    for name, levels in drive["record"]["levels"].items():
+        print(f"drive_inj_{name}_r_idle_ohm = {levels['r_idle']:.1f}")
+        print(f"drive_inj_{name}_r_pulse_ohm = {levels['r_active']:.1f}")
+    print(f"drive_cpu_s = {cpu_seconds() - mark:.1f}")
 
     # kicks and the map's edges
-    scan = kicks.scan(args.corner, preset["band"], vctl, code, folder / "kicks", workers=WORKERS)
+    mark = cpu_seconds()
+    scan = kicks.scan(args.corner, preset["band"], vctl, code, folder / "kicks", phases=PHASES,
+                      workers=args.workers, drive=drive)
     kicks.report(scan)
+    print(f"kicks_cpu_s = {cpu_seconds() - mark:.1f}")
     f0 = 1 / scan["ring_period_s"]
     print(f"f0_ghz = {f0 / 1e9:.5f}")
     print(f"f0_err_pct = {100 * (f0 / TARGET - 1):.3f}")
@@ -129,21 +229,18 @@ def main(argv=None):
         raise NoAnswer("the kicks give no stable fixed point at delta = 0, so no edge to search from")
     predicted = {1: scan["plus"], -1: scan["minus"]}
 
-    # four runs around the predicted edges, then one step on each side
+    # ladder and bisection around the predicted edges
+    mark = cpu_seconds()
     setup = (args.corner, preset["band"], vctl, code, None)
-    verdicts = {}
 
-    def run_all(offsets):
-        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            jobs = {o: pool.submit(injected, setup, folder / f"run{100 * o:+.3f}", f0, o) for o in offsets}
-            for offset, job in jobs.items():
-                verdicts[offset] = job.result()
-                print(f"range run {describe(verdicts[offset])}")
+    def run(offset, watched):
+        return injected(setup, folder / f"run{100 * offset:+.3f}", f0, offset, drive, watched)
 
-    first = {side: (side * edge * (1 - BRACKET), side * edge * (1 + BRACKET)) for side, edge in predicted.items()}
-    run_all([o for pair in first.values() for o in pair])
-    further = [next_offset(*first[side], verdicts) for side in (1, -1)]
-    run_all([o for o in further if o is not None])
+    verdicts = search(predicted, run, args.workers)
+    stopped = [v for v in verdicts.values() if v["kind"] == "stopped"]
+    print(f"range_runs = {len(verdicts)}")
+    print(f"range_runs_stopped = {len(stopped)}")
+    print(f"runs_cpu_s = {cpu_seconds() - mark:.1f}")
 
     found = {}
     for side, name in ((1, "plus"), (-1, "minus")):
@@ -152,24 +249,25 @@ def main(argv=None):
             print(f"range {name}: no locked run next to an unlocked one")
             continue
         inside, outside = edges
-        found[side] = (inside + outside) / 2
-        print(f"{name}_pct = {100 * found[side]:.3f}")
+        found[side] = inside
+        print(f"{name}_pct = {100 * inside:.3f}")
         print(f"{name}_inside_pct = {100 * inside:.3f}")
         print(f"{name}_outside_pct = {100 * outside:.3f}")
-        print(f"{name}_step_pct = {100 * (outside - inside) / 2:.3f}")
+        print(f"{name}_step_pct = {100 * (outside - inside):.3f}")
     if found:
         gaps = [100 * abs(predicted[side] - edge) / edge for side, edge in found.items()]
         print(f"map_gap_pct = {max(gaps):.2f}")
 
-    reading = beat_reading(verdicts, found, f0)
+    full = {o: v for o, v in verdicts.items() if v["full"]}
+    reading = beat_reading(full, found, f0)
     if reading is not None:
         print(f"beat_offset_pct = {100 * reading['offset']:.3f}")
         print(f"beat_plus_pct = {100 * reading['plus']:.3f}")
         print(f"beat_minus_pct = {100 * reading['minus']:.3f}")
         print(f"method_gap_pct = {100 * reading['gap']:.2f}")
     else:
-        kinds = ", ".join(f"{100 * o:+.3f}% {v['kind']}" for o, v in sorted(verdicts.items()) if not v["locked"])
-        print(f"range: no unlocked run beats ({kinds}), so the method gap is not measured")
+        kinds = ", ".join(f"{100 * o:+.3f}% {v['kind']}" for o, v in sorted(full.items()) if not v["locked"])
+        print(f"range: no unlocked run of full length beats ({kinds or 'none'}), so the method gap is not measured")
     print(f"lock_runts = {sum(v['runts'] for v in verdicts.values() if v['locked'])}")
     print(f"cpu_s = {cpu_seconds() - start:.1f}")
     if len(found) < 2:

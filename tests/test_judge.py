@@ -355,3 +355,63 @@ def test_cycle_counts_refuse_bad_input(case):
         pulses = pulses[::-1]
     with pytest.raises(ValueError):
         judge.cycle_counts(edges, pulses)
+
+
+# stopped_run: the slip monitor's verdict, read again from the waveform
+
+CHECKED = 16
+
+
+def slipping_at(cycle, direction=1, start=0.3):
+    """A locked residual that slips by one whole cycle over reference cycle `cycle`, then relocks."""
+    residual = np.full(CYCLES + 1, start)
+    residual[cycle + 1:] += direction
+    return residual
+
+
+@pytest.mark.parametrize("direction, count", [(1, 17), (-1, 15)])
+def test_stopped_run_names_the_first_checked_cycle_without_n(direction, count):
+    t, v = sampled(from_residual(slipping_at(20, direction)))
+    verdict = judge.stopped_run(t, v, PULSES, N, CHECKED)
+    assert not verdict["locked"] and verdict["kind"] == "stopped"
+    assert verdict["cycle"] == 20 and verdict["count"] == count
+
+
+def test_stopped_run_passes_over_a_pull_in_across_the_bound_or_a_slip_in_the_first_cycles():
+    # a ring that pulls in across the count's bound, 0.92 to 1.1 cycles, reads N + 1 once and locks
+    pull_in = 1.1 - 0.18 * 0.5 ** np.arange(CYCLES + 1)
+    t, v = sampled(from_residual(pull_in))
+    assert judge.ring_counts(t, v, PULSES)[0] == N + 1
+    assert judge.stopped_run(t, v, PULSES, N, CHECKED) is None
+    assert judge.injected_run(t, v, PULSES, N)["kind"] == "lock"
+    t, v = sampled(from_residual(slipping_at(2)))
+    assert judge.ring_counts(t, v, PULSES)[2] == N + 1
+    assert judge.stopped_run(t, v, PULSES, N, CHECKED) is None
+    assert judge.injected_run(t, v, PULSES, N)["kind"] == "lock"
+    # with two slips, the later one inside the checked cycles is the one named
+    residual = slipping_at(2) + np.where(np.arange(CYCLES + 1) > 25, 1.0, 0.0)
+    t, v = sampled(from_residual(residual))
+    assert judge.stopped_run(t, v, PULSES, N, CHECKED)["cycle"] == 25
+
+
+def test_a_run_that_keeps_n_cycles_but_drifts_is_not_stopped_and_is_judged_in_full():
+    k = np.arange(CYCLES + 1)
+    t, v = sampled(from_residual(0.3 + 0.3 / 360 * k))
+    assert np.all(judge.ring_counts(t, v, PULSES) == N)
+    assert judge.stopped_run(t, v, PULSES, N, CHECKED) is None
+    verdict = judge.injected_run(t, v, PULSES, N)
+    assert not verdict["locked"] and verdict["kind"] == "slip"
+
+
+def test_stopped_run_refuses_a_run_stopped_before_its_checked_cycles_or_garbled():
+    t, v = sampled(from_residual(slipping_at(20)))
+    with pytest.raises(ValueError, match="first checked"):
+        judge.stopped_run(t, v, PULSES[:10], N, CHECKED)
+    with pytest.raises(ValueError):
+        judge.stopped_run(t, v, None, N, CHECKED)
+    with pytest.raises(ValueError):
+        judge.stopped_run(t, v, PULSES, 0, CHECKED)
+    with pytest.raises(ValueError):
+        judge.stopped_run(t, v, PULSES, N, -1)
+    with pytest.raises(ValueError):
+        judge.stopped_run(t, np.full_like(v, 0.5), PULSES, N, CHECKED)

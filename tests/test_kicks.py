@@ -126,12 +126,14 @@ class Ring:
     def __init__(self, collide=None):
         self.collide = collide or {}
         self.runs = []
+        self.drives = []
         self.first = []
         self.results = {}
 
-    def __call__(self, setup, folder, edges):
+    def __call__(self, setup, folder, edges, drive=None):
         name = folder.name.rstrip("0123456789")
         self.runs.append(name)
+        self.drives.append(drive)
         centres = np.asarray(edges) + self.delay
         phase, shift, advanced = [], [], 0.0
         for centre in centres:
@@ -185,3 +187,15 @@ def test_scan_fills_a_shortfall_in_a_third_round_and_fails_after_it(monkeypatch,
     monkeypatch.setattr(kicks, "run_kicks", Ring(collide={"second": 2, "third": 1}))
     with pytest.raises(spice.SimulationError, match="after merging"):
         kicks.scan("tt", 4, 0.6, 1, tmp_path / "failed", phases=72, workers=4)
+
+
+def test_scan_of_36_phases_keeps_its_rounds_and_hands_each_run_the_drive(monkeypatch, tmp_path):
+    ring = Ring()
+    monkeypatch.setattr(kicks, "run_kicks", ring)
+    drive = {"record": "recorded"}
+    found = kicks.scan("tt", 4, 0.6, 1, tmp_path, phases=36, workers=4, drive=drive)
+    assert ring.kicks("first") == 20
+    assert ring.kicks("second") == 36 - ring.distinct("first") + kicks.SPARE
+    assert found["phase"].size >= 36 and found["largest_gap"] < 2 / 36
+    assert found["zeros"] == pytest.approx([0.55], abs=4e-3)
+    assert all(given is drive for given in ring.drives)

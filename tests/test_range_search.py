@@ -24,26 +24,94 @@ def test_bracket_is_none_without_a_locked_unlocked_pair():
     assert lock_range.bracket(verdicts([(0.01, True), (-0.02, False)]), 1) is None
 
 
-@pytest.mark.parametrize("side", [1, -1])
-def test_next_offset_bisects_or_steps_out_and_in(side):
-    inner, outer = side * 0.0075, side * 0.0125
-    found = verdicts([(inner, True), (outer, False)])
-    assert lock_range.next_offset(inner, outer, found) == pytest.approx(side * 0.01)
-    found = verdicts([(inner, True), (outer, True)])
-    assert lock_range.next_offset(inner, outer, found) == pytest.approx(outer * 1.5)
-    found = verdicts([(inner, False), (outer, False)])
-    assert lock_range.next_offset(inner, outer, found) == pytest.approx(inner * 0.5)
-    found = verdicts([(inner, False), (outer, True)])
-    assert lock_range.next_offset(inner, outer, found) is None
+def test_rung_steps_by_the_bracket_on_either_side():
+    assert lock_range.rung(0.008, -1) == pytest.approx(0.007)
+    assert lock_range.rung(0.008, 1) == pytest.approx(0.009)
+    assert lock_range.rung(0.008, 0.5) == pytest.approx(0.0085)
+    assert lock_range.rung(0.016, 2) == pytest.approx(0.02)
 
 
-def test_reference_pulse_has_the_period_and_edges():
-    line = lock_range.reference_pulse(150e6, 1.2)
-    words = line.replace("(", " ").replace(")", " ").split()
-    assert words[:4] == ["vref", "refsrc", "0", "pulse"]
-    assert float(words[-1]) == pytest.approx(1 / 150e6)
-    assert words[7:9] == ["100p", "100p"]
-    assert float(words[9]) == pytest.approx(0.5 / 150e6 - 100e-12)
+def test_next_step_goes_out_while_both_lock_and_in_while_neither_does():
+    assert lock_range.next_step({-1: True, 1: True}) == 2
+    assert lock_range.next_step({-1: True, 1: True, 2: True}) == 3
+    assert lock_range.next_step({-1: False, 1: False}) == -2
+    assert lock_range.next_step({-2: False, -1: False, 1: False}) == -3
+    assert lock_range.next_step({-1: True, 1: False}) is None
+    assert lock_range.next_step({-1: False, 1: True}) is None
+    # never at or below a zero offset
+    assert lock_range.next_step({k: False for k in range(-7, 2)}) is None
+
+
+def test_reference_source_with_a_half_period_high_is_the_range_square_wave():
+    f_ref = 150e6
+    line = kicks.reference_source([5e-9, 5e-9 + 1 / f_ref], 1.2, high=0.5 / f_ref - kicks.EDGE)
+    values = [float(x) for x in line[line.index("(") + 1:line.index(")")].split()]
+    times, levels = values[0::2], values[1::2]
+    assert np.interp(5e-9 + 0.5 / f_ref - 1e-12, times, levels) == pytest.approx(1.2)
+    assert np.interp(5e-9 + 0.5 / f_ref + kicks.EDGE / 2, times, levels) == pytest.approx(0.6)
+    assert np.interp(5e-9 + 1 / f_ref - 1e-12, times, levels) == pytest.approx(0.0)
+
+
+class Ring:
+    """Verdicts of a ring that locks from -lower to +upper, recording each run and whether it was watched."""
+
+    def __init__(self, upper, lower, beats=True):
+        self.upper, self.lower, self.beats = upper, lower, beats
+        self.runs = []
+
+    def __call__(self, offset, watched):
+        self.runs.append((offset, watched))
+        locked = -self.lower <= offset <= self.upper
+        if locked:
+            kind = "lock"
+        elif watched:
+            kind = "stopped"
+        else:
+            kind = "beat" if self.beats else "slip"
+        return {"locked": locked, "kind": kind, "offset": offset, "full": locked or not watched,
+                "counts": np.full(36, 16), "spread_deg": 0.0, "coverage": 1.0, "runts": 0, "early_slips": 0,
+                "orbit": None, "phase_deg": 0.0, "cycle": 20, "count": 17, "f_min": 0.0, "f_max": 0.0}
+
+
+def watched_at(ring, offset):
+    return [w for o, w in ring.runs if o == pytest.approx(offset)]
+
+
+def test_search_brackets_both_edges_from_the_first_runs_and_bisects_once():
+    ring = Ring(upper=0.0075, lower=0.0200)
+    verdicts = lock_range.search({1: 0.008, -1: 0.018}, ring, workers=2)
+    assert sorted(verdicts) == pytest.approx(sorted([0.007, 0.009, 0.008, -0.01575, -0.02025, -0.0180]))
+    assert lock_range.bracket(verdicts, 1) == pytest.approx((0.007, 0.008))
+    assert lock_range.bracket(verdicts, -1) == pytest.approx((0.018, 0.02025))
+    # the beat side's run beyond its edge goes its full length, every other run is watched
+    assert watched_at(ring, 0.009) == [False]
+    assert all(w for o, w in ring.runs if o != pytest.approx(0.009))
+
+
+def test_search_steps_out_where_both_lock_and_in_where_neither_does():
+    ring = Ring(upper=0.0101, lower=0.0120)
+    verdicts = lock_range.search({1: 0.008, -1: 0.018}, ring, workers=2)
+    # the upper side locks at 0.7% and 0.9%, then at 1.0%, slips at 1.1% and at 1.05%
+    assert lock_range.bracket(verdicts, 1) == pytest.approx((0.010, 0.0105))
+    # the lower side slips at 1.575% and 2.025%, then at 1.35%, locks at 1.125%, slips at 1.2375%
+    assert lock_range.bracket(verdicts, -1) == pytest.approx((0.01125, 0.012375))
+    assert watched_at(ring, 0.010) == [False] and watched_at(ring, 0.0105) == [True]
+    assert all(w for o, w in ring.runs if o < 0)
+
+
+def test_search_gives_up_on_a_side_after_its_steps():
+    ring = Ring(upper=0.05, lower=0.0200)
+    verdicts = lock_range.search({1: 0.008, -1: 0.018}, ring, workers=2)
+    upper = sorted(o for o in verdicts if o > 0)
+    assert upper == pytest.approx([0.007, 0.009, 0.010, 0.011, 0.012])
+    assert lock_range.bracket(verdicts, 1) is None
+
+
+def test_search_runs_the_other_sides_unlocked_run_in_full_when_no_full_run_beats():
+    ring = Ring(upper=0.0075, lower=0.0200, beats=False)
+    lock_range.search({1: 0.008, -1: 0.018}, ring, workers=2)
+    # the lower side's first run beyond its edge, 2.025%, is run again without the monitor
+    assert ring.runs[-1][0] == pytest.approx(-0.02025) and ring.runs[-1][1] is False
 
 
 def test_gap_targets_fill_the_widest_gaps_first():
