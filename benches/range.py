@@ -21,9 +21,12 @@ CHECKED = CYCLES - JUDGED
 PHASES = 36
 # Runs sit on a ladder of steps of BRACKET of each predicted edge: the first two one step
 # inside and one outside, then one step further out while both lock, or further in while
-# neither does, up to STEPS more, and one bisection step inside the bracket that forms.
+# neither does, up to STEPS more.
 BRACKET = 0.125
 STEPS = 3
+# Bisection steps inside each bracket that forms. One step on each side cost 1882 s of CPU
+# for the whole bench at tt against its budget of 1800 s, so none is taken.
+BISECTIONS = 0
 WORKERS = 4
 # Runs beyond this side's predicted edge run their full length: the first of them that
 # does not lock is the run whose beat is read.
@@ -131,7 +134,7 @@ def beat_reading(verdicts, edges, f0):
     return {"plus": plus, "minus": minus, "gap": gap, "offset": run["offset"]}
 
 
-def search(predicted, run, workers=WORKERS):
+def search(predicted, run, workers=WORKERS, bisections=BISECTIONS):
     """Ladder runs on both sides, `run(offset, watched)` giving each verdict; {offset: verdict}.
 
     predicted is {side: edge magnitude}. Both sides run side by side."""
@@ -168,13 +171,10 @@ def search(predicted, run, workers=WORKERS):
         for side, step in jobs:
             steps[side][step] = verdicts[offset(side, step)]["locked"]
 
-    # one bisection step inside each bracket
-    middles = []
-    for side in predicted:
-        formed = bracket(verdicts, side)
-        if formed is not None:
-            middles.append(side * sum(formed) / 2)
-    go([(middle, True) for middle in middles])
+    for _ in range(bisections):
+        middles = [side * sum(formed) / 2 for side in predicted
+                   if (formed := bracket(verdicts, side)) is not None]
+        go([(middle, True) for middle in middles])
 
     # the beat's run: the first unlocked run beyond the beat side's edge, else the other side's
     if not any(v["kind"] == "beat" for v in verdicts.values() if v["full"]):

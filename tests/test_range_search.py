@@ -79,7 +79,7 @@ def watched_at(ring, offset):
 
 def test_search_brackets_both_edges_from_the_first_runs_and_bisects_once():
     ring = Ring(upper=0.0075, lower=0.0200)
-    verdicts = lock_range.search({1: 0.008, -1: 0.018}, ring, workers=2)
+    verdicts = lock_range.search({1: 0.008, -1: 0.018}, ring, workers=2, bisections=1)
     assert sorted(verdicts) == pytest.approx(sorted([0.007, 0.009, 0.008, -0.01575, -0.02025, -0.0180]))
     assert lock_range.bracket(verdicts, 1) == pytest.approx((0.007, 0.008))
     assert lock_range.bracket(verdicts, -1) == pytest.approx((0.018, 0.02025))
@@ -90,13 +90,21 @@ def test_search_brackets_both_edges_from_the_first_runs_and_bisects_once():
 
 def test_search_steps_out_where_both_lock_and_in_where_neither_does():
     ring = Ring(upper=0.0101, lower=0.0120)
-    verdicts = lock_range.search({1: 0.008, -1: 0.018}, ring, workers=2)
+    verdicts = lock_range.search({1: 0.008, -1: 0.018}, ring, workers=2, bisections=1)
     # the upper side locks at 0.7% and 0.9%, then at 1.0%, slips at 1.1% and at 1.05%
     assert lock_range.bracket(verdicts, 1) == pytest.approx((0.010, 0.0105))
     # the lower side slips at 1.575% and 2.025%, then at 1.35%, locks at 1.125%, slips at 1.2375%
     assert lock_range.bracket(verdicts, -1) == pytest.approx((0.01125, 0.012375))
     assert watched_at(ring, 0.010) == [False] and watched_at(ring, 0.0105) == [True]
     assert all(w for o, w in ring.runs if o < 0)
+
+
+def test_search_without_bisection_keeps_the_ladder_brackets():
+    ring = Ring(upper=0.0075, lower=0.0200)
+    verdicts = lock_range.search({1: 0.008, -1: 0.018}, ring, workers=2, bisections=0)
+    assert sorted(verdicts) == pytest.approx(sorted([0.007, 0.009, -0.01575, -0.02025]))
+    assert lock_range.bracket(verdicts, 1) == pytest.approx((0.007, 0.009))
+    assert lock_range.bracket(verdicts, -1) == pytest.approx((0.01575, 0.02025))
 
 
 def test_search_gives_up_on_a_side_after_its_steps():
