@@ -1,4 +1,4 @@
-"""Locking range of the injected ring around 2.4 GHz: the kicks' prediction, then bisection with the lock judge."""
+"""Locking range of the injected ring around 2.4 GHz: the kicks' prediction, then runs around it judged by the lock judge."""
 
 import argparse
 import os
@@ -24,8 +24,9 @@ PHASES = 36
 # neither does, up to STEPS more.
 BRACKET = 0.125
 STEPS = 3
-# Bisection steps inside each bracket that forms. One step on each side cost 1882 s of CPU
-# for the whole bench at tt against its budget of 1800 s, so none is taken.
+# Bisection steps inside each bracket that forms. With one step on each side the bench took
+# 1882 s of CPU at tt (schematic, run by hand on commit 1e258a3) against its budget of
+# 1800 s, so none is taken.
 BISECTIONS = 0
 WORKERS = 4
 # Runs beyond this side's predicted edge run their full length: the first of them that
@@ -69,8 +70,7 @@ def injected(setup, folder, f0, offset, drive=None, watched=True):
     verdict = judge.injected_run(t, table["s2"], t_pulse, N, judged=JUDGED, least=CYCLES)
     verdict.update(offset=offset, full=True)
     verdict["runts"] = judge.runts(t, table["s0"], t_pulse[-JUDGED - 1], t[-1])
-    early = verdict["counts"][:CHECKED]
-    verdict["early_slips"] = int(np.count_nonzero(early != N))
+    verdict["early_off"] = int(np.count_nonzero(verdict["counts"][:CHECKED] != N))
     return verdict
 
 
@@ -82,8 +82,8 @@ def describe(verdict):
     counts = verdict["counts"][-JUDGED:]
     text = head + (f"{verdict['kind']}, spread {verdict['spread_deg']:.2f} deg, coverage {verdict['coverage']:.2f}, "
                    f"counts {counts.min()} to {counts.max()}, s0 runts {verdict['runts']}")
-    if verdict["early_slips"]:
-        text += f", {verdict['early_slips']} reference cycles before cycle {CHECKED} without {N}"
+    if verdict["early_off"]:
+        text += f", {verdict['early_off']} reference cycles before cycle {CHECKED} without {N}"
     if verdict["orbit"] is not None:
         text += f", orbit {verdict['orbit'][0]}:{verdict['orbit'][1]}"
     if verdict["kind"] == "lock":

@@ -69,7 +69,7 @@ class Ring:
         else:
             kind = "beat" if self.beats else "slip"
         return {"locked": locked, "kind": kind, "offset": offset, "full": locked or not watched,
-                "counts": np.full(36, 16), "spread_deg": 0.0, "coverage": 1.0, "runts": 0, "early_slips": 0,
+                "counts": np.full(36, 16), "spread_deg": 0.0, "coverage": 1.0, "runts": 0, "early_off": 0,
                 "orbit": None, "phase_deg": 0.0, "cycle": 20, "count": 17, "f_min": 0.0, "f_max": 0.0}
 
 
@@ -202,3 +202,71 @@ def test_figures_cut_an_edge_where_beta_reaches_two():
     assert found["c_min"] == pytest.approx(-0.12, rel=0.01)
     assert found["plus"] == pytest.approx(0.1 / (16 - 0.1), rel=0.01)
     assert found["minus"] == pytest.approx(0.02 / (16 + 0.02), rel=0.02)
+
+
+F0 = 2.4e9
+DELAY = 0.47e-9
+
+
+def injected_table(offset, residual, stop_at=None):
+    """Columns of an injected run: s2 and s0 from the ring's residual phase at each pulse, inj_p pulsing."""
+    f_ref = F0 * (1 + offset) / 16
+    pulses = lock_range.FIRST + DELAY + np.arange(lock_range.CYCLES + 1) / f_ref
+    stop = lock_range.FIRST + lock_range.CYCLES / f_ref + 1e-9 + 3 / lock_range.TARGET
+    end = stop_at or stop
+    t = np.append(np.arange(0.0, end - 4e-12, 8e-12), end)
+    knots = np.concatenate(([0.0], pulses))
+    theta_at = np.concatenate(([residual[0] - 16 * pulses[0] * f_ref], 16 * np.arange(residual.size) + residual))
+    theta = np.interp(t, knots, theta_at, right=np.nan)
+    beyond = np.isnan(theta)
+    theta[beyond] = theta_at[-1] + 16 * f_ref * (t[beyond] - knots[-1])
+    inj_p = np.zeros_like(t)
+    for pulse in pulses:
+        # 20 ps ramps, so that the interpolated crossing of 0.6 V falls on the pulse itself
+        rise = np.clip((t - pulse + 10e-12) / 20e-12, 0, 1) * np.clip((pulse + 95e-12 - t) / 20e-12, 0, 1)
+        inj_p = np.maximum(inj_p, 1.2 * rise)
+    return {"time": t, "s2": 0.4 * np.sin(2 * np.pi * theta), "s0": 0.4 * np.sin(2 * np.pi * (theta + 0.25)),
+            "v(inj_p)": inj_p}
+
+
+class Deck:
+    """kicks.simulate's stand-in: gives back prepared tables in turn and records each watch."""
+
+    def __init__(self, *tables):
+        self.tables = list(tables)
+        self.watches = []
+
+    def __call__(self, setup, folder, edges, stop, drive=None, high=None, watch=None):
+        self.watches.append(watch)
+        return self.tables.pop(0)
+
+
+def test_injected_judges_a_full_run_as_the_judge_does(monkeypatch, tmp_path):
+    residual = 0.3 + 0.1 * 0.5 ** np.arange(lock_range.CYCLES + 1)
+    deck = Deck(injected_table(0.005, residual))
+    monkeypatch.setattr(kicks, "simulate", deck)
+    verdict = lock_range.injected(("tt", 4, 0.6, 1, None), tmp_path / "run", F0, 0.005)
+    assert verdict["locked"] and verdict["kind"] == "lock" and verdict["full"]
+    assert verdict["early_off"] == 0 and deck.watches[0] is not None
+
+
+def test_injected_reads_a_stopped_run_at_its_slip(monkeypatch, tmp_path):
+    residual = np.full(lock_range.CYCLES + 1, 0.3)
+    residual[21:] += 1
+    f_ref = F0 * 1.01 / 16
+    stopped = injected_table(0.01, residual, stop_at=lock_range.FIRST + DELAY + 21 / f_ref + 1.5e-9)
+    monkeypatch.setattr(kicks, "simulate", Deck(stopped))
+    verdict = lock_range.injected(("tt", 4, 0.6, 1, None), tmp_path / "run", F0, 0.01)
+    assert not verdict["locked"] and verdict["kind"] == "stopped" and not verdict["full"]
+    assert verdict["cycle"] == 20 and verdict["count"] == 17
+
+
+def test_injected_runs_again_in_full_when_the_stop_shows_no_slip(monkeypatch, tmp_path):
+    residual = np.full(lock_range.CYCLES + 1, 0.3)
+    f_ref = F0 * 1.01 / 16
+    stopped = injected_table(0.01, residual, stop_at=lock_range.FIRST + DELAY + 21 / f_ref + 1.5e-9)
+    deck = Deck(stopped, injected_table(0.01, residual))
+    monkeypatch.setattr(kicks, "simulate", deck)
+    verdict = lock_range.injected(("tt", 4, 0.6, 1, None), tmp_path / "run", F0, 0.01)
+    assert verdict["full"] and verdict["kind"] == "lock"
+    assert deck.watches[0] is not None and deck.watches[1] is None
