@@ -119,6 +119,11 @@ def bracket(verdicts, side):
     return None
 
 
+def within(predicted, inside, outside):
+    """Whether the map's edge lies in the bracket of the runs: 1 from the last locked offset to the first unlocked."""
+    return int(inside <= predicted <= outside)
+
+
 def beat_reading(verdicts, edges, f0):
     """Both beat extremes of one unlocked run against the bisected edges, or None.
 
@@ -254,6 +259,9 @@ def main(argv=None):
         print(f"{name}_inside_pct = {100 * inside:.3f}")
         print(f"{name}_outside_pct = {100 * outside:.3f}")
         print(f"{name}_step_pct = {100 * (outside - inside):.3f}")
+        # the map's gap below says little once the edge sits on a rung of the map's own
+        # edge, 0.125 / 0.875 by construction, so whether the map lands in the bracket is printed
+        print(f"{name}_map_in_bracket = {within(predicted[side], inside, outside)}")
     if found:
         gaps = [100 * abs(predicted[side] - edge) / edge for side, edge in found.items()]
         print(f"map_gap_pct = {max(gaps):.2f}")

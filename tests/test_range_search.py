@@ -31,6 +31,13 @@ def test_rung_steps_by_the_bracket_on_either_side():
     assert lock_range.rung(0.016, 2) == pytest.approx(0.02)
 
 
+def test_within_reads_the_map_against_the_bracket():
+    assert lock_range.within(0.0073, 0.0064, 0.0082) == 1
+    assert lock_range.within(0.0090, 0.0064, 0.0082) == 0
+    assert lock_range.within(0.0060, 0.0064, 0.0082) == 0
+    assert lock_range.within(0.0064, 0.0064, 0.0082) == 1
+
+
 def test_next_step_goes_out_while_both_lock_and_in_while_neither_does():
     assert lock_range.next_step({-1: True, 1: True}) == 2
     assert lock_range.next_step({-1: True, 1: True, 2: True}) == 3
