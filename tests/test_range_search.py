@@ -24,26 +24,109 @@ def test_bracket_is_none_without_a_locked_unlocked_pair():
     assert lock_range.bracket(verdicts([(0.01, True), (-0.02, False)]), 1) is None
 
 
-@pytest.mark.parametrize("side", [1, -1])
-def test_next_offset_bisects_or_steps_out_and_in(side):
-    inner, outer = side * 0.0075, side * 0.0125
-    found = verdicts([(inner, True), (outer, False)])
-    assert lock_range.next_offset(inner, outer, found) == pytest.approx(side * 0.01)
-    found = verdicts([(inner, True), (outer, True)])
-    assert lock_range.next_offset(inner, outer, found) == pytest.approx(outer * 1.5)
-    found = verdicts([(inner, False), (outer, False)])
-    assert lock_range.next_offset(inner, outer, found) == pytest.approx(inner * 0.5)
-    found = verdicts([(inner, False), (outer, True)])
-    assert lock_range.next_offset(inner, outer, found) is None
+def test_rung_steps_by_the_bracket_on_either_side():
+    assert lock_range.rung(0.008, -1) == pytest.approx(0.007)
+    assert lock_range.rung(0.008, 1) == pytest.approx(0.009)
+    assert lock_range.rung(0.008, 0.5) == pytest.approx(0.0085)
+    assert lock_range.rung(0.016, 2) == pytest.approx(0.02)
 
 
-def test_reference_pulse_has_the_period_and_edges():
-    line = lock_range.reference_pulse(150e6, 1.2)
-    words = line.replace("(", " ").replace(")", " ").split()
-    assert words[:4] == ["vref", "refsrc", "0", "pulse"]
-    assert float(words[-1]) == pytest.approx(1 / 150e6)
-    assert words[7:9] == ["100p", "100p"]
-    assert float(words[9]) == pytest.approx(0.5 / 150e6 - 100e-12)
+def test_within_reads_the_map_against_the_bracket():
+    assert lock_range.within(0.0073, 0.0064, 0.0082) == 1
+    assert lock_range.within(0.0090, 0.0064, 0.0082) == 0
+    assert lock_range.within(0.0060, 0.0064, 0.0082) == 0
+    assert lock_range.within(0.0064, 0.0064, 0.0082) == 1
+
+
+def test_next_step_goes_out_while_both_lock_and_in_while_neither_does():
+    assert lock_range.next_step({-1: True, 1: True}) == 2
+    assert lock_range.next_step({-1: True, 1: True, 2: True}) == 3
+    assert lock_range.next_step({-1: False, 1: False}) == -2
+    assert lock_range.next_step({-2: False, -1: False, 1: False}) == -3
+    assert lock_range.next_step({-1: True, 1: False}) is None
+    assert lock_range.next_step({-1: False, 1: True}) is None
+    # never at or below a zero offset
+    assert lock_range.next_step({k: False for k in range(-7, 2)}) is None
+
+
+def test_reference_source_with_a_half_period_high_is_the_range_square_wave():
+    f_ref = 150e6
+    line = kicks.reference_source([5e-9, 5e-9 + 1 / f_ref], 1.2, high=0.5 / f_ref - kicks.EDGE)
+    values = [float(x) for x in line[line.index("(") + 1:line.index(")")].split()]
+    times, levels = values[0::2], values[1::2]
+    assert np.interp(5e-9 + 0.5 / f_ref - 1e-12, times, levels) == pytest.approx(1.2)
+    assert np.interp(5e-9 + 0.5 / f_ref + kicks.EDGE / 2, times, levels) == pytest.approx(0.6)
+    assert np.interp(5e-9 + 1 / f_ref - 1e-12, times, levels) == pytest.approx(0.0)
+
+
+class Ring:
+    """Verdicts of a ring that locks from -lower to +upper, recording each run and whether it was watched."""
+
+    def __init__(self, upper, lower, beats=True):
+        self.upper, self.lower, self.beats = upper, lower, beats
+        self.runs = []
+
+    def __call__(self, offset, watched):
+        self.runs.append((offset, watched))
+        locked = -self.lower <= offset <= self.upper
+        if locked:
+            kind = "lock"
+        elif watched:
+            kind = "stopped"
+        else:
+            kind = "beat" if self.beats else "slip"
+        return {"locked": locked, "kind": kind, "offset": offset, "full": locked or not watched,
+                "counts": np.full(36, 16), "spread_deg": 0.0, "coverage": 1.0, "runts": 0, "early_off": 0,
+                "orbit": None, "phase_deg": 0.0, "cycle": 20, "count": 17, "f_min": 0.0, "f_max": 0.0}
+
+
+def watched_at(ring, offset):
+    return [w for o, w in ring.runs if o == pytest.approx(offset)]
+
+
+def test_search_brackets_both_edges_from_the_first_runs_and_bisects_once():
+    ring = Ring(upper=0.0075, lower=0.0200)
+    verdicts = lock_range.search({1: 0.008, -1: 0.018}, ring, workers=2, bisections=1)
+    assert sorted(verdicts) == pytest.approx(sorted([0.007, 0.009, 0.008, -0.01575, -0.02025, -0.0180]))
+    assert lock_range.bracket(verdicts, 1) == pytest.approx((0.007, 0.008))
+    assert lock_range.bracket(verdicts, -1) == pytest.approx((0.018, 0.02025))
+    # the beat side's run beyond its edge goes its full length, every other run is watched
+    assert watched_at(ring, 0.009) == [False]
+    assert all(w for o, w in ring.runs if o != pytest.approx(0.009))
+
+
+def test_search_steps_out_where_both_lock_and_in_where_neither_does():
+    ring = Ring(upper=0.0101, lower=0.0120)
+    verdicts = lock_range.search({1: 0.008, -1: 0.018}, ring, workers=2, bisections=1)
+    # the upper side locks at 0.7% and 0.9%, then at 1.0%, slips at 1.1% and at 1.05%
+    assert lock_range.bracket(verdicts, 1) == pytest.approx((0.010, 0.0105))
+    # the lower side slips at 1.575% and 2.025%, then at 1.35%, locks at 1.125%, slips at 1.2375%
+    assert lock_range.bracket(verdicts, -1) == pytest.approx((0.01125, 0.012375))
+    assert watched_at(ring, 0.010) == [False] and watched_at(ring, 0.0105) == [True]
+    assert all(w for o, w in ring.runs if o < 0)
+
+
+def test_search_without_bisection_keeps_the_ladder_brackets():
+    ring = Ring(upper=0.0075, lower=0.0200)
+    verdicts = lock_range.search({1: 0.008, -1: 0.018}, ring, workers=2, bisections=0)
+    assert sorted(verdicts) == pytest.approx(sorted([0.007, 0.009, -0.01575, -0.02025]))
+    assert lock_range.bracket(verdicts, 1) == pytest.approx((0.007, 0.009))
+    assert lock_range.bracket(verdicts, -1) == pytest.approx((0.01575, 0.02025))
+
+
+def test_search_gives_up_on_a_side_after_its_steps():
+    ring = Ring(upper=0.05, lower=0.0200)
+    verdicts = lock_range.search({1: 0.008, -1: 0.018}, ring, workers=2)
+    upper = sorted(o for o in verdicts if o > 0)
+    assert upper == pytest.approx([0.007, 0.009, 0.010, 0.011, 0.012])
+    assert lock_range.bracket(verdicts, 1) is None
+
+
+def test_search_runs_the_other_sides_unlocked_run_in_full_when_no_full_run_beats():
+    ring = Ring(upper=0.0075, lower=0.0200, beats=False)
+    lock_range.search({1: 0.008, -1: 0.018}, ring, workers=2)
+    # the lower side's first run beyond its edge, 2.025%, is run again without the monitor
+    assert ring.runs[-1][0] == pytest.approx(-0.02025) and ring.runs[-1][1] is False
 
 
 def test_gap_targets_fill_the_widest_gaps_first():
@@ -126,3 +209,71 @@ def test_figures_cut_an_edge_where_beta_reaches_two():
     assert found["c_min"] == pytest.approx(-0.12, rel=0.01)
     assert found["plus"] == pytest.approx(0.1 / (16 - 0.1), rel=0.01)
     assert found["minus"] == pytest.approx(0.02 / (16 + 0.02), rel=0.02)
+
+
+F0 = 2.4e9
+DELAY = 0.47e-9
+
+
+def injected_table(offset, residual, stop_at=None):
+    """Columns of an injected run: s2 and s0 from the ring's residual phase at each pulse, inj_p pulsing."""
+    f_ref = F0 * (1 + offset) / 16
+    pulses = lock_range.FIRST + DELAY + np.arange(lock_range.CYCLES + 1) / f_ref
+    stop = lock_range.FIRST + lock_range.CYCLES / f_ref + 1e-9 + 3 / lock_range.TARGET
+    end = stop_at or stop
+    t = np.append(np.arange(0.0, end - 4e-12, 8e-12), end)
+    knots = np.concatenate(([0.0], pulses))
+    theta_at = np.concatenate(([residual[0] - 16 * pulses[0] * f_ref], 16 * np.arange(residual.size) + residual))
+    theta = np.interp(t, knots, theta_at, right=np.nan)
+    beyond = np.isnan(theta)
+    theta[beyond] = theta_at[-1] + 16 * f_ref * (t[beyond] - knots[-1])
+    inj_p = np.zeros_like(t)
+    for pulse in pulses:
+        # 20 ps ramps, so that the interpolated crossing of 0.6 V falls on the pulse itself
+        rise = np.clip((t - pulse + 10e-12) / 20e-12, 0, 1) * np.clip((pulse + 95e-12 - t) / 20e-12, 0, 1)
+        inj_p = np.maximum(inj_p, 1.2 * rise)
+    return {"time": t, "s2": 0.4 * np.sin(2 * np.pi * theta), "s0": 0.4 * np.sin(2 * np.pi * (theta + 0.25)),
+            "v(inj_p)": inj_p}
+
+
+class Deck:
+    """kicks.simulate's stand-in: gives back prepared tables in turn and records each watch."""
+
+    def __init__(self, *tables):
+        self.tables = list(tables)
+        self.watches = []
+
+    def __call__(self, setup, folder, edges, stop, drive=None, high=None, watch=None):
+        self.watches.append(watch)
+        return self.tables.pop(0)
+
+
+def test_injected_judges_a_full_run_as_the_judge_does(monkeypatch, tmp_path):
+    residual = 0.3 + 0.1 * 0.5 ** np.arange(lock_range.CYCLES + 1)
+    deck = Deck(injected_table(0.005, residual))
+    monkeypatch.setattr(kicks, "simulate", deck)
+    verdict = lock_range.injected(("tt", 4, 0.6, 1, None), tmp_path / "run", F0, 0.005)
+    assert verdict["locked"] and verdict["kind"] == "lock" and verdict["full"]
+    assert verdict["early_off"] == 0 and deck.watches[0] is not None
+
+
+def test_injected_reads_a_stopped_run_at_its_slip(monkeypatch, tmp_path):
+    residual = np.full(lock_range.CYCLES + 1, 0.3)
+    residual[21:] += 1
+    f_ref = F0 * 1.01 / 16
+    stopped = injected_table(0.01, residual, stop_at=lock_range.FIRST + DELAY + 21 / f_ref + 1.5e-9)
+    monkeypatch.setattr(kicks, "simulate", Deck(stopped))
+    verdict = lock_range.injected(("tt", 4, 0.6, 1, None), tmp_path / "run", F0, 0.01)
+    assert not verdict["locked"] and verdict["kind"] == "stopped" and not verdict["full"]
+    assert verdict["cycle"] == 20 and verdict["count"] == 17
+
+
+def test_injected_runs_again_in_full_when_the_stop_shows_no_slip(monkeypatch, tmp_path):
+    residual = np.full(lock_range.CYCLES + 1, 0.3)
+    f_ref = F0 * 1.01 / 16
+    stopped = injected_table(0.01, residual, stop_at=lock_range.FIRST + DELAY + 21 / f_ref + 1.5e-9)
+    deck = Deck(stopped, injected_table(0.01, residual))
+    monkeypatch.setattr(kicks, "simulate", deck)
+    verdict = lock_range.injected(("tt", 4, 0.6, 1, None), tmp_path / "run", F0, 0.01)
+    assert verdict["full"] and verdict["kind"] == "lock"
+    assert deck.watches[0] is not None and deck.watches[1] is None
