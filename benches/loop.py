@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import band as band_bench
-from benches import loop_kicks, loop_ring, loop_settle, loop_transistor, refbuf, spice
+from benches import kicks, loop_kicks, loop_ring, loop_settle, loop_transistor, refbuf, spice
 from benches.loop_settle import (EDGE, F_REF, FIRST_EDGE, REST_SPAN_PPM, SETTLE_CYCLES, SETTLE_OFFSET_PPM,
                                  SETTLE_PHASE_ERROR, cpu_seconds)
 from model import cycle_map, startup
@@ -91,7 +91,11 @@ def main(argv=None):
         return loop_kicks.settling_window(curve, n, WINDOW_OFFSETS_PPM, SETTLE_PHASE_ERROR, SETTLE_CYCLES, margin)
 
     start = cpu_seconds()
-    scan = loop_kicks.scan(corner, preset["band"], preset["vctl"], pw, folder / "kicks", window_for, workers=2)
+    drive = kicks.record_drive(corner, preset["band"], preset["vctl"], pw, folder / "kicks")
+    cpu["kicks_drive"] = cpu_seconds() - start
+    start = cpu_seconds()
+    scan = loop_kicks.scan(corner, preset["band"], preset["vctl"], pw, folder / "kicks", window_for, workers=2,
+                           drive=drive)
     cpu["kicks_first"] = scan["first_cpu_s"]
     cpu["kicks_fill"] = cpu_seconds() - start - scan["first_cpu_s"]
     window = scan["window"]

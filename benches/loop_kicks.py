@@ -153,21 +153,23 @@ def shortfall(phase, window, needed, spare):
     return targets
 
 
-def scan(corner, band, vctl, pw, folder, window_for, workers=2):
+def scan(corner, band, vctl, pw, folder, window_for, workers=2, drive=None):
     """c(phi) from a first round over the whole cycle and gap-filling that favours a window, in folder.
 
     window_for(curve) takes the first round's Correction and gives (zero, (low, high)), the
     window in cycles of s0's phase. One gap-filling round (kicks.SPARE more in the window),
     then for what merging leaves short one pulse a run, bring the whole cycle to COARSE_PHASES
     and COARSE_GAP and the window to as many phases a cycle as a whole-cycle scan of
-    WINDOW_DENSITY. phase and shift are as kicks.scan gives them."""
+    WINDOW_DENSITY. phase and shift are as kicks.scan gives them; drive is a recorded refbuf
+    from kicks.record_drive, or None for the refbuf itself."""
     folder = Path(folder)
     setup = (corner, band, vctl, pw, None)
     period = 1 / kicks.TARGET
 
     def round_of(plans, name):
         with ThreadPoolExecutor(max_workers=workers) as pool:
-            jobs = [pool.submit(kicks.run_kicks, setup, folder / f"{name}{w}", plan) for w, plan in enumerate(plans)]
+            jobs = [pool.submit(kicks.run_kicks, setup, folder / f"{name}{w}", plan, drive=drive)
+                    for w, plan in enumerate(plans)]
             return [job.result() for job in jobs]
 
     start = cpu_seconds()

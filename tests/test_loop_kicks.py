@@ -139,7 +139,7 @@ class Ring:
         self.results = {}
         self.first = []
 
-    def __call__(self, setup, folder, edges):
+    def __call__(self, setup, folder, edges, drive=None):
         name = folder.name.rstrip("0123456789")
         phase, advanced = [], 0.0
         for centre in np.asarray(edges) + self.delay:
