@@ -207,3 +207,17 @@ def test_scan_fills_a_shortfall_one_pulse_a_run_and_fails_after_it(monkeypatch, 
 
     with pytest.raises(spice.SimulationError, match="after merging"):
         scan(Ring(collide={"fill": 4, "fill_more": 1}), monkeypatch, tmp_path / "failed")
+
+
+def test_scan_hands_the_recorded_drive_to_every_kick_run(monkeypatch, tmp_path):
+    ring = Ring()
+    given = []
+
+    def recorded(setup, folder, edges, drive=None):
+        given.append(drive)
+        return ring(setup, folder, edges)
+
+    monkeypatch.setattr(kicks, "run_kicks", recorded)
+    drive = {"record": "stand-in"}
+    loop_kicks.scan("tt", 4, 0.6, 1, tmp_path, lambda first: (0.55, WINDOW), workers=2, drive=drive)
+    assert given and all(item is drive for item in given)
