@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import band as bands
-from benches import kicks, measure, spice
+from benches import kicks, measure, refbuf_idle, spice
 from model import noise, startup
 from model.checks import positive as _positive
 from model.correction import Correction
@@ -25,7 +25,7 @@ N = kicks.N
 TARGET = kicks.TARGET
 CODES = 2 ** bands.BITS
 WORKERS = 2
-PHASES = 72
+PHASES = 36
 HANDOVER_PHASES = 16
 ROUNDS = 3
 NO_ANSWER = 3
@@ -394,19 +394,30 @@ def band_runs(corner, folder, table):
 
 
 def search_bands(corner, folder, table, vmid, target=TARGET):
-    """band.search on this run's band runs: (band, codes visited)."""
+    """The logic's band search on this run's band runs, then the chosen band's whole curve: (band, codes visited).
+
+    Every count of the logic is taken with vctl preset to vmid, so each code that the search
+    visits, the final code's neighbours among them, is simulated at vmid alone. MSB first, a
+    code at or above target keeps its bit; of the final code and its neighbours, lower first,
+    the nearest to target wins and the first of equal distances."""
     simulate = band_runs(corner, folder, table)
+    visited = []
 
     def mid(code):
+        visited.append(code)
         simulate(code, [vmid])
         return table.value(code, vmid)
 
-    def curve(code):
-        simulate(code, table.grid)
-        return [table.value(code, v) for v in bands.VCTL]
-
-    code, _, visited = bands.search(target, vmid, mid, curve)
-    return code, visited
+    code = 0
+    for bit in reversed(range(bands.BITS)):
+        trial = code | (1 << bit)
+        if mid(trial) >= target:
+            code = trial
+    candidates = [c for c in (code - 1, code, code + 1) if 0 <= c < table.codes]
+    distances = [abs(mid(c) - target) for c in candidates]
+    band = candidates[int(np.argmin(distances))]
+    simulate(band, table.grid)
+    return band, visited
 
 
 def run_cp(corner, folder, vhold):
@@ -426,15 +437,17 @@ def run_cp(corner, folder, vhold):
             "vmid_bias": figures.get("vmid_v")}
 
 
-def run_isf(corner, band, vctl, folder):
-    """ISF of stage s1 from one transient of kicks, and the stage's voltages over one free cycle."""
+def run_isf(corner, band, vctl, folder, idle=None):
+    """ISF of stage s1 from one transient of kicks, and the stage's voltages over one free cycle.
+
+    idle is the refbuf's recorded idle output to replay; None keeps the refbuf's transistors."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     centres = kick_centres()
     (folder / "kicks.spice").write_text(kick_source(centres))
     stop = centres[-1] + (ISF_SPACING + 2) / TARGET
     params = {"band": band, "vctl": f"{vctl:.6g}", "stop": f"{stop:.6g}", "step": f"{1 / (50 * TARGET):.4g}"}
-    spice.run(ISF_DECK, folder, params=params, corner=corner, name="model_isf")
+    spice.run(refbuf_idle.replayed(ISF_DECK, idle), folder, params=params, corner=corner, name="model_isf")
     table = spice.read_table(folder / "model_isf.dat")
     t = table["time"]
     # counted on s3, which the kicks never drive
@@ -490,11 +503,13 @@ def supply_lines(step=SUPPLY_STEP):
     return "\n".join(lines)
 
 
-def run_supply(corner, band, vctl, folder):
-    """Free-running frequency at the nominal supplies and with vcc, then vdd, raised by SUPPLY_STEP."""
+def run_supply(corner, band, vctl, folder, idle=None):
+    """Free-running frequency at the nominal supplies and with vcc, then vdd, raised by SUPPLY_STEP.
+
+    idle is the refbuf's recorded idle output to replay; None keeps the refbuf's transistors."""
     folder = Path(folder)
     stop = SUPPLY_START + (SUPPLY_CYCLES + 1) / TARGET
-    text = SUPPLY_DECK.read_text().replace("* SUPPLY_POINTS", supply_lines())
+    text = refbuf_idle.replayed(SUPPLY_DECK, idle).replace("* SUPPLY_POINTS", supply_lines())
     text = spice.set_params(text, {"band": band, "vctl": f"{vctl:.6g}", "stop": f"{stop:.6g}",
                                    "step": f"{1 / (50 * TARGET):.4g}"})
     spice.run(text, folder, corner=corner, name="model_supply")
@@ -538,6 +553,38 @@ def sequence_runs(table, correction, pump, vmid, simulate, phases=HANDOVER_PHASE
     raise NoAnswer(f"the sequence still reads unsimulated bands after {rounds} rounds")
 
 
+def noise_figures(isf, stage, supplies, beta):
+    """The jitter and supply figures of the ISF, stage noise and supply runs at the injection's beta."""
+    noise_f, white, slow = stage
+    steer = steering(isf["bias"]["s0p"], isf["bias"]["s0n"])
+    rj_ring, rj_free = ring_jitter(isf["phase"], isf["isf"], isf["bias_phase"], white, noise_f, slow, beta, steer)
+    rj_white = ring_jitter(isf["phase"], isf["isf"], isf["bias_phase"], white, noise_f, 0 * slow, beta)[0]
+    supply_worst, supply = supply_jitter(supplies, beta)
+    found = {
+        "isf_max_cycles_per_fc": float(np.max(np.abs(isf["isf"]))) * 1e-15,
+        "isf_ring_ghz": isf["frequency"] / 1e9,
+        "stage_white_pa2_per_hz": float(np.mean(white)) * 1e24,
+        "rj_ring_white_ps": rj_white * 1e12,
+        "rj_ring_free_ps": rj_free * 1e12,
+        "rj_ring_ps": rj_ring * 1e12,
+        "supply_ring_ghz": supplies["nominal"] / 1e9,
+    }
+    for name in ("vcc", "vdd"):
+        found[f"{name}_sensitivity_ppm_per_mv"] = (supplies[name] / supplies["nominal"] - 1) * 1e6 / (SUPPLY_STEP * 1e3)
+        found[f"supply_jitter_{name}_ps"] = supply[name] * 1e12
+    found["supply_jitter_ps"] = supply[supply_worst] * 1e12
+    return found
+
+
+# printed steps of the noise figures
+NOISE_FORMATS = {
+    "isf_max_cycles_per_fc": ".5f", "isf_ring_ghz": ".4f", "stage_white_pa2_per_hz": ".4g",
+    "rj_ring_white_ps": ".3f", "rj_ring_free_ps": ".3f", "rj_ring_ps": ".3f", "supply_ring_ghz": ".4f",
+    "vcc_sensitivity_ppm_per_mv": ".2f", "supply_jitter_vcc_ps": ".3f",
+    "vdd_sensitivity_ppm_per_mv": ".2f", "supply_jitter_vdd_ps": ".3f", "supply_jitter_ps": ".3f",
+}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=spice.corner_name())
@@ -546,6 +593,7 @@ def main(argv=None):
     corner = args.corner
     folder = args.folder or Path(os.environ.get("SIGNOFF_DIR", spice.ROOT / "runs" / f"model.{corner}"))
     start = cpu_seconds()
+    parts = {}
 
     # band search
     vmid = spice.corners()[corner]["vdd"] / 2
@@ -557,21 +605,27 @@ def main(argv=None):
     tuning = table.tuning()
     vctl = tuning.vctl_for(band, TARGET)
     k_ring = float(tuning.k_ring(band, vctl))
+    parts["band"] = cpu_seconds() - start
 
-    # pump, filter, pulse width and stage noise, two runs at a time
-    def pump_and_width():
-        pump = run_cp(corner, folder / "cp", vctl)
-        width = kicks.choose_pw(corner, band, vctl, folder)
-        return pump, width, run_supply(corner, band, vctl, folder / "supply")
-
-    def stage_noise():
-        isf = run_isf(corner, band, vctl, folder / "isf")
-        return isf, run_noise(corner, band, vctl, isf["bias"], folder / "noise")
-
+    # idle refbuf, pump, filter, pulse width, supply and stage noise, two runs at a time
     with ThreadPoolExecutor(max_workers=2) as pool:
-        first, second = pool.submit(pump_and_width), pool.submit(stage_noise)
+        recording = pool.submit(refbuf_idle.record, corner, band, vctl, folder / "refbuf")
+
+        def pump_and_width():
+            pump = run_cp(corner, folder / "cp", vctl)
+            width = kicks.choose_pw(corner, band, vctl, folder)
+            return pump, width, run_supply(corner, band, vctl, folder / "supply", recording.result())
+
+        def stage_noise(idle):
+            isf = run_isf(corner, band, vctl, folder / "isf", idle)
+            return isf, run_noise(corner, band, vctl, isf["bias"], folder / "noise")
+
+        first = pool.submit(pump_and_width)
+        idle = recording.result()
+        second = pool.submit(stage_noise, idle)
         pump, (pw, widths, free), supplies = first.result()
-        isf, (noise_f, white, slow) = second.result()
+        isf, stage = second.result()
+    parts["blocks"] = cpu_seconds() - start - sum(parts.values())
 
     # correction curve at 2.4 GHz in the injection deck
     vctl_kicks = vctl - (free - TARGET) / k_ring
@@ -579,18 +633,17 @@ def main(argv=None):
     if not low <= vctl_kicks <= high:
         raise NoAnswer(f"the kicks' ring needs vctl {vctl_kicks:.4f} V for 2.4 GHz, outside {low} to {high} V")
     scan = kicks.scan(corner, band, vctl_kicks, pw, folder / "kicks", phases=PHASES, workers=WORKERS)
+    parts["kicks"] = cpu_seconds() - start - sum(parts.values())
     try:
         correction = correction_from(scan)
         results, plant = sequence_runs(table, correction, pump, vmid, band_runs(corner, folder / "band", table))
     except (ValueError, RuntimeError) as exc:
         raise NoAnswer(f"the model gives no lock time: {exc}") from exc
+    parts["sequence"] = cpu_seconds() - start - sum(parts.values())
     zeros, betas = correction.zeros()
     beta = float(betas[np.argmin(np.abs(zeros - plant.sampler_phase))])
     try:
-        steer = steering(isf["bias"]["s0p"], isf["bias"]["s0n"])
-        rj_ring, rj_free = ring_jitter(isf["phase"], isf["isf"], isf["bias_phase"], white, noise_f, slow, beta, steer)
-        rj_white = ring_jitter(isf["phase"], isf["isf"], isf["bias_phase"], white, noise_f, 0 * slow, beta)[0]
-        supply_worst, supply = supply_jitter(supplies, beta)
+        noise = noise_figures(isf, stage, supplies, beta)
     except ValueError as exc:
         raise NoAnswer(f"the noise model gives no jitter: {exc}") from exc
     cpu = cpu_seconds() - start
@@ -600,11 +653,13 @@ def main(argv=None):
     print(f"band = {band}")
     print(f"vctl_v = {vctl:.4f}")
     print(f"k_ring_mhz_per_v = {k_ring / 1e6:.1f}")
+    print(f"band_points = {sum(len(points) for points in table.points.values())}")
     for code, width in widths.items():
         print(f"pw{code}_width_ps = {width * 1e12:.1f}")
     print(f"pw = {pw}")
     print(f"kicks_vctl_v = {vctl_kicks:.4f}")
     print(f"kicks_phases = {scan['phase'].size}")
+    print(f"kicks_largest_gap_deg = {scan['largest_gap'] * 360:.2f}")
     print(f"c_max_deg = {correction.c_max * 360:.2f}")
     print(f"c_min_deg = {correction.c_min * 360:.2f}")
     print(f"zero_deg = {plant.sampler_phase * 360:.1f}")
@@ -635,28 +690,27 @@ def main(argv=None):
             print(f"lock_{name.lower()}_us = {times[name]:.3f}")
         print(f"lock_band = {worst.band}")
         print(f"lol_events = {max(result.lol_events for result in results.values())}")
+    print(f"the ISF and supply runs hold the refbuf's idle output at {corner}, recorded with the ring running")
+    print("and replayed through the output impedance that its ac probes give")
+    refbuf_idle.report(idle)
     print(f"random jitter of the ring's own devices, 10 kHz to 75 MHz at 2.4 GHz: model estimate at {corner}")
     print(f"from {isf['phase'].size} ISF kicks into s1 and .noise of s1 at {BIAS_POINTS} bias points of its cycle,")
     print(f"{STAGES} stages (white noise independent, low-frequency excess common to all), "
           f"shaped by the injection at beta {beta:.3f}")
-    print(f"isf_max_cycles_per_fc = {np.max(np.abs(isf['isf'])) * 1e-15:.5f}")
     print(f"isf_kicks = {isf['phase'].size}")
-    print(f"isf_ring_ghz = {isf['frequency'] / 1e9:.4f}")
-    print(f"stage_white_pa2_per_hz = {np.mean(white) * 1e24:.4g}")
-    print(f"rj_ring_white_ps = {rj_white * 1e12:.3f}")
-    print(f"rj_ring_free_ps = {rj_free * 1e12:.3f}")
-    print(f"rj_ring_ps = {rj_ring * 1e12:.3f}")
+    for name in ("isf_max_cycles_per_fc", "isf_ring_ghz", "stage_white_pa2_per_hz", "rj_ring_white_ps",
+                 "rj_ring_free_ps", "rj_ring_ps"):
+        print(f"{name} = {noise[name]:{NOISE_FORMATS[name]}}")
     print("rj_ps is not printed: the reference path, the control path and the phase buffers are not estimated")
     print(f"supply-induced jitter for {SUPPLY_STEP * 1e3:g} mV peak of {SUPPLY_TONE / 1e6:g} MHz ripple on either supply: "
           f"model estimate at {corner}")
     print(f"from the ring's free-running shift for {SUPPLY_STEP * 1e3:g} mV more on each supply, "
           f"shaped by the injection at beta {beta:.3f}")
-    print(f"supply_ring_ghz = {supplies['nominal'] / 1e9:.4f}")
-    for name in ("vcc", "vdd"):
-        shift = (supplies[name] / supplies["nominal"] - 1) * 1e6 / (SUPPLY_STEP * 1e3)
-        print(f"{name}_sensitivity_ppm_per_mv = {shift:.2f}")
-        print(f"supply_jitter_{name}_ps = {supply[name] * 1e12:.3f}")
-    print(f"supply_jitter_ps = {supply[supply_worst] * 1e12:.3f}")
+    for name in ("supply_ring_ghz", "vcc_sensitivity_ppm_per_mv", "supply_jitter_vcc_ps",
+                 "vdd_sensitivity_ppm_per_mv", "supply_jitter_vdd_ps", "supply_jitter_ps"):
+        print(f"{name} = {noise[name]:{NOISE_FORMATS[name]}}")
+    for name, seconds in parts.items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
     print(f"cpu_s = {cpu:.1f}")
     if failed:
         raise NoAnswer(f"the sequence does not lock at {len(failed)} of {len(results)} hand-over phases")

@@ -62,9 +62,9 @@ XVTOI_PLATE plate_ctl ibias_ring sw_bias_plate cc_bias_plate casc_plate vcc vdd 
 Cw_plate_ctl plate_ctl 0 16f $ estimated wire, 80 um to the V-to-I
 Cw_plate_c1 plate_c1 0 8f $ estimated wire, 40 um to the filter
 
-* The operating point needs noopiter (VBIC self-heating), and under KLU its gmin
-* stepping stops on a singular matrix at the pump's MOSFETs, so this deck keeps the
-* default solver.
+* The operating point needs noopiter (VBIC self-heating). Under KLU it converges at
+* tt and fast but not at slow, where every stepping stops on singular pivots in the
+* pump, the bias cell and the V-to-I, so this deck keeps the default solver.
 .option noopiter
 .save i(Vctl) i(Vc1) v(vmid) i(Vfilter_ctl) i(Vplate_c1)
 

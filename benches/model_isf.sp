@@ -35,6 +35,8 @@ rb0 b0 band0 1k $ logic output impedance
 vc vctl 0 {vctl}
 
 * refbuf with injection off, as in TRACK before inj_en; reference held through 50 ohm
+* The model bench puts the refbuf's recorded idle output, behind its output
+* impedance, in place of the refbuf's line.
 vref refsrc 0 0
 rref refsrc ref 50 $ reference source impedance
 xrefbuf ref 0 0 0 0 0 0 0 0 0 0 ref_clk clk75 inj_p inj_n samp_clk vdd 0 refbuf

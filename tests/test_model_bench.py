@@ -225,13 +225,49 @@ def test_table_refuses_points_off_its_grid_and_empty_tables():
         table.add(32, 0.6, 2.4e9)
 
 
+def band_calls(monkeypatch, frequency=ladder):
+    calls = []
+
+    def run_band(code, points, corner, folder):
+        calls.append((code, tuple(points)))
+        return {"f": [frequency(code, v) for v in points]}
+    monkeypatch.setattr(bench.bands, "run_band", run_band)
+    return calls
+
+
+def test_search_reads_vmid_alone_but_for_the_chosen_curve(monkeypatch):
+    table, _, _ = searched_table(vmid=0.57)
+    calls = band_calls(monkeypatch)
+    band, visited = bench.search_bands("tt", "unused", table, 0.57)
+    assert band == 10
+    assert visited == [16, 8, 12, 10, 11, 9, 10, 11]
+    assert calls[:-1] == [(code, (0.57,)) for code in (16, 8, 12, 10, 11, 9)]
+    assert calls[-1] == (10, (0.3, 0.6, 0.9))
+    assert [code for code in range(32) if table.full(code)] == [10]
+
+
+def test_search_picks_the_nearer_neighbour_in_either_order(monkeypatch):
+    # at vmid band 10 runs at 2.4318 GHz and band 11 at 2.3587 GHz: the search ends on 10 for
+    # both targets, which lie on either side of the two bands' midpoint
+    for target, chosen in ((2.400e9, 10), (2.395e9, 11)):
+        table, _, _ = searched_table()
+        band_calls(monkeypatch)
+        assert bench.search_bands("tt", "unused", table, 0.6, target)[0] == chosen
+
+
+def test_search_takes_the_lower_of_equal_distances(monkeypatch):
+    def even(code, vctl):
+        return {10: 2.41e9, 11: 2.39e9}.get(code, ladder(code, 0.6)) * (1 + 0.3 * (vctl - 0.6))
+    table, _, _ = searched_table()
+    band_calls(monkeypatch, even)
+    assert bench.search_bands("tt", "unused", table, 0.6, 2.40e9)[0] == 10
+
+
 def test_search_and_sequence_read_only_simulated_points(monkeypatch):
     table, simulate, _ = searched_table(vmid=0.57)
-    monkeypatch.setattr(bench.bands, "run_band", lambda code, points, corner, folder:
-                        {"f": [ladder(code, v) for v in points]})
+    band_calls(monkeypatch)
     band, visited = bench.search_bands("tt", "unused", table, 0.57)
     assert table.full(band)
-    assert visited[:5] == [16, 8, 12, 10, 11]
     pump = {"i_cp": 30e-6, "r1": 7.6e3, "c1": 82e-12, "c2": 5.5e-12, "track_charge": 3.75e-15}
     results, _ = bench.sequence_runs(table, Correction.sine(0.15, 0.2), pump, 0.57, simulate, phases=2)
     for outcome in results.values():
@@ -449,3 +485,20 @@ def test_supply_lines_raise_one_supply_at_a_time():
     assert lines.count("run") == 3 and lines.count("reset") == 2
     assert lines.index("alterparam dvcc = 0.02") < lines.index("wrdata supply_1.dat v(s2p) v(s2n)")
     assert lines.index("alterparam dvdd = 0.02") > lines.index("wrdata supply_1.dat v(s2p) v(s2n)")
+
+
+def test_noise_figures_read_each_supply_with_its_sign():
+    isf = {"phase": PHASES16, "isf": np.full(16, 1e12), "bias_phase": PHASES16, "frequency": 2.41e9,
+           "bias": {"s0p": np.full(16, 2.4), "s0n": np.full(16, 2.1)}}
+    stage = (SLOW_F, np.full(16, 1e-22), np.zeros((16, SLOW_F.size)))
+    supplies = {"nominal": 2.4e9, "vcc": 2.4e9 * (1 + 2e-4), "vdd": 2.4e9 * (1 - 1e-4)}
+    found = bench.noise_figures(isf, stage, supplies, 0.9)
+    assert found["vcc_sensitivity_ppm_per_mv"] == pytest.approx(10.0)
+    assert found["vdd_sensitivity_ppm_per_mv"] == pytest.approx(-5.0)
+    assert found["supply_jitter_ps"] == found["supply_jitter_vcc_ps"] == pytest.approx(2 * found["supply_jitter_vdd_ps"])
+    assert found["isf_max_cycles_per_fc"] == pytest.approx(1e-3)
+    assert found["isf_ring_ghz"] == pytest.approx(2.41)
+    swapped = dict(supplies, vcc=supplies["vdd"], vdd=supplies["vcc"])
+    assert bench.noise_figures(isf, stage, swapped, 0.9)["supply_jitter_ps"] == pytest.approx(found["supply_jitter_ps"])
+    with pytest.raises(ValueError):
+        bench.noise_figures(isf, stage, {"nominal": 2.4e9, "vcc": 2.41e9}, 0.9)
