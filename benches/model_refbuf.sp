@@ -92,7 +92,7 @@ xts0 s0p s0n ibias_smp vcc 0 ring_tap side=3.3u
 xts2 s2p s2n ibias_smp vcc 0 ring_tap side=3.3u
 xtd2 s2p s2n ibias_div vcc 0 ring_tap side=2.1u
 
-* start-up kick at a fixed instant, as in the ring decks that replay the outputs
+* start-up kick at a fixed instant
 ikick s2p 0 pulse(0 300u 20p 20p 20p 100p)
 
 .option klu noopiter

@@ -116,16 +116,17 @@ def record(corner, band, vctl, folder, frequency=TARGET):
     table = spice.read_table(folder / "model_refbuf.dat")
     found = {"coupling": coupling}
     for port in PORTS:
-        rail, offset = rail_offset(figures[f"level_{port}_v"], figures["rail_v"])
         r, c = impedance[port]
         v, current = table[f"v(out_{port})"], table[f"i(vload_{port})"]
         level, swing = source_level(table["time"], v, current, r, c, RECORD_START)
-        if swing > SOURCE_SWING:
-            raise spice.SimulationError(f"{folder}: output {port}'s source moves by {swing * 1e3:.2f} mV "
-                                        f"with the ring running: the refbuf is not idle")
+        if swing > SOURCE_SWING or abs(level - figures[f"level_{port}_v"]) > SOURCE_SWING:
+            raise spice.SimulationError(f"{folder}: output {port}'s source moves by {swing * 1e3:.2f} mV with the "
+                                        f"ring running and averages {level:.5f} V against {figures[f'level_{port}_v']:.5f} V "
+                                        f"at the operating point: the refbuf is not idle")
+        rail, offset = rail_offset(level, figures["rail_v"])
         kept = table["time"] >= RECORD_START
         found[port] = {"rail": rail, "offset": offset, "r": r, "c": c, "ripple": float(np.ptp(v[kept])),
-                       "swing": swing, "source": level}
+                       "swing": swing}
     return found
 
 

@@ -134,3 +134,45 @@ def test_the_ring_decks_hold_the_refbuf_line():
     for deck in ("model_isf.sp", "model_supply.sp"):
         text = (spice.ROOT / "benches" / deck).read_text()
         assert text.count(idle.TRANSISTORS + "\n") == 1
+
+
+# the recording, on a made-up deck's output
+
+def fake_run(monkeypatch, y=Y, levels=(2e-6, 1.19999), rail=1.2, drop=None, step=0.0):
+    figures = probe_figures(y, VOLTAGES)
+    figures.update(level_p_v=levels[0], level_n_v=levels[1], rail_v=rail)
+    figures.pop(drop, None)
+    log = "\n".join(f"{name} = {value:.9e}" for name, value in figures.items())
+    found, _ = idle.output_impedance(y, F)
+    columns = {"time": None}
+    for port, level in zip(idle.PORTS, levels):
+        t, v, current = loaded_output(*found[port], level=level, stop=3e-9)
+        columns["time"], columns[f"v(out_{port})"], columns[f"i(vload_{port})"] = t, v + step * (t > 2.5e-9), current
+    monkeypatch.setattr(idle.spice, "run", lambda *args, **kwargs: log)
+    monkeypatch.setattr(idle.spice, "read_table", lambda path: columns)
+
+
+def test_record_reads_levels_rails_and_impedances(monkeypatch):
+    fake_run(monkeypatch)
+    found = idle.record("tt", 4, 0.594, "unused")
+    assert found["p"]["rail"] == "gnd" and found["p"]["offset"] == pytest.approx(2e-6, abs=1e-7)
+    assert found["n"]["rail"] == "vdd" and found["n"]["offset"] == pytest.approx(-1e-5, abs=1e-7)
+    assert found["p"]["r"] == pytest.approx(60.0) and found["n"]["c"] == pytest.approx(45e-15)
+    assert found["n"]["ripple"] > 10 * found["n"]["swing"]
+
+
+def test_record_refuses_a_moving_source_a_coupled_pair_or_a_missing_line(monkeypatch):
+    fake_run(monkeypatch, step=2e-3)
+    with pytest.raises(spice.SimulationError, match="not idle"):
+        idle.record("tt", 4, 0.594, "unused")
+    coupled = Y.copy()
+    coupled[0, 1] = 0.2 * Y[1, 1]
+    fake_run(monkeypatch, y=coupled)
+    with pytest.raises(spice.SimulationError, match="mutual"):
+        idle.record("tt", 4, 0.594, "unused")
+    fake_run(monkeypatch, drop="rail_v")
+    with pytest.raises(spice.SimulationError, match="rail_v"):
+        idle.record("tt", 4, 0.594, "unused")
+    fake_run(monkeypatch, levels=(0.3, 1.19999))
+    with pytest.raises(ValueError, match="not idle"):
+        idle.record("tt", 4, 0.594, "unused")
