@@ -526,6 +526,18 @@ def correction_from(scan):
                       max_gap=max(0.125, scan["largest_gap"] * 1.001))
 
 
+def bracket(phase, at):
+    """Width in cycles of the scan's interval that holds the phase at, across 1 where it wraps."""
+    phase = np.sort(np.mod(np.asarray(phase, dtype=float), 1.0))
+    if phase.size < 2:
+        raise ValueError("a bracket needs two kicks")
+    at = float(np.mod(at, 1.0))
+    k = np.searchsorted(phase, at, side="right")
+    below = phase[k - 1] if k > 0 else phase[-1] - 1
+    above = phase[k] if k < phase.size else phase[0] + 1
+    return float(above - below)
+
+
 def sequence_runs(table, correction, pump, vmid, simulate, phases=HANDOVER_PHASES, rounds=ROUNDS):
     """The start-up sequence at `phases` hand-over phases, on a table that holds every point read.
 
@@ -663,6 +675,7 @@ def main(argv=None):
     print(f"c_max_deg = {correction.c_max * 360:.2f}")
     print(f"c_min_deg = {correction.c_min * 360:.2f}")
     print(f"zero_deg = {plant.sampler_phase * 360:.1f}")
+    print(f"zero_bracket_deg = {bracket(scan['phase'], plant.sampler_phase) * 360:.2f}")
     print(f"beta = {beta:.3f}")
     print(f"i_cp_up_ua = {pump['i_up'] * 1e6:.2f}")
     print(f"i_cp_dn_ua = {pump['i_dn'] * 1e6:.2f}")
@@ -711,6 +724,7 @@ def main(argv=None):
         print(f"{name} = {noise[name]:{NOISE_FORMATS[name]}}")
     for name, seconds in parts.items():
         print(f"cpu_{name}_s = {seconds:.1f}")
+    print(f"cpu_python_s = {resource.getrusage(resource.RUSAGE_SELF).ru_utime:.1f}")
     print(f"cpu_s = {cpu:.1f}")
     if failed:
         raise NoAnswer(f"the sequence does not lock at {len(failed)} of {len(results)} hand-over phases")

@@ -7,10 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import spice
+from benches import kicks, spice
 
 DECK = Path(__file__).with_name("model_refbuf.sp")
-TARGET = 16 * 150e6
+TARGET = kicks.TARGET
 PORTS = ("p", "n")
 # the refbuf's line in the ring decks, which a replay takes the place of
 TRANSISTORS = "xrefbuf ref 0 0 0 0 0 0 0 0 0 0 ref_clk clk75 inj_p inj_n samp_clk vdd 0 refbuf"

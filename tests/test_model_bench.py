@@ -502,3 +502,15 @@ def test_noise_figures_read_each_supply_with_its_sign():
     assert bench.noise_figures(isf, stage, swapped, 0.9)["supply_jitter_ps"] == pytest.approx(found["supply_jitter_ps"])
     with pytest.raises(ValueError):
         bench.noise_figures(isf, stage, {"nominal": 2.4e9, "vcc": 2.41e9}, 0.9)
+
+
+def test_bracket_of_a_zero_inside_and_across_the_wrap():
+    phase = np.array([0.05, 0.2, 0.22, 0.6, 0.9])
+    assert bench.bracket(phase, 0.21) == pytest.approx(0.02)
+    assert bench.bracket(phase, 0.4) == pytest.approx(0.38)
+    assert bench.bracket(phase[::-1], 0.4) == pytest.approx(0.38)
+    assert bench.bracket(phase, 0.95) == pytest.approx(0.15)
+    assert bench.bracket(phase, 0.01) == pytest.approx(0.15)
+    assert bench.bracket(phase, 1.21) == pytest.approx(0.02)
+    with pytest.raises(ValueError):
+        bench.bracket([0.3], 0.2)
