@@ -27,6 +27,10 @@ CODES = 2 ** bands.BITS
 WORKERS = 2
 PHASES = 36
 HANDOVER_PHASES = 16
+# The kicks on either side of the sampler's zero may lie at most this far apart, or beta
+# is a long chord's slope. The 72-phase scans of the model bench at commit 24455c4 put them
+# 1.7 degrees apart at tt and 4.3 at fast.
+ZERO_BRACKET = 5 / 360
 ROUNDS = 3
 NO_ANSWER = 3
 SEQUENCE = ("BIAS", "BAND", "ACQ", "TRACK")
@@ -538,6 +542,16 @@ def bracket(phase, at):
     return float(above - below)
 
 
+def check_zero(phase, zeros, betas, sampler_phase, limit=ZERO_BRACKET):
+    """Refuse a zero that the scan's kicks do not hold closely: the plant's choice among the zeros goes by beta."""
+    width = bracket(phase, sampler_phase)
+    if width > limit:
+        listed = ", ".join(f"{zero * 360:.1f} deg (beta {beta:.3f})" for zero, beta in zip(zeros, betas))
+        raise NoAnswer(f"the kicks around the sampler's zero at {sampler_phase * 360:.1f} deg lie {width * 360:.1f} deg "
+                       f"apart, more than {limit * 360:g}: beta is a chord's slope, and the zeros are {listed}")
+    return width
+
+
 def sequence_runs(table, correction, pump, vmid, simulate, phases=HANDOVER_PHASES, rounds=ROUNDS):
     """The start-up sequence at `phases` hand-over phases, on a table that holds every point read.
 
@@ -654,6 +668,7 @@ def main(argv=None):
     parts["sequence"] = cpu_seconds() - start - sum(parts.values())
     zeros, betas = correction.zeros()
     beta = float(betas[np.argmin(np.abs(zeros - plant.sampler_phase))])
+    zero_bracket = check_zero(scan["phase"], zeros, betas, plant.sampler_phase)
     try:
         noise = noise_figures(isf, stage, supplies, beta)
     except ValueError as exc:
@@ -675,7 +690,7 @@ def main(argv=None):
     print(f"c_max_deg = {correction.c_max * 360:.2f}")
     print(f"c_min_deg = {correction.c_min * 360:.2f}")
     print(f"zero_deg = {plant.sampler_phase * 360:.1f}")
-    print(f"zero_bracket_deg = {bracket(scan['phase'], plant.sampler_phase) * 360:.2f}")
+    print(f"zero_bracket_deg = {zero_bracket * 360:.2f}")
     print(f"beta = {beta:.3f}")
     print(f"i_cp_up_ua = {pump['i_up'] * 1e6:.2f}")
     print(f"i_cp_dn_ua = {pump['i_dn'] * 1e6:.2f}")

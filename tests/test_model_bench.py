@@ -514,3 +514,14 @@ def test_bracket_of_a_zero_inside_and_across_the_wrap():
     assert bench.bracket(phase, 1.21) == pytest.approx(0.02)
     with pytest.raises(ValueError):
         bench.bracket([0.3], 0.2)
+
+
+def test_check_zero_refuses_a_wide_bracket_in_either_order():
+    phase = np.array([0.05, 0.2, 0.21, 0.24, 0.6, 0.9])
+    assert bench.check_zero(phase, [0.205, 0.75], [0.8, 0.5], 0.205) == pytest.approx(0.01)
+    assert bench.check_zero(phase[::-1], [0.205, 0.75], [0.8, 0.5], 0.205) == pytest.approx(0.01)
+    with pytest.raises(bench.NoAnswer, match="129.6 deg apart"):
+        bench.check_zero(phase[::-1], [0.3, 0.75], [0.8, 0.5], 0.3)
+    assert bench.check_zero(phase, [0.22], [0.8], 0.22, limit=0.05) == pytest.approx(0.03)
+    with pytest.raises(bench.NoAnswer, match="more than 5"):
+        bench.check_zero(phase, [0.22], [0.8], 0.22)
