@@ -154,10 +154,10 @@ def replayed(deck, idle):
 
 
 def report(idle, prefix="refbuf"):
+    print("idle outputs replayed on " + " and ".join(f"inj_{port} on {idle[port]['rail']}" for port in PORTS))
     for port in PORTS:
         found = idle[port]
         print(f"{prefix}_idle_{port}_offset_mv = {found['offset'] * 1e3:.4f}")
-        print(f"{prefix}_idle_{port}_rail = {found['rail']}")
         print(f"{prefix}_idle_{port}_r_ohm = {found['r']:.2f}")
         print(f"{prefix}_idle_{port}_c_ff = {found['c'] * 1e15:.2f}")
         print(f"{prefix}_idle_{port}_ripple_mv = {found['ripple'] * 1e3:.3f}")

@@ -176,3 +176,14 @@ def test_record_refuses_a_moving_source_a_coupled_pair_or_a_missing_line(monkeyp
     fake_run(monkeypatch, levels=(0.3, 1.19999))
     with pytest.raises(ValueError, match="not idle"):
         idle.record("tt", 4, 0.594, "unused")
+
+
+def test_report_prints_numbers_only_as_figures(capsys):
+    found = {port: dict(IDLE[port], ripple=1e-4, swing=1e-5) for port in idle.PORTS}
+    idle.report(dict(found, coupling=0.005))
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "idle outputs replayed on inj_p on gnd and inj_n on vdd"
+    for line in lines[1:]:
+        name, value = line.split(" = ")
+        assert float(value) == float(value)
+    assert "refbuf_idle_n_r_ohm = 90.00" in lines

@@ -55,7 +55,7 @@ At fast
 Band 12, kicks at vctl 0.6482 V, pw code 2. Here the scan failed the model. The kicks
 on either side of the first state's zero lay at 73.4 and 89.4 degrees, and the chord
 between them gave beta 0.393 where the 72-phase scan, with kicks at 85.1 and 89.4
-degrees, gave 0.791. The second state's zero at 333.9 degrees, between kicks 12.3
+degrees, gave 0.791. The second state's zero at 333.9 degrees, between kicks 12.2
 degrees apart, had beta 0.480, nearer 1, so the start-up model put the sampler on the
 second state, which the sampler's taps do not time. The smallest kick, at 205.4
 degrees, read -83.28 degrees against the 72-phase scan's -93.35.
@@ -76,7 +76,11 @@ supply_jitter_ps              27.813     45.686
 
 Fix: the model bench now refuses a zero whose neighbouring kicks lie more than 5
 degrees apart (1.7 and 4.3 degrees in the 72-phase runs, 2.1 at tt after the cut) and
-prints that width as ``zero_bracket_deg``. At fast it now gives no answer, where it
-gave figures of the wrong lock state. The scan's rules are the kicks bench's. A stop
+prints that width as ``zero_bracket_deg``. At fast it now gives no answer (exit 3,
+"the kicks around the sampler's zero at 333.9 deg lie 12.2 deg apart"), where it gave
+figures of the wrong lock state. A 48-phase scan of the same ring
+(``python -m benches.kicks --corner fast --band 12 --vctl 0.648176 --pw 2 --phases 48
+--workers 2``) still left the first state's zero between kicks at 76.5 and 89.5
+degrees, with beta 0.488. The scan's rules are the kicks bench's. A stop
 rule there on the gap around each zero, as well as on the count, would let a 36-phase
 scan hold the branch.
