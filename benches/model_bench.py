@@ -398,30 +398,23 @@ def band_runs(corner, folder, table):
 
 
 def search_bands(corner, folder, table, vmid, target=TARGET):
-    """The logic's band search on this run's band runs, then the chosen band's whole curve: (band, codes visited).
+    """band.search on this run's band runs: (band, codes visited).
 
     Every count of the logic is taken with vctl preset to vmid, so each code that the search
-    visits, the final code's neighbours among them, is simulated at vmid alone. MSB first, a
-    code at or above target keeps its bit; of the final code and its neighbours, lower first,
-    the nearest to target wins and the first of equal distances."""
+    visits, the final code's neighbours among them, is simulated at vmid alone, and only the
+    chosen band gets its whole curve."""
     simulate = band_runs(corner, folder, table)
-    visited = []
 
     def mid(code):
-        visited.append(code)
         simulate(code, [vmid])
         return table.value(code, vmid)
 
-    code = 0
-    for bit in reversed(range(bands.BITS)):
-        trial = code | (1 << bit)
-        if mid(trial) >= target:
-            code = trial
-    candidates = [c for c in (code - 1, code, code + 1) if 0 <= c < table.codes]
-    distances = [abs(mid(c) - target) for c in candidates]
-    band = candidates[int(np.argmin(distances))]
-    simulate(band, table.grid)
-    return band, visited
+    def curve(code):
+        simulate(code, table.grid)
+        return [table.value(code, v) for v in bands.VCTL]
+
+    code, _, visited = bands.search(target, vmid, mid, curve)
+    return code, visited
 
 
 def run_cp(corner, folder, vhold):
