@@ -37,6 +37,8 @@ PW_CODES = (0, 1, 2, 3)
 # reference cycle before its edge, with the ring free-running before the first. The first
 # pulse after the idle lead-in is as wide as the next to 0.01 ps, so every pulse is read.
 PROBE_TAIL = 1.5e-9
+# rounds that split a stable zero's bracket, one pulse a run
+ZERO_ROUNDS = 2
 REFBUF_GROUP = re.compile(r"^\* refbuf\n.*?^\* end of refbuf\n", re.MULTILINE | re.DOTALL)
 SAVE_LINE = re.compile(r"^\.save .*$", re.MULTILINE)
 WRITE_LINE = re.compile(r"^wrdata injection\.dat .*$", re.MULTILINE)
@@ -370,7 +372,7 @@ def joined(runs):
     return (*merged_kicks((phase_s2 + lead) % 1.0, shift, runts), lead)
 
 
-def scan(corner, band, vctl, pw, folder, phases=72, workers=4, pulsed=None, drive=None):
+def scan(corner, band, vctl, pw, folder, phases=72, workers=4, pulsed=None, drive=None, zero_bracket=None):
     """c(phi) at `phases` or more pulse phases after merging, in rounds of up to `workers` parallel transients.
 
     The first round spreads half the pulses by golden-ratio spacing. Its phases also carry
@@ -379,8 +381,10 @@ def scan(corner, band, vctl, pw, folder, phases=72, workers=4, pulsed=None, driv
     pulses land a few degrees off target where the first round's curve bends, so some of
     them merge too. Where merging still leaves fewer than `phases`, a third round fills the
     widest gaps with the shortfall, one pulse a run, which places each pulse to a hundredth
-    of a degree. phase is s0's at the pulse centre, in cycles after its last rising crossing;
-    shift is in cycles, > 0 an advance."""
+    of a degree. With zero_bracket (cycles), up to ZERO_ROUNDS more rounds split the interval
+    of kicks around each stable zero until it is no wider, since beta there is the slope of
+    the line between those two kicks. phase is s0's at the pulse centre, in cycles after its
+    last rising crossing; shift is in cycles, > 0 an advance."""
     folder = Path(folder)
     setup = (corner, band, vctl, pw, pulsed)
     per_round = math.ceil(phases / 2 / workers)
@@ -406,13 +410,46 @@ def scan(corner, band, vctl, pw, folder, phases=72, workers=4, pulsed=None, driv
         count = split = phases - phase.size
     else:
         raise spice.SimulationError(f"{phase.size} kick phases after merging, {phases} needed")
+    rounds = 2 if name == "second" else 3
+
+    for k in range(ZERO_ROUNDS if zero_bracket is not None else 0):
+        targets = zero_targets(phase, shift, zero_bracket)
+        if not targets:
+            break
+        known = {key: np.concatenate([run[key] for run in runs]) for key in ("phase_s2", "shift")}
+        seed = dict(first[0], **known)
+        runs += round_of(gap_schedule(seed, [(phi - lead) % 1.0 for phi in targets], len(targets), period),
+                         f"zero{k}")
+        phase, shift, runts, lead = joined(runs)
+        rounds += 1
 
     found = figures(phase, shift)
     found.update(phase=phase, shift=shift, runts=runts, ring_period_s=period,
-                 kicks=sum(run["shift"].size for run in runs), rounds=2 if name == "second" else 3,
+                 kicks=sum(run["shift"].size for run in runs), rounds=rounds,
                  pulse_width_s=float(np.mean([run["width"] for run in runs])), s0_lead_cycles=lead,
                  pulse_delay_s=float(np.median([run["delay"] for run in runs])))
     return found
+
+
+def zero_targets(phase, shift, width):
+    """s0 phases that split the interval of kicks around each stable zero (0 < beta < 2) into
+    pieces no wider than width; none where every such interval is narrow enough."""
+    phase = np.asarray(phase, dtype=float)
+    if not width > 0:
+        raise ValueError(f"a zero's bracket must be wider than 0, got {width!r}")
+    zero = measure.stable_zero(phase, shift)
+    order = np.argsort(phase)
+    phase = phase[order]
+    targets = []
+    for phi, beta in zip(zero["zeros"], zero["beta"]):
+        if not 0 < beta < 2:
+            continue
+        k = int(np.searchsorted(phase, phi, side="right"))
+        below = phase[k - 1] if k > 0 else phase[-1] - 1
+        above = phase[k] if k < phase.size else phase[0] + 1
+        pieces = math.ceil((above - below) / width - 1e-9)
+        targets += [float((below + (above - below) * j / pieces) % 1.0) for j in range(1, pieces)]
+    return targets
 
 
 def merged_kicks(phase, shift, runts, within=MERGE):

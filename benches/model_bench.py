@@ -31,6 +31,8 @@ HANDOVER_PHASES = 16
 # is a long chord's slope. The 72-phase scans of the model bench at commit 24455c4 put them
 # 1.7 degrees apart at tt and 4.3 at fast.
 ZERO_BRACKET = 5 / 360
+# the scan splits each stable zero's interval down to this, inside the limit above
+ZERO_SPLIT = 2.5 / 360
 ROUNDS = 3
 NO_ANSWER = 3
 SEQUENCE = ("BIAS", "BAND", "ACQ", "TRACK")
@@ -651,7 +653,10 @@ def main(argv=None):
     low, high = tuning.span
     if not low <= vctl_kicks <= high:
         raise NoAnswer(f"the kicks' ring needs vctl {vctl_kicks:.4f} V for 2.4 GHz, outside {low} to {high} V")
-    scan = kicks.scan(corner, band, vctl_kicks, pw, folder / "kicks", phases=PHASES, workers=WORKERS)
+    drive = kicks.record_drive(corner, band, vctl_kicks, pw, folder / "kicks")
+    parts["drive"] = cpu_seconds() - start - sum(parts.values())
+    scan = kicks.scan(corner, band, vctl_kicks, pw, folder / "kicks", phases=PHASES, workers=WORKERS, drive=drive,
+                      zero_bracket=ZERO_SPLIT)
     parts["kicks"] = cpu_seconds() - start - sum(parts.values())
     try:
         correction = correction_from(scan)

@@ -199,3 +199,51 @@ def test_scan_of_36_phases_keeps_its_rounds_and_hands_each_run_the_drive(monkeyp
     assert found["phase"].size >= 36 and found["largest_gap"] < 2 / 36
     assert found["zeros"] == pytest.approx([0.55], abs=4e-3)
     assert all(given is drive for given in ring.drives)
+
+
+def test_zero_targets_split_a_wide_bracket_into_narrow_pieces():
+    phase = np.arange(10) / 10
+    # a stable zero at 0.15, between the kicks at 0.1 and 0.2
+    shift = -0.2 * (phase - 0.15)
+    shift[phase > 0.6] = 0.02
+    targets = kicks.zero_targets(phase, shift, 0.03)
+    assert targets == pytest.approx([0.125, 0.15, 0.175])
+    assert kicks.zero_targets(phase, shift, 0.1) == []
+    # half the width gives twice the pieces, not the same
+    assert len(kicks.zero_targets(phase, shift, 0.015)) == 6
+
+
+def test_zero_targets_across_the_wrap_and_not_for_a_steep_zero():
+    phase = np.array([0.02, 0.3, 0.5, 0.7, 0.9])
+    shift = np.array([-0.01, -0.02, 0.0001, 0.03, 0.01])
+    # the zero lies between 0.9 and 1.02, which wraps
+    targets = kicks.zero_targets(phase, shift, 0.05)
+    assert targets == pytest.approx([0.94, 0.98])
+    # a falling zero with beta above 2 is not a lock state and gets no kicks
+    steep = np.array([0.0, 0.1, 0.11, 0.5, 0.9])
+    assert kicks.zero_targets(steep, np.array([0.01, 0.03, -0.02, -0.01, 0.005]), 0.001) == []
+
+
+def test_zero_targets_refuse_no_width_and_a_curve_without_a_zero():
+    phase = np.arange(10) / 10
+    with pytest.raises(ValueError):
+        kicks.zero_targets(phase, -0.2 * (phase - 0.15), 0.0)
+    with pytest.raises(ValueError):
+        kicks.zero_targets(phase, np.full(10, 0.01), 0.01)
+
+
+def test_scan_splits_the_bracket_of_its_stable_zero(monkeypatch, tmp_path):
+    from benches.model_bench import bracket
+
+    ring = Ring()
+    monkeypatch.setattr(kicks, "run_kicks", ring)
+    plain = kicks.scan("tt", 4, 0.6, 1, tmp_path / "plain", phases=36, workers=4)
+    assert "zero" not in "".join(ring.runs)
+    assert bracket(plain["phase"], plain["zeros"][0]) > 3 / 360
+
+    ring = Ring()
+    monkeypatch.setattr(kicks, "run_kicks", ring)
+    found = kicks.scan("tt", 4, 0.6, 1, tmp_path / "split", phases=36, workers=4, zero_bracket=3 / 360)
+    assert ring.runs.count("zero") >= 1 and found["rounds"] >= 3
+    assert bracket(found["phase"], found["zeros"][0]) <= 3 / 360
+    assert found["zeros"] == pytest.approx([0.55], abs=1e-3)
