@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import measure, ring_ramp, spice
+from benches import measure, refbuf_idle, ring_ramp, spice
 
 DECK = Path(__file__).with_name("band.sp")
 DIVIDER_DECK = Path(__file__).with_name("band_div.sp")
@@ -47,12 +47,15 @@ def control_lines(points):
     return "\n".join(lines)
 
 
-def run_band(code, points, corner, folder):
-    """Frequency, s0p swing and ring power of one code at each vctl of points."""
+def run_band(code, points, corner, folder, idle=None):
+    """Frequency, s0p swing and ring power of one code at each vctl of points.
+
+    idle is the refbuf's recorded idle output (refbuf_idle.record) to replay in place of its
+    transistors; None keeps them."""
     guess = TOP_GUESS / CODE_RATIO ** code
     step = 1 / (50 * 1.3 * guess)
     stop = START + (CYCLES + 1) / (0.7 * guess)
-    text = DECK.read_text().replace("* BAND_POINTS", control_lines(points))
+    text = refbuf_idle.replayed(DECK, idle).replace("* BAND_POINTS", control_lines(points))
     text = spice.set_params(text, {"band": code, "step": f"{step:.4g}", "stop": f"{stop:.4g}"})
     spice.run(text, folder, corner=corner, name="band")
     vcc = spice.corners()[corner]["params"]["vcc"]
@@ -78,14 +81,14 @@ def divider_counts(t, ring, div_clk, level, skip=1):
     return np.diff(np.searchsorted(ring_edges, edges))
 
 
-def run_dividers(code, vctl, sel34, corner, folder, periods=4):
-    """Ring cycles a div_clk cycle with the ring at one code and vctl, divide by 16 or 12."""
+def run_dividers(code, vctl, sel34, corner, folder, periods=4, idle=None):
+    """Ring cycles a div_clk cycle with the ring at one code and vctl, divide by 16 or 12; idle as for run_band."""
     n = 16 if sel34 else 12
     guess = TOP_GUESS / CODE_RATIO ** code
     step = 1 / (50 * 1.3 * guess)
     stop = START + (periods + 2) * n / (0.8 * guess)
     params = {"band": code, "vctl": f"{vctl:.4f}", "sel34": sel34, "step": f"{step:.4g}", "stop": f"{stop:.4g}"}
-    spice.run(DIVIDER_DECK, folder, params=params, corner=corner, name="band_div")
+    spice.run(refbuf_idle.replayed(DIVIDER_DECK, idle), folder, params=params, corner=corner, name="band_div")
     table = spice.read_table(Path(folder) / "band_div.dat")
     vdd = spice.corners()[corner]["vdd"]
     counts = divider_counts(table["time"], table["v(s2p)"] - table["v(s2n)"], table["v(div_clk)"], vdd / 2)
@@ -121,24 +124,24 @@ def search(target, vmid, measure_mid, measure_curve):
     return best, {best: np.asarray(measure_curve(best), dtype=float)}, visited
 
 
-def survey(corner, target, folder, mid_vctl=None, neighbours=True):
+def survey(corner, target, folder, mid_vctl=None, neighbours=True, idle=None):
     """The band search for target at the corner and the chosen band's curve, whether or not
     the band holds target: band, curve (Hz at VCTL), margin_pct (negative outside), holds,
     visited codes, and the tuning figures of the band where it holds target. With neighbours,
     the curves of the final candidate's neighbours are simulated too, for their span and
-    their sign of K_ring."""
+    their sign of K_ring. idle as for run_band."""
     folder = Path(folder)
     vmid = mid_vctl if mid_vctl is not None else spice.corners()[corner]["vdd"] / 2
     mids, full = {}, {}
 
     def measure_mid(code):
         if code not in mids:
-            mids[code] = run_band(code, [vmid], corner, folder / f"mid{code:02d}")["f"][0]
+            mids[code] = run_band(code, [vmid], corner, folder / f"mid{code:02d}", idle)["f"][0]
         return mids[code]
 
     def measure_curve(code):
         if code not in full:
-            full[code] = run_band(code, VCTL, corner, folder / f"band{code:02d}")
+            full[code] = run_band(code, VCTL, corner, folder / f"band{code:02d}", idle)
         return full[code]["f"]
 
     band, curves, visited = search(target, vmid, measure_mid, measure_curve)
@@ -167,13 +170,21 @@ def survey(corner, target, folder, mid_vctl=None, neighbours=True):
     return found
 
 
+def idle_refbuf(corner, folder, mid_vctl=None):
+    """The refbuf's idle output at the corner, recorded with the ring at the search's first code."""
+    vmid = mid_vctl if mid_vctl is not None else spice.corners()[corner]["vdd"] / 2
+    return refbuf_idle.record(corner, 2 ** (BITS - 1), vmid, Path(folder) / "refbuf")
+
+
 def preset(corner, target, folder, mid_vctl=None):
     """Band and vctl for target at the corner, as the band search leaves them.
 
     Returns band, vctl (target on the band's curve), k_ring_hz_per_v there, margin_pct,
     curve (Hz at VCTL), visited codes and the ring power at the target; raises where no
-    band holds target. Only the chosen band's whole curve is simulated."""
-    found = survey(corner, target, folder, mid_vctl, neighbours=False)
+    band holds target. Only the chosen band's whole curve is simulated, with the refbuf's
+    idle output replayed."""
+    idle = idle_refbuf(corner, folder, mid_vctl)
+    found = survey(corner, target, folder, mid_vctl, neighbours=False, idle=idle)
     if not found["holds"]:
         curve = found["curve"]
         raise spice.SimulationError(f"band {found['band']} spans {curve[0]:.4g} to {curve[-1]:.4g} Hz, not {target:.4g}")
@@ -184,22 +195,30 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=spice.corner_name())
     parser.add_argument("--folder", type=Path, default=None)
+    parser.add_argument("--refbuf", choices=("replayed", "transistors"), default="replayed",
+                        help="the idle refbuf as its recorded output, or as its transistors for a comparison")
     args = parser.parse_args(argv)
     folder = args.folder or Path(os.environ.get("SIGNOFF_DIR", spice.ROOT / "runs" / f"band.{args.corner}"))
     start = cpu_seconds()
 
     # the dividers at the fastest setting the band search can reach, in both modes
     with ThreadPoolExecutor(max_workers=len(TARGETS) + 2) as pool:
-        jobs = {name: pool.submit(survey, args.corner, target, folder / name) for name, target in TARGETS.items()}
-        dividers = {sel34: pool.submit(run_dividers, 0, VCTL[-1], sel34, args.corner, folder / f"div{sel34}")
-                    for sel34 in (1, 0)}
         ramp = pool.submit(ring_ramp.check, args.corner, folder / "ramp")
+        idle = idle_refbuf(args.corner, folder) if args.refbuf == "replayed" else None
+        jobs = {name: pool.submit(survey, args.corner, target, folder / name, idle=idle)
+                for name, target in TARGETS.items()}
+        dividers = {sel34: pool.submit(run_dividers, 0, VCTL[-1], sel34, args.corner, folder / f"div{sel34}", idle=idle)
+                    for sel34 in (1, 0)}
         found = {name: job.result() for name, job in jobs.items()}
         divided = {sel34: job.result() for sel34, job in dividers.items()}
         ramp = ramp.result()
 
     for line in ramp:
         print(line)
+    if idle is None:
+        print("the idle refbuf is simulated as its transistors")
+    else:
+        refbuf_idle.report(idle)
 
     for sel34, (n, counts) in divided.items():
         print(f"divide by {n} at band 0, vctl {VCTL[-1]} V: {' '.join(str(c) for c in counts)} ring cycles a div_clk cycle")

@@ -267,11 +267,14 @@ fixes are in the plan.
      - serious
      - The kicks, driven by kit inverters, predicted an upper edge half the
        bisection's.
-     - Kicks through the refbuf at 72 or more phases over the whole cycle; no
+     - Kicks through the refbuf at 36 or more phases over the whole cycle; no
        kicks figure is used until the map's edges match the bisection.
-     - ``benches/kicks.py`` drives the pulses through the refbuf at 72 phases,
-       unfolded; the ``range`` bench prints the map's edges beside the
-       bisection's and their gap.
+     - ``benches/kicks.py`` drives the pulses through the refbuf, or through its
+       recorded output where ``make replay-check`` shows c(phi) within 0.5 degree
+       of the full deck, at 36 phases unfolded (the ``range`` and ``model``
+       benches), the ``model`` bench with the interval around each stable zero
+       split to 2.5 degrees; the ``range`` bench prints the map's edges beside the
+       bisection's brackets and whether each lies inside its bracket.
    * - B4
      - serious
      - Every block bench used ideal 50 uA bias lines at every corner.
@@ -391,3 +394,162 @@ Review of the revised plan
      - The revised benches need about 1,350 core-minutes against 420.
      - Short benches split by row, budget 360, aim 240.
      - The README's CPU table from the clean-clone run.
+
+Review of the second transistor build
+-------------------------------------
+
+The second build (0.6 of s0's tail steered, the two-run loop, the logic and the
+model at every corner) was read against its benches, with kicks scans at tt, a
+reversed pump against the loop bench, mutants of the logic against its bench and
+a CPU projection of every bench still to come. The fixes are in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - fatal
+     - At tt c(phi) has two stable zeros. The strong one at 81 degrees, the state
+       the sampler times, holds only +9 to -114 degrees, and the range bench's
+       upper edge belongs to the weak one at 332 degrees.
+     - One stable zero and one monotonic branch through it, from at most -70 to
+       at least +70 degrees at slow, beta 0.3 to 1.5, no runt on s0, with pulse
+       width and share chosen together.
+     - Not covered yet. The kicks scans of the ``range``, ``model`` and ``loop``
+       benches print every stable zero with its beta (two at tt), but no bench
+       fails on a second zero, and the range rows do not yet count lock only on
+       the timed branch. Both come with the ring's new injection.
+   * - C2
+     - serious
+     - A ring started in the weak state is led by its own decisions to a false
+       rest 14 to 20 degrees below the weak zero, which the lock rule accepts.
+     - One stable zero; a polarity reading of another state at CAL's final code
+       restarts CAL, and the second restart ends in FAIL.
+     - Not covered yet: CAL and its logic case with the plant in a second state
+       come with the calibration state. The ``logic`` bench's
+       ``state_change_in_track`` case checks the 256-cycle polarity rule after a
+       move into the second state.
+   * - C3
+     - fatal
+     - One dly code at every corner: at fast the rest search finds no turn, at
+       slow the timing latch turns beyond 95 ps and its master does not hold.
+     - The logic calibrates dly in a CAL state with the ring free-running at
+       N f_ref; the master holds at slow; the sampler bench measures the aperture
+       at every corner.
+     - Not covered yet: the CAL state, the aperture at every corner and the
+       master's hold at slow are later parts (``sampler_alignment`` in
+       ``signoff/pending``).
+   * - C4
+     - fatal
+     - At slow no band holds 2.4 GHz with the wire loads.
+     - Top band at least 2.91 GHz at slow on the schematic; followers on the ring
+       nodes cut to about 5 mW.
+     - The ``band`` bench at every corner; at slow it is unmet
+       (``band_margin_2g4`` in ``signoff/pending``). The ring's redesign is a
+       later part.
+   * - C5
+     - fatal for every landing
+     - With the slow band restored and every part added as the benches were
+       written, CI needs about 1,470 core-minutes.
+     - Locked rows reordered so the loop benches start first; refbuf replayed in
+       the ring benches; 36 kicks; bisection bracket from the map; unlocked runs
+       stopped at their slip; one settling run a corner; per-bench budgets.
+     - The README's CPU table and schedule from the clean-clone run, and the
+       whole run's wall time. The refbuf replay is checked at tt by
+       ``make replay-check``.
+   * - C6
+     - serious
+     - Four mutants of the logic (no count check in TRACK or in LOCK, the
+       256-cycle polarity rule halved, no 16-cycle ignore window) passed every
+       case of its bench, and no case put the ring at N + 1.
+     - Cases with the ring at 17/16 in TRACK and in LOCK; every locking case
+       checks the 256-cycle rule and the ignored decisions.
+     - ``logic`` bench cases ``harmonic_track`` and ``harmonic_lock``, and checks
+       in every case of the polarity rule and of the decision totals pulse by
+       pulse. The four mutants are patches in ``tests/faults/`` that
+       ``tests/test_logic_faults.py`` applies to a copy, and the bench fails on
+       each. The checks found that the lock rules took decisions from pulses
+       without injection (``doc/failures/logic-ignore-window-start.rst``).
+   * - C7
+     - serious
+     - ACQ needs an exact count of 128 twice, which the PFD's alignment of
+       div_clk with the sampling clk75 edge makes random.
+     - ACQ accepts 128 +-1 twice in a row.
+     - Not covered yet: the ACQ rule and its logic case come with the
+       calibration state.
+   * - C8
+     - serious
+     - The band search counts eight times where seven suffice.
+     - Seven counts, reusing the last binary step's count.
+     - Not covered yet in the logic. The benches' band search (``band.search``)
+       compares the final code and its neighbours at mid-range vctl, as the
+       logic's counts do.
+   * - C9
+     - moderate
+     - The reset case passed with enable's reset removed, because Icarus takes an
+       unknown ``if`` as false and addr floated.
+     - Reset case drives addr to 0 and checks every output, state and enable on
+       every cycle.
+     - ``logic`` bench ``reset`` case; the mutant without enable's reset is
+       ``tests/faults/logic_enable_no_reset.patch``, and the bench gives 160
+       unknowns on it.
+   * - C10
+     - moderate
+     - pw and dly follow every CMOS reading in LOCK, so a reading on a table
+       boundary switches pw in lock.
+     - No tables: pw per mode, dly set once by CAL and held in LOCK.
+     - Not covered yet: the tables go with the calibration state.
+   * - C11
+     - serious
+     - A reversed pump is caught only by a magnitude check of the settling run,
+       and nothing compares vc1's movement with the decisions.
+     - The settling run judged by vc1's step against each counted decision, the
+       free-running error crossing the rest point and ending within 300 ppm of
+       N f_ref, and both signs after the ignored cycles; the deck instantiates
+       the top level.
+     - In part. The ``loop`` bench's one settling run is locked only when vc1's
+       error reaches the rest point's far side (or comes within one tracking
+       step of it) and decisions of both signs follow the pull-in. The check of
+       vc1's steps against the decisions, the 300 ppm end, the deck built on the
+       top level and a reversed-pump patch are not built.
+   * - C12
+     - serious
+     - ACQ leaves while its slow pole still decays, so CAL calibrates to a ring
+       770 to 900 ppm off at slow.
+     - The PFD stays on 2 us after the counts; the model prints the held error.
+     - Not covered yet: the logic's ACQ rule and the model's held error come with
+       the calibration state.
+   * - C13
+     - fatal at slow
+     - CAL's binary search is not monotonic, since timing XOR polarity repeats
+       every T/2 of delay.
+     - Coarse steps of about T/8 to the window where polarity reads the timed
+       state, then bisection inside it.
+     - Not covered yet: CAL and its logic case.
+   * - C14
+     - serious
+     - A timing tap on s1 times an edge that carries the pulse's correction, so
+       tracking is dead at beta 1.
+     - Time a crossing that comes before the pulse can reach its stage.
+     - Not covered yet: the sampler still taps s2 and s0, and the kicks bench
+       does not yet print each stage crossing's shift per degree.
+   * - C15
+     - serious
+     - CAL's escape from a second state barely moves the ring, and CAL had no
+       time-out.
+     - One stable zero as a gating figure; the second restart ends in FAIL.
+     - Not covered yet, as for C1 and C2.
+   * - C16
+     - serious
+     - The CPU budget was a sum divided by 8, while the faults start only after
+       every other check.
+     - The budget is a schedule: spec check within about 70 minutes, faults on
+       short rows, loop benches started first.
+     - The README's schedule of the clean-clone run (when each bench started and
+       ended) and its wall time. The one fault in ``signoff/drynx.toml`` reruns
+       the ``logic`` bench, about one core-minute.
