@@ -1,5 +1,5 @@
-The idle refbuf in the model's ring runs
-========================================
+The idle refbuf in the ring's tuning and model runs
+===================================================
 
 In the model bench's ISF and supply decks the refbuf sits idle, with injection off and
 the reference held, as in TRACK before inj_en. Its 127 MOSFETs held only two levels,
@@ -86,3 +86,19 @@ Run one after the other in the comparison above they took 149.5 and 90.4 s, and 
 and 38.6 s. The CPU time of one deck moves by up to half with the load of the shared
 machine. The recording took 10.5 to 11.7 s at tt and 13.8 s at fast (band 12,
 vctl 0.6 V, where it also converges under KLU).
+
+Band table and presets
+----------------------
+
+The band bench's tuning and divider decks and the band presets of the range, model,
+kicks and loop benches hold the same idle refbuf, so they replay it too. The recording
+is made once a bench, at the search's first code (band 16) and mid-range vctl, with
+the recorder above.
+
+Run at tt with ``python -m benches.band --corner tt``, once with ``--refbuf transistors``
+and once replayed, on the same commit otherwise (schematic), every figure that the
+bench prints came out the same to its last digit: the bands visited, both bands, their
+margins (9.35% and 9.64%), vctl, K_ring, the spans and swings, the ring's power and
+all 16 and 12 ring cycles a div_clk cycle at band 0. The bench's CPU time went from
+712.1 s to 576.6 s. This comparison was run at tt only.
+
