@@ -95,9 +95,10 @@ kicks and loop benches hold the same idle refbuf, so they replay it too. The rec
 is made once a bench, at the search's first code (band 16) and mid-range vctl, with
 the recorder above.
 
-Run at tt with ``python -m benches.band --corner tt``, once with ``--refbuf transistors``
-and once replayed, on the same commit otherwise (schematic), every figure that the
-bench prints came out the same to its last digit: the bands visited, both bands, their
+Run at tt with ``python -m benches.band --corner tt`` (schematic), once just before
+the replay went in, with the refbuf's transistors and otherwise the same decks and
+search, and once replayed, every figure that the bench prints came out the same to its
+last digit (``--refbuf transistors`` now gives the first way): the bands visited, both bands, their
 margins (9.35% and 9.64%), vctl, K_ring, the spans and swings, the ring's power and
 all 16 and 12 ring cycles a div_clk cycle at band 0. The bench's CPU time went from
 712.1 s to 576.6 s. This comparison was run at tt only.
