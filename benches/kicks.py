@@ -37,7 +37,7 @@ PW_CODES = (0, 1, 2, 3)
 # reference cycle before its edge, with the ring free-running before the first. The first
 # pulse after the idle lead-in is as wide as the next to 0.01 ps, so every pulse is read.
 PROBE_TAIL = 1.5e-9
-# rounds that split a stable zero's bracket, one pulse a run
+# rounds that split a stable zero's bracket
 ZERO_ROUNDS = 2
 REFBUF_GROUP = re.compile(r"^\* refbuf\n.*?^\* end of refbuf\n", re.MULTILINE | re.DOTALL)
 SAVE_LINE = re.compile(r"^\.save .*$", re.MULTILINE)
@@ -383,7 +383,8 @@ def scan(corner, band, vctl, pw, folder, phases=72, workers=4, pulsed=None, driv
     widest gaps with the shortfall, one pulse a run, which places each pulse to a hundredth
     of a degree. With zero_bracket (cycles), up to ZERO_ROUNDS more rounds split the interval
     of kicks around each stable zero until it is no wider, since beta there is the slope of
-    the line between those two kicks. phase is s0's at the pulse centre, in cycles after its
+    the line between those two kicks; the curve is known well near a zero, so these rounds
+    share their pulses among the workers. phase is s0's at the pulse centre, in cycles after its
     last rising crossing; shift is in cycles, > 0 an advance."""
     folder = Path(folder)
     setup = (corner, band, vctl, pw, pulsed)
@@ -418,8 +419,8 @@ def scan(corner, band, vctl, pw, folder, phases=72, workers=4, pulsed=None, driv
             break
         known = {key: np.concatenate([run[key] for run in runs]) for key in ("phase_s2", "shift")}
         seed = dict(first[0], **known)
-        runs += round_of(gap_schedule(seed, [(phi - lead) % 1.0 for phi in targets], len(targets), period),
-                         f"zero{k}")
+        runs += round_of(gap_schedule(seed, [(phi - lead) % 1.0 for phi in targets], min(workers, len(targets)),
+                                      period), f"zero{k}")
         phase, shift, runts, lead = joined(runs)
         rounds += 1
 
