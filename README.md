@@ -38,12 +38,16 @@ The whole transistor loop costs about 10 s of CPU a simulated nanosecond, so the
 loop is judged by two runs at each corner. The settling run keeps the refbuf,
 sampler, charge pump, filter, PFD and bias cell as transistors and replaces the
 ring and dividers by a behavioural ring fitted to this corner's tuning run and
-kicks scan. The tracking rest point is found first, in the same deck with the pump's
-tracking input off, as the offset where the sampler's decisions turn from late to
-early along a ramp of the free-running offset over 16 reference cycles. Each settling
-run starts 120 ppm off that point on each side in turn (at tt also in the second
-lock state) and is locked only when the phase has settled, the free-running error
-has shrunk and the sampler's decisions have changed sign. The
+kicks scan. The kicks scan covers the whole cycle coarsely and the window of phases
+that the rest search and the settling run pass through finely; a pulse that lands
+outside that window voids the run, because the behavioural ring's correction there
+is not measured. The tracking rest point is found first, in the same deck with the
+pump's tracking input off, as the offset where the sampler's decisions turn from late
+to early along a ramp of the free-running offset over 16 reference cycles. One
+settling run then starts 120 ppm off that point on the side of the locking range's
+nearer edge, with a phase error, and is locked only when the phase has settled, vc1's
+error has reached the far side of the rest point (or come within one tracking step
+of it), and the sampler's decisions have taken both signs after the pull-in. The
 transistor run then starts every block in lock from the settling run's end for ten
 reference cycles, with a reference phase step after the third. It counts s2's cycles
 and every phase's edges in reference cycles whose bounds sit between the edges, and
@@ -55,7 +59,22 @@ Lock of an injected ring is judged by the ring's phase at every pulse, counted o
 s2, which the pulse does not drive (`benches/judge.py`). A run is locked when that
 phase spreads by at most 2 degrees with no growth over its last 20 of at least 36
 reference cycles and every reference cycle holds exactly N ring cycles; a
-period-2 hop, a p:q orbit and a beat are told apart and never read as lock.
+period-2 hop, a p:q orbit and a beat are told apart and never read as lock. The
+range bench brackets each edge with runs at 12.5% inside and outside the edge that
+the kicks' map predicts, stepping out or in only where no bracket forms, and gives
+the edge as the last offset shown locked with its bracket. A monitor that only
+observes s2 and inj_p stops an unlocked run at its first judged reference cycle
+without N ring cycles (cycles before the judged ones may miss a count while the
+ring pulls in); the run whose beat is read runs its full length.
+
+The ring benches (the kicks scans, the range bench's injected runs, the model's
+ISF and supply runs, the band table and the presets) do not simulate the refbuf's
+transistors. Each records the refbuf's own loaded output at its corner in a short
+run and replays it through the refbuf's output impedance: the injection pulses for
+the kicks and the range, the idle levels elsewhere. `make replay-check` compares
+c(phi) of the replayed and the full deck at eight phases at tt, and the replay is
+used only while every difference is within 0.5 degree. Loop decks keep every block
+but the ring and dividers as transistors.
 
 ## Results
 
