@@ -88,10 +88,11 @@ scan hold the branch.
 The kicks scan now takes that stop rule: given a width, it splits the interval of kicks
 around each stable zero with up to two more rounds until it is no wider, and the model
 bench asks for 2.5 degrees. Run with it (``python -m benches.model_bench --corner
-fast``, commit 1e995f3, schematic and model figures, on a loaded machine) the fast
+fast``, commit ca47a9d, schematic and model figures, on a loaded machine) the fast
 corner gave 44 phases, the sampler's zero at 88.8 degrees between kicks 1.62 degrees
 apart, beta 0.850 and a lock time of 13.713 us, the same as the 72-phase scan's. The
 smallest kick read -64.83 degrees against the 72-phase scan's -93.35, because none of
 the 44 landed in the deepest part of the jump near 205 degrees; the start-up model
 passes that part only while the ring slips, and its lock time did not move. At tt the
-same rule gave 44 phases, a bracket of 2.46 degrees, beta 0.844 and 13.920 us.
+same rule (commit 4669ac1, where the splitting rounds ran one pulse a run) gave 44
+phases, a bracket of 2.46 degrees, beta 0.844 and 13.920 us.
