@@ -140,7 +140,7 @@ def main(argv=None):
     print(f"dly_code = {startup.DLY_DEFAULT}")
 
     setup = {
-        "mode": args.mode, "n": n, "sel34": mode["sel34"], "target": target, "vdd": vdd, "band": preset["band"],
+        "corner": corner, "mode": args.mode, "n": n, "sel34": mode["sel34"], "target": target, "vdd": vdd, "band": preset["band"],
         "pw": pw, "curve": curve, "s2_offset": shape["offsets"][2], "rest": rest, "dly": startup.DLY_DEFAULT,
         "pulse_delay": scan["pulse_delay_s"] - EDGE / 2, "window": window,
     }
@@ -155,7 +155,7 @@ def main(argv=None):
     if found is None:
         raise spice.SimulationError(f"the kicks give no stable lock inside their window {REST_SPAN_PPM:.0f} ppm "
                                     "below N f_ref, where the rest search starts")
-    spice.run(loop_settle.rest_text(setup, found[0]), folder / "rest", name="loop_settle")
+    spice.run(loop_settle.rest_text(setup, found[0]), folder / "rest", corner=corner, name="loop_settle")
     cpu["rest"] = cpu_seconds() - start
     turn = loop_settle.find_rest(spice.read_table(folder / "rest" / "loop_settle.txt"), correction, n, vdd, window)
     if turn is None:
@@ -187,7 +187,7 @@ def main(argv=None):
     ignored = loop_settle.ignored_cycles(correction, n, delta, target / rest - 1, phase_start, window, SETTLE_CYCLES)
     text = loop_settle.settle_text(setup, vctl, phase_start)
     settled, cpu["settle"] = loop_settle.run_settle(folder / "settle", text, curve, n, rest, vdd, window, ignored,
-                                                    setup["pulse_delay"])
+                                                    setup["pulse_delay"], corner=corner)
     reasons = settled.pop("reasons")
     for key, value in settled.items():
         printed(f"settle_{key}", value)

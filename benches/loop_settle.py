@@ -287,9 +287,10 @@ def analyse_settle(data, curve, n, rest, vdd, window, ignored, judged=SETTLE_JUD
     }
 
 
-def run_settle(folder, text, curve, n, rest, vdd, window, ignored, assumed_delay):
+def run_settle(folder, text, curve, n, rest, vdd, window, ignored, assumed_delay, corner=None):
     before = cpu_seconds()
-    spice.run(text, folder, name="loop_settle")
+    # by hand, without sign-off's header, the deck takes this corner's models
+    spice.run(text, folder, corner=corner, name="loop_settle")
     cpu = cpu_seconds() - before
     figures = analyse_settle(spice.read_table(Path(folder) / "loop_settle.txt"), curve, n, rest, vdd, window, ignored)
     # the behavioural ring reads its phase at the pulse centre that the kicks scan measured

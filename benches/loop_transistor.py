@@ -153,9 +153,10 @@ def analyse_transistor(data, setup, correction):
 def run_transistor(folder, probe, setup, end, correction):
     """A probe run for the ring's start, then the transistor run placed by it; figures and CPU seconds."""
     before = cpu_seconds()
-    spice.run(probe, Path(folder) / "probe", name="loop")
+    spice.run(probe, Path(folder) / "probe", corner=setup.get("corner"), name="loop")
     first = first_edge_for(spice.read_table(Path(folder) / "probe" / "loop.txt"), setup, end["lock_phase_deg"] / 360)
     stop = first + (TRANSISTOR_CYCLES + 1) / F_REF + STEP_DEGREES / 360 / setup["target"]
-    spice.run(transistor_text(setup, end["vctl_end_v"], end["vc1_end_v"], first, stop), folder, name="loop")
+    spice.run(transistor_text(setup, end["vctl_end_v"], end["vc1_end_v"], first, stop), folder,
+              corner=setup.get("corner"), name="loop")
     cpu = cpu_seconds() - before
     return analyse_transistor(spice.read_table(Path(folder) / "loop.txt"), setup, correction), cpu
