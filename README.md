@@ -141,16 +141,19 @@ One bench at one corner while designing, for example the band table at slow:
     signoff sim signoff/drynx.toml band --corner slow
 
 The benches also run by hand from the project root, for example
-`.venv/bin/python -m benches.range --corner tt`. `make tuning-plot` runs all 32
-bands at tt and writes `doc/ring_tuning.png`, and `make behavioural` runs the
-first behavioural loop deck.
+`.venv/bin/python -m benches.range --corner tt`. `make flow` takes the logic
+through the stock OpenROAD flow (the `flow` bench), `make replay-check` compares the
+replayed refbuf with the full deck at tt, `make tuning-plot` runs all 32 bands at tt
+and writes `doc/ring_tuning.png`, and `make behavioural` runs the first behavioural
+loop deck.
 
 ## Tools
 
 The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` (with its
 OSDI models), Python 3.11 with the packages of `requirements.txt` (cocotb among
-them), Icarus Verilog for the logic bench, GNU make, and `signoff`, the sign-off
-command. `signoff run signoff/drynx.toml` judges every row of the specification.
+them), Icarus Verilog for the logic bench, OpenROAD-flow-scripts under
+`$FLOW_HOME` with Yosys (its `read_slang`), OpenROAD, KLayout, Tcl and GNU time
+for the logic's flow, GNU make, and `signoff`, the sign-off command. `signoff run signoff/drynx.toml` judges every row of the specification.
 Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN
 means that everything that failed is on the pending list.
 
