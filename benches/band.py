@@ -198,6 +198,7 @@ def main(argv=None):
     parser.add_argument("--refbuf", choices=("replayed", "transistors"), default="replayed",
                         help="the idle refbuf as its recorded output, or as its transistors for a comparison")
     args = parser.parse_args(argv)
+    spice.yield_to_loop()
     folder = args.folder or Path(os.environ.get("SIGNOFF_DIR", spice.ROOT / "runs" / f"band.{args.corner}"))
     start = cpu_seconds()
 

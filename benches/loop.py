@@ -3,6 +3,7 @@
 import argparse
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -20,6 +21,8 @@ K_RING_GUESS = 700e6
 # either end of it, whichever side the run takes.
 WINDOW_OFFSETS_PPM = tuple(np.linspace(-1, 1, 5) * (REST_SPAN_PPM + SETTLE_OFFSET_PPM))
 WINDOW_MARGIN = 10 / 360
+# the kicks come first in the bench's chain of runs, so they take four cores
+KICK_WORKERS = 4
 
 
 def printed(name, value):
@@ -59,31 +62,30 @@ def main(argv=None):
     vdd = spice.corners()[corner]["vdd"]
     cpu = {}
 
+    # The pw sweep needs no preset, so it runs beside the band search and the tuning; the
+    # three share one CPU figure.
     start = cpu_seconds()
-    if args.band is None or args.vctl is None:
-        preset = band_bench.preset(corner, target, folder / "preset")
-    else:
-        preset = {"band": args.band, "vctl": args.vctl, "k_ring_hz_per_v": K_RING_GUESS}
-    cpu["preset"] = cpu_seconds() - start
-    print(f"preset_band = {preset['band']}")
-    print(f"preset_vctl_v = {preset['vctl']:.4f}")
-    print(f"preset_k_ring_mhz_per_v = {preset['k_ring_hz_per_v'] / 1e6:.1f}")
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        sweep = pool.submit(refbuf.sweep, corner, folder / "refbuf", 4)
+        if args.band is None or args.vctl is None:
+            preset = band_bench.preset(corner, target, folder / "preset")
+        else:
+            preset = {"band": args.band, "vctl": args.vctl, "k_ring_hz_per_v": K_RING_GUESS}
+        print(f"preset_band = {preset['band']}")
+        print(f"preset_vctl_v = {preset['vctl']:.4f}")
+        print(f"preset_k_ring_mhz_per_v = {preset['k_ring_hz_per_v'] / 1e6:.1f}")
 
-    start = cpu_seconds()
-    widths = refbuf.sweep(corner, folder / "refbuf")
+        curve, shape, first = loop_ring.tune(corner, preset["band"], preset["vctl"], preset["k_ring_hz_per_v"],
+                                             target, folder / "tune")
+        print(f"tune_f_preset_ghz = {first['f'] / 1e9:.6f}")
+        print(f"tune_f_mid_ghz = {curve['f0'] / 1e9:.6f}")
+        print(f"tune_k_ring_mhz_per_v = {curve['k1'] / 1e6:.1f}")
+        print(f"tune_swing_v = {shape['swing']:.4f}")
+        widths = sweep.result()
     pw = loop_ring.choose_pw(widths, 1e12 / target)
-    cpu["refbuf"] = cpu_seconds() - start
+    cpu["preset_tune_refbuf"] = cpu_seconds() - start
     print(f"pw_code = {pw}")
     print(f"pw_width_ps = {widths[pw]['width_p_ps']:.1f}")
-
-    start = cpu_seconds()
-    curve, shape, first = loop_ring.tune(corner, preset["band"], preset["vctl"], preset["k_ring_hz_per_v"], target,
-                                         folder / "tune")
-    cpu["tune"] = cpu_seconds() - start
-    print(f"tune_f_preset_ghz = {first['f'] / 1e9:.6f}")
-    print(f"tune_f_mid_ghz = {curve['f0'] / 1e9:.6f}")
-    print(f"tune_k_ring_mhz_per_v = {curve['k1'] / 1e6:.1f}")
-    print(f"tune_swing_v = {shape['swing']:.4f}")
 
     # The first round of kicks gives the stable zero and the window that the runs pass through;
     # the filling rounds cover the whole cycle coarsely and the window finely.
@@ -94,8 +96,8 @@ def main(argv=None):
     drive = kicks.record_drive(corner, preset["band"], preset["vctl"], pw, folder / "kicks")
     cpu["kicks_drive"] = cpu_seconds() - start
     start = cpu_seconds()
-    scan = loop_kicks.scan(corner, preset["band"], preset["vctl"], pw, folder / "kicks", window_for, workers=2,
-                           drive=drive)
+    scan = loop_kicks.scan(corner, preset["band"], preset["vctl"], pw, folder / "kicks", window_for,
+                           workers=KICK_WORKERS, drive=drive)
     cpu["kicks_first"] = scan["first_cpu_s"]
     cpu["kicks_fill"] = cpu_seconds() - start - scan["first_cpu_s"]
     window = scan["window"]

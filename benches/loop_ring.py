@@ -2,6 +2,7 @@
 
 import math
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from string import Template
 
@@ -117,7 +118,9 @@ def tune(corner, band, vctl, k_ring, target, folder):
         raise spice.SimulationError(
             f"band {band} runs at {first['f'] / 1e9:.4f} GHz at vctl {vctl:.4f} V: the target needs "
             f"about {estimate:.3f} V, outside {VCTL_RANGE[0]} to {VCTL_RANGE[1]} V")
-    shapes = tune_points(corner, band, points, target, folder / "points")
+    with ThreadPoolExecutor(max_workers=len(points)) as pool:
+        shapes = list(pool.map(lambda k: tune_points(corner, band, [points[k]], target, folder / f"point{k}")[0],
+                               range(len(points))))
     curve = fit_curve(points, [shape["f"] for shape in shapes])
     return curve, shapes[len(points) // 2], first
 

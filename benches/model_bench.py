@@ -611,6 +611,7 @@ def main(argv=None):
     parser.add_argument("--corner", default=spice.corner_name())
     parser.add_argument("--folder", type=Path, default=None)
     args = parser.parse_args(argv)
+    spice.yield_to_loop()
     corner = args.corner
     folder = args.folder or Path(os.environ.get("SIGNOFF_DIR", spice.ROOT / "runs" / f"model.{corner}"))
     start = cpu_seconds()

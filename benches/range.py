@@ -198,6 +198,7 @@ def main(argv=None):
     parser.add_argument("--folder", type=Path, default=None)
     parser.add_argument("--workers", type=int, default=WORKERS)
     args = parser.parse_args(argv)
+    spice.yield_to_loop()
     folder = args.folder or Path(os.environ.get("SIGNOFF_DIR", spice.ROOT / "runs" / f"range.{args.corner}"))
     start = cpu_seconds()
 

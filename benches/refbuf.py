@@ -3,6 +3,7 @@
 import argparse
 import math
 import resource
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from benches import spice
@@ -24,16 +25,19 @@ def child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def sweep(corner, folder):
-    results = {}
-    for code in range(4):
+def sweep(corner, folder, workers=1):
+    """Figures of the four pw codes; each code's cpu_s only when they run one at a time."""
+    def one(code):
         start = child_cpu()
         log = spice.run(DECK, folder / f"code{code}", params={"pw1": code >> 1, "pw0": code & 1},
                         corner=corner, name="refbuf")
         figures = spice.measures(log)
-        figures["cpu_s"] = child_cpu() - start
-        results[code] = figures
-    return results
+        if workers == 1:
+            figures["cpu_s"] = child_cpu() - start
+        return figures
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return dict(zip(range(4), pool.map(one, range(4))))
 
 
 def usable(figures):

@@ -126,6 +126,16 @@ def netlist(deck_text=None):
     return "\n".join(parts) + "\n"
 
 
+# The loop bench's chain of runs is the longest path of a sign-off run, so the other
+# ngspice benches run at a lower priority and take the cores that the chain leaves.
+YIELDING = 10
+
+
+def yield_to_loop():
+    """Lower this process's priority, and so its ngspice runs', by YIELDING."""
+    return os.nice(YIELDING)
+
+
 def corner_name():
     return os.environ.get("SIGNOFF_CORNER", "tt")
 

@@ -20,7 +20,7 @@ proc tail {file lines} {
 if {![info exists env(FLOW_HOME)] || ![file isfile [file join $env(FLOW_HOME) Makefile]]} {
     fail "FLOW_HOME does not name the stock flow"
 }
-foreach tool {make yosys openroad klayout /usr/bin/time} {
+foreach tool {make nice yosys openroad klayout /usr/bin/time} {
     if {[auto_execok $tool] eq ""} { fail "$tool is not on PATH" }
 }
 
@@ -41,7 +41,8 @@ set env(TMPDIR) /tmp
 
 # the flow, always from synthesis
 set log [file join $work flow.log]
-set command [list /usr/bin/time -o [file join $work time.txt] -f "%e %U %S" \
+# the loop bench's chain of runs is sign-off's longest path, so the flow yields the cores to it
+set command [list nice -n 10 /usr/bin/time -o [file join $work time.txt] -f "%e %U %S" \
     make -C $work -f [file join $env(FLOW_HOME) Makefile] \
     DESIGN_CONFIG=[file join $root flow config.mk] WORK_HOME=$work NUM_CORES=$cores finish]
 if {[catch {exec {*}$command >& $log} message]} {
