@@ -459,9 +459,11 @@ a CPU projection of every bench still to come. The fixes are in the plan.
      - Locked rows reordered so the loop benches start first; refbuf replayed in
        the ring benches; 36 kicks; bisection bracket from the map; unlocked runs
        stopped at their slip; one settling run a corner; per-bench budgets.
-     - The README's CPU table and schedule from the clean-clone run, and the
-       whole run's wall time. The refbuf replay is checked at tt by
-       ``make replay-check``.
+     - The README's CPU table and schedule from the clean-clone run of commit
+       1620c80, 55.2 minutes with the slow ring benches still stopping at their
+       band search. Under CI's load every bench but the logic still misses its
+       budget at tt or fast (``ci_time`` in ``signoff/pending``). The refbuf
+       replay is checked at tt by ``make replay-check``.
    * - C6
      - serious
      - Four mutants of the logic (no count check in TRACK or in LOCK, the
@@ -550,6 +552,7 @@ a CPU projection of every bench still to come. The fixes are in the plan.
        every other check.
      - The budget is a schedule: spec check within about 70 minutes, faults on
        short rows, loop benches started first.
-     - The README's schedule of the clean-clone run (when each bench started and
-       ended) and its wall time. The one fault in ``signoff/drynx.toml`` reruns
+     - The README's schedule of the clean-clone run of commit 1620c80 (when each
+       bench started and ended) and its wall time: the spec check took 51
+       minutes and the faults 77 s after it. The one fault in ``signoff/drynx.toml`` reruns
        the ``logic`` bench, about one core-minute.

@@ -105,7 +105,7 @@ namespace eval flow_reports {
         if {[llength $fields] != 3} { error "$file: expected three times, found '[join $fields]'" }
         foreach field $fields { number $field "$file: a time" }
         lassign $fields wall user system
-        return [list wall_s $wall cpu_s [expr {$user + $system}]]
+        return [list wall_s $wall cpu_s [format %.2f [expr {$user + $system}]]]
     }
 
     # the bench's figures in print order

@@ -78,7 +78,7 @@ but the ring and dividers as transistors.
 
 ## Results
 
-Every figure here comes from the clean-clone run of `.ci/run` on commit 78db993
+Every figure here comes from the clean-clone run of `.ci/run` on commit 1620c80
 (`signoff run signoff/drynx.toml`, each bench at tt, slow and fast) unless a row names
 another run. Transistor figures are from the schematic with estimated wire loads;
 rows marked model are model estimates from block runs that the same bench made at
@@ -88,46 +88,51 @@ that corner.
 |---|---|---|---|---|
 | band for 2.4 GHz, margin to its nearer edge | 4, 9.35% | none holds it: band 0 spans 2.009 to 2.263 GHz (-5.69%) | 12, 11.21% | `band`, schematic |
 | band for 1.8 GHz, margin | 15, 9.64% | 6, 5.42% | 25, 12.69% | `band`, schematic |
-| K_ring at 2.4 GHz; fine span of the candidate bands, least | 762.9 MHz/V; 18.8% | (no band); 12.0% | 1074.0 MHz/V; 26.8% | `band`, schematic |
+| K_ring at 2.4 GHz; fine span of the candidate bands, least | 762.9 MHz/V; 18.8% | (no band); 12.0% | 1074.0 MHz/V; 26.9% | `band`, schematic |
 | ring swing at 2.4 GHz; ring power | 0.422 V; 14.22 mW | 0.443 V | 0.348 V; 13.54 mW | `band`, schematic |
 | ring cycles a div_clk cycle at band 0, vctl 0.9 V, divide by 16 and by 12 | 16 and 12 | 16 and 12 | 16 and 12 | `band`, schematic |
 | vcc ramp, enable low: worst lv device; worst npn13G2 Vce | 1.200 V; 0.607 V | 1.140 V; 0.453 V | 1.260 V; 0.711 V | `band`, schematic |
-| ring running: worst lv device (the injection lines' gates); worst npn13G2 Vce | 1.280 V; 1.278 V | 1.238 V; 1.194 V | 1.330 V; 1.231 V | `band`, schematic |
-| locking range by bisection, + and - (inside and outside runs) | +0.798% (0.710, 0.887), -1.695% (1.452, 1.937) | bench stops: no band holds 2.4 GHz | +0.587% (0.503, 0.670), -1.800% (1.600, 2.000) | `range`, schematic |
-| kicks scan: c_max, c_min; stable zero (beta); map's edges | +40.6, -113.8 deg; 81.2 deg (0.84); +0.710%, -1.937% | | +38.4, -93.7 deg; 88.6 deg (0.74); +0.670%, -1.600% | `range`, schematic and model |
-| beat extremes of one beating run, method gap | run at +0.887%: +0.671%, -1.687%, gap 16.0% | | run at -2.000%: +0.424%, -1.235%, gap 31.4% | `range`, schematic |
+| ring running: worst lv device (the injection lines' gates); worst npn13G2 Vce | 1.280 V; 1.254 V | 1.238 V; 1.195 V | 1.330 V; 1.245 V | `band`, schematic |
+| locking range: last offset shown locked, + and - (bracket) | +0.635% (0.635 to 0.817), -1.690% (1.690 to 2.173) | bench stops: no band holds 2.4 GHz | +0.586% (0.586 to 0.754), -1.400% (1.400 to 1.800) | `range`, schematic |
+| kicks scan (36 phases, refbuf replayed): c_max, c_min; stable zeros (beta); map's edges | +41.5, -113.4 deg; 81.2 deg (0.82) and 332.7 deg (0.55); +0.726%, -1.931% | | +38.3, -93.7 deg; 88.2 deg (0.50) and 333.9 deg (0.47); +0.670%, -1.600% | `range`, schematic and model |
+| beat extremes of one beating run, method gap | run at +0.817%: +0.694%, -1.727%, gap 9.17% | | run at +0.754%: +0.643%, -1.283%, gap 9.62% | `range`, schematic |
 | runts on s0 in the locked runs | 0 | | 0 | `range`, schematic |
-| rest search: rest point found, its offset from N f_ref (dly code 63) | yes, +429.4 ppm (turn at 84.05 degrees) | bench stops: no band holds 2.4 GHz | no turn within +-800 ppm | `loop`, schematic and behavioural ring |
-| settling runs (behavioural ring): early and late decisions, free-running error from the rest point, start to end | above 17 and 14, +120 to +20.7 ppm, locked; below 2 and 29, -120 to +120 ppm, not locked (no turn in its 30 cycles); second state 31 and 0, +120 to -158 ppm, not locked | | around N f_ref, as no rest was found: from +120 ppm 1 early and 30 late, to +423 ppm; from -120 ppm 1 and 30, to +182 ppm; none locked | `loop`, schematic and behavioural ring |
-| transistor run: N ring cycles and N edges on every phase; early and late; locked | yes; 2 and 8, fitting one turn, but the three before the step read late with the ring 60 ppm above the rest point; 0 | | yes; 0 and 10 with the ring 254 ppm above N f_ref; 0 | `loop`, schematic |
-| transistor run: worst output frequency error | 58.5 ppm | | 20.6 ppm (power 38.04 mW) | `loop`, schematic |
+| rest search: rest point found, its offset from N f_ref (dly code 63) | yes, +430.3 ppm (turn at 84.14 degrees) | bench stops: no band holds 2.4 GHz | no turn within +-800 ppm | `loop`, schematic and behavioural ring |
+| settling run (behavioural ring) from 120 ppm below the rest point: counted early and late decisions, free-running error from the rest point, start to end; verdict | 2 and 27, -119.9 to +126.1 ppm (vc1 ends at +182.3 ppm); locked by its judge | | 0 and 29, -120.0 to +182.6 ppm; not locked (decisions of one sign) | `loop`, schematic and behavioural ring |
+| transistor run: N ring cycles and N edges on every phase; early and late; locked | yes; 2 and 8, with 1 decision that follows the free-running error and 3 that do not; 0 | | yes; 0 and 10 with the ring 255 ppm above N f_ref; 0 | `loop`, schematic |
+| transistor run: worst output frequency error | 52.1 ppm | | 20.3 ppm (power 38.04 mW) | `loop`, schematic |
 | power, both supplies, eight buffers on (transistor run) | 36.13 mW | | | `loop`, schematic |
-| step response against the model, worst error as a share of the step | 6.6% | | 8.5% | `loop`, schematic and model |
-| lock time, cold start to LOCK (band search included) | 13.71 us (bias 1.00, band 8.43, ACQ 2.56, TRACK 1.73) | no band holds 2.4 GHz | 13.71 us | `model`, model |
+| step response against the model, worst error as a share of the step | 6.7% | | 8.6% | `loop`, schematic and model |
+| lock time, cold start to LOCK (band search included) | 13.92 us (bias 1.00, band 8.43, ACQ 2.56, TRACK 1.93) | no band holds 2.4 GHz | 13.71 us (TRACK 1.73) | `model`, model |
 | pump: I_cp up and down; tracking charge; tracking step | 30.31 and 30.62 uA; 3.85 fC; 14.0 ppm | | 27.49 and 27.84 uA; 3.49 fC; 19.9 ppm | `model`, schematic |
-| filter R1, C1, C2 (C2 with the V-to-I's load) | 7.60 kohm, 82.0 pF, 5.56 pF | | | `model`, schematic |
-| jitter of the ring's own devices, 10 kHz to 75 MHz (not the row's figure) | 1.03 ps | | 1.02 ps | `model`, model |
-| supply-induced jitter, 20 mV at 1 MHz on vdd (stretch row, unmet) | 14.9 ps | | 27.8 ps | `model`, model |
-| logic bench: failed checks, impossible calibration flagged, unknown outputs after reset | 0, 1, 0 (17 cases) | | | `logic`, Icarus on the model's plant |
+| filter R1, C1, C2 (C2 with the V-to-I's load) | 7.60 kohm, 82.0 pF, 5.56 pF | | 6.78 kohm, 73.8 pF, 5.01 pF | `model`, schematic |
+| jitter of the ring's own devices, 10 kHz to 75 MHz (not the row's figure) | 1.00 ps | | 0.99 ps | `model`, model |
+| supply-induced jitter, 20 mV at 1 MHz on vdd (stretch row, unmet) | 13.6 ps | | 25.9 ps | `model`, model |
+| logic bench: failed checks, impossible calibration flagged, unknown outputs after reset | 0, 1, 0 (20 cases) | | | `logic`, Icarus on the model's plant |
+| logic through the stock OpenROAD flow: setup and hold slack at the slow and fast Liberty corners, 5% derate; route and antenna violations; core and cell area | slow 0.584 and 0.270 ns, fast 1.439 and 0.112 ns; 0 and 0; 122022 and 57417 um2 | | | `flow`, OpenROAD |
 
-The ring's injection steers 0.6 of the switching pair's tail of s0
-(`doc/failures/ring-injection-strength.rst`). The refbuf's dly trim puts samp_clk
+The ring's injection steers 0.6 of the switching pair's tail of s0 for about 85 ps
+(`doc/failures/ring-injection-strength.rst`), and its correction curve has two stable
+zeros. The sampler's taps on s2 and s0 time the one at 81 degrees, which holds only
+about +9 to -114 degrees; the range bench's upper edge belongs to the weak zero at
+333 degrees, so the tracking loop cannot use it. The refbuf's dly trim puts samp_clk
 ahead of the pulse, and the logic's default entry, code 63, comes from the tt
-settling deck; no CMOS speed probe sets it at the other corners, so at fast the rest
-search finds no turn. At tt the sampler's slave now follows the master only after
-it has resolved, which cut the timing latch's hysteresis from 2.6 to 0.66 ps
-(`doc/failures/loop-sampler-decision-memory.rst`): the settling run from above the
-rest point locks, and the transistor run keeps N cycles and edges with decisions
-that fit one turn (`doc/failures/loop-transistor-count-bounds.rst`). The run from
-below does not reach the sampler's turn within its 30 cycles, because the rest point
-that the ramp's turn gives through the kicks' correction curve lies below the
-settling deck's own turn (the behavioural ring sits at 83.8 to 84.0 degrees 120 ppm
-above it, where the curve's slope, beta = 0.76, puts about 84.9); the same run by hand with 40 cycles turned early in its
-33rd, at 84.08 degrees. The second lock state's zero lies 251 degrees from the
-first's, not half a cycle, and the sampler's taps on s2 and s0 cannot time it. So the
-loop rows are unmet. At slow no band holds 2.4 GHz with the wire loads of the top level
-(`doc/failures/ring-slow-band-top.rst`), so the `range`, `model` and `loop` benches
-stop there at their band search.
+settling deck. No calibration sets it at the other corners, so at fast the rest
+search finds no turn. At tt the settling run is judged locked, but its vc1 ends 182
+ppm past the rest point, about 600 ppm above N f_ref, and the transistor run's
+decisions do not follow the free-running error (`signoff/pending`, rows
+lock_transistors_tt and lock_judge_convergence). At slow no band holds 2.4 GHz with
+the wire loads of the top level (`doc/failures/ring-slow-band-top.rst`), so the
+`range`, `model` and `loop` benches stop there at their band search.
+
+The model's jitter figures moved from 1.03 and 14.9 ps (clean-clone run of commit
+78db993) to 1.00 and 13.6 ps at tt with the 36-phase kicks, because they follow beta
+at the stable zero, which now comes from a split of the zero's bracket
+(`doc/failures/model-kicks-gap-at-36.rst`). `make replay-check` (run at tt on
+commit 1620c80, schematic) gave a worst difference in c(phi) of -0.156 degrees, at
+214 degrees, between the replayed and the full refbuf at eight phases, so the replay
+is in use; one kick took 29.0 s of CPU with the full deck and 19.9 s replayed, with
+the machine loaded.
 
 ## Commands
 
@@ -159,26 +164,51 @@ means that everything that failed is on the pending list.
 
 ## CPU time
 
-User time of ngspice (and of the model), as each bench prints it in `cpu_s`, in
-the clean-clone run of `.ci/run` on commit 78db993 on this project's 8-core machine,
-with every bench at every corner running side by side. A bench that stopped at its
-band search printed no time; its cost there is a few minutes.
+User time of ngspice (and of the model), as each bench prints it in `cpu_s`, in the
+clean-clone runs of `.ci/run` on this project's 8-core machine, with every bench at
+every corner running side by side: before the benches were made lean (commit
+78db993) and after (commit 1620c80). A bench that stopped at its band search printed
+no time; the table gives its wall time there. The budget is the architecture's, in
+core-minutes a corner.
+
+| bench | budget | tt, 78db993 | tt, 1620c80 | slow, 1620c80 | fast, 78db993 | fast, 1620c80 |
+|---|---|---|---|---|---|---|
+| `band` | 600 s | 1032 s | 648 s | 618 s (1049 s before) | 1328 s | 851 s |
+| `range` | 1800 s | 5256 s | 2180 s | stopped after 165 s of wall time | 6890 s | 2822 s |
+| `model` | 900 s | 1639 s | 909 s | stopped after 254 s of wall time | 2057 s | 1191 s |
+| `loop` | 2700 s | 5146 s | 3150 s | stopped after 134 s of wall time | 5392 s | 3772 s |
+| `logic` | 180 s | about 114 s of wall time | 65 s | | | |
+| `flow` | 900 s | (not built) | 928 s (1037 s of wall time) | | | |
+
+The loop bench's parts in the run of commit 1620c80, tt and fast: band preset,
+tuning and pw sweep side by side 388 and 451 s, the refbuf's recorded drive 52 and
+64 s, kicks 325 + 250 and 452 + 253 s (whole cycle, then the window), rest search 537
+and 645 s, settling run 823 and 928 s, transistor run 775 and 978 s. The range bench
+spent 1579 and 2006 s in its four ladder runs and 386 and 556 s in its kicks; the
+model bench 459 and 608 s in its kicks and 302 and 391 s in its block runs.
+
+Every bench still misses its budget at tt or fast except the logic. The same decks
+take less when the machine is quiet: the range bench at tt took 1882 s run by hand on
+commit 1e258a3 with one bisection step more on each side than it now runs. The misses are in
+`signoff/pending` (row ci_time).
+
+### Schedule of the clean-clone run of commit 1620c80
+
+The whole run took 55.2 minutes of wall time (3312 s). The spec check started 2.9
+minutes in, after the venv and the tests (the tests 128 s), and took 3059 s; the
+faults took 77 s after it. Times are minutes from the start of `.ci/run`.
 
 | bench | tt | slow | fast |
 |---|---|---|---|
-| `band` | 1032 s | 1049 s | 1328 s |
-| `range` | 5256 s | stopped at its band search | 6890 s |
-| `model` | 1639 s | stopped at its band search | 2057 s |
-| `loop` | 5146 s (kicks 1022, rest search 598, settling runs 834, 825 and 735, transistor run 676) | stopped at its band search | 5392 s (kicks 1499, rest search 664, settling runs 929 and 905, transistor run 877) |
-| `logic` | about 114 s of wall time, no corners | | |
+| `loop` | 2.9 to 45.8 | 2.9 to 5.2 (stops at its band search) | 2.9 to 53.9 |
+| `range` | 2.9 to 34.2 | 2.9 to 5.7 (stops at its band search) | 2.9 to 37.6 |
+| `model` | 2.9 to 27.2 | 2.9 to 7.2 (stops at its band search) | 5.2 to 34.3 |
+| `band` | 5.7 to 18.8 | 7.2 to 19.4 | 18.8 to 32.2 |
+| `logic` | 19.4 to 20.6 | | |
+| `flow` | 20.6 to 37.9 | | |
+| faults | 53.9 to 55.2 | | |
 
-The whole run took 90 minutes of wall time (5379 s), over the 60 minutes that the
-plan allows. Sign-off started the `band`, `range` and `model` benches first and the
-`loop` benches some 6 to 11 minutes later, whatever their order in the
-configuration, and the `loop` chain at fast (kicks, rest search, settling runs,
-transistor run, one after another) ended the run. The `band`, `range` and `model`
-decks are the same as in the clean-clone run of commit 5fb64bc, yet their user time
-is 10 to 20% higher in this one.
+The loop bench at fast, whose parts run one after another, ends the spec check.
 
 ## Layout of the repository
 
