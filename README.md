@@ -114,14 +114,14 @@ that corner.
 The ring's injection steers 0.6 of the switching pair's tail of s0 for about 85 ps
 (`doc/failures/ring-injection-strength.rst`), and its correction curve has two stable
 zeros. The sampler's taps on s2 and s0 time the one at 81 degrees, which holds only
-about +9 to -114 degrees; the range bench's upper edge belongs to the weak zero at
+about +9 to -114 degrees (the design review's kicks scan at tt, band 4, schematic); the range bench's upper edge belongs to the weak zero at
 333 degrees, so the tracking loop cannot use it. The refbuf's dly trim puts samp_clk
 ahead of the pulse, and the logic's default entry, code 63, comes from the tt
 settling deck. No calibration sets it at the other corners, so at fast the rest
 search finds no turn. At tt the settling run is judged locked, but its vc1 ends 182
 ppm past the rest point, about 600 ppm above N f_ref, and the transistor run's
-decisions do not follow the free-running error (`signoff/pending`, rows
-lock_transistors_tt and lock_judge_convergence). At slow no band holds 2.4 GHz with
+decisions do not follow the free-running error (`signoff/pending`, row
+lock_transistors_tt). At slow no band holds 2.4 GHz with
 the wire loads of the top level (`doc/failures/ring-slow-band-top.rst`), so the
 `range`, `model` and `loop` benches stop there at their band search.
 
@@ -129,7 +129,8 @@ The model's jitter figures moved from 1.03 and 14.9 ps (clean-clone run of commi
 78db993) to 1.00 and 13.6 ps at tt with the 36-phase kicks, because they follow beta
 at the stable zero, which now comes from a split of the zero's bracket
 (`doc/failures/model-kicks-gap-at-36.rst`). `make replay-check` (run at tt on
-commit 1620c80, schematic) gave a worst difference in c(phi) of -0.156 degrees, at
+commit 1e995f3, whose replay, kicks deck and blocks are those of commit 1620c80,
+schematic) gave a worst difference in c(phi) of -0.156 degrees, at
 214 degrees, between the replayed and the full refbuf at eight phases, so the replay
 is in use; one kick took 29.0 s of CPU with the full deck and 19.9 s replayed, with
 the machine loaded.
