@@ -122,7 +122,7 @@ xtd2 s2p s2n ibias_div vcc 0 ring_tap side=2.1u
 ikick s2p 0 pulse(0 300u 20p 20p 20p 100p)
 
 .option klu noopiter
-.save v(s0p) v(s0n) v(s2p) v(s2n) v(inj_p)
+.save v(s0p) v(s0n) v(s1p) v(s1n) v(s2p) v(s2n) v(s3p) v(s3n) v(inj_p)
 .tran {step} {stop} 0 {step}
 
 .control
@@ -130,8 +130,10 @@ set wr_singlescale
 set wr_vecnames
 run
 let s0 = v(s0p) - v(s0n)
+let s1 = v(s1p) - v(s1n)
 let s2 = v(s2p) - v(s2n)
-wrdata injection.dat s0 s2 v(inj_p)
+let s3 = v(s3p) - v(s3n)
+wrdata injection.dat s0 s1 s2 s3 v(inj_p)
 quit
 .endc
 .end

@@ -16,6 +16,7 @@ DECK = Path(__file__).with_name("injection.sp")
 F_REF = 150e6
 N = 16
 TARGET = N * F_REF
+MODES = {"2g4": 16, "1g8": 12}
 # 50 time points a ring cycle
 STEP = 1 / (50 * TARGET)
 EDGE = 100e-12
@@ -26,6 +27,7 @@ SPACING = 10
 SETTLE = 3
 FIT = 6
 GOLDEN = (5**0.5 - 1) / 2
+STAGES = 4
 # kicks closer than this are averaged into one point: two shifts a few hundredths of a
 # degree apart would otherwise make a slope that no pulse sees
 MERGE = 1.0 / 360
@@ -33,6 +35,9 @@ MERGE = 1.0 / 360
 # of another, and the third round makes up what the spare ones do not
 SPARE = 4
 PW_CODES = (0, 1, 2, 3)
+# pulse width as a share of the ring period, and how far from it a code may lie
+WIDTH = 0.5
+PW_WINDOW = 0.1
 # The pw probe pulses once a code at reference spacing from FIRST, each code set half a
 # reference cycle before its edge, with the ring free-running before the first. The first
 # pulse after the idle lead-in is as wide as the next to 0.01 ps, so every pulse is read.
@@ -61,13 +66,23 @@ def reference_source(edges, vdd, high=HIGH):
     return f"vref refsrc 0 pwl({text})\n"
 
 
-def deck_text(pulsed, drive_lines=None, outputs=(), watch=None):
+def parts(setup):
+    """(corner, band, vctl, pw, pulsed, base, n) of a setup, which may end after pulsed."""
+    corner, band, vctl, pw, pulsed, *rest = setup
+    base, n = (list(rest) + [None, None])[:2]
+    return corner, band, vctl, pw, pulsed, base, N if n is None else n
+
+
+def deck_text(pulsed, drive_lines=None, outputs=(), watch=None, base=None):
     """The injection deck, with the refbuf group replaced by drive_lines when given, `outputs`
     (ngspice vectors) saved and written after its own, and watch, (netlist lines, vector,
-    files), added with a stop when that vector passes 0.5."""
+    files), added with a stop when that vector passes 0.5. base (m) overrides the side of
+    the refbuf's fixed pw load, for design scans."""
     text = DECK.read_text()
     if pulsed is not None:
         text = text.replace(" ring\n", f" ring pulsed={int(pulsed)}\n", 1)
+    if base is not None:
+        text = refbuf_base(text, base)
     if drive_lines is not None:
         text, count = REFBUF_GROUP.subn(lambda _: drive_lines, text)
         if count != 1:
@@ -85,6 +100,13 @@ def deck_text(pulsed, drive_lines=None, outputs=(), watch=None):
             raise spice.SimulationError(f"{DECK.name} has {count} run lines, expected one")
         text = SAVE_LINE.sub(lambda match: f"{match.group(0)} {vector}", text, count=1)
         text = text.replace("\n.option klu", "\n" + lines + "\n.option klu", 1)
+    return text
+
+
+def refbuf_base(text, base):
+    text, count = re.subn(r" vdd 0 refbuf\n", f" vdd 0 refbuf base={base:.4g}\n", text)
+    if count != 1:
+        raise spice.SimulationError(f"{DECK.name} has {count} refbuf instances, expected one")
     return text
 
 
@@ -131,8 +153,9 @@ def simulate(setup, folder, edges, stop, injection=1, drive=None, high=HIGH, wat
 
 
 def run_deck(setup, folder, stop, injection, source=None, drive_lines=None, outputs=(), files=None, watch=None,
-             step=STEP):
-    corner, band, vctl, pw, pulsed = setup
+             step=None):
+    corner, band, vctl, pw, pulsed, base, n = parts(setup)
+    step = 1 / (50 * n * F_REF) if step is None else step
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = spice.corners()[corner]["vdd"]
@@ -143,14 +166,16 @@ def run_deck(setup, folder, stop, injection, source=None, drive_lines=None, outp
     (folder / "pw.spice").write_text(pw_source(pw, vdd))
     params = {"band": band, "vctl": f"{vctl:.6g}", "stop": f"{stop:.6g}", "step": f"{step:.4g}",
               "injection": injection}
-    spice.run(deck_text(pulsed, drive_lines, outputs, watch), folder, params=params, corner=corner, name="injection")
+    spice.run(deck_text(pulsed, drive_lines, outputs, watch, base), folder, params=params, corner=corner, name="injection")
     return spice.read_table(folder / "injection.dat")
 
 
 def matching(drive, setup):
-    corner, _, _, pw, pulsed = setup
+    corner, _, _, pw, pulsed, base, _ = parts(setup)
     if not isinstance(drive, dict) or "record" not in drive:
         raise ValueError("a drive is the dict that record_drive returns")
+    if drive.get("base") != base:
+        raise ValueError(f"the drive was recorded with the pw base load {drive.get('base')}, not {base}")
     if (drive["corner"], drive["pw"], drive["pulsed"]) != (corner, pw, pulsed):
         raise ValueError(f"the drive was recorded at {drive['corner']}, pw {drive['pw']}, pulsed {drive['pulsed']}, "
                          f"not at {corner}, pw {pw}, pulsed {pulsed}")
@@ -163,9 +188,11 @@ TEST_CURRENT = 20e-6
 RECORDED = ("v(inj_n)", "i(vout_p)", "i(vout_n)")
 
 
-def recording_lines(test_current):
+def recording_lines(test_current, base=None):
     """The refbuf group with an ammeter in each output and a test current into each line."""
     group = REFBUF_GROUP.search(DECK.read_text()).group(0)
+    if base is not None:
+        group = refbuf_base(group, base)
     group, count = re.subn(r" inj_p inj_n samp_clk ", " out_p out_n samp_clk ", group)
     if count != 1:
         raise spice.SimulationError(f"{DECK.name}'s refbuf instance does not end in inj_p inj_n samp_clk")
@@ -175,19 +202,19 @@ def recording_lines(test_current):
     return group.replace("* end of refbuf\n", extra + "* end of refbuf\n")
 
 
-def record_drive(corner, band, vctl, pw, folder, pulsed=None):
+def record_drive(corner, band, vctl, pw, folder, pulsed=None, base=None, n=N):
     """The refbuf's output at this corner and pw code, loaded by the ring, for simulate(drive=...).
 
     Two runs with one reference edge each, the second with a test current into both lines,
     in folder/drive and folder/drive_test."""
     folder = Path(folder)
-    setup = (corner, band, vctl, pw, pulsed)
+    setup = (corner, band, vctl, pw, pulsed, base, n)
     vdd = spice.corners()[corner]["vdd"]
     source = reference_source([FIRST], vdd)
     stop = FIRST + 2 * EDGE + HIGH + replay.AFTER + 0.1e-9
 
     def one(name, current):
-        return run_deck(setup, folder / name, stop, 1, source=source, drive_lines=recording_lines(current),
+        return run_deck(setup, folder / name, stop, 1, source=source, drive_lines=recording_lines(current, base),
                         outputs=RECORDED)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -196,7 +223,7 @@ def record_drive(corner, band, vctl, pw, folder, pulsed=None):
     leading, trailing = pulse_edges(plain, vdd)
     if leading.size != 1 or trailing.size != 1:
         raise spice.SimulationError(f"the drive's run shows {leading.size} pulses on inj_p, one expected")
-    return {"corner": corner, "band": band, "vctl": vctl, "pw": pw, "pulsed": pulsed,
+    return {"corner": corner, "band": band, "vctl": vctl, "pw": pw, "pulsed": pulsed, "base": base,
             "record": replay.record(plain, test, FIRST, FIRST + EDGE + HIGH, vdd),
             "delay_s": float(leading[0] - FIRST), "width_s": float(trailing[0] - leading[0])}
 
@@ -234,19 +261,21 @@ def probe_reading(table, vdd, edges, codes=PW_CODES):
     return widths, 1 / ring_period(table["time"], table["s2"], start[0])
 
 
-def choose_pw(corner, band, vctl, folder, pulsed=None, period=1 / TARGET):
-    """(code, widths, free-running Hz): the pw code whose pulse lies inside T/8 to T/4, nearest the middle.
+def choose_pw(corner, band, vctl, folder, pulsed=None, period=None, base=None, n=N):
+    """(code, widths, free-running Hz): the pw code whose pulse lies nearest WIDTH of the ring
+    period, within PW_WINDOW of it. period defaults to that of n f_ref.
 
     One probe run steps through the codes, in folder/pw."""
+    period = 1 / (n * F_REF) if period is None else period
     edges, steps = probe_plan()
-    table = simulate((corner, band, vctl, steps, pulsed), Path(folder) / "pw", edges, edges[-1] + PROBE_TAIL)
+    table = simulate((corner, band, vctl, steps, pulsed, base, n), Path(folder) / "pw", edges, edges[-1] + PROBE_TAIL)
     widths, free = probe_reading(table, spice.corners()[corner]["vdd"], edges)
-    low, high = period / 8, period / 4
+    low, high = (WIDTH - PW_WINDOW) * period, (WIDTH + PW_WINDOW) * period
     inside = [code for code, width in widths.items() if low <= width <= high]
     if not inside:
         listed = ", ".join(f"{code}: {width * 1e12:.1f} ps" for code, width in widths.items())
         raise spice.SimulationError(f"no pw code gives a pulse from {low * 1e12:.1f} to {high * 1e12:.1f} ps ({listed})")
-    code = min(inside, key=lambda c: abs(widths[c] - 3 * period / 16))
+    code = min(inside, key=lambda c: abs(widths[c] - WIDTH * period))
     return code, widths, free
 
 
@@ -276,9 +305,10 @@ def runt_counts(t, s0, leading, trailing, period):
 def run_kicks(setup, folder, edges, drive=None):
     """One transient with a pulse from each reference edge: per-pulse phase, shift and runts."""
     vdd = spice.corners()[setup[0]]["vdd"]
+    n = parts(setup)[6]
     # the last pulse's centre comes under 1 ns after its edge, and its fit ends SETTLE + FIT
     # crossings after it
-    stop = edges[-1] + 1e-9 + (SETTLE + FIT + 1) / TARGET
+    stop = edges[-1] + 1e-9 + (SETTLE + FIT + 1) / (n * F_REF)
     table = simulate(setup, folder, edges, stop, drive=drive)
     t = table["time"]
     s0, s2 = table["s0"], table["s2"]
@@ -299,7 +329,22 @@ def run_kicks(setup, folder, edges, drive=None):
         "width": float(np.mean(trailing - leading)),
         "runts": runt_counts(t, s0, leading, trailing, period),
         "free_rise": measure.crossings(t[free], s2[free]),
+        "taps": stage_crossings(t, [table.get(f"s{k}") for k in range(STAGES)], centres),
     }
+
+
+def stage_crossings(t, stages, centres):
+    """Rising and falling crossing of each stage nearest each pulse centre, in s from the centre:
+    an array (pulses, stages, 2), rise first."""
+    found = np.full((len(centres), len(stages), 2), np.nan)
+    for k, v in enumerate(stages):
+        if v is None:
+            raise spice.SimulationError(f"the kicks run has no s{k}")
+        for j, edge in enumerate(("rise", "fall")):
+            times = measure.crossings(t, v, 0.0, edge)
+            nearest = np.abs(times[None, :] - np.asarray(centres)[:, None]).argmin(axis=1)
+            found[:, k, j] = times[nearest] - centres
+    return found
 
 
 def first_schedule(workers, kicks, period):
@@ -372,7 +417,8 @@ def joined(runs):
     return (*merged_kicks((phase_s2 + lead) % 1.0, shift, runts), lead)
 
 
-def scan(corner, band, vctl, pw, folder, phases=72, workers=4, pulsed=None, drive=None, zero_bracket=None):
+def scan(corner, band, vctl, pw, folder, phases=72, workers=4, pulsed=None, drive=None, zero_bracket=None,
+         base=None, n=N):
     """c(phi) at `phases` or more pulse phases after merging, in rounds of up to `workers` parallel transients.
 
     The first round spreads half the pulses by golden-ratio spacing. Its phases also carry
@@ -387,9 +433,9 @@ def scan(corner, band, vctl, pw, folder, phases=72, workers=4, pulsed=None, driv
     share their pulses among the workers. phase is s0's at the pulse centre, in cycles after its
     last rising crossing; shift is in cycles, > 0 an advance."""
     folder = Path(folder)
-    setup = (corner, band, vctl, pw, pulsed)
+    setup = (corner, band, vctl, pw, pulsed, base, n)
     per_round = math.ceil(phases / 2 / workers)
-    period = 1 / TARGET
+    period = 1 / (n * F_REF)
 
     def round_of(plans, name):
         with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -424,8 +470,12 @@ def scan(corner, band, vctl, pw, folder, phases=72, workers=4, pulsed=None, driv
         phase, shift, runts, lead = joined(runs)
         rounds += 1
 
-    found = figures(phase, shift)
-    found.update(phase=phase, shift=shift, runts=runts, ring_period_s=period,
+    single = {"phase": np.concatenate([run["phase_s2"] for run in runs]) + lead,
+              "shift": np.concatenate([run["shift"] for run in runs]),
+              "taps": np.concatenate([run["taps"] for run in runs])}
+    single["phase"] %= 1.0
+    found = figures(phase, shift, n=n, runts=runts, single=single, period=period)
+    found.update(phase=phase, shift=shift, runts=runts, ring_period_s=period, single=single,
                  kicks=sum(run["shift"].size for run in runs), rounds=rounds,
                  pulse_width_s=float(np.mean([run["width"] for run in runs])), s0_lead_cycles=lead,
                  pulse_delay_s=float(np.median([run["delay"] for run in runs])))
@@ -469,23 +519,99 @@ def merged_kicks(phase, shift, runts, within=MERGE):
     return merged_phase[order], merged_shift[order], merged_runts[order]
 
 
-def figures(phase, shift, n=N):
-    """c_max, c_min, the stable zeros with beta, the largest gap and the map's locking range."""
-    from model.correction import Correction
-    from model.cycle_map import locking_range
+def figures(phase, shift, n=N, runts=None, single=None, period=None, timing_tap=None):
+    """c_max, c_min, the zeros with beta, the number of stable ones, the largest gap, the timed
+    branch and the map's locking range on it, and with single kicks the tap gains.
 
-    zero = measure.stable_zero(phase, shift)
+    The zeros come from the curve folded into one cycle, as the model joins it, and the
+    timed one is the stable zero with beta nearest 1. runts are the merged kicks' own;
+    single is the unmerged kicks as scan gives them, with period the ring's."""
+    from model.correction import Correction, wrap
+    from model.cycle_map import locking_range, timed_zero
+
+    phase, shift = np.asarray(phase, dtype=float), np.asarray(shift, dtype=float)
     gaps = np.diff(np.append(phase, phase[0] + 1))
     curve = Correction(phase, shift, kind="linear", max_gap=max(0.125, gaps.max() * 1.001))
-    try:
-        minus, plus = locking_range(curve, n)
-    except ValueError:
-        minus = plus = None
-    return {"c_max": zero["c_max"], "c_min": zero["c_min"], "zeros": zero["zeros"], "beta": zero["beta"],
-            "largest_gap": float(gaps.max()), "plus": plus, "minus": minus}
+    zeros, beta = curve.zeros()
+    stable = (beta > 0) & (beta < 2)
+    found = {"c_max": float(shift.max()), "c_min": float(shift.min()), "zeros": zeros, "beta": beta,
+             "stable_zeros": int(stable.sum()), "largest_gap": float(gaps.max()),
+             "plus": None, "minus": None, "branch": None, "taps": None}
+    if not stable.any():
+        return found
+
+    branch = curve.branch(timed_zero(curve))
+    if runts is not None:
+        on = wrap(phase - branch["start"]) <= branch["span"]
+        branch["runts"] = int(np.sum(np.asarray(runts)[on]))
+    found["branch"] = branch
+    found["minus"], found["plus"] = locking_range(curve, n, zero=branch["zero"])
+    if single is not None:
+        found["timing_tap"] = TIMING_TAP if timing_tap is None else timing_tap
+        try:
+            found["taps"] = tap_gains(single["phase"], single["taps"], branch["zero"], period)
+        except ValueError as exc:
+            found["taps_error"] = str(exc)
+    return found
 
 
-def report(found, prefix="kicks"):
+# the kicks that give the tap gains lie this close to the timed zero, one on each side
+TAP_REACH = 20 / 360
+# the sampler's timing latch sits on s3, its polarity latch on s1
+TIMING_TAP = 3
+TAP_GAIN_MIN = 0.8
+
+
+def tap_gains(phase, crossings, zero, period, reach=TAP_REACH):
+    """Each stage crossing's shift per unit of phase error before the pulse, from the kicks
+    nearest the zero on either side.
+
+    crossings is (kicks, stages, 2) as stage_crossings gives it. Of each stage's rising and
+    falling crossing, the one that lies nearer the pulse centre at the zero is taken. A
+    crossing that the pulse has not reached moves with the error, gain 1; one that carries
+    the pulse's correction has 1 - beta. Returns per stage its gain, the crossing's time
+    from the pulse centre at the zero, and its edge."""
+    from model.correction import wrap
+
+    phase = np.asarray(phase, dtype=float)
+    crossings = np.asarray(crossings, dtype=float)
+    if phase.ndim != 1 or crossings.ndim != 3 or crossings.shape[0] != phase.size or crossings.shape[2] != 2:
+        raise ValueError(f"{phase.size} kick phases for crossings of shape {crossings.shape}")
+    if not (np.all(np.isfinite(phase)) and np.all(np.isfinite(crossings))):
+        raise ValueError("the kicks' phases or stage crossings are not all numbers")
+    if not period or not period > 0:
+        raise ValueError(f"the ring period must be positive, got {period!r}")
+    error = wrap(phase - zero + 0.5) - 0.5
+    below, above = np.flatnonzero((error < 0) & (error > -reach)), np.flatnonzero((error > 0) & (error < reach))
+    if below.size == 0 or above.size == 0:
+        raise ValueError(f"no kick within {reach * 360:.0f} degrees on both sides of the zero at {zero * 360:.1f} degrees")
+    a, b = below[np.argmax(error[below])], above[np.argmin(error[above])]
+    apart = error[b] - error[a]
+    gains = []
+    for k in range(crossings.shape[1]):
+        options = []
+        for edge, name in enumerate(("rise", "fall")):
+            early, late = crossings[a, k, edge], crossings[b, k, edge]
+            # the nearest crossing of one edge can jump by a period between the two kicks
+            if abs(late - early) > period / 4:
+                continue
+            at_zero = early + (late - early) * -error[a] / apart
+            options.append((abs(at_zero), {"gain": float(-(late - early) / (apart * period)),
+                                           "time_s": float(at_zero), "edge": name}))
+        if not options:
+            raise ValueError(f"s{k}'s crossings move by more than a quarter period between the kicks "
+                             f"at {phase[a] * 360:.1f} and {phase[b] * 360:.1f} degrees")
+        gains.append(min(options, key=lambda option: option[0])[1])
+    return gains
+
+
+class KicksFailure(spice.SimulationError):
+    """The kicks were read, and their figures fail a rule of the curve or the sampler's taps."""
+
+
+def report(found, prefix="kicks", check=True):
+    """Print the scan and its figures; with check, then fail on a second stable zero, on no
+    stable zero or on a timing tap below TAP_GAIN_MIN."""
     print("  phase deg  shift deg  runts")
     for p, s, r in zip(found["phase"], found["shift"], found["runts"]):
         print(f"  {p * 360:9.1f}  {s * 360:9.2f}  {r:5d}")
@@ -501,11 +627,44 @@ def report(found, prefix="kicks"):
         print(f"{prefix}_zero_{k}_deg = {phi * 360:.1f}")
         print(f"{prefix}_beta_{k} = {beta:.3f}")
     print(f"{prefix}_runts = {int(np.sum(found['runts']))}")
+    print(f"{prefix}_stable_zeros = {found['stable_zeros']}")
+    branch = found["branch"]
+    if branch is not None:
+        print(f"{prefix}_branch_zero_deg = {branch['zero'] * 360:.1f}")
+        print(f"{prefix}_branch_start_deg = {branch['start'] * 360:.1f}")
+        print(f"{prefix}_branch_end_deg = {branch['end'] * 360:.1f}")
+        print(f"{prefix}_branch_c_max_deg = {branch['c_max'] * 360:.2f}")
+        print(f"{prefix}_branch_c_min_deg = {branch['c_min'] * 360:.2f}")
+        print(f"{prefix}_branch_beta_min = {branch['beta_min']:.3f}")
+        print(f"{prefix}_branch_beta_max = {branch['beta_max']:.3f}")
+        print(f"{prefix}_branch_runts = {branch.get('runts', 0)}")
     if found["plus"] is None:
         print(f"{prefix}: the map finds no stable fixed point at delta = 0")
     else:
         print(f"{prefix}_map_plus_pct = {100 * found['plus']:.3f}")
         print(f"{prefix}_map_minus_pct = {100 * found['minus']:.3f}")
+    taps = found.get("taps")
+    for k, tap in enumerate(taps or []):
+        print(f"{prefix}_tap_gain_s{k} = {tap['gain']:.3f}")
+        print(f"{prefix}_tap_time_s{k}_ps = {tap['time_s'] * 1e12:.1f}")
+        print(f"{prefix}_tap_edge_s{k} = {tap['edge']}")
+
+    if not check:
+        return
+    problems = []
+    if found["stable_zeros"] != 1:
+        beta = ", ".join(f"{360 * phi:.1f} degrees (beta {b:.3f})" for phi, b in zip(found["zeros"], found["beta"])
+                         if 0 < b < 2)
+        problems.append(f"c(phi) has {found['stable_zeros']} stable zeros, one is needed: {beta or 'none'}")
+    if found.get("taps_error"):
+        problems.append(f"the tap gains cannot be read: {found['taps_error']}")
+    if taps:
+        timing = found["timing_tap"]
+        if taps[timing]["gain"] < TAP_GAIN_MIN:
+            problems.append(f"the timing tap s{timing} has a gain of {taps[timing]['gain']:.3f}, "
+                            f"below {TAP_GAIN_MIN}")
+    if problems:
+        raise KicksFailure("; ".join(problems))
 
 
 def main(argv=None):
@@ -515,31 +674,37 @@ def main(argv=None):
     parser.add_argument("--vctl", type=float, default=None)
     parser.add_argument("--pw", type=int, default=None, help="pw code; chosen from the probe runs when left out")
     parser.add_argument("--pulsed", type=int, default=None, help="pulsed tail units of s0, for design scans")
+    parser.add_argument("--base", type=float, default=None, help="side (m) of the refbuf's fixed pw load, for design scans")
+    parser.add_argument("--mode", choices=sorted(MODES), default="2g4")
     parser.add_argument("--phases", type=int, default=72)
     parser.add_argument("--workers", type=int, default=4)
     parser.add_argument("--folder", type=Path, default=None)
     parser.add_argument("--replay", action="store_true", help="replay the refbuf's recorded output in the scan")
     args = parser.parse_args(argv)
-    folder = args.folder or spice.ROOT / "runs" / f"kicks.{args.corner}"
+    n = MODES[args.mode]
+    folder = args.folder or spice.ROOT / "runs" / f"kicks_{args.mode}.{args.corner}"
     start = cpu_seconds()
 
     band, vctl = args.band, args.vctl
     if band is None or vctl is None:
         from benches import band as bands
-        preset = bands.preset(args.corner, TARGET, folder / "band")
+        preset = bands.preset(args.corner, n * F_REF, folder / "band")
         band, vctl = preset["band"], preset["vctl"]
     print(f"kicks.band = {band}")
     print(f"kicks.vctl_v = {vctl:.4f}")
     pw = args.pw
     if pw is None:
-        pw, widths, _ = choose_pw(args.corner, band, vctl, folder, args.pulsed)
+        pw, widths, _ = choose_pw(args.corner, band, vctl, folder, args.pulsed, base=args.base, n=n)
         for code, width in widths.items():
             print(f"kicks.pw{code}_width_ps = {width * 1e12:.1f}")
     print(f"kicks.pw = {pw}")
-    drive = record_drive(args.corner, band, vctl, pw, folder, args.pulsed) if args.replay else None
-    found = scan(args.corner, band, vctl, pw, folder, args.phases, args.workers, args.pulsed, drive=drive)
-    report(found)
-    print(f"kicks.cpu_s = {cpu_seconds() - start:.1f}")
+    drive = record_drive(args.corner, band, vctl, pw, folder, args.pulsed, args.base, n) if args.replay else None
+    found = scan(args.corner, band, vctl, pw, folder, args.phases, args.workers, args.pulsed, drive=drive,
+                 base=args.base, n=n)
+    try:
+        report(found)
+    finally:
+        print(f"kicks.cpu_s = {cpu_seconds() - start:.1f}")
     return 0
 
 

@@ -1,5 +1,5 @@
 * refbuf: reference squarer, logic clocks and injection pulse generator
-.subckt refbuf ref inj_en pw1 pw0 dly6 dly5 dly4 dly3 dly2 dly1 dly0 ref_clk clk75 inj_p inj_n samp_clk vdd gnd
+.subckt refbuf ref inj_en pw1 pw0 dly6 dly5 dly4 dly3 dly2 dly1 dly0 ref_clk clk75 inj_p inj_n samp_clk vdd gnd base=5u
 
 * input squarer
 Xsquare_n ref_n ref gnd gnd sg13_lv_nmos w=1.5u l=0.13u ng=1 $ small pin load on the 50 ohm line
@@ -50,6 +50,7 @@ Xdelay4_n trail_src delay3 gnd gnd sg13_lv_nmos w=1.5u l=0.13u ng=1 $ drives the
 Xdelay4_p trail_src delay3 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ p/n 2
 
 * pulse width loads
+Xload_base delay1 gnd cap_cmim w=base l=base $ always on: sets code 0's width
 Xload0 delay1 bottom0 cap_cmim w=2.2u l=2.2u $ 7.3 fF: about 20 ps a step
 Xswitch0 bottom0 pw0 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 $ low on-resistance next to the load
 Xload1 delay1 bottom1 cap_cmim w=3.25u l=3.25u $ 15.8 fF: two width steps

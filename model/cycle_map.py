@@ -14,8 +14,6 @@ import numpy as np
 
 from model.correction import Correction, wrap
 
-SCAN_POINTS = 2000
-EDGE_TOLERANCE = 1e-12
 HOLD_CYCLES = 16
 MAX_CYCLES = 200000
 
@@ -97,17 +95,24 @@ def run(phi0, delta, correction, n, cycles):
     return phi
 
 
-def fixed_points(delta, correction, n):
-    """(phi, beta) of every fixed point where c falls through the required correction."""
+def fixed_points(delta, correction, n, zero=None):
+    """(phi, beta) of every fixed point where c falls through the required correction, or
+    with zero only those on the branch through the stable zero nearest it."""
     level = required_correction(delta, n)
-    return _curve(correction).solutions(level)
+    phi, beta = _curve(correction).solutions(level)
+    if zero is None:
+        return phi, beta
+    found = correction.branch(_number(zero, "zero"))
+    on = wrap(phi - found["start"]) <= found["span"]
+    return phi[on], beta[on]
 
 
-def fixed_point(delta, correction, n):
+def fixed_point(delta, correction, n, zero=None):
     """(phi_star, beta) of the stable fixed point, or None when there is none.
 
-    Of several stable points the one with beta nearest 1 is taken, the fastest to settle."""
-    phi, beta = fixed_points(delta, correction, n)
+    Of several stable points the one with beta nearest 1 is taken, the fastest to settle;
+    with zero, only the branch through the stable zero nearest it is searched."""
+    phi, beta = fixed_points(delta, correction, n, zero)
     stable = (beta > 0) & (beta < 2)
     if not stable.any():
         return None
@@ -116,43 +121,27 @@ def fixed_point(delta, correction, n):
     return float(phi[best]), float(beta[best])
 
 
-def _stable_at(level, correction):
-    _, beta = correction.solutions(level)
-    return bool(np.any((beta > 0) & (beta < 2)))
+def timed_zero(correction):
+    """The stable zero (0 < beta < 2) with beta nearest 1, as fixed_point takes it at delta = 0."""
+    phi, beta = _curve(correction).zeros()
+    stable = (beta > 0) & (beta < 2)
+    if not stable.any():
+        raise ValueError(f"no stable fixed point at delta = 0 (beta at the zeros: {np.round(beta, 3).tolist()})")
+    return float(phi[stable][np.argmin(np.abs(1 - beta[stable]))])
 
 
-def _edge(correction, extreme):
-    """Last correction level from 0 towards extreme with a stable fixed point at every level."""
-    levels = np.linspace(0.0, extreme, SCAN_POINTS + 1)
-    inside = 0.0
-    for level in levels[1:]:
-        if not _stable_at(level, correction):
-            outside = level
-            break
-        inside = level
-    else:
-        return extreme
-    while abs(outside - inside) > EDGE_TOLERANCE:
-        middle = (inside + outside) / 2
-        if _stable_at(middle, correction):
-            inside = middle
-        else:
-            outside = middle
-    return inside
-
-
-def locking_range(correction, n):
+def locking_range(correction, n, zero=None):
     """(delta_minus, delta_plus), both positive fractions, of the range around delta = 0.
 
-    Each edge is the last delta, going out from 0, with a stable fixed point: c_max or
-    c_min, or earlier where beta reaches 2 (period doubling) or 0 on every branch."""
+    The range is that of the branch through the stable zero nearest `zero` (by default the
+    one with beta nearest 1): the monotonic falling stretch of c through it, which ends at
+    its own extremes, or earlier where beta reaches 2 (period doubling) or where the folded
+    curve wraps. A level that only another branch reaches is another lock state, not a
+    wider range."""
     correction, n = _curve(correction), _ratio(n)
-    if not _stable_at(0.0, correction):
-        _, beta = correction.zeros()
-        raise ValueError(f"no stable fixed point at delta = 0 (beta at the zeros: {np.round(beta, 3).tolist()})")
-    plus = _edge(correction, correction.c_max)
-    minus = _edge(correction, correction.c_min)
-    return -offset_for(minus, n), offset_for(plus, n)
+    zero = timed_zero(correction) if zero is None else _number(zero, "zero")
+    found = correction.branch(zero)
+    return -offset_for(found["c_min"], n), offset_for(found["c_max"], n)
 
 
 def _error(phi, phi_star):

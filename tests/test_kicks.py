@@ -114,6 +114,19 @@ def curve(phase):
     return -0.05 * np.sin(2 * np.pi * (phase - 0.3))
 
 
+def ring_taps(phase, shift, reached=(0, 1, 2), period=1 / kicks.TARGET):
+    """Stage crossings nearest each pulse centre, in s, for pulses at s0 phase `phase`: stage k
+    rises k / 8 of a cycle after s0, and the stages in `reached` carry the pulse's shift."""
+    from model.correction import fold
+
+    taps = np.empty((np.size(phase), 4, 2))
+    for k in range(4):
+        moved = shift if k in reached else 0.0
+        for edge in (0, 1):
+            taps[:, k, edge] = -fold(phase - k / 8 - edge / 2 + moved) * period
+    return taps
+
+
 class Ring:
     """A free-running ring of period T whose s2 rises at 0, advanced by curve(phase) at each pulse.
 
@@ -150,7 +163,7 @@ class Ring:
         rise = np.arange(0.0, edges[0], self.period)
         result = {"phase_s2": phase, "shift": curve(phase), "period": self.period, "lead": 0.25,
                   "delay": self.delay, "width": 80e-12, "runts": np.zeros(len(edges), dtype=int),
-                  "free_rise": rise[rise >= kicks.LEAD_IN]}
+                  "free_rise": rise[rise >= kicks.LEAD_IN], "taps": ring_taps(phase + 0.25, curve(phase))}
         self.results.setdefault(name, []).append(result)
         return result
 
@@ -247,3 +260,150 @@ def test_scan_splits_the_bracket_of_its_stable_zero(monkeypatch, tmp_path):
     assert ring.runs.count("zero") >= 1 and found["rounds"] >= 3
     assert bracket(found["phase"], found["zeros"][0]) <= 3 / 360
     assert found["zeros"] == pytest.approx([0.55], abs=1e-3)
+
+
+# tap gains
+
+def test_tap_gains_of_crossings_before_and_after_the_pulse():
+    period = 1 / kicks.TARGET
+    beta = 0.6
+    zero = 0.1
+    phase = np.array([0.05, 0.08, 0.13, 0.3])
+    shift = -beta * (phase - zero)
+    gains = kicks.tap_gains(phase, ring_taps(phase, shift, reached=(0, 1)), zero, period)
+    # the kicks at 0.08 and 0.13 are read; s2 and s3 cross before the pulse reaches them
+    assert [tap["gain"] for tap in gains] == pytest.approx([1 - beta, 1 - beta, 1.0, 1.0], abs=1e-9)
+    # s0 rises 0.1 cycle before the centre, s3 falls 0.225 cycle before it
+    assert gains[0]["edge"] == "rise" and gains[0]["time_s"] == pytest.approx(-0.1 * period, abs=1e-15)
+    assert gains[3]["edge"] == "fall" and gains[3]["time_s"] == pytest.approx(-0.225 * period, abs=1e-15)
+    # the kicks may come in any order
+    order = np.array([3, 1, 0, 2])
+    again = kicks.tap_gains(phase[order], ring_taps(phase, shift, reached=(0, 1))[order], zero, period)
+    assert [tap["gain"] for tap in again] == pytest.approx([tap["gain"] for tap in gains], abs=1e-12)
+
+
+def test_tap_gain_of_a_crossing_that_carries_twice_the_correction():
+    period = 1 / kicks.TARGET
+    phase = np.array([0.28, 0.31])
+    taps = ring_taps(phase, -0.5 * (phase - 0.3), reached=(0,))
+    gains = kicks.tap_gains(phase, taps, 0.3, period)
+    assert gains[0]["gain"] == pytest.approx(0.5) and gains[1]["gain"] == pytest.approx(1.0)
+    taps = ring_taps(phase, -1.0 * (phase - 0.3), reached=(0,))
+    assert kicks.tap_gains(phase, taps, 0.3, period)[0]["gain"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_tap_gains_need_a_kick_on_each_side_and_whole_input():
+    period = 1 / kicks.TARGET
+    phase = np.array([0.2, 0.25, 0.28])
+    taps = ring_taps(phase, 0.0 * phase)
+    with pytest.raises(ValueError, match="both sides"):
+        kicks.tap_gains(phase, taps, 0.3, period)
+    broken = ring_taps(np.array([0.28, 0.31]), np.zeros(2))
+    broken[1, 2, 0] = np.nan
+    with pytest.raises(ValueError):
+        kicks.tap_gains(np.array([0.28, 0.31]), broken, 0.3, period)
+    with pytest.raises(ValueError):
+        kicks.tap_gains(np.array([0.28, 0.31]), broken[:, :, :1], 0.3, period)
+    with pytest.raises(ValueError):
+        kicks.tap_gains(np.array([0.28, 0.31]), ring_taps(np.array([0.28, 0.31]), np.zeros(2)), 0.3, None)
+
+
+# figures of the timed branch
+
+def reset_kicks(scale, zero, points=36):
+    from model.correction import fold
+
+    phase = np.arange(points) / points + 0.004
+    return phase, scale * fold(zero - phase)
+
+
+def test_figures_of_a_reset_curve():
+    phase, shift = reset_kicks(1.0, 0.1)
+    # the scan measures a retard of up to 0.6 cycles where the fold gives an advance
+    measured = np.where(shift > 0.4, shift - 1, shift)
+    runts = np.zeros(phase.size, dtype=int)
+    runts[20] = 2
+    found = kicks.figures(phase, measured, runts=runts)
+    assert found["stable_zeros"] == 1
+    branch = found["branch"]
+    assert branch["zero"] == pytest.approx(0.1, abs=1e-9)
+    assert branch["start"] == pytest.approx(0.6, abs=1e-9) and branch["end"] == pytest.approx(0.6, abs=1e-9)
+    assert (branch["c_max"], branch["c_min"]) == pytest.approx((0.5, -0.5))
+    assert branch["beta_min"] == pytest.approx(1.0) and branch["beta_max"] == pytest.approx(1.0)
+    assert branch["runts"] == 2
+    assert found["plus"] == pytest.approx(0.5 / 15.5) and found["minus"] == pytest.approx(0.5 / 16.5)
+
+
+def test_figures_of_two_states_take_the_timed_branch():
+    knots = [0.05, 0.2, 0.35, 0.55, 0.7, 0.85, 1.05]
+    values = [0.135, 0.0, -0.135, 0.06, 0.0, -0.06, 0.135]
+    phase = np.arange(80) / 80
+    shift = np.interp(np.where(phase < 0.05, phase + 1, phase), knots, values)
+    runts = np.zeros(80, dtype=int)
+    runts[[10, 60]] = 1
+    found = kicks.figures(phase, shift, runts=runts)
+    assert found["stable_zeros"] == 2
+    branch = found["branch"]
+    assert branch["zero"] == pytest.approx(0.2, abs=1e-9)
+    assert (branch["start"], branch["end"]) == pytest.approx((0.05, 0.35), abs=1e-9)
+    assert (branch["c_max"], branch["c_min"]) == pytest.approx((0.135, -0.135))
+    assert branch["runts"] == 1
+    assert found["plus"] == pytest.approx(0.135 / (16 - 0.135))
+
+
+def report_of(phase, shift, taps=None):
+    found = kicks.figures(phase, shift, runts=np.zeros(phase.size, dtype=int))
+    found.update(phase=phase, shift=shift, runts=np.zeros(phase.size, dtype=int), kicks=phase.size, rounds=2,
+                 ring_period_s=1 / kicks.TARGET, pulse_width_s=208e-12, timing_tap=3, taps=taps)
+    return found
+
+
+def test_report_prints_the_branch_and_passes_one_state(capsys):
+    kicks.report(report_of(*reset_kicks(0.9, 0.1)))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    for key in ("stable_zeros", "branch_start_deg", "branch_end_deg", "branch_c_max_deg", "branch_c_min_deg",
+                "branch_beta_min", "branch_beta_max", "branch_runts", "map_plus_pct", "map_minus_pct", "c_max_deg"):
+        assert f"kicks_{key}" in printed
+    assert printed["kicks_stable_zeros"] == "1"
+    assert float(printed["kicks_branch_beta_min"]) == pytest.approx(0.9, abs=1e-3)
+
+
+def test_report_fails_on_a_second_state_after_printing(capsys):
+    knots = [0.05, 0.2, 0.35, 0.55, 0.7, 0.85, 1.05]
+    values = [0.135, 0.0, -0.135, 0.06, 0.0, -0.06, 0.135]
+    phase = np.arange(80) / 80
+    shift = np.interp(np.where(phase < 0.05, phase + 1, phase), knots, values)
+    with pytest.raises(spice.SimulationError, match="2 stable zeros"):
+        kicks.report(report_of(phase, shift))
+    out = capsys.readouterr().out
+    assert "kicks_stable_zeros = 2" in out and "kicks_branch_c_max_deg = 48.60" in out
+
+
+@pytest.mark.parametrize("gains, fails", [((0.3, 0.3, 0.3, 0.79), True), ((0.3, 0.3, 0.3, 0.81), False),
+                                          ((0.9, 0.9, 0.9, 0.5), True)])
+def test_report_fails_on_a_weak_timing_tap(capsys, gains, fails):
+    taps = [{"gain": gain, "time_s": 0.0, "edge": "rise"} for gain in gains]
+    found = report_of(*reset_kicks(0.9, 0.1), taps=taps)
+    if fails:
+        with pytest.raises(spice.SimulationError, match="timing tap s3"):
+            kicks.report(found)
+    else:
+        kicks.report(found)
+    assert f"kicks_tap_gain_s3 = {gains[3]:.3f}" in capsys.readouterr().out
+
+
+def test_report_fails_when_the_taps_cannot_be_read():
+    found = report_of(*reset_kicks(0.9, 0.1))
+    found["taps_error"] = "no kick within 20 degrees on both sides"
+    with pytest.raises(spice.SimulationError, match="cannot be read"):
+        kicks.report(found)
+
+
+def test_scan_gives_the_tap_gains(monkeypatch, tmp_path):
+    ring = Ring()
+    monkeypatch.setattr(kicks, "run_kicks", ring)
+    found = kicks.scan("tt", 4, 0.6, 1, tmp_path, phases=36, workers=4)
+    beta = 2 * np.pi * 0.05
+    assert found["branch"]["zero"] == pytest.approx(0.55, abs=4e-3)
+    # the chord between the kicks on either side bends a little off the slope at the zero
+    assert [tap["gain"] for tap in found["taps"]] == pytest.approx([1 - beta] * 3 + [1.0], abs=0.02)

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from model.correction import Correction, wrap
+from model.correction import Correction, fold, wrap
 
 SCAN = np.arange(72) / 72
 
@@ -138,7 +138,7 @@ def garbled():
         "lengths differ": (phase, shift[:-1]),
         "too few": (phase[::12], shift[::12]),
         "half a cycle": (phase[:36], shift[:36]),
-        "folded shift": (phase, shift + 0.45),
+        "a whole cycle": (phase, shift + 0.95),
         "missing phase": (None, shift),
         "missing shift": (phase, None),
         "text": (phase, ["a"] * phase.size),
@@ -167,3 +167,106 @@ def test_scan_in_run_order():
 def test_unknown_kind_fails():
     with pytest.raises(ValueError):
         Correction(*sine_scan(0.1, 0.3), kind="quadratic")
+
+
+# curves that reset the phase
+
+def reset_scan(scale, zero, points=36, offset=0.004):
+    """c(phi) = scale * wrap(zero - phi) into (-0.5, 0.5]: a pulse that sets the phase to zero,
+    with beta = scale everywhere, wrapping half a cycle from zero."""
+    phase = np.arange(points) / points + offset
+    return phase, scale * fold(zero - phase)
+
+
+def test_fold_into_one_cycle():
+    assert fold(np.array([0.3, -0.3, 0.5, -0.5, 0.6, -0.67, 0.99])) == pytest.approx(
+        [0.3, -0.3, 0.5, 0.5, -0.4, 0.33, -0.01])
+
+
+@pytest.mark.parametrize("kind", ["linear", "cubic"])
+def test_reset_curve_has_one_zero_and_a_whole_cycle_branch(kind):
+    curve = Correction(*reset_scan(1.0, 0.2), kind=kind)
+    zeros, beta = curve.zeros()
+    # the wrap at 0.7 is a jump from -0.5 to +0.5, not a zero
+    assert zeros == pytest.approx([0.2], abs=1e-9)
+    assert beta == pytest.approx([1.0], rel=1e-6)
+    assert curve(np.array([0.1, 0.45, 0.69, 0.71])) == pytest.approx([0.1, -0.25, -0.49, 0.49], abs=1e-6)
+    branch = curve.branch(0.2)
+    assert branch["start"] == pytest.approx(0.7, abs=1e-9) and branch["end"] == pytest.approx(0.7, abs=1e-9)
+    assert branch["span"] == pytest.approx(1.0)
+    assert (branch["c_max"], branch["c_min"]) == pytest.approx((0.5, -0.5))
+    assert branch["beta_min"] == pytest.approx(1.0, rel=1e-6) and branch["beta_max"] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_measured_retard_beyond_half_a_cycle_is_folded():
+    # a retard of 0.67 cycles leaves the ring where an advance of 0.33 would
+    phase, shift = reset_scan(1.0, 0.1)
+    unfolded = np.where(shift > 0.25, shift - 1, shift)
+    assert unfolded.min() < -0.6
+    curve = Correction(phase, unfolded, kind="linear")
+    assert curve(phase) == pytest.approx(fold(unfolded))
+    assert curve.zeros()[0] == pytest.approx([0.1], abs=1e-9)
+
+
+@pytest.mark.parametrize("scale", [0.8, 1.3])
+def test_scaled_reset_branch_ends_at_the_wrap_or_the_jump(scale):
+    # scale 0.8: c runs from +0.4 to -0.4 and jumps back by 0.8, which the fold reads as a
+    # fall of 0.2 over one interval, steeper than beta 2, so the branch ends there. scale 1.3:
+    # c reaches +-0.5 and wraps, 0.5 / 1.3 cycles either side of the zero.
+    curve = Correction(*reset_scan(scale, 0.3, points=72), kind="linear")
+    zeros, beta = curve.zeros()
+    stable = (beta > 0) & (beta < 2)
+    assert zeros[stable] == pytest.approx([0.3], abs=1e-9)
+    branch = curve.branch(0.3)
+    assert branch["beta_min"] == pytest.approx(scale, rel=1e-6)
+    assert branch["beta_max"] == pytest.approx(scale, rel=1e-6)
+    if scale < 1:
+        # the jump lies between the kicks at 57 / 72 + 0.004 and 58 / 72 + 0.004
+        before, after = 57 / 72 + 0.004, 58 / 72 + 0.004
+        assert (branch["start"], branch["end"]) == pytest.approx((after, before), abs=1e-9)
+        assert branch["c_max"] == pytest.approx(scale * (0.3 - after + 1), abs=1e-9)
+        assert branch["c_min"] == pytest.approx(scale * (0.3 - before), abs=1e-9)
+    else:
+        assert branch["start"] == pytest.approx(0.3 - 0.5 / scale + 1, abs=1e-9)
+        assert branch["end"] == pytest.approx(0.3 + 0.5 / scale, abs=1e-9)
+        assert (branch["c_max"], branch["c_min"]) == pytest.approx((0.5, -0.5))
+
+
+def two_state_scan():
+    """Linear curve with a strong zero at 0.2 (beta 0.9) and a weak one at 0.7 (beta 0.4)."""
+    knots = [0.05, 0.2, 0.35, 0.55, 0.7, 0.85, 1.05]
+    values = [0.135, 0.0, -0.135, 0.06, 0.0, -0.06, 0.135]
+    phase = np.arange(80) / 80
+    unwrapped = np.where(phase < 0.05, phase + 1, phase)
+    return phase, np.interp(unwrapped, knots, values)
+
+
+def test_two_stable_zeros_give_two_branches():
+    curve = Correction(*two_state_scan(), kind="linear")
+    zeros, beta = curve.zeros()
+    assert zeros == pytest.approx([0.2, 0.7], abs=1e-9)
+    assert beta == pytest.approx([0.9, 0.4], rel=1e-6)
+    strong, weak = curve.branch(0.21), curve.branch(0.69)
+    assert (strong["start"], strong["end"]) == pytest.approx((0.05, 0.35), abs=1e-9)
+    assert (strong["c_max"], strong["c_min"]) == pytest.approx((0.135, -0.135))
+    assert (weak["start"], weak["end"]) == pytest.approx((0.55, 0.85), abs=1e-9)
+    assert (weak["c_max"], weak["c_min"]) == pytest.approx((0.06, -0.06))
+    assert weak["beta_max"] == pytest.approx(0.4)
+
+
+def test_branch_stops_where_beta_reaches_two():
+    # beta 1 from c = 0.1 down to -0.1, then 2.5 to c_min = -0.2
+    knots = [0.2, 0.4, 0.44, 1.2]
+    values = [0.1, -0.1, -0.2, 0.1]
+    phase = np.arange(100) / 100
+    unwrapped = np.where(phase < 0.2, phase + 1, phase)
+    branch = Correction(phase, np.interp(unwrapped, knots, values), kind="linear").branch(0.3)
+    assert (branch["start"], branch["end"]) == pytest.approx((0.2, 0.4), abs=1e-9)
+    assert (branch["c_max"], branch["c_min"]) == pytest.approx((0.1, -0.1))
+    assert branch["beta_max"] == pytest.approx(1.0)
+
+
+def test_branch_of_a_curve_without_a_stable_zero_fails():
+    curve = Correction.sine(0.4)
+    with pytest.raises(ValueError, match="no stable zero"):
+        curve.branch(0.0)

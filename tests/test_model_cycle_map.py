@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from model import cycle_map
-from model.correction import Correction
+from model.correction import Correction, fold
 
 N = 16
 F_REF = 150e6
@@ -122,6 +122,47 @@ def test_range_stops_at_the_flip():
     minus, plus = cycle_map.locking_range(curve, N)
     assert plus == pytest.approx(0.06 / (N - 0.06), rel=1e-6)
     assert minus == pytest.approx(0.1 / (N + 0.1), rel=1e-6)
+
+
+def reset_curve(scale, zero, points=36):
+    phase = np.arange(points) / points + 0.004
+    return Correction(phase, scale * fold(zero - phase), kind="linear")
+
+
+@pytest.mark.parametrize("n", [16, 12])
+def test_range_of_a_reset_curve(n):
+    # the branch runs the whole cycle, to +-0.5 at the wrap
+    minus, plus = cycle_map.locking_range(reset_curve(1.0, 0.2), n)
+    assert plus == pytest.approx(0.5 / (n - 0.5), rel=1e-9)
+    assert minus == pytest.approx(0.5 / (n + 0.5), rel=1e-9)
+
+
+def test_map_of_a_reset_curve_lands_on_the_zero_in_one_cycle():
+    curve = reset_curve(1.0, 0.2)
+    for start in (0.3, 0.65, 0.75, 0.05):
+        phi = cycle_map.wrap(cycle_map.run(start, 0.0, curve, N, 3))
+        assert phi[1:] == pytest.approx([0.2] * 3, abs=1e-9)
+
+
+def test_range_of_two_states_is_the_timed_branch_only():
+    # strong zero at 0.2 (beta 0.9, c from +0.135 to -0.135), weak one at 0.7 (beta 0.4, +-0.06)
+    knots = [0.05, 0.2, 0.35, 0.55, 0.7, 0.85, 1.05]
+    values = [0.135, 0.0, -0.135, 0.06, 0.0, -0.06, 0.135]
+    phase = np.arange(80) / 80
+    curve = Correction(phase, np.interp(np.where(phase < 0.05, phase + 1, phase), knots, values), kind="linear")
+    minus, plus = cycle_map.locking_range(curve, N)
+    assert (minus, plus) == pytest.approx((0.135 / (N + 0.135), 0.135 / (N - 0.135)), rel=1e-9)
+    minus, plus = cycle_map.locking_range(curve, N, zero=0.7)
+    assert (minus, plus) == pytest.approx((0.06 / (N + 0.06), 0.06 / (N - 0.06)), rel=1e-9)
+    assert cycle_map.timed_zero(curve) == pytest.approx(0.2)
+    # a level of 0.1 is held on the timed branch alone, a level of 0.05 on both
+    delta = cycle_map.offset_for(0.05, N)
+    assert cycle_map.fixed_points(delta, curve, N)[0].size == 2
+    on, _ = cycle_map.fixed_points(delta, curve, N, zero=0.2)
+    assert on == pytest.approx([0.2 - 0.05 / 0.9], abs=1e-9)
+    weak, _ = cycle_map.fixed_point(delta, curve, N, zero=0.7)
+    assert weak == pytest.approx(0.7 - 0.05 / 0.4, abs=1e-9)
+    assert cycle_map.fixed_point(cycle_map.offset_for(0.1, N), curve, N, zero=0.7) is None
 
 
 def test_beyond_the_flip_the_map_hops():
