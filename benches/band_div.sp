@@ -77,8 +77,8 @@ XRn gn gnd gnd rhigh w=0.5u l=24u
 .ends bench_buffer_input
 
 * sampler input stages
-xts0 s0p s0n ibias_smp vcc 0 ring_tap side=3.3u
-xts2 s2p s2n ibias_smp vcc 0 ring_tap side=3.3u
+xts1 s1p s1n ibias_smp vcc 0 ring_tap side=3.3u
+xts3 s3p s3n ibias_smp vcc 0 ring_tap side=3.3u
 
 * feedback divider as in the chip, div_clk into a flip-flop clock pin (the pfd's)
 vsel sel34 0 {sel34*vdd}

@@ -45,8 +45,8 @@ def hbts():
         devices.append((f"xr.{stage}.xqsw_n", outp, inn, f"xr.{stage}.esw"))
         devices.append((f"xr.{stage}.xqcc_p", outn, outp, f"xr.{stage}.ecc"))
         devices.append((f"xr.{stage}.xqcc_n", outp, outn, f"xr.{stage}.ecc"))
-    for tap, (inp, inn) in {"xd0": ("s0p", "s0n"), "xd1a": ("s1p", "s1n"), "xd1b": ("s1p", "s1n"),
-                            "xd3a": ("s3p", "s3n"), "xd3b": ("s3p", "s3n")}.items():
+    for tap, (inp, inn) in {"xd0a": ("s0p", "s0n"), "xd0b": ("s0p", "s0n"), "xd1": ("s1p", "s1n"),
+                            "xd2": ("s2p", "s2n"), "xd3": ("s3p", "s3n")}.items():
         devices.append((f"xr.{tap}.xqp", "vcc", inp, f"xr.{tap}.ep"))
         devices.append((f"xr.{tap}.xqn", "vcc", inn, f"xr.{tap}.en"))
     return devices

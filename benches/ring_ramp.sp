@@ -57,8 +57,8 @@ Cph6 ph6 0 50f
 Cph7 ph7 0 50f
 
 * sampler and divider tap stand-ins
-XTs0 s0p s0n ibias_smp vcc 0 bench_tap
-XTs2 s2p s2n ibias_smp vcc 0 bench_tap
+XTs1 s1p s1n ibias_smp vcc 0 bench_tap
+XTs3 s3p s3n ibias_smp vcc 0 bench_tap
 XTd2 s2p s2n ibias_div vcc 0 bench_tap
 
 .subckt bench_tap inp inn bias vcc gnd

@@ -22,7 +22,7 @@ XMnormal a normal t gnd sg13_lv_nmos w=switch l=0.13u ng=fingers $ minimum lengt
 XMsteer dump steer t gnd sg13_lv_nmos w=switch l=0.13u ng=fingers $ as XMnormal
 XMbalance balance gnd t gnd sg13_lv_nmos w=switch l=0.13u ng=fingers $ as XMnormal, always off
 XMkeep a on k gnd sg13_lv_nmos w=keep l=0.13u ng=fingers $ always on: same drop as XMnormal at its current
-XMcasc e casc a gnd sg13_hv_nmos w=cascode l=0.45u ng=4 $ wide: keeps the tail above 0.3 V
+XMcasc e casc a gnd sg13_hv_nmos w=cascode l=0.45u ng=4 $ wide: its Vgs matches the bias replica's
 * With the bias off no unit conducts and leakage alone sets k and a, which reached
 * 1.94 V at fast. The bleed then draws about 1 uA through the cascode, which holds
 * node a one threshold below casc, near 1 V at fast.
@@ -34,7 +34,7 @@ XRbleed k gnd gnd rhigh w=0.5u l=309u $ 1 Mohm: at most 0.6 uA while running
 XMkept k fixed gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=kept_units $ bias unit copies: fixed share
 XMtune k tune gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=tune_units $ unit copies: share set by vctl
 XMkeep a on k gnd sg13_lv_nmos w=keep l=0.13u ng=1 $ always on: the same drop as the switching tail's
-XMcasc e casc a gnd sg13_hv_nmos w=cascode l=0.45u ng=2 $ wide: keeps the tail above 0.3 V
+XMcasc e casc a gnd sg13_hv_nmos w=cascode l=0.45u ng=2 $ as in ring_tail
 XRbleed k gnd gnd rhigh w=0.5u l=309u $ as in ring_tail
 .ends ring_latch_tail
 
@@ -61,23 +61,23 @@ XRn4 bn3 bleed gnd rppd w=0.5u l=48u $ as XRp1
 .ends ring_bit
 
 * one stage
-.subckt ring_stage inp inn outp outn normal steer on ibias sw_bias cc_bias casc band4 band3 band2 band1 band0 vcc gnd pulsed=15
+.subckt ring_stage inp inn outp outn normal steer on ibias sw_bias cc_bias casc band4 band3 band2 band1 band0 vcc gnd pulsed=19
 
 * loads and pairs
-XRp vcc outp gnd rppd w=2u l=3.27u $ 460 ohm: 0.42 V swing at about 0.9 mA switched
-XRn vcc outn gnd rppd w=2u l=3.27u $ as XRp
+XRp vcc outp gnd rppd w=2u l=2.6u $ 368 ohm: 0.43 V swing at tt with 31 units
+XRn vcc outn gnd rppd w=2u l=2.6u $ as XRp
 XQsw_p outn inp esw gnd ring_quad
 XQsw_n outp inn esw gnd ring_quad
 XQcc_p outn outp ecc gnd ring_quad
 XQcc_n outp outn ecc gnd ring_quad
 
-* tails, 25 bias units: 18 fixed, 7 split by vctl
-* The pulse steers `pulsed` of the switching pair's 16 fixed units (15 of 25, 0.6 of
+* tails, 31 bias units: 22 fixed, 9 split by vctl
+* The pulse steers `pulsed` of the switching pair's 20 fixed units (19 of 31, 0.6 of
 * the stage current). Only a share above half makes s0 cross during a pulse on its
 * low half-cycle, which is where the advance comes from. Switches keep 0.44 um a unit.
-XTsw normal steer on ibias sw_bias casc esw dump balance gnd ring_tail pulsed_units={pulsed} kept_units={16-pulsed} tune_units=7
-+ switch={0.44e-6*pulsed} keep={0.44e-6*(23-pulsed)} cascode=60u fingers=2 $ 50 uA a pulsed unit, up to 1.15 mA in all
-XTcc on ibias cc_bias casc ecc gnd ring_latch_tail kept_units=2 tune_units=7 keep=3u cascode=18u $ carries up to 0.35 mA
+XTsw normal steer on ibias sw_bias casc esw dump balance gnd ring_tail pulsed_units={pulsed} kept_units={20-pulsed} tune_units=9
++ switch={0.44e-6*pulsed} keep={0.44e-6*(29-pulsed)} cascode=60u fingers=2 $ 50 uA a pulsed unit, up to 1.45 mA in all
+XTcc on ibias cc_bias casc ecc gnd ring_latch_tail kept_units=2 tune_units=9 keep=3u cascode=18u $ carries up to 0.55 mA
 
 * dump cascode into outn and its idle twin on outp
 * The bleeds hold the idle cascode sources near 0.9 V. Left floating, they charge to
@@ -129,12 +129,17 @@ XMda cc_bias cc_bias gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=2 $ two units: takes 
 XMdb sw_bias sw_bias gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=2 $ as XMda
 XRv1 vdd vref gnd rppd w=0.5u l=40u $ 21 kohm: vref = vdd / 2
 XRv2 vref gnd gnd rppd w=0.5u l=40u $ as XRv1
-XRc1 vcc casc gnd rhigh w=0.5u l=25u $ 68 kohm: casc = 0.66 vcc, 1.65 V
-XRc2 casc gnd gnd rhigh w=0.5u l=48.5u $ 132 kohm
+
+* cascode bias
+* A replica at the cascodes' current density sits on one bias unit through an rppd,
+* so the cascode sources stay near 0.6 V whatever vcc does.
+XMpc casc pg vcc vcc sg13_hv_pmos w=20u l=1u ng=2 $ copy of XMpd: one bias unit
+XMrc casc casc cs gnd sg13_hv_nmos w=3u l=0.45u ng=1 $ 17 uA/um, as the switching tail's cascode
+XRcs cs gnd gnd rppd w=1u l=46u $ 12 kohm: 0.6 V at 50 uA
 XCc casc gnd cap_cmim w=20u l=20u $ 0.6 pF: holds casc through the pulses
 .ends ring_vtoi
 
-.subckt ring inj_p inj_n band4 band3 band2 band1 band0 vctl ibias_ring s0p s1p s2p s3p s0n s1n s2n s3n vcc vdd gnd pulsed=15
+.subckt ring inj_p inj_n band4 band3 band2 band1 band0 vctl ibias_ring s0p s1p s2p s3p s0n s1n s2n s3n vcc vdd gnd pulsed=19
 XV vctl ibias_ring sw_bias cc_bias casc vcc vdd gnd ring_vtoi
 
 * band lines
@@ -153,10 +158,11 @@ XS1 s0p s0n s1p s1n vdd gnd vdd ibias_ring sw_bias cc_bias casc band4 band3 band
 XS2 s1p s1n s2p s2n vdd gnd vdd ibias_ring sw_bias cc_bias casc band4 band3 band2 band1 band0 vcc gnd ring_stage pulsed={pulsed}
 XS3 s2p s2n s3p s3n vdd gnd vdd ibias_ring sw_bias cc_bias casc band4 band3 band2 band1 band0 vcc gnd ring_stage pulsed={pulsed}
 
-* dummy tap loads: two taps on every stage with the sampler on s0 and s2 and the divider on s2
-XD0 s0p s0n ibias_ring vcc gnd ring_tap side=2.1u $ divider copy
-XD1a s1p s1n ibias_ring vcc gnd ring_tap side=3.3u $ sampler copy
-XD1b s1p s1n ibias_ring vcc gnd ring_tap side=2.1u $ divider copy
-XD3a s3p s3n ibias_ring vcc gnd ring_tap side=3.3u $ sampler copy
-XD3b s3p s3n ibias_ring vcc gnd ring_tap side=2.1u $ divider copy
+* dummy tap loads: a sampler and a divider load on every stage, with the sampler's
+* timing latch on s3, its polarity latch on s1 and the divider on s2
+XD0a s0p s0n ibias_ring vcc gnd ring_tap side=3.3u $ sampler copy
+XD0b s0p s0n ibias_ring vcc gnd ring_tap side=2.1u $ divider copy
+XD1 s1p s1n ibias_ring vcc gnd ring_tap side=2.1u $ divider copy
+XD2 s2p s2n ibias_ring vcc gnd ring_tap side=3.3u $ sampler copy
+XD3 s3p s3n ibias_ring vcc gnd ring_tap side=2.1u $ divider copy
 .ends ring
