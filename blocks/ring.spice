@@ -15,9 +15,9 @@ XQ4 c b e gnd npn13G2 Nx=1 $ as XQ1
 * never conducts. It copies the steer switch's load on the tail and on the idle
 * cascode of the other output.
 .subckt ring_tail normal steer on fixed tune casc e dump balance gnd pulsed_units=15 kept_units=1 tune_units=7 switch=6.6u keep=3.5u cascode=60u fingers=2
-XMpulsed t fixed gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=pulsed_units $ bias unit copies: the share that the pulse steers
-XMkept k fixed gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=kept_units $ bias unit copies: never steered
-XMtune k tune gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=tune_units $ unit copies: share set by vctl
+XMpulsed t fixed gnd gnd sg13_hv_nmos w=20u l=1u ng=1 m=pulsed_units $ copies of the V-to-I's wide unit: the share that the pulse steers
+XMkept k fixed gnd gnd sg13_hv_nmos w=20u l=1u ng=1 m=kept_units $ wide unit copies: never steered
+XMtune k tune gnd gnd sg13_hv_nmos w=20u l=1u ng=1 m=tune_units $ wide unit copies: share set by vctl
 XMnormal a normal t gnd sg13_lv_nmos w=switch l=0.13u ng=fingers $ minimum length: fast, small gate load
 XMsteer dump steer t gnd sg13_lv_nmos w=switch l=0.13u ng=fingers $ as XMnormal
 XMbalance balance gnd t gnd sg13_lv_nmos w=switch l=0.13u ng=fingers $ as XMnormal, always off
@@ -31,8 +31,8 @@ XRbleed k gnd gnd rhigh w=0.5u l=309u $ 1 Mohm: at most 0.6 uA while running
 
 * latch tail, never pulsed
 .subckt ring_latch_tail on fixed tune casc e gnd kept_units=2 tune_units=7 keep=3u cascode=18u
-XMkept k fixed gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=kept_units $ bias unit copies: fixed share
-XMtune k tune gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=tune_units $ unit copies: share set by vctl
+XMkept k fixed gnd gnd sg13_hv_nmos w=20u l=1u ng=1 m=kept_units $ wide unit copies: fixed share
+XMtune k tune gnd gnd sg13_hv_nmos w=20u l=1u ng=1 m=tune_units $ wide unit copies: share set by vctl
 XMkeep a on k gnd sg13_lv_nmos w=keep l=0.13u ng=1 $ always on: the same drop as the switching tail's
 XMcasc e casc a gnd sg13_hv_nmos w=cascode l=0.45u ng=2 $ as in ring_tail
 XRbleed k gnd gnd rhigh w=0.5u l=309u $ as in ring_tail
@@ -64,20 +64,20 @@ XRn4 bn3 bleed gnd rppd w=0.5u l=48u $ as XRp1
 .subckt ring_stage inp inn outp outn normal steer on ibias sw_bias cc_bias casc band4 band3 band2 band1 band0 vcc gnd pulsed=19
 
 * loads and pairs
-XRp vcc outp gnd rppd w=2u l=2.6u $ 368 ohm: 0.43 V swing at tt with 31 units
-XRn vcc outn gnd rppd w=2u l=2.6u $ as XRp
+XRp vcc outp gnd rppd w=2u l=2.47u $ 350 ohm: 0.43 V swing with 31 units
+XRn vcc outn gnd rppd w=2u l=2.47u $ as XRp
 XQsw_p outn inp esw gnd ring_quad
 XQsw_n outp inn esw gnd ring_quad
 XQcc_p outn outp ecc gnd ring_quad
 XQcc_n outp outn ecc gnd ring_quad
 
-* tails, 31 bias units: 22 fixed, 9 split by vctl
-* The pulse steers `pulsed` of the switching pair's 20 fixed units (19 of 31, 0.6 of
+* tails, 31 units: 22 fixed, 9 split by vctl
+* The pulse steers `pulsed` of the switching pair's 21 fixed units (19 of 31, 0.6 of
 * the stage current). Only a share above half makes s0 cross during a pulse on its
 * low half-cycle, which is where the advance comes from. Switches keep 0.44 um a unit.
-XTsw normal steer on ibias sw_bias casc esw dump balance gnd ring_tail pulsed_units={pulsed} kept_units={20-pulsed} tune_units=9
-+ switch={0.44e-6*pulsed} keep={0.44e-6*(29-pulsed)} cascode=60u fingers=2 $ 50 uA a pulsed unit, up to 1.45 mA in all
-XTcc on ibias cc_bias casc ecc gnd ring_latch_tail kept_units=2 tune_units=9 keep=3u cascode=18u $ carries up to 0.55 mA
+XTsw normal steer on ibias sw_bias casc esw dump balance gnd ring_tail pulsed_units={pulsed} kept_units={21-pulsed} tune_units=9
++ switch={0.44e-6*pulsed} keep={0.44e-6*(30-pulsed)} cascode=60u fingers=2 $ 50 uA a pulsed unit, up to 1.35 mA in all
+XTcc on ibias cc_bias casc ecc gnd ring_latch_tail kept_units=1 tune_units=9 keep=3u cascode=18u $ carries up to 0.5 mA
 
 * dump cascode into outn and its idle twin on outp
 * The bleeds hold the idle cascode sources near 0.9 V. Left floating, they charge to
@@ -92,11 +92,11 @@ XRbalance balance gnd gnd rhigh w=0.5u l=74u $ as XRdump
 XRbleed_top on bleed gnd rhigh w=0.5u l=76u $ 246 kohm: 4.6 uA from vdd
 XRbleed_bottom bleed gnd gnd rhigh w=0.5u l=5u $ 16.5 kohm: bleed at vdd / 16, clear of the plates' 48 mV dip at slow
 XCbleed bleed gnd cap_cmim w=10u l=10u $ 150 fF: holds bleed against the plates' ripple
-XB4 outp outn band4 bleed gnd ring_bit side=6.69u switch=4u wire=2f $ 67 fF
-XB3 outp outn band3 bleed gnd ring_bit side=4.82u switch=2u wire=1.5f $ 35 fF
-XB2 outp outn band2 bleed gnd ring_bit side=3.5u switch=1u wire=1f $ 18 fF
-XB1 outp outn band1 bleed gnd ring_bit side=2.59u switch=0.5u wire=0.7f $ 10 fF
-XB0 outp outn band0 bleed gnd ring_bit side=1.96u switch=0.25u wire=0.5f $ 5.8 fF
+XB4 outp outn band4 bleed gnd ring_bit side=8.46u switch=4u wire=2f $ 67 fF
+XB3 outp outn band3 bleed gnd ring_bit side=6.10u switch=2u wire=1.5f $ 35 fF
+XB2 outp outn band2 bleed gnd ring_bit side=4.43u switch=1u wire=1f $ 18 fF
+XB1 outp outn band1 bleed gnd ring_bit side=3.28u switch=0.5u wire=0.7f $ 10 fF
+XB0 outp outn band0 bleed gnd ring_bit side=2.48u switch=0.25u wire=0.5f $ 5.8 fF
 Cwp outp gnd 10f $ estimated wire
 Cwn outn gnd 10f $ estimated wire
 .ends ring_stage
@@ -105,11 +105,11 @@ Cwn outn gnd 10f $ estimated wire
 * The emitter capacitor stands for what the real tap's follower drives. Its side was
 * fitted at tt, band 4, on the tuning deck's frequency against the real sampler and
 * divider: 3.3 um for a sampler input, 2.1 um for a divider input.
-.subckt ring_tap inp inn bias vcc gnd side=3.3u
+.subckt ring_tap inp inn bias vcc gnd side=3.3u units=2
 XQp vcc inp ep gnd npn13G2 Nx=1 $ as the sampler's and divider's inputs
 XQn vcc inn en gnd npn13G2 Nx=1 $ as XQp
-XMp ep bias gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=2 $ two bias units, as the real followers
-XMn en bias gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=2 $ as XMp
+XMp ep bias gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=units $ two bias units, as the real followers
+XMn en bias gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=units $ as XMp
 XCp ep gnd cap_cmim w=side l=side $ the latch or divider input behind the follower
 XCn en gnd cap_cmim w=side l=side $ as XCp
 .ends ring_tap
@@ -117,7 +117,7 @@ XCn en gnd cap_cmim w=side l=side $ as XCp
 * fine control
 * A rising vctl moves the pmos pair's current from cc_bias to sw_bias. Each stage
 * copies both currents 3.5 times, so the sum in a stage stays constant.
-.subckt ring_vtoi vctl ibias sw_bias cc_bias casc vcc vdd gnd
+.subckt ring_vtoi vctl ibias unit sw_bias cc_bias casc vcc vdd gnd
 XMref pg ibias gnd gnd sg13_hv_nmos w=5u l=1u ng=1 $ one bias unit, 50 uA
 XMpd pg pg vcc vcc sg13_hv_pmos w=20u l=1u ng=2 $ long: low flicker
 XMpt tail pg vcc vcc sg13_hv_pmos w=40u l=1u ng=4 $ twice XMpd: 100 uA pair tail
@@ -125,8 +125,24 @@ XMa cc_bias vctl sa vcc sg13_hv_pmos w=20u l=1u ng=2 $ long: low flicker
 XMb sw_bias vref sb vcc sg13_hv_pmos w=20u l=1u ng=2 $ as XMa
 XRa sa tail gnd rppd w=0.5u l=6u $ 3.2 kohm: linear over vctl 0.3 to 0.9 V
 XRb sb tail gnd rppd w=0.5u l=6u $ as XRa
-XMda cc_bias cc_bias gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=2 $ two units: takes up to 100 uA
-XMdb sw_bias sw_bias gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=2 $ as XMda
+XMda cc_bias cc_bias gnd gnd sg13_hv_nmos w=20u l=1u ng=1 m=2 $ two wide units: takes up to 100 uA
+XMdb sw_bias sw_bias gnd gnd sg13_hv_nmos w=20u l=1u ng=1 m=2 $ as XMda
+
+* fixed unit line
+* Half of the unit is the bias cell's PTAT current and half is two Vbe less one Vgs
+* over an rppd, which falls with temperature and rises at the fast corner. The sum
+* keeps the swing near 0.43 V at every corner, where the PTAT unit alone gave 0.35 V
+* at fast. The tails' units are four times the bias cell's, so they saturate within
+* the 0.3 V that the lv switches above them leave at slow.
+XMpp unit pg vcc vcc sg13_hv_pmos w=8u l=1u ng=1 $ 0.4 of XMpd: 20 uA PTAT
+XMps stack pg vcc vcc sg13_hv_pmos w=10u l=1u ng=1 $ 25 uA into the Vbe stack
+XQs2 stack stack mid gnd npn13G2 Nx=1 $ upper Vbe
+XQs1 mid mid gnd gnd npn13G2 Nx=1 $ lower Vbe
+XMfol mirror stack vr gnd sg13_hv_nmos w=5u l=1u ng=1 $ follower: two Vbe less its Vgs on XRvr
+XRvr vr gnd gnd rppd w=0.5u l=28u $ 14.6 kohm: about 30 uA at tt
+XMpm mirror mirror vcc vcc sg13_hv_pmos w=10u l=1u ng=1 $ takes the follower's current
+XMpo unit mirror vcc vcc sg13_hv_pmos w=10u l=1u ng=1 $ copy of XMpm into the unit line
+XMunit unit unit gnd gnd sg13_hv_nmos w=20u l=1u ng=1 $ the tails' wide unit
 XRv1 vdd vref gnd rppd w=0.5u l=40u $ 21 kohm: vref = vdd / 2
 XRv2 vref gnd gnd rppd w=0.5u l=40u $ as XRv1
 
@@ -140,7 +156,7 @@ XCc casc gnd cap_cmim w=20u l=20u $ 0.6 pF: holds casc through the pulses
 .ends ring_vtoi
 
 .subckt ring inj_p inj_n band4 band3 band2 band1 band0 vctl ibias_ring s0p s1p s2p s3p s0n s1n s2n s3n vcc vdd gnd pulsed=19
-XV vctl ibias_ring sw_bias cc_bias casc vcc vdd gnd ring_vtoi
+XV vctl ibias_ring unit sw_bias cc_bias casc vcc vdd gnd ring_vtoi
 
 * band lines
 * The on switches' gates couple the plates' ripple back into the band lines, a few
@@ -153,16 +169,16 @@ XCband0 band0 gnd cap_cmim w=20u l=20u $ as XCband4
 
 * stages, one inversion from s3 to s0
 * Only s0 is injected. The other stages hold the same switches idle.
-XS0 s3n s3p s0p s0n inj_n inj_p vdd ibias_ring sw_bias cc_bias casc band4 band3 band2 band1 band0 vcc gnd ring_stage pulsed={pulsed}
-XS1 s0p s0n s1p s1n vdd gnd vdd ibias_ring sw_bias cc_bias casc band4 band3 band2 band1 band0 vcc gnd ring_stage pulsed={pulsed}
-XS2 s1p s1n s2p s2n vdd gnd vdd ibias_ring sw_bias cc_bias casc band4 band3 band2 band1 band0 vcc gnd ring_stage pulsed={pulsed}
-XS3 s2p s2n s3p s3n vdd gnd vdd ibias_ring sw_bias cc_bias casc band4 band3 band2 band1 band0 vcc gnd ring_stage pulsed={pulsed}
+XS0 s3n s3p s0p s0n inj_n inj_p vdd unit sw_bias cc_bias casc band4 band3 band2 band1 band0 vcc gnd ring_stage pulsed={pulsed}
+XS1 s0p s0n s1p s1n vdd gnd vdd unit sw_bias cc_bias casc band4 band3 band2 band1 band0 vcc gnd ring_stage pulsed={pulsed}
+XS2 s1p s1n s2p s2n vdd gnd vdd unit sw_bias cc_bias casc band4 band3 band2 band1 band0 vcc gnd ring_stage pulsed={pulsed}
+XS3 s2p s2n s3p s3n vdd gnd vdd unit sw_bias cc_bias casc band4 band3 band2 band1 band0 vcc gnd ring_stage pulsed={pulsed}
 
 * dummy tap loads: a sampler and a divider load on every stage, with the sampler's
 * timing latch on s3, its polarity latch on s1 and the divider on s2
-XD0a s0p s0n ibias_ring vcc gnd ring_tap side=3.3u $ sampler copy
-XD0b s0p s0n ibias_ring vcc gnd ring_tap side=2.1u $ divider copy
-XD1 s1p s1n ibias_ring vcc gnd ring_tap side=2.1u $ divider copy
-XD2 s2p s2n ibias_ring vcc gnd ring_tap side=3.3u $ sampler copy
-XD3 s3p s3n ibias_ring vcc gnd ring_tap side=2.1u $ divider copy
+XD0a s0p s0n ibias_ring vcc gnd ring_tap side=2.53u units=1 $ sampler copy
+XD0b s0p s0n ibias_ring vcc gnd ring_tap side=1.61u units=1 $ divider copy
+XD1 s1p s1n ibias_ring vcc gnd ring_tap side=1.61u units=1 $ divider copy
+XD2 s2p s2n ibias_ring vcc gnd ring_tap side=2.53u units=1 $ sampler copy
+XD3 s3p s3n ibias_ring vcc gnd ring_tap side=1.61u units=1 $ divider copy
 .ends ring
