@@ -113,8 +113,8 @@ XRn gn gnd gnd rhigh w=0.5u l=24u
 .ends bench_buffer_input
 
 * sampler and divider input stages
-xts0 s0p s0n ibias_smp vcc 0 ring_tap side=3.3u
-xts2 s2p s2n ibias_smp vcc 0 ring_tap side=3.3u
+xts1 s1p s1n ibias_smp vcc 0 ring_tap side=3.3u
+xts3 s3p s3n ibias_smp vcc 0 ring_tap side=3.3u
 xtd2 s2p s2n ibias_div vcc 0 ring_tap side=2.1u
 
 
