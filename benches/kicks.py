@@ -540,10 +540,13 @@ def figures(phase, shift, n=N, runts=None, single=None, period=None, timing_tap=
     if not stable.any():
         return found
 
-    branch = curve.branch(timed_zero(curve))
+    branch = curve.branch(timed_zero(curve), inner=INNER)
     if runts is not None:
+        runts = np.asarray(runts)
         on = wrap(phase - branch["start"]) <= branch["span"]
-        branch["runts"] = int(np.sum(np.asarray(runts)[on]))
+        inside = wrap(phase - branch["inner_start"]) <= branch["inner_span"]
+        branch["runts"] = int(np.sum(runts[on]))
+        branch["inner_runts"] = int(np.sum(runts[inside]))
     found["branch"] = branch
     found["minus"], found["plus"] = locking_range(curve, n, zero=branch["zero"])
     if single is not None:
@@ -555,6 +558,8 @@ def figures(phase, shift, n=N, runts=None, single=None, period=None, timing_tap=
     return found
 
 
+# the part of the branch that the locking range needs at slow, either way
+INNER = 70 / 360
 # the kicks that give the tap gains lie this close to the timed zero, one on each side
 TAP_REACH = 20 / 360
 # the sampler's timing latch sits on s3, its polarity latch on s1
@@ -638,6 +643,11 @@ def report(found, prefix="kicks", check=True):
         print(f"{prefix}_branch_beta_min = {branch['beta_min']:.3f}")
         print(f"{prefix}_branch_beta_max = {branch['beta_max']:.3f}")
         print(f"{prefix}_branch_runts = {branch.get('runts', 0)}")
+        print(f"{prefix}_branch_inner_start_deg = {branch['inner_start'] * 360:.1f}")
+        print(f"{prefix}_branch_inner_end_deg = {branch['inner_end'] * 360:.1f}")
+        print(f"{prefix}_branch_inner_beta_min = {branch['inner_beta_min']:.3f}")
+        print(f"{prefix}_branch_inner_beta_max = {branch['inner_beta_max']:.3f}")
+        print(f"{prefix}_branch_inner_runts = {branch.get('inner_runts', 0)}")
     if found["plus"] is None:
         print(f"{prefix}: the map finds no stable fixed point at delta = 0")
     else:

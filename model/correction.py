@@ -179,13 +179,16 @@ class Correction:
         """(phi, beta): phases where c falls through zero (stable candidates), sorted, with beta."""
         return self.solutions(0.0)
 
-    def branch(self, zero):
+    def branch(self, zero, inner=None):
         """The monotonic falling stretch of c through the stable zero nearest `zero`.
 
         It runs back from the zero to its advance extreme and on to its retard extreme, each
         where c turns, where beta reaches 2 or where the folded curve wraps, whichever comes
         first. Returns zero, start and end (phases in [0, 1)), span (cycles), c_max = c(start),
-        c_min = c(end), and beta_min and beta_max along it."""
+        c_min = c(end), and beta_min and beta_max along it. With inner (cycles), the part
+        of the branch where c lies within +-inner is given too, as inner_start, inner_end,
+        inner_span and its own beta_min and beta_max; it ends at the branch's own end where
+        c does not reach that far."""
         phi, beta = self.zeros()
         stable = (beta > 0) & (beta < 2)
         if not stable.any():
@@ -226,16 +229,27 @@ class Correction:
             i += 1
         end = min(end, start + 1)
 
-        if self.kind == "linear":
-            # the grid holds every knot, so its intervals carry the segments' own slopes
-            betas = drop[(x[1:] > start) & (x[:-1] < end)]
-        else:
-            betas = -self.slope(np.linspace(start, end, 2001))
+        def betas(low, high):
+            if self.kind == "linear":
+                # the grid holds every knot, so its intervals carry the segments' own slopes
+                return drop[(x[1:] > low) & (x[:-1] < high)]
+            return -self.slope(np.linspace(low, high, 2001))
+
         # read on the unfolded curve, so that an end at the wrap gives +0.5 or -0.5 as it should
         c_max, c_min = float(self._line(start) - level), float(self._line(end) - level)
-        return {"zero": float(wrap(zero)), "start": float(wrap(start)), "end": float(wrap(end)),
-                "span": float(end - start), "c_max": c_max, "c_min": c_min,
-                "beta_min": float(betas.min()), "beta_max": float(betas.max())}
+        whole = betas(start, end)
+        found = {"zero": float(wrap(zero)), "start": float(wrap(start)), "end": float(wrap(end)),
+                 "span": float(end - start), "c_max": c_max, "c_min": c_min,
+                 "beta_min": float(whole.min()), "beta_max": float(whole.max())}
+        if inner is None:
+            return found
+        inner = _positive(inner, "inner")
+        low = start if c_max <= inner else brentq(lambda y: self._line(y) - level - inner, start, at, xtol=1e-14)
+        high = end if c_min >= -inner else brentq(lambda y: self._line(y) - level + inner, at, end, xtol=1e-14)
+        part = betas(low, high)
+        found.update(inner_start=float(wrap(low)), inner_end=float(wrap(high)), inner_span=float(high - low),
+                     inner_beta_min=float(part.min()), inner_beta_max=float(part.max()))
+        return found
 
     def _line(self, y):
         """The unfolded curve on the whole real line, gaining the winding every cycle."""

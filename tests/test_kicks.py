@@ -407,3 +407,16 @@ def test_scan_gives_the_tap_gains(monkeypatch, tmp_path):
     assert found["branch"]["zero"] == pytest.approx(0.55, abs=4e-3)
     # the chord between the kicks on either side bends a little off the slope at the zero
     assert [tap["gain"] for tap in found["taps"]] == pytest.approx([1 - beta] * 3 + [1.0], abs=0.02)
+
+
+def test_figures_give_the_inner_part_of_the_branch():
+    phase, shift = reset_kicks(1.0, 0.1)
+    runts = np.zeros(phase.size, dtype=int)
+    # a runt 100 degrees from the zero is on the branch but outside its inner +-70 degrees
+    runts[np.argmin(np.abs(phase - (0.1 + 100 / 360)))] = 1
+    branch = kicks.figures(phase, shift, runts=runts)["branch"]
+    assert branch["inner_start"] == pytest.approx(1.1 - 70 / 360, abs=1e-9)
+    assert branch["inner_end"] == pytest.approx(0.1 + 70 / 360, abs=1e-9)
+    assert branch["runts"] == 1 and branch["inner_runts"] == 0
+    runts[np.argmin(np.abs(phase - (0.1 - 60 / 360)))] = 2
+    assert kicks.figures(phase, shift, runts=runts)["branch"]["inner_runts"] == 2

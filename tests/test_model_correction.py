@@ -270,3 +270,24 @@ def test_branch_of_a_curve_without_a_stable_zero_fails():
     curve = Correction.sine(0.4)
     with pytest.raises(ValueError, match="no stable zero"):
         curve.branch(0.0)
+
+
+def test_inner_part_of_a_branch():
+    # beta 0.5 from c = +0.25 to -0.1, then 1.5 down to c = -0.25
+    knots = [0.1, 0.8, 0.9, 1.1]
+    values = [0.25, -0.1, -0.25, 0.25]
+    phase = np.arange(100) / 100
+    curve = Correction(phase, np.interp(np.where(phase < 0.1, phase + 1, phase), knots, values), kind="linear")
+    branch = curve.branch(0.6, inner=0.2)
+    assert (branch["start"], branch["end"]) == pytest.approx((0.1, 0.9), abs=1e-9)
+    assert branch["beta_min"] == pytest.approx(0.5) and branch["beta_max"] == pytest.approx(1.5)
+    # c = +0.2 at 0.2, c = -0.2 two thirds of the way from 0.8 to 0.9
+    assert branch["inner_start"] == pytest.approx(0.2, abs=1e-9)
+    assert branch["inner_end"] == pytest.approx(0.8 + 0.1 / 1.5, abs=1e-9)
+    assert branch["inner_beta_min"] == pytest.approx(0.5) and branch["inner_beta_max"] == pytest.approx(1.5)
+    narrow = curve.branch(0.6, inner=0.05)
+    assert narrow["inner_beta_min"] == pytest.approx(0.5) and narrow["inner_beta_max"] == pytest.approx(0.5)
+    wide = curve.branch(0.6, inner=0.3)
+    assert (wide["inner_start"], wide["inner_end"]) == pytest.approx((0.1, 0.9), abs=1e-9)
+    with pytest.raises(ValueError):
+        curve.branch(0.6, inner=-0.1)
