@@ -36,7 +36,7 @@ MERGE = 1.0 / 360
 SPARE = 4
 PW_CODES = (0, 1, 2, 3)
 # pulse width as a share of the ring period, and how far from it a code may lie
-WIDTH = 0.5
+WIDTH = 0.53
 PW_WINDOW = 0.1
 # The pw probe pulses once a code at reference spacing from FIRST, each code set half a
 # reference cycle before its edge, with the ring free-running before the first. The first

@@ -1,5 +1,5 @@
 * refbuf: reference squarer, logic clocks and injection pulse generator
-.subckt refbuf ref inj_en pw1 pw0 dly6 dly5 dly4 dly3 dly2 dly1 dly0 ref_clk clk75 inj_p inj_n samp_clk vdd gnd base=5u
+.subckt refbuf ref inj_en pw1 pw0 dly6 dly5 dly4 dly3 dly2 dly1 dly0 ref_clk clk75 inj_p inj_n samp_clk vdd gnd base=3.44u
 
 * input squarer
 Xsquare_n ref_n ref gnd gnd sg13_lv_nmos w=1.5u l=0.13u ng=1 $ small pin load on the 50 ohm line
@@ -50,11 +50,14 @@ Xdelay4_n trail_src delay3 gnd gnd sg13_lv_nmos w=1.5u l=0.13u ng=1 $ drives the
 Xdelay4_p trail_src delay3 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ p/n 2
 
 * pulse width loads
-Xload_base delay1 gnd cap_cmim w=base l=base $ always on: sets code 0's width
-Xload0 delay1 bottom0 cap_cmim w=2.2u l=2.2u $ 7.3 fF: about 20 ps a step
-Xswitch0 bottom0 pw0 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 $ low on-resistance next to the load
-Xload1 delay1 bottom1 cap_cmim w=3.25u l=3.25u $ 15.8 fF: two width steps
-Xswitch1 bottom1 pw1 gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 $ twice switch0 for twice the load
+* The codes are spaced unevenly so that the logic's speed reading can hold the pulse
+* near 0.53 T in both modes: the width grows about 1.5 times at slow and shrinks to
+* about 0.64 at fast. base is a parameter only so that design scans can move code 0.
+Xload_base delay1 gnd cap_cmim w=base l=base $ 17.8 fF, always on: code 0 at about 144 ps at tt
+Xload0 delay1 bottom0 cap_cmim w=5u l=5u $ 37.5 fF: code 1 about 79 ps wider
+Xswitch0 bottom0 pw0 gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1 $ on-resistance well below the load's reactance at the edge
+Xload1 delay1 bottom1 cap_cmim w=7.95u l=7.95u $ 94.8 fF: code 2 about 189 ps wider than code 0
+Xswitch1 bottom1 pw1 gnd gnd sg13_lv_nmos w=10u l=0.13u ng=2 $ as switch0, for 2.5 times the load
 
 * lead splitter
 * Each splitter makes a signal and its complement that cross together, which
