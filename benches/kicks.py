@@ -17,8 +17,6 @@ F_REF = 150e6
 N = 16
 TARGET = N * F_REF
 MODES = {"2g4": 16, "1g8": 12}
-# 50 time points a ring cycle
-STEP = 1 / (50 * TARGET)
 EDGE = 100e-12
 HIGH = 1.5e-9
 FIRST = 5e-9
@@ -155,6 +153,7 @@ def simulate(setup, folder, edges, stop, injection=1, drive=None, high=HIGH, wat
 def run_deck(setup, folder, stop, injection, source=None, drive_lines=None, outputs=(), files=None, watch=None,
              step=None):
     corner, band, vctl, pw, pulsed, base, n = parts(setup)
+    # 50 time points a ring cycle
     step = 1 / (50 * n * F_REF) if step is None else step
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

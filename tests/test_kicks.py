@@ -420,3 +420,20 @@ def test_figures_give_the_inner_part_of_the_branch():
     assert branch["runts"] == 1 and branch["inner_runts"] == 0
     runts[np.argmin(np.abs(phase - (0.1 - 60 / 360)))] = 2
     assert kicks.figures(phase, shift, runts=runts)["branch"]["inner_runts"] == 2
+
+
+@pytest.mark.parametrize("n, expected", [(16, 1), (12, 2)])
+def test_choose_pw_takes_the_code_nearest_the_share_of_the_period(monkeypatch, tmp_path, n, expected):
+    widths = {0: 144e-12, 1: 222e-12, 2: 332e-12, 3: 401e-12}
+    table, _ = probe_table(widths)
+    monkeypatch.setattr(kicks, "simulate", lambda *args, **kwargs: table)
+    code, read, _ = kicks.choose_pw("tt", 11, 0.56, tmp_path, n=n)
+    assert code == expected
+    assert read[expected] == pytest.approx(widths[expected], abs=0.05e-12)
+
+
+def test_choose_pw_fails_without_a_code_near_the_share(monkeypatch, tmp_path):
+    table, _ = probe_table({0: 60e-12, 1: 80e-12, 2: 105e-12, 3: 125e-12})
+    monkeypatch.setattr(kicks, "simulate", lambda *args, **kwargs: table)
+    with pytest.raises(spice.SimulationError, match="no pw code"):
+        kicks.choose_pw("tt", 11, 0.56, tmp_path)
