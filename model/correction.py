@@ -163,9 +163,10 @@ class Correction:
         folded curve is never taken for a fall through level."""
         level = float(level)
         u = self._grid_unfolded - level
+        top = np.ceil(u)
         phi = []
-        for i in range(u.size - 1):
-            for m in range(int(np.ceil(u[i + 1])), int(np.ceil(u[i]))):
+        for i in np.flatnonzero(top[:-1] > top[1:]):
+            for m in range(int(top[i + 1]), int(top[i])):
                 low, high = self._grid[i], self._grid[i + 1]
                 if u[i + 1] == m:
                     phi.append(high)
