@@ -1,143 +1,302 @@
-Injection strength of s0 too weak for 70 degrees of advance
-============================================================
+Injection share and pulse width of s0
+=====================================
 
-In the first build the pulse steered the whole of s0's tail into the dump cascode
-on s0n. That forced s0 for the length of the pulse, and the correction curve
-c(phi) became a sawtooth with a jump: runts on s0 where the pulse landed between
-about 170 and 215 degrees, beta above 2 before the upper edge (period doubling
-near +1.2% at tt), and 31:2 and 33:2 orbits beside the range instead of a beat.
+The pulse steers a share of s0's tail into s0n, so it can only push s0 positive.
+The first build steered the whole tail and made c(phi) a sawtooth with runts on
+s0. The second build steered 0.6 of it for 83 to 86 ps and left two stable zeros
+at tt (band 4, vctl 0.582 V): the timed one at 81 degrees held only +9 to -114
+degrees of correction, and a weak one at 332 degrees held +41 to -19 degrees. The
+goal is one stable zero and one monotonic branch through it, from at most -70 to
+at least +70 degrees at slow on the schematic, with beta between 0.3 and 1.5 and
+no runt on s0 anywhere on it.
 
-The ring now splits the switching pair's 16 fixed tail units of every stage into
-a pulsed part and a kept part (the ring's ``pulsed`` parameter). Only the pulsed
-units pass the injection switches, so the pulse steers a set share of the stage
-current, while the kept units, the latch tail and the vctl units always feed the
-pair. Every stage carries the same switches, dump and balance cascodes, sized
-per pulsed unit, so the stages stay equally loaded. The goal was a share that
-gives a smooth c(phi), beta between 0 and 2 across the range, no runt on s0 in
-any lock state, and at least 70 degrees of advance and of retard at slow.
+How the scans are read
+----------------------
 
-Attempts
---------
+Each scan is ``kicks.scan`` at 36 phases on three workers, read by the kicks
+bench's own figures. The model now folds every shift into one cycle, so a retard
+of 238 degrees counts as an advance of 122 degrees, which is what the map sees.
+The branch is the monotonic falling stretch of the folded curve through the timed
+zero, ended where c turns, where beta reaches 2 or where the folded curve wraps.
+When it runs the whole cycle its extremes are +180 and -180 degrees and the map's
+edges are +3.23% and -3.03%. Beta and runts are given for the whole branch and,
+in brackets, for its inner part, where c lies within 70 degrees either way. Raw
+extremes are the largest and smallest measured kicks, before folding.
 
-Kicks scans through the refbuf at tt (``python -m benches.kicks --corner tt
---band 7 --vctl 0.6 --pw 1 --pulsed P``, schematic). pw code 1 gives an 86 ps
-pulse at inj_p, which is the code nearest the middle of T/8 to T/4. The ring ran
-free at 2.41 to 2.47 GHz, because the switch widths follow the share. The map's
-range is the model's locking range from the scan. Phases closer than 1 degree
-are averaged into one point. The scans at 0.48 and 0.6 asked for 40 phases on
-two workers, to save time.
+Attempts at tt on the second build's ring
+-----------------------------------------
+
+Band 4, vctl 0.582 V, schematic, 25 bias units a stage. The width was set by the
+refbuf's fixed pw load (``base``) at pw code 0, and the share is ``pulsed`` of 25.
+Runs ``runs/s*w*`` of the design scans, made with commit 064fadb.
 
 .. list-table::
    :header-rows: 1
 
-   * - pulsed units (share)
+   * - pulsed (share), width
      - phases
-     - c_max, c_min (degrees)
+     - raw extremes (degrees)
      - stable zeros (beta)
-     - runts on s0
-     - map's range
-   * - 8 (0.32)
-     - 69
-     - +19.7, -57.0
-     - 82.5 (0.49), 331.2 (0.16)
-     - none
-     - +0.34%, -0.98%
-   * - 12 (0.48)
+     - branch phases, c_max to c_min (degrees)
+     - beta on the branch (inner)
+     - runts on the branch (inner)
+     - map's edges
+     - CPU s
+   * - 10 (0.40), 207 ps
+     - 39
+     - +37, -194
+     - 28.0 (0.79)
+     - 281 to 222, +37 to -180
+     - 0.01 to 1.00 (0.01 to 0.96)
+     - 1 (1)
+     - +0.64%, -3.03%
+     - 566
+   * - 12 (0.48), 207 ps
      - 40
-     - +29.8, -93.3
-     - 81.9 (0.64), 331.5 (0.38)
-     - 2, at 200 degrees
-     - +0.52%, -1.60%
-   * - 15 (0.60)
+     - +80, -220
+     - 28.6 (0.85)
+     - 274 to 212, +80 to -180
+     - 0.35 to 1.49 (0.35 to 1.49)
+     - 2 (1)
+     - +1.40%, -3.03%
+     - 541
+   * - 15 (0.60), 207 ps
      - 38
-     - +42.1, -110.5
-     - 81.5 (0.92), 330.1 (0.53)
-     - 4, from 208 to 229 degrees
-     - +0.74%, -1.88%
+     - +110, -238
+     - 28.2 (0.95)
+     - 204 to 204, +180 to -180
+     - 0.57 to 1.40 (0.80 to 1.37)
+     - 3 (0)
+     - +3.23%, -3.03%
+     - 467
+   * - 12 (0.48), 242 ps
+     - 40
+     - +99, -254
+     - 16.1 (0.94)
+     - 291 to 196, +78 to -180
+     - 0.77 to 1.21 (0.77 to 1.21)
+     - 1 (1)
+     - +1.37%, -3.03%
+     - 498
+   * - 15 (0.60), 242 ps
+     - 40
+     - +68, -273
+     - 13.4 (1.01)
+     - 188 to 188, +180 to -180
+     - 0.74 to 1.10 (0.96 to 1.10)
+     - 1 (0)
+     - +3.23%, -3.03%
+     - 443
+   * - 15 (0.60), 269 ps
+     - 40
+     - +54, -299
+     - 1.1 (1.01)
+     - 175 to 175, +180 to -180
+     - 0.54 to 1.09 (0.99 to 1.09)
+     - 3 (0)
+     - +3.23%, -3.03%
+     - 509
 
-The retard grows with the share and passes 70 degrees at 0.48. The advance
-does not: it grows by about 7 degrees for every tenth of the stage current, which
-extrapolates to about 65 degrees at tt for the whole tail with this pulse, and
-less at slow. No share meets the 70 degrees of advance at slow, and the kicks
-put the upper edge below the specification's +1% at tt for every share tried.
+Every width near T/2 gives one stable zero. A share of 0.4 reaches only +37
+degrees of advance and 0.48 about +80, so a share near 0.6 is needed for the
+advance at slow. At 0.6 the curve resets the phase: the branch runs the whole
+cycle, with beta near 1 inside 70 degrees either way.
 
-Cause
------
+Attempts at tt on the faster ring
+---------------------------------
 
-The dump pulls s0n down, so the pulse can only push s0 positive. It retards the
-ring when it lands on s0's high half-cycle, because it holds s0 up past its
-falling crossing for as long as it lasts. It advances the ring only on the low
-half-cycle, and there a share under half only brings s0 closer to zero. Near
-s0's rising crossing the pair already carries its current into s0n, and the
-pulse then changes nothing at all. A share over half makes s0 cross early, but
-the ring keeps the advance only where s1 can follow within the pulse, and where
-it cannot, s0 falls back and leaves a runt. The jump of c(phi) from its minimum to
-its maximum, between about 208 and 243 degrees at a share of 0.6, is where that
-happens.
+The ring then took 31 bias units a stage, 350 ohm loads and new dummy taps, and
+the injection deck took the sampler's inputs on s1 and s3. Band 11, vctl 0.5573 V
+(the band search's preset at tt), schematic, ``pulsed`` of 31. Runs ``runs/n*w*``,
+commit 82c6ad8 with the fixed pw load set by the scan.
 
-Status
+.. list-table::
+   :header-rows: 1
+
+   * - pulsed (share), width
+     - phases
+     - raw extremes (degrees)
+     - stable zeros (beta)
+     - branch phases, c_max to c_min (degrees)
+     - beta on the branch (inner)
+     - runts on the branch (inner)
+     - map's edges
+     - CPU s
+   * - 16 (0.52), 242 ps
+     - 40
+     - +99, -261
+     - 15.0 (1.04)
+     - 191 to 191, +180 to -180
+     - 0.01 to 1.60 (0.97 to 1.29)
+     - 6 (0)
+     - +3.23%, -3.03%
+     - 464
+   * - 19 (0.61), 207 ps
+     - 40
+     - +116, -243
+     - 29.5 (0.95)
+     - 201 to 201, +180 to -180
+     - 0.07 to 1.44 (0.93 to 1.44)
+     - 4 (0)
+     - +3.23%, -3.03%
+     - 552
+   * - 19 (0.61), 242 ps
+     - 40
+     - +81, -277
+     - 13.6 (1.03)
+     - 184 to 184, +180 to -180
+     - 0.20 to 1.26 (1.02 to 1.12)
+     - 4 (0)
+     - +3.23%, -3.03%
+     - 613
+   * - 19 (0.61), 269 ps
+     - 40
+     - +53, -299
+     - 359.8 (1.05)
+     - 171 to 171, +180 to -180
+     - 0.61 to 1.17 (0.61 to 1.06)
+     - 4 (4)
+     - +3.23%, -3.03%
+     - 445
+
+Cause of the runts
+------------------
+
+The runts lie where the raw curve jumps from its deepest retard to its largest
+advance, near 260 to 300 degrees. There the pulse starts within about 15 degrees
+of s0's falling crossing. If it starts just before, s0 dips below zero for 10 to
+70 ps and is pushed back up (a half-cycle of 12 to 67 ps, peak 4 to 81 mV in the
+runs read). If it starts just after, s0 is pulled up before it reaches its low
+peak (118 ps, 0.196 V at 207 ps and a share of 0.6). Between holding s0 high and
+pulling it up again there is always a phase at which s0 only just crosses, so
+this injection leaves a runt somewhere on any curve that resets the phase. A
+wider pulse moves that stretch towards the zero: at 269 ps it lies inside 70
+degrees of correction. A narrower one raises beta near the zero (1.44 at 207 ps,
+and above 2 on the advance side at 170 ps in the review's trial).
+
+Choice
 ------
 
-A ring with 15 pulsed units (a share of 0.6), the largest that this tail gives,
-was measured by the ``range`` bench at tt and slow (schematic). Its deck
-has carried the top level's estimated wire loads since the slow run; the slow run
-and the design scans above were made without them.
+We keep 19 of 31 units (0.61) and centre the pulse on 0.53 of the ring period,
+about 221 ps at 2.4 GHz and 294 ps at 1.8 GHz. The refbuf's pw codes were sized by
+probe runs at the band presets (``runs/cal.*``): at tt codes 0 to 3 give 144, 222,
+332 and 401 ps, at slow 216, 339, 511 and 620 ps and at fast 97, 145, 212 and
+254 ps. The width moves by about 1.5 times at slow and 0.64 at fast, so the logic
+must take the code from its speed reading:
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode
+     - slow reading
+     - typical reading
+     - fast reading
+   * - 2.4 GHz
+     - 0 (216 ps, 0.52 T)
+     - 1 (222 ps, 0.53 T)
+     - 2 (212 ps, 0.51 T)
+   * - 1.8 GHz
+     - 1 (339 ps, 0.61 T)
+     - 2 (332 ps, 0.60 T)
+     - 3 (254 ps, 0.46 T)
+
+The four codes cannot hold 1.8 GHz as well as 2.4 GHz: its fast corner gets 0.46 T
+and its slow and typical corners 0.6 T, where 269 ps at 2.4 GHz (0.65 T) already
+put runts inside 70 degrees.
+
+Confirming runs
+---------------
+
+``python -m benches.kicks --corner C --band B --vctl V --phases 36 --workers 3``
+(``--mode 1g8`` for 1.8 GHz), schematic, 19 pulsed units, the pw code chosen by the
+bench as the one nearest 0.53 T, band and vctl from the band search's preset at
+each corner. Runs ``runs/c_tt``, ``runs/c_slow``, ``runs/c_fast`` and
+``runs/c_1g8``, commits 74391ea (tt) and 6b388b5 (the others), which differ in no
+circuit and no figure. CPU includes the pw probe.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
+     - slow
      - tt
-     - slow, no wire loads
-   * - band, vctl, pw code (pulse at inj_p)
-     - 4, 0.582 V, 1 (82.8 ps)
-     - 0, 0.771 V, 0 (93.6 ps)
-   * - f0
-     - 2.39985 GHz
-     - 2.39998 GHz
-   * - kicks: phases, c_max, c_min (degrees)
-     - 71, +37.5, -110.0
-     - 71, +30.0, -103.6
+     - fast
+     - 1.8 GHz, tt
+   * - band, vctl, pw code, width
+     - 4, 0.532 V, 0, 208 ps (0.50 T)
+     - 11, 0.557 V, 1, 218 ps (0.52 T)
+     - 20, 0.655 V, 2, 212 ps (0.51 T)
+     - 21, 0.618 V, 2, 332 ps (0.60 T)
+   * - phases, largest gap (degrees)
+     - 39, 26.4
+     - 40, 12.9
+     - 40, 12.9
+     - 40, 12.9
+   * - raw extremes (degrees)
+     - +119, -243
+     - +107, -254
+     - +119, -238
+     - +72, -282
    * - stable zeros (beta)
-     - 83.1 (0.95), 324.8 (0.49)
-     - 70.9 (0.56), 302.5 (0.39)
-   * - runts on s0 in the scan
-     - from 208 to 233 degrees
-     - from 200 to 234 degrees
+     - 18.5 (0.92)
+     - 25.7 (1.03)
+     - 31.3 (0.94)
+     - 17.3 (1.02)
+   * - branch phases (degrees)
+     - 275 to 196
+     - 286 to 195
+     - 309 to 204
+     - 190, the whole cycle
+   * - branch c_max, c_min (degrees)
+     - +119.4, -180
+     - +106.7, -180
+     - +75.7, -180
+     - +180, -180
+   * - beta on the branch (inner)
+     - 0.90 to 1.61 (0.90 to 1.47)
+     - 1.00 to 1.19 (1.00 to 1.19)
+     - 0.75 to 1.40 (0.75 to 1.40)
+     - 0.55 to 1.10 (1.02 to 1.07)
+   * - runts on the branch (inner), in the scan
+     - 2 (0), 4
+     - 2 (0), 4
+     - 0 (0), 6
+     - 3 (0), 3
    * - map's edges
-     - +0.655%, -1.874%
-     - +0.523%, -1.767%
-   * - runs and kinds
-     - lock at +0.491%, +0.655% and -1.405%, beats at +0.818% and -1.874%, a 49:3 orbit at -2.342%
-     - lock at +0.392% and -1.767%, beats at +0.523%, +0.654% and -2.208%
-   * - edges by bisection
-     - +0.736% (step 0.082), -1.639% (step 0.234)
-     - +0.458% (step 0.065), -1.987% (step 0.221)
-   * - beat extremes, method gap
-     - +0.616% and -1.651% from the beat at +0.818%, 16.4%
-     - +0.454% and -1.057% from the beat at +0.523%, 46.8%
-   * - CPU, wall time on 4 workers
-     - 5064 s, 35 minutes
-     - 5011 s, 30 minutes
+     - +2.12%, -3.03%
+     - +1.89%, -3.03%
+     - +1.33%, -3.03%
+     - +4.35%, -4.00%
+   * - tap gains s0, s1, s2, s3
+     - 0.37, 0.33, 0.27, 0.96
+     - 0.38, 0.32, 0.25, 0.94
+     - 0.60, 0.57, 0.54, 1.03
+     - 0.38, 0.32, 0.24, 1.00
+   * - CPU s
+     - 503
+     - 634
+     - 776
+     - 567
 
-In every locked run s0 made no runt over the judged cycles, and just outside the
-range the ring beats on both sides, where the first build fell into 31:2 and 33:2
-orbits. Farther out, 2.3% below f0 at tt, it still falls into a 49:3 orbit. The map's edges fall within the bisection's step. No beat reads both
-extremes well: the reference-cycle means sample the extreme beyond the run's own
-edge densely, but cross the far one in steps of about 150 degrees and miss its
-narrow peak. At slow the beat at -2.208% gives +0.181% and -1.646%. An earlier tt
-run without the wire loads (band 7) found edges of +0.635% and -1.692%.
+The tap gains are read from the kicks on either side of the timed zero. The
+crossing of each stage nearest the pulse centre is s0's, s1's and s2's rising one
+(from 21 to 36 ps before the centre for s0, 10 to 32 ps and 60 to 85 ps after it
+for s1 and s2) and s3's falling one, 74 to 95 ps before the centre. s3's falls
+before the pulse can reach s3 and moves with the phase error at a gain of 0.94 to
+1.03, so the timing latch stays on s3 and the polarity latch on s1. The other three
+carry part of the correction already, with gains of 0.24 to 0.60 rather than the
+1 - beta of the settled ring.
 
-The upper edge is well inside the specification's +1% at both corners, so the
-binding locking range rows fail with this ring, where the first build read about
-+1.2% at tt and +1.09% at slow. The 70 degrees of advance needs a different
-injection, for instance a pulse on both halves of s0 that pushes s0 towards the
-state that comes next, or a stronger stage s1, and neither is built.
+Status
+------
 
-The first build's full-tail steer was put back for one clean-clone run, because
-its upper edge had read about +1.2% at tt. Its kicks shift the ring by half a
-cycle or more next to the jump, which the model's correction curve refuses as a
-shift that cannot be told from a slip, so the ``range``, ``model`` and ``loop``
-benches stopped at tt and fast. The ring therefore keeps the share of 0.6, and
-the upper edge stays short of +1% until an injection that advances s0 by 70
-degrees at slow is found.
+Every corner and both modes give one stable zero, and the branch holds +76 to
++180 degrees of advance and 180 degrees of retard, beta 0.75 to 1.47 within 70
+degrees either way, with no runt there. Two rules of the goal are not met. The
+runts next to the curve's jump lie on the branch at slow, tt and 1.8 GHz (none at
+fast, where beta reaches 2 first and ends the branch at +76 degrees), and at slow
+beta reaches 1.61 on the branch at +104 to +119 degrees, outside 70 degrees. At
+1.8 GHz the pulse is 0.60 T and a runt lies at +71.8 degrees, at the inner part's
+edge. Left to do: an injection whose transition from holding s0 to pulling it up
+makes no runt, or a branch that ends before it, and pw codes that hold 1.8 GHz
+near 0.53 T at every speed reading, which four codes shared with 2.4 GHz cannot.
