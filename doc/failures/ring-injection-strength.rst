@@ -280,7 +280,7 @@ circuit and no figure. CPU includes the pw probe.
 
 The tap gains are read from the kicks on either side of the timed zero. The
 crossing of each stage nearest the pulse centre is s0's, s1's and s2's rising one
-(from 21 to 36 ps before the centre for s0, 10 to 32 ps and 60 to 85 ps after it
+(from 21 to 57 ps before the centre for s0, 10 to 32 ps and 69 to 85 ps after it
 for s1 and s2) and s3's falling one, 74 to 95 ps before the centre. s3's falls
 before the pulse can reach s3 and moves with the phase error at a gain of 0.94 to
 1.03, so the timing latch stays on s3 and the polarity latch on s1. The other three
