@@ -108,7 +108,8 @@ Attempts at tt on the faster ring
 The ring then took 31 bias units a stage, 350 ohm loads and new dummy taps, and
 the injection deck took the sampler's inputs on s1 and s3. Band 11, vctl 0.5573 V
 (the band search's preset at tt), schematic, ``pulsed`` of 31. Runs ``runs/n*w*``,
-commit 82c6ad8 with the fixed pw load set by the scan.
+commit 82c6ad8 with the fixed pw load set by the scan, except the last two, which
+ran at pw code 1 of the re-centred codes (commit 6b388b5).
 
 .. list-table::
    :header-rows: 1
@@ -158,6 +159,24 @@ commit 82c6ad8 with the fixed pw load set by the scan.
      - 4 (4)
      - +3.23%, -3.03%
      - 445
+   * - 17 (0.55), 218 ps
+     - 40
+     - +119, -243
+     - 25.7 (0.97)
+     - 281 to 200, +119 to -180
+     - 0.88 to 1.69 (0.88 to 1.09)
+     - 2 (0)
+     - +2.12%, -3.03%
+     - 473
+   * - 20 (0.65), 218 ps
+     - 40
+     - +100, -259
+     - 25.4 (1.02)
+     - 193 to 193, +180 to -180
+     - 0.06 to 1.19 (1.02 to 1.19)
+     - 4 (0)
+     - +3.23%, -3.03%
+     - 438
 
 Cause of the runts
 ------------------
