@@ -641,12 +641,12 @@ def report(found, prefix="kicks", check=True):
         print(f"{prefix}_branch_c_min_deg = {branch['c_min'] * 360:.2f}")
         print(f"{prefix}_branch_beta_min = {branch['beta_min']:.3f}")
         print(f"{prefix}_branch_beta_max = {branch['beta_max']:.3f}")
-        print(f"{prefix}_branch_runts = {branch.get('runts', 0)}")
+        print(f"{prefix}_branch_runts = {branch['runts']}")
         print(f"{prefix}_branch_inner_start_deg = {branch['inner_start'] * 360:.1f}")
         print(f"{prefix}_branch_inner_end_deg = {branch['inner_end'] * 360:.1f}")
         print(f"{prefix}_branch_inner_beta_min = {branch['inner_beta_min']:.3f}")
         print(f"{prefix}_branch_inner_beta_max = {branch['inner_beta_max']:.3f}")
-        print(f"{prefix}_branch_inner_runts = {branch.get('inner_runts', 0)}")
+        print(f"{prefix}_branch_inner_runts = {branch['inner_runts']}")
     if found["plus"] is None:
         print(f"{prefix}: the map finds no stable fixed point at delta = 0")
     else:
