@@ -297,6 +297,14 @@ circuit and no figure. CPU includes the pw probe.
      - 776
      - 567
 
+The slow scan's widest gap, 26 degrees, lay on the branch's advance side, so we ran
+slow again at 72 phases (``runs/c_slow72``, ``--pw 0 --phases 72``, commit d0e0124,
+854 s of CPU). It gave 76 phases with no gap over 6.9 degrees, the zero at 18.5
+degrees (beta 0.94), the branch from 271 to 196 degrees with c from +117.2 to -180
+degrees, beta 0.31 to 1.76 on it and 0.90 to 1.32 inside 70 degrees, and the map's
+edges at +2.08% and -3.03%. Its six runts lie from 257 to 285 degrees, three of them
+on the branch at +103 to +117 degrees, none inside 70 degrees.
+
 The tap gains are read from the kicks on either side of the timed zero. The
 crossing of each stage nearest the pulse centre is s0's, s1's and s2's rising one
 (from 21 to 57 ps before the centre for s0, 10 to 32 ps and 69 to 85 ps after it
@@ -314,7 +322,7 @@ Every corner and both modes give one stable zero, and the branch holds +76 to
 degrees either way, with no runt there. Two rules of the goal are not met. The
 runts next to the curve's jump lie on the branch at slow, tt and 1.8 GHz (none at
 fast, where beta reaches 2 first and ends the branch at +76 degrees), and at slow
-beta reaches 1.61 on the branch at +104 to +119 degrees, outside 70 degrees. At
+beta reaches 1.61 to 1.76 on the branch at +103 to +119 degrees, outside 70 degrees. At
 1.8 GHz the pulse is 0.60 T and a runt lies at +71.8 degrees, at the inner part's
 edge. Left to do: an injection whose transition from holding s0 to pulling it up
 makes no runt, or a branch that ends before it, and pw codes that hold 1.8 GHz
