@@ -44,15 +44,16 @@ xlpf vctl vc1 gnd lpf
 
 * estimated wire, 0.2 fF/um of route
 * Every ring node carries two 15 um tap routes and two 10 um phase buffer routes.
-* s0 and s2 have one and two real taps; the dummies of s0, s1 and s3 get copies
-* of those routes, so the four stages stay equally loaded.
-cw_s0p s0p gnd 10f $ sampler tap, dummy copy, ph0 and ph4 routes
+* The sampler's polarity and timing latches sit on s1 and s3 and the divider on s2;
+* the dummies of s0 (both), s1, s2 and s3 get copies of the routes they lack, so the
+* four stages stay equally loaded.
+cw_s0p s0p gnd 10f $ sampler and divider dummy copies, ph0 and ph4 routes
 cw_s0n s0n gnd 10f $ as cw_s0p
-cw_s1p s1p gnd 10f $ two dummy copies, ph1 and ph5 routes
+cw_s1p s1p gnd 10f $ polarity tap, divider dummy copy, ph1 and ph5 routes
 cw_s1n s1n gnd 10f $ as cw_s1p
-cw_s2p s2p gnd 10f $ sampler and divider taps, ph2 and ph6 routes
+cw_s2p s2p gnd 10f $ divider tap, sampler dummy copy, ph2 and ph6 routes
 cw_s2n s2n gnd 10f $ as cw_s2p
-cw_s3p s3p gnd 10f $ two dummy copies, ph3 and ph7 routes
+cw_s3p s3p gnd 10f $ timing tap, divider dummy copy, ph3 and ph7 routes
 cw_s3n s3n gnd 10f $ as cw_s3p
 cw_inj_p inj_p gnd 12f $ 60 um, refbuf to the tail of s0
 cw_inj_n inj_n gnd 12f $ 60 um, as inj_p

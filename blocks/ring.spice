@@ -64,19 +64,19 @@ XRn4 bn3 bleed gnd rppd w=0.5u l=48u $ as XRp1
 .subckt ring_stage inp inn outp outn normal steer on ibias sw_bias cc_bias casc band4 band3 band2 band1 band0 vcc gnd pulsed=19
 
 * loads and pairs
-XRp vcc outp gnd rppd w=2u l=2.47u $ 350 ohm: 0.43 V swing with 31 units
-XRn vcc outn gnd rppd w=2u l=2.47u $ as XRp
+XRp vcc outp gnd rppd w=2u l=2.52u $ 357 ohm: at least 0.4 V swing with 32 units in every band
+XRn vcc outn gnd rppd w=2u l=2.52u $ as XRp
 XQsw_p outn inp esw gnd ring_quad
 XQsw_n outp inn esw gnd ring_quad
 XQcc_p outn outp ecc gnd ring_quad
 XQcc_n outp outn ecc gnd ring_quad
 
-* tails, 31 units: 22 fixed, 9 split by vctl
-* The pulse steers `pulsed` of the switching pair's 21 fixed units (19 of 31, 0.6 of
+* tails, 32 units: 23 fixed, 9 split by vctl
+* The pulse steers `pulsed` of the switching pair's 22 fixed units (19 of 32, 0.6 of
 * the stage current). Only a share above half makes s0 cross during a pulse on its
 * low half-cycle, which is where the advance comes from. Switches keep 0.44 um a unit.
-XTsw normal steer on ibias sw_bias casc esw dump balance gnd ring_tail pulsed_units={pulsed} kept_units={21-pulsed} tune_units=9
-+ switch={0.44e-6*pulsed} keep={0.44e-6*(30-pulsed)} cascode=60u fingers=2 $ 50 uA a pulsed unit, up to 1.35 mA in all
+XTsw normal steer on ibias sw_bias casc esw dump balance gnd ring_tail pulsed_units={pulsed} kept_units={22-pulsed} tune_units=9
++ switch={0.44e-6*pulsed} keep={0.44e-6*(31-pulsed)} cascode=60u fingers=2 $ 50 uA a unit, up to 1.55 mA in all
 XTcc on ibias cc_bias casc ecc gnd ring_latch_tail kept_units=1 tune_units=9 keep=3u cascode=18u $ carries up to 0.5 mA
 
 * dump cascode into outn and its idle twin on outp
@@ -88,35 +88,41 @@ XRdump dump gnd gnd rhigh w=0.5u l=74u $ 200 kohm: about 4 uA through the idle c
 XRbalance balance gnd gnd rhigh w=0.5u l=74u $ as XRdump
 
 * band bank, code 31 slowest
-* The plates' bleed level comes from `on`, which is vdd in every stage.
+* The plates' bleed level comes from `on`, which is vdd in every stage. The caps grew
+* by 1.6 for the faster ring while the switches kept their widths: the switch junctions
+* are most of an off bit's load, and band 0 runs 2.7% faster at slow for it.
 XRbleed_top on bleed gnd rhigh w=0.5u l=76u $ 246 kohm: 4.6 uA from vdd
 XRbleed_bottom bleed gnd gnd rhigh w=0.5u l=5u $ 16.5 kohm: bleed at vdd / 16, clear of the plates' 48 mV dip at slow
 XCbleed bleed gnd cap_cmim w=10u l=10u $ 150 fF: holds bleed against the plates' ripple
-XB4 outp outn band4 bleed gnd ring_bit side=8.46u switch=4u wire=2f $ 67 fF
-XB3 outp outn band3 bleed gnd ring_bit side=6.10u switch=2u wire=1.5f $ 35 fF
-XB2 outp outn band2 bleed gnd ring_bit side=4.43u switch=1u wire=1f $ 18 fF
-XB1 outp outn band1 bleed gnd ring_bit side=3.28u switch=0.5u wire=0.7f $ 10 fF
-XB0 outp outn band0 bleed gnd ring_bit side=2.48u switch=0.25u wire=0.5f $ 5.8 fF
+XB4 outp outn band4 bleed gnd ring_bit side=8.46u switch=4u wire=2f $ 107 fF: code 31 holds 1.8 GHz at fast
+XB3 outp outn band3 bleed gnd ring_bit side=6.10u switch=2u wire=1.5f $ 56 fF
+XB2 outp outn band2 bleed gnd ring_bit side=4.43u switch=1u wire=1f $ 29 fF
+XB1 outp outn band1 bleed gnd ring_bit side=3.28u switch=0.5u wire=0.7f $ 16 fF
+XB0 outp outn band0 bleed gnd ring_bit side=2.48u switch=0.25u wire=0.5f $ 9.2 fF
 Cwp outp gnd 10f $ estimated wire
 Cwn outn gnd 10f $ estimated wire
 .ends ring_stage
 
 * tap load copy
-* The emitter capacitor stands for what the real tap's follower drives. Its side was
-* fitted at tt, band 4, on the tuning deck's frequency against the real sampler and
-* divider: 3.3 um for a sampler input, 2.1 um for a divider input.
-.subckt ring_tap inp inn bias vcc gnd side=3.3u units=2
+* The emitter capacitor stands for what the real tap's follower drives. On two units
+* its side was fitted at tt, band 4, on the tuning deck's frequency against the real
+* sampler and divider: 3.3 um for a sampler input, 2.1 um for a divider input. The
+* ring's own dummies run on a half-width unit, 25 uA, with the sides fitted at slow
+* and tt, band 0, to the band deck's frequency with two-unit dummies: 1.95 and
+* 1.24 um. The ring then ran within 0.005% of that frequency at slow and tt, and
+* 0.07% faster at fast.
+.subckt ring_tap inp inn bias vcc gnd side=3.3u units=2 unit=5u
 XQp vcc inp ep gnd npn13G2 Nx=1 $ as the sampler's and divider's inputs
 XQn vcc inn en gnd npn13G2 Nx=1 $ as XQp
-XMp ep bias gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=units $ two bias units, as the real followers
-XMn en bias gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=units $ as XMp
+XMp ep bias gnd gnd sg13_hv_nmos w=unit l=1u ng=1 m=units $ bias unit copies, or half-width ones for the dummies
+XMn en bias gnd gnd sg13_hv_nmos w=unit l=1u ng=1 m=units $ as XMp
 XCp ep gnd cap_cmim w=side l=side $ the latch or divider input behind the follower
 XCn en gnd cap_cmim w=side l=side $ as XCp
 .ends ring_tap
 
 * fine control
 * A rising vctl moves the pmos pair's current from cc_bias to sw_bias. Each stage
-* copies both currents 3.5 times, so the sum in a stage stays constant.
+* copies both currents 4.5 times, so the sum in a stage stays constant.
 .subckt ring_vtoi vctl ibias unit sw_bias cc_bias casc vcc vdd gnd
 XMref pg ibias gnd gnd sg13_hv_nmos w=5u l=1u ng=1 $ one bias unit, 50 uA
 XMpd pg pg vcc vcc sg13_hv_pmos w=20u l=1u ng=2 $ long: low flicker
@@ -176,9 +182,9 @@ XS3 s2p s2n s3p s3n vdd gnd vdd unit sw_bias cc_bias casc band4 band3 band2 band
 
 * dummy tap loads: a sampler and a divider load on every stage, with the sampler's
 * timing latch on s3, its polarity latch on s1 and the divider on s2
-XD0a s0p s0n ibias_ring vcc gnd ring_tap side=2.53u units=1 $ sampler copy
-XD0b s0p s0n ibias_ring vcc gnd ring_tap side=1.61u units=1 $ divider copy
-XD1 s1p s1n ibias_ring vcc gnd ring_tap side=1.61u units=1 $ divider copy
-XD2 s2p s2n ibias_ring vcc gnd ring_tap side=2.53u units=1 $ sampler copy
-XD3 s3p s3n ibias_ring vcc gnd ring_tap side=1.61u units=1 $ divider copy
+XD0a s0p s0n ibias_ring vcc gnd ring_tap side=1.95u units=1 unit=2.5u $ sampler copy
+XD0b s0p s0n ibias_ring vcc gnd ring_tap side=1.24u units=1 unit=2.5u $ divider copy
+XD1 s1p s1n ibias_ring vcc gnd ring_tap side=1.24u units=1 unit=2.5u $ divider copy
+XD2 s2p s2n ibias_ring vcc gnd ring_tap side=1.95u units=1 unit=2.5u $ sampler copy
+XD3 s3p s3n ibias_ring vcc gnd ring_tap side=1.24u units=1 unit=2.5u $ divider copy
 .ends ring
