@@ -72,7 +72,7 @@ XQcc_p outn outp ecc gnd ring_quad
 XQcc_n outp outn ecc gnd ring_quad
 
 * tails, 32 units: 23 fixed, 9 split by vctl
-* The pulse steers `pulsed` of the switching pair's 22 fixed units (19 of 32, 0.6 of
+* The pulse steers `pulsed` of the switching pair's 22 fixed units (19 of 32, 0.59 of
 * the stage current). Only a share above half makes s0 cross during a pulse on its
 * low half-cycle, which is where the advance comes from. Switches keep 0.44 um a unit.
 XTsw normal steer on ibias sw_bias casc esw dump balance gnd ring_tail pulsed_units={pulsed} kept_units={22-pulsed} tune_units=9
@@ -135,11 +135,11 @@ XMda cc_bias cc_bias gnd gnd sg13_hv_nmos w=20u l=1u ng=1 m=2 $ two wide units: 
 XMdb sw_bias sw_bias gnd gnd sg13_hv_nmos w=20u l=1u ng=1 m=2 $ as XMda
 
 * fixed unit line
-* Half of the unit is the bias cell's PTAT current and half is two Vbe less one Vgs
-* over an rppd, which falls with temperature and rises at the fast corner. The sum
-* keeps the swing near 0.43 V at every corner, where the PTAT unit alone gave 0.35 V
-* at fast. The tails' units are four times the bias cell's, so they saturate within
-* the 0.3 V that the lv switches above them leave at slow.
+* Two fifths of the unit is the bias cell's PTAT current and the rest is two Vbe less
+* one Vgs over an rppd, which falls with temperature and rises at the fast corner. The
+* sum keeps the swing at 0.40 to 0.47 V at every corner, where the PTAT unit alone gave
+* 0.35 V at fast. The tails' units are four times the bias cell's, so their knee comes
+* at about 0.3 V at slow, which is what the lv switches above them leave.
 XMpp unit pg vcc vcc sg13_hv_pmos w=8u l=1u ng=1 $ 0.4 of XMpd: 20 uA PTAT
 XMps stack pg vcc vcc sg13_hv_pmos w=10u l=1u ng=1 $ 25 uA into the Vbe stack
 XQs2 stack stack mid gnd npn13G2 Nx=1 $ upper Vbe
@@ -153,8 +153,9 @@ XRv1 vdd vref gnd rppd w=0.5u l=40u $ 21 kohm: vref = vdd / 2
 XRv2 vref gnd gnd rppd w=0.5u l=40u $ as XRv1
 
 * cascode bias
-* A replica at the cascodes' current density sits on one bias unit through an rppd,
-* so the cascode sources stay near 0.6 V whatever vcc does.
+* A replica at the cascodes' current density sits on one PTAT unit through an rppd,
+* so the cascode sources sit near 0.5 V at tt, 0.7 V at slow and 0.36 V at fast,
+* whatever vcc does.
 XMpc casc pg vcc vcc sg13_hv_pmos w=20u l=1u ng=2 $ copy of XMpd: one bias unit
 XMrc casc casc cs gnd sg13_hv_nmos w=3u l=0.45u ng=1 $ 17 uA/um, as the switching tail's cascode
 XRcs cs gnd gnd rppd w=1u l=46u $ 12 kohm: 0.6 V at 50 uA
