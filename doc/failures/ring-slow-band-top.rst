@@ -125,5 +125,6 @@ loads, bias cell, refbuf replayed, run with at most two ngspice runs at once) ga
 
 Band 0 now reaches 2.988 GHz at slow on the schematic, above the 2.91 GHz that 0.85
 for extraction needs, and 3.848 GHz at tt. The 2.4 GHz band at slow is band 4, so the
-extracted ring has four bands of room above it. The ring's power at tt rose by 2.4 mW
-over the second build's 14.22 mW, which the lighter dummy taps already net against.
+extracted ring has four bands of room above it. The ring's power at tt is 16.60 mW
+against the second build's 14.22 mW, with its dummy taps drawing about 0.6 mW of it
+instead of 2.5 mW.
