@@ -223,8 +223,8 @@ The four codes cannot hold 1.8 GHz as well as 2.4 GHz: its fast corner gets 0.46
 and its slow and typical corners 0.6 T, where 269 ps at 2.4 GHz (0.65 T) already
 put runts inside 70 degrees.
 
-Confirming runs
----------------
+Confirming runs on the 31-unit ring
+-----------------------------------
 
 ``python -m benches.kicks --corner C --band B --vctl V --phases 36 --workers 3``
 (``--mode 1g8`` for 1.8 GHz), schematic, 19 pulsed units, the pw code chosen by the
@@ -314,16 +314,95 @@ before the pulse can reach s3 and moves with the phase error at a gain of 0.94 t
 carry part of the correction already, with gains of 0.24 to 0.60 rather than the
 1 - beta of the settled ring.
 
+Confirming runs on the 32-unit ring
+-----------------------------------
+
+The ring then moved to 357 ohm loads and 32 units a stage, so that 19 pulsed units
+are 0.59 of the stage current, and we ran the four confirming scans again the same
+way, with band presets from the band search on that ring. Runs ``runs/c3_tt``,
+``runs/c3_slow``, ``runs/c3_fast`` and ``runs/c3_1g8``, commit 9204e9a.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow
+     - tt
+     - fast
+     - 1.8 GHz, tt
+   * - band, vctl, pw code, width
+     - 4, 0.536 V, 0, 208 ps (0.50 T)
+     - 11, 0.566 V, 1, 218 ps (0.52 T)
+     - 19, 0.595 V, 2, 212 ps (0.51 T)
+     - 21, 0.630 V, 2, 332 ps (0.60 T)
+   * - phases, largest gap (degrees)
+     - 39, 15.2
+     - 40, 12.9
+     - 40, 13.0
+     - 40, 12.9
+   * - raw extremes (degrees)
+     - +125, -236
+     - +112, -251
+     - +134, -235
+     - +73, -279
+   * - stable zeros (beta)
+     - 18.6 (0.92)
+     - 25.9 (1.05)
+     - 29.8 (0.78)
+     - 17.7 (1.02)
+   * - branch phases (degrees)
+     - 278 to 198
+     - 279 to 196
+     - 298 to 205
+     - 191, the whole cycle
+   * - branch c_max, c_min (degrees)
+     - +114.6, -180
+     - +111.7, -180
+     - +88.9, -180
+     - +180, -180
+   * - beta on the branch (inner)
+     - 0.87 to 1.82 (0.87 to 1.30)
+     - 0.68 to 1.31 (0.96 to 1.22)
+     - 0.72 to 1.86 (0.72 to 1.86)
+     - 0.62 to 1.08 (1.02 to 1.08)
+   * - runts on the branch (inner), in the scan
+     - 1 (0), 5
+     - 3 (0), 4
+     - 0 (0), 5
+     - 3 (0), 3
+   * - map's edges
+     - +2.03%, -3.03%
+     - +1.98%, -3.03%
+     - +1.57%, -3.03%
+     - +4.35%, -4.00%
+   * - tap gains s0, s1, s2, s3
+     - 0.39, 0.34, 0.29, 0.96
+     - 0.39, 0.33, 0.27, 0.94
+     - 0.65, 0.60, 0.57, 1.03
+     - 0.41, 0.35, 0.27, 1.01
+   * - CPU s
+     - 535
+     - 635
+     - 753
+     - 568
+
+The tap crossings lie where they did on the 31-unit ring. At fast the advance side
+steepens: beta is 2.48 from +117 to +89 degrees, which ends the branch, and 1.87
+from +89 to +66 degrees, inside 70 degrees. The pulse there is 0.51 T, and the
+31-unit ring had 2.02 one interval further out.
+
 Status
 ------
 
-Every corner and both modes give one stable zero, and the branch holds +76 to
-+180 degrees of advance and 180 degrees of retard, beta 0.75 to 1.47 within 70
-degrees either way, with no runt there. Two rules of the goal are not met. The
-runts next to the curve's jump lie on the branch at slow, tt and 1.8 GHz (none at
-fast, where beta reaches 2 first and ends the branch at +76 degrees), and at slow
-beta reaches 1.61 to 1.76 on the branch at +103 to +119 degrees, outside 70 degrees. At
-1.8 GHz the pulse is 0.60 T and a runt lies at +71.8 degrees, at the inner part's
-edge. Left to do: an injection whose transition from holding s0 to pulling it up
-makes no runt, or a branch that ends before it, and pw codes that hold 1.8 GHz
+On the 32-unit ring every corner and both modes give one stable zero, the timing
+tap s3 has a gain of 0.94 to 1.03, and the branch holds +89 to +180 degrees of
+advance and 180 degrees of retard, so the map's edges are +1.57% or more and
+-3.03% at 2.4 GHz. No runt lies within 70 degrees either way. Three rules of the
+goal are not met. The runts next to the curve's jump lie on the branch at slow, tt
+and 1.8 GHz, at +72 to +125 degrees of correction. At fast beta reaches 1.86 inside
+70 degrees, where the pulse is 0.51 T. Outside 70 degrees beta reaches 1.82 at slow
+and 1.86 at fast. At 1.8 GHz the pulse is 0.60 T and a runt came within 2 degrees
+of the inner part on the 31-unit ring. Left to do: an injection whose change from
+holding s0 to pulling it up makes no runt, or a branch that ends before it; pw
+codes that put slow and fast nearer 0.55 T at 2.4 GHz; and codes that hold 1.8 GHz
 near 0.53 T at every speed reading, which four codes shared with 2.4 GHz cannot.
