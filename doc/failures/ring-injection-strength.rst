@@ -399,10 +399,10 @@ tap s3 has a gain of 0.94 to 1.03, and the branch holds +89 to +180 degrees of
 advance and 180 degrees of retard, so the map's edges are +1.57% or more and
 -3.03% at 2.4 GHz. No runt lies within 70 degrees either way. Three rules of the
 goal are not met. The runts next to the curve's jump lie on the branch at slow, tt
-and 1.8 GHz, at +72 to +125 degrees of correction. At fast beta reaches 1.86 inside
+and 1.8 GHz, at +73 to +115 degrees of correction. At fast beta reaches 1.86 inside
 70 degrees, where the pulse is 0.51 T. Outside 70 degrees beta reaches 1.82 at slow
-and 1.86 at fast. At 1.8 GHz the pulse is 0.60 T and a runt came within 2 degrees
-of the inner part on the 31-unit ring. Left to do: an injection whose change from
+and 1.86 at fast. At 1.8 GHz the pulse is 0.60 T and a runt lies at +73.5 degrees,
+just outside the inner part (+71.8 degrees on the 31-unit ring). Left to do: an injection whose change from
 holding s0 to pulling it up makes no runt, or a branch that ends before it; pw
 codes that put slow and fast nearer 0.55 T at 2.4 GHz; and codes that hold 1.8 GHz
 near 0.53 T at every speed reading, which four codes shared with 2.4 GHz cannot.
