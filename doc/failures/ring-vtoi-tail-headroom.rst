@@ -18,5 +18,9 @@ stage current then varied by 2.5% over vctl at slow, the swing in band 13 at vct
 0.420 and 0.422 V, ring 16.49 mW), but at slow the operating point of band 4 at vctl
 0.9 V failed: dynamic and true gmin stepping, source stepping and the transient op
 all failed, with singular-matrix warnings at the dump cascode, the Vbe stack's lower
-transistor and s0's emitter node (``runs/bandC.slow``). There was no time to find the
-cause, so the ring keeps its earlier V-to-I, and the fix waits for it.
+transistor and s0's emitter node (``runs/bandC.slow``). The same band and vctl
+converged on the band deck with the refbuf as transistors instead of replayed, both
+with the V-to-I half of the change alone (swing 0.427 V at vctl 0.9 V against 0.415 V)
+and with the wider keep switch alone (``runs/V.slow4``, ``runs/K.slow4``), so the
+failure is not tied to one of the two. There was no time to find the cause, so the
+ring keeps its earlier V-to-I, and the fix waits for it.
