@@ -122,18 +122,17 @@ XCn en gnd cap_cmim w=side l=side $ as XCp
 
 * fine control
 * A rising vctl moves the pmos pair's current from cc_bias to sw_bias. Each stage
-* copies both currents 9 times, so the sum in a stage stays constant. The pair
-* runs on one unit so that its tail source keeps its Vds at vctl 0.9 V at slow.
+* copies both currents 4.5 times, so the sum in a stage stays constant.
 .subckt ring_vtoi vctl ibias unit sw_bias cc_bias casc vcc vdd gnd
 XMref pg ibias gnd gnd sg13_hv_nmos w=5u l=1u ng=1 $ one bias unit, 50 uA
 XMpd pg pg vcc vcc sg13_hv_pmos w=20u l=1u ng=2 $ long: low flicker
-XMpt tail pg vcc vcc sg13_hv_pmos w=20u l=1u ng=2 $ copy of XMpd: 50 uA pair tail
+XMpt tail pg vcc vcc sg13_hv_pmos w=40u l=1u ng=4 $ twice XMpd: 100 uA pair tail
 XMa cc_bias vctl sa vcc sg13_hv_pmos w=20u l=1u ng=2 $ long: low flicker
 XMb sw_bias vref sb vcc sg13_hv_pmos w=20u l=1u ng=2 $ as XMa
-XRa sa tail gnd rppd w=0.5u l=12u $ 6.3 kohm: linear over vctl 0.3 to 0.9 V
-XRb sb tail gnd rppd w=0.5u l=12u $ as XRa
-XMda cc_bias cc_bias gnd gnd sg13_hv_nmos w=20u l=1u ng=1 $ one wide unit: takes up to 50 uA
-XMdb sw_bias sw_bias gnd gnd sg13_hv_nmos w=20u l=1u ng=1 $ as XMda
+XRa sa tail gnd rppd w=0.5u l=6u $ 3.2 kohm: linear over vctl 0.3 to 0.9 V
+XRb sb tail gnd rppd w=0.5u l=6u $ as XRa
+XMda cc_bias cc_bias gnd gnd sg13_hv_nmos w=20u l=1u ng=1 m=2 $ two wide units: takes up to 100 uA
+XMdb sw_bias sw_bias gnd gnd sg13_hv_nmos w=20u l=1u ng=1 m=2 $ as XMda
 
 * fixed unit line
 * Two fifths of the unit is the bias cell's PTAT current and the rest is two Vbe less
@@ -154,12 +153,12 @@ XRv1 vdd vref gnd rppd w=0.5u l=40u $ 21 kohm: vref = vdd / 2
 XRv2 vref gnd gnd rppd w=0.5u l=40u $ as XRv1
 
 * cascode bias
-* A replica at the cascodes' current density sits on half a PTAT unit through an rppd,
+* A replica at the cascodes' current density sits on one PTAT unit through an rppd,
 * so the cascode sources sit near 0.5 V at tt, 0.7 V at slow and 0.36 V at fast,
 * whatever vcc does.
-XMpc casc pg vcc vcc sg13_hv_pmos w=10u l=1u ng=1 $ half of XMpd: 25 uA
-XMrc casc casc cs gnd sg13_hv_nmos w=1.5u l=0.45u ng=1 $ 17 uA/um, as the switching tail's cascode
-XRcs cs gnd gnd rppd w=1u l=92u $ 24 kohm: 0.6 V at 25 uA
+XMpc casc pg vcc vcc sg13_hv_pmos w=20u l=1u ng=2 $ copy of XMpd: one bias unit
+XMrc casc casc cs gnd sg13_hv_nmos w=3u l=0.45u ng=1 $ 17 uA/um, as the switching tail's cascode
+XRcs cs gnd gnd rppd w=1u l=46u $ 12 kohm: 0.6 V at 50 uA
 XCc casc gnd cap_cmim w=20u l=20u $ 0.6 pF: holds casc through the pulses
 .ends ring_vtoi
 
