@@ -22,5 +22,8 @@ transistor and s0's emitter node (``runs/bandC.slow``). The same band and vctl
 converged on the band deck with the refbuf as transistors instead of replayed, both
 with the V-to-I half of the change alone (swing 0.427 V at vctl 0.9 V against 0.415 V)
 and with the wider keep switch alone (``runs/V.slow4``, ``runs/K.slow4``), so the
-failure is not tied to one of the two. There was no time to find the cause, so the
-ring keeps its earlier V-to-I, and the fix waits for it.
+failure is not tied to one of the two. A second band bench with the V-to-I half
+alone passed at tt (``runs/bandD.tt``: ring 16.44 mW) and failed at slow in the same
+way on band 16 at vctl 0.57 V, the search's first code (``runs/bandD.slow``), again
+with the Vbe stack's nodes among the singular ones. There was no time to find the
+cause, so the ring keeps its earlier V-to-I, and the fix waits for it.
