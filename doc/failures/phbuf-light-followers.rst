@@ -11,4 +11,4 @@ and -8.2 ps with two units. The follower slews on the 96 fF coupling capacitor a
 the inverter gate behind it, and at slow it cannot follow the ring's falling edge.
 
 The followers stay at two units. The power is taken from the ring's own dummy taps
-instead, which run on one unit with fitted emitter capacitors.
+instead, which run on a half-width unit with fitted emitter capacitors.

@@ -13,6 +13,6 @@ the tail node and the cascode bias cannot lift it. A DC sweep of one bias unit c
 The fix keeps the switches and widens the units instead: the tails' units are
 copies of a 20 um by 1 um unit that the V-to-I makes from its own line, so the same
 current needs a quarter of the Vds. A trial with the wide units on the bias cell's
-PTAT current and 368 ohm loads ran 2% faster at slow for 12% more current, because
+PTAT current and 368 ohm loads ran 2% faster at slow for 11% more current, because
 the swing rose to 0.56 V, and the wide units are kept with the flat-swing unit line
 of ``ring-fast-swing.rst``.
