@@ -110,14 +110,18 @@ def orbit(residual, n, tolerance):
     return None
 
 
-def injected_run(t, v, t_pulse, n, judged=20, least=36, spread_deg=2.0):
+def injected_run(t, v, t_pulse, n, judged=20, least=36, spread_deg=2.0, drift_deg=0.01):
     """Judge an injected run over its last `judged` reference cycles: lock, period2, fractional, beat or slip.
 
-    v is a stage that the pulse does not drive, t_pulse the pulse instants (one a reference cycle)."""
+    v is a stage that the pulse does not drive, t_pulse the pulse instants (one a reference
+    cycle). Lock also needs the phase to converge: a line fitted to the judged phases may
+    drift by less than drift_deg a reference cycle, so that a slow creep through a
+    bottleneck just outside an edge, which stays inside the spread for 20 cycles, is no lock."""
     n = _whole(n, "n")
     judged = _whole(judged, "judged", 20)
     least = _whole(least, "least", judged)
     spread = _positive(spread_deg, "spread_deg") / 360
+    drift_limit = _positive(drift_deg, "drift_deg") / 360
     t_pulse = _pulses(t_pulse)
     if t_pulse.size < least + 1:
         raise ValueError(f"{t_pulse.size - 1} reference cycles, at least {least} needed")
@@ -130,7 +134,8 @@ def injected_run(t, v, t_pulse, n, judged=20, least=36, spread_deg=2.0):
 
     half = residual.size // 2
     growth = np.ptp(residual[half:]) > np.ptp(residual[:half + 1]) + spread / 10
-    locked = bool(np.all(tail == n) and np.ptp(residual) <= spread and not growth)
+    drift = float(np.polyfit(np.arange(residual.size, dtype=float), residual, 1)[0])
+    locked = bool(np.all(tail == n) and np.ptp(residual) <= spread and not growth and abs(drift) < drift_limit)
     found = None if locked else orbit(residual, n, spread)
     share = coverage(residual)
     steps = np.diff(residual)
@@ -150,6 +155,7 @@ def injected_run(t, v, t_pulse, n, judged=20, least=36, spread_deg=2.0):
         "locked": locked,
         "kind": kind,
         "spread_deg": float(360 * np.ptp(residual)),
+        "drift_deg": 360 * drift,
         "coverage": share,
         "counts": counts,
         "orbit": found,
@@ -160,6 +166,57 @@ def injected_run(t, v, t_pulse, n, judged=20, least=36, spread_deg=2.0):
         means = np.diff(residual + n * np.arange(residual.size)) / np.diff(window)
         result.update(f_min=float(means.min()), f_max=float(means.max()), extremes="reference-cycle means")
     return result
+
+
+def branch_phase(t, v, centres, period, lead, fit=6):
+    """s0's phase at each pulse centre, in cycles, as the kicks scan reads it.
+
+    v is s2 and lead how far s2's rising crossings trail s0's, in cycles. Each phase is
+    extrapolated at the ring's free period from the `fit` rising crossings of v that end
+    one before the last before the centre, which the pulse has not yet reached."""
+    centres = _pulses(centres, minimum=1)
+    period = _positive(period, "period")
+    fit = _whole(fit, "fit", 2)
+    try:
+        lead = float(lead)
+    except (TypeError, ValueError) as exc:
+        raise ValueError(f"lead is not a number: {lead!r}") from exc
+    if not np.isfinite(lead):
+        raise ValueError(f"lead must be finite, got {lead}")
+    edges = measure.crossings(t, v, 0.0, "rise")
+    last = np.searchsorted(edges, centres, side="right") - 1
+    if np.any(last - fit < 0):
+        raise ValueError(f"a pulse at {centres[np.argmin(last)]:.6g} s has fewer than {fit + 1} rising crossings before it")
+    phase = np.empty(centres.size)
+    for k, (centre, end) in enumerate(zip(centres, last)):
+        times = edges[end - fit:end]
+        phase[k] = np.mean(np.arange(end - fit, end) - (times - centre) / period)
+    return np.mod(phase + lead, 1.0)
+
+
+def circular_mean(phase):
+    """Mean of phases in cycles on the circle, in [0, 1)."""
+    phase = np.asarray(phase, dtype=float)
+    if phase.size == 0 or not np.all(np.isfinite(phase)):
+        raise ValueError("phases must be a non-empty array of finite values")
+    return float(np.mod(np.angle(np.mean(np.exp(2j * np.pi * phase))) / (2 * np.pi), 1.0))
+
+
+def on_branch(phase, branch):
+    """Whether a phase in cycles lies on the arc of the kicks' timed branch, from its start up through its zero to its end."""
+    if not isinstance(branch, dict):
+        raise ValueError(f"the branch must be a dict with zero, start and end, got {type(branch).__name__}")
+    try:
+        zero, start, end = (float(branch[key]) for key in ("zero", "start", "end"))
+        phase = float(phase)
+    except (KeyError, TypeError, ValueError) as exc:
+        raise ValueError(f"the branch or the phase is garbled: {exc!r}") from exc
+    if not all(np.isfinite([zero, start, end, phase])):
+        raise ValueError("the branch's phases and the phase must be finite")
+    span = (end - start) % 1.0
+    if span == 0 or (zero - start) % 1.0 > span:
+        raise ValueError(f"the branch from {start:.4g} to {end:.4g} cycles does not hold its zero at {zero:.4g}")
+    return bool((phase - start) % 1.0 <= span)
 
 
 def stopped_run(t, v, t_pulse, n, first):

@@ -168,6 +168,108 @@ def test_slip_that_turns_back_is_not_a_beat():
     assert result["kind"] == "slip" and "f_min" not in result
 
 
+def test_bottleneck_creep_inside_the_spread_is_not_lock():
+    # 0.07 degrees a cycle through a bottleneck, 1.4 degrees over the judged cycles
+    k = np.arange(CYCLES + 1)
+    t, v = sampled(from_residual(0.3 + 0.07 / 360 * k))
+    result = judge.injected_run(t, v, PULSES, N)
+    assert result["spread_deg"] < 2.0
+    assert result["drift_deg"] == pytest.approx(0.07, abs=0.002)
+    assert not result["locked"] and result["kind"] != "lock"
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_convergence_rule_sits_at_a_hundredth_of_a_degree(sign):
+    k = np.arange(CYCLES + 1)
+    below = judge.injected_run(*sampled(from_residual(0.3 + sign * 0.009 / 360 * k)), PULSES, N)
+    above = judge.injected_run(*sampled(from_residual(0.3 + sign * 0.011 / 360 * k)), PULSES, N)
+    assert below["drift_deg"] == pytest.approx(sign * 0.009, abs=2e-4)
+    assert above["drift_deg"] == pytest.approx(sign * 0.011, abs=2e-4)
+    assert below["locked"] and not above["locked"]
+
+
+def test_converging_run_passes_the_drift_rule():
+    # pulls in at (1 - beta) = 0.8 a cycle from 20 degrees off
+    t, v = sampled(from_residual(0.3 - 20 / 360 * 0.8 ** np.arange(CYCLES + 1)))
+    result = judge.injected_run(t, v, PULSES, N)
+    assert result["locked"] and abs(result["drift_deg"]) < 0.01
+
+
+def test_drift_limit_garbled_fails():
+    t, v = sampled(from_residual(lock_residual()))
+    for bad in (0.0, -0.01, float("nan"), "x", None):
+        with pytest.raises(ValueError):
+            judge.injected_run(t, v, PULSES, N, drift_deg=bad)
+
+
+# branch_phase and on_branch
+
+@pytest.mark.parametrize("lead", [0.0, 0.3, 0.85])
+def test_branch_phase_reads_s0_at_the_pulse_centre(lead):
+    residual = np.full(CYCLES + 1, 0.2)
+    t, v = sampled(from_residual(residual), points=200)
+    # centres 40 ps after the s2 phase of 0.2 cycles
+    centres = PULSES + 40e-12
+    phase = judge.branch_phase(t, v, centres[:-1], 1 / (N * F_REF), lead)
+    assert phase == pytest.approx(np.full(CYCLES, (0.2 + 40e-12 * N * F_REF + lead) % 1.0), abs=1e-3)
+
+
+def test_branch_phase_ignores_the_crossing_that_the_pulse_moves():
+    # each pulse advances s2 by 0.1 cycles over the 60 ps before its centre, where the last
+    # crossing before the centre lies, 0.07 cycles (29 ps) before it
+    f_ring = N * F_REF
+    centres = (np.arange(1, 12) * 16 + 0.07) / f_ring
+    t = np.arange(0.0, centres[-1] + 2e-9, 1e-12)
+    ramps = np.clip((t[:, None] - centres[None, :] + 60e-12) / 60e-12, 0, 1)
+    v = np.sin(2 * np.pi * (f_ring * t + 0.1 * ramps.sum(axis=1)))
+    phase = judge.branch_phase(t, v, centres, 1 / f_ring, 0.0)
+    expected = (0.07 + 0.1 * np.arange(centres.size)) % 1.0
+    assert phase == pytest.approx(expected, abs=1e-3)
+
+
+def test_branch_phase_refuses_garbled_input():
+    t, v = sampled(from_residual(np.full(CYCLES + 1, 0.2)))
+    period = 1 / (N * F_REF)
+    with pytest.raises(ValueError):
+        judge.branch_phase(t, v, [1e-12], period, 0.0)
+    with pytest.raises(ValueError):
+        judge.branch_phase(t, v, PULSES, -period, 0.0)
+    with pytest.raises(ValueError):
+        judge.branch_phase(t, v, PULSES, period, float("nan"))
+    with pytest.raises(ValueError):
+        judge.branch_phase(t, v, None, period, 0.0)
+
+
+def test_circular_mean_across_one():
+    assert judge.circular_mean([0.98, 0.02, 0.0]) == pytest.approx(0.0, abs=1e-9) or \
+        judge.circular_mean([0.98, 0.02, 0.0]) == pytest.approx(1.0, abs=1e-9)
+    assert judge.circular_mean([0.2, 0.3]) == pytest.approx(0.25)
+    with pytest.raises(ValueError):
+        judge.circular_mean([])
+
+
+BRANCH = {"zero": 0.075, "start": 0.9, "end": 0.3}
+
+
+@pytest.mark.parametrize("phase, inside", [(0.075, True), (0.95, True), (0.29, True), (0.31, False),
+                                           (0.85, False), (0.6, False), (0.9, True)])
+def test_on_branch_takes_the_arc_through_the_zero(phase, inside):
+    assert judge.on_branch(phase, BRANCH) is inside
+
+
+def test_on_branch_refuses_a_garbled_or_missing_branch():
+    with pytest.raises(ValueError):
+        judge.on_branch(0.1, None)
+    with pytest.raises(ValueError):
+        judge.on_branch(0.1, {"zero": 0.1, "start": 0.0})
+    with pytest.raises(ValueError):
+        judge.on_branch(0.1, {"zero": 0.5, "start": 0.9, "end": 0.3})
+    with pytest.raises(ValueError):
+        judge.on_branch(0.1, {"zero": "x", "start": 0.9, "end": 0.3})
+    with pytest.raises(ValueError):
+        judge.on_branch(float("nan"), BRANCH)
+
+
 def test_runs_too_short_or_garbled_fail():
     t, v = sampled(from_residual(lock_residual()))
     with pytest.raises(ValueError, match="at least 36"):
