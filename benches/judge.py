@@ -219,6 +219,30 @@ def on_branch(phase, branch):
     return bool((phase - start) % 1.0 <= span)
 
 
+def settling_count(phase, settled, tolerance_deg, hold):
+    """Reference cycles from the first pulse until the phase stays within tolerance_deg of `settled` for `hold` pulses in a row.
+
+    phase holds the phase at every pulse in cycles, settled the phase it settles to; the
+    count is the index of the first pulse of that run of pulses."""
+    try:
+        phase = np.asarray(phase, dtype=float)
+        settled = float(settled)
+    except (TypeError, ValueError) as exc:
+        raise ValueError(f"phase and settled must be numeric: {exc}") from exc
+    hold = _whole(hold, "hold")
+    tolerance = _positive(tolerance_deg, "tolerance_deg") / 360
+    if not tolerance < 0.5:
+        raise ValueError(f"tolerance_deg must be under 180, got {tolerance_deg}")
+    if phase.ndim != 1 or phase.size < hold or not np.all(np.isfinite(phase)) or not np.isfinite(settled):
+        raise ValueError(f"the phase needs at least {hold} finite values and a finite settled phase")
+    error = np.mod(phase - settled + 0.5, 1.0) - 0.5
+    inside = np.abs(error) <= tolerance
+    for k in range(phase.size - hold + 1):
+        if inside[k:k + hold].all():
+            return k
+    raise ValueError(f"the phase does not stay within {tolerance_deg} degrees for {hold} pulses in {phase.size}")
+
+
 def stopped_run(t, v, t_pulse, n, first):
     """Verdict of a run stopped at a slip: its first reference cycle from `first` on without n ring cycles.
 

@@ -517,3 +517,37 @@ def test_stopped_run_refuses_a_run_stopped_before_its_checked_cycles_or_garbled(
         judge.stopped_run(t, v, PULSES, N, -1)
     with pytest.raises(ValueError):
         judge.stopped_run(t, np.full_like(v, 0.5), PULSES, N, CHECKED)
+
+
+# settling_count
+
+@pytest.mark.parametrize("start", [40.0, -40.0])
+def test_settling_count_of_a_geometric_pull_in(start):
+    # error 40 (1 - 0.3)^k degrees: under 2 degrees from k = 9 on (1.61 degrees)
+    k = np.arange(40)
+    phase = 0.2 + start / 360 * 0.7 ** k
+    assert judge.settling_count(phase, 0.2, 2.0, 16) == 9
+    assert judge.settling_count(phase, 0.2, 1.0, 16) == 11
+    # twice as fast a pull-in settles in about half the cycles
+    assert judge.settling_count(0.2 + start / 360 * 0.49 ** k, 0.2, 2.0, 16) == 5
+
+
+def test_settling_count_needs_the_whole_hold_and_wraps_across_one():
+    phase = np.full(30, 0.999)
+    phase[:4] = 0.3
+    phase[10] = 0.9
+    # the excursion at pulse 10 restarts the hold
+    assert judge.settling_count(phase, 0.001, 2.0, 16) == 11
+    assert judge.settling_count(phase, 0.001, 2.0, 6) == 4
+    assert judge.settling_count(phase, 0.001, 2.0, 7) == 11
+    with pytest.raises(ValueError, match="does not stay"):
+        judge.settling_count(phase, 0.001, 2.0, 20)
+
+
+def test_settling_count_refuses_garbled_input():
+    phase = np.full(30, 0.2)
+    for args in ((None, 0.2, 2.0, 16), (phase, "x", 2.0, 16), (phase, 0.2, 0.0, 16), (phase, 0.2, 200.0, 16),
+                 (phase, 0.2, 2.0, 0), (phase[:5], 0.2, 2.0, 16), (np.append(phase, np.nan), 0.2, 2.0, 16),
+                 (phase, 0.2, 2.0, 16.0)):
+        with pytest.raises(ValueError):
+            judge.settling_count(*args)
