@@ -44,11 +44,22 @@ def cpu_seconds():
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
-def injected(setup, folder, f0, offset, drive=None, watched=True):
+def pulse_centres(table, vdd):
+    """Centre of each whole pulse on inj_p, halfway between its rising and falling crossings."""
+    leading, trailing = kicks.pulse_edges(table, vdd)
+    after = np.searchsorted(trailing, leading)
+    whole = after < trailing.size
+    return (leading[whole] + trailing[after[whole]]) / 2
+
+
+def injected(setup, folder, f0, offset, drive=None, watched=True, timing=None):
     """One injected run at N f_ref = f0 (1 + offset), judged on s2; the judge's verdict with runts.
 
     A watched run stops at its first slip from reference cycle CHECKED on and is judged by
-    where it stopped; a run that goes its full length is judged by judge.injected_run."""
+    where it stopped; a run that goes its full length is judged by judge.injected_run. A run
+    that the judge locks counts as locked only where its phase at the pulse, read as the
+    kicks read it with timing's s0 lead and free period, lies on timing's branch. Without a
+    branch the judge's verdict stands and on_branch is None."""
     f_ref = f0 * (1 + offset) / N
     vdd = spice.corners()[setup[0]]["vdd"]
     edges = list(FIRST + np.arange(CYCLES + 1) / f_ref)
@@ -64,13 +75,23 @@ def injected(setup, folder, f0, offset, drive=None, watched=True):
         if verdict is None:
             # the monitor placed a crossing within one time step of a pulse on its other side
             print(f"range run {100 * offset:+.3f}%: stopped at {t[-1]:.4g} s without a slip on s2, run again in full")
-            return injected(setup, Path(folder).with_name(Path(folder).name + "_full"), f0, offset, drive, False)
-        verdict.update(offset=offset, runts=None, full=False)
+            return injected(setup, Path(folder).with_name(Path(folder).name + "_full"), f0, offset, drive, False,
+                            timing)
+        verdict.update(offset=offset, runts=None, full=False, on_branch=None)
         return verdict
     verdict = judge.injected_run(t, table["s2"], t_pulse, N, judged=JUDGED, least=CYCLES)
-    verdict.update(offset=offset, full=True)
+    verdict.update(offset=offset, full=True, on_branch=None)
     verdict["runts"] = judge.runts(t, table["s0"], t_pulse[-JUDGED - 1], t[-1])
     verdict["early_off"] = int(np.count_nonzero(verdict["counts"][:CHECKED] != N))
+    if verdict["locked"] and timing is not None:
+        # the last pulse has too few crossings after it for the next one's fit, so it is left out
+        centres = pulse_centres(table, vdd)[-JUDGED - 1:-1]
+        phase = judge.branch_phase(t, table["s2"], centres, timing["period"], timing["lead"])
+        verdict["lock_phase_deg"] = 360 * judge.circular_mean(phase)
+        if timing.get("branch") is not None:
+            verdict["on_branch"] = judge.on_branch(verdict["lock_phase_deg"] / 360, timing["branch"])
+            if not verdict["on_branch"]:
+                verdict.update(locked=False, kind="off_branch")
     return verdict
 
 
@@ -80,14 +101,16 @@ def describe(verdict):
         return head + (f"stopped, cycle {verdict['cycle']} held {verdict['count']} ring cycles "
                        f"(counts from cycle {CHECKED} {verdict['counts'][CHECKED:].tolist()})")
     counts = verdict["counts"][-JUDGED:]
-    text = head + (f"{verdict['kind']}, spread {verdict['spread_deg']:.2f} deg, coverage {verdict['coverage']:.2f}, "
+    text = head + (f"{verdict['kind']}, spread {verdict['spread_deg']:.2f} deg, "
+                   f"drift {verdict['drift_deg']:+.4f} deg a cycle, coverage {verdict['coverage']:.2f}, "
                    f"counts {counts.min()} to {counts.max()}, s0 runts {verdict['runts']}")
     if verdict["early_off"]:
         text += f", {verdict['early_off']} reference cycles before cycle {CHECKED} without {N}"
     if verdict["orbit"] is not None:
         text += f", orbit {verdict['orbit'][0]}:{verdict['orbit'][1]}"
-    if verdict["kind"] == "lock":
-        text += f", phase {verdict['phase_deg']:.1f} deg"
+    if "lock_phase_deg" in verdict:
+        where = {True: "on the timed branch", False: "off the timed branch", None: "no branch to judge it by"}
+        text += f", s0 phase at lock {verdict['lock_phase_deg']:.1f} deg, {where[verdict['on_branch']]}"
     return text
 
 

@@ -76,7 +76,7 @@ class Ring:
         else:
             kind = "beat" if self.beats else "slip"
         return {"locked": locked, "kind": kind, "offset": offset, "full": locked or not watched,
-                "counts": np.full(36, 16), "spread_deg": 0.0, "coverage": 1.0, "runts": 0, "early_off": 0,
+                "counts": np.full(36, 16), "spread_deg": 0.0, "drift_deg": 0.0, "coverage": 1.0, "runts": 0, "early_off": 0,
                 "orbit": None, "phase_deg": 0.0, "cycle": 20, "count": 17, "f_min": 0.0, "f_max": 0.0}
 
 
@@ -277,3 +277,55 @@ def test_injected_runs_again_in_full_when_the_stop_shows_no_slip(monkeypatch, tm
     verdict = lock_range.injected(("tt", 4, 0.6, 1, None), tmp_path / "run", F0, 0.01)
     assert verdict["full"] and verdict["kind"] == "lock"
     assert deck.watches[0] is not None and deck.watches[1] is None
+
+
+def timing_for(offset, branch):
+    # the synthetic ring spreads each correction over the reference cycle, so its crossings
+    # before a pulse run at N f_ref
+    return {"branch": branch, "lead": 0.25, "period": 1 / (F0 * (1 + offset))}
+
+
+def s0_at_centre(residual_end, offset):
+    # s0 leads s2 by a quarter cycle, and the pulse's centre comes 42.5 ps after its rising crossing
+    return (residual_end + 0.25 + 42.5e-12 * F0 * (1 + offset)) % 1.0
+
+
+@pytest.mark.parametrize("start, end, locked", [(0.4, 0.9, True), (0.8, 0.3, False)])
+def test_injected_counts_a_lock_only_on_the_timed_branch(monkeypatch, tmp_path, start, end, locked):
+    residual = 0.3 + 0.1 * 0.5 ** np.arange(lock_range.CYCLES + 1)
+    monkeypatch.setattr(kicks, "simulate", Deck(injected_table(0.005, residual)))
+    phase = s0_at_centre(0.3, 0.005)
+    assert 0.6 < phase < 0.7
+    branch = {"zero": (start + ((end - start) % 1.0) / 2) % 1.0, "start": start, "end": end}
+    verdict = lock_range.injected(("tt", 4, 0.6, 1, None), tmp_path / "run", F0, 0.005,
+                                  timing=timing_for(0.005, branch))
+    assert verdict["lock_phase_deg"] == pytest.approx(360 * phase, abs=0.3)
+    assert verdict["on_branch"] is locked and verdict["locked"] is locked
+    assert verdict["kind"] == ("lock" if locked else "off_branch")
+    assert "off the timed branch" in lock_range.describe(verdict) or locked
+
+
+def test_injected_without_a_branch_keeps_the_judges_verdict_and_says_so(monkeypatch, tmp_path):
+    residual = 0.3 + 0.1 * 0.5 ** np.arange(lock_range.CYCLES + 1)
+    monkeypatch.setattr(kicks, "simulate", Deck(injected_table(0.005, residual)))
+    verdict = lock_range.injected(("tt", 4, 0.6, 1, None), tmp_path / "run", F0, 0.005,
+                                  timing=timing_for(0.005, None))
+    assert verdict["locked"] and verdict["on_branch"] is None
+    assert "no branch" in lock_range.describe(verdict)
+
+
+def test_injected_refuses_a_garbled_branch(monkeypatch, tmp_path):
+    residual = 0.3 + 0.1 * 0.5 ** np.arange(lock_range.CYCLES + 1)
+    monkeypatch.setattr(kicks, "simulate", Deck(injected_table(0.005, residual)))
+    with pytest.raises(ValueError):
+        lock_range.injected(("tt", 4, 0.6, 1, None), tmp_path / "run", F0, 0.005,
+                            timing=timing_for(0.005, {"zero": 0.1, "start": 0.4}))
+
+
+def test_injected_creep_inside_the_spread_is_no_lock(monkeypatch, tmp_path):
+    residual = 0.3 + 0.07 / 360 * np.arange(lock_range.CYCLES + 1)
+    monkeypatch.setattr(kicks, "simulate", Deck(injected_table(0.005, residual)))
+    verdict = lock_range.injected(("tt", 4, 0.6, 1, None), tmp_path / "run", F0, 0.005,
+                                  timing=timing_for(0.005, {"zero": 0.6, "start": 0.4, "end": 0.9}))
+    assert verdict["spread_deg"] < 2 and not verdict["locked"]
+    assert "lock_phase_deg" not in verdict
