@@ -44,6 +44,25 @@ def cpu_seconds():
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
+def free_frequency(t, v, start, stop):
+    """(mean frequency, drift in ppm over the window) of v's rising crossings from start to stop.
+
+    The crossing count is fitted as a quadratic in time, so the drift is the frequency's
+    change over the window on that fit."""
+    if not 0 <= start < stop:
+        raise ValueError(f"the reading window {start!r} to {stop!r} s is not a forward interval")
+    edges = measure.crossings(t, v, 0.0, "rise")
+    if edges.size == 0 or edges[0] > start + (stop - start) / 4 or edges[-1] < stop - (stop - start) / 4:
+        raise ValueError(f"the ring's crossings do not cover the reading window {start:.4g} to {stop:.4g} s")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 8:
+        raise ValueError(f"{edges.size} rising crossings in the reading window, at least 8 needed")
+    middle = (start + stop) / 2
+    curve, slope, _ = np.polyfit(edges - middle, np.arange(edges.size, dtype=float), 2)
+    frequency = (edges.size - 1) / (edges[-1] - edges[0])
+    return frequency, 1e6 * 2 * curve * (stop - start) / slope
+
+
 def pulse_centres(table, vdd):
     """Centre of each whole pulse on inj_p, halfway between its rising and falling crossings."""
     leading, trailing = kicks.pulse_edges(table, vdd)
@@ -93,6 +112,45 @@ def injected(setup, folder, f0, offset, drive=None, watched=True, timing=None):
             if not verdict["on_branch"]:
                 verdict.update(locked=False, kind="off_branch")
     return verdict
+
+
+def toward_zero(phase, branch):
+    """+1 or -1: the way along the circle from phase to the branch's zero."""
+    return 1 if (branch["zero"] - phase) % 1.0 < 0.5 else -1
+
+
+def settle_plan(free_rise, period, lead, delay, target, after):
+    """The first reference edge that puts the first pulse's centre at s0 phase `target` (cycles), after `after`.
+
+    free_rise are s2's rising crossings in a free-running run with the same start, and
+    delay the reference edge to pulse centre delay."""
+    free_rise = np.asarray(free_rise, dtype=float)
+    earlier = free_rise[free_rise <= after]
+    if earlier.size == 0 or free_rise[-1] < after:
+        raise ValueError(f"the free-running run's crossings do not reach {after:.4g} s")
+    centre = earlier[-1] + ((target - lead) % 1.0) * period
+    return centre - delay
+
+
+def edge_settling(phase, model_cycles_for, tolerance_deg, hold, tail):
+    """Bench and model settling from the same first phase: (bench cycles, model cycles, settled phase).
+
+    phase is s0's phase at every pulse of the run, in cycles; the run settles to the mean of
+    its last `tail` phases, which must lie within tolerance_deg of it. model_cycles_for(phi0)
+    gives the model's count from the run's first phase."""
+    phase = np.asarray(phase, dtype=float)
+    if phase.ndim != 1 or phase.size < hold + tail:
+        raise ValueError(f"a settling run needs at least {hold + tail} pulses, got {phase.size}")
+    settled = judge.circular_mean(phase[-tail:])
+    spread = np.abs(np.mod(phase[-tail:] - settled + 0.5, 1.0) - 0.5).max()
+    if spread > tolerance_deg / 360:
+        raise ValueError(f"the last {tail} pulses spread {360 * spread:.2f} degrees about their mean, "
+                         f"more than the tolerance of {tolerance_deg} degrees")
+    bench = judge.settling_count(phase, settled, tolerance_deg, hold)
+    model = model_cycles_for(float(phase[0]))
+    if not isinstance(model, (int, np.integer)) or model <= 0:
+        raise ValueError(f"the model settles in {model!r} cycles, a comparison needs at least one")
+    return bench, int(model), settled
 
 
 def describe(verdict):

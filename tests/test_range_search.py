@@ -329,3 +329,86 @@ def test_injected_creep_inside_the_spread_is_no_lock(monkeypatch, tmp_path):
                                   timing=timing_for(0.005, {"zero": 0.6, "start": 0.4, "end": 0.9}))
     assert verdict["spread_deg"] < 2 and not verdict["locked"]
     assert "lock_phase_deg" not in verdict
+
+
+@pytest.mark.parametrize("ppm", [-190.0, 40.0])
+def test_free_frequency_reads_a_ring_that_slows_or_speeds_up(ppm):
+    # frequency F0 (1 + ppm 1e-6 t / 200 ns) from 0 to 300 ns, read over 100 to 300 ns
+    rate = F0 * ppm * 1e-6 / 200e-9
+    t = np.arange(0.0, 300e-9, 4e-12)
+    v = np.sin(2 * np.pi * (F0 * t + 0.5 * rate * t ** 2))
+    frequency, drift = lock_range.free_frequency(t, v, 100e-9, 300e-9)
+    assert frequency == pytest.approx(F0 + rate * 200e-9, rel=2e-7)
+    assert drift == pytest.approx(ppm, rel=0.02)
+
+
+def test_free_frequency_refuses_a_window_the_run_does_not_cover():
+    t = np.arange(0.0, 100e-9, 4e-12)
+    v = np.sin(2 * np.pi * F0 * t)
+    with pytest.raises(ValueError):
+        lock_range.free_frequency(t, v, 50e-9, 300e-9)
+    with pytest.raises(ValueError):
+        lock_range.free_frequency(t, v, 60e-9, 50e-9)
+    with pytest.raises(ValueError):
+        lock_range.free_frequency(t, np.full_like(t, 0.3), 10e-9, 90e-9)
+
+
+def test_toward_zero_goes_the_short_way_round():
+    branch = {"zero": 0.05, "start": 0.8, "end": 0.3}
+    assert lock_range.toward_zero(0.85, branch) == 1
+    assert lock_range.toward_zero(0.25, branch) == -1
+
+
+def test_settle_plan_puts_the_first_centre_at_the_target_phase():
+    period = 1 / F0
+    rise = 2e-9 + np.arange(400) * period
+    # s0 leads s2 by 0.3 cycles, so s0 is at 0.55 cycles 0.25 periods after an s2 crossing
+    edge = lock_range.settle_plan(rise, period, 0.3, 0.6e-9, 0.55, 100e-9)
+    centre = edge + 0.6e-9
+    last = rise[rise <= centre][-1]
+    assert ((centre - last) / period + 0.3) % 1.0 == pytest.approx(0.55, abs=1e-9)
+    assert 100e-9 - period < centre - 0.25 * period <= 100e-9
+    with pytest.raises(ValueError):
+        lock_range.settle_plan(rise, period, 0.3, 0.6e-9, 0.55, 300e-9)
+
+
+def sine_model(delta, tolerance=2.0):
+    from model import cycle_map
+    from model.correction import Correction
+    curve = Correction.sine(0.12, 0.3)
+    return curve, (lambda phi0: cycle_map.settling_cycles(delta, curve, 16, phi0, tolerance))
+
+
+@pytest.mark.parametrize("start", [0.08, -0.08])
+def test_edge_settling_of_the_models_own_map_agrees_with_the_model(start):
+    from model import cycle_map
+    delta = 0.9 * 0.12 / 16
+    curve, model = sine_model(delta)
+    phi_star = cycle_map.fixed_point(delta, curve, 16)[0]
+    phase = cycle_map.run(phi_star + start, delta, curve, 16, 60) % 1.0
+    bench, counted, settled = lock_range.edge_settling(phase, model, 2.0, 16, 4)
+    assert bench == counted and bench > 3
+    assert settled == pytest.approx(phi_star, abs=1e-3)
+
+
+def test_edge_settling_sees_a_ring_that_settles_half_as_fast():
+    from model import cycle_map
+    delta = 0.9 * 0.12 / 16
+    curve, model = sine_model(delta)
+    phi_star, beta = cycle_map.fixed_point(delta, curve, 16)
+    k = np.arange(80)
+    # the same first error, pulled in at half the model's beta
+    phase = (phi_star + 0.08 * (1 - beta / 2) ** k) % 1.0
+    bench, counted, _ = lock_range.edge_settling(phase, model, 2.0, 16, 4)
+    assert bench > 1.6 * counted
+
+
+def test_edge_settling_refuses_an_unsettled_or_short_run():
+    _, model = sine_model(0.9 * 0.12 / 16)
+    k = np.arange(40)
+    with pytest.raises(ValueError, match="spread"):
+        lock_range.edge_settling(0.3 + 0.02 * k, model, 2.0, 16, 4)
+    with pytest.raises(ValueError):
+        lock_range.edge_settling(np.full(10, 0.3), model, 2.0, 16, 4)
+    with pytest.raises(ValueError):
+        lock_range.edge_settling(np.full(40, 0.3), lambda phi0: 0, 2.0, 16, 4)
