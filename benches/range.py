@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import judge, kicks, measure, monitor, spice
+from benches import judge, kicks, measure, monitor, replay, spice
 
 N = kicks.N
 TARGET = kicks.TARGET
@@ -29,6 +29,13 @@ STEPS = 3
 # 1800 s, so none is taken.
 BISECTIONS = 0
 WORKERS = 4
+# settling run at SETTLE_SHARE of the nearer edge: first pulse SETTLE_ERROR_DEG off the
+# model's fixed point, settled within SETTLE_TOLERANCE_DEG of the mean of its last
+# SETTLE_TAIL pulses
+SETTLE_SHARE = 0.9
+SETTLE_ERROR_DEG = 30.0
+SETTLE_TOLERANCE_DEG = 2.0
+SETTLE_TAIL = 4
 # Runs beyond this side's predicted edge run their full length: the first of them that
 # does not lock is the run whose beat is read.
 BEAT_SIDE = 1
@@ -42,6 +49,46 @@ class NoAnswer(RuntimeError):
 
 def cpu_seconds():
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+
+def simulate(setup, folder, edges, stop, drive, high=kicks.HIGH, watch=None, start=None, outputs=()):
+    """kicks.simulate with the replayed drive, each node of `start` held at its value in the operating point.
+
+    start maps node names to volts, written as .ic lines beside the reference source."""
+    if drive is None:
+        raise ValueError("the range runs replay the refbuf's recorded drive")
+    kicks.matching(drive, setup)
+    vdd = spice.corners()[setup[0]]["vdd"]
+    source = kicks.reference_source(edges, vdd, high)
+    source += "".join(f".ic v({node})={value:.6f}\n" for node, value in (start or {}).items())
+    rises, falls = replay.events(edges, kicks.EDGE, high)
+    files = {kicks.DRIVE_TABLE: replay.table_text(replay.source_table(drive["record"], rises, falls))}
+    return kicks.run_deck(setup, folder, stop, 1, source=source, drive_lines=replay.netlist(kicks.DRIVE_TABLE),
+                          outputs=outputs, files=files, watch=watch)
+
+
+def settled_level(t, v, start, width):
+    """Final level of a node that relaxes as one exponential, from its means over three windows of `width` from start.
+
+    The three means m0, m1, m2 step by a constant ratio r = (m2 - m1) / (m1 - m0), so
+    the level is m2 + (m2 - m1) r / (1 - r); the time constant is -width / ln r."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2 or not np.all(np.isfinite(v)):
+        raise ValueError("the node's record must be finite samples on a time axis")
+    if not (width > 0 and t[0] <= start and start + 3 * width <= t[-1]):
+        raise ValueError(f"the record from {t[0]:.4g} to {t[-1]:.4g} s does not hold three windows of {width!r} s "
+                         f"from {start!r} s")
+    means = []
+    for k in range(3):
+        inside = (t >= start + k * width) & (t <= start + (k + 1) * width)
+        if np.count_nonzero(inside) < 2:
+            raise ValueError(f"window {k} holds fewer than two samples")
+        means.append(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+    first, second = means[1] - means[0], means[2] - means[1]
+    if first == 0 or not 0 < second / first < 1:
+        raise ValueError(f"the node does not relax as one exponential (window means {means})")
+    ratio = second / first
+    return means[2] + second * ratio / (1 - ratio), -width / np.log(ratio)
 
 
 def free_frequency(t, v, start, stop):
@@ -86,7 +133,8 @@ def injected(setup, folder, f0, offset, drive=None, watched=True, timing=None):
     # cycles of s0 for its runts
     stop = FIRST + CYCLES / f_ref + 1e-9 + 3 / TARGET
     watch = monitor.watch(N, FIRST + (CHECKED + 0.5) / f_ref, vdd) if watched else None
-    table = kicks.simulate(setup, folder, edges, stop, drive=drive, high=0.5 / f_ref - kicks.EDGE, watch=watch)
+    table = simulate(setup, folder, edges, stop, drive, high=0.5 / f_ref - kicks.EDGE, watch=watch,
+                     start=None if timing is None else timing.get("start"))
     t = table["time"]
     t_pulse = measure.crossings(t, table["v(inj_p)"], vdd / 2, "rise")
     if watched and t[-1] < stop - 1e-12:
@@ -273,6 +321,54 @@ def search(predicted, run, workers=WORKERS, bisections=BISECTIONS):
     return verdicts
 
 
+def free_run(setup, folder, drive, stop):
+    """The ring free-running from its start-up kick to `stop`, in the injected runs' deck.
+
+    The replayed drive's first edge lies past the stop, so the ring sees the drive's idle
+    levels, as every injected run does before its first pulse."""
+    return kicks.simulate(setup, folder, [stop + 1e-9], stop, drive=drive)
+
+
+def settle_run(setup, folder, f0, offset, drive, timing, correction, free_rise, delay):
+    """The injected run at `offset` from SETTLE_ERROR_DEG off the model's fixed point; its figures.
+
+    The first pulse lands SETTLE_ERROR_DEG from the model's fixed point towards the
+    branch's zero, so that the ring pulls in along the branch without a slip. The run
+    lasts twice the model's count from that phase, plus the hold and the tail."""
+    from model import cycle_map
+
+    found = cycle_map.fixed_point(offset, correction, N)
+    if found is None:
+        raise NoAnswer(f"the model has no stable fixed point at {100 * offset:+.3f}%")
+    phi_star = found[0]
+    if timing["branch"] is not None and not judge.on_branch(phi_star, timing["branch"]):
+        raise NoAnswer(f"the model's fixed point at {100 * offset:+.3f}% lies at {360 * phi_star:.1f} deg, "
+                       "off the timed branch")
+    way = toward_zero(phi_star, timing["branch"]) if timing["branch"] is not None else (1 if offset > 0 else -1)
+    target = (phi_star + way * SETTLE_ERROR_DEG / 360) % 1.0
+
+    def model_cycles(phi0):
+        return cycle_map.settling_cycles(offset, correction, N, phi0, SETTLE_TOLERANCE_DEG)
+
+    hold = cycle_map.HOLD_CYCLES
+    cycles = 2 * model_cycles(target) + hold + SETTLE_TAIL
+    f_ref = f0 * (1 + offset) / N
+    first = settle_plan(free_rise, timing["period"], timing["lead"], delay, target, SETTLE_START)
+    edges = list(first + np.arange(cycles + 1) / f_ref)
+    stop = edges[-1] + 1e-9 + 3 / TARGET
+    vdd = spice.corners()[setup[0]]["vdd"]
+    table = simulate(setup, folder, edges, stop, drive, high=0.5 / f_ref - kicks.EDGE, start=timing["start"])
+    t = table["time"]
+    t_pulse = measure.crossings(t, table["v(inj_p)"], vdd / 2, "rise")
+    counts = judge.ring_counts(t, table["s2"], t_pulse)
+    centres = pulse_centres(table, vdd)[:-1]
+    phase = judge.branch_phase(t, table["s2"], centres, timing["period"], timing["lead"])
+    bench, model, settled = edge_settling(phase, model_cycles, SETTLE_TOLERANCE_DEG, hold, SETTLE_TAIL)
+    return {"offset": offset, "cycles": cycles, "target": target, "phi_star": phi_star, "first": float(phase[0]),
+            "settled": settled, "bench": bench, "model": model, "slips": int(np.count_nonzero(counts != N)),
+            "on_branch": None if timing["branch"] is None else judge.on_branch(settled, timing["branch"])}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=spice.corner_name())
@@ -302,32 +398,53 @@ def main(argv=None):
         print(f"drive_inj_{name}_r_idle_ohm = {levels['r_idle']:.1f}")
         print(f"drive_inj_{name}_r_pulse_ohm = {levels['r_active']:.1f}")
     print(f"drive_cpu_s = {cpu_seconds() - mark:.1f}")
-
-    # kicks and the map's edges
-    mark = cpu_seconds()
-    scan = kicks.scan(args.corner, preset["band"], vctl, code, folder / "kicks", phases=PHASES,
-                      workers=args.workers, drive=drive)
-    kicks.report(scan)
-    print(f"kicks_cpu_s = {cpu_seconds() - mark:.1f}")
-    f0 = 1 / scan["ring_period_s"]
-    print(f"f0_ghz = {f0 / 1e9:.5f}")
-    print(f"f0_err_pct = {100 * (f0 / TARGET - 1):.3f}")
-    if scan["plus"] is None:
-        raise NoAnswer("the kicks give no stable fixed point at delta = 0, so no edge to search from")
-    predicted = {1: scan["plus"], -1: scan["minus"]}
-
-    # ladder and bisection around the predicted edges
-    mark = cpu_seconds()
     setup = (args.corner, preset["band"], vctl, code, None)
 
+    # kicks, the timed branch and its edges, beside the settled ring's f0
+    mark = cpu_seconds()
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        settled = pool.submit(free_run, setup, folder / "free", drive, F0_START + F0_WINDOW)
+        scan = kicks.scan(args.corner, preset["band"], vctl, code, folder / "kicks", phases=PHASES,
+                          workers=max(1, args.workers - 1), drive=drive)
+        table = settled.result()
+    kicks.report(scan)
+    print(f"kicks_cpu_s = {cpu_seconds() - mark:.1f}")
+    f0, drift = free_frequency(table["time"], table["s2"], F0_START, F0_START + F0_WINDOW)
+    free_rise = measure.crossings(table["time"], table["s2"])
+    print(f"f0_ghz = {f0 / 1e9:.5f}")
+    print(f"f0_err_pct = {100 * (f0 / TARGET - 1):.3f}")
+    print(f"f0_drift_ppm = {drift:.1f}")
+    print(f"f0_window_ns = {1e9 * F0_START:.0f} to {1e9 * (F0_START + F0_WINDOW):.0f}")
+    print(f"f0_against_kicks_ppm = {1e6 * (f0 * scan['ring_period_s'] - 1):.1f}")
+    branch = scan.get("branch")
+    if branch is None:
+        print("range: the kicks give no timed branch, so no run can count as locked on it; "
+              "the judge's own edges are printed as text and the bench fails")
+        if scan["plus"] is None:
+            raise NoAnswer("the kicks give no stable fixed point at delta = 0, so no edge to search from")
+        predicted = {1: scan["plus"], -1: scan["minus"]}
+    else:
+        print(f"stable_zeros = {scan.get('stable_zeros')}")
+        for key in ("zero", "start", "end"):
+            print(f"branch_{key}_deg = {360 * branch[key]:.1f}")
+        predicted = {1: branch["plus"], -1: branch["minus"]}
+    timing = {"branch": branch, "lead": scan["s0_lead_cycles"], "period": 1 / f0}
+
+    # ladder around the predicted edges
+    mark = cpu_seconds()
+
     def run(offset, watched):
-        return injected(setup, folder / f"run{100 * offset:+.3f}", f0, offset, drive, watched)
+        return injected(setup, folder / f"run{100 * offset:+.3f}", f0, offset, drive, watched, timing)
 
     verdicts = search(predicted, run, args.workers)
     stopped = [v for v in verdicts.values() if v["kind"] == "stopped"]
     print(f"range_runs = {len(verdicts)}")
     print(f"range_runs_stopped = {len(stopped)}")
     print(f"runs_cpu_s = {cpu_seconds() - mark:.1f}")
+    for offset, verdict in sorted(verdicts.items()):
+        if verdict["locked"]:
+            print(f"range lock at {100 * offset:+.3f}%: s0 phase {verdict['lock_phase_deg']:.1f} deg, "
+                  f"drift {verdict['drift_deg']:+.4f} deg a cycle")
 
     found = {}
     for side, name in ((1, "plus"), (-1, "minus")):
@@ -337,14 +454,20 @@ def main(argv=None):
             continue
         inside, outside = edges
         found[side] = inside
+        phase = verdicts[side * inside]["lock_phase_deg"]
+        if branch is None:
+            print(f"range {name}: the judge's last locked offset {100 * inside:.3f}% (bracket {100 * inside:.3f} "
+                  f"to {100 * outside:.3f}%), s0 phase {phase:.1f} deg, on no known branch")
+            continue
         print(f"{name}_pct = {100 * inside:.3f}")
         print(f"{name}_inside_pct = {100 * inside:.3f}")
         print(f"{name}_outside_pct = {100 * outside:.3f}")
         print(f"{name}_step_pct = {100 * (outside - inside):.3f}")
+        print(f"{name}_inside_phase_deg = {phase:.1f}")
         # the map's gap below says little once the edge sits on a rung of the map's own
         # edge, 0.125 / 0.875 by construction, so whether the map lands in the bracket is printed
         print(f"{name}_map_in_bracket = {within(predicted[side], inside, outside)}")
-    if found:
+    if found and branch is not None:
         gaps = [100 * abs(predicted[side] - edge) / edge for side, edge in found.items()]
         print(f"map_gap_pct = {max(gaps):.2f}")
 
@@ -359,7 +482,33 @@ def main(argv=None):
         kinds = ", ".join(f"{100 * o:+.3f}% {v['kind']}" for o, v in sorted(full.items()) if not v["locked"])
         print(f"range: no unlocked run of full length beats ({kinds or 'none'}), so the method gap is not measured")
     print(f"lock_runts = {sum(v['runts'] for v in verdicts.values() if v['locked'])}")
+
+    # settling at 90% of the nearer edge, against the model on the same c(phi)
+    if found:
+        mark = cpu_seconds()
+        from model.correction import Correction
+        gaps = np.diff(np.append(scan["phase"], scan["phase"][0] + 1))
+        correction = Correction(scan["phase"], scan["shift"], kind="linear", max_gap=max(0.125, gaps.max() * 1.001))
+        side = min(found, key=lambda k: found[k])
+        offset = side * SETTLE_SHARE * found[side]
+        result = settle_run(setup, folder / "settle", f0, offset, drive, timing, correction, free_rise,
+                            scan["pulse_delay_s"])
+        print(f"edge_settle_offset_pct = {100 * offset:.3f}")
+        print(f"edge_settle_run_cycles = {result['cycles']}")
+        print(f"edge_settle_start_err_deg = {360 * ((result['first'] - result['settled'] + 0.5) % 1.0 - 0.5):.1f}")
+        print(f"edge_settle_phase_deg = {360 * result['settled']:.1f}")
+        print(f"edge_settle_model_phase_deg = {360 * result['phi_star']:.1f}")
+        print(f"edge_settle_slips = {result['slips']}")
+        print(f"edge_settle_cycles = {result['bench']}")
+        print(f"edge_settle_model_cycles = {result['model']}")
+        if result["slips"]:
+            print("range: the settling run slipped, so its count is not compared")
+        else:
+            print(f"edge_settle_err_pct = {100 * abs(result['bench'] - result['model']) / result['model']:.1f}")
+        print(f"settle_cpu_s = {cpu_seconds() - mark:.1f}")
     print(f"cpu_s = {cpu_seconds() - start:.1f}")
+    if branch is None:
+        raise NoAnswer("the kicks give no timed branch, so no edge is shown on it")
     if len(found) < 2:
         raise NoAnswer("an edge was not bracketed")
     return 0

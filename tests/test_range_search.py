@@ -237,21 +237,23 @@ def injected_table(offset, residual, stop_at=None):
 
 
 class Deck:
-    """kicks.simulate's stand-in: gives back prepared tables in turn and records each watch."""
+    """The range bench's simulate stand-in: gives back prepared tables in turn and records each watch and start."""
 
     def __init__(self, *tables):
         self.tables = list(tables)
         self.watches = []
+        self.starts = []
 
-    def __call__(self, setup, folder, edges, stop, drive=None, high=None, watch=None):
+    def __call__(self, setup, folder, edges, stop, drive=None, high=None, watch=None, start=None, outputs=()):
         self.watches.append(watch)
+        self.starts.append(start)
         return self.tables.pop(0)
 
 
 def test_injected_judges_a_full_run_as_the_judge_does(monkeypatch, tmp_path):
     residual = 0.3 + 0.1 * 0.5 ** np.arange(lock_range.CYCLES + 1)
     deck = Deck(injected_table(0.005, residual))
-    monkeypatch.setattr(kicks, "simulate", deck)
+    monkeypatch.setattr(lock_range, "simulate", deck)
     verdict = lock_range.injected(("tt", 4, 0.6, 1, None), tmp_path / "run", F0, 0.005)
     assert verdict["locked"] and verdict["kind"] == "lock" and verdict["full"]
     assert verdict["early_off"] == 0 and deck.watches[0] is not None
@@ -262,7 +264,7 @@ def test_injected_reads_a_stopped_run_at_its_slip(monkeypatch, tmp_path):
     residual[21:] += 1
     f_ref = F0 * 1.01 / 16
     stopped = injected_table(0.01, residual, stop_at=lock_range.FIRST + DELAY + 21 / f_ref + 1.5e-9)
-    monkeypatch.setattr(kicks, "simulate", Deck(stopped))
+    monkeypatch.setattr(lock_range, "simulate", Deck(stopped))
     verdict = lock_range.injected(("tt", 4, 0.6, 1, None), tmp_path / "run", F0, 0.01)
     assert not verdict["locked"] and verdict["kind"] == "stopped" and not verdict["full"]
     assert verdict["cycle"] == 20 and verdict["count"] == 17
@@ -273,7 +275,7 @@ def test_injected_runs_again_in_full_when_the_stop_shows_no_slip(monkeypatch, tm
     f_ref = F0 * 1.01 / 16
     stopped = injected_table(0.01, residual, stop_at=lock_range.FIRST + DELAY + 21 / f_ref + 1.5e-9)
     deck = Deck(stopped, injected_table(0.01, residual))
-    monkeypatch.setattr(kicks, "simulate", deck)
+    monkeypatch.setattr(lock_range, "simulate", deck)
     verdict = lock_range.injected(("tt", 4, 0.6, 1, None), tmp_path / "run", F0, 0.01)
     assert verdict["full"] and verdict["kind"] == "lock"
     assert deck.watches[0] is not None and deck.watches[1] is None
@@ -293,7 +295,7 @@ def s0_at_centre(residual_end, offset):
 @pytest.mark.parametrize("start, end, locked", [(0.4, 0.9, True), (0.8, 0.3, False)])
 def test_injected_counts_a_lock_only_on_the_timed_branch(monkeypatch, tmp_path, start, end, locked):
     residual = 0.3 + 0.1 * 0.5 ** np.arange(lock_range.CYCLES + 1)
-    monkeypatch.setattr(kicks, "simulate", Deck(injected_table(0.005, residual)))
+    monkeypatch.setattr(lock_range, "simulate", Deck(injected_table(0.005, residual)))
     phase = s0_at_centre(0.3, 0.005)
     assert 0.6 < phase < 0.7
     branch = {"zero": (start + ((end - start) % 1.0) / 2) % 1.0, "start": start, "end": end}
@@ -307,7 +309,7 @@ def test_injected_counts_a_lock_only_on_the_timed_branch(monkeypatch, tmp_path, 
 
 def test_injected_without_a_branch_keeps_the_judges_verdict_and_says_so(monkeypatch, tmp_path):
     residual = 0.3 + 0.1 * 0.5 ** np.arange(lock_range.CYCLES + 1)
-    monkeypatch.setattr(kicks, "simulate", Deck(injected_table(0.005, residual)))
+    monkeypatch.setattr(lock_range, "simulate", Deck(injected_table(0.005, residual)))
     verdict = lock_range.injected(("tt", 4, 0.6, 1, None), tmp_path / "run", F0, 0.005,
                                   timing=timing_for(0.005, None))
     assert verdict["locked"] and verdict["on_branch"] is None
@@ -316,7 +318,7 @@ def test_injected_without_a_branch_keeps_the_judges_verdict_and_says_so(monkeypa
 
 def test_injected_refuses_a_garbled_branch(monkeypatch, tmp_path):
     residual = 0.3 + 0.1 * 0.5 ** np.arange(lock_range.CYCLES + 1)
-    monkeypatch.setattr(kicks, "simulate", Deck(injected_table(0.005, residual)))
+    monkeypatch.setattr(lock_range, "simulate", Deck(injected_table(0.005, residual)))
     with pytest.raises(ValueError):
         lock_range.injected(("tt", 4, 0.6, 1, None), tmp_path / "run", F0, 0.005,
                             timing=timing_for(0.005, {"zero": 0.1, "start": 0.4}))
@@ -324,7 +326,7 @@ def test_injected_refuses_a_garbled_branch(monkeypatch, tmp_path):
 
 def test_injected_creep_inside_the_spread_is_no_lock(monkeypatch, tmp_path):
     residual = 0.3 + 0.07 / 360 * np.arange(lock_range.CYCLES + 1)
-    monkeypatch.setattr(kicks, "simulate", Deck(injected_table(0.005, residual)))
+    monkeypatch.setattr(lock_range, "simulate", Deck(injected_table(0.005, residual)))
     verdict = lock_range.injected(("tt", 4, 0.6, 1, None), tmp_path / "run", F0, 0.005,
                                   timing=timing_for(0.005, {"zero": 0.6, "start": 0.4, "end": 0.9}))
     assert verdict["spread_deg"] < 2 and not verdict["locked"]
@@ -412,3 +414,44 @@ def test_edge_settling_refuses_an_unsettled_or_short_run():
         lock_range.edge_settling(np.full(10, 0.3), model, 2.0, 16, 4)
     with pytest.raises(ValueError):
         lock_range.edge_settling(np.full(40, 0.3), lambda phi0: 0, 2.0, 16, 4)
+
+
+@pytest.mark.parametrize("step", [-9.3e-3, 4e-3])
+def test_settled_level_of_an_exponential_with_ripple(step):
+    # a line relaxing from 1.658 V by `step` with a 48 ns time constant, with 2.4 GHz ripple
+    t = np.arange(0.0, 50e-9, 2e-12)
+    v = 1.658 + step * (1 - np.exp(-t / 48e-9)) + 5e-3 * np.sin(2 * np.pi * 2 * F0 * t)
+    level, tau = lock_range.settled_level(t, v, 10e-9, 10e-9)
+    assert level == pytest.approx(1.658 + step, abs=2e-5)
+    assert tau == pytest.approx(48e-9, rel=0.01)
+
+
+def test_settled_level_refuses_a_node_that_does_not_relax_or_a_short_record():
+    t = np.arange(0.0, 50e-9, 2e-12)
+    with pytest.raises(ValueError):
+        lock_range.settled_level(t, np.full_like(t, 1.6), 10e-9, 10e-9)
+    with pytest.raises(ValueError):
+        lock_range.settled_level(t, 1.6 + 1e3 * t, 10e-9, 10e-9)
+    with pytest.raises(ValueError):
+        lock_range.settled_level(t, 1.6 - 1e-3 * np.exp(-t / 48e-9), 30e-9, 10e-9)
+    with pytest.raises(ValueError):
+        lock_range.settled_level(t, np.full_like(t, np.nan), 10e-9, 10e-9)
+
+
+def test_simulate_holds_the_start_nodes_in_the_operating_point(monkeypatch, tmp_path):
+    written = {}
+
+    def run_deck(setup, folder, stop, injection, source=None, drive_lines=None, outputs=(), files=None, watch=None):
+        written.update(source=source, files=files, outputs=outputs)
+        return {}
+
+    monkeypatch.setattr(kicks, "run_deck", run_deck)
+    monkeypatch.setattr(kicks, "matching", lambda drive, setup: None)
+    monkeypatch.setattr(lock_range.replay, "source_table", lambda record, rises, falls: np.zeros((2, 5)))
+    lock_range.simulate(("tt", 4, 0.6, 1, None), tmp_path, [5e-9], 10e-9, {"record": None},
+                        start={"xring.casc": 1.64855}, outputs=("v(xring.casc)",))
+    assert written["source"].startswith("vref refsrc 0 pwl(")
+    assert ".ic v(xring.casc)=1.648550\n" in written["source"]
+    assert written["outputs"] == ("v(xring.casc)",)
+    with pytest.raises(ValueError):
+        lock_range.simulate(("tt", 4, 0.6, 1, None), tmp_path, [5e-9], 10e-9, None)
