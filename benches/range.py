@@ -29,6 +29,18 @@ STEPS = 3
 # 1800 s, so none is taken.
 BISECTIONS = 0
 WORKERS = 4
+# The ring's start-up from its operating point lifts the cascode line of its tails by about
+# 13 mV within 0.5 ns, through the cascodes' gate capacitance, and the line then relaxes
+# to its operating point again with a time constant of about 48 ns. The ring slows by
+# about 116 ppm meanwhile (tt, schematic, free-running runs of 450 ns, the same with the
+# HBTs' self-heating off). Every range run therefore starts with the line held that far
+# below its operating point, measured in a START_RUN run from START_STEP, and f0 is read
+# from F0_START, which is the settling time the bench allows, over F0_WINDOW.
+CASCODE = "xring.casc"
+START_RUN = 2e-9
+START_STEP = (0.5e-9, 1.5e-9)
+F0_START = 20e-9
+F0_WINDOW = 40e-9
 # settling run at SETTLE_SHARE of the nearer edge: first pulse SETTLE_ERROR_DEG off the
 # model's fixed point, settled within SETTLE_TOLERANCE_DEG of the mean of its last
 # SETTLE_TAIL pulses
@@ -36,6 +48,7 @@ SETTLE_SHARE = 0.9
 SETTLE_ERROR_DEG = 30.0
 SETTLE_TOLERANCE_DEG = 2.0
 SETTLE_TAIL = 4
+SETTLE_START = F0_START
 # Runs beyond this side's predicted edge run their full length: the first of them that
 # does not lock is the run whose beat is read.
 BEAT_SIDE = 1
@@ -65,30 +78,6 @@ def simulate(setup, folder, edges, stop, drive, high=kicks.HIGH, watch=None, sta
     files = {kicks.DRIVE_TABLE: replay.table_text(replay.source_table(drive["record"], rises, falls))}
     return kicks.run_deck(setup, folder, stop, 1, source=source, drive_lines=replay.netlist(kicks.DRIVE_TABLE),
                           outputs=outputs, files=files, watch=watch)
-
-
-def settled_level(t, v, start, width):
-    """Final level of a node that relaxes as one exponential, from its means over three windows of `width` from start.
-
-    The three means m0, m1, m2 step by a constant ratio r = (m2 - m1) / (m1 - m0), so
-    the level is m2 + (m2 - m1) r / (1 - r); the time constant is -width / ln r."""
-    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 2 or not np.all(np.isfinite(v)):
-        raise ValueError("the node's record must be finite samples on a time axis")
-    if not (width > 0 and t[0] <= start and start + 3 * width <= t[-1]):
-        raise ValueError(f"the record from {t[0]:.4g} to {t[-1]:.4g} s does not hold three windows of {width!r} s "
-                         f"from {start!r} s")
-    means = []
-    for k in range(3):
-        inside = (t >= start + k * width) & (t <= start + (k + 1) * width)
-        if np.count_nonzero(inside) < 2:
-            raise ValueError(f"window {k} holds fewer than two samples")
-        means.append(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
-    first, second = means[1] - means[0], means[2] - means[1]
-    if first == 0 or not 0 < second / first < 1:
-        raise ValueError(f"the node does not relax as one exponential (window means {means})")
-    ratio = second / first
-    return means[2] + second * ratio / (1 - ratio), -width / np.log(ratio)
 
 
 def free_frequency(t, v, start, stop):
@@ -321,12 +310,33 @@ def search(predicted, run, workers=WORKERS, bisections=BISECTIONS):
     return verdicts
 
 
-def free_run(setup, folder, drive, stop):
+def free_run(setup, folder, drive, stop, start=None, outputs=()):
     """The ring free-running from its start-up kick to `stop`, in the injected runs' deck.
 
     The replayed drive's first edge lies past the stop, so the ring sees the drive's idle
     levels, as every injected run does before its first pulse."""
-    return kicks.simulate(setup, folder, [stop + 1e-9], stop, drive=drive)
+    return simulate(setup, folder, [stop + 1e-9], stop, drive, start=start, outputs=outputs)
+
+
+def settled_ring(setup, folder, drive):
+    """(start nodes, f0, f0 drift in ppm, s2's free-running crossings, cascode levels) of the settled ring.
+
+    A short run measures the step that the ring's start-up puts on the cascode line; a
+    second run starts with the line that far below its operating point and reads f0."""
+    node = f"v({CASCODE})"
+    table = free_run(setup, folder / "start", drive, START_RUN, outputs=(node,))
+    t, line = table["time"], table[node]
+    after = (t >= START_STEP[0]) & (t <= START_STEP[1])
+    if not after.any():
+        raise ValueError(f"the start-up run holds no sample from {START_STEP[0]:.3g} to {START_STEP[1]:.3g} s")
+    step = float(np.mean(line[after]) - line[0])
+    start = {CASCODE: float(line[0]) - step}
+    table = free_run(setup, folder / "free", drive, F0_START + F0_WINDOW, start=start, outputs=(node,))
+    f0, drift = free_frequency(table["time"], table["s2"], F0_START, F0_START + F0_WINDOW)
+    window = table["time"] >= F0_START
+    levels = {"operating_point": float(line[0]), "step": step,
+              "window": float(np.mean(table[node][window]))}
+    return start, f0, drift, measure.crossings(table["time"], table["s2"]), levels
 
 
 def settle_run(setup, folder, f0, offset, drive, timing, correction, free_rise, delay):
@@ -400,21 +410,23 @@ def main(argv=None):
     print(f"drive_cpu_s = {cpu_seconds() - mark:.1f}")
     setup = (args.corner, preset["band"], vctl, code, None)
 
-    # kicks, the timed branch and its edges, beside the settled ring's f0
+    # the settled ring's cascode level and f0
     mark = cpu_seconds()
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        settled = pool.submit(free_run, setup, folder / "free", drive, F0_START + F0_WINDOW)
-        scan = kicks.scan(args.corner, preset["band"], vctl, code, folder / "kicks", phases=PHASES,
-                          workers=max(1, args.workers - 1), drive=drive)
-        table = settled.result()
-    kicks.report(scan)
-    print(f"kicks_cpu_s = {cpu_seconds() - mark:.1f}")
-    f0, drift = free_frequency(table["time"], table["s2"], F0_START, F0_START + F0_WINDOW)
-    free_rise = measure.crossings(table["time"], table["s2"])
+    held, f0, drift, free_rise, levels = settled_ring(setup, folder, drive)
+    print(f"cascode_op_v = {levels['operating_point']:.5f}")
+    print(f"cascode_start_step_mv = {1e3 * levels['step']:.2f}")
+    print(f"cascode_window_mv = {1e3 * (levels['window'] - levels['operating_point']):+.2f}")
     print(f"f0_ghz = {f0 / 1e9:.5f}")
     print(f"f0_err_pct = {100 * (f0 / TARGET - 1):.3f}")
     print(f"f0_drift_ppm = {drift:.1f}")
-    print(f"f0_window_ns = {1e9 * F0_START:.0f} to {1e9 * (F0_START + F0_WINDOW):.0f}")
+    print(f"f0_cpu_s = {cpu_seconds() - mark:.1f}")
+
+    # kicks, the timed branch and its edges
+    mark = cpu_seconds()
+    scan = kicks.scan(args.corner, preset["band"], vctl, code, folder / "kicks", phases=PHASES,
+                      workers=args.workers, drive=drive)
+    kicks.report(scan)
+    print(f"kicks_cpu_s = {cpu_seconds() - mark:.1f}")
     print(f"f0_against_kicks_ppm = {1e6 * (f0 * scan['ring_period_s'] - 1):.1f}")
     branch = scan.get("branch")
     if branch is None:
@@ -428,7 +440,7 @@ def main(argv=None):
         for key in ("zero", "start", "end"):
             print(f"branch_{key}_deg = {360 * branch[key]:.1f}")
         predicted = {1: branch["plus"], -1: branch["minus"]}
-    timing = {"branch": branch, "lead": scan["s0_lead_cycles"], "period": 1 / f0}
+    timing = {"branch": branch, "lead": scan["s0_lead_cycles"], "period": 1 / f0, "start": held}
 
     # ladder around the predicted edges
     mark = cpu_seconds()

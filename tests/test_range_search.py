@@ -416,28 +416,6 @@ def test_edge_settling_refuses_an_unsettled_or_short_run():
         lock_range.edge_settling(np.full(40, 0.3), lambda phi0: 0, 2.0, 16, 4)
 
 
-@pytest.mark.parametrize("step", [-9.3e-3, 4e-3])
-def test_settled_level_of_an_exponential_with_ripple(step):
-    # a line relaxing from 1.658 V by `step` with a 48 ns time constant, with 2.4 GHz ripple
-    t = np.arange(0.0, 50e-9, 2e-12)
-    v = 1.658 + step * (1 - np.exp(-t / 48e-9)) + 5e-3 * np.sin(2 * np.pi * 2 * F0 * t)
-    level, tau = lock_range.settled_level(t, v, 10e-9, 10e-9)
-    assert level == pytest.approx(1.658 + step, abs=2e-5)
-    assert tau == pytest.approx(48e-9, rel=0.01)
-
-
-def test_settled_level_refuses_a_node_that_does_not_relax_or_a_short_record():
-    t = np.arange(0.0, 50e-9, 2e-12)
-    with pytest.raises(ValueError):
-        lock_range.settled_level(t, np.full_like(t, 1.6), 10e-9, 10e-9)
-    with pytest.raises(ValueError):
-        lock_range.settled_level(t, 1.6 + 1e3 * t, 10e-9, 10e-9)
-    with pytest.raises(ValueError):
-        lock_range.settled_level(t, 1.6 - 1e-3 * np.exp(-t / 48e-9), 30e-9, 10e-9)
-    with pytest.raises(ValueError):
-        lock_range.settled_level(t, np.full_like(t, np.nan), 10e-9, 10e-9)
-
-
 def test_simulate_holds_the_start_nodes_in_the_operating_point(monkeypatch, tmp_path):
     written = {}
 
@@ -455,3 +433,76 @@ def test_simulate_holds_the_start_nodes_in_the_operating_point(monkeypatch, tmp_
     assert written["outputs"] == ("v(xring.casc)",)
     with pytest.raises(ValueError):
         lock_range.simulate(("tt", 4, 0.6, 1, None), tmp_path, [5e-9], 10e-9, None)
+
+
+def test_settled_ring_starts_the_cascode_line_below_its_operating_point_by_the_start_up_step(monkeypatch, tmp_path):
+    calls = []
+
+    def simulate(setup, folder, edges, stop, drive, high=None, watch=None, start=None, outputs=()):
+        calls.append((stop, start, outputs))
+        t = np.arange(0.0, stop, 2e-12)
+        held = (start or {}).get(lock_range.CASCODE, 1.6486)
+        line = held + 0.0129 * (t > 0.3e-9) * np.exp(-t / 48e-9)
+        return {"time": t, "s2": np.sin(2 * np.pi * F0 * t), f"v({lock_range.CASCODE})": line}
+
+    monkeypatch.setattr(lock_range, "simulate", simulate)
+    start, f0, drift, rise, levels = lock_range.settled_ring(("tt", 4, 0.6, 1, None), tmp_path, {"record": None})
+    assert levels["operating_point"] == pytest.approx(1.6486)
+    assert levels["step"] == pytest.approx(0.0129 * np.exp(-1e-9 / 48e-9), rel=0.01)
+    assert start[lock_range.CASCODE] == pytest.approx(1.6486 - levels["step"])
+    assert calls[0][1] is None and calls[1][1] == start
+    assert f0 == pytest.approx(F0, rel=1e-7) and abs(drift) < 0.1
+    assert rise.size > 100
+
+
+def stubbed_bench(monkeypatch, branch):
+    """The bench's main with every simulation stubbed: a ring that locks from -1.6% to +0.62% on its timed branch."""
+    from benches import band as bands
+    monkeypatch.setattr(bands, "preset", lambda corner, target, folder: {"band": 4, "vctl": 0.58,
+                                                                        "k_ring_hz_per_v": 1e9})
+    monkeypatch.setattr(kicks, "choose_pw", lambda *args: (1, {1: 80e-12}, kicks.TARGET))
+    monkeypatch.setattr(kicks, "record_drive", lambda *args: {"record": {"levels": {}}})
+    monkeypatch.setattr(lock_range, "settled_ring", lambda *args: ({lock_range.CASCODE: 1.636}, F0, 0.5,
+                                                                   np.arange(100) / F0,
+                                                                   {"operating_point": 1.649, "step": 0.013,
+                                                                    "window": 1.649}))
+    phase = (np.arange(40) + 0.5) / 40
+    scan = {"phase": phase, "shift": -0.1 * np.sin(2 * np.pi * (phase - 0.25)), "ring_period_s": 1 / F0,
+            "s0_lead_cycles": 0.5, "pulse_delay_s": 0.6e-9, "plus": 0.0064, "minus": 0.0064}
+    if branch:
+        scan.update(stable_zeros=1, branch={"zero": 0.25, "start": 0.02, "end": 0.48, "plus": 0.007,
+                                            "minus": 0.017, "c_max": 0.1, "c_min": -0.1, "beta_min": 0.3,
+                                            "beta_max": 0.63, "runts": 0})
+    monkeypatch.setattr(kicks, "scan", lambda *args, **keywords: scan)
+    monkeypatch.setattr(kicks, "report", lambda found: None)
+    ring = Ring(upper=0.0062, lower=0.0160)
+    monkeypatch.setattr(lock_range, "injected",
+                        lambda setup, folder, f0, offset, drive, watched, timing: dict(ring(offset, watched),
+                                                                                        lock_phase_deg=100.0,
+                                                                                        on_branch=True))
+    monkeypatch.setattr(lock_range, "settle_run", lambda *args: {
+        "offset": 0.9 * 0.006125, "cycles": 30, "target": 0.1, "phi_star": 0.05, "first": 0.1, "settled": 0.05,
+        "bench": 6, "model": 5, "slips": 0, "on_branch": True})
+    return ring
+
+
+def test_bench_with_a_branch_prints_the_edges_on_it_and_the_settling(monkeypatch, capsys, tmp_path):
+    ring = stubbed_bench(monkeypatch, branch=True)
+    assert lock_range.main(["--corner", "tt", "--folder", str(tmp_path), "--workers", "2"]) == 0
+    out = capsys.readouterr().out
+    # the ladder starts from the branch's own edges, +0.7% and -1.7%
+    assert ring.runs[0][0] == pytest.approx(0.007 * 0.875) or ring.runs[0][0] == pytest.approx(-0.017 * 0.875)
+    assert "plus_pct = 0.613" in out and "minus_pct = 1.488" in out
+    assert "plus_inside_phase_deg = 100.0" in out
+    assert "edge_settle_cycles = 6" in out and "edge_settle_model_cycles = 5" in out
+    assert "edge_settle_err_pct = 20.0" in out
+    assert "f0_drift_ppm = 0.5" in out
+
+
+def test_bench_without_a_branch_prints_no_edge_figure_and_fails(monkeypatch, capsys, tmp_path):
+    stubbed_bench(monkeypatch, branch=False)
+    with pytest.raises(lock_range.NoAnswer, match="no timed branch"):
+        lock_range.main(["--corner", "tt", "--folder", str(tmp_path), "--workers", "2"])
+    out = capsys.readouterr().out
+    assert "plus_pct =" not in out and "minus_pct =" not in out
+    assert "on no known branch" in out
