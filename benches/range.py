@@ -370,7 +370,9 @@ def settle_run(setup, folder, f0, offset, drive, timing, correction, free_rise, 
     table = simulate(setup, folder, edges, stop, drive, high=0.5 / f_ref - kicks.EDGE, start=timing["start"])
     t = table["time"]
     t_pulse = measure.crossings(t, table["v(inj_p)"], vdd / 2, "rise")
-    counts = judge.ring_counts(t, table["s2"], t_pulse)
+    # bounds half a ring cycle from where the pulses fall, so that a pull-in that carries a
+    # crossing of s2 across a pulse does not read as a slip
+    counts = judge.cycle_counts(measure.crossings(t, table["s2"]), t_pulse[:-1])
     centres = pulse_centres(table, vdd)[:-1]
     phase = judge.branch_phase(t, table["s2"], centres, timing["period"], timing["lead"])
     bench, model, settled = edge_settling(phase, model_cycles, SETTLE_TOLERANCE_DEG, hold, SETTLE_TAIL)
@@ -496,6 +498,7 @@ def main(argv=None):
     print(f"lock_runts = {sum(v['runts'] for v in verdicts.values() if v['locked'])}")
 
     # settling at 90% of the nearer edge, against the model on the same c(phi)
+    unsettled = None
     if found:
         mark = cpu_seconds()
         from model.correction import Correction
@@ -503,26 +506,35 @@ def main(argv=None):
         correction = Correction(scan["phase"], scan["shift"], kind="linear", max_gap=max(0.125, gaps.max() * 1.001))
         side = min(found, key=lambda k: found[k])
         offset = side * SETTLE_SHARE * found[side]
-        result = settle_run(setup, folder / "settle", f0, offset, drive, timing, correction, free_rise,
-                            scan["pulse_delay_s"])
         print(f"edge_settle_offset_pct = {100 * offset:.3f}")
-        print(f"edge_settle_run_cycles = {result['cycles']}")
-        print(f"edge_settle_start_err_deg = {360 * ((result['first'] - result['settled'] + 0.5) % 1.0 - 0.5):.1f}")
-        print(f"edge_settle_phase_deg = {360 * result['settled']:.1f}")
-        print(f"edge_settle_model_phase_deg = {360 * result['phi_star']:.1f}")
-        print(f"edge_settle_slips = {result['slips']}")
-        print(f"edge_settle_cycles = {result['bench']}")
-        print(f"edge_settle_model_cycles = {result['model']}")
-        if result["slips"]:
-            print("range: the settling run slipped, so its count is not compared")
+        try:
+            result = settle_run(setup, folder / "settle", f0, offset, drive, timing, correction, free_rise,
+                                scan["pulse_delay_s"])
+        except (NoAnswer, ValueError) as exc:
+            unsettled = f"the settling run gives no count: {exc}"
+            print(f"range: {unsettled}")
         else:
-            print(f"edge_settle_err_pct = {100 * abs(result['bench'] - result['model']) / result['model']:.1f}")
+            print(f"edge_settle_run_cycles = {result['cycles']}")
+            print(f"edge_settle_start_err_deg = "
+                  f"{360 * ((result['first'] - result['settled'] + 0.5) % 1.0 - 0.5):+.1f}")
+            print(f"edge_settle_phase_deg = {360 * result['settled']:.1f}")
+            print(f"edge_settle_model_phase_deg = {360 * result['phi_star']:.1f}")
+            print(f"edge_settle_slips = {result['slips']}")
+            print(f"edge_settle_cycles = {result['bench']}")
+            print(f"edge_settle_model_cycles = {result['model']}")
+            if result["slips"]:
+                unsettled = "the settling run slipped, so its count is not compared"
+                print(f"range: {unsettled}")
+            else:
+                print(f"edge_settle_err_pct = {100 * abs(result['bench'] - result['model']) / result['model']:.1f}")
         print(f"settle_cpu_s = {cpu_seconds() - mark:.1f}")
     print(f"cpu_s = {cpu_seconds() - start:.1f}")
     if branch is None:
         raise NoAnswer("the kicks give no timed branch, so no edge is shown on it")
     if len(found) < 2:
         raise NoAnswer("an edge was not bracketed")
+    if unsettled:
+        raise NoAnswer(unsettled)
     return 0
 
 
