@@ -31,16 +31,17 @@ BISECTIONS = 0
 WORKERS = 4
 # The ring's start-up from its operating point lifts the cascode line of its tails by about
 # 13 mV within 0.5 ns, through the cascodes' gate capacitance, and the line then relaxes
-# to its operating point again with a time constant of about 48 ns. The ring slows by
-# about 116 ppm meanwhile (tt, schematic, free-running runs of 450 ns, the same with the
-# HBTs' self-heating off). Every range run therefore starts with the line held that far
-# below its operating point, measured in a START_RUN run from START_STEP, and f0 is read
-# from F0_START, which is the settling time the bench allows, over F0_WINDOW.
+# to its operating point with a time constant of about 48 ns. The ring slows by about
+# 116 ppm meanwhile (tt, schematic, free-running runs of 450 ns, the same with the HBTs'
+# self-heating off). Every range run therefore starts with the line held that far below
+# its operating point, measured in a START_RUN run over START_STEP. With the line held so,
+# the ring ran within 5 ppm of its settled frequency from 20 ns on and within 2 ppm from
+# 30 ns on (tt, schematic, 120 ns). We allow F0_START for that and read f0 over F0_WINDOW.
 CASCODE = "xring.casc"
 START_RUN = 2e-9
 START_STEP = (0.5e-9, 1.5e-9)
-F0_START = 20e-9
-F0_WINDOW = 40e-9
+F0_START = 30e-9
+F0_WINDOW = 30e-9
 # settling run at SETTLE_SHARE of the nearer edge: first pulse SETTLE_ERROR_DEG off the
 # model's fixed point, settled within SETTLE_TOLERANCE_DEG of the mean of its last
 # SETTLE_TAIL pulses
