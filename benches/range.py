@@ -50,6 +50,9 @@ SETTLE_ERROR_DEG = 30.0
 SETTLE_TOLERANCE_DEG = 2.0
 SETTLE_TAIL = 4
 SETTLE_START = F0_START
+# the settling run's longest, in reference cycles: twice the model's count, the model's
+# hold and the tail, up to this
+SETTLE_LONGEST = 40
 # Runs beyond this side's predicted edge run their full length: the first of them that
 # does not lock is the run whose beat is read.
 BEAT_SIDE = 1
@@ -345,7 +348,8 @@ def settle_run(setup, folder, f0, offset, drive, timing, correction, free_rise, 
 
     The first pulse lands SETTLE_ERROR_DEG from the model's fixed point towards the
     branch's zero, so that the ring pulls in along the branch without a slip. The run
-    lasts twice the model's count from that phase, plus the hold and the tail."""
+    lasts twice the model's count from that phase, plus the hold and the tail, up to
+    SETTLE_LONGEST reference cycles."""
     from model import cycle_map
 
     found = cycle_map.fixed_point(offset, correction, N)
@@ -362,7 +366,7 @@ def settle_run(setup, folder, f0, offset, drive, timing, correction, free_rise, 
         return cycle_map.settling_cycles(offset, correction, N, phi0, SETTLE_TOLERANCE_DEG)
 
     hold = cycle_map.HOLD_CYCLES
-    cycles = 2 * model_cycles(target) + hold + SETTLE_TAIL
+    cycles = min(2 * model_cycles(target) + hold + SETTLE_TAIL, SETTLE_LONGEST)
     f_ref = f0 * (1 + offset) / N
     first = settle_plan(free_rise, timing["period"], timing["lead"], delay, target, SETTLE_START)
     edges = list(first + np.arange(cycles + 1) / f_ref)
