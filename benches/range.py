@@ -34,9 +34,10 @@ WORKERS = 4
 # to its operating point with a time constant of about 48 ns. The ring slows by about
 # 116 ppm meanwhile (tt, schematic, free-running runs of 450 ns, the same with the HBTs'
 # self-heating off). Every range run therefore starts with the line held that far below
-# its operating point, measured in a START_RUN run over START_STEP. With the line held so,
-# the ring ran within 5 ppm of its settled frequency from 20 ns on and within 2 ppm from
-# 30 ns on (tt, schematic, 120 ns). We allow F0_START for that and read f0 over F0_WINDOW.
+# its operating point until just before the start-up kick, the step measured in a
+# START_RUN run over START_STEP. With the line held so, the ring ran within 5 ppm of its
+# settled frequency from 20 ns on and within 2 ppm from 30 ns on (tt, schematic, 120 ns).
+# We allow F0_START for that and read f0 over F0_WINDOW.
 CASCODE = "xring.casc"
 START_RUN = 2e-9
 START_STEP = (0.5e-9, 1.5e-9)
@@ -68,16 +69,27 @@ def cpu_seconds():
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
-def simulate(setup, folder, edges, stop, drive, high=kicks.HIGH, watch=None, start=None, outputs=()):
-    """kicks.simulate with the replayed drive, each node of `start` held at its value in the operating point.
+def hold_lines(start):
+    """Netlist lines that hold each node of `start` at its value (volts) until 15 ps, then let it go.
 
-    start maps node names to volts, written as .ic lines beside the reference source."""
+    A switch does this rather than .ic, because with the replayed drive an .ic left
+    ngspice's operating point to fail through gmin and source stepping."""
+    lines = ["vhold_release hold_release 0 pwl(0 1 10p 1 20p 0)",
+             ".model hold_switch sw vt=0.5 vh=0 ron=10 roff=1e12"]
+    for k, (node, value) in enumerate(start.items()):
+        lines += [f"vhold{k} hold{k} 0 {value:.6f}", f"shold{k} {node} hold{k} hold_release 0 hold_switch"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(setup, folder, edges, stop, drive, high=kicks.HIGH, watch=None, start=None, outputs=()):
+    """kicks.simulate with the replayed drive, each node of `start` held at its value through the operating point.
+
+    start maps node names to volts; its lines go beside the reference source."""
     if drive is None:
         raise ValueError("the range runs replay the refbuf's recorded drive")
     kicks.matching(drive, setup)
     vdd = spice.corners()[setup[0]]["vdd"]
-    source = kicks.reference_source(edges, vdd, high)
-    source += "".join(f".ic v({node})={value:.6f}\n" for node, value in (start or {}).items())
+    source = kicks.reference_source(edges, vdd, high) + (hold_lines(start) if start else "")
     rises, falls = replay.events(edges, kicks.EDGE, high)
     files = {kicks.DRIVE_TABLE: replay.table_text(replay.source_table(drive["record"], rises, falls))}
     return kicks.run_deck(setup, folder, stop, 1, source=source, drive_lines=replay.netlist(kicks.DRIVE_TABLE),

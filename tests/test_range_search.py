@@ -429,7 +429,8 @@ def test_simulate_holds_the_start_nodes_in_the_operating_point(monkeypatch, tmp_
     lock_range.simulate(("tt", 4, 0.6, 1, None), tmp_path, [5e-9], 10e-9, {"record": None},
                         start={"xring.casc": 1.64855}, outputs=("v(xring.casc)",))
     assert written["source"].startswith("vref refsrc 0 pwl(")
-    assert ".ic v(xring.casc)=1.648550\n" in written["source"]
+    assert "vhold0 hold0 0 1.648550\n" in written["source"]
+    assert "shold0 xring.casc hold0 hold_release 0 hold_switch\n" in written["source"]
     assert written["outputs"] == ("v(xring.casc)",)
     with pytest.raises(ValueError):
         lock_range.simulate(("tt", 4, 0.6, 1, None), tmp_path, [5e-9], 10e-9, None)

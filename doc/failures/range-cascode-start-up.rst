@@ -18,9 +18,11 @@ self-heating: the same run with ``selft=0`` on every npn13G2 drifted the same wa
 Nx=1 device a thermal time constant of about 5 ns (``rth`` 11.4 kK/W, ``cth``
 0.43 pJ/K).
 
-Fix: every range run starts with ``.ic`` holding the cascode line below its
-operating point by the step that a 2 ns free-running run measures, so that the
-start-up lifts it onto its settled level. Held 12.8 mV below, the ring ran within
+Fix: every range run starts with the cascode line held below its operating point, by
+the step that a 2 ns free-running run measures, through a switch that opens at 15 ps,
+before the start-up kick. The start-up then lifts the line onto its settled level. An
+``.ic`` on the line did the same with the refbuf's transistors, but with the refbuf's
+replayed drive the operating point then failed through gmin and source stepping. Held 12.8 mV below, the ring ran within
 5 ppm of 2.39144 GHz from 20 ns on and within 2 ppm from 30 ns on (tt, 120 ns). The
 bench reads f0 from 30 to 60 ns of such a run and prints its drift over that window
 as ``f0_drift_ppm``.
