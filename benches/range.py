@@ -33,14 +33,18 @@ WORKERS = 4
 # 13 mV within 0.5 ns, through the cascodes' gate capacitance, and the line then relaxes
 # to its operating point with a time constant of about 48 ns. The ring slows by about
 # 116 ppm meanwhile (tt, schematic, free-running runs of 450 ns, the same with the HBTs'
-# self-heating off). Every range run therefore starts with the line held that far below
-# its operating point until just before the start-up kick, the step measured in a
-# START_RUN run over START_STEP. With the line held so, the ring ran within 5 ppm of its
-# settled frequency from 20 ns on and within 2 ppm from 30 ns on (tt, schematic, 120 ns).
-# We allow F0_START for that and read f0 over F0_WINDOW.
+# self-heating off). Every range run therefore holds the line at its operating point,
+# read in a START_RUN run, through HOLD_SIEMENS until HOLD_UNTIL, released over
+# HOLD_RAMP. A hard switch released at 15 ps, before the start-up kick, stopped every run
+# that carries the slip monitor at its first time point. With the line held below its
+# operating point by the start-up's step, the ring ran within 5 ppm of its settled
+# frequency from 20 ns on and within 2 ppm from 30 ns on (tt, schematic, 120 ns). We
+# allow F0_START for that and read f0 over F0_WINDOW.
 CASCODE = "xring.casc"
-START_RUN = 2e-9
-START_STEP = (0.5e-9, 1.5e-9)
+START_RUN = 0.1e-9
+HOLD_SIEMENS = 0.1
+HOLD_UNTIL = 1e-9
+HOLD_RAMP = 100e-12
 F0_START = 30e-9
 F0_WINDOW = 30e-9
 # settling run at SETTLE_SHARE of the nearer edge: first pulse SETTLE_ERROR_DEG off the
@@ -70,19 +74,17 @@ def cpu_seconds():
 
 
 def hold_lines(start):
-    """Netlist lines that hold each node of `start` at its value (volts) until 15 ps, then let it go.
+    """Netlist lines that hold each node of `start` at its value (volts) until HOLD_UNTIL.
 
-    A switch does this rather than .ic, because with the replayed drive an .ic left
-    ngspice's operating point to fail through gmin and source stepping."""
-    lines = ["vhold_release hold_release 0 pwl(0 1 10p 1 20p 0)",
-             ".model hold_switch sw vt=0.5 vh=0 ron=10 roff=1e12"]
-    for k, (node, value) in enumerate(start.items()):
-        lines += [f"vhold{k} hold{k} 0 {value:.6f}", f"shold{k} {node} hold{k} hold_release 0 hold_switch"]
-    return "\n".join(lines) + "\n"
+    Each node sees HOLD_SIEMENS to its value, ramped down to nothing over the HOLD_RAMP
+    before HOLD_UNTIL."""
+    share = f"max(0, min(1, ({HOLD_UNTIL:.6g} - time) / {HOLD_RAMP:.6g}))"
+    return "".join(f"bhold{k} {node} 0 i=(v({node}) - {value:.6f}) * {HOLD_SIEMENS:g} * {share}\n"
+                   for k, (node, value) in enumerate(start.items()))
 
 
 def simulate(setup, folder, edges, stop, drive, high=kicks.HIGH, watch=None, start=None, outputs=()):
-    """kicks.simulate with the replayed drive, each node of `start` held at its value through the operating point.
+    """kicks.simulate with the replayed drive, each node of `start` held at its value through the start-up.
 
     start maps node names to volts; its lines go beside the reference source."""
     if drive is None:
@@ -335,24 +337,19 @@ def free_run(setup, folder, drive, stop, start=None, outputs=()):
 
 
 def settled_ring(setup, folder, drive):
-    """(start nodes, f0, f0 drift in ppm, s2's free-running crossings, cascode levels) of the settled ring.
+    """(held nodes, f0, f0 drift in ppm, s2's free-running crossings, cascode levels) of the settled ring.
 
-    A short run measures the step that the ring's start-up puts on the cascode line; a
-    second run starts with the line that far below its operating point and reads f0."""
+    A short run reads the cascode line's operating point; a second run holds the line
+    there through the start-up and reads f0."""
     node = f"v({CASCODE})"
     table = free_run(setup, folder / "start", drive, START_RUN, outputs=(node,))
-    t, line = table["time"], table[node]
-    after = (t >= START_STEP[0]) & (t <= START_STEP[1])
-    if not after.any():
-        raise ValueError(f"the start-up run holds no sample from {START_STEP[0]:.3g} to {START_STEP[1]:.3g} s")
-    step = float(np.mean(line[after]) - line[0])
-    start = {CASCODE: float(line[0]) - step}
-    table = free_run(setup, folder / "free", drive, F0_START + F0_WINDOW, start=start, outputs=(node,))
+    level = float(table[node][0])
+    held = {CASCODE: level}
+    table = free_run(setup, folder / "free", drive, F0_START + F0_WINDOW, start=held, outputs=(node,))
     f0, drift = free_frequency(table["time"], table["s2"], F0_START, F0_START + F0_WINDOW)
     window = table["time"] >= F0_START
-    levels = {"operating_point": float(line[0]), "step": step,
-              "window": float(np.mean(table[node][window]))}
-    return start, f0, drift, measure.crossings(table["time"], table["s2"]), levels
+    levels = {"operating_point": level, "window": float(np.mean(table[node][window]))}
+    return held, f0, drift, measure.crossings(table["time"], table["s2"]), levels
 
 
 def settle_run(setup, folder, f0, offset, drive, timing, correction, free_rise, delay):
@@ -433,7 +430,6 @@ def main(argv=None):
     mark = cpu_seconds()
     held, f0, drift, free_rise, levels = settled_ring(setup, folder, drive)
     print(f"cascode_op_v = {levels['operating_point']:.5f}")
-    print(f"cascode_start_step_mv = {1e3 * levels['step']:.2f}")
     print(f"cascode_window_mv = {1e3 * (levels['window'] - levels['operating_point']):+.2f}")
     print(f"f0_ghz = {f0 / 1e9:.5f}")
     print(f"f0_err_pct = {100 * (f0 / TARGET - 1):.3f}")

@@ -429,29 +429,29 @@ def test_simulate_holds_the_start_nodes_in_the_operating_point(monkeypatch, tmp_
     lock_range.simulate(("tt", 4, 0.6, 1, None), tmp_path, [5e-9], 10e-9, {"record": None},
                         start={"xring.casc": 1.64855}, outputs=("v(xring.casc)",))
     assert written["source"].startswith("vref refsrc 0 pwl(")
-    assert "vhold0 hold0 0 1.648550\n" in written["source"]
-    assert "shold0 xring.casc hold0 hold_release 0 hold_switch\n" in written["source"]
+    assert "bhold0 xring.casc 0 i=(v(xring.casc) - 1.648550) * 0.1 * max(0, min(1, (1e-09 - time) / 1e-10))\n" \
+        in written["source"]
     assert written["outputs"] == ("v(xring.casc)",)
     with pytest.raises(ValueError):
         lock_range.simulate(("tt", 4, 0.6, 1, None), tmp_path, [5e-9], 10e-9, None)
 
 
-def test_settled_ring_starts_the_cascode_line_below_its_operating_point_by_the_start_up_step(monkeypatch, tmp_path):
+def test_settled_ring_holds_the_cascode_line_at_its_operating_point(monkeypatch, tmp_path):
     calls = []
 
     def simulate(setup, folder, edges, stop, drive, high=None, watch=None, start=None, outputs=()):
         calls.append((stop, start, outputs))
         t = np.arange(0.0, stop, 2e-12)
-        held = (start or {}).get(lock_range.CASCODE, 1.6486)
-        line = held + 0.0129 * (t > 0.3e-9) * np.exp(-t / 48e-9)
+        # the start-up's step on the line, 13 mV relaxing in 48 ns, is gone while it is held
+        line = 1.6486 + (0.0 if start else 0.0129) * (t > 0.3e-9) * np.exp(-t / 48e-9)
         return {"time": t, "s2": np.sin(2 * np.pi * F0 * t), f"v({lock_range.CASCODE})": line}
 
     monkeypatch.setattr(lock_range, "simulate", simulate)
-    start, f0, drift, rise, levels = lock_range.settled_ring(("tt", 4, 0.6, 1, None), tmp_path, {"record": None})
-    assert levels["operating_point"] == pytest.approx(1.6486)
-    assert levels["step"] == pytest.approx(0.0129 * np.exp(-1e-9 / 48e-9), rel=0.01)
-    assert start[lock_range.CASCODE] == pytest.approx(1.6486 - levels["step"])
-    assert calls[0][1] is None and calls[1][1] == start
+    held, f0, drift, rise, levels = lock_range.settled_ring(("tt", 4, 0.6, 1, None), tmp_path, {"record": None})
+    assert held == {lock_range.CASCODE: pytest.approx(1.6486)}
+    assert calls[0][1] is None and calls[1][1] == held
+    assert calls[1][0] == pytest.approx(lock_range.F0_START + lock_range.F0_WINDOW)
+    assert levels["window"] == pytest.approx(1.6486)
     assert f0 == pytest.approx(F0, rel=1e-7) and abs(drift) < 0.1
     assert rise.size > 100
 
@@ -463,10 +463,10 @@ def stubbed_bench(monkeypatch, branch):
                                                                         "k_ring_hz_per_v": 1e9})
     monkeypatch.setattr(kicks, "choose_pw", lambda *args: (1, {1: 80e-12}, kicks.TARGET))
     monkeypatch.setattr(kicks, "record_drive", lambda *args: {"record": {"levels": {}}})
-    monkeypatch.setattr(lock_range, "settled_ring", lambda *args: ({lock_range.CASCODE: 1.636}, F0, 0.5,
+    monkeypatch.setattr(lock_range, "settled_ring", lambda *args: ({lock_range.CASCODE: 1.6486}, F0, 0.5,
                                                                    np.arange(100) / F0,
-                                                                   {"operating_point": 1.649, "step": 0.013,
-                                                                    "window": 1.649}))
+                                                                   {"operating_point": 1.6486,
+                                                                    "window": 1.6487}))
     phase = (np.arange(40) + 0.5) / 40
     scan = {"phase": phase, "shift": -0.1 * np.sin(2 * np.pi * (phase - 0.25)), "ring_period_s": 1 / F0,
             "s0_lead_cycles": 0.5, "pulse_delay_s": 0.6e-9, "plus": 0.0064, "minus": 0.0064}

@@ -18,14 +18,17 @@ self-heating: the same run with ``selft=0`` on every npn13G2 drifted the same wa
 Nx=1 device a thermal time constant of about 5 ns (``rth`` 11.4 kK/W, ``cth``
 0.43 pJ/K).
 
-Fix: every range run starts with the cascode line held below its operating point, by
-the step that a 2 ns free-running run measures, through a switch that opens at 15 ps,
-before the start-up kick. The start-up then lifts the line onto its settled level. An
-``.ic`` on the line did the same with the refbuf's transistors, but with the refbuf's
-replayed drive the operating point then failed through gmin and source stepping. Held 12.8 mV below, the ring ran within
-5 ppm of 2.39144 GHz from 20 ns on and within 2 ppm from 30 ns on (tt, 120 ns). The
-bench reads f0 from 30 to 60 ns of such a run and prints its drift over that window
-as ``f0_drift_ppm``.
+Fix: the line's settled level is its operating point, since its gates draw no current.
+Every range run holds the line there through 0.1 S until 0.9 ns, released to nothing by
+1 ns, so the start-up's step goes into the hold and not onto the line. With the line
+held so, it stayed within 0.05 mV of its operating point from 0.5 to 4 ns (tt, 4 ns
+with the slip monitor). Held instead 12.8 mV below its operating point and released
+at 15 ps, the ring ran within 5 ppm of 2.39144 GHz from 20 ns on and within 2 ppm from
+30 ns on (tt, 120 ns), but a switch released that early stopped every run that
+carries the slip monitor at its first time point, and an ``.ic`` on the line, with
+the refbuf's replayed drive, left the operating point to fail through gmin and
+source stepping. The bench reads f0 from 30 to 60 ns of a held run and prints its
+drift over that window as ``f0_drift_ppm``.
 
 Still open: the kicks scan starts from the operating point and reads its free
 period in the first 5 ns, so its kicks are measured while the line relaxes.
