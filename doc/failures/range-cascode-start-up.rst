@@ -28,7 +28,10 @@ at 15 ps, the ring ran within 5 ppm of 2.39144 GHz from 20 ns on and within 2 pp
 carries the slip monitor at its first time point, and an ``.ic`` on the line, with
 the refbuf's replayed drive, left the operating point to fail through gmin and
 source stepping. The bench reads f0 from 30 to 60 ns of a held run and prints its
-drift over that window as ``f0_drift_ppm``.
+drift over that window as ``f0_drift_ppm``. In ``python -m benches.range --corner tt``
+(commit c432ebd, schematic) f0 read 2.39952 GHz, 196 ppm below the kicks scan's early
+reading, with a drift of 8.8 ppm over the window, and the locked runs' phases drifted
+by 0.0001 degree a reference cycle.
 
 Still open: the kicks scan starts from the operating point and reads its free
 period in the first 5 ns, so its kicks are measured while the line relaxes.
