@@ -168,6 +168,108 @@ def test_slip_that_turns_back_is_not_a_beat():
     assert result["kind"] == "slip" and "f_min" not in result
 
 
+def test_bottleneck_creep_inside_the_spread_is_not_lock():
+    # 0.07 degrees a cycle through a bottleneck, 1.4 degrees over the judged cycles
+    k = np.arange(CYCLES + 1)
+    t, v = sampled(from_residual(0.3 + 0.07 / 360 * k))
+    result = judge.injected_run(t, v, PULSES, N)
+    assert result["spread_deg"] < 2.0
+    assert result["drift_deg"] == pytest.approx(0.07, abs=0.002)
+    assert not result["locked"] and result["kind"] != "lock"
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_convergence_rule_sits_at_a_hundredth_of_a_degree(sign):
+    k = np.arange(CYCLES + 1)
+    below = judge.injected_run(*sampled(from_residual(0.3 + sign * 0.009 / 360 * k)), PULSES, N)
+    above = judge.injected_run(*sampled(from_residual(0.3 + sign * 0.011 / 360 * k)), PULSES, N)
+    assert below["drift_deg"] == pytest.approx(sign * 0.009, abs=2e-4)
+    assert above["drift_deg"] == pytest.approx(sign * 0.011, abs=2e-4)
+    assert below["locked"] and not above["locked"]
+
+
+def test_converging_run_passes_the_drift_rule():
+    # pulls in at (1 - beta) = 0.8 a cycle from 20 degrees off
+    t, v = sampled(from_residual(0.3 - 20 / 360 * 0.8 ** np.arange(CYCLES + 1)))
+    result = judge.injected_run(t, v, PULSES, N)
+    assert result["locked"] and abs(result["drift_deg"]) < 0.01
+
+
+def test_drift_limit_garbled_fails():
+    t, v = sampled(from_residual(lock_residual()))
+    for bad in (0.0, -0.01, float("nan"), "x", None):
+        with pytest.raises(ValueError):
+            judge.injected_run(t, v, PULSES, N, drift_deg=bad)
+
+
+# branch_phase and on_branch
+
+@pytest.mark.parametrize("lead", [0.0, 0.3, 0.85])
+def test_branch_phase_reads_s0_at_the_pulse_centre(lead):
+    residual = np.full(CYCLES + 1, 0.2)
+    t, v = sampled(from_residual(residual), points=200)
+    # centres 40 ps after the s2 phase of 0.2 cycles
+    centres = PULSES + 40e-12
+    phase = judge.branch_phase(t, v, centres[:-1], 1 / (N * F_REF), lead)
+    assert phase == pytest.approx(np.full(CYCLES, (0.2 + 40e-12 * N * F_REF + lead) % 1.0), abs=1e-3)
+
+
+def test_branch_phase_ignores_the_crossing_that_the_pulse_moves():
+    # each pulse advances s2 by 0.1 cycles over the 60 ps before its centre, where the last
+    # crossing before the centre lies, 0.07 cycles (29 ps) before it
+    f_ring = N * F_REF
+    centres = (np.arange(1, 12) * 16 + 0.07) / f_ring
+    t = np.arange(0.0, centres[-1] + 2e-9, 1e-12)
+    ramps = np.clip((t[:, None] - centres[None, :] + 60e-12) / 60e-12, 0, 1)
+    v = np.sin(2 * np.pi * (f_ring * t + 0.1 * ramps.sum(axis=1)))
+    phase = judge.branch_phase(t, v, centres, 1 / f_ring, 0.0)
+    expected = (0.07 + 0.1 * np.arange(centres.size)) % 1.0
+    assert phase == pytest.approx(expected, abs=1e-3)
+
+
+def test_branch_phase_refuses_garbled_input():
+    t, v = sampled(from_residual(np.full(CYCLES + 1, 0.2)))
+    period = 1 / (N * F_REF)
+    with pytest.raises(ValueError):
+        judge.branch_phase(t, v, [1e-12], period, 0.0)
+    with pytest.raises(ValueError):
+        judge.branch_phase(t, v, PULSES, -period, 0.0)
+    with pytest.raises(ValueError):
+        judge.branch_phase(t, v, PULSES, period, float("nan"))
+    with pytest.raises(ValueError):
+        judge.branch_phase(t, v, None, period, 0.0)
+
+
+def test_circular_mean_across_one():
+    assert judge.circular_mean([0.98, 0.02, 0.0]) == pytest.approx(0.0, abs=1e-9) or \
+        judge.circular_mean([0.98, 0.02, 0.0]) == pytest.approx(1.0, abs=1e-9)
+    assert judge.circular_mean([0.2, 0.3]) == pytest.approx(0.25)
+    with pytest.raises(ValueError):
+        judge.circular_mean([])
+
+
+BRANCH = {"zero": 0.075, "start": 0.9, "end": 0.3}
+
+
+@pytest.mark.parametrize("phase, inside", [(0.075, True), (0.95, True), (0.29, True), (0.31, False),
+                                           (0.85, False), (0.6, False), (0.9, True)])
+def test_on_branch_takes_the_arc_through_the_zero(phase, inside):
+    assert judge.on_branch(phase, BRANCH) is inside
+
+
+def test_on_branch_refuses_a_garbled_or_missing_branch():
+    with pytest.raises(ValueError):
+        judge.on_branch(0.1, None)
+    with pytest.raises(ValueError):
+        judge.on_branch(0.1, {"zero": 0.1, "start": 0.0})
+    with pytest.raises(ValueError):
+        judge.on_branch(0.1, {"zero": 0.5, "start": 0.9, "end": 0.3})
+    with pytest.raises(ValueError):
+        judge.on_branch(0.1, {"zero": "x", "start": 0.9, "end": 0.3})
+    with pytest.raises(ValueError):
+        judge.on_branch(float("nan"), BRANCH)
+
+
 def test_runs_too_short_or_garbled_fail():
     t, v = sampled(from_residual(lock_residual()))
     with pytest.raises(ValueError, match="at least 36"):
@@ -415,3 +517,37 @@ def test_stopped_run_refuses_a_run_stopped_before_its_checked_cycles_or_garbled(
         judge.stopped_run(t, v, PULSES, N, -1)
     with pytest.raises(ValueError):
         judge.stopped_run(t, np.full_like(v, 0.5), PULSES, N, CHECKED)
+
+
+# settling_count
+
+@pytest.mark.parametrize("start", [40.0, -40.0])
+def test_settling_count_of_a_geometric_pull_in(start):
+    # error 40 (1 - 0.3)^k degrees: under 2 degrees from k = 9 on (1.61 degrees)
+    k = np.arange(40)
+    phase = 0.2 + start / 360 * 0.7 ** k
+    assert judge.settling_count(phase, 0.2, 2.0, 16) == 9
+    assert judge.settling_count(phase, 0.2, 1.0, 16) == 11
+    # twice as fast a pull-in settles in about half the cycles
+    assert judge.settling_count(0.2 + start / 360 * 0.49 ** k, 0.2, 2.0, 16) == 5
+
+
+def test_settling_count_needs_the_whole_hold_and_wraps_across_one():
+    phase = np.full(30, 0.999)
+    phase[:4] = 0.3
+    phase[10] = 0.9
+    # the excursion at pulse 10 restarts the hold
+    assert judge.settling_count(phase, 0.001, 2.0, 16) == 11
+    assert judge.settling_count(phase, 0.001, 2.0, 6) == 4
+    assert judge.settling_count(phase, 0.001, 2.0, 7) == 11
+    with pytest.raises(ValueError, match="does not stay"):
+        judge.settling_count(phase, 0.001, 2.0, 20)
+
+
+def test_settling_count_refuses_garbled_input():
+    phase = np.full(30, 0.2)
+    for args in ((None, 0.2, 2.0, 16), (phase, "x", 2.0, 16), (phase, 0.2, 0.0, 16), (phase, 0.2, 200.0, 16),
+                 (phase, 0.2, 2.0, 0), (phase[:5], 0.2, 2.0, 16), (np.append(phase, np.nan), 0.2, 2.0, 16),
+                 (phase, 0.2, 2.0, 16.0)):
+        with pytest.raises(ValueError):
+            judge.settling_count(*args)
