@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import judge, measure, replay, spice
+from benches import judge, measure, refbuf, replay, spice
 
 DECK = Path(__file__).with_name("injection.sp")
 F_REF = 150e6
@@ -33,9 +33,8 @@ MERGE = 1.0 / 360
 # of another, and the third round makes up what the spare ones do not
 SPARE = 4
 PW_CODES = (0, 1, 2, 3)
-# pulse width as a share of the ring period, and how far from it a code may lie
-WIDTH = 0.53
-PW_WINDOW = 0.1
+WIDTH = refbuf.PW_WIDTH
+PW_WINDOW = refbuf.PW_WINDOW
 # The pw probe pulses once a code at reference spacing from FIRST, each code set half a
 # reference cycle before its edge, with the ring free-running before the first. The first
 # pulse after the idle lead-in is as wide as the next to 0.01 ps, so every pulse is read.

@@ -128,12 +128,12 @@ def tune(corner, band, vctl, k_ring, target, folder):
 # pulse width code
 
 def choose_pw(results, period):
-    """The code whose pulse lies inside T/8 to T/4 and nearest its middle."""
-    middle = 3 * period / 16
-    inside = [code for code, figures in results.items() if refbuf.fits(figures, period)]
-    if not inside:
-        raise spice.SimulationError(f"no pw code gives a pulse inside {period / 8:.4g} to {period / 4:.4g} ps")
-    return min(inside, key=lambda code: abs(results[code]["width_p_ps"] - middle))
+    """The refbuf's choice of code for this ring period."""
+    code = refbuf.choose(results, period)
+    if code < 0:
+        low, high = (refbuf.PW_WIDTH - refbuf.PW_WINDOW) * period, (refbuf.PW_WIDTH + refbuf.PW_WINDOW) * period
+        raise spice.SimulationError(f"no pw code gives a pulse inside {low:.4g} to {high:.4g} ps")
+    return code
 
 
 # behavioural ring

@@ -53,8 +53,8 @@ cph6 ph6 0 50f
 cph7 ph7 0 50f
 
 * sampler and divider input stages
-xts0 s0p s0n ibias_smp vcc 0 ring_tap side=3.3u
-xts2 s2p s2n ibias_smp vcc 0 ring_tap side=3.3u
+xts1 s1p s1n ibias_smp vcc 0 ring_tap side=3.3u
+xts3 s3p s3n ibias_smp vcc 0 ring_tap side=3.3u
 xtd2 s2p s2n ibias_div vcc 0 ring_tap side=2.1u
 
 * estimated wire, as in the top

@@ -47,13 +47,13 @@ xring inj_p inj_n band4 band3 band2 band1 band0 vctl ibias_ring s0p s1p s2p s3p 
 
 * estimated wire as in the top level: two tap routes and two phase buffer routes a
 * ring node, and the injection lines from the refbuf
-cw_s0p s0p 0 10f $ sampler tap, dummy copy, ph0 and ph4 routes
+cw_s0p s0p 0 10f $ sampler and divider dummy copies, ph0 and ph4 routes
 cw_s0n s0n 0 10f $ as cw_s0p
-cw_s1p s1p 0 10f $ two dummy copies, ph1 and ph5 routes
+cw_s1p s1p 0 10f $ polarity tap, divider dummy copy, ph1 and ph5 routes
 cw_s1n s1n 0 10f $ as cw_s1p
-cw_s2p s2p 0 10f $ sampler and divider taps, ph2 and ph6 routes
+cw_s2p s2p 0 10f $ divider tap, sampler dummy copy, ph2 and ph6 routes
 cw_s2n s2n 0 10f $ as cw_s2p
-cw_s3p s3p 0 10f $ two dummy copies, ph3 and ph7 routes
+cw_s3p s3p 0 10f $ timing tap, divider dummy copy, ph3 and ph7 routes
 cw_s3n s3n 0 10f $ as cw_s3p
 cw_inj_p inj_p 0 12f $ 60 um, refbuf to the tail of s0
 cw_inj_n inj_n 0 12f $ as cw_inj_p
@@ -84,8 +84,8 @@ XRn gn gnd gnd rhigh w=0.5u l=24u $ as XRp
 .ends bench_buffer_input
 
 * sampler and divider input stages
-xts0 s0p s0n ibias_smp vcc 0 ring_tap side=3.3u
-xts2 s2p s2n ibias_smp vcc 0 ring_tap side=3.3u
+xts1 s1p s1n ibias_smp vcc 0 ring_tap side=3.3u
+xts3 s3p s3n ibias_smp vcc 0 ring_tap side=3.3u
 xtd2 s2p s2n ibias_div vcc 0 ring_tap side=2.1u
 
 

@@ -1,7 +1,6 @@
 """Pulse width sweep of refbuf over the four pw codes at one corner."""
 
 import argparse
-import math
 import resource
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -12,6 +11,9 @@ DECK = Path(__file__).resolve().parent / "refbuf.sp"
 
 # ring period of each mode, ps
 MODES = {"2g4": 1e12 / 2.4e9, "1g8": 1e12 / 1.8e9}
+# pulse width as a share of the ring period, and how far from it a code may lie
+PW_WIDTH = 0.53
+PW_WINDOW = 0.1
 
 SHOWN = (
     "width_p_ps", "width_n_ps", "skew_lead_ps", "skew_trail_ps", "rise_p_ps", "fall_p_ps",
@@ -46,18 +48,17 @@ def usable(figures):
 
 
 def fits(figures, period):
-    """Both pulses of a usable code lie inside T/8 to T/4."""
-    return usable(figures) and all(period / 8 <= figures[key] <= period / 4
-                                   for key in ("width_p_ps", "width_n_ps"))
+    """Both pulses of a usable code lie within PW_WINDOW of PW_WIDTH of the ring period."""
+    low, high = (PW_WIDTH - PW_WINDOW) * period, (PW_WIDTH + PW_WINDOW) * period
+    return usable(figures) and all(low <= figures[key] <= high for key in ("width_p_ps", "width_n_ps"))
 
 
 def choose(results, period):
-    """The fitting code nearest the window's geometric centre, or -1."""
-    centre = period / math.sqrt(32)
+    """The fitting code nearest PW_WIDTH of the period, or -1."""
     inside = [code for code, figures in results.items() if fits(figures, period)]
     if not inside:
         return -1
-    return min(inside, key=lambda code: abs(math.log(results[code]["width_p_ps"] / centre)))
+    return min(inside, key=lambda code: abs(results[code]["width_p_ps"] - PW_WIDTH * period))
 
 
 def main():

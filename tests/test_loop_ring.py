@@ -118,15 +118,27 @@ def test_shape_gain_matches_the_crossing_slope():
 
 def test_choose_pw_takes_the_code_nearest_the_middle_of_the_window():
     period = 1e12 / TARGET
+    # 416.7 ps: the window is 179.2 to 262.5 ps around 220.8 ps
     figures = {code: {"width_p_ps": width, "width_n_ps": width, "rise_p_ps": 30.0, "rise_n_ps": 30.0,
-                      "samp_delay_rise_ps": 47.0} for code, width in enumerate((57.5, 81.7, 104.7, 122.7))}
+                      "samp_delay_rise_ps": 47.0} for code, width in enumerate((138.0, 218.0, 332.0, 401.0))}
     assert loop_ring.choose_pw(figures, period) == 1
-    # 104.7 ps lies beyond T/4 (104.2 ps), so code 2 counts only once it is shortened
-    figures[1]["width_p_ps"] = figures[1]["width_n_ps"] = 60.0
-    assert loop_ring.choose_pw(figures, period) == 1
-    figures[2]["width_p_ps"] = figures[2]["width_n_ps"] = 95.0
+    # half the width is out of the window, twice the width too
+    figures[1]["width_p_ps"] = figures[1]["width_n_ps"] = 109.0
+    with pytest.raises(SimulationError):
+        loop_ring.choose_pw(figures, period)
+    figures[1]["width_p_ps"] = figures[1]["width_n_ps"] = 436.0
+    with pytest.raises(SimulationError):
+        loop_ring.choose_pw(figures, period)
+    # of two codes inside, the nearer the middle wins in either order
+    figures[1]["width_p_ps"] = figures[1]["width_n_ps"] = 190.0
+    figures[2]["width_p_ps"] = figures[2]["width_n_ps"] = 230.0
     assert loop_ring.choose_pw(figures, period) == 2
-    for code in figures:
-        figures[code]["width_p_ps"] = figures[code]["width_n_ps"] = 200.0
+    figures[1]["width_p_ps"] = figures[1]["width_n_ps"] = 225.0
+    assert loop_ring.choose_pw(figures, period) == 1
+    # one pulse of the pair out of the window rules the code out
+    figures[1]["width_n_ps"] = 270.0
+    assert loop_ring.choose_pw(figures, period) == 2
+    # a code without its rise figures is not usable
+    del figures[2]["rise_p_ps"]
     with pytest.raises(SimulationError):
         loop_ring.choose_pw(figures, period)
