@@ -63,7 +63,7 @@ rpreset 0 preset 1k
 * transistor blocks, wired as in the top
 xbias en ibias_ring ibias_div ibias_buf ibias_smp icp_ref vmid vcc vdd 0 bias
 xrefbuf ref inj_en pw1 pw0 dly6 dly5 dly4 dly3 dly2 dly1 dly0 ref_clk clk75 inj_p inj_n samp_clk vdd 0 refbuf
-xsampler s2p s2n s0n s0p samp_clk trk_en early late polarity ibias_smp vcc vdd 0 sampler
+xsampler s3p s3n s1n s1p samp_clk trk_en early late polarity ibias_smp vcc vdd 0 sampler
 xpfd ref_clk div_clk pfd_en up dn vdd 0 pfd
 xcp up dn late early pfd_en trk_en preset vmid vctl vc1 icp_ref vdd 0 cp
 xlpf vctl vc1 0 lpf

@@ -63,10 +63,13 @@ R2N g2n b2n 100
 XR0 b0p b0n s0p s0n ibias_ring ibias_buf vcc 0 ring_standin
 XR2 b2p b2n s2p s2n ibias_ring ibias_buf vcc 0 ring_standin
 
-* samp_clk: 75 ps pulse through two inverters
-VCLK clk_src 0 pulse(0 {vdd} {tclk - 20p} 30p 30p 75p {tref})
-XC1 clk_mid clk_src vdd 0 sg13g2_inv_2
-XC2 samp_clk clk_mid vdd 0 sg13g2_inv_2
+* samp_clk: a 175 ps pulse, as the refbuf makes at tt, through copies of its last two stages and its route
+VCLK clk_src 0 pulse(0 {vdd} {tclk - 20p} 30p 30p 175p {tref})
+XC1N clk_mid clk_src 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+XC1P clk_mid clk_src vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XC2N samp_clk clk_mid 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=1
+XC2P samp_clk clk_mid vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+CWCLK samp_clk 0 16f
 
 * trk_en low for the first cycles
 VTRK trk_src 0 pwl(0 0 {tclk + (quiet - 0.5)*tref} 0 {tclk + (quiet - 0.5)*tref + 100p} {vdd})
@@ -101,8 +104,10 @@ let b_v = v(xsmp.b)
 let ap_v = v(xsmp.ap) - v(xsmp.an)
 let aq_v = v(xsmp.aqp) - v(xsmp.aqn)
 let window_v = v(xsmp.window_n)
+let bp_v = v(xsmp.bp) - v(xsmp.bn)
+let hold_v = v(xsmp.clock)
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt ds0 ds2 clk early_v late_v polarity_v a_v b_v ap_v aq_v window_v
+wrdata waves.txt ds0 ds2 clk early_v late_v polarity_v a_v b_v ap_v aq_v window_v bp_v hold_v
 .endc
 .end

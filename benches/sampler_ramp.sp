@@ -63,9 +63,9 @@ XLP polarity_load polarity vdd 0 sg13g2_inv_1
 tran 10p $&tstop 0 100p uic
 let vce_in = v(xsmp.an) - v(xsmp.xma.ein)
 meas tran vce_input_max max vce_in
-let vce_tap = v(vcc) - v(xsmp.f0p)
+let vce_tap = v(vcc) - v(xsmp.ftp)
 meas tran vce_tap_max max vce_tap
-let vbe_tap = v(s0p) - v(xsmp.f0p)
+let vbe_tap = v(s0p) - v(xsmp.ftp)
 meas tran vbe_tap_max max vbe_tap
 meas tran early_max max v(early)
 meas tran late_max max v(late)

@@ -33,12 +33,12 @@ xdiv34 d2 sel34 rst_n div_clk vdd gnd div34
 
 * acquisition and tracking
 xpfd ref_clk div_clk pfd_en up dn vdd gnd pfd
-* The pulse forces s0 positive, so the ring's strong lock state has s2 crossing
-* upwards at the pulse and s0 at its positive peak: s2 is timed, s0 (inverted)
-* gives the polarity, and an early ring then gives early = 1. The timing latch
-* decides about 54 ps after samp_clk at tt, so the dly trim puts samp_clk that far
-* ahead of the pulse centre, before the pulse has reached s2.
-xsampler s2p s2n s0n s0p samp_clk trk_en early late polarity ibias_smp vcc vdd gnd sampler
+* The injection puts the stable zero near s0's own crossing, so the timed crossing is
+* s3's, 45 degrees before it and before the pulse can reach s3; s1, 90 degrees from s3,
+* gives the polarity. s1 enters inverted so that the polarity input lags the timed one
+* by 90 degrees, as in the sampler bench, and an early ring gives early = 1 in both
+* lock states.
+xsampler s3p s3n s1n s1p samp_clk trk_en early late polarity ibias_smp vcc vdd gnd sampler
 xcp up dn late early pfd_en trk_en preset vmid vctl vc1 icp_ref vdd gnd cp
 xlpf vctl vc1 gnd lpf
 

@@ -1,11 +1,11 @@
 * sampler: npn13G2 timing and polarity latches with CMOS early/late pulses
 
-* master latch: about 110 uA tracking, 230 uA holding
-.subckt sampler_master inp inn outp outn track hold ibias vcc gnd
+* master latch: about 90 uA tracking, 200 uA holding
+.subckt sampler_master inp inn outp outn track hold ibias vcc vdd gnd
 * a diode drop keeps the input pair's Vce under 1.6 V at fast whatever the tail current
-XQT vcc vcc top gnd npn13G2 Nx=2 $ Nx=2: low re, drop nearly fixed from 110 to 230 uA
-XRP top outp gnd rppd w=1u l=4.4u $ 1.2 kohm: 0.13 V tracking, 0.28 V holding
-XRN top outn gnd rppd w=1u l=4.4u $ 1.2 kohm: 0.13 V tracking, 0.28 V holding
+XQT vcc vcc top gnd npn13G2 Nx=2 $ Nx=2: low re, drop nearly fixed from 100 to 200 uA
+XRP top outp gnd rppd w=1u l=4.4u $ 1.2 kohm: 0.12 V tracking, 0.24 V holding
+XRN top outn gnd rppd w=1u l=4.4u $ 1.2 kohm: 0.12 V tracking, 0.24 V holding
 
 * input pair
 XQP1 outn inp ein gnd npn13G2 Nx=1 $ 4 x Nx=1: matched pair, four draws
@@ -21,22 +21,28 @@ XQN4 outp inn ein gnd npn13G2 Nx=1 $ 4 x Nx=1: matched pair, four draws
 * current; this pair, with swapped collectors and a matched emitter node, injects the opposite.
 XQDP outp inp edummy gnd npn13G2 Nx=1 $ Nx=1: carries only the injected current
 XQDN outn inn edummy gnd npn13G2 Nx=1 $ Nx=1: carries only the injected current
-XMD edummy gnd gnd gnd sg13_hv_nmos w=5u l=0.45u ng=1 $ copy of XMT, held off: same drain capacitance
+XMD edummy gnd gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=2 $ copy of XIT, held off: same drain capacitance
 XCD edummy gnd cap_cmim w=3.5u l=3.5u $ 18 fF: the six emitters this pair lacks
 
 * cross-coupled pair
-XQXP1 outn outp ex gnd npn13G2 Nx=1 $ 2 x Nx=1: 115 uA a side when holding
-XQXP2 outn outp ex gnd npn13G2 Nx=1 $ 2 x Nx=1: 115 uA a side when holding
-XQXN1 outp outn ex gnd npn13G2 Nx=1 $ 2 x Nx=1: 115 uA a side when holding
-XQXN2 outp outn ex gnd npn13G2 Nx=1 $ 2 x Nx=1: 115 uA a side when holding
+XQXP1 outn outp ex gnd npn13G2 Nx=1 $ 2 x Nx=1: 100 uA a side when holding
+XQXP2 outn outp ex gnd npn13G2 Nx=1 $ 2 x Nx=1: 100 uA a side when holding
+XQXN1 outp outn ex gnd npn13G2 Nx=1 $ 2 x Nx=1: 100 uA a side when holding
+XQXN2 outp outn ex gnd npn13G2 Nx=1 $ 2 x Nx=1: 100 uA a side when holding
 
-* clock switches and tails; holding takes more current only for the short hold
-XMT ein track track_tail gnd sg13_hv_nmos w=5u l=0.45u ng=1 $ 5 um: light clock load, tail near 0.15 V at 1.2 V gate
-XIT track_tail ibias gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=4 $ 4 units: about 110 uA with the tail in triode
-XMH ex hold hold_tail gnd sg13_hv_nmos w=10u l=0.45u ng=2 $ 10 um: passes 230 uA with the gate at 1.2 V
-XIH hold_tail ibias gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=6 $ 6 units: about 230 uA, drawn only while holding
+* tails over their clock switches
+* The hv tails need about 1.16 V of gate at slow, so an hv switch with its gate at vdd
+* left the hold tail at 0.11 V, deep in triode. The switches are lv devices at the
+* bottom instead: their drains sit under an hv tail whose gate is the bias line, so
+* they never see more than about 0.3 V, off or ramping.
+XIT ein ibias track_tail gnd sg13_hv_nmos w=5u l=1u ng=1 m=2 $ 2 units: about 90 uA over the switch, saturated from 0.4 V
+XMT track_tail track gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 $ 2 um: about 40 mV at slow, light clock load
+* Opening XMT alone left the tracking current flowing for over 100 ps at slow while it
+* charged the tail's source; XPU lifts the source on the same clock edge instead.
+XPU track_tail track vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ 1 um: turns the tail off within the clock edge
+XIH ex ibias hold_tail gnd sg13_hv_nmos w=5u l=1u ng=1 m=5 $ 5 units: about 200 uA over the switch, saturated from 0.4 V
+XMH hold_tail hold gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1 $ 4 um: about 50 mV at slow, light clock load
 .ends
-
 * slave latch, about 125 uA
 .subckt sampler_slave inp inn outp outn track hold ibias vcc gnd
 * 0.35 V common drop sets the level shifter's hv pair below the 1.2 V domain
@@ -81,30 +87,33 @@ XIA out_n amp vdd gnd sg13g2_inv_1 $ inv_1: light load on the mirror output
 XIB out out_n vdd gnd sg13g2_inv_2 $ inv_2: drives the decision gates
 .ends
 
-.subckt sampler s0p s0n s2p s2n samp_clk trk_en early late polarity ibias_smp vcc vdd gnd
-* tap on the ring
+.subckt sampler timed_p timed_n polar_p polar_n samp_clk trk_en early late polarity ibias_smp vcc vdd gnd
+* taps on the ring
 * A one-unit follower slews into the master's input pair, and that pulled the ring
 * 0.65% slower than a bare tap. At two units the ring sees about 11 um2 of cmim through
 * each follower, which is what the ring's dummy copies carry.
-XQ0P vcc s0p f0p gnd npn13G2 Nx=1 $ Nx=1: standard tap load
-XQ0N vcc s0n f0n gnd npn13G2 Nx=1 $ Nx=1: standard tap load
-XQ2P vcc s2p f2p gnd npn13G2 Nx=1 $ Nx=1: standard tap load
-XQ2N vcc s2n f2n gnd npn13G2 Nx=1 $ Nx=1: standard tap load
-XM0P f0p ibias_smp gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=2 $ two units: keeps up with the ring's edges into the latch inputs
-XM0N f0n ibias_smp gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=2 $ as XM0P
-XM2P f2p ibias_smp gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=2 $ as XM0P
-XM2N f2n ibias_smp gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=2 $ as XM0P
+XQTP vcc timed_p ftp gnd npn13G2 Nx=1 $ Nx=1: standard tap load
+XQTN vcc timed_n ftn gnd npn13G2 Nx=1 $ Nx=1: standard tap load
+XQPP vcc polar_p fpp gnd npn13G2 Nx=1 $ Nx=1: standard tap load
+XQPN vcc polar_n fpn gnd npn13G2 Nx=1 $ Nx=1: standard tap load
+XMTP ftp ibias_smp gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=2 $ two units: keeps up with the ring's edges into the latch inputs
+XMTN ftn ibias_smp gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=2 $ as XMTP
+XMPP fpp ibias_smp gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=2 $ as XMTP
+XMPN fpn ibias_smp gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=2 $ as XMTP
 
 * clock: samp_clk rising sets a small latch, an RC ends the hold about 1 ns later at tt
 * Gates here are skewed for a fast rising samp_clk edge; their other edges only end the hold.
-XNS catch_n samp_clk gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 $ 2 um: fast catch on the samp_clk edge
+XNS catch_n samp_clk gnd gnd sg13_lv_nmos w=3u l=0.13u ng=1 $ 3 um: sets the latch within the samp_clk pulse at slow
 XNF catch_n catch keep gnd sg13_lv_nmos w=1.5u l=0.13u ng=1 $ 1.5 um: holds the latch once samp_clk falls
 XNK keep reset_n gnd gnd sg13_lv_nmos w=1.5u l=0.13u ng=1 $ 1.5 um: in series with XNF
 XPS catch_mid samp_clk vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 $ 1.5 um: weak, keeps samp_clk load and threshold low
 XPF catch_n catch catch_mid vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ 0.5 um: weak latch pull-up
 XPK catch_n reset_n catch_mid vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ 1 um: releases the latch at reset
-XIC catch catch_n vdd gnd sg13g2_inv_2 $ inv_2: feedback, reset RC and clock_n gate
-XRR catch reset_rc gnd rppd w=0.5u l=22u $ 11.4 kohm with 50 fF: sets the hold length, long enough for the late slave
+* The feedback node drives nothing else: with the reset RC and the clock gates on it, it
+* rose so slowly at slow that the latch hung near mid-rail and clock_n partly returned.
+XIC catch catch_n vdd gnd sg13g2_inv_1 $ inv_1: latch feedback only
+XID catch_drive catch_n vdd gnd sg13g2_inv_2 $ inv_2: reset RC, clock_n hold gates and slave delay
+XRR catch_drive reset_rc gnd rppd w=0.5u l=22u $ 11.4 kohm with 50 fF: sets the hold length, long enough for the late slave
 XCR reset_rc gnd cap_cmim w=5.8u l=5.8u $ 50 fF: sets the hold length
 XIR1 reset_early_n reset_rc vdd gnd sg13g2_inv_1 $ inv_1: squares the RC ramp
 XIR2 reset reset_early_n vdd gnd sg13g2_inv_1 $ inv_1: reset for the slave clocks
@@ -114,16 +123,16 @@ XIR3 reset_n reset vdd gnd sg13g2_inv_1 $ inv_1: later reset for the latch, afte
 XPP clock catch_n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ 6 um: fast rise into two hold switches
 XNP clock catch_n gnd gnd sg13_lv_nmos w=1.5u l=0.13u ng=1 $ 1.5 um: only ends the hold
 XNT clock_n samp_clk gnd gnd sg13_lv_nmos w=3u l=0.13u ng=2 $ 3 um: the sampling edge, one gate from samp_clk
-XNC clock_n catch gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 $ 1 um: keeps clock_n low through the hold
+XNC clock_n catch_drive gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 $ 1 um: keeps clock_n low through the hold
 XPT clock_mid samp_clk vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 $ 1.5 um: light samp_clk load
-XPC clock_n catch clock_mid vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ 3 um: with XPT ends the hold
+XPC clock_n catch_drive clock_mid vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ 3 um: with XPT ends the hold
 
 * slave clocks: inside the master's hold, overlapping so the slave tail never floats.
 * The master is still settling for about 0.3 ns after samp_clk at tt; a slave that
 * tracked from the start of the hold kicked the master's outputs through its input
 * pair with the last decision, and the turn moved by 2.6 ps with the direction of
 * approach. The slave now tracks only once the master has resolved.
-XISL0 slave_drive_n catch vdd gnd sg13g2_inv_1 $ inv_1: drives the slave delay RC
+XISL0 slave_drive_n catch_drive vdd gnd sg13g2_inv_1 $ inv_1: drives the slave delay RC
 XRSL slave_drive_n slave_rc gnd rppd w=0.5u l=1.6u $ 1 kohm with 50 fF: slave tracks from about 0.45 ns after samp_clk at tt, 0.7 ns at slow
 XCSL slave_rc gnd cap_cmim w=5.8u l=5.8u $ 50 fF: slave delay
 XISL1 slave_late slave_rc vdd gnd sg13g2_inv_1 $ inv_1: squares the RC ramp
@@ -136,12 +145,12 @@ CWN clock_n gnd 5f $ estimated wire
 CWP clock gnd 5f $ estimated wire
 
 * timing latch
-XMA f0p f0n ap an clock_n clock ibias_smp vcc gnd sampler_master
+XMA ftp ftn ap an clock_n clock ibias_smp vcc vdd gnd sampler_master
 XSA ap an aqp aqn slave_track slave_hold ibias_smp vcc gnd sampler_slave
 XLA aqp aqn a a_n ibias_smp vcc vdd gnd sampler_level
 
 * polarity latch
-XMB f2p f2n bp bn clock_n clock ibias_smp vcc gnd sampler_master
+XMB fpp fpn bp bn clock_n clock ibias_smp vcc vdd gnd sampler_master
 XSB bp bn bqp bqn slave_track slave_hold ibias_smp vcc gnd sampler_slave
 XLB bqp bqn b b_n ibias_smp vcc vdd gnd sampler_level
 XPO polarity b_n vdd gnd sg13g2_inv_2 $ inv_2: drives the polarity port
