@@ -1,4 +1,4 @@
-"""Sampler bench: decision against input timing, both lock states, metastability."""
+"""Sampler bench: aperture, hysteresis, hold and sign of the decision, and where the pulse falls."""
 
 import argparse
 import math
@@ -16,11 +16,8 @@ EARLY, LATE = +1, -1
 
 # sweep half-width around the flip, in ps of input crossing after the samp_clk edge
 SPAN = 8
-# centre and step of the coarse search that places the sweeps
-GUESS = 27.0
-COARSE = 5
 # source phase offset minus the crossing it gives at the ring stand-in, in ps
-SOURCE_LEAD = 25.0
+SOURCE_LEAD = 75.0
 
 
 class BenchError(RuntimeError):
@@ -46,8 +43,11 @@ def nearest(times, target, limit):
     return times[index] if abs(times[index] - target) <= limit else None
 
 
-def cycles(table, vdd, direction, signal="ds0"):
-    """One row per sampling edge: input crossing offset, pulses, polarity and resolution."""
+def cycles_of(table, vdd, direction, signal="ds0", places=None):
+    """One row per sampling edge: input crossing offset, pulses, polarity and resolution.
+
+    The crossing taken is the one nearest the edge, or nearest places[k] ps after the k-th edge.
+    """
     time = table["time"]
     edges = crossings(time, table["clk"], vdd / 2, +1)
     cross = crossings(time, table[signal], 0.0, direction)
@@ -57,7 +57,10 @@ def cycles(table, vdd, direction, signal="ds0"):
         if stop - edge < 3e-9:
             continue
         span = (time > edge) & (time < stop)
-        crossing = nearest(cross, edge, 0.25 / RING)
+        if places is None:
+            crossing = nearest(cross, edge, 0.25 / RING)
+        else:
+            crossing = nearest(cross, edge + places[len(rows)] * 1e-12, 0.125 / RING) if len(rows) < len(places) else None
         row = {"edge": edge, "offset": None if crossing is None else crossing - edge}
         for name in ("early", "late"):
             wave = table[name + "_v"]
@@ -109,27 +112,11 @@ def sweep_params(state, align, centre, quiet=2):
             "cycles": quiet + 2 * SPAN + 1, "quiet": quiet, "tmax": 8}
 
 
-def locate(folder, corner, vdd, report):
-    """Flip of the timing latch to within the coarse step, from one run."""
-    quiet = 1
-    count = 14
-    start = GUESS + COARSE * count / 2 + SOURCE_LEAD
-    params = {"state": 0, "align": 0, "offset": start, "step": COARSE,
-              "cycles": quiet + count, "quiet": quiet, "tmax": 8}
-    table, _, cpu = simulate("locate", folder, corner, params)
-    report["cpu_locate_s"] = cpu
-    rows = [row for row in cycles(table, vdd, +1)[quiet:] if row["offset"] is not None]
-    where, before, after = flip([(row["offset"] * 1e12, decision(row)) for row in rows], "locate")
-    if (before, after) != (LATE, EARLY):
-        raise BenchError("locate: decision does not go from late to early as the ring gets earlier")
-    return where
-
-
 def sweep(name, folder, corner, vdd, state, align, centre, report):
     table, found, cpu = simulate(name, folder, corner, sweep_params(state, align, centre))
     report[f"cpu_{name}_s"] = cpu
     direction = +1 if state == 0 else -1
-    rows = cycles(table, vdd, direction)
+    rows = cycles_of(table, vdd, direction)
     params = sweep_params(state, align, centre)
     quiet = params["quiet"]
     for row in rows[:quiet]:
@@ -158,7 +145,7 @@ def metastability(folder, corner, vdd, bracket, lead, report):
                   "cycles": 2, "quiet": 1, "tmax": 8}
         table, _, seconds = simulate(f"meta{step:02d}", folder, corner, params)
         cpu += seconds
-        rows = cycles(table, vdd, +1)
+        rows = cycles_of(table, vdd, +1)
         if len(rows) != 2 or rows[0]["a"]:
             raise BenchError("metastability run: the first cycle must resolve late")
         row = rows[1]
@@ -183,7 +170,199 @@ def metastability(folder, corner, vdd, bracket, lead, report):
     return results, (low, high)
 
 
-def figures(corner, folder):
+# aperture search: crossings tried, in ps after the samp_clk edge (less than half a ring
+# period wide, so the timing latch turns once inside it), and the halvings of each bracket
+WINDOW = (-60.0, 140.0)
+BISECTIONS = 10
+# bracket around the first turn for the search after an early decision
+HYSTERESIS_SPAN = 4.0
+HYSTERESIS_BISECTIONS = 5
+# the cycle before the tested one sets the previous decision from this far outside the window
+MARGIN = 20.0
+# distance from the aperture of the crossings that prove the decision's sign
+SIDE = 15.0
+# ns kept after the last sampling edge of an aperture run
+KEEP_NS = 3.5
+# ps by which a run's crossings may miss their places
+LEAD_TOLERANCE = 1.0
+# timed stage after the injected one, and the stage delay as a share of the ring period
+TIMED_STAGE = 3
+STAGE_SHARE = 1 / 8
+
+
+def held(time, master, slave_open, hold_end):
+    """1 when the master's output keeps one sign from the slave's opening to the hold's end."""
+    span = (time >= slave_open) & (time <= hold_end)
+    if np.count_nonzero(span) < 2:
+        raise BenchError("hold check: no samples between the slave's opening and the hold's end")
+    values = master[span]
+    return int(np.all(values > 0) or np.all(values < 0))
+
+
+def hold_checks(table, vdd, rows):
+    """Per sampling edge, whether the timing and polarity masters held their decisions."""
+    time = table["time"]
+    opens = crossings(time, table["slave_v"], vdd / 2, +1)
+    ends = crossings(time, table["hold_v"], vdd / 2, -1)
+    results = []
+    for row in rows:
+        edge = row["edge"]
+        after_open = opens[opens > edge]
+        after_end = ends[ends > edge]
+        if not after_open.size or not after_end.size:
+            raise BenchError(f"cycle at {edge:.4e} s: the slave never opens or the hold never ends")
+        if after_open[0] >= after_end[0]:
+            raise BenchError(f"cycle at {edge:.4e} s: the hold ends before the slave opens")
+        results.append((held(time, table["ap_v"], after_open[0], after_end[0]),
+                        held(time, table["bp_v"], after_open[0], after_end[0])))
+    return results
+
+
+def bisect(test, low, high, count):
+    """Turn of a test that is True below it and False above, bisected count times.
+
+    test(x) returns the reading and the place where it was actually taken; the turn lies
+    between the latest True place and the earliest False one, and both must be seen.
+    """
+    if count < 1:
+        raise BenchError("bisection needs at least one step")
+    readings = []
+    for _ in range(count):
+        middle = 0.5 * (low + high)
+        reading, place = test(middle)
+        readings.append((place, bool(reading)))
+        if reading:
+            low = middle
+        else:
+            high = middle
+    return turn_of(readings)
+
+
+def turn_of(readings):
+    """Midpoint between the latest True place and the earliest False one, with their gap."""
+    true = [place for place, reading in readings if reading]
+    false = [place for place, reading in readings if not reading]
+    if not true or not false:
+        raise BenchError(f"the readings never turn: {len(true)} early and {len(false)} late")
+    if max(true) >= min(false):
+        raise BenchError(f"the readings turn more than once: early at {max(true):.3f} ps, late at {min(false):.3f} ps")
+    return 0.5 * (max(true) + min(false)), min(false) - max(true)
+
+
+def pulse_margin(aperture_ps, pulse_start_ps, pulse_end_ps, period_ps, stage=TIMED_STAGE):
+    """Time by which the timed crossing precedes the pulse's arrival at its stage, in ps.
+
+    Pulse times are against the samp_clk edge; the pulse reaches the timed stage stage
+    delays of T/8 after it reaches the injected one. A crossing inside the pulse at the
+    tap, or after it, is the pulse's own edge and fails.
+    """
+    for name, value in (("aperture", aperture_ps), ("pulse start", pulse_start_ps),
+                        ("pulse end", pulse_end_ps), ("period", period_ps)):
+        if value is None or not math.isfinite(value):
+            raise BenchError(f"pulse check: no {name}")
+    if pulse_end_ps <= pulse_start_ps or period_ps <= 0:
+        raise BenchError("pulse check: the pulse ends before it starts")
+    arrival = pulse_start_ps + stage * STAGE_SHARE * period_ps
+    leaves = pulse_end_ps + stage * STAGE_SHARE * period_ps
+    if arrival <= aperture_ps < leaves:
+        raise BenchError(f"the timed crossing at {aperture_ps:.1f} ps falls inside the pulse at its tap "
+                         f"({arrival:.1f} to {leaves:.1f} ps)")
+    if aperture_ps >= leaves:
+        raise BenchError(f"the timed crossing at {aperture_ps:.1f} ps comes after the pulse at its tap "
+                         f"({arrival:.1f} to {leaves:.1f} ps)")
+    return arrival - aperture_ps
+
+
+class Aperture:
+    """Decision runs of two cycles: the first sets the previous decision, the second is tested."""
+
+    def __init__(self, corner, folder):
+        self.corner = corner
+        self.folder = Path(folder)
+        self.vdd = spice.corners()[corner]["vdd"]
+        self.lead = SOURCE_LEAD
+        self.count = 0
+        self.cpu = 0.0
+        self.holds = []
+
+    def run(self, state, first, step, cycles=2):
+        """Cycles whose crossings sit first, first - step, ... ps after their edges.
+
+        The stand-in's delay from its source to the ring node is learnt from each run; a run
+        whose crossings miss their places by more than LEAD_TOLERANCE is run again.
+        """
+        for _ in range(3):
+            params = {"state": state, "align": 0, "offset": f"{first + self.lead:.6f}", "step": f"{step:.6f}",
+                      "cycles": cycles, "quiet": 1, "tmax": 8, "keep": KEEP_NS}
+            name = f"aperture{self.count:02d}"
+            self.count += 1
+            table, _, cpu = simulate(name, self.folder, self.corner, params)
+            self.cpu += cpu
+            places = [first - k * step for k in range(cycles)]
+            rows = cycles_of(table, self.vdd, +1 if state == 0 else -1, places=places)
+            if len(rows) != cycles or any(row["offset"] is None for row in rows):
+                raise BenchError(f"{name}: expected {cycles} cycles with a crossing near each edge")
+            error = float(np.mean([first - k * step - row["offset"] * 1e12 for k, row in enumerate(rows)]))
+            self.lead += error
+            if abs(error) <= LEAD_TOLERANCE:
+                self.holds += hold_checks(table, self.vdd, rows)
+                return rows
+        raise BenchError(f"{name}: the crossings still miss their places by {error:.3f} ps")
+
+    def early(self, x, previous):
+        """Timing latch's reading for a crossing x ps after the edge, after a decision the other way,
+        and the crossing's measured place."""
+        first = WINDOW[1] + MARGIN if previous == LATE else WINDOW[0] - MARGIN
+        rows = self.run(0, first, first - x)
+        if rows[0]["a"] != (previous == EARLY):
+            raise BenchError(f"aperture run at {x:.3f} ps: the first cycle did not read "
+                             f"{'early' if previous == EARLY else 'late'}")
+        return rows[1]["a"], rows[1]["offset"] * 1e12
+
+    def turn(self, previous, low, high, count):
+        return bisect(lambda x: self.early(x, previous), low, high, count)
+
+    def sign(self, state, aperture):
+        """Decisions of both sides of the aperture in one lock state: late, then early."""
+        rows = self.run(state, aperture + 3 * SIDE, 2 * SIDE, cycles=3)
+        got = [decision(row) for row in rows[1:]]
+        polarity = [row["polarity"] for row in rows[1:]]
+        if got != [LATE, EARLY]:
+            raise BenchError(f"state {state}: crossings {SIDE:.0f} ps after and before the aperture gave "
+                             f"{got}, expected late then early")
+        if polarity != [state == 1] * 2:
+            raise BenchError(f"state {state}: polarity reads {polarity}, expected {int(state == 1)}")
+        return got
+
+
+def aperture(corner, folder, window=WINDOW, bisections=BISECTIONS):
+    """Aperture, hysteresis, hold and sign of the timing latch at a corner, as plain figures."""
+    search = Aperture(corner, folder)
+    after_late, gap_late = search.turn(LATE, window[0], window[1], bisections)
+    after_early, gap_early = search.turn(EARLY, after_late - HYSTERESIS_SPAN, after_late + HYSTERESIS_SPAN,
+                                         HYSTERESIS_BISECTIONS)
+    middle = 0.5 * (after_late + after_early)
+    for state in (0, 1):
+        search.sign(state, middle)
+    timing = [h[0] for h in search.holds]
+    polar = [h[1] for h in search.holds]
+    return {
+        "aperture_ps": middle,
+        "turn_after_late_ps": after_late,
+        "turn_after_early_ps": after_early,
+        # positive when the latch leans to its previous decision
+        "hysteresis_ps": after_early - after_late,
+        "bracket_ps": max(gap_late, gap_early),
+        "hold_cycles": len(search.holds),
+        "hold_changed_timing": len(timing) - sum(timing),
+        "hold_changed_polarity": len(polar) - sum(polar),
+        "sign_checked": 1,
+        "runs": search.count,
+        "cpu_s": search.cpu,
+    }
+
+
+def figures(corner, folder, centre):
     vdd = spice.corners()[corner]["vdd"]
     vcc = spice.corners()[corner]["params"]["vcc"]
     report = {}
@@ -191,7 +370,6 @@ def figures(corner, folder):
     tables = {}
     flips = {}
     decisions = {}
-    centre = locate(folder, corner, vdd, report)
     for state in (0, 1):
         name = f"state{state}"
         table, found, rows = sweep(name, folder, corner, vdd, state, 0, centre, report)
@@ -266,6 +444,29 @@ def figures(corner, folder):
     return report, tables, results
 
 
+REFBUF_DECK = ROOT / "benches" / "refbuf.sp"
+REFBUF_CODES = "Xdut ref inj_en pw1 pw0 0 0 0 0 0 0 0 "
+
+
+def pulse_timing(corner, folder, dly, pw):
+    """Start and end of inj_p's pulse against samp_clk's rising edge, in ps, from one refbuf run."""
+    text = REFBUF_DECK.read_text()
+    if text.count(REFBUF_CODES) != 1:
+        raise BenchError("the refbuf deck's instance line has changed; its dly pins cannot be set")
+    bits = " ".join("vdd_load" if (dly >> k) & 1 else "0" for k in range(6, -1, -1))
+    text = text.replace(REFBUF_CODES, f"Xdut ref inj_en pw1 pw0 {bits} ")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    log = spice.run(text, Path(folder) / "refbuf", params={"pw1": pw >> 1, "pw0": pw & 1}, corner=corner,
+                    name="refbuf")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    found = spice.measures(log)
+    for key in ("samp_delay_rise_ps", "width_p_ps"):
+        if key not in found:
+            raise BenchError(f"refbuf run at dly {dly}, pw {pw}: no {key}")
+    start = -found["samp_delay_rise_ps"]
+    return start, start + found["width_p_ps"], cpu
+
+
 def plots(folder, tables, results):
     import matplotlib
     matplotlib.use("Agg")
@@ -316,22 +517,41 @@ def plots(folder, tables, results):
 
 
 def main():
+    from model import startup
+
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=spice.corner_name())
     parser.add_argument("--folder", type=Path, default=None)
+    parser.add_argument("--dly", type=int, default=startup.DLY_DEFAULT, help="refbuf trim code of the pulse check")
+    parser.add_argument("--pw", type=int, default=1, help="refbuf pulse width code of the pulse check")
+    parser.add_argument("--sweeps", action="store_true", help="also the decision sweeps and the metastability search")
     args = parser.parse_args()
     folder = args.folder or ROOT / "runs" / "sampler" / args.corner
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        report, tables, results = figures(args.corner, folder)
+        found = aperture(args.corner, folder / "aperture")
+        for key, value in found.items():
+            print(f"sampler.{key} = {value:.6g}")
+        start, end, cpu = pulse_timing(args.corner, folder, args.dly, args.pw)
+        print(f"pulse_start_ps = {start:.6g}")
+        print(f"pulse_end_ps = {end:.6g}")
+        print(f"cpu_refbuf_s = {cpu:.6g}")
+        margin = pulse_margin(found["aperture_ps"], start, end, 1e12 / RING)
+        print(f"timed_before_pulse_ps = {margin:.6g} (dly {args.dly}, pw {args.pw}, s3 three stage delays after s0)")
+        if found["hold_changed_timing"] or found["hold_changed_polarity"]:
+            raise BenchError(f"a master changed its decision in the hold: {found['hold_changed_timing']} timing and "
+                             f"{found['hold_changed_polarity']} polarity cycles of {found['hold_cycles']}")
+        if args.sweeps:
+            report, tables, results = figures(args.corner, folder, found["aperture_ps"])
     except (BenchError, spice.SimulationError) as exc:
         raise SystemExit(f"FAILED: {exc}")
-    plots(folder, tables, results)
-    for key, value in report.items():
-        print(f"{key} = {value:.6g}")
-    for offset, early, resolved, start in results:
-        print(f"meta offset {offset:.6f} ps: {'early' if early else 'late'}, "
-              f"A full at {resolved * 1e12:.1f} ps, window at {start * 1e12:.1f} ps")
+    if args.sweeps:
+        plots(folder, tables, results)
+        for key, value in report.items():
+            print(f"{key} = {value:.6g}")
+        for offset, early, resolved, start in results:
+            print(f"meta offset {offset:.6f} ps: {'early' if early else 'late'}, "
+                  f"A full at {resolved * 1e12:.1f} ps, window at {start * 1e12:.1f} ps")
     print(f"run folder: {folder}")
 
 

@@ -12,6 +12,8 @@
 .param cycles = 44
 .param quiet = 2
 .param tmax = 2
+* time kept after the last sampling edge; a whole reference cycle when zero
+.param keep = 0
 
 .param tref = {1/150e6}
 .param tclk = 2n
@@ -20,7 +22,7 @@
 .param phase0 = {-360*fring*tcross + 180*state}
 .param phase2 = {phase0 - 90*(1 - align)}
 .param drive = 0.05
-.param tstop = {tclk + cycles*tref}
+.param tstop = {tclk + (cycles - 1)*tref + (keep > 0 ? keep*1e-9 : tref)}
 
 * ring stand-in: one CML stage per sampled node pair, with a phbuf tap
 .subckt ring_standin inp inn outp outn ibias_ring ibias_buf vcc gnd
@@ -106,8 +108,9 @@ let aq_v = v(xsmp.aqp) - v(xsmp.aqn)
 let window_v = v(xsmp.window_n)
 let bp_v = v(xsmp.bp) - v(xsmp.bn)
 let hold_v = v(xsmp.clock)
+let slave_v = v(xsmp.slave_track)
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt ds0 ds2 clk early_v late_v polarity_v a_v b_v ap_v aq_v window_v bp_v hold_v
+wrdata waves.txt ds0 ds2 clk early_v late_v polarity_v a_v b_v ap_v aq_v window_v bp_v hold_v slave_v
 .endc
 .end
