@@ -172,7 +172,7 @@ def metastability(folder, corner, vdd, bracket, lead, report):
 
 # aperture search: crossings tried, in ps after the samp_clk edge (less than half a ring
 # period wide, so the timing latch turns once inside it), and the halvings of each bracket
-WINDOW = (-60.0, 140.0)
+WINDOW = (-40.0, 160.0)
 BISECTIONS = 10
 # bracket around the first turn for the search after an early decision
 HYSTERESIS_SPAN = 4.0
@@ -335,15 +335,25 @@ class Aperture:
         return got
 
 
-def aperture(corner, folder, window=WINDOW, bisections=BISECTIONS):
-    """Aperture, hysteresis, hold and sign of the timing latch at a corner, as plain figures."""
+def aperture(corner, folder, window=WINDOW, bisections=BISECTIONS, hysteresis_bisections=HYSTERESIS_BISECTIONS,
+             signs=True):
+    """Aperture, hysteresis, hold and sign of the timing latch at a corner, as plain figures.
+
+    With hysteresis_bisections = 0 the turn is searched after a late decision only, and
+    with signs False the two lock states' sign runs are left out: the short form for a
+    bench that needs only where the latch turns.
+    """
     search = Aperture(corner, folder)
     after_late, gap_late = search.turn(LATE, window[0], window[1], bisections)
-    after_early, gap_early = search.turn(EARLY, after_late - HYSTERESIS_SPAN, after_late + HYSTERESIS_SPAN,
-                                         HYSTERESIS_BISECTIONS)
-    middle = 0.5 * (after_late + after_early)
-    for state in (0, 1):
-        search.sign(state, middle)
+    if hysteresis_bisections:
+        after_early, gap_early = search.turn(EARLY, after_late - HYSTERESIS_SPAN, after_late + HYSTERESIS_SPAN,
+                                             hysteresis_bisections)
+    else:
+        after_early, gap_early = math.nan, 0.0
+    middle = after_late if math.isnan(after_early) else 0.5 * (after_late + after_early)
+    if signs:
+        for state in (0, 1):
+            search.sign(state, middle)
     timing = [h[0] for h in search.holds]
     polar = [h[1] for h in search.holds]
     return {
@@ -356,7 +366,7 @@ def aperture(corner, folder, window=WINDOW, bisections=BISECTIONS):
         "hold_cycles": len(search.holds),
         "hold_changed_timing": len(timing) - sum(timing),
         "hold_changed_polarity": len(polar) - sum(polar),
-        "sign_checked": 1,
+        "sign_checked": int(signs),
         "runs": search.count,
         "cpu_s": search.cpu,
     }
@@ -449,7 +459,8 @@ REFBUF_CODES = "Xdut ref inj_en pw1 pw0 0 0 0 0 0 0 0 "
 
 
 def pulse_timing(corner, folder, dly, pw):
-    """Start and end of inj_p's pulse against samp_clk's rising edge, in ps, from one refbuf run."""
+    """Start and end of inj_p's pulse against samp_clk's rising edge, in ps, and samp_clk's width,
+    from one refbuf run."""
     text = REFBUF_DECK.read_text()
     if text.count(REFBUF_CODES) != 1:
         raise BenchError("the refbuf deck's instance line has changed; its dly pins cannot be set")
@@ -460,11 +471,11 @@ def pulse_timing(corner, folder, dly, pw):
                     name="refbuf")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     found = spice.measures(log)
-    for key in ("samp_delay_rise_ps", "width_p_ps"):
+    for key in ("samp_delay_rise_ps", "width_p_ps", "samp_width_ps"):
         if key not in found:
             raise BenchError(f"refbuf run at dly {dly}, pw {pw}: no {key}")
     start = -found["samp_delay_rise_ps"]
-    return start, start + found["width_p_ps"], cpu
+    return start, start + found["width_p_ps"], found["samp_width_ps"], cpu
 
 
 def plots(folder, tables, results):
@@ -532,7 +543,8 @@ def main():
         found = aperture(args.corner, folder / "aperture")
         for key, value in found.items():
             print(f"sampler.{key} = {value:.6g}")
-        start, end, cpu = pulse_timing(args.corner, folder, args.dly, args.pw)
+        start, end, width, cpu = pulse_timing(args.corner, folder, args.dly, args.pw)
+        print(f"samp_clk_width_ps = {width:.6g}")
         print(f"pulse_start_ps = {start:.6g}")
         print(f"pulse_end_ps = {end:.6g}")
         print(f"cpu_refbuf_s = {cpu:.6g}")

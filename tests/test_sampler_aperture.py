@@ -212,14 +212,25 @@ def refbuf_log(monkeypatch, log):
 
 
 def test_pulse_timing_against_samp_clk(monkeypatch):
-    seen = refbuf_log(monkeypatch, "samp_delay_rise_ps = 60\nwidth_p_ps = 90\n")
-    start, end, _ = sampler.pulse_timing("tt", "unused", 63, 1)
+    seen = refbuf_log(monkeypatch, "samp_delay_rise_ps = 60\nwidth_p_ps = 90\nsamp_width_ps = 175\n")
+    start, end, width, _ = sampler.pulse_timing("tt", "unused", 63, 1)
+    assert width == 175.0
     # samp_clk rises 60 ps after inj_p, so the pulse starts 60 ps before the edge
     assert (start, end) == (-60.0, 30.0)
     assert "pw1 pw0 0 vdd_load vdd_load vdd_load vdd_load vdd_load vdd_load " in seen["text"]
 
 
 def test_pulse_timing_needs_its_measures(monkeypatch):
-    refbuf_log(monkeypatch, "width_p_ps = 90\n")
+    refbuf_log(monkeypatch, "width_p_ps = 90\nsamp_width_ps = 175\n")
     with pytest.raises(BenchError, match="samp_delay_rise_ps"):
         sampler.pulse_timing("tt", "unused", 63, 1)
+
+
+def test_the_short_form_gives_the_turn_after_a_late_decision(monkeypatch):
+    latch = Latch(47.0, 1.0)
+    monkeypatch.setattr(sampler.spice, "corners", lambda: {"tt": {"vdd": 1.2}})
+    monkeypatch.setattr(sampler.Aperture, "run", lambda self, *args, **kwargs: latch.rows(self, *args, **kwargs))
+    figures = sampler.aperture("tt", "unused", bisections=8, hysteresis_bisections=0, signs=False)
+    assert figures["aperture_ps"] == pytest.approx(46.5, abs=figures["bracket_ps"])
+    assert math.isnan(figures["hysteresis_ps"])
+    assert figures["runs"] == 8 and figures["sign_checked"] == 0
