@@ -181,6 +181,8 @@ HYSTERESIS_BISECTIONS = 5
 MARGIN = 20.0
 # distance from the aperture of the crossings that prove the decision's sign
 SIDE = 15.0
+# samp_clk's width when the refbuf's is not given, ps (the refbuf's at tt)
+CLOCK_WIDTH = 175.0
 # ns kept after the last sampling edge of an aperture run
 KEEP_NS = 3.5
 # ps by which a run's crossings may miss their places
@@ -276,8 +278,9 @@ def pulse_margin(aperture_ps, pulse_start_ps, pulse_end_ps, period_ps, stage=TIM
 class Aperture:
     """Decision runs of two cycles: the first sets the previous decision, the second is tested."""
 
-    def __init__(self, corner, folder):
+    def __init__(self, corner, folder, clock_width_ps=CLOCK_WIDTH):
         self.corner = corner
+        self.clock_width = clock_width_ps
         self.folder = Path(folder)
         self.vdd = spice.corners()[corner]["vdd"]
         self.lead = SOURCE_LEAD
@@ -293,7 +296,8 @@ class Aperture:
         """
         for _ in range(3):
             params = {"state": state, "align": 0, "offset": f"{first + self.lead:.6f}", "step": f"{step:.6f}",
-                      "cycles": cycles, "quiet": 1, "tmax": 8, "keep": KEEP_NS}
+                      "cycles": cycles, "quiet": 1, "tmax": 8, "keep": KEEP_NS,
+                      "clock_width": f"{self.clock_width:.3f}"}
             name = f"aperture{self.count:02d}"
             self.count += 1
             table, _, cpu = simulate(name, self.folder, self.corner, params)
@@ -336,14 +340,15 @@ class Aperture:
 
 
 def aperture(corner, folder, window=WINDOW, bisections=BISECTIONS, hysteresis_bisections=HYSTERESIS_BISECTIONS,
-             signs=True):
+             signs=True, clock_width_ps=CLOCK_WIDTH):
     """Aperture, hysteresis, hold and sign of the timing latch at a corner, as plain figures.
 
     With hysteresis_bisections = 0 the turn is searched after a late decision only, and
     with signs False the two lock states' sign runs are left out: the short form for a
-    bench that needs only where the latch turns.
+    bench that needs only where the latch turns. clock_width_ps is samp_clk's width at
+    the corner, as the refbuf makes it.
     """
-    search = Aperture(corner, folder)
+    search = Aperture(corner, folder, clock_width_ps)
     after_late, gap_late = search.turn(LATE, window[0], window[1], bisections)
     if hysteresis_bisections:
         after_early, gap_early = search.turn(EARLY, after_late - HYSTERESIS_SPAN, after_late + HYSTERESIS_SPAN,
@@ -540,10 +545,10 @@ def main():
     folder = args.folder or ROOT / "runs" / "sampler" / args.corner
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        found = aperture(args.corner, folder / "aperture")
+        start, end, width, cpu = pulse_timing(args.corner, folder, args.dly, args.pw)
+        found = aperture(args.corner, folder / "aperture", clock_width_ps=width)
         for key, value in found.items():
             print(f"sampler.{key} = {value:.6g}")
-        start, end, width, cpu = pulse_timing(args.corner, folder, args.dly, args.pw)
         print(f"samp_clk_width_ps = {width:.6g}")
         print(f"pulse_start_ps = {start:.6g}")
         print(f"pulse_end_ps = {end:.6g}")

@@ -14,6 +14,8 @@
 .param tmax = 2
 * time kept after the last sampling edge; a whole reference cycle when zero
 .param keep = 0
+* samp_clk's width, ps
+.param clock_width = 175
 
 .param tref = {1/150e6}
 .param tclk = 2n
@@ -65,8 +67,9 @@ R2N g2n b2n 100
 XR0 b0p b0n s0p s0n ibias_ring ibias_buf vcc 0 ring_standin
 XR2 b2p b2n s2p s2n ibias_ring ibias_buf vcc 0 ring_standin
 
-* samp_clk: a 175 ps pulse, as the refbuf makes at tt, through copies of its last two stages and its route
-VCLK clk_src 0 pulse(0 {vdd} {tclk - 20p} 30p 30p 175p {tref})
+* samp_clk: a pulse as wide as the refbuf's (about 175 ps at tt), through copies of its last
+* two stages and its route
+VCLK clk_src 0 pulse(0 {vdd} {tclk - 20p} 30p 30p {clock_width*1e-12} {tref})
 XC1N clk_mid clk_src 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 XC1P clk_mid clk_src vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XC2N samp_clk clk_mid 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=1
