@@ -18,7 +18,9 @@
 .param clock_width = 175
 
 .param tref = {1/150e6}
-.param tclk = 2n
+* The operating point can leave the clock latch set; its reset takes up to about 1.9 ns
+* at slow, so the first sampling edge comes after it.
+.param tclk = 3n
 .param fring = {16/(tref - step*1e-12)}
 .param tcross = {tclk + offset*1e-12}
 .param phase0 = {-360*fring*tcross + 180*state}
