@@ -67,8 +67,10 @@ let vce_tap = v(vcc) - v(xsmp.ftp)
 meas tran vce_tap_max max vce_tap
 let vbe_tap = v(s0p) - v(xsmp.ftp)
 meas tran vbe_tap_max max vbe_tap
-* drains of the lv hold switches under the masters' tails
+* drains of the lv clock switches under the masters' tails
+meas tran track_switch_max max v(xsmp.xma.track_tail)
 meas tran hold_switch_max max v(xsmp.xma.hold_tail)
+meas tran polar_track_switch_max max v(xsmp.xmb.track_tail)
 meas tran polar_hold_switch_max max v(xsmp.xmb.hold_tail)
 meas tran early_max max v(early)
 meas tran late_max max v(late)

@@ -1,11 +1,11 @@
 * sampler: npn13G2 timing and polarity latches with CMOS early/late pulses
 
-* master latch: about 110 uA tracking, 200 uA holding
-.subckt sampler_master inp inn outp outn track hold ibias vcc gnd
+* master latch: about 85 uA tracking, 200 uA holding
+.subckt sampler_master inp inn outp outn track hold lift ibias vcc vdd gnd
 * a diode drop keeps the input pair's Vce under 1.6 V at fast whatever the tail current
 XQT vcc vcc top gnd npn13G2 Nx=2 $ Nx=2: low re, drop nearly fixed from 85 to 200 uA
-XRP top outp gnd rppd w=1u l=4.4u $ 1.2 kohm: 0.13 V tracking, 0.24 V holding
-XRN top outn gnd rppd w=1u l=4.4u $ 1.2 kohm: 0.13 V tracking, 0.24 V holding
+XRP top outp gnd rppd w=1u l=4.4u $ 1.2 kohm: 0.12 V tracking, 0.24 V holding
+XRN top outn gnd rppd w=1u l=4.4u $ 1.2 kohm: 0.12 V tracking, 0.24 V holding
 
 * input pair
 XQP1 outn inp ein gnd npn13G2 Nx=1 $ 4 x Nx=1: matched pair, four draws
@@ -21,7 +21,7 @@ XQN4 outp inn ein gnd npn13G2 Nx=1 $ 4 x Nx=1: matched pair, four draws
 * current; this pair, with swapped collectors and a matched emitter node, injects the opposite.
 XQDP outp inp edummy gnd npn13G2 Nx=1 $ Nx=1: carries only the injected current
 XQDN outn inn edummy gnd npn13G2 Nx=1 $ Nx=1: carries only the injected current
-XMD edummy gnd gnd gnd sg13_hv_nmos w=5u l=0.45u ng=1 $ copy of XMT, held off: same drain capacitance
+XMD edummy gnd gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=2 $ copy of XIT, held off: same drain capacitance
 XCD edummy gnd cap_cmim w=3.5u l=3.5u $ 18 fF: the six emitters this pair lacks
 
 * cross-coupled pair
@@ -30,16 +30,18 @@ XQXP2 outn outp ex gnd npn13G2 Nx=1 $ 2 x Nx=1: 100 uA a side when holding
 XQXN1 outp outn ex gnd npn13G2 Nx=1 $ 2 x Nx=1: 100 uA a side when holding
 XQXN2 outp outn ex gnd npn13G2 Nx=1 $ 2 x Nx=1: 100 uA a side when holding
 
-* tracking: the switch sits on the input pair's emitters and cuts the current on
-* clock_n's edge; its tail runs in triode, which only lowers the tracking current
-XMT ein track track_tail gnd sg13_hv_nmos w=5u l=0.45u ng=1 $ 5 um: light clock load, tail near 0.15 V at 1.2 V gate
-XIT track_tail ibias gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=4 $ 4 units: about 110 uA with the tail in triode
-
-* holding: the hv tail sits on an lv switch at the bottom
-* An hv switch needs more gate than vdd at slow (1.16 V for one unit of the bias line's
-* current), so with its gate at vdd it left the hold tail at 0.11 V, deep in triode. The
-* lv switch's drain sits under an hv tail whose gate is the bias line, so it sees no more
-* than about 0.5 V, off or ramping.
+* tails over their clock switches
+* The hv tails need about 1.16 V of gate at slow, so an hv switch with its gate at vdd
+* left the hold tail at 0.11 V, deep in triode. The switches are lv devices at the
+* bottom instead: their drains sit under an hv tail whose gate is the bias line, so
+* they see no more than vdd, off or ramping.
+XIT ein ibias track_tail gnd sg13_hv_nmos w=5u l=1u ng=1 m=2 $ 2 units: about 85 uA over the switch, saturated from 0.4 V
+XMT track_tail track gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 $ 2 um: about 40 mV at slow, light clock load
+* Opening XMT alone left the tracking current flowing for over 100 ps at slow while it
+* charged the tail's source, so XMU lifts the source as the hold starts. A PMOS to vdd
+* lifted it sooner, but clock_n's rise at the hold's end then kicked the source 30 mV
+* above vdd at fast; the follower stops a threshold below vdd.
+XMU vdd lift track_tail gnd sg13_lv_nmos w=2u l=0.13u ng=1 $ 2 um: turns the tail off within the clock edge
 XIH ex ibias hold_tail gnd sg13_hv_nmos w=5u l=1u ng=1 m=5 $ 5 units: about 200 uA over the switch, saturated from 0.4 V
 XMH hold_tail hold gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1 $ 4 um: about 50 mV at slow, light clock load
 .ends
@@ -127,6 +129,7 @@ XNT clock_n samp_clk gnd gnd sg13_lv_nmos w=3u l=0.13u ng=2 $ 3 um: the sampling
 XNC clock_n catch_drive gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 $ 1 um: keeps clock_n low through the hold
 XPT clock_mid samp_clk vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 $ 1.5 um: light samp_clk load
 XPC clock_n catch_drive clock_mid vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ 3 um: with XPT ends the hold
+XIL lift clock_n vdd gnd sg13g2_inv_1 $ inv_1: a light copy of the hold clock for the tails' lifts
 
 * slave clocks: inside the master's hold, overlapping so the slave tail never floats.
 * The master is still settling for about 0.3 ns after samp_clk at tt; a slave that
@@ -146,12 +149,12 @@ CWN clock_n gnd 5f $ estimated wire
 CWP clock gnd 5f $ estimated wire
 
 * timing latch
-XMA ftp ftn ap an clock_n clock ibias_smp vcc gnd sampler_master
+XMA ftp ftn ap an clock_n clock lift ibias_smp vcc vdd gnd sampler_master
 XSA ap an aqp aqn slave_track slave_hold ibias_smp vcc gnd sampler_slave
 XLA aqp aqn a a_n ibias_smp vcc vdd gnd sampler_level
 
 * polarity latch
-XMB fpp fpn bp bn clock_n clock ibias_smp vcc gnd sampler_master
+XMB fpp fpn bp bn clock_n clock lift ibias_smp vcc vdd gnd sampler_master
 XSB bp bn bqp bqn slave_track slave_hold ibias_smp vcc gnd sampler_slave
 XLB bqp bqn b b_n ibias_smp vcc vdd gnd sampler_level
 XPO polarity b_n vdd gnd sg13g2_inv_2 $ inv_2: drives the polarity port
