@@ -80,3 +80,12 @@ The transistor run after the failed settling runs (every block as transistors, t
 reference cycles, the ring 190 ppm below the rest point) read 9 late decisions and 1
 early, the right sign for its slow ring: its decisions were late from its start, and
 the ring stayed below the turn in both directions.
+
+Later
+-----
+
+The slow-corner hold fix (see the note on the sampler master at the slow corner) changed
+the master's tails and clocks. The sampler bench now measures the memory directly: the
+turn is bisected in runs whose first cycle reads late, and again in runs whose first cycle
+reads early. At tt it reads 0.62 ps of hysteresis with the fix and 1.10 ps for the circuit
+before it, in the same search.
