@@ -16,8 +16,9 @@ EARLY, LATE = +1, -1
 
 # sweep half-width around the flip, in ps of input crossing after the samp_clk edge
 SPAN = 8
-# source phase offset minus the crossing it gives at the ring stand-in, in ps
-SOURCE_LEAD = 75.0
+# source phase offset minus the crossing it gives at the ring stand-in, in ps; the
+# aperture search starts from it and learns the corner's own
+SOURCE_LEAD = 50.0
 
 
 class BenchError(RuntimeError):
@@ -106,18 +107,18 @@ def simulate(name, folder, corner, params):
     return spice.read_table(folder / name / "waves.txt"), spice.measures(log), cpu
 
 
-def sweep_params(state, align, centre, quiet=2):
-    start = round(centre) + SPAN + SOURCE_LEAD
+def sweep_params(state, align, centre, lead, quiet=2):
+    start = round(centre) + SPAN + lead
     return {"state": state, "align": align, "offset": start, "step": 1,
             "cycles": quiet + 2 * SPAN + 1, "quiet": quiet, "tmax": 8}
 
 
-def sweep(name, folder, corner, vdd, state, align, centre, report):
-    table, found, cpu = simulate(name, folder, corner, sweep_params(state, align, centre))
+def sweep(name, folder, corner, vdd, state, align, centre, lead, report):
+    table, found, cpu = simulate(name, folder, corner, sweep_params(state, align, centre, lead))
     report[f"cpu_{name}_s"] = cpu
     direction = +1 if state == 0 else -1
     rows = cycles_of(table, vdd, direction)
-    params = sweep_params(state, align, centre)
+    params = sweep_params(state, align, centre, lead)
     quiet = params["quiet"]
     for row in rows[:quiet]:
         if row["early"] or row["late"]:
@@ -373,11 +374,12 @@ def aperture(corner, folder, window=WINDOW, bisections=BISECTIONS, hysteresis_bi
         "hold_changed_polarity": len(polar) - sum(polar),
         "sign_checked": int(signs),
         "runs": search.count,
+        "source_lead_ps": search.lead,
         "cpu_s": search.cpu,
     }
 
 
-def figures(corner, folder, centre):
+def figures(corner, folder, centre, lead):
     vdd = spice.corners()[corner]["vdd"]
     vcc = spice.corners()[corner]["params"]["vcc"]
     report = {}
@@ -387,7 +389,7 @@ def figures(corner, folder, centre):
     decisions = {}
     for state in (0, 1):
         name = f"state{state}"
-        table, found, rows = sweep(name, folder, corner, vdd, state, 0, centre, report)
+        table, found, rows = sweep(name, folder, corner, vdd, state, 0, centre, lead, report)
         tables[name] = (table, rows)
         points = [(row["offset"] * 1e12, decision(row)) for row in rows]
         decisions[name] = points
@@ -426,7 +428,7 @@ def figures(corner, folder, centre):
 
     for state in (0, 1):
         name = f"aligned{state}"
-        table, _, rows = sweep(name, folder, corner, vdd, state, 1, centre, report)
+        table, _, rows = sweep(name, folder, corner, vdd, state, 1, centre, lead, report)
         points = [(row["offset"] * 1e12, row["polarity"]) for row in rows]
         where, before, after = flip(points, name)
         if (before, after) != (state == 1, state == 0):
@@ -559,7 +561,7 @@ def main():
             raise BenchError(f"a master changed its decision in the hold: {found['hold_changed_timing']} timing and "
                              f"{found['hold_changed_polarity']} polarity cycles of {found['hold_cycles']}")
         if args.sweeps:
-            report, tables, results = figures(args.corner, folder, found["aperture_ps"])
+            report, tables, results = figures(args.corner, folder, found["aperture_ps"], found["source_lead_ps"])
     except (BenchError, spice.SimulationError) as exc:
         raise SystemExit(f"FAILED: {exc}")
     if args.sweeps:
