@@ -98,3 +98,9 @@ stops only once the follower has lifted the tail's source. The dly trim has to g
 back. The bench's pulse check, with the refbuf at dly code 63 and pw code 1, finds the
 timed crossing 72.7 ps ahead of the pulse's arrival at s3 at tt and only 14.8 ps ahead at
 slow, where samp_clk rises 4.2 ps after the pulse starts.
+
+The bench's decision sweeps at tt (1 ps a cycle, run from ``benches.sampler.figures`` with
+the aperture search's centre and source lead, after commit fe65422) turn at 98.6 ps in
+both lock states, and the sampler draws 2.68 mW from vcc and 0.38 mW from vdd, 3.06 mW
+against the budget's 3.0 mW for the two latches. The metastability search there resolves
+every early decision within 861 ps, before the decision window opens at 1195 ps.
