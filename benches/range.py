@@ -454,7 +454,8 @@ def main(argv=None):
         print(f"stable_zeros = {scan.get('stable_zeros')}")
         for key in ("zero", "start", "end"):
             print(f"branch_{key}_deg = {360 * branch[key]:.1f}")
-        predicted = {1: branch["plus"], -1: branch["minus"]}
+        # with a branch the kicks' map edges are the branch's own
+        predicted = {1: scan["plus"], -1: scan["minus"]}
     timing = {"branch": branch, "lead": scan["s0_lead_cycles"], "period": 1 / f0, "start": held}
 
     # ladder around the predicted edges

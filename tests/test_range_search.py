@@ -471,9 +471,10 @@ def stubbed_bench(monkeypatch, branch):
     scan = {"phase": phase, "shift": -0.1 * np.sin(2 * np.pi * (phase - 0.25)), "ring_period_s": 1 / F0,
             "s0_lead_cycles": 0.5, "pulse_delay_s": 0.6e-9, "plus": 0.0064, "minus": 0.0064}
     if branch:
-        scan.update(stable_zeros=1, branch={"zero": 0.25, "start": 0.02, "end": 0.48, "plus": 0.007,
-                                            "minus": 0.017, "c_max": 0.1, "c_min": -0.1, "beta_min": 0.3,
-                                            "beta_max": 0.63, "runts": 0})
+        # kicks.figures gives the map's edges on the branch at the top level beside it
+        scan.update(stable_zeros=1, plus=0.007, minus=0.017,
+                    branch={"zero": 0.25, "start": 0.02, "end": 0.48, "c_max": 0.1, "c_min": -0.1,
+                            "beta_min": 0.3, "beta_max": 0.63, "runts": 0})
     monkeypatch.setattr(kicks, "scan", lambda *args, **keywords: scan)
     monkeypatch.setattr(kicks, "report", lambda found: None)
     ring = Ring(upper=0.0062, lower=0.0160)
