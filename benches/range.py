@@ -166,6 +166,10 @@ def injected(setup, folder, f0, offset, drive=None, watched=True, timing=None):
             verdict["on_branch"] = judge.on_branch(verdict["lock_phase_deg"] / 360, timing["branch"])
             if not verdict["on_branch"]:
                 verdict.update(locked=False, kind="off_branch")
+    # A runt on s0 is an edge that its phase buffers may drop or double, so a run that the
+    # judge locks on s2 does not count while s0 makes one.
+    if verdict["locked"] and verdict["runts"]:
+        verdict.update(locked=False, kind="runts")
     return verdict
 
 

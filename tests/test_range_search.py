@@ -307,6 +307,19 @@ def test_injected_counts_a_lock_only_on_the_timed_branch(monkeypatch, tmp_path, 
     assert "off the timed branch" in lock_range.describe(verdict) or locked
 
 
+@pytest.mark.parametrize("runts, locked", [(0, True), (1, False), (20, False)])
+def test_injected_counts_no_lock_while_s0_makes_runts(monkeypatch, tmp_path, runts, locked):
+    residual = 0.3 + 0.1 * 0.5 ** np.arange(lock_range.CYCLES + 1)
+    monkeypatch.setattr(lock_range, "simulate", Deck(injected_table(0.005, residual)))
+    monkeypatch.setattr(lock_range.judge, "runts", lambda *args: runts)
+    branch = {"zero": 0.65, "start": 0.4, "end": 0.9}
+    verdict = lock_range.injected(("tt", 4, 0.6, 1, None), tmp_path / "run", F0, 0.005,
+                                  timing=timing_for(0.005, branch))
+    assert verdict["on_branch"] and verdict["locked"] is locked
+    assert verdict["kind"] == ("lock" if locked else "runts")
+    assert f"s0 runts {runts}" in lock_range.describe(verdict)
+
+
 def test_injected_without_a_branch_keeps_the_judges_verdict_and_says_so(monkeypatch, tmp_path):
     residual = 0.3 + 0.1 * 0.5 ** np.arange(lock_range.CYCLES + 1)
     monkeypatch.setattr(lock_range, "simulate", Deck(injected_table(0.005, residual)))
