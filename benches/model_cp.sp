@@ -52,13 +52,13 @@ XCP up dn trk_up trk_dn on on off vmid ctl c1 icp_ref vdd 0 cp
 Vfilter_ctl filter_ctl 0 dc {vhold} ac 1
 Vfilter_c1 filter_c1 0 dc {vhold}
 XFILTER filter_ctl filter_c1 0 lpf
-XVTOI filter_ctl ibias_ring sw_bias_filter cc_bias_filter casc_filter vcc vdd 0 ring_vtoi
+XVTOI filter_ctl ibias_ring unit_filter sw_bias_filter cc_bias_filter casc_filter vcc vdd 0 ring_vtoi
 Cw_filter_ctl filter_ctl 0 16f $ estimated wire, 80 um to the V-to-I
 Cw_filter_c1 filter_c1 0 8f $ estimated wire, 40 um to the filter
 Vplate_ctl plate_ctl 0 dc {vhold}
 Vplate_c1 plate_c1 0 dc {vhold} ac 1
 XPLATE plate_ctl plate_c1 0 lpf
-XVTOI_PLATE plate_ctl ibias_ring sw_bias_plate cc_bias_plate casc_plate vcc vdd 0 ring_vtoi
+XVTOI_PLATE plate_ctl ibias_ring unit_plate sw_bias_plate cc_bias_plate casc_plate vcc vdd 0 ring_vtoi
 Cw_plate_ctl plate_ctl 0 16f $ estimated wire, 80 um to the V-to-I
 Cw_plate_c1 plate_c1 0 8f $ estimated wire, 40 um to the filter
 

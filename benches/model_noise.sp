@@ -35,8 +35,8 @@ rb0 b0 band0 1k $ logic output impedance
 vc vctl 0 {vctl}
 
 * the ring's V-to-I and stage s1 with its idle injection switches
-xvtoi vctl ibias_ring sw_bias cc_bias casc vcc vdd 0 ring_vtoi
-xs1 s0p s0n s1p s1n vdd 0 vdd ibias_ring sw_bias cc_bias casc band4 band3 band2 band1 band0 vcc 0 ring_stage
+xvtoi vctl ibias_ring unit sw_bias cc_bias casc vcc vdd 0 ring_vtoi
+xs1 s0p s0n s1p s1n vdd 0 vdd unit sw_bias cc_bias casc band4 band3 band2 band1 band0 vcc 0 ring_stage
 
 * inputs and outputs held at a bias point of the cycle, written by the driver
 * The probes are noiseless: each turns a holding source's current into a voltage,

@@ -420,20 +420,28 @@ a CPU projection of every bench still to come. The fixes are in the plan.
      - One stable zero and one monotonic branch through it, from at most -70 to
        at least +70 degrees at slow, beta 0.3 to 1.5, no runt on s0, with pulse
        width and share chosen together.
-     - Not covered yet. The kicks scans of the ``range``, ``model`` and ``loop``
-       benches print every stable zero with its beta (two at tt), but no bench
-       fails on a second zero, and the range rows do not yet count lock only on
-       the timed branch. Both come with the ring's new injection.
+     - In part. The pulse now steers 19 of 32 units (0.59) of s0's tail for
+       0.53 T (``doc/failures/ring-injection-strength.rst``). The kicks bench at
+       slow, tt and fast (commit 9204e9a, schematic, 36 phases) gave one stable
+       zero at 18.6, 25.9 and 29.8 degrees, with the branch from +114.6, +111.7
+       and +88.9 degrees of advance to the wrap at -180 degrees, and one zero at
+       1.8 GHz at tt. The kicks report fails on a second stable zero, and the
+       range bench counts a run as locked only at a phase on the timed branch and
+       without runts on s0. Still open: s0 makes runts on the branch beyond +70
+       degrees (1 at slow, 3 at tt), and beta reaches 1.82 at slow beyond +-70
+       degrees and 1.86 at fast inside it (``ring_injection_branch`` in
+       ``signoff/pending``).
    * - C2
      - serious
      - A ring started in the weak state is led by its own decisions to a false
        rest 14 to 20 degrees below the weak zero, which the lock rule accepts.
      - One stable zero; a polarity reading of another state at CAL's final code
        restarts CAL, and the second restart ends in FAIL.
-     - Not covered yet: CAL and its logic case with the plant in a second state
-       come with the calibration state. The ``logic`` bench's
-       ``state_change_in_track`` case checks the 256-cycle polarity rule after a
-       move into the second state.
+     - In part. The kicks scans at slow, tt and fast show one stable zero, so
+       no second state remains to be led into. CAL and its logic case with the
+       plant in a second state come with the calibration state. The ``logic``
+       bench's ``state_change_in_track`` case checks the 256-cycle polarity rule
+       after a move into the second state.
    * - C3
      - fatal
      - One dly code at every corner: at fast the rest search finds no turn, at
@@ -441,17 +449,26 @@ a CPU projection of every bench still to come. The fixes are in the plan.
      - The logic calibrates dly in a CAL state with the ring free-running at
        N f_ref; the master holds at slow; the sampler bench measures the aperture
        at every corner.
-     - Not covered yet: the CAL state, the aperture at every corner and the
-       master's hold at slow are later parts (``sampler_alignment`` in
-       ``signoff/pending``).
+     - In part. Both master tails of the sampler now sit on lv clock switches,
+       and the sampler bench (commit 0c53144, schematic) counts no master that
+       changes its decision during the hold in 36 cycles at tt, slow and fast,
+       with the timing latch turning 99.2, 137.2 and 76.1 ps after samp_clk and
+       0.62, 0.24 and 0.90 ps of hysteresis. The CAL state that sets dly from
+       these apertures is not built, so the loop still uses code 63
+       (``sampler_alignment`` in ``signoff/pending``).
    * - C4
      - fatal
      - At slow no band holds 2.4 GHz with the wire loads.
      - Top band at least 2.91 GHz at slow on the schematic; followers on the ring
        nodes cut to about 5 mW.
-     - The ``band`` bench at every corner; at slow it is unmet
-       (``band_margin_2g4`` in ``signoff/pending``). The ring's redesign is a
-       later part.
+     - The ``band`` bench at every corner. The ring now has 357 ohm loads, 32
+       units of 50 uA a stage and a cascode bias from a replica on a bias unit,
+       and its dummy taps run on half units. Band 0 spans 2.569 to 2.988 GHz at
+       slow and 3.328 to 3.848 GHz at tt (band deck, commit 48b4e55,
+       schematic), and the band bench at slow, tt and fast gives margins of
+       7.14, 9.38 and 10.12% for 2.4 GHz. The followers on the ring nodes draw
+       about 6.1 mW by a count of bias units. The power row is read from the
+       transistor loop run at tt.
    * - C5
      - fatal for every landing
      - With the slow band restored and every part added as the benches were
@@ -538,8 +555,11 @@ a CPU projection of every bench still to come. The fixes are in the plan.
      - A timing tap on s1 times an edge that carries the pulse's correction, so
        tracking is dead at beta 1.
      - Time a crossing that comes before the pulse can reach its stage.
-     - Not covered yet: the sampler still taps s2 and s0, and the kicks bench
-       does not yet print each stage crossing's shift per degree.
+     - The sampler's timing latch now taps s3 and its polarity latch s1. The
+       kicks bench prints each stage crossing's shift per degree of phase error
+       before the pulse and fails when s3's is below 0.8: 0.96, 0.94 and 1.03 at
+       slow, tt and fast, against 0.27 to 0.65 on s0, s1 and s2 (commit 9204e9a,
+       schematic).
    * - C15
      - serious
      - CAL's escape from a second state barely moves the ring, and CAL had no
@@ -556,3 +576,26 @@ a CPU projection of every bench still to come. The fixes are in the plan.
        bench started and ended) and its wall time: the spec check took 51
        minutes and the faults 77 s after it. The one fault in ``signoff/drynx.toml`` reruns
        the ``logic`` bench, about one core-minute.
+   * - C17
+     - serious
+     - The lock rule passed a slow creep through the bottleneck just outside an
+       edge (0.07 degree a cycle with a spread of 1.54 degrees at -1.90%, tt).
+     - A run is locked only when its phase converges, with a fitted drift under
+       0.01 degree a cycle; each edge is the last offset shown locked, with its
+       bracket.
+     - ``benches/judge.py`` fits the drift of the judged phases, and its tests
+       put a synthetic creep of 0.07 degree a cycle inside a 2 degree spread
+       (not locked) and drifts of 0.009 and 0.011 degree a cycle on either side
+       of the rule. The range bench prints each run's drift and each edge's
+       bracket (``doc/failures/lock-bottleneck-creep.rst``).
+   * - C18
+     - moderate
+     - The range bench read f0 2 to 5 ns after start-up, while the ring still
+       slowed by about 190 ppm over the next 200 ns.
+     - Read f0 on the settled ring, and state the settling the bench allows.
+     - A 450 ns free run at tt showed the drift is the ring's cascode line
+       relaxing from the start-up, not self-heating: with the npn13G2's thermal
+       node off it drifted the same way. The range bench now holds the line at its
+       operating point through the start-up and reads f0 from 30 to 60 ns,
+       printing its drift over that window (``f0_drift_ppm``,
+       ``doc/failures/range-cascode-start-up.rst``).

@@ -16,7 +16,7 @@ under the control logic `rtl/drynx_ctrl.sv`.
  [refbuf]--inj_p/inj_n------------------------------+
    |  |  \--samp_clk (dly trim, ahead of the pulse)   |
    |  |                      v                       v
-   |  |                 [sampler]<--s2, s0--[ring]==s0..s3==[phbuf] x 8 ==> ph0..ph7
+   |  |                 [sampler]<--s3, s1--[ring]==s0..s3==[phbuf] x 8 ==> ph0..ph7
    |  |                      | early/late    ^  ^           \
    |  | ref_clk              v               |  | band       +--s2--[div2]-[div2]-[phbuf]-[div34]
    |  +------->[pfd]--up/dn->[cp]---vctl-----+  |                                       |
