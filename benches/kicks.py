@@ -26,9 +26,10 @@ SETTLE = 3
 FIT = 6
 GOLDEN = (5**0.5 - 1) / 2
 STAGES = 4
-# kicks closer than this are averaged into one point: two shifts a few hundredths of a
-# degree apart would otherwise make a slope that no pulse sees
-MERGE = 1.0 / 360
+# Kicks closer than this are averaged into one point. A kick repeats to about half a
+# degree, so two kicks a degree apart can show a slope of the wrong sign, which ends the
+# timed branch there (fast corner, 5.0 and 6.0 degrees, 20.73 and 21.08 degrees of shift).
+MERGE = 2.0 / 360
 # second-round kicks beyond what `phases` needs: at tt five of its 41 landed within MERGE
 # of another, and the third round makes up what the spare ones do not
 SPARE = 4
