@@ -58,14 +58,22 @@ at a higher phase than every late one (one turn of the sampler).
 Lock of an injected ring is judged by the ring's phase at every pulse, counted on
 s2, which the pulse does not drive (`benches/judge.py`). A run is locked when that
 phase spreads by at most 2 degrees with no growth over its last 20 of at least 36
-reference cycles and every reference cycle holds exactly N ring cycles; a
-period-2 hop, a p:q orbit and a beat are told apart and never read as lock. The
-range bench brackets each edge with runs at 12.5% inside and outside the edge that
-the kicks' map predicts, stepping out or in only where no bracket forms, and gives
-the edge as the last offset shown locked with its bracket. A monitor that only
-observes s2 and inj_p stops an unlocked run at its first judged reference cycle
-without N ring cycles (cycles before the judged ones may miss a count while the
-ring pulls in); the run whose beat is read runs its full length.
+reference cycles, a line fitted to it drifts by less than 0.01 degree a cycle, and
+every reference cycle holds exactly N ring cycles; a period-2 hop, a p:q orbit and
+a beat are told apart and never read as lock. The range bench counts a locked run
+only when s0's phase at the pulse, read as the kicks read it, lies on the timed
+branch of the kicks' c(phi), and only when s0 makes no runt. It reads f0 from 30 to
+60 ns of a free run whose cascode line is held at its operating point through the
+start-up, since the line otherwise relaxes for about 50 ns and slows the ring by
+about 190 ppm (`doc/failures/range-cascode-start-up.rst`). The bench brackets each
+edge with runs at 12.5% inside and outside the edge that the kicks' map predicts,
+stepping out or in only where no bracket forms, and gives the edge as the last
+offset shown locked with its bracket. A monitor that only observes s2 and inj_p
+stops an unlocked run at its first judged reference cycle without N ring cycles
+(cycles before the judged ones may miss a count while the ring pulls in); the run
+whose beat is read runs its full length. At 90% of the nearer edge one more run
+starts 30 degrees from the model's fixed point, and its count of reference cycles
+to settle within 2 degrees is set against the model's count on the same kicks.
 
 The ring benches (the kicks scans, the range bench's injected runs, the model's
 ISF and supply runs, the band table and the presets) do not simulate the refbuf's
@@ -78,62 +86,71 @@ but the ring and dividers as transistors.
 
 ## Results
 
-Every figure here comes from the clean-clone run of `.ci/run` on commit 1620c80
+Every figure here comes from the clean-clone run of `.ci/run` on commit b9f9597
 (`signoff run signoff/drynx.toml`, each bench at tt, slow and fast) unless a row names
 another run. Transistor figures are from the schematic with estimated wire loads;
 rows marked model are model estimates from block runs that the same bench made at
-that corner.
+that corner. No figure comes from an extracted layout: the ring is not drawn.
 
 | figure | tt | slow | fast | bench, source |
 |---|---|---|---|---|
-| band for 2.4 GHz, margin to its nearer edge | 4, 9.35% | none holds it: band 0 spans 2.009 to 2.263 GHz (-5.69%) | 12, 11.21% | `band`, schematic |
-| band for 1.8 GHz, margin | 15, 9.64% | 6, 5.42% | 25, 12.69% | `band`, schematic |
-| K_ring at 2.4 GHz; fine span of the candidate bands, least | 762.9 MHz/V; 18.8% | (no band); 12.0% | 1074.0 MHz/V; 26.9% | `band`, schematic |
-| ring swing at 2.4 GHz; ring power | 0.422 V; 14.22 mW | 0.443 V | 0.348 V; 13.54 mW | `band`, schematic |
+| band for 2.4 GHz, margin to its nearer edge | 11, 9.38% | 4, 7.14% | 19, 10.12% | `band`, schematic |
+| band for 1.8 GHz, margin | 21, 10.07% | 13, 10.69% | 31, 9.82% | `band`, schematic |
+| K_ring at 2.4 GHz; least fine span of the bands the search can choose, 2.4 and 1.8 GHz | 847.3 MHz/V; 20.74%, 21.61% | 724.3 MHz/V; 17.63%, 21.67% | 824.6 MHz/V; 21.18%, 21.29% | `band`, schematic |
+| ring swing at 2.4 and 1.8 GHz; ring power at 2.4 GHz | 0.419, 0.422 V; 16.602 mW | 0.414, 0.402 V; 14.661 mW | 0.418, 0.424 V; 18.775 mW | `band`, schematic |
 | ring cycles a div_clk cycle at band 0, vctl 0.9 V, divide by 16 and by 12 | 16 and 12 | 16 and 12 | 16 and 12 | `band`, schematic |
-| vcc ramp, enable low: worst lv device; worst npn13G2 Vce | 1.200 V; 0.607 V | 1.140 V; 0.453 V | 1.260 V; 0.711 V | `band`, schematic |
-| ring running: worst lv device (the injection lines' gates); worst npn13G2 Vce | 1.280 V; 1.254 V | 1.238 V; 1.195 V | 1.330 V; 1.245 V | `band`, schematic |
-| locking range: last offset shown locked, + and - (bracket) | +0.635% (0.635 to 0.817), -1.690% (1.690 to 2.173) | bench stops: no band holds 2.4 GHz | +0.586% (0.586 to 0.754), -1.400% (1.400 to 1.800) | `range`, schematic |
-| kicks scan (36 phases, refbuf replayed): c_max, c_min; stable zeros (beta); map's edges | +41.5, -113.4 deg; 81.2 deg (0.82) and 332.7 deg (0.55); +0.726%, -1.931% | | +38.3, -93.7 deg; 88.2 deg (0.50) and 333.9 deg (0.47); +0.670%, -1.600% | `range`, schematic and model |
-| beat extremes of one beating run, method gap | run at +0.817%: +0.694%, -1.727%, gap 9.17% | | run at +0.754%: +0.643%, -1.283%, gap 9.62% | `range`, schematic |
-| runts on s0 in the locked runs | 0 | | 0 | `range`, schematic |
-| rest search: rest point found, its offset from N f_ref (dly code 63) | yes, +430.3 ppm (turn at 84.14 degrees) | bench stops: no band holds 2.4 GHz | no turn within +-800 ppm | `loop`, schematic and behavioural ring |
-| settling run (behavioural ring) from 120 ppm below the rest point: counted early and late decisions, free-running error from the rest point, start to end; verdict | 2 and 27, -119.9 to +126.1 ppm (vc1 ends at +182.3 ppm); locked by its judge | | 0 and 29, -120.0 to +182.6 ppm; not locked (decisions of one sign) | `loop`, schematic and behavioural ring |
-| transistor run: N ring cycles and N edges on every phase; early and late; locked | yes; 2 and 8, with 1 decision that follows the free-running error and 3 that do not; 0 | | yes; 0 and 10 with the ring 255 ppm above N f_ref; 0 | `loop`, schematic |
-| transistor run: worst output frequency error | 52.1 ppm | | 20.3 ppm (power 38.04 mW) | `loop`, schematic |
-| power, both supplies, eight buffers on (transistor run) | 36.13 mW | | | `loop`, schematic |
-| step response against the model, worst error as a share of the step | 6.7% | | 8.6% | `loop`, schematic and model |
-| lock time, cold start to LOCK (band search included) | 13.92 us (bias 1.00, band 8.43, ACQ 2.56, TRACK 1.93) | no band holds 2.4 GHz | 13.71 us (TRACK 1.73) | `model`, model |
-| pump: I_cp up and down; tracking charge; tracking step | 30.31 and 30.62 uA; 3.85 fC; 14.0 ppm | | 27.49 and 27.84 uA; 3.49 fC; 19.9 ppm | `model`, schematic |
-| filter R1, C1, C2 (C2 with the V-to-I's load) | 7.60 kohm, 82.0 pF, 5.56 pF | | 6.78 kohm, 73.8 pF, 5.01 pF | `model`, schematic |
-| jitter of the ring's own devices, 10 kHz to 75 MHz (not the row's figure) | 1.00 ps | | 0.99 ps | `model`, model |
-| supply-induced jitter, 20 mV at 1 MHz on vdd (stretch row, unmet) | 13.6 ps | | 25.9 ps | `model`, model |
+| vcc ramp, enable low: worst lv device; worst npn13G2 Vce | 1.2000 V; 0.5611 V | 1.1400 V; 0.3931 V | 1.2600 V; 0.6715 V | `band`, schematic |
+| ring running: worst lv device (the injection lines' gates); worst npn13G2 Vce | 1.2699 V; 1.2507 V | 1.2388 V; 1.1600 V | 1.3203 V; 1.2967 V | `band`, schematic |
+| pw code and width (about 0.53 T) | 1, 217.6 ps | 0, 208.0 ps | 2, 211.9 ps | `range`, schematic |
+| f0 from 30 to 60 ns of the held free run: error from 2.4 GHz; drift over the window; the kicks' early reading against it | -0.037%; -26.7 ppm; -379.6 ppm | -0.021%; -15.0 ppm; -216.8 ppm | -0.047%; -39.3 ppm; -469.6 ppm | `range`, schematic |
+| kicks scan (refbuf replayed): stable zeros; the timed zero (beta) | 1; 25.8 deg (1.05) | 1; 18.7 deg (0.92) | 1; 30.1 deg (0.96) | `range`, schematic |
+| timed branch: phases from start to end; c_max and c_min | 279.8 to 196.3 deg; +112.5, -180.0 deg | 268.7 to 197.8 deg; +120.7, -180.0 deg | 301.0 to 204.5 deg; +82.5, -180.0 deg | `range`, schematic |
+| beta along the branch; runts on s0 on it (within +-70 degrees of correction) | 0.84 to 1.32 (0.94 to 1.32); 3 (0) | 0.25 to 1.98 (0.87 to 1.29); 4 (0) | 0.62 to 1.83 (0.62 to 1.83); 0 (0) | `range`, schematic |
+| map's edges on the branch | +1.991%, -3.030% | +2.140%, -3.030% | +1.454%, -3.030% | `range`, model on the kicks |
+| shift of each stage's crossing per degree of phase error before the pulse, s0, s1, s2, s3 | 0.39, 0.33, 0.27, 0.92 | 0.39, 0.34, 0.29, 0.96 | 0.60, 0.55, 0.52, 0.93 | `range`, schematic |
+| locking range: last offset shown locked, + and - (bracket); s0 phase there | +1.493% (1.493 to 1.742), -2.652% (2.652 to 3.409); 306.9 and 174.5 deg | +1.605% (1.605 to 1.872), -2.652% (2.652 to 3.409); 291.4 and 175.7 deg | +1.272% (1.272 to 1.636), -2.652% (2.652 to 3.409); 306.4 and 182.2 deg | `range`, schematic |
+| settling at 90% of the nearer edge from 30 degrees off: bench and model cycles, error | at +1.344%: 2 and 2, 0.0% | at +1.444%: 3 and 3, 0.0% | at +1.145%: 2 and 2, 0.0% | `range`, schematic and model |
+| rest search with dly code 63 | no turn within +-800 ppm | no turn within +-800 ppm | no turn within +-800 ppm | `loop`, schematic and behavioural ring |
+| settling run (behavioural ring) from 120 ppm below N f_ref: counted early and late decisions; free-running error at the end; verdict | 28 and 0; -417 ppm; not locked | 0 and 29; +211 ppm; not locked | 29 and 0; -370 ppm; not locked | `loop`, schematic and behavioural ring |
+| transistor run: early and late decisions; N ring cycles and N edges on every phase; locked | 10 and 0; yes; 0 | 0 and 10; no; 0 | 10 and 0; yes; 0 | `loop`, schematic |
+| transistor run: worst output frequency error | 115.2 ppm | 51042.7 ppm | 87.5 ppm | `loop`, schematic |
+| power, both supplies, eight buffers on (transistor run) | 38.36 mW | (35.25 mW) | (42.59 mW) | `loop`, schematic |
+| step response against the model, worst error as a share of the step | 61.8% | 57.4% | 48.5% | `loop`, schematic and model |
+| lock time, cold start to LOCK, with the present logic's sequence (no CAL) | 12.85 us | 13.71 us | 13.71 us | `model`, model |
+| jitter of the ring's own devices, 10 kHz to 75 MHz (not the row's figure) | 1.04 ps | 1.60 ps | 0.92 ps | `model`, model |
+| supply-induced jitter, 20 mV at 1 MHz (stretch row, unmet) | 26.4 ps | 23.4 ps | 25.2 ps | `model`, model |
 | logic bench: failed checks, impossible calibration flagged, unknown outputs after reset | 0, 1, 0 (20 cases) | | | `logic`, Icarus on the model's plant |
-| logic through the stock OpenROAD flow: setup and hold slack at the slow and fast Liberty corners, 5% derate; route and antenna violations; core and cell area | slow 0.584 and 0.270 ns, fast 1.439 and 0.112 ns; 0 and 0; 122022 and 57417 um2 | | | `flow`, OpenROAD |
+| logic through the stock OpenROAD flow: setup and hold slack at the slow and fast Liberty corners, 5% derate; route and antenna violations | slow 0.584 and 0.270 ns, fast 1.439 and 0.112 ns; 0 and 0 | | | `flow`, OpenROAD |
 
-The ring's injection steers 0.6 of the switching pair's tail of s0 for about 85 ps
-(`doc/failures/ring-injection-strength.rst`), and its correction curve has two stable
-zeros. The sampler's taps on s2 and s0 time the one at 81 degrees, which holds only
-about +9 to -114 degrees (the design review's kicks scan at tt, band 4, schematic); the range bench's upper edge belongs to the weak zero at
-333 degrees, so the tracking loop cannot use it. The refbuf's dly trim puts samp_clk
-ahead of the pulse, and the logic's default entry, code 63, comes from the tt
-settling deck. No calibration sets it at the other corners, so at fast the rest
-search finds no turn. At tt the settling run is judged locked, but its vc1 ends 182
-ppm past the rest point, about 600 ppm above N f_ref, and the transistor run's
-decisions do not follow the free-running error (`signoff/pending`, row
-lock_transistors_tt). At slow no band holds 2.4 GHz with
-the wire loads of the top level (`doc/failures/ring-slow-band-top.rst`), so the
-`range`, `model` and `loop` benches stop there at their band search.
+The ring now has 357 ohm loads and 32 units of 50 uA a stage, its cascode bias comes
+from a replica on one bias unit instead of a share of vcc, and its band bank is 1.6
+times larger (`doc/failures/ring-slow-band-top.rst`). Band 0 spans 2.569 to 2.988
+GHz at slow and 3.328 to 3.848 GHz at tt (band deck, commit 48b4e55, schematic),
+above the 2.91 GHz that the extracted ring needs at slow. The injection steers 19 of
+the 32 units of s0 (0.59) for about 0.53 of the ring period, and c(phi) has one
+stable zero at every corner. Its branch runs from the advance extreme to the wrap at
+-180 degrees, where the pulse resets the ring's phase, and the model folds c(phi)
+into one cycle with the wrap kept as a jump (`doc/failures/ring-injection-strength.rst`).
+The kicks bench at 1.8 GHz at tt (commit 9204e9a, schematic) gave one stable zero
+at 17.7 degrees (beta 1.02) with pw code 2 (332 ps, 0.60 T). s0 still makes runts on
+the branch beyond +70 degrees of advance, and beta passes 1.5 there at slow
+(`ring_injection_branch` in `signoff/pending`); the range bench counts no lock while
+s0 makes runts.
 
-The model's jitter figures moved from 1.03 and 14.9 ps (clean-clone run of commit
-78db993) to 1.00 and 13.6 ps at tt with the 36-phase kicks, because they follow beta
-at the stable zero, which now comes from a split of the zero's bracket
-(`doc/failures/model-kicks-gap-at-36.rst`). `make replay-check` (run at tt on
-commit 1e995f3, whose replay, kicks deck and blocks are those of commit 1620c80,
-schematic) gave a worst difference in c(phi) of -0.156 degrees, at
-214 degrees, between the replayed and the full refbuf at eight phases, so the replay
-is in use; one kick took 29.0 s of CPU with the full deck and 19.9 s replayed, with
-the machine loaded.
+The sampler's timing latch taps s3, whose falling crossing comes 74 to 87 ps before
+the pulse centre, before the pulse can reach s3, and its polarity latch taps s1. The
+sampler bench (commit 0c53144, schematic) gives the timing latch's turn 99.2, 137.2
+and 76.1 ps after samp_clk at tt, slow and fast, with 0.62, 0.24 and 0.90 ps of
+hysteresis, and no master that changes its decision during the hold in 36 cycles at
+any corner. The loop still runs with dly code 63 at every corner, since the CAL
+state that sets dly is not built, and at that code the sampler decides one way in
+every cycle: the rest search finds no turn and no settling run locks, while the
+injection alone holds the ring at its timed zero in the tt transistor run. That lock
+is not the tracking loop's, so the loop rows stay open (`signoff/pending`).
+
+The model's figures at tt come from the same run. `make replay-check` was not rerun
+on the new ring and refbuf: its last run (tt, commit 1e995f3, schematic) compared
+the second build's ring.
 
 ## Commands
 
@@ -167,49 +184,44 @@ means that everything that failed is on the pending list.
 
 User time of ngspice (and of the model), as each bench prints it in `cpu_s`, in the
 clean-clone runs of `.ci/run` on this project's 8-core machine, with every bench at
-every corner running side by side: before the benches were made lean (commit
-78db993) and after (commit 1620c80). A bench that stopped at its band search printed
-no time; the table gives its wall time there. The budget is the architecture's, in
-core-minutes a corner.
+every corner running side by side: commit 1620c80 (the slow ring benches stopped at
+their band search, which the table gives as wall time) and commit b9f9597 (every
+bench at every corner in full). The budget is the architecture's, in core-minutes a
+corner.
 
-| bench | budget | tt, 78db993 | tt, 1620c80 | slow, 1620c80 | fast, 78db993 | fast, 1620c80 |
+| bench | budget | tt, 1620c80 | tt, b9f9597 | slow, b9f9597 | fast, 1620c80 | fast, b9f9597 |
 |---|---|---|---|---|---|---|
-| `band` | 600 s | 1032 s | 648 s | 618 s (1049 s before) | 1328 s | 851 s |
-| `range` | 1800 s | 5256 s | 2180 s | stopped after 165 s of wall time | 6890 s | 2822 s |
-| `model` | 900 s | 1639 s | 909 s | stopped after 254 s of wall time | 2057 s | 1191 s |
-| `loop` | 2700 s | 5146 s | 3150 s | stopped after 134 s of wall time | 5392 s | 3772 s |
-| `logic` | 180 s | about 114 s of wall time | 65 s | | | |
-| `flow` | 900 s | (not built) | 928 s (1037 s of wall time) | | | |
+| `band` | 600 s | 648 s | 549 s | 538 s | 851 s | 709 s |
+| `range` | 1800 s | 2180 s | 2664 s | 2617 s | 2822 s | 3382 s |
+| `model` | 900 s | 909 s | 737 s | 708 s | 1191 s | 978 s |
+| `loop` | 2700 s | 3150 s | 2400 s | 2363 s | 3772 s | 3177 s |
+| `logic` | 180 s | 65 s | 46 s | | | |
+| `flow` | 900 s | 928 s | 683 s | | | |
 
-The loop bench's parts in the run of commit 1620c80, tt and fast: band preset,
-tuning and pw sweep side by side 388 and 451 s, the refbuf's recorded drive 52 and
-64 s, kicks 325 + 250 and 452 + 253 s (whole cycle, then the window), rest search 537
-and 645 s, settling run 823 and 928 s, transistor run 775 and 978 s. The range bench
-spent 1579 and 2006 s in its four ladder runs and 386 and 556 s in its kicks; the
-model bench 459 and 608 s in its kicks and 302 and 391 s in its block runs.
+The range bench grew by its settled f0 run (about 75 to 110 s) and its settling run
+at 90% of the edge (about 200 to 300 s), and its ladder now needs five runs where the
+runt rule moves the plus edge in. The band, model, loop, logic and flow benches are
+inside their budgets at tt and slow; the range bench misses its budget at every
+corner, and the model and loop benches at fast (`ci_time` in `signoff/pending`).
 
-Every bench still misses its budget at tt or fast except the logic. The same decks
-take less when the machine is quiet: the range bench at tt took 1882 s run by hand on
-commit 1e258a3 with one bisection step more on each side than it now runs. The misses are in
-`signoff/pending` (row ci_time).
+### Schedule of the clean-clone run of commit b9f9597
 
-### Schedule of the clean-clone run of commit 1620c80
-
-The whole run took 55.2 minutes of wall time (3312 s). The spec check started 2.9
-minutes in, after the venv and the tests (the tests 128 s), and took 3059 s; the
-faults took 77 s after it. Times are minutes from the start of `.ci/run`.
+The whole run took 53.9 minutes of wall time (3231 s). The spec check started 1.8
+minutes in, after the venv and the tests (723 passed in 74 s), and took 3072 s; the
+fault took 53 s after it. Times are minutes from the start of `.ci/run`.
 
 | bench | tt | slow | fast |
 |---|---|---|---|
-| `loop` | 2.9 to 45.8 | 2.9 to 5.2 (stops at its band search) | 2.9 to 53.9 |
-| `range` | 2.9 to 34.2 | 2.9 to 5.7 (stops at its band search) | 2.9 to 37.6 |
-| `model` | 2.9 to 27.2 | 2.9 to 7.2 (stops at its band search) | 5.2 to 34.3 |
-| `band` | 5.7 to 18.8 | 7.2 to 19.4 | 18.8 to 32.2 |
-| `logic` | 19.4 to 20.6 | | |
-| `flow` | 20.6 to 37.9 | | |
-| faults | 53.9 to 55.2 | | |
+| `loop` | 1.8 to 34.9 | 1.8 to 34.6 | 1.8 to 45.6 |
+| `range` | 1.8 to 49.0 | 1.8 to 48.9 | 1.8 to 53.0 |
+| `model` | 1.8 to 21.5 | 1.8 to 20.6 | 20.6 to 44.5 |
+| `band` | 21.5 to 33.1 | 33.1 to 41.1 | 34.6 to 43.4 |
+| `logic` | 34.9 to 35.7 | | |
+| `flow` | 35.7 to 46.5 | | |
+| fault | 53.0 to 53.9 | | |
 
-The loop bench at fast, whose parts run one after another, ends the spec check.
+The range bench at fast, with its five ladder runs and its settling run, ends the
+spec check.
 
 ## Layout of the repository
 
