@@ -36,10 +36,9 @@ WORKERS = 4
 # self-heating off). Every range run therefore holds the line at its operating point,
 # read in a START_RUN run, through HOLD_SIEMENS until HOLD_UNTIL, released over
 # HOLD_RAMP. A hard switch released at 15 ps, before the start-up kick, stopped every run
-# that carries the slip monitor at its first time point. With the line held below its
-# operating point by the start-up's step, the ring ran within 5 ppm of its settled
-# frequency from 20 ns on and within 2 ppm from 30 ns on (tt, schematic, 120 ns). We
-# allow F0_START for that and read f0 over F0_WINDOW.
+# that carries the slip monitor at its first time point. We allow F0_START for what is
+# left of the settling and read f0 over F0_WINDOW; the drift over that window was -26.7,
+# -15.0 and -39.3 ppm at tt, slow and fast (clean-clone run of commit b9f9597, schematic).
 CASCODE = "xring.casc"
 START_RUN = 0.1e-9
 HOLD_SIEMENS = 0.1
@@ -453,13 +452,12 @@ def main(argv=None):
               "the judge's own edges are printed as text and the bench fails")
         if scan["plus"] is None:
             raise NoAnswer("the kicks give no stable fixed point at delta = 0, so no edge to search from")
-        predicted = {1: scan["plus"], -1: scan["minus"]}
     else:
         print(f"stable_zeros = {scan.get('stable_zeros')}")
         for key in ("zero", "start", "end"):
             print(f"branch_{key}_deg = {360 * branch[key]:.1f}")
-        # with a branch the kicks' map edges are the branch's own
-        predicted = {1: scan["plus"], -1: scan["minus"]}
+    # with a branch the kicks' map edges are the branch's own
+    predicted = {1: scan["plus"], -1: scan["minus"]}
     timing = {"branch": branch, "lead": scan["s0_lead_cycles"], "period": 1 / f0, "start": held}
 
     # ladder around the predicted edges
