@@ -65,7 +65,7 @@ rbuf high buf_en 1k
 
 xdut ref en rst_n band4 band3 band2 band1 band0 pw1 pw0 dly6 dly5 dly4 dly3 dly2 dly1 dly0 sel34
 + inj_en trk_en pfd_en preset buf_en
-+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div_clk ref_clk clk75 early late polarity vctl
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div_clk ref_clk clk75 early late early_level polarity vctl
 + vcc vdd 0 drynx
 
 * ADC clock inputs, 30 fF each, and 20 fF of estimated wire
@@ -84,6 +84,7 @@ cclk_clk75 clk75 0 2.796f $ as cclk_ref_clk
 cclk_div_clk div_clk 0 2.796f $ as cclk_ref_clk
 cearly early 0 5f
 clate late 0 5f
+cearly_level early_level 0 5f
 cpol polarity 0 5f
 
 * The ring starts by itself from the chip's operating point, the same way in every

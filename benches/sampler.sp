@@ -82,12 +82,13 @@ CWCLK samp_clk 0 16f
 VTRK trk_src 0 pwl(0 0 {tclk + (quiet - 0.5)*tref} 0 {tclk + (quiet - 0.5)*tref + 100p} {vdd})
 XTRK trk_en trk_src vdd 0 sg13g2_buf_1
 
-XSMP s0p s0n s2p s2n samp_clk trk_en early late polarity ibias_smp vcc_smp vdd_smp 0 sampler
+XSMP s0p s0n s2p s2n samp_clk trk_en early late early_level polarity ibias_smp vcc_smp vdd_smp 0 sampler
 
 * charge pump and logic stand-in loads
 XLE early_load early vdd 0 sg13g2_inv_1
 XLL late_load late vdd 0 sg13g2_inv_1
 XLP polarity_load polarity vdd 0 sg13g2_inv_1
+XLD level_load early_level vdd 0 sg13g2_inv_1
 
 .param tfrom = {tclk + tref}
 .param tto = {tclk + (cycles - 1)*tref}

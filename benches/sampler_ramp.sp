@@ -49,12 +49,13 @@ VCLK clk_src 0 pulse(0 {vdd} {tclk} 30p 30p 75p {tref})
 XC1 clk_mid clk_src vdd 0 sg13g2_inv_2
 XC2 samp_clk clk_mid vdd 0 sg13g2_inv_2
 
-XSMP s0p s0n s2p s2n samp_clk vdd early late polarity ibias_smp vcc vdd 0 sampler
+XSMP s0p s0n s2p s2n samp_clk vdd early late early_level polarity ibias_smp vcc vdd 0 sampler
 
 * charge pump and logic stand-in loads
 XLE early_load early vdd 0 sg13g2_inv_1
 XLL late_load late vdd 0 sg13g2_inv_1
 XLP polarity_load polarity vdd 0 sg13g2_inv_1
+XLD level_load early_level vdd 0 sg13g2_inv_1
 
 .csparam tstop = {tstop}
 .csparam tramp = {tramp}

@@ -2,7 +2,7 @@
 
 .subckt drynx ref en rst_n band4 band3 band2 band1 band0 pw1 pw0 dly6 dly5 dly4 dly3 dly2 dly1 dly0 sel34
 + inj_en trk_en pfd_en preset buf_en
-+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div_clk ref_clk clk75 early late polarity vctl
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div_clk ref_clk clk75 early late early_level polarity vctl
 + vcc vdd gnd
 
 * bias
@@ -38,7 +38,7 @@ xpfd ref_clk div_clk pfd_en up dn vdd gnd pfd
 * gives the polarity. s1 enters inverted so that the polarity input lags the timed one
 * by 90 degrees, as in the sampler bench, and an early ring gives early = 1 in both
 * lock states.
-xsampler s3p s3n s1n s1p samp_clk trk_en early late polarity ibias_smp vcc vdd gnd sampler
+xsampler s3p s3n s1n s1p samp_clk trk_en early late early_level polarity ibias_smp vcc vdd gnd sampler
 xcp up dn late early pfd_en trk_en preset vmid vctl vc1 icp_ref vdd gnd cp
 xlpf vctl vc1 gnd lpf
 
@@ -69,6 +69,8 @@ cw_up up gnd 6f $ 30 um, pfd to cp
 cw_dn dn gnd 6f $ 30 um
 cw_early early gnd 8f $ 40 um, sampler to cp
 cw_late late gnd 8f $ 40 um
+cw_early_level early_level gnd 12f $ 60 um, sampler to the logic
+cw_polarity polarity gnd 12f $ 60 um, sampler to the logic
 cw_vctl vctl gnd 16f $ 80 um, cp and lpf to the V-to-I
 cw_vc1 vc1 gnd 8f $ 40 um, cp to lpf
 cw_ibias_ring ibias_ring gnd 20f $ 100 um, bias to ring

@@ -90,7 +90,7 @@ XIA out_n amp vdd gnd sg13g2_inv_1 $ inv_1: light load on the mirror output
 XIB out out_n vdd gnd sg13g2_inv_2 $ inv_2: drives the decision gates
 .ends
 
-.subckt sampler timed_p timed_n polar_p polar_n samp_clk trk_en early late polarity ibias_smp vcc vdd gnd
+.subckt sampler timed_p timed_n polar_p polar_n samp_clk trk_en early late early_level polarity ibias_smp vcc vdd gnd
 * taps on the ring
 * A one-unit follower slews into the master's input pair, and that pulled the ring
 * 0.65% slower than a bare tap. At two units the ring sees about 11 um2 of cmim through
@@ -189,4 +189,8 @@ XWN window_n start finish_n trk_en vdd gnd sg13g2_nand3_1 $ nand3_1: window, gat
 * outputs
 XOE early window_n d_n vdd gnd sg13g2_nor2_2 $ nor2_2: drives the pump input
 XOL late window_n d vdd gnd sg13g2_nor2_2 $ nor2_2: drives the pump input
+* The held decision goes to the logic for the whole reference cycle, also with trk_en
+* low, where CAL reads it. The twin on d keeps the two mux outputs equally loaded.
+XOD early_level d_n vdd gnd sg13g2_inv_2 $ inv_2: drives the logic's input and wire
+XODT level_twin d vdd gnd sg13g2_inv_2 $ load twin of XOD, output unused
 .ends
