@@ -157,8 +157,36 @@ def set_params(deck, params):
     return deck
 
 
-def prepare(folder, corner=None, deck_text=None):
-    """Write header.spice, cells.spice and .spiceinit into a run folder."""
+def drop_subcircuits(text, names):
+    """The netlist text without the top-level definitions of the named subcircuits.
+
+    Each name must be defined exactly once, so that a deck that replaces a block never
+    runs the block itself by a slip of its name."""
+    wanted = {name.lower() for name in names}
+    kept, found, inside = [], {}, None
+    for line in text.splitlines(keepends=True):
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if inside is None and head == ".subckt" and len(words) > 1 and words[1].lower() in wanted:
+            inside = words[1].lower()
+            found[inside] = found.get(inside, 0) + 1
+            continue
+        if inside is not None:
+            if head == ".ends":
+                inside = None
+            continue
+        kept.append(line)
+    if inside is not None:
+        raise SimulationError(f"subcircuit {inside} has no .ends")
+    missing = sorted(name for name in wanted if found.get(name) != 1)
+    if missing:
+        raise SimulationError(f"the netlist defines {', '.join(f'{name} {found.get(name, 0)} times' for name in missing)}, "
+                              "once expected")
+    return "".join(kept)
+
+
+def prepare(folder, corner=None, deck_text=None, drop=()):
+    """Write header.spice, cells.spice and .spiceinit into a run folder; cells.spice leaves out the subcircuits in drop."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_NETLIST"):
@@ -170,6 +198,8 @@ def prepare(folder, corner=None, deck_text=None):
     else:
         (folder / "header.spice").write_text(header(corner or corner_name()))
         cells = netlist(deck_text)
+    if drop:
+        cells = drop_subcircuits(cells, drop)
     # safe-operating-area checks of the kit's models print only with warn=1
     (folder / "cells.spice").write_text(cells + "\n.option warn=1 maxwarns=10\n")
     (folder / ".spiceinit").write_text(spiceinit())
@@ -179,10 +209,10 @@ def prepare(folder, corner=None, deck_text=None):
     return folder
 
 
-def run(deck, folder, params=None, corner=None, timeout=None, name="deck"):
+def run(deck, folder, params=None, corner=None, timeout=None, name="deck", drop=()):
     """Run one deck in a folder; raise on any ngspice error or limit warning."""
     text = set_params(Path(deck).read_text() if isinstance(deck, Path) else deck, params or {})
-    folder = prepare(folder, corner, text)
+    folder = prepare(folder, corner, text, drop)
     path = folder / f"{name}.sp"
     path.write_text(text)
     log = folder / f"{name}.log"
@@ -198,6 +228,108 @@ def run(deck, folder, params=None, corner=None, timeout=None, name="deck"):
         detail = "; ".join(bad[:5]) or f"exit {result.returncode}"
         raise SimulationError(f"{path}: {detail}")
     return text
+
+
+class Session:
+    """One ngspice transient in pipe mode, halted at chosen instants so that the driver can read and alter it.
+
+    Every line that ngspice prints goes to the log, and a line that would void a batch run
+    raises at once. close() ends the run and returns the log."""
+
+    def __init__(self, deck, folder, corner=None, name="deck", tstep=None, tstop=None, drop=()):
+        if not (tstep and tstop and tstep > 0 and tstop > tstep):
+            raise ValueError(f"a session needs a positive step under its stop, got {tstep!r} and {tstop!r}")
+        folder = prepare(folder, corner, deck, drop)
+        (folder / f"{name}.sp").write_text(deck)
+        self.path = folder / f"{name}.sp"
+        self.log_path = folder / f"{name}.log"
+        self.log = open(self.log_path, "w")
+        self.tstep, self.tstop = tstep, tstop
+        self.started = False
+        self.count = 0
+        self.process = subprocess.Popen(["ngspice", "-p", self.path.name], cwd=folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+
+    def command(self, *lines):
+        """Send lines, then wait for ngspice to finish them; the text it printed."""
+        if self.process.poll() is not None:
+            raise SimulationError(f"{self.path}: ngspice ended early (exit {self.process.returncode})")
+        self.count += 1
+        marker = f"@@done{self.count}"
+        self.process.stdin.write("\n".join(lines) + f"\necho {marker}\n")
+        self.process.stdin.flush()
+        printed = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            printed.append(line)
+        else:
+            raise SimulationError(f"{self.path}: ngspice ended before it answered {lines[0]!r}")
+        text = "".join(printed)
+        bad = failures(text)
+        if bad:
+            raise SimulationError(f"{self.path}: {'; '.join(bad[:5])}")
+        return text
+
+    def advance(self, until):
+        """Run the transient on to the first time point after `until`."""
+        if not self.tstep < until < self.tstop:
+            raise ValueError(f"{until:.6g} s lies outside the run's 0 to {self.tstop:.6g} s")
+        go = "resume" if self.started else f"tran {self.tstep:.6g} {self.tstop:.6g} 0 {self.tstep:.6g}"
+        self.started = True
+        self.command("delete all", f"stop when time > {until:.6g}", go)
+        reached = self.value("time")
+        if reached < until:
+            raise SimulationError(f"{self.path}: the run stopped at {reached:.6g} s, short of {until:.6g} s")
+        return reached
+
+    def value(self, vector):
+        """The vector's value at the last time point."""
+        text = self.command(f"print {vector}[length(time)-1]")
+        match = re.search(rf"^{re.escape(vector)}\[length\(time\)-1\]\s*=\s*([-+0-9.eE]+)\s*$", text,
+                          re.MULTILINE | re.IGNORECASE)
+        if match is None:
+            raise SimulationError(f"{self.path}: no value of {vector} in {text.strip()!r}")
+        return float(match.group(1))
+
+    def alter(self, source, value):
+        self.command(f"alter {source} dc={value:.6g}")
+
+    def finish(self, table, vectors):
+        """Run to the stop and write the vectors to table in the run folder."""
+        self.command("delete all", "resume" if self.started else
+                     f"tran {self.tstep:.6g} {self.tstop:.6g} 0 {self.tstep:.6g}")
+        self.started = True
+        self.command("set wr_singlescale", "set wr_vecnames", f"wrdata {table} {' '.join(vectors)}")
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+            except BrokenPipeError:
+                pass
+            rest, _ = self.process.communicate(timeout=60)
+            self.log.write(rest or "")
+        self.log.close()
+        text = self.log_path.read_text(errors="replace")
+        bad = failures(text)
+        if self.process.returncode != 0 or bad:
+            raise SimulationError(f"{self.path}: {'; '.join(bad[:5]) or f'exit {self.process.returncode}'}")
+        return text
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, traceback):
+        if kind is None:
+            self.close()
+        else:
+            self.process.kill()
+            self.process.wait()
+            self.log.close()
+        return False
 
 
 def read_table(path):

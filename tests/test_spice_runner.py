@@ -50,3 +50,83 @@ def test_singular_pivots_inside_a_completed_gmin_stepping_are_excused():
            "Warning: singular matrix:  check node q.xring.xs1\n\n\n\nThe temperature limiting function\n"
            "Please check\n   shown once.\n\nNote: Dynamic gmin stepping completed\n")
     assert spice.failures(log) == []
+
+
+NETLIST = """* cells
+.subckt ring a b
+r1 a b 1k
+.ends ring
+.subckt ring_stage a b
+r1 a b 2k
+.ends
+.subckt div2 a b
+r1 a b 3k
+.ends div2
+"""
+
+
+def test_drop_subcircuits_takes_out_exactly_the_named_definitions():
+    from benches import spice
+
+    kept = spice.drop_subcircuits(NETLIST, ["ring", "DIV2"])
+    assert ".subckt ring a b" not in kept and ".subckt div2" not in kept
+    assert ".subckt ring_stage a b\nr1 a b 2k\n.ends\n" in kept
+    assert kept.count(".ends") == 1
+
+
+def test_drop_subcircuits_refuses_a_missing_double_or_open_definition():
+    from benches import spice
+
+    with pytest.raises(SimulationError, match="div34 0 times"):
+        spice.drop_subcircuits(NETLIST, ["div34"])
+    with pytest.raises(SimulationError, match="ring 2 times"):
+        spice.drop_subcircuits(NETLIST + ".subckt ring c d\n.ends\n", ["ring"])
+    with pytest.raises(SimulationError, match="no .ends"):
+        spice.drop_subcircuits(NETLIST + ".subckt open a\nr1 a 0 1\n", ["open"])
+
+
+RC = """* session test
+v1 a 0 dc 0
+r1 a b 1k
+c1 b 0 1p
+.end
+"""
+
+
+def test_a_session_halts_reads_and_alters_a_transient(tmp_path):
+    import math
+
+    from benches import spice
+
+    with spice.Session(RC, tmp_path / "rc", corner="tt", name="rc", tstep=10e-12, tstop=6e-9) as session:
+        assert session.advance(2e-9) >= 2e-9
+        assert session.value("v(b)") == pytest.approx(0.0, abs=1e-9)
+        session.alter("v1", 1.0)
+        session.advance(4e-9)
+        # 2 ns of a 1 ns time constant
+        assert session.value("v(b)") == pytest.approx(1 - math.exp(-2), abs=0.01)
+        session.alter("v1", 0.5)
+        session.finish("rc.txt", ["v(b)"])
+    table = spice.read_table(tmp_path / "rc" / "rc.txt")
+    assert table["time"][-1] == pytest.approx(6e-9)
+    assert table["v(b)"][-1] == pytest.approx(0.5 + (1 - math.exp(-2) - 0.5) * math.exp(-2), abs=0.01)
+
+
+def test_a_session_fails_on_a_bad_command_an_unknown_vector_or_a_time_out_of_range(tmp_path):
+    from benches import spice
+
+    with pytest.raises(ValueError):
+        spice.Session(RC, tmp_path / "bad", corner="tt", name="rc", tstep=10e-12, tstop=1e-12)
+    session = spice.Session(RC, tmp_path / "rc", corner="tt", name="rc", tstep=10e-12, tstop=6e-9)
+    try:
+        with pytest.raises(ValueError):
+            session.advance(7e-9)
+        session.advance(1e-9)
+        with pytest.raises(SimulationError):
+            session.value("v(nowhere)")
+        with pytest.raises(SimulationError):
+            session.alter("vmissing", 1.0)
+    finally:
+        session.process.kill()
+        session.process.wait()
+        session.log.close()
