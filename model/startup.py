@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from model import cycle_map
+from model import calibration, cycle_map
 from model.correction import Correction, wrap
 from model.ring_gain import RingTuning
 
@@ -35,20 +35,36 @@ LOGIC_CONSTANTS = {
     "BIAS_CYCLES_75": BIAS_CYCLES_75,
 }
 
-# the sampler trim code of every default table entry, from the tt loop bench
+# pulse width code per mode after reset
+PW_DEFAULT_2G4 = 1
+PW_DEFAULT_1G8 = 2
+PW_DEFAULTS = {"PW_DEFAULT_2G4": PW_DEFAULT_2G4, "PW_DEFAULT_1G8": PW_DEFAULT_1G8}
+
+# The logic has no default trim code any more, since CAL sets dly; the loop and sampler
+# benches still start from this one.
 DLY_DEFAULT = 63
-TABLE_CONSTANTS = {"DLY_DEFAULT": DLY_DEFAULT}
 
 # further constants of the logic that the sequence's timing depends on
 BAND_SETTLE_75 = 15
 BAND_TOLERANCE = 3
 ACQ_WINDOWS = 16
+ACQ_HOLD_75 = 150
 
 SEQUENCE_CONSTANTS = {
     "BAND_SETTLE_75": BAND_SETTLE_75,
     "BAND_TOLERANCE": BAND_TOLERANCE,
     "ACQ_WINDOWS": ACQ_WINDOWS,
+    "ACQ_HOLD_75": ACQ_HOLD_75,
 }
+
+# A count's restart takes three clk75 cycles beside its settling and its window: the
+# restart itself, the window's start and the read of its flag.
+COUNT_HANDSHAKE = 6
+BIAS_CYCLES = 2 * BIAS_CYCLES_75
+BAND_COUNT_CYCLES = 2 * BAND_SETTLE_75 + COUNT_CYCLES + COUNT_HANDSHAKE
+BAND_COUNTS = 7
+# ACQ's first window follows its restart with no settling, the second runs on from it
+ACQ_CYCLES = COUNT_HANDSHAKE + 2 * COUNT_CYCLES + 2 * ACQ_HOLD_75
 
 MAX_CYCLES = 30000
 
@@ -69,7 +85,9 @@ class Plant:
     ref_clk, which the divider and pulse paths set; ring_phase is the ring's phase when it
     starts. The sampler's timed stage crosses at sampler_phase, by default the stable zero
     of c(phi) with beta nearest 1. injection scales c(phi) (0 is a dead injection) and
-    frequency_step, as (cycle, fraction), steps the free-running frequency from that cycle on."""
+    frequency_step, as (cycle, fraction), steps the free-running frequency from that cycle on.
+    turn is the lowest trim code at which the sampler reads early in the timed state; without
+    it CAL takes the longest search over the whole trim, a bound on its length."""
 
     correction: Correction
     tuning: RingTuning
@@ -86,6 +104,7 @@ class Plant:
     sampler_phase: float = None
     injection: float = 1.0
     frequency_step: tuple = None
+    turn: int = None
 
     def __post_init__(self):
         if not isinstance(self.correction, Correction):
@@ -120,6 +139,9 @@ class Plant:
             self.sampler_phase = float(zeros[stable][np.argmin(np.abs(1 - beta[stable]))])
         elif not np.isfinite(self.sampler_phase):
             raise ValueError(f"sampler_phase must be finite, got {self.sampler_phase!r}")
+        if self.turn is not None and (isinstance(self.turn, bool) or not isinstance(self.turn, (int, np.integer))
+                                      or not 1 <= self.turn <= calibration.DLY_TOP):
+            raise ValueError(f"turn must be a trim code from 1 to {calibration.DLY_TOP}, got {self.turn!r}")
         if self.frequency_step is not None:
             try:
                 cycle, fraction = int(self.frequency_step[0]), float(self.frequency_step[1])
@@ -132,6 +154,9 @@ class Plant:
 
 @dataclass
 class StartupResult:
+    """held_errors and searches hold, for each CAL, the free-running error at its entry
+    (ppm, > 0 for a ring fast of N f_ref) and its search."""
+
     outcome: str
     cycles: int
     lock_cycle: int = None
@@ -140,6 +165,8 @@ class StartupResult:
     lol_events: int = 0
     events: list = field(default_factory=list)
     counts: list = field(default_factory=list)
+    held_errors: list = field(default_factory=list)
+    searches: list = field(default_factory=list)
     trace: dict = field(default_factory=dict)
 
 
@@ -196,13 +223,14 @@ class _Loop:
         return self.divider() - self.cycle
 
     def sampler(self, phi):
-        """(polarity, error): the half cycle the pulse falls in, and the phase from its rest point.
+        """(timed, error): whether the polarity latch reads the timed state, and the phase from
+        the nearest rest point of the decision.
 
-        The tail is common to both halves of s0, so the sampler's rest points lie at
-        sampler_phase and half a cycle on; polarity is 1 within a quarter cycle of the first."""
+        The decision repeats every half cycle, so the tracking loop has rest points at
+        sampler_phase and half a cycle on; polarity reads the timed state within a quarter
+        cycle of the first."""
         offset = float(wrap(phi - self.plant.sampler_phase + 0.25))
-        polarity = int(offset < 0.5)
-        return polarity, offset % 0.5 - 0.25
+        return offset < 0.5, offset % 0.5 - 0.25
 
     def advance(self, state, track_charge=0.0, decision=0):
         """One reference cycle: ring and divider move, then the pump acts on the filter."""
@@ -261,13 +289,49 @@ class _Loop:
         return count
 
 
+def band_search(count, bits):
+    """The logic's band search: count(code) gives a band's count. Returns (band, distance).
+
+    Five counts MSB first; the fifth serves for the band it was made at, and the candidate's
+    neighbours, or the band below it and the candidate itself, take two more. Of equal
+    distances the lower band wins."""
+    target = COUNT_CYCLES
+    code = 0
+    for bit in reversed(range(1, bits)):
+        if count(code | 1 << bit) >= target:
+            code |= 1 << bit
+    trial = code | 1
+    last = count(trial)
+    high = last >= target
+    candidate = trial if high else code
+    best, best_distance = trial, abs(last - target)
+    others = [candidate - 1] if candidate > 0 else []
+    others += [candidate + 1] if high else [candidate]
+    for band in others:
+        if band >= 2**bits:
+            continue
+        distance = abs(count(band) - target)
+        if distance < best_distance or (distance == best_distance and band < best):
+            best, best_distance = band, distance
+    return best, best_distance
+
+
+def calibration_search(plant):
+    """CAL's search for the plant's sampler, or the longest one over the trim without its turn."""
+    if plant.turn is None:
+        return calibration.longest()[1]
+    return calibration.run(calibration.turn_map(plant.turn))
+
+
 def simulate(plant, max_cycles=MAX_CYCLES, cycles_after_lock=0):
     """Run the sequence from enable; ends at LOCK (plus cycles_after_lock) or FAIL.
 
     The logic's rules are followed per reference cycle, without its pipeline latency of a
-    few cycles. The sampler's pulses drive the pump in every TRACK and LOCK cycle, the
-    ignored ones too. A run that reaches max_cycles in neither LOCK nor FAIL is an error,
-    because every state has a time-out."""
+    few cycles, except that every count and CAL step takes the cycles the logic spends on
+    it. The sampler's pulses drive the pump in every TRACK and LOCK cycle, the ignored ones
+    too. CAL holds vctl and vc1 with the injection on for the length of its search. A run
+    that reaches max_cycles in neither LOCK nor FAIL is an error, because every state has a
+    time-out."""
     if not isinstance(plant, Plant):
         raise ValueError("plant must be a Plant")
     loop = _Loop(plant)
@@ -283,9 +347,12 @@ def simulate(plant, max_cycles=MAX_CYCLES, cycles_after_lock=0):
         result.counts.append((loop.cycle, name, loop.band, count))
         return count
 
+    def near(count):
+        return abs(count - target) <= 1
+
     # BIAS: clk75 runs at half the reference; the ring and divider are off
     enter("BIAS")
-    loop.cycle = 2 * BIAS_CYCLES_75
+    loop.cycle = BIAS_CYCLES
     for name in loop.trace:
         loop.trace[name].extend(["BIAS" if name == "state" else np.nan] * loop.cycle)
     state = enter("BAND")
@@ -299,29 +366,19 @@ def simulate(plant, max_cycles=MAX_CYCLES, cycles_after_lock=0):
 
             def band_count(code):
                 loop.band = code
-                for _ in range(2 * BAND_SETTLE_75):
+                for _ in range(BAND_COUNT_CYCLES - COUNT_CYCLES - 2):
                     loop.advance("BAND")
                 loop.restart_window()
                 count = None
                 while count is None:
                     loop.advance("BAND")
                     count = loop.window()
+                for _ in range(2):
+                    loop.advance("BAND")
                 return note("BAND", count)
 
-            # MSB first; a higher code adds capacitance, so a count at or above the target keeps its bit
-            code = 0
-            for bit in reversed(range(plant.bits)):
-                trial = code | (1 << bit)
-                if band_count(trial) >= target:
-                    code = trial
-            # the final code and its neighbours, lower first; the first of equal distances wins
-            best, best_distance = None, None
-            for candidate in (code - 1, code, code + 1):
-                if 0 <= candidate < 2**plant.bits:
-                    distance = abs(band_count(candidate) - target)
-                    if best is None or distance < best_distance:
-                        best, best_distance = candidate, distance
-            if best_distance > BAND_TOLERANCE:
+            best, distance = band_search(band_count, plant.bits)
+            if distance > BAND_TOLERANCE:
                 state = enter("FAIL")
                 continue
             loop.band = best
@@ -330,39 +387,63 @@ def simulate(plant, max_cycles=MAX_CYCLES, cycles_after_lock=0):
         elif state == "ACQ":
             loop.preset, loop.pfd_on = False, True
             loop.pfd_state = float(wrap(loop.error() + 0.5) - 0.5)
+            for _ in range(COUNT_HANDSHAKE - 2):
+                loop.advance("ACQ")
             loop.restart_window()
-            exact, windows = 0, 0
-            while exact < 2 and windows < ACQ_WINDOWS:
+            # a window's count is read two cycles after it closes
+            pending, windows, near_run, held = [], 0, False, False
+            while not held and windows < ACQ_WINDOWS:
                 loop.advance("ACQ")
                 count = loop.window()
                 if count is not None:
+                    pending.append((loop.cycle + 2, count))
+                if pending and loop.cycle >= pending[0][0]:
+                    count = note("ACQ", pending.pop(0)[1])
                     windows += 1
-                    exact = exact + 1 if note("ACQ", count) == target else 0
-            last_count = count
-            state = enter("TRACK" if exact == 2 else "FAIL")
-            if state == "TRACK":
-                # windows run on from ACQ, so the last count is ACQ's exact one
-                loop.pfd_on, loop.inject = False, True
-                ignore, age, in_state = IGNORE_CYCLES, 0, 0
-                polarity, _ = loop.sampler(loop.phi())
-                last_decision, run, changes = 0, 0, []
+                    held = near(count) and near_run
+                    near_run = near(count)
+            if not held:
+                state = enter("FAIL")
+                continue
+            for _ in range(2 * ACQ_HOLD_75):
+                loop.advance("ACQ")
+                count = loop.window()
+                if count is not None:
+                    last_count = count
+            state = enter("CAL")
+
+        elif state == "CAL":
+            loop.pfd_on, loop.inject = False, True
+            result.held_errors.append((loop.free_running() / (plant.n * plant.f_ref) - 1) * 1e6)
+            search = calibration_search(plant)
+            result.searches.append(search)
+            for _ in range(search.cycles):
+                loop.advance("CAL")
+                count = loop.window()
+                if count is not None:
+                    last_count = count
+            if search.end != calibration.FOUND:
+                state = enter("FAIL")
+                continue
+            state = enter("TRACK")
+            ignore, age, in_state = IGNORE_CYCLES, 0, 0
+            last_decision, run, changes = 0, 0, []
 
         elif state in ("TRACK", "LOCK"):
-            now, error = loop.sampler(loop.phi())
+            timed, error = loop.sampler(loop.phi())
             # early: the ring's edge leads its rest point, so the pump lowers vctl
             decision = 1 if error > 0 else -1
-            flip = now != polarity
-            if flip:
-                polarity, age, ignore, run = now, 0, IGNORE_CYCLES, 0
+            age = min(age + 1, POLARITY_STABLE)
+            wrong = False
+            if ignore > 0:
+                ignore -= 1
+            elif not timed:
+                wrong = True
             else:
-                age = min(age + 1, POLARITY_STABLE)
-                if ignore > 0:
-                    ignore -= 1
-                else:
-                    changes.append(int(run != 0 and decision != last_decision))
-                    del changes[:-LOCK_WINDOW]
-                    run = 1 if changes[-1] else run + 1
-                    last_decision = decision
+                changes.append(int(run != 0 and decision != last_decision))
+                del changes[:-LOCK_WINDOW]
+                run = 1 if changes[-1] else run + 1
+                last_decision = decision
             coarse = run >= COARSE_RUN
             step = plant.track_charge * (COARSE_STEPS if coarse else 1)
             loop.advance(state, track_charge=-decision * step, decision=decision)
@@ -370,10 +451,11 @@ def simulate(plant, max_cycles=MAX_CYCLES, cycles_after_lock=0):
             count = loop.window()
             if count is not None:
                 last_count = note(state, count)
-            near = abs(last_count - target) <= 1
 
             if state == "TRACK":
-                if sum(changes) >= LOCK_SIGN_CHANGES and age == POLARITY_STABLE and near and not flip:
+                if wrong:
+                    state = enter("LOL")
+                elif sum(changes) >= LOCK_SIGN_CHANGES and age == POLARITY_STABLE and near(last_count):
                     state = enter("LOCK")
                     retries = 0
                     result.lock_cycle = loop.cycle
@@ -387,7 +469,7 @@ def simulate(plant, max_cycles=MAX_CYCLES, cycles_after_lock=0):
                     state = enter("LOL")
             else:
                 locked_for += 1
-                if flip or run > SAME_SIGN_LIMIT or (count is not None and not near):
+                if wrong or run > SAME_SIGN_LIMIT or (count is not None and not near(count)):
                     state = enter("LOL")
                 elif locked_for >= cycles_after_lock:
                     result.outcome = "LOCK"

@@ -1,10 +1,12 @@
-// Drynx start-up sequencer, band search, lock detection and register block.
+// Drynx start-up sequencer, band search, sampler calibration, lock detection and register block.
 //
-// The sequencer runs on clk75 and walks OFF, BIAS, BAND, ACQ, TRACK and LOCK, falling
-// back through LOL to a new band search or ending in FAIL. A ref_clk front end takes
-// every sampler decision and polarity bit and hands them to clk75 in pairs, a Gray
-// counter on div_clk is read over windows of 128 reference cycles, and a watchdog on
-// div_clk forces the sequencer back to BAND when the reference (and so clk75) stops.
+// The sequencer runs on clk75 and walks OFF, BIAS, BAND, ACQ, CAL, TRACK and LOCK, falling
+// back through LOL to a new band search or ending in FAIL. CAL trims dly against the
+// sampler's own decisions with the ring free-running under injection, by coarse steps up
+// from code 0 and a bisection. A ref_clk front end takes every sampler decision and
+// polarity bit and hands them to clk75 in pairs, a Gray counter on div_clk is read over
+// windows of 128 reference cycles, and a watchdog on div_clk forces the sequencer back to
+// BAND when the reference (and so clk75) stops.
 
 module drynx_ctrl (
     input  logic        rst_n,
@@ -14,7 +16,6 @@ module drynx_ctrl (
 
     input  logic        early_level,
     input  logic        polarity,
-    input  logic [2:0]  cmos_probe,
 
     input  logic [5:0]  addr,
     input  logic [15:0] wdata,
@@ -49,7 +50,6 @@ module drynx_ctrl (
     localparam int COUNT_CYCLES = 128;
     localparam int LOL_RETRIES = 2;
     localparam int COARSE_STEPS = 8;
-    localparam int DLY_DEFAULT = 63;
     localparam int BIAS_CYCLES_75 = 75;
 
     localparam int WINDOW_75 = COUNT_CYCLES / 2;
@@ -59,28 +59,56 @@ module drynx_ctrl (
     // only a target beyond an edge band can fail, and one just past it still passes.
     localparam int BAND_TOLERANCE = 3;
     localparam int ACQ_WINDOWS = 16;
+    // 2 us with the PFD on after the two counts, for the loop's slow pole (R1 C1)
+    localparam int ACQ_HOLD_75 = 150;
     localparam int WATCHDOG_CYCLES = 16;
     localparam int RUN_MAX = 1023;
 
-    // register map
-    localparam logic [5:0] ADDR_CONTROL = 6'h00;
-    localparam logic [5:0] ADDR_PUMP    = 6'h01;
-    localparam logic [5:0] ADDR_STATUS  = 6'h02;
-    localparam logic [5:0] ADDR_COUNT   = 6'h03;
-    localparam logic [5:0] ADDR_EARLY   = 6'h04;
-    localparam logic [5:0] ADDR_LATE    = 6'h05;
-    localparam logic [5:0] ADDR_TABLE   = 6'h10;
+    // calibration
+    // The sampler bench's timed lock state reads polarity 0.
+    localparam logic POLARITY_TIMED = 1'b0;
+    // 16 codes are about T/8 at the slow corner's trim step, the largest
+    localparam int CAL_COARSE_STEP = 16;
+    localparam int COARSE_DECISIONS = 8;
+    localparam int BISECTION_DECISIONS = 32;
+    localparam int CHECK_DECISIONS = 8;
+    localparam int CAL_RESTARTS = 1;
+    localparam int DLY_TOP = 127;
 
-    typedef enum logic [2:0] {
-        OFF   = 3'd0,
-        BIAS  = 3'd1,
-        BAND  = 3'd2,
-        ACQ   = 3'd3,
-        TRACK = 3'd4,
-        LOCK  = 3'd5,
-        LOL   = 3'd6,
-        FAIL  = 3'd7
+    // pulse width per mode after reset
+    localparam int PW_DEFAULT_2G4 = 1;
+    localparam int PW_DEFAULT_1G8 = 2;
+
+    // register map
+    localparam logic [5:0] ADDR_CONTROL     = 6'h00;
+    localparam logic [5:0] ADDR_PUMP        = 6'h01;
+    localparam logic [5:0] ADDR_STATUS      = 6'h02;
+    localparam logic [5:0] ADDR_COUNT       = 6'h03;
+    localparam logic [5:0] ADDR_EARLY       = 6'h04;
+    localparam logic [5:0] ADDR_LATE        = 6'h05;
+    localparam logic [5:0] ADDR_PW          = 6'h06;
+    localparam logic [5:0] ADDR_DLY         = 6'h07;
+    localparam logic [5:0] ADDR_CALIBRATION = 6'h08;
+
+    typedef enum logic [3:0] {
+        OFF   = 4'd0,
+        BIAS  = 4'd1,
+        BAND  = 4'd2,
+        ACQ   = 4'd3,
+        CAL   = 4'd4,
+        TRACK = 4'd5,
+        LOCK  = 4'd6,
+        LOL   = 4'd7,
+        FAIL  = 4'd8
     } state_t;
+
+    // calibration steps and their outcomes
+    localparam logic [1:0] STEP_COARSE = 2'd0;
+    localparam logic [1:0] STEP_BISECT = 2'd1;
+    localparam logic [1:0] STEP_CHECK  = 2'd2;
+    localparam logic [1:0] CAL_MOVE    = 2'd0;
+    localparam logic [1:0] CAL_MISS    = 2'd1;
+    localparam logic [1:0] CAL_FOUND   = 2'd2;
 
     // reset release per clock
     logic [1:0] rst75_sync, rstref_sync, rstdiv_sync;
@@ -115,7 +143,6 @@ module drynx_ctrl (
     logic       clk75_high;
     logic       early_held, polarity_held;
     logic [1:0] early_pair, polarity_pair;
-    logic [2:0] probe_held;
 
     always_ff @(negedge ref_clk or negedge rstref_n)
         if (!rstref_n) clk75_high <= 1'b0;
@@ -127,14 +154,12 @@ module drynx_ctrl (
             polarity_held <= 1'b0;
             early_pair    <= 2'b00;
             polarity_pair <= 2'b00;
-            probe_held    <= 3'd0;
         end else begin
             early_held    <= early_level;
             polarity_held <= polarity;
             if (clk75_high) begin
                 early_pair    <= {early_held, early_level};
                 polarity_pair <= {polarity_held, polarity};
-                probe_held    <= cmos_probe;
             end
         end
 
@@ -181,24 +206,13 @@ module drynx_ctrl (
     assign watchdog_75   = lost_sync[1];
 
     // register block
-    logic        enable, mode_2g4, buf_enable, band_override;
-    logic [4:0]  band_value;
-    logic [3:0]  coarse_setting;
-    logic [8:0]  table_entry [16];
-    logic        lol_clear;
-    logic [2:0]  speed;
-
-    function automatic logic [8:0] table_default(input logic [3:0] index);
-        logic [1:0] code;
-        logic       mode;
-        logic [2:0] reading;
-        mode    = index[3];
-        reading = index[2:0];
-        // slower CMOS (a larger reading) widens every code, so it takes a smaller one
-        if (mode) code = (reading <= 3'd2) ? 2'd2 : (reading <= 3'd5) ? 2'd1 : 2'd0;
-        else      code = (reading <= 3'd2) ? 2'd3 : (reading <= 3'd5) ? 2'd2 : 2'd1;
-        return {code, 7'(DLY_DEFAULT)};
-    endfunction
+    logic       enable, mode_2g4, buf_enable, band_override;
+    logic [4:0] band_value;
+    logic [3:0] coarse_setting;
+    logic [1:0] pw_2g4, pw_1g8;
+    logic       dly_override;
+    logic [6:0] dly_value;
+    logic       lol_clear;
 
     always_ff @(posedge clk75 or negedge rst75_n)
         if (!rst75_n) begin
@@ -208,8 +222,11 @@ module drynx_ctrl (
             band_override  <= 1'b0;
             band_value     <= 5'd0;
             coarse_setting <= 4'(COARSE_STEPS);
+            pw_2g4         <= 2'(PW_DEFAULT_2G4);
+            pw_1g8         <= 2'(PW_DEFAULT_1G8);
+            dly_override   <= 1'b0;
+            dly_value      <= 7'd0;
             lol_clear      <= 1'b0;
-            for (int i = 0; i < 16; i++) table_entry[i] <= table_default(4'(i));
         end else begin
             lol_clear <= 1'b0;
             if (we) begin
@@ -222,10 +239,16 @@ module drynx_ctrl (
                         band_value    <= wdata[8:4];
                     end
                     ADDR_PUMP:   coarse_setting <= wdata[3:0];
-                    ADDR_STATUS: lol_clear      <= wdata[9];
-                    default:
-                        if (addr[5:4] == ADDR_TABLE[5:4])
-                            table_entry[addr[3:0]] <= {wdata[9:8], wdata[6:0]};
+                    ADDR_STATUS: lol_clear      <= wdata[10];
+                    ADDR_PW: begin
+                        pw_2g4 <= wdata[1:0];
+                        pw_1g8 <= wdata[5:4];
+                    end
+                    ADDR_DLY: begin
+                        dly_value    <= wdata[6:0];
+                        dly_override <= wdata[7];
+                    end
+                    default: ;
                 endcase
             end
         end
@@ -287,103 +310,134 @@ module drynx_ctrl (
     // decision rules
     //
     // Two decisions arrive each clk75 cycle, the older first, each marked with whether its
-    // pulse was injected. Unmarked ones are dropped, so the ignore window starts at the
-    // first injected pulse. A polarity change restarts the ignore window and the same-sign
-    // run. Only decisions outside the ignore window enter the run and the window of sign
+    // pulse was injected and with the tag of the dly code it was made at. Unmarked ones
+    // are dropped. In TRACK and LOCK the first IGNORE_CYCLES injected decisions are
+    // ignored, and after them a polarity reading of the other state is loss of lock: past
+    // the correction curve's wrap the tracking loop has a second rest there, with inverted
+    // polarity and alternating decisions. The rest enter the run and the window of sign
     // changes.
     logic [4:0]             ignore_left;
-    logic                   polarity_known, polarity_last;
     logic [8:0]             polarity_age;
     logic                   decision_last;
     logic [9:0]             run;
     logic [LOCK_WINDOW-1:0] change_history;
     logic [6:0]             change_count;
-    logic [1:0]             early_75, polarity_75, injected_75;
-    logic                   injected_last, inj_q;
+    logic [1:0]             early_75, polarity_75, injected_75, tag_75;
+    logic                   injected_last, inj_q, tag_last, tag_q;
 
     logic [4:0]             ignore_next;
-    logic                   known_next, polarity_next;
     logic [8:0]             age_next;
     logic                   decision_next;
     logic [9:0]             run_next;
     logic [LOCK_WINDOW-1:0] history_next;
     logic [6:0]             changes_next;
-    logic                   polarity_flip;
+    logic                   polarity_wrong;
     logic [1:0]             early_taken, late_taken;
     logic [15:0]            early_total, late_total;
 
     always @* begin : rules
         logic [4:0]             ignore;
-        logic                   known, last_polarity, last_decision, flip;
+        logic                   last_decision, wrong;
         logic [8:0]             age;
         logic [9:0]             length;
         logic [LOCK_WINDOW-1:0] history;
         logic [6:0]             changes;
 
         ignore        = ignore_left;
-        known         = polarity_known;
-        last_polarity = polarity_last;
         age           = polarity_age;
         last_decision = decision_last;
         length        = run;
         history       = change_history;
         changes       = change_count;
-        flip          = 1'b0;
+        wrong         = 1'b0;
         early_taken   = 2'd0;
         late_taken    = 2'd0;
         for (int i = 1; i >= 0; i--) begin
             if (injected_75[i]) begin
-                if (!known) begin
-                    known         = 1'b1;
-                    last_polarity = polarity_75[i];
-                end
-                if (polarity_75[i] != last_polarity) begin
-                    last_polarity = polarity_75[i];
-                    flip          = 1'b1;
-                    age           = 9'd0;
-                    ignore        = 5'(IGNORE_CYCLES);
-                    length        = 10'd0;
-                end else begin
-                    if (age != 9'(POLARITY_STABLE)) age = age + 9'd1;
-                    if (ignore != 5'd0)
-                        ignore = ignore - 5'd1;
-                    else begin
-                        if (length != 10'd0 && early_75[i] != last_decision) begin
-                            changes = changes + 7'd1 - 7'(history[LOCK_WINDOW-1]);
-                            history = {history[LOCK_WINDOW-2:0], 1'b1};
-                            length  = 10'd1;
-                        end else begin
-                            changes = changes - 7'(history[LOCK_WINDOW-1]);
-                            history = {history[LOCK_WINDOW-2:0], 1'b0};
-                            if (length != 10'(RUN_MAX)) length = length + 10'd1;
-                        end
-                        last_decision = early_75[i];
-                        if (early_75[i]) early_taken = early_taken + 2'd1;
-                        else             late_taken  = late_taken + 2'd1;
+                if (age != 9'(POLARITY_STABLE)) age = age + 9'd1;
+                if (ignore != 5'd0)
+                    ignore = ignore - 5'd1;
+                else if (polarity_75[i] != POLARITY_TIMED)
+                    wrong = 1'b1;
+                else begin
+                    if (length != 10'd0 && early_75[i] != last_decision) begin
+                        changes = changes + 7'd1 - 7'(history[LOCK_WINDOW-1]);
+                        history = {history[LOCK_WINDOW-2:0], 1'b1};
+                        length  = 10'd1;
+                    end else begin
+                        changes = changes - 7'(history[LOCK_WINDOW-1]);
+                        history = {history[LOCK_WINDOW-2:0], 1'b0};
+                        if (length != 10'(RUN_MAX)) length = length + 10'd1;
                     end
+                    last_decision = early_75[i];
+                    if (early_75[i]) early_taken = early_taken + 2'd1;
+                    else             late_taken  = late_taken + 2'd1;
                 end
             end
         end
 
-        ignore_next   = ignore;
-        known_next    = known;
-        polarity_next = last_polarity;
-        age_next      = age;
-        decision_next = last_decision;
-        run_next      = length;
-        history_next  = history;
-        changes_next  = changes;
-        polarity_flip = flip;
+        ignore_next    = ignore;
+        age_next       = age;
+        decision_next  = last_decision;
+        run_next       = length;
+        history_next   = history;
+        changes_next   = changes;
+        polarity_wrong = wrong;
+    end
+
+    // calibration readings
+    //
+    // A step's decisions are counted up to its number, and the step reads a hit when more
+    // than half of them are early in the timed state. Any decision of the other state is
+    // remembered for the final check.
+    logic [4:0] cal_ignore, cal_ignore_next;
+    logic [5:0] cal_taken, cal_taken_next, cal_hits, cal_hits_next, cal_needed;
+    logic       cal_other, cal_other_next, cal_tag;
+    logic [1:0] cal_step;
+
+    assign cal_needed = cal_step == STEP_BISECT ? 6'(BISECTION_DECISIONS)
+                      : cal_step == STEP_CHECK  ? 6'(CHECK_DECISIONS) : 6'(COARSE_DECISIONS);
+
+    always @* begin : readings
+        logic [4:0] ignore;
+        logic [5:0] taken, hits;
+        logic       other;
+
+        ignore = cal_ignore;
+        taken  = cal_taken;
+        hits   = cal_hits;
+        other  = cal_other;
+        for (int i = 1; i >= 0; i--) begin
+            if (injected_75[i] && tag_75[i] == cal_tag) begin
+                if (ignore != 5'd0)
+                    ignore = ignore - 5'd1;
+                else if (taken != cal_needed) begin
+                    taken = taken + 6'd1;
+                    if (polarity_75[i] != POLARITY_TIMED) other = 1'b1;
+                    else if (early_75[i])                 hits  = hits + 6'd1;
+                end
+            end
+        end
+
+        cal_ignore_next = ignore;
+        cal_taken_next  = taken;
+        cal_hits_next   = hits;
+        cal_other_next  = other;
     end
 
     // sequencer
     state_t     state;
     logic [6:0] bias_timer;
     logic [2:0] search_step;
-    logic [4:0] search_result, candidate, best_band;
+    logic [4:0] search_result, best_band, second_band;
+    logic       second_left;
     logic [9:0] best_diff;
     logic [4:0] acq_windows;
-    logic [1:0] exact_run;
+    logic       near_run, acq_hold;
+    logic [7:0] hold_left;
+    logic [6:0] cal_code, cal_low, cal_high, cal_found;
+    logic [1:0] cal_restarts;
+    logic       cal_valid;
     logic [9:0] track_cycles;
     logic [1:0] retries;
     logic       lock_flag, lol_flag, fail_flag, coarse_flag;
@@ -391,24 +445,79 @@ module drynx_ctrl (
 
     logic [9:0] count_diff;
     logic       count_near, count_high, better;
-    logic [4:0] final_band;
+    logic [4:0] final_band, first_band, trial_band;
     logic [9:0] final_diff;
+    logic       cal_done, cal_hit;
+    logic [6:0] code_next, low_next, high_next;
+    logic [1:0] step_next, cal_outcome;
     logic       lock_ready, lock_lost;
+    logic       injecting;
 
     assign count_high = last_count >= 10'(COUNT_CYCLES);
     assign count_diff = count_high ? last_count - 10'(COUNT_CYCLES) : 10'(COUNT_CYCLES) - last_count;
     assign count_near = count_diff <= 10'd1;
-    assign better     = count_diff < best_diff;
+    // of two bands that count equally far from the target, the lower code wins
+    assign better     = count_diff < best_diff || (count_diff == best_diff && band < best_band);
     assign final_band = better ? band : best_band;
     assign final_diff = better ? count_diff : best_diff;
+    assign first_band = band_override ? band_value : 5'b10000;
+    // a count at or above the target keeps the bit, since a higher band code is slower
+    assign trial_band = count_high ? band : search_result;
+
+    assign cal_done = cal_taken_next == cal_needed;
+    assign cal_hit  = cal_hits_next > (cal_needed >> 1);
 
     assign lock_ready = changes_next >= 7'(LOCK_SIGN_CHANGES) && age_next == 9'(POLARITY_STABLE)
-                        && count_near && !polarity_flip;
-    assign lock_lost  = polarity_flip || run_next > 10'(SAME_SIGN_LIMIT)
+                        && count_near && !polarity_wrong;
+    assign lock_lost  = polarity_wrong || run_next > 10'(SAME_SIGN_LIMIT)
                         || (count_done && !count_restart && !count_near);
 
-    assign running  = state == BAND || state == ACQ || state == TRACK || state == LOCK || state == LOL;
-    assign count_on = state == BAND || state == ACQ || state == TRACK || state == LOCK;
+    assign injecting = state == CAL || state == TRACK || state == LOCK;
+    assign running   = state == BAND || state == ACQ || injecting || state == LOL;
+    assign count_on  = state == BAND || state == ACQ || injecting;
+
+    // calibration's next step
+    //
+    // Coarse steps go up from code 0 to the first hit, and the bisection keeps the lowest
+    // hit above the highest code that read no hit. A hit at code 0, no hit up to DLY_TOP,
+    // or a decision of the other state at the final check is a miss, because the trim
+    // cannot bracket the timed state's turn.
+    always @* begin : next_step
+        step_next   = cal_step;
+        code_next   = cal_code;
+        low_next    = cal_low;
+        high_next   = cal_high;
+        cal_outcome = CAL_MOVE;
+        case (cal_step)
+            STEP_COARSE:
+                if (cal_hit) begin
+                    if (cal_code == 7'd0)
+                        cal_outcome = CAL_MISS;
+                    else begin
+                        high_next = cal_code;
+                        step_next = STEP_BISECT;
+                    end
+                end else if (cal_code == 7'(DLY_TOP))
+                    cal_outcome = CAL_MISS;
+                else begin
+                    low_next  = cal_code;
+                    code_next = cal_code >= 7'(DLY_TOP - CAL_COARSE_STEP) ? 7'(DLY_TOP)
+                              : cal_code + 7'(CAL_COARSE_STEP);
+                end
+            STEP_BISECT:
+                if (cal_hit) high_next = cal_code;
+                else         low_next  = cal_code;
+            default:
+                cal_outcome = cal_other_next ? CAL_MISS : CAL_FOUND;
+        endcase
+        if (step_next == STEP_BISECT) begin
+            if (high_next - low_next == 7'd1) begin
+                step_next = STEP_CHECK;
+                code_next = high_next;
+            end else
+                code_next = 7'((8'(low_next) + 8'(high_next)) >> 1);
+        end
+    end
 
     // the watchdog is armed from a flop, since armed crosses into div_clk
     always_ff @(posedge clk75 or negedge rst75_n)
@@ -421,19 +530,78 @@ module drynx_ctrl (
         end
 
     // A pair taken at a clk75 edge holds the second pulse of the cycle before last and the
-    // first pulse of the last cycle, so inj_q in those two cycles marks them.
+    // first pulse of the last cycle, so inj_q and tag_q in those two cycles mark them.
     always_ff @(posedge clk75 or negedge rst75_n)
         if (!rst75_n) begin
             early_75      <= 2'b00;
             polarity_75   <= 2'b00;
             injected_last <= 1'b0;
             injected_75   <= 2'b00;
+            tag_last      <= 1'b0;
+            tag_75        <= 2'b00;
         end else begin
             early_75      <= early_pair;
             polarity_75   <= polarity_pair;
             injected_last <= inj_q;
             injected_75   <= {injected_last, inj_q};
+            tag_last      <= tag_q;
+            tag_75        <= {tag_last, tag_q};
         end
+
+    // state entries, each written once
+    task automatic start_band_search();
+        state          <= BAND;
+        search_step    <= 3'd0;
+        search_result  <= 5'd0;
+        band           <= first_band;
+        count_restart  <= 1'b1;
+        restart_settle <= 5'(BAND_SETTLE_75);
+    endtask
+
+    // The windows restart with no settling, since the band does not change again.
+    task automatic start_acquisition(input logic [4:0] chosen);
+        state          <= ACQ;
+        band           <= chosen;
+        acq_windows    <= 5'd0;
+        near_run       <= 1'b0;
+        acq_hold       <= 1'b0;
+        count_restart  <= 1'b1;
+        restart_settle <= 5'd0;
+    endtask
+
+    // A new code, step or attempt toggles the tag, so that the decisions still on their
+    // way from the last code are not counted for this one.
+    task automatic new_reading();
+        cal_tag   <= ~cal_tag;
+        cal_taken <= 6'd0;
+        cal_hits  <= 6'd0;
+        cal_other <= 1'b0;
+    endtask
+
+    task automatic start_calibration();
+        state        <= CAL;
+        cal_code     <= 7'd0;
+        cal_step     <= STEP_COARSE;
+        cal_low      <= 7'd0;
+        cal_ignore   <= 5'(IGNORE_CYCLES);
+        cal_restarts <= state == CAL ? cal_restarts + 2'd1 : 2'd0;
+        new_reading();
+    endtask
+
+    task automatic next_reading();
+        cal_code <= code_next;
+        cal_step <= step_next;
+        cal_low  <= low_next;
+        cal_high <= high_next;
+        new_reading();
+    endtask
+
+    // The count windows run on from ACQ, so TRACK's first count is already near.
+    task automatic start_tracking();
+        state        <= TRACK;
+        rules_on     <= 1'b1;
+        track_cycles <= 10'd0;
+    endtask
 
     always_ff @(posedge clk75 or negedge rst75_n)
         if (!rst75_n) begin
@@ -442,11 +610,26 @@ module drynx_ctrl (
             band           <= 5'd0;
             search_step    <= 3'd0;
             search_result  <= 5'd0;
-            candidate      <= 5'd0;
+            second_band    <= 5'd0;
+            second_left    <= 1'b0;
             best_band      <= 5'd0;
             best_diff      <= 10'h3ff;
             acq_windows    <= 5'd0;
-            exact_run      <= 2'd0;
+            near_run       <= 1'b0;
+            acq_hold       <= 1'b0;
+            hold_left      <= 8'd0;
+            cal_step       <= STEP_COARSE;
+            cal_code       <= 7'd0;
+            cal_low        <= 7'd0;
+            cal_high       <= 7'd0;
+            cal_found      <= 7'd0;
+            cal_restarts   <= 2'd0;
+            cal_valid      <= 1'b0;
+            cal_tag        <= 1'b0;
+            cal_ignore     <= 5'd0;
+            cal_taken      <= 6'd0;
+            cal_hits       <= 6'd0;
+            cal_other      <= 1'b0;
             track_cycles   <= 10'd0;
             retries        <= 2'd0;
             lock_flag      <= 1'b0;
@@ -454,12 +637,9 @@ module drynx_ctrl (
             fail_flag      <= 1'b0;
             coarse_flag    <= 1'b0;
             rules_on       <= 1'b0;
-            speed          <= 3'd0;
             count_restart  <= 1'b0;
             restart_settle <= 5'd0;
             ignore_left    <= 5'd0;
-            polarity_known <= 1'b0;
-            polarity_last  <= 1'b0;
             polarity_age   <= 9'd0;
             decision_last  <= 1'b0;
             run            <= 10'd0;
@@ -477,8 +657,6 @@ module drynx_ctrl (
             // edge at which the hold reaches the sequencer. The rules take nothing there.
             if (rules_on && !watchdog_75) begin
                 ignore_left    <= ignore_next;
-                polarity_known <= known_next;
-                polarity_last  <= polarity_next;
                 polarity_age   <= age_next;
                 decision_last  <= decision_next;
                 run            <= run_next;
@@ -489,12 +667,19 @@ module drynx_ctrl (
                 late_total     <= late_total + 16'(late_taken);
             end else begin
                 ignore_left    <= 5'(IGNORE_CYCLES);
-                polarity_known <= 1'b0;
                 polarity_age   <= 9'd0;
                 run            <= 10'd0;
                 change_history <= '0;
                 change_count   <= 7'd0;
                 coarse_flag    <= 1'b0;
+            end
+
+            // calibration tallies
+            if (state == CAL) begin
+                cal_ignore <= cal_ignore_next;
+                cal_taken  <= cal_taken_next;
+                cal_hits   <= cal_hits_next;
+                cal_other  <= cal_other_next;
             end
 
             if (lol_clear) lol_flag <= 1'b0;
@@ -507,121 +692,108 @@ module drynx_ctrl (
                 rules_on  <= 1'b0;
                 retries   <= 2'd0;
             end else if (watchdog_75 && running) begin
-                state         <= BAND;
-                lock_flag     <= 1'b0;
-                lol_flag      <= 1'b1;
-                rules_on      <= 1'b0;
-                search_step   <= 3'd0;
-                search_result <= 5'd0;
-                band          <= band_override ? band_value : 5'b10000;
-                count_restart  <= 1'b1;
-                restart_settle <= 5'(BAND_SETTLE_75);
+                lock_flag <= 1'b0;
+                lol_flag  <= 1'b1;
+                rules_on  <= 1'b0;
+                start_band_search();
             end else begin
                 case (state)
                     OFF: begin
                         bias_timer <= 7'd0;
-                        band       <= band_override ? band_value : 5'b10000;
+                        band       <= first_band;
+                        cal_valid  <= 1'b0;
                         state      <= BIAS;
                     end
 
                     BIAS: begin
                         bias_timer <= bias_timer + 7'd1;
-                        if (bias_timer == 7'(BIAS_CYCLES_75 - 1)) begin
-                            speed         <= probe_held;
-                            state         <= BAND;
-                            search_step   <= 3'd0;
-                            search_result <= 5'd0;
-                            band          <= band_override ? band_value : 5'b10000;
-                            count_restart  <= 1'b1;
-                            restart_settle <= 5'(BAND_SETTLE_75);
-                        end
+                        if (bias_timer == 7'(BIAS_CYCLES_75 - 1)) start_band_search();
                     end
 
+                    // Five counts find the band MSB first. The fifth serves for the band it
+                    // was made at, so two more count the candidate's neighbours, or the band
+                    // below it and the candidate itself.
                     BAND: begin
-                        if (band_override) begin
-                            state          <= ACQ;
-                            band           <= band_value;
-                            acq_windows    <= 5'd0;
-                            exact_run      <= 2'd0;
-                            count_restart  <= 1'b1;
-                            restart_settle <= 5'(BAND_SETTLE_75);
-                        end else if (count_done && !count_restart) begin
+                        if (band_override)
+                            start_acquisition(band_value);
+                        else if (count_done && !count_restart) begin
                             count_restart  <= 1'b1;
                             restart_settle <= 5'(BAND_SETTLE_75);
                             case (search_step)
                                 3'd0, 3'd1, 3'd2, 3'd3: begin
-                                    // A count at or above the target keeps the bit,
-                                    // since a higher band code is slower.
-                                    search_result <= count_high ? band : search_result;
-                                    band          <= (count_high ? band : search_result)
-                                                     | (5'b01000 >> search_step);
+                                    search_result <= trial_band;
+                                    band          <= trial_band | (5'b01000 >> search_step);
                                     search_step   <= search_step + 3'd1;
                                 end
                                 3'd4: begin
-                                    candidate <= count_high ? band : search_result;
-                                    best_diff <= 10'h3ff;
-                                    if ((count_high ? band : search_result) != 5'd0) begin
-                                        band        <= (count_high ? band : search_result) - 5'd1;
+                                    best_band   <= band;
+                                    best_diff   <= count_diff;
+                                    second_band <= count_high ? trial_band + 5'd1 : trial_band;
+                                    second_left <= !(count_high && trial_band == 5'd31);
+                                    if (trial_band != 5'd0) begin
+                                        band        <= trial_band - 5'd1;
                                         search_step <= 3'd5;
                                     end else begin
-                                        band        <= 5'd0;
+                                        band        <= trial_band;
                                         search_step <= 3'd6;
                                     end
-                                end
-                                3'd5: begin
-                                    best_band   <= final_band;
-                                    best_diff   <= final_diff;
-                                    band        <= candidate;
-                                    search_step <= 3'd6;
-                                end
-                                3'd6: begin
-                                    best_band <= final_band;
-                                    best_diff <= final_diff;
-                                    if (candidate != 5'd31) begin
-                                        band        <= candidate + 5'd1;
-                                        search_step <= 3'd7;
-                                    end else if (final_diff <= 10'(BAND_TOLERANCE)) begin
-                                        band           <= final_band;
-                                        state          <= ACQ;
-                                        acq_windows    <= 5'd0;
-                                        exact_run      <= 2'd0;
-                                        restart_settle <= 5'd0;
-                                    end else
-                                        state <= FAIL;
                                 end
                                 default: begin
                                     best_band <= final_band;
                                     best_diff <= final_diff;
-                                    if (final_diff <= 10'(BAND_TOLERANCE)) begin
-                                        band           <= final_band;
-                                        state          <= ACQ;
-                                        acq_windows    <= 5'd0;
-                                        exact_run      <= 2'd0;
-                                        restart_settle <= 5'd0;
-                                    end else
+                                    if (search_step == 3'd5 && second_left) begin
+                                        band        <= second_band;
+                                        search_step <= 3'd6;
+                                    end else if (final_diff <= 10'(BAND_TOLERANCE))
+                                        start_acquisition(final_band);
+                                    else
                                         state <= FAIL;
                                 end
                             endcase
                         end
                     end
 
+                    // two counts of 128 +- 1 in a row, then ACQ_HOLD_75 cycles more with
+                    // the PFD on
                     ACQ: begin
-                        if (count_done && !count_restart) begin
-                            acq_windows <= acq_windows + 5'd1;
-                            if (last_count == 10'(COUNT_CYCLES) && exact_run == 2'd1) begin
-                                state        <= TRACK;
-                                rules_on     <= 1'b1;
-                                track_cycles <= 10'd0;
-                            end else begin
-                                exact_run <= last_count == 10'(COUNT_CYCLES) ? 2'd1 : 2'd0;
-                                if (acq_windows >= 5'(ACQ_WINDOWS - 1)) state <= FAIL;
+                        if (acq_hold) begin
+                            hold_left <= hold_left - 8'd1;
+                            if (hold_left == 8'd0) begin
+                                if (dly_override) start_tracking();
+                                else              start_calibration();
                             end
+                        end else if (count_done && !count_restart) begin
+                            acq_windows <= acq_windows + 5'd1;
+                            near_run    <= count_near;
+                            if (count_near && near_run) begin
+                                acq_hold  <= 1'b1;
+                                hold_left <= 8'(ACQ_HOLD_75 - 1);
+                            end else if (acq_windows >= 5'(ACQ_WINDOWS - 1))
+                                state <= FAIL;
                         end
+                    end
+
+                    CAL: begin
+                        if (cal_done)
+                            case (cal_outcome)
+                                CAL_FOUND: begin
+                                    cal_found <= cal_code;
+                                    cal_valid <= 1'b1;
+                                    start_tracking();
+                                end
+                                CAL_MISS:
+                                    if (cal_restarts == 2'(CAL_RESTARTS)) state <= FAIL;
+                                    else                                  start_calibration();
+                                default:
+                                    next_reading();
+                            endcase
                     end
 
                     TRACK: begin
                         track_cycles <= track_cycles + 10'd2;
-                        if (lock_ready) begin
+                        if (polarity_wrong)
+                            state <= LOL;
+                        else if (lock_ready) begin
                             state     <= LOCK;
                             lock_flag <= 1'b1;
                             retries   <= 2'd0;
@@ -630,7 +802,6 @@ module drynx_ctrl (
                     end
 
                     LOCK: begin
-                        if (count_done) speed <= probe_held;
                         if (lock_lost) begin
                             state     <= LOL;
                             lock_flag <= 1'b0;
@@ -643,13 +814,8 @@ module drynx_ctrl (
                         if (retries == 2'(LOL_RETRIES))
                             state <= FAIL;
                         else begin
-                            retries       <= retries + 2'd1;
-                            state         <= BAND;
-                            search_step   <= 3'd0;
-                            search_result <= 5'd0;
-                            band          <= band_override ? band_value : 5'b10000;
-                            count_restart  <= 1'b1;
-                            restart_settle <= 5'(BAND_SETTLE_75);
+                            retries <= retries + 2'd1;
+                            start_band_search();
                         end
                     end
 
@@ -664,8 +830,9 @@ module drynx_ctrl (
     // outputs
     //
     // Every control is a decoded flop. The watchdog hold then forces the BAND values
-    // through one gate each, since clk75 is not running when it acts.
-    logic [2:0] state_shown;
+    // through one gate each, since clk75 is not running when it acts. pw and dly change
+    // only while injection is off, except for CAL's own codes, so LOCK holds both.
+    logic [3:0] state_shown;
     logic       bias_q, preset_q, pfd_q, trk_q, buf_q, sel34_q;
     logic [1:0] pw_q;
     logic [6:0] dly_q;
@@ -682,30 +849,36 @@ module drynx_ctrl (
             sel34_q        <= 1'b0;
             pw_q           <= 2'd0;
             dly_q          <= 7'd0;
+            tag_q          <= 1'b0;
             coarse_steps_q <= 4'd0;
             rdata          <= 16'd0;
         end else begin
             bias_q         <= state != OFF;
             preset_q       <= state == BIAS || state == BAND || state == LOL || state == FAIL;
             pfd_q          <= state == ACQ;
-            inj_q          <= state == TRACK || state == LOCK;
+            inj_q          <= injecting;
             trk_q          <= state == TRACK || state == LOCK;
             buf_q          <= buf_enable && (state == TRACK || state == LOCK);
             sel34_q        <= mode_2g4;
-            {pw_q, dly_q}  <= table_entry[{mode_2g4, speed}];
+            tag_q          <= cal_tag;
             coarse_steps_q <= coarse_setting;
+            if (state == CAL)
+                dly_q <= cal_code;
+            else if (!injecting)
+                dly_q <= dly_override ? dly_value : cal_found;
+            if (!injecting)
+                pw_q <= mode_2g4 ? pw_2g4 : pw_1g8;
             case (addr)
-                ADDR_CONTROL: rdata <= {7'd0, band_value, band_override, buf_enable, mode_2g4, enable};
-                ADDR_PUMP:    rdata <= {12'd0, coarse_setting};
-                ADDR_STATUS:  rdata <= {speed, retries, cal_fail, lol, lock, band, state_shown};
-                ADDR_COUNT:   rdata <= {6'd0, last_count};
-                ADDR_EARLY:   rdata <= early_total;
-                ADDR_LATE:    rdata <= late_total;
-                default:
-                    if (addr[5:4] == ADDR_TABLE[5:4])
-                        rdata <= {6'd0, table_entry[addr[3:0]][8:7], 1'b0, table_entry[addr[3:0]][6:0]};
-                    else
-                        rdata <= 16'd0;
+                ADDR_CONTROL:     rdata <= {7'd0, band_value, band_override, buf_enable, mode_2g4, enable};
+                ADDR_PUMP:        rdata <= {12'd0, coarse_setting};
+                ADDR_STATUS:      rdata <= {2'd0, retries, cal_fail, lol, lock, band, state_shown};
+                ADDR_COUNT:       rdata <= {6'd0, last_count};
+                ADDR_EARLY:       rdata <= early_total;
+                ADDR_LATE:        rdata <= late_total;
+                ADDR_PW:          rdata <= {10'd0, pw_1g8, 2'd0, pw_2g4};
+                ADDR_DLY:         rdata <= {8'd0, dly_override, dly_value};
+                ADDR_CALIBRATION: rdata <= {6'd0, cal_restarts, cal_valid, cal_found};
+                default:          rdata <= 16'd0;
             endcase
         end
 

@@ -5,19 +5,28 @@ import os
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import Timer
 
-from rtl.tb.plant import T_REF_PS, Controls, Plant
+from rtl.tb.plant import F_REF, POLARITY_TIMED, T_REF_PS, Controls, Plant
 
 PULSE_DELAY_PS = 300
 LOCK_GRACE = 32
 DECISION_LATENCY = 6
 TOTALS_LATENCY = 4
+# the rules take their first pair, pulses three and two before TRACK's first, one clk75
+# cycle after TRACK begins
+RULES_LEAD = 3
 IGNORED = 16
 POLARITY_STABLE = 256
-CONTROLS = ("bias_en", "band", "sel34", "preset", "pfd_en", "inj_en", "trk_en", "trk_coarse", "coarse_steps")
-STATUS = ("lock", "lol", "cal_fail", "buf_en", "pw", "dly")
+# an aligned div_clk edge lands this far to either side of the clk75 edge
+ALIGN_PS = 5
+# and the PFD moves it by at most this share of a reference cycle a cycle
+ALIGN_PULL = 0.03
+CONTROLS = ("bias_en", "band", "sel34", "preset", "pfd_en", "inj_en", "trk_en", "trk_coarse", "coarse_steps",
+            "dly")
+STATUS = ("lock", "lol", "cal_fail", "buf_en", "pw")
 OUTPUTS = CONTROLS + STATUS + ("rdata",)
 
 ADDR_CONTROL = 0x00
@@ -26,9 +35,12 @@ ADDR_STATUS = 0x02
 ADDR_COUNT = 0x03
 ADDR_EARLY = 0x04
 ADDR_LATE = 0x05
-ADDR_TABLE = 0x10
+ADDR_PW = 0x06
+ADDR_DLY = 0x07
+ADDR_CALIBRATION = 0x08
 
-STATES = ("OFF", "BIAS", "BAND", "ACQ", "TRACK", "LOCK", "LOL", "FAIL")
+STATES = ("OFF", "BIAS", "BAND", "ACQ", "CAL", "TRACK", "LOCK", "LOL", "FAIL")
+TRACKING = ("TRACK", "LOCK")
 
 
 def unknown_bits(value):
@@ -40,43 +52,66 @@ def control_word(enable=1, mode_2g4=1, buf_enable=1, band_override=0, band_value
     return (enable & 1) | (mode_2g4 & 1) << 1 | (buf_enable & 1) << 2 | (band_override & 1) << 3 | (band_value & 31) << 4
 
 
-def table_word(pw, dly):
-    return (pw & 3) << 8 | (dly & 127)
+def pw_word(pw_2g4, pw_1g8):
+    return (pw_2g4 & 3) | (pw_1g8 & 3) << 4
+
+
+def dly_word(code, override=1):
+    return (code & 127) | (override & 1) << 7
 
 
 def status_fields(word):
+    state = word & 15
     return {
-        "state": STATES[word & 7],
-        "band": word >> 3 & 31,
-        "lock": word >> 8 & 1,
-        "lol": word >> 9 & 1,
-        "cal_fail": word >> 10 & 1,
-        "retries": word >> 11 & 3,
-        "speed": word >> 13 & 7,
+        "state": STATES[state] if state < len(STATES) else f"code {state}",
+        "band": word >> 4 & 31,
+        "lock": word >> 9 & 1,
+        "lol": word >> 10 & 1,
+        "cal_fail": word >> 11 & 1,
+        "retries": word >> 12 & 3,
     }
+
+
+def calibration_fields(word):
+    return {"found": word & 127, "valid": word >> 7 & 1, "restarts": word >> 8 & 3}
 
 
 def injected(sample):
     return sample.reference and sample.outputs["inj_en"] == 1
 
 
+def tracking_runs(pulses):
+    """(first, last) indices of each run of TRACK and LOCK samples."""
+    runs, first = [], None
+    for index, sample in enumerate(pulses):
+        if sample.state in TRACKING:
+            if first is None:
+                first = index
+        elif first is not None:
+            runs.append((first, index - 1))
+            first = None
+    if first is not None:
+        runs.append((first, len(pulses) - 1))
+    return runs
+
+
 def countable(pulses):
     """Per reference pulse, the decision that the lock rules must count, or None.
 
-    The first IGNORED pulses after inj_en rises are ignored, and so are a pulse whose
-    polarity differs from the one before and the IGNORED after it."""
-    taken, until, last = [], 0, None
-    for index, sample in enumerate(pulses):
-        if not injected(sample):
-            taken.append(None)
-            last = None
-            continue
-        if last is None:
-            until = index + IGNORED
-        elif sample.polarity != last:
-            until = index + IGNORED + 1
-        last = sample.polarity
-        taken.append(sample.early if index >= until else None)
+    The rules start with the pulse RULES_LEAD before TRACK's first. They ignore the first
+    IGNORED injected pulses from there and count the rest of the run's pulses that were
+    injected and read the timed state's polarity."""
+    taken = [None] * len(pulses)
+    for first, last in tracking_runs(pulses):
+        ignored = 0
+        for index in range(max(0, first - RULES_LEAD), min(len(pulses), last + TOTALS_LATENCY + 2)):
+            sample = pulses[index]
+            if not injected(sample):
+                continue
+            if ignored < IGNORED:
+                ignored += 1
+            elif sample.polarity == POLARITY_TIMED:
+                taken[index] = sample.early
     return taken
 
 
@@ -85,22 +120,20 @@ def lock_rises(samples):
 
 
 def quiet_since(samples, rise):
-    """Cycle of the last inj_en rise or polarity change before a lock rise, or None."""
-    start, last = None, None
+    """Cycle at which the TRACK run that holds a lock rise began, or None."""
+    start = None
     for sample in samples:
         if sample.cycle > rise.cycle:
             break
-        if not injected(sample):
-            start, last = None, None
-        elif last is None or sample.polarity != last:
+        if sample.state not in TRACKING:
+            start = None
+        elif start is None:
             start = sample.cycle
-        if injected(sample):
-            last = sample.polarity
     return start
 
 
 def early_locks(samples):
-    """Lock rises that came sooner than POLARITY_STABLE cycles after inj_en or a polarity change."""
+    """Lock rises that came sooner than POLARITY_STABLE cycles after TRACK began."""
     early = []
     for rise in lock_rises(samples):
         start = quiet_since(samples, rise)
@@ -129,7 +162,7 @@ def totals_misses(pulses):
         pair = [taken[index - TOTALS_LATENCY - 1], taken[index - TOTALS_LATENCY]]
         expected = (sum(1 for d in pair if d == 1), sum(1 for d in pair if d == 0))
         # Leaving TRACK or LOCK, the rules drop the decisions still on their way.
-        allowed = {expected} if sample.state in ("TRACK", "LOCK") else {expected, (0, 0)}
+        allowed = {expected} if sample.state in TRACKING else {expected, (0, 0)}
         if step not in allowed:
             wrong.append(f"cycle {sample.cycle} {sample.state}: {step} for {expected}")
     return unknown, broken, wrong
@@ -149,13 +182,16 @@ class Sample:
     early: int
     harmonic: int
     totals: tuple
+    count: int = None
+    held: float = 0.0
 
 
 class Bench:
-    def __init__(self, dut, plant=None, probe=4):
+    def __init__(self, dut, plant=None, aligned=False, seed=11):
         self.dut = dut
         self.plant = plant or Plant()
-        self.probe = probe
+        self.aligned = aligned
+        self.align_rng = np.random.default_rng(seed)
         self.reference = True
         self.cycle = 0
         self.now = 0
@@ -201,8 +237,8 @@ class Bench:
 
     def polarity_rule_checks(self):
         early = early_locks(self.samples)
-        self.check(f"lock rises {POLARITY_STABLE} reference cycles or more after inj_en and the last polarity change",
-                   not early, ", ".join(early))
+        self.check(f"lock rises {POLARITY_STABLE} reference cycles or more after TRACK began", not early,
+                   ", ".join(early))
 
     def totals_checks(self):
         unknown, broken, wrong = totals_misses([s for s in self.samples if s.reference])
@@ -222,7 +258,6 @@ class Bench:
         dut.wdata.value = 0
         dut.early_level.value = 0
         dut.polarity.value = 0
-        dut.cmos_probe.value = self.probe
         dut.div_clk.value = 0
         dut.ref_clk.value = 0
         dut.clk75.value = 0
@@ -313,14 +348,17 @@ class Bench:
         if self.reference:
             dut.early_level.value = self.plant.early
             dut.polarity.value = self.plant.polarity
-            dut.cmos_probe.value = self.probe
         state = self.dut.state.value
         state = STATES[int(state)] if unknown_bits(state) == 0 else "X"
         totals = (self.dut.early_total.value, self.dut.late_total.value)
         totals = None if any(unknown_bits(total) for total in totals) else tuple(int(total) for total in totals)
+        count = None
+        if self.cycle % 2 == 0 and str(self.dut.count_done.value) == "1":
+            count = int(self.dut.last_count.value)
         self.samples.append(Sample(self.cycle, pulse_at, outputs, self.plant.locked(), self.plant.delta,
                                    self.plant.state(), self.plant.polarity, self.reference, state,
-                                   self.plant.early, self.plant.harmonic, totals))
+                                   self.plant.early, self.plant.harmonic, totals, count,
+                                   self.plant.free_running_error(controls.band)))
 
         next_rise = self.start_ps + round((self.cycle + 1) * T_REF_PS)
         events = []
@@ -330,6 +368,8 @@ class Bench:
         half = self.plant.n / 2
         if self.div_level <= after - half:
             self.div_level = float(int(after / half) * half + half)
+        if self.aligned and outputs["pfd_en"] == 1 and self.reference and frequency > 0:
+            frequency = self._align(after, frequency, pulse_at, next_rise)
         if frequency > 0:
             end = next_rise + PULSE_DELAY_PS
             while True:
@@ -350,6 +390,24 @@ class Bench:
             else:
                 self.cycle += 1
                 self._edge()
+
+    def _align(self, after, frequency, pulse_at, next_rise):
+        """The ring frequency until the next pulse that moves div_clk's next rising edge
+        towards the next reference edge, a random ALIGN_PS to either side of it.
+
+        The move is at most ALIGN_PULL of a reference cycle and 3% of the frequency, as a
+        PFD pulls, so a count window holds 128 +- 1 edges while the edge settles."""
+        half = self.plant.n / 2
+        rising = self.div_level if self.div_value == 0 else self.div_level + half
+        natural = pulse_at + (rising - after) / frequency * 1e12
+        target = next_rise + self.align_rng.choice((-ALIGN_PS, ALIGN_PS))
+        error = (natural - target) / T_REF_PS
+        error -= round(error)
+        wanted = natural - min(max(error, -ALIGN_PULL), ALIGN_PULL) * T_REF_PS
+        moved = (rising - after) / ((wanted - pulse_at) * 1e-12) if wanted > pulse_at else frequency * 1.03
+        moved = min(max(moved, frequency * 0.97), frequency * 1.03)
+        self.plant.theta = after + moved / F_REF
+        return moved
 
     async def _wait(self, at):
         if at > self.now:

@@ -3,47 +3,103 @@
 import cocotb
 from cocotb.triggers import Timer
 
-from rtl.tb.bench import (ADDR_COUNT, ADDR_EARLY, ADDR_LATE, ADDR_STATUS, ADDR_TABLE, DECISION_LATENCY, OUTPUTS,
-                          Bench, control_word, status_fields, table_word, unknown_bits)
-from model import startup
-from rtl.tb.plant import T_REF_PS, BandTable, Plant, ratio
+from model import calibration, startup
+from rtl.tb.bench import (ADDR_CALIBRATION, ADDR_COUNT, ADDR_DLY, ADDR_EARLY, ADDR_LATE, ADDR_PW, ADDR_STATUS,
+                          DECISION_LATENCY, OUTPUTS, Bench, calibration_fields, control_word, dly_word, pw_word,
+                          status_fields, unknown_bits)
+from rtl.tb.plant import CORNERS, POLARITY_TIMED, T_REF_PS, BandTable, Corner, Plant, ratio, two_state_curve
 
 US = 1e6 / T_REF_PS
 LOCK_BUDGET = round(20 * US)
 HOLD = 1500
 RESET_CYCLES = 48
 RESET_RELEASE = 12
+# both clocks held low with rst_n asserted before their first edge
+RESET_QUIET_PS = 5000
 COUNT_WINDOW = 128
 HARMONIC = 17 / 16
 CENTRED = 1e-3
+# the free-running error that ACQ may leave at CAL's entry
+HELD_ERROR = 100e-6
+# a polarity reading of the other state reaches the sequencer within this many pulses
+POLARITY_LATENCY = 8
 TIMEOUT = {"timeout_time": 2, "timeout_unit": "ms"}
+BELOW_TRIM = Corner("below the trim", 2.15, 1.05, {16: (-3.5, 43.5)})
+PW_DEFAULT = {1: startup.PW_DEFAULT_2G4, 0: startup.PW_DEFAULT_1G8}
 
 
-def table_default(mode_2g4, reading):
-    if mode_2g4:
-        code = 2 if reading <= 2 else 1 if reading <= 5 else 0
-    else:
-        code = 3 if reading <= 2 else 2 if reading <= 5 else 1
-    return code, startup.DLY_DEFAULT
+def corner_map(corner, n, shift=0.0):
+    """The plant's noiseless readings against the code, (early, timed), with the ring at its
+    timed zero moved by shift cycles."""
+    def reading(code):
+        early, polarity = corner.reading(0.2 + shift, 0.2, code, n)
+        return early, int(polarity == POLARITY_TIMED)
+    return reading
 
 
-async def lock_from_cold(bench, mode_2g4=1, band=None, band_override=None):
+def state_runs(bench, name):
+    """(first cycle, length) of each run of samples in the named state."""
+    runs, first, last = [], None, None
+    for sample in bench.samples:
+        if sample.state == name:
+            if first is None:
+                first = sample.cycle
+            last = sample.cycle
+        elif first is not None:
+            runs.append((first, last - first + 1))
+            first = None
+    if first is not None:
+        runs.append((first, last - first + 1))
+    return runs
+
+
+def sequence_checks(bench, search, band_counts=startup.BAND_COUNTS, override=False):
+    """The first attempt's state lengths against the model's counts of the logic."""
+    bias = state_runs(bench, "BIAS")
+    bench.check("BIAS lasts 1 us counted", bias and bias[0][1] == startup.BIAS_CYCLES,
+                f"{bias[0][1] if bias else None} reference cycles, {startup.BIAS_CYCLES} wanted")
+    counts = [s.count for s in bench.samples if s.state == "BAND" and s.count is not None]
+    band = state_runs(bench, "BAND")
+    if not override:
+        bench.check(f"band search takes {band_counts} counts of {startup.BAND_COUNT_CYCLES} reference cycles",
+                    len(counts) >= band_counts and band and band[0][1] == band_counts * startup.BAND_COUNT_CYCLES,
+                    f"{band[0][1] if band else None} reference cycles, counts {counts[:band_counts]}")
+    acq = state_runs(bench, "ACQ")
+    acq_counts = [s.count for s in bench.samples if s.state == "ACQ" and s.count is not None]
+    bench.check("ACQ leaves 2 us after its first two counts of 128 +- 1",
+                acq and acq[0][1] == startup.ACQ_CYCLES and all(abs(c - 128) <= 1 for c in acq_counts[:2]),
+                f"{acq[0][1] if acq else None} reference cycles, {startup.ACQ_CYCLES} wanted, counts {acq_counts[:3]}")
+    if search is not None:
+        cal = state_runs(bench, "CAL")
+        bench.check("CAL takes the cycles of the model's search", cal and cal[0][1] == search.cycles,
+                    f"{cal[0][1] if cal else None} reference cycles, model {search.cycles}")
+
+
+async def lock_from_cold(bench, mode_2g4=1, band=None, band_override=None, band_counts=startup.BAND_COUNTS):
     """Enable, wait for lock and check what the logic chose on the way."""
     await bench.start(mode_2g4, band_override=band_override)
     taken = await bench.run_until(lambda: bench.samples[-1].outputs["lock"] == 1, LOCK_BUDGET)
     bench.check("locks within 20 us of enable", taken is not None,
                 "never" if taken is None else f"{taken / US:.2f} us")
+    n = ratio(mode_2g4)
+    search = calibration.run(corner_map(bench.plant.corner, n))
+    sequence_checks(bench, search, band_counts, override=band_override is not None)
     if taken is None:
         return None
     sample = bench.samples[-1]
-    n = ratio(mode_2g4)
     expected = bench.plant.table.closest(n, bench.plant.scale) if band is None else band
     bench.check("band search finds the closest band", sample.outputs["band"] == expected,
                 f"band {sample.outputs['band']}, closest {expected}")
     bench.check("sel34 follows the mode", sample.outputs["sel34"] == mode_2g4, f"sel34 {sample.outputs['sel34']}")
-    pw, dly = table_default(mode_2g4, bench.probe)
-    bench.check("pw and dly from the table", (sample.outputs["pw"], sample.outputs["dly"]) == (pw, dly),
-                f"pw {sample.outputs['pw']} dly {sample.outputs['dly']}, table {pw} {dly}")
+    bench.check("pw at the mode's default", sample.outputs["pw"] == PW_DEFAULT[mode_2g4],
+                f"pw {sample.outputs['pw']}, default {PW_DEFAULT[mode_2g4]}")
+    first_early = bench.plant.corner.first_early(n)
+    bench.check("CAL lands on the turn, as the model's search does",
+                sample.outputs["dly"] == first_early == search.final,
+                f"dly {sample.outputs['dly']}, first early code {first_early}, model {search.final}")
+    entry = bench.first(lambda s: s.state == "CAL")
+    bench.check("free-running error at CAL's entry within 100 ppm", entry is not None and abs(entry.held) < HELD_ERROR,
+                "no CAL" if entry is None else f"{entry.held * 1e6:.0f} ppm")
     bench.check("free-running error at lock within 0.1%", abs(sample.delta) < CENTRED,
                 f"{sample.delta * 1e6:.0f} ppm")
     return sample.cycle
@@ -61,6 +117,11 @@ async def hold_lock(bench, cycles, name=""):
 async def status(bench):
     word = await bench.read_now(ADDR_STATUS)
     return status_fields(word)
+
+
+async def calibration_status(bench):
+    word = await bench.read_now(ADDR_CALIBRATION)
+    return calibration_fields(word)
 
 
 async def every_decision_counted(bench, cycles=400):
@@ -82,15 +143,46 @@ async def every_decision_counted(bench, cycles=400):
                     f"{counted} counted, {expected} made over {until - since} reference cycles")
 
 
+async def locked_case(dut, name, plant=None, mode_2g4=1, hold=HOLD):
+    bench = Bench(dut, plant)
+    if await lock_from_cold(bench, mode_2g4) is not None:
+        await hold_lock(bench, hold)
+        fields = await calibration_status(bench)
+        code = bench.samples[-1].outputs["dly"]
+        bench.check("calibration register gives the code CAL found", fields == {"found": code, "valid": 1,
+                                                                                  "restarts": 0}, fields)
+        await every_decision_counted(bench)
+        bench.check("no loss of lock flagged", not bench.ever("lol"), "")
+    bench.common_checks()
+    bench.report(name)
+    return bench
+
+
 @cocotb.test(**TIMEOUT)
 async def reset_unknowns(dut):
-    """Reset held and released with addr and we at 0, the data inputs floating and no enable written."""
+    """Both clocks low and rst_n asserted before their first edge, then reset held and released
+    with addr and we at 0, the data inputs floating and no enable written."""
     period = round(T_REF_PS)
     dut.rst_n.value = 0
     dut.addr.value = 0
     dut.we.value = 0
     dut.div_clk.value = 0
+    dut.ref_clk.value = 0
+    dut.clk75.value = 0
     unknowns, unknown_at, awake = 0, [], []
+
+    def look(cycle):
+        nonlocal unknowns
+        values = [getattr(dut, name).value for name in OUTPUTS + ("state", "enable")]
+        bad = sum(unknown_bits(value) for value in values)
+        if bad:
+            unknowns += bad
+            unknown_at.append(cycle)
+        elif int(dut.state.value) != 0 or int(dut.enable.value) != 0:
+            awake.append(cycle)
+
+    await Timer(RESET_QUIET_PS, unit="ps")
+    look(-1)
     for cycle in range(RESET_CYCLES):
         if cycle == RESET_RELEASE:
             dut.rst_n.value = 1
@@ -101,13 +193,7 @@ async def reset_unknowns(dut):
             await Timer(period // 2, unit="ps")
             if half == 0:
                 dut.ref_clk.value = 0
-            values = [getattr(dut, name).value for name in OUTPUTS + ("state", "enable")]
-            bad = sum(unknown_bits(value) for value in values)
-            if bad:
-                unknowns += bad
-                unknown_at.append(cycle)
-            elif int(dut.state.value) != 0 or int(dut.enable.value) != 0:
-                awake.append(cycle)
+            look(cycle)
     bench = Bench(dut)
     bench.check("no output, state or enable bit unknown on any cycle during or after reset", unknowns == 0,
                 f"{unknowns} bits" + (f", first at cycle {unknown_at[0]}" if unknown_at else ""))
@@ -118,32 +204,32 @@ async def reset_unknowns(dut):
 
 @cocotb.test(**TIMEOUT)
 async def lock_2g4(dut):
-    bench = Bench(dut)
-    locked = await lock_from_cold(bench, 1)
-    if locked is not None:
-        await hold_lock(bench, HOLD)
+    bench = await locked_case(dut, "lock_2g4")
+    if bench.ever("lock"):
         fields = await status(bench)
         bench.check("status reads LOCK and the band", fields["state"] == "LOCK" and fields["band"] ==
                     bench.samples[-1].outputs["band"] and fields["lock"] == 1, fields)
         count = await bench.read_now(ADDR_COUNT)
         bench.check("last count within 128 +- 1", abs(count - 128) <= 1, count)
-        await every_decision_counted(bench)
         bench.check("phase buffers on in lock", bench.samples[-1].outputs["buf_en"] == 1, "")
-        bench.check("no loss of lock flagged", not bench.ever("lol"), "")
-    bench.common_checks()
-    bench.report("lock_2g4")
+        bench.report("lock_2g4")
 
 
 @cocotb.test(**TIMEOUT)
 async def lock_1g8(dut):
-    bench = Bench(dut)
-    locked = await lock_from_cold(bench, 0)
-    if locked is not None:
-        await hold_lock(bench, HOLD)
-        await every_decision_counted(bench)
-        bench.check("no loss of lock flagged", not bench.ever("lol"), "")
-    bench.common_checks()
-    bench.report("lock_1g8")
+    await locked_case(dut, "lock_1g8", mode_2g4=0)
+
+
+@cocotb.test(**TIMEOUT)
+async def lock_slow(dut):
+    """The slow corner's trim: the timed window is codes 0 to 52, the turn between 25 and 26."""
+    await locked_case(dut, "lock_slow", Plant(corner=CORNERS["slow"]), hold=500)
+
+
+@cocotb.test(**TIMEOUT)
+async def lock_fast(dut):
+    """The fast corner's trim: the turn between 31 and 32, the timed window up to 112."""
+    await locked_case(dut, "lock_fast", Plant(corner=CORNERS["fast"]), hold=500)
 
 
 @cocotb.test(**TIMEOUT)
@@ -167,49 +253,97 @@ async def impossible_calibration(dut):
     bench.report("impossible_calibration", flagged=int(flagged))
 
 
-async def never_locks(bench, name):
+async def never_locks(bench, name, attempts=None):
     await bench.start(1)
     taken = await bench.run_until(lambda: bench.samples[-1].outputs["cal_fail"] == 1, round(80 * US))
     bench.check("ends in FAIL", taken is not None, "never" if taken is None else f"{taken / US:.2f} us")
     bench.check("never locked", not bench.ever("lock"), "")
-    bench.check("reached TRACK with injection on", bench.ever("inj_en"), "")
-    bench.check("loss of lock flagged on the way", bench.ever("lol"), "")
-    attempts = sum(1 for a, b in zip(bench.samples, bench.samples[1:])
-                   if a.outputs["inj_en"] == 0 and b.outputs["inj_en"] == 1)
-    bench.check("three tracking attempts", attempts == 3, f"{attempts}")
+    bench.check("reached CAL with injection on", bench.ever("inj_en"), "")
+    if attempts is not None:
+        bench.check("loss of lock flagged on the way", bench.ever("lol"), "")
+        made = len(state_runs(bench, "TRACK"))
+        bench.check(f"{attempts} tracking attempts", made == attempts, f"{made}")
     bench.common_checks()
     bench.report(name)
 
 
 @cocotb.test(**TIMEOUT)
 async def dead_injection(dut):
-    """No injection after an ACQ that left the ring 0.3% fast: the decisions come in short runs."""
+    """No injection after an ACQ that left the ring 0.3% fast: CAL's readings and the
+    decisions come from a ring that slips."""
     await never_locks(Bench(dut, Plant(injection_alive=False, acq_residual=3e-3)), "dead_injection")
 
 
 @cocotb.test(**TIMEOUT)
 async def dead_pump(dut):
-    await never_locks(Bench(dut, Plant(pump_alive=False)), "dead_pump")
+    """The tracking pump has no effect, and the ring runs 0.1% off once tracking starts."""
+    await never_locks(Bench(dut, Plant(pump_alive=False, handover_error=1e-3)), "dead_pump", attempts=3)
+
+
+async def calibration_fails(bench, name, search, mode_2g4=1, hop=None):
+    """CAL misses, restarts once and ends in FAIL without tracking."""
+    await bench.start(mode_2g4)
+    hopped = None
+
+    def failed():
+        nonlocal hopped
+        sample = bench.samples[-1]
+        if hop is not None and hopped is None and hop(sample):
+            bench.plant.theta += 0.5
+            hopped = sample.cycle
+        return sample.outputs["cal_fail"] == 1
+
+    taken = await bench.run_until(failed, LOCK_BUDGET)
+    bench.check("ends in FAIL", taken is not None, "never" if taken is None else f"{taken / US:.2f} us")
+    if hop is not None:
+        bench.check("the ring hopped into the second state during CAL", hopped is not None, f"cycle {hopped}")
+    bench.check("never tracked", not bench.ever("trk_en"), "")
+    bench.check("never locked", not bench.ever("lock"), "")
+    fields = await calibration_status(bench)
+    bench.check("CAL restarted once", fields["restarts"] == 1 and fields["valid"] == 0, fields)
+    cal = state_runs(bench, "CAL")
+    bench.check("CAL takes the cycles of the model's search, restart included",
+                cal and cal[0][1] == search.cycles and search.end == calibration.FAIL and search.restarts == 1,
+                f"{cal[0][1] if cal else None} reference cycles, model {search.cycles} ({'; '.join(search.misses)})")
+    bench.common_checks()
+    bench.report(name)
 
 
 @cocotb.test(**TIMEOUT)
 async def second_state(dut):
-    """The hand-over leaves the ring in the basin of the weaker lock state."""
-    bench = Bench(dut, Plant(handover_phase=0.8))
-    locked = await lock_from_cold(bench, 1)
-    if locked is not None:
-        sample = bench.samples[-1]
-        bench.check("held in the second lock state", sample.ring_state == 1 and sample.polarity == 1,
-                    f"state {sample.ring_state}, polarity {sample.polarity}")
-        await hold_lock(bench, HOLD)
-    bench.common_checks()
-    bench.report("second_state")
+    """A ring with a second lock state half a cycle from the timed one sits in it at CAL (fast)."""
+    corner = CORNERS["fast"]
+    plant = Plant(corner=corner, curve=two_state_curve(), handover_phase=0.8)
+    await calibration_fails(Bench(dut, plant), "second_state", calibration.run(corner_map(corner, 16, 0.5)))
+
+
+@cocotb.test(**TIMEOUT)
+async def hop_in_cal(dut):
+    """At the first bisection step the ring hops into a second state half a cycle away (fast)."""
+    corner = CORNERS["fast"]
+    plant = Plant(corner=corner, curve=two_state_curve())
+    # up to the hop the timed map, which brackets the turn with the coarse step at 32
+    first = calibration.run(corner_map(corner, 16))
+    bisection = next(code for kind, code, _, _ in first.steps if kind == calibration.BISECTION)
+    search = calibration.Search()
+    while search.end is None:
+        state_map = corner_map(corner, 16, 0.5 if search.kind != calibration.COARSE or search.restarts else 0.0)
+        search.tell(*state_map(search.code))
+    await calibration_fails(Bench(dut, plant), "hop_in_cal", search,
+                            hop=lambda s: s.state == "CAL" and s.outputs["dly"] == bisection)
+
+
+@cocotb.test(**TIMEOUT)
+async def turn_below_trim(dut):
+    """The timing decision already reads early at code 0 in the timed state."""
+    plant = Plant(corner=BELOW_TRIM)
+    await calibration_fails(Bench(dut, plant), "turn_below_trim", calibration.run(corner_map(BELOW_TRIM, 16)))
 
 
 async def handover_off(bench, name):
     locked = await lock_from_cold(bench, 1)
     if locked is not None:
-        tracking = bench.first(lambda s: s.outputs["inj_en"] == 1)
+        tracking = bench.first(lambda s: s.outputs["trk_en"] == 1)
         coarse = any(s.outputs["trk_coarse"] for s in bench.samples if tracking.cycle <= s.cycle <= locked)
         bench.check("coarse tracking used before lock", coarse, "")
         await hold_lock(bench, HOLD)
@@ -219,41 +353,47 @@ async def handover_off(bench, name):
 
 @cocotb.test(**TIMEOUT)
 async def handover_low(dut):
-    """The hand-over from the PFD leaves the free-running frequency 0.5% low."""
+    """The free-running frequency steps 0.5% low as tracking starts."""
     await handover_off(Bench(dut, Plant(handover_error=-5e-3)), "handover_low")
 
 
 @cocotb.test(**TIMEOUT)
 async def handover_high(dut):
-    """The hand-over from the PFD leaves the free-running frequency 0.5% high."""
+    """The free-running frequency steps 0.5% high as tracking starts."""
     await handover_off(Bench(dut, Plant(handover_error=5e-3)), "handover_high")
 
 
 @cocotb.test(**TIMEOUT)
-async def step_in_lock(dut):
-    """A 0.3% free-running step inside the range while the CMOS reading moves from 4 to 5."""
+async def dithering_in_lock(dut):
+    """In LOCK the decisions dither with 3.6 degrees of sampler noise, a 0.3% free-running step
+    follows, and both pw fields and the dly override's value are written."""
     bench = Bench(dut)
     locked = await lock_from_cold(bench, 1)
     if locked is not None:
-        bench.write(ADDR_TABLE + 8 + 5, table_word(2, 70))
+        held = (bench.samples[-1].outputs["pw"], bench.samples[-1].outputs["dly"])
+        bench.plant.sampler_noise = 1e-2
+        bench.write(ADDR_PW, pw_word(3, 0))
+        bench.write(ADDR_DLY, dly_word(90, override=0))
         await bench.run(500)
         bench.plant.scale *= 1.003
-        bench.probe = 5
         since = bench.cycle
-        held = await hold_lock(bench, 3000, "after the step: ")
+        await hold_lock(bench, 3000, "after the step: ")
         bench.check("no loss of lock flagged", not bench.ever("lol"), "")
         bench.check("coarse tracking followed the step", bench.ever("trk_coarse", after=since), "")
         sample = bench.samples[-1]
         bench.check("free-running error back within 0.05%", abs(sample.delta) < 5e-4, f"{sample.delta * 1e6:.0f} ppm")
-        bench.check("pw and dly re-read in lock", (sample.outputs["pw"], sample.outputs["dly"]) == (2, 70),
-                    f"pw {sample.outputs['pw']} dly {sample.outputs['dly']}")
+        moved = [s.cycle for s in bench.samples if s.cycle >= locked and (s.outputs["pw"], s.outputs["dly"]) != held]
+        bench.check("pw and dly held on every cycle of LOCK", not moved,
+                    f"pw and dly {held}" + (f", changed at cycle {moved[0]}" if moved else ""))
+        word = await bench.read_now(ADDR_PW)
+        bench.check("pw register holds the written fields", word == pw_word(3, 0), f"{word:#06x}")
     bench.common_checks()
-    bench.report("step_in_lock")
+    bench.report("dithering_in_lock")
 
 
 @cocotb.test(**TIMEOUT)
 async def loss_and_recovery(dut):
-    """A 2% free-running step, outside the locking range, in LOCK."""
+    """A 2% free-running step, outside the pull range, in LOCK."""
     bench = Bench(dut)
     locked = await lock_from_cold(bench, 1)
     if locked is not None:
@@ -274,9 +414,9 @@ async def loss_and_recovery(dut):
                         f"band {band} (was {first_band}), closest {expected}")
             await hold_lock(bench, 500)
             bench.check("lol stays flagged after recovery", bench.samples[-1].outputs["lol"] == 1, "")
-            bench.write(ADDR_STATUS, 1 << 9)
+            bench.write(ADDR_STATUS, 1 << 10)
             await bench.run(8)
-            bench.check("writing status bit 9 clears lol", bench.samples[-1].outputs["lol"] == 0, "")
+            bench.check("writing status bit 10 clears lol", bench.samples[-1].outputs["lol"] == 0, "")
             bench.check("no cal_fail", not bench.ever("cal_fail"), "")
     bench.common_checks()
     bench.report("loss_and_recovery")
@@ -321,7 +461,7 @@ async def reference_stops(dut):
 @cocotb.test(**TIMEOUT)
 async def dead_pfd(dut):
     """The PFD cannot pull: the chosen band's count stays at 130 through ACQ."""
-    bench = Bench(dut, Plant(table=BandTable.holding(8, 2.4e9, 0.015), acq_gain=0.0))
+    bench = Bench(dut, Plant(table=BandTable.holding(8, 2.4e9, 0.015), acq_gain=0.0, acq_slow=0.0))
     await bench.start(1)
     taken = await bench.run_until(lambda: bench.samples[-1].outputs["cal_fail"] == 1, round(30 * US))
     bench.check("ACQ times out to FAIL", taken is not None, "never" if taken is None else f"{taken / US:.2f} us")
@@ -364,11 +504,33 @@ async def band_override(dut):
 
 
 @cocotb.test(**TIMEOUT)
+async def dly_override(dut):
+    """The dly override's enable skips CAL: TRACK starts at the written code."""
+    bench = Bench(dut)
+    code = CORNERS["tt"].first_early(16)
+    await bench.start(1)
+    bench.write(ADDR_DLY, dly_word(code))
+    taken = await bench.run_until(lambda: bench.samples[-1].outputs["lock"] == 1, LOCK_BUDGET)
+    bench.check("locks within 20 us of enable", taken is not None,
+                "never" if taken is None else f"{taken / US:.2f} us")
+    bench.check("CAL skipped", not state_runs(bench, "CAL"), "")
+    codes = {s.outputs["dly"] for s in bench.samples if s.cycle > bench.samples[0].cycle + 40}
+    bench.check("dly at the written code throughout", codes == {code}, sorted(codes))
+    sequence_checks(bench, None)
+    if taken is not None:
+        await hold_lock(bench, 500)
+        fields = await calibration_status(bench)
+        bench.check("calibration register shows no code found", fields["valid"] == 0, fields)
+    bench.common_checks()
+    bench.report("dly_override")
+
+
+@cocotb.test(**TIMEOUT)
 async def band_edge_0(dut):
     """2.4 GHz lies 0.6% above the middle of band 0."""
     table = BandTable.holding(0, 2.4e9, -6e-3)
     bench = Bench(dut, Plant(table=table))
-    if await lock_from_cold(bench, 1, band=0) is not None:
+    if await lock_from_cold(bench, 1, band=0, band_counts=6) is not None:
         await hold_lock(bench, 500)
     bench.common_checks()
     bench.report("band_edge_0")
@@ -379,10 +541,35 @@ async def band_edge_31(dut):
     """1.8 GHz lies 0.6% below the middle of band 31."""
     table = BandTable.holding(31, 1.8e9, 6e-3)
     bench = Bench(dut, Plant(table=table))
-    if await lock_from_cold(bench, 0, band=31) is not None:
+    if await lock_from_cold(bench, 0, band=31, band_counts=6) is not None:
         await hold_lock(bench, 500)
     bench.common_checks()
     bench.report("band_edge_31")
+
+
+@cocotb.test(**TIMEOUT)
+async def acq_counts(dut):
+    """The PFD aligns div_clk's rising edge with the clk75 edge that samples the count, 5 ps
+    early or late at random, so ACQ's counts are 128 + e(k+1) - e(k)."""
+    bench = Bench(dut, aligned=True, seed=3)
+    locked = await lock_from_cold(bench, 1)
+    counts = [s.count for s in bench.samples if s.state == "ACQ" and s.count is not None]
+    bench.check("a count other than 128 among ACQ's first two", any(c != 128 for c in counts[:2]), counts)
+    if locked is not None:
+        await hold_lock(bench, 500)
+    bench.common_checks()
+    bench.report("acq_counts")
+
+
+@cocotb.test(**TIMEOUT)
+async def acq_slow_pole(dut):
+    """The preset leaves the ring 1.5% fast; ACQ's slow pole must have settled by CAL."""
+    bench = Bench(dut, Plant(table=BandTable.holding(8, 2.4e9, 0.015)))
+    locked = await lock_from_cold(bench, 1)
+    if locked is not None:
+        await hold_lock(bench, 500)
+    bench.common_checks()
+    bench.report("acq_slow_pole")
 
 
 @cocotb.test(**TIMEOUT)
@@ -429,26 +616,111 @@ async def harmonic_lock(dut):
     bench.report("harmonic_lock")
 
 
+def other_state_after(bench, since):
+    """Every injected pulse after the move reads the other state's polarity, as the plant's
+    second rest past the wrap does."""
+    after = [s for s in bench.samples if s.cycle > since and s.outputs["inj_en"] == 1]
+    other = [s for s in after if s.polarity != POLARITY_TIMED]
+    bench.check("the other state's polarity on every injected pulse after the move", after and len(other) == len(after),
+                f"{len(other)} of {len(after)} pulses")
+
+
 @cocotb.test(**TIMEOUT)
-async def state_change_in_track(dut):
-    """100 reference cycles into TRACK the ring is knocked half a cycle, into the second lock state."""
+async def wrap_in_track(dut):
+    """As TRACK begins, the ring moves past the curve's wrap, where the tracking loop rests
+    with the polarity inverted and its decisions alternating."""
     bench = Bench(dut)
     await bench.start(1)
-    entered = await bench.run_until(lambda: bench.samples[-1].outputs["inj_en"] == 1, LOCK_BUDGET)
+    entered = await bench.run_until(lambda: bench.samples[-1].state == "TRACK", LOCK_BUDGET)
     bench.check("reaches TRACK", entered is not None, "")
     if entered is not None:
-        await bench.run(100)
+        bench.plant.past_the_wrap()
+        since = bench.cycle
+        left = await bench.run_until(lambda: bench.samples[-1].state != "TRACK", 600)
+        bench.check("TRACK ends in LOL once the ignored decisions have passed",
+                    left is not None and left <= startup.IGNORE_CYCLES + POLARITY_LATENCY
+                    and bench.samples[-1].state == "LOL", f"{bench.samples[-1].state} after {left} cycles")
+        other_state_after(bench, since)
+        await bench.run(8)
+        bench.check("lol set", bench.ever("lol", after=since), "")
+        bench.check("lock never rises", not bench.ever("lock"), "")
+    bench.common_checks()
+    bench.report("wrap_in_track")
+
+
+@cocotb.test(**TIMEOUT)
+async def wrap_in_lock(dut):
+    """In LOCK the ring moves past the curve's wrap, to the tracking loop's second rest."""
+    bench = Bench(dut)
+    if await lock_from_cold(bench, 1) is not None:
+        await bench.run(300)
+        bench.plant.past_the_wrap()
+        since = bench.cycle
+        lost = await bench.run_until(lambda: bench.samples[-1].outputs["lock"] == 0, 300)
+        bench.check("lock drops at the first reading of the other state", lost is not None
+                    and lost <= POLARITY_LATENCY, f"{lost} cycles after the move")
+        other_state_after(bench, since)
+        await bench.run(4)
+        bench.check("lol set", bench.ever("lol", after=since), "")
+    bench.common_checks()
+    bench.report("wrap_in_lock")
+
+
+@cocotb.test(**TIMEOUT)
+async def polarity_change_in_lock(dut):
+    """In LOCK the ring's phase is knocked half a cycle; the pulses bring it back at once."""
+    bench = Bench(dut)
+    if await lock_from_cold(bench, 1) is not None:
+        await bench.run(300)
         bench.plant.theta += 0.5
         since = bench.cycle
-        taken = await bench.run_until(lambda: bench.samples[-1].outputs["lock"] == 1, 512)
-        bench.check("locks in the same TRACK", taken is not None and not bench.ever("lol"), f"{taken} cycles")
-        changed = bench.first(lambda s: s.polarity == 1, after=since)
-        bench.check("polarity changed at the knock", changed is not None and changed.cycle <= since + 1,
-                    "never" if changed is None else f"cycle {changed.cycle}, knock {since}")
-        if taken is not None:
-            sample = bench.samples[-1]
-            bench.check("held in the second lock state", sample.ring_state == 1 and sample.polarity == 1,
-                        f"state {sample.ring_state}, polarity {sample.polarity}")
-            await hold_lock(bench, 500)
+        lost = await bench.run_until(lambda: bench.samples[-1].outputs["lock"] == 0, 300)
+        bench.check("lock drops at the polarity change", lost is not None and lost <= POLARITY_LATENCY,
+                    f"{lost} cycles after the knock")
+        other = [s.cycle for s in bench.samples if s.cycle >= since and s.polarity != POLARITY_TIMED]
+        bench.check("the other polarity read at the knock alone", 0 < len(other) <= 2, other)
+        await bench.run(4)
+        bench.check("lol set", bench.ever("lol", after=since), "")
     bench.common_checks()
-    bench.report("state_change_in_track")
+    bench.report("polarity_change_in_lock")
+
+
+# decision maps through CAL in the logic and in the model
+MAPS = {
+    "tt": corner_map(CORNERS["tt"], 16),
+    "slow": corner_map(CORNERS["slow"], 16),
+    "fast": corner_map(CORNERS["fast"], 16),
+    "tt at 1.8 GHz": corner_map(CORNERS["tt"], 12),
+    "second state at slow": corner_map(CORNERS["slow"], 16, 0.5),
+    "second state at fast": corner_map(CORNERS["fast"], 16, 0.5),
+    "turn below the trim": corner_map(BELOW_TRIM, 16),
+    "first early code 1": calibration.turn_map(1),
+    "first early code 127": calibration.turn_map(127),
+}
+
+
+@cocotb.test(**TIMEOUT)
+async def cal_maps(dut):
+    """Each map decides every reading by the code alone; the band override and a bench start
+    per map keep the runs short."""
+    found, passed = {}, {}
+    for name, reading in MAPS.items():
+        plant = Plant()
+        plant.decision_map = reading
+        bench = Bench(dut, plant)
+        await bench.start(1, band_override=8)
+        ended = await bench.run_until(lambda: bench.samples[-1].state in ("TRACK", "FAIL"), LOCK_BUDGET)
+        search = calibration.run(reading)
+        sample = bench.samples[-1]
+        logic = (sample.state, sample.outputs["dly"] if sample.state == "TRACK" else None)
+        model = ("TRACK" if search.end == calibration.FOUND else "FAIL", search.final)
+        cal = state_runs(bench, "CAL")
+        found[name] = {"logic": logic, "model": model, "cycles": (cal[0][1] if cal else None, search.cycles)}
+        dut._log.info("map %s: logic %s, model %s", name, logic, model)
+        passed[name] = ended is not None and logic == model and found[name]["cycles"][0] == search.cycles
+        bench.write(0, control_word(enable=0))
+        await bench.run(8)
+    bench = Bench(dut)
+    for name, result in found.items():
+        bench.check(f"{name}: the logic ends as the model's search does", passed[name], result)
+    bench.report("cal_maps", maps=found)

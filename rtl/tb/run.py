@@ -4,6 +4,7 @@ import sys
 
 sys.dont_write_bytecode = True
 
+import argparse
 import json
 import os
 import shutil
@@ -14,10 +15,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 SOURCES = [ROOT / "rtl" / "drynx_ctrl.sv"]
 TOP = "drynx_ctrl"
-CASES = ("reset", "lock_2g4", "lock_1g8", "impossible_calibration", "dead_injection", "dead_pump",
-         "second_state", "handover_low", "handover_high", "step_in_lock", "loss_and_recovery", "reference_stops",
-         "dead_pfd", "same_sign_limit", "band_override", "band_edge_0", "band_edge_31", "harmonic_track",
-         "harmonic_lock", "state_change_in_track")
+CASES = ("reset", "lock_2g4", "lock_1g8", "lock_slow", "lock_fast", "impossible_calibration", "dead_injection",
+         "dead_pump", "second_state", "hop_in_cal", "turn_below_trim", "handover_low", "handover_high",
+         "dithering_in_lock", "loss_and_recovery", "reference_stops", "dead_pfd", "same_sign_limit", "band_override",
+         "dly_override", "band_edge_0", "band_edge_31", "acq_counts", "acq_slow_pole", "harmonic_track",
+         "harmonic_lock", "wrap_in_track", "wrap_in_lock", "polarity_change_in_lock", "cal_maps")
+
+
+# the cocotb test of each case, where the names differ
+TESTS = {"reset": "reset_unknowns"}
 
 
 class BenchError(RuntimeError):
@@ -29,7 +35,7 @@ def folder():
     return Path(where) / "logic" if where else ROOT / "runs" / "logic"
 
 
-def simulate(work):
+def simulate(work, cases):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not on PATH")
@@ -51,8 +57,8 @@ def simulate(work):
     log = work / "simulation.log"
     try:
         xml = runner.test(hdl_toplevel=TOP, test_module="rtl.tb.cases", build_dir=work / "build", test_dir=work,
-                          results_xml=str(work / "results.xml"), extra_env=environment, timescale=("1ps", "1ps"),
-                          log_file=log)
+                          testcase=[TESTS.get(case, case) for case in cases], results_xml=str(work / "results.xml"),
+                          extra_env=environment, timescale=("1ps", "1ps"), log_file=log)
     except BaseException:
         if log.is_file():
             print("".join(log.read_text().splitlines(keepends=True)[-30:]), file=sys.stderr)
@@ -77,11 +83,15 @@ def errored_tests(xml):
     return bad, {case.get("name") for case in cases}
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--case", action="append", choices=CASES, help="run this case alone (repeatable)")
+    args = parser.parse_args(argv)
+    cases = args.case or list(CASES)
     started = time.monotonic()
     work = folder()
     try:
-        xml, results = simulate(work)
+        xml, results = simulate(work, cases)
         crashed, ran = errored_tests(xml)
     except BenchError as exc:
         print(f"logic bench cannot run: {exc}", file=sys.stderr)
@@ -92,7 +102,7 @@ def main():
 
     failures, missing = 0, []
     reset_unknowns, flagged = None, None
-    for case in CASES:
+    for case in cases:
         path = results / f"{case}.json"
         if not path.is_file():
             failures += 1
@@ -102,8 +112,7 @@ def main():
         record = json.loads(path.read_text())
         missed = [check for check in record["checks"] if not check["passed"]]
         failures += len(missed)
-        test = "reset_unknowns" if case == "reset" else case
-        if test in crashed:
+        if TESTS.get(case, case) in crashed:
             failures += 1
             missed.append({"check": "the case raised an error", "detail": ""})
         if missed:
@@ -125,7 +134,8 @@ def main():
     used = os.times()
     print(f"cpu_s = {used.user + used.system + used.children_user + used.children_system:.1f}")
     print(f"wall time {time.monotonic() - started:.1f} s, {len(ran)} cocotb tests")
-    return 1 if missing or flagged is None or reset_unknowns is None else 0
+    unread = ("reset" in cases and reset_unknowns is None) or ("impossible_calibration" in cases and flagged is None)
+    return 1 if missing or unread else 0
 
 
 if __name__ == "__main__":
