@@ -12,7 +12,7 @@ import numpy as np
 
 from benches import band as bands
 from benches import kicks, measure, refbuf_idle, spice
-from model import noise, startup
+from model import calibration, noise, startup
 from model.checks import positive as _positive
 from model.correction import Correction
 
@@ -35,7 +35,7 @@ ZERO_BRACKET = 5 / 360
 ZERO_SPLIT = 2.5 / 360
 ROUNDS = 3
 NO_ANSWER = 3
-SEQUENCE = ("BIAS", "BAND", "ACQ", "TRACK")
+SEQUENCE = ("BIAS", "BAND", "ACQ", "CAL", "TRACK")
 
 # cp deck timing
 # The first TRACK_SETTLE tracking pulses are left out while the cascode gates settle.
@@ -165,6 +165,13 @@ def state_times_us(events, f_ref=F_REF):
             raise ValueError(f"events run backwards at cycle {stop}")
         totals[name] = totals.get(name, 0) + stop - start
     return {name: cycles / f_ref * 1e6 for name, cycles in totals.items()}
+
+
+def one_restart_us(lock_time_us, search, f_ref=F_REF):
+    """Lock time with one CAL restart: the missed attempt adds a whole search."""
+    if search.end != calibration.FOUND or search.restarts:
+        raise ValueError("a restart is added to a search that found its code at once")
+    return lock_time_us + search.cycles / f_ref * 1e6
 
 
 def worst_lock(results):
@@ -701,8 +708,11 @@ def main(argv=None):
     print(f"c2_pf = {pump['c2'] * 1e12:.3f}")
     print(f"track_step_ppm = {tracking_step_ppm(pump['track_charge'], pump['c1'], pump['c2'], k_ring, TARGET):.2f}")
 
+    turn, longest = calibration.longest()
     print(f"lock time, enable to LOCK at 2.4 GHz: model estimate at {corner} from this run's block figures,")
-    print(f"worst of {HANDOVER_PHASES} hand-over phases of the ring at the pulse")
+    print(f"worst of {HANDOVER_PHASES} hand-over phases of the ring at the pulse. This bench does not measure the")
+    print(f"sampler's turn, so CAL takes its longest search over the whole trim (turn at code {turn}), a bound,")
+    print("and a restart adds one more such search")
     failed = {phase: result for phase, result in results.items() if result.outcome != "LOCK"}
     for phase, result in sorted(failed.items()):
         print(f"hand-over at {phase * 360:.1f} deg: the sequence ends in {result.outcome} "
@@ -716,6 +726,9 @@ def main(argv=None):
         for name in SEQUENCE:
             print(f"lock_{name.lower()}_us = {times[name]:.3f}")
         print(f"lock_band = {worst.band}")
+        print(f"cal_longest_us = {longest.cycles / F_REF * 1e6:.3f}")
+        print(f"lock_time_one_restart_us = {one_restart_us(worst.lock_time_us, longest):.3f}")
+        print(f"held_error_ppm = {worst.held_errors[0]:.1f}")
         print(f"lol_events = {max(result.lol_events for result in results.values())}")
     print(f"the ISF and supply runs hold the refbuf's idle output at {corner}, recorded with the ring running")
     print("and replayed through the output impedance that its ac probes give")

@@ -2,21 +2,22 @@
 
 import pytest
 
-from rtl.tb.bench import Sample, countable, early_locks, quiet_since, totals_misses
+from rtl.tb.bench import RULES_LEAD, Sample, countable, early_locks, quiet_since, totals_misses, tracking_runs
 
 INJECTED_FROM = 4
-CHANGE_AT = 30
+TRACK_FROM = 30
 
 
-def pulses(count=80, injected_from=INJECTED_FROM, changes=(CHANGE_AT,), lock_at=None, state="TRACK"):
-    samples, polarity = [], 0
+def pulses(count=90, injected_from=INJECTED_FROM, track_from=TRACK_FROM, lock_at=None, other=()):
+    """CAL with injection from injected_from, TRACK from track_from; polarity of the other
+    state at the cycles in other."""
+    samples = []
     for cycle in range(count):
-        if cycle in changes:
-            polarity ^= 1
         injecting = cycle >= injected_from
+        state = "TRACK" if cycle >= track_from else "CAL" if injecting else "ACQ"
         outputs = {"inj_en": int(injecting), "bias_en": 1, "lock": int(lock_at is not None and cycle >= lock_at)}
-        samples.append(Sample(cycle, 0, outputs, False, 0.0, 0, polarity, True, state if injecting else "ACQ",
-                              cycle % 3 == 0, 16, None))
+        samples.append(Sample(cycle, 0, outputs, False, 0.0, 0, int(cycle in other), True, state, cycle % 3 == 0,
+                              16, None))
     return samples
 
 
@@ -44,65 +45,84 @@ def counted(samples):
     return [i for i, decision in enumerate(countable(samples)) if decision is not None]
 
 
-def test_ignored_pulses_after_inj_en_and_a_polarity_change():
+def test_tracking_runs():
     samples = pulses()
-    expected = list(range(INJECTED_FROM + 16, CHANGE_AT)) + list(range(CHANGE_AT + 17, 80))
-    assert counted(samples) == expected
-    assert [countable(samples)[i] for i in expected] == [samples[i].early for i in expected]
+    assert tracking_runs(samples) == [(TRACK_FROM, 89)]
+    for sample in samples[50:55]:
+        sample.state = "LOL"
+    assert tracking_runs(samples) == [(TRACK_FROM, 49), (55, 89)]
 
 
-def test_a_second_change_inside_the_window_restarts_it():
-    samples = pulses(changes=(CHANGE_AT, CHANGE_AT + 5))
-    assert counted(samples)[-1] == 79
-    assert counted(samples)[10] == CHANGE_AT + 5 + 17
+def test_rules_ignore_the_sixteen_pulses_from_before_track():
+    samples = pulses()
+    first = TRACK_FROM - RULES_LEAD + 16
+    assert counted(samples) == list(range(first, 90))
+    assert [countable(samples)[i] for i in counted(samples)] == [samples[i].early for i in counted(samples)]
+
+
+def test_without_cal_the_ignored_pulses_are_the_first_injected():
+    samples = pulses(injected_from=TRACK_FROM + 2)
+    assert counted(samples)[0] == TRACK_FROM + 2 + 16
+
+
+def test_the_other_polarity_is_never_counted():
+    samples = pulses(other=(60, 61))
+    assert 60 not in counted(samples) and 61 not in counted(samples) and 62 in counted(samples)
+    assert counted(samples)[0] == TRACK_FROM - RULES_LEAD + 16
 
 
 def test_a_new_attempt_ignores_its_first_pulses_again():
-    samples = pulses(changes=())
-    for sample in samples[40:44]:
+    samples = pulses()
+    for sample in samples[50:56]:
+        sample.state = "BAND"
         sample.outputs["inj_en"] = 0
-    assert 43 not in counted(samples) and 44 + 15 not in counted(samples) and 44 + 16 in counted(samples)
+    assert 49 in counted(samples) and 55 not in counted(samples)
+    assert 56 + 15 not in counted(samples) and 56 + 16 in counted(samples)
 
 
-@pytest.mark.parametrize("lock_at, early", [(INJECTED_FROM + 256, False), (INJECTED_FROM + 255, True)])
-def test_lock_counted_from_inj_en(lock_at, early):
-    samples = pulses(count=300, changes=(), lock_at=lock_at)
+@pytest.mark.parametrize("lock_at, early", [(TRACK_FROM + 256, False), (TRACK_FROM + 255, True)])
+def test_lock_counted_from_the_start_of_track(lock_at, early):
+    samples = pulses(count=320, lock_at=lock_at)
     assert bool(early_locks(samples)) == early
 
 
-def test_lock_counted_from_the_later_of_inj_en_and_a_change():
-    samples = pulses(count=320, changes=(40,), lock_at=290)
-    rise = samples[290]
-    assert quiet_since(samples, rise) == 40
-    assert early_locks(samples) == ["cycle 290 from 40"]
-    assert early_locks(pulses(count=320, changes=(40,), lock_at=296)) == []
-
-
-def test_a_change_before_injection_does_not_count():
-    samples = pulses(count=300, injected_from=10, changes=(5,), lock_at=266)
-    assert quiet_since(samples, samples[266]) == 10
+def test_lock_counted_from_the_latest_run():
+    samples = pulses(count=400, lock_at=350)
+    for sample in samples[60:100]:
+        sample.state = "BAND"
+    assert quiet_since(samples, samples[350]) == 100
+    assert early_locks(samples) == ["cycle 350 from 100"]
+    samples = pulses(count=400, lock_at=356)
+    for sample in samples[60:100]:
+        sample.state = "BAND"
     assert early_locks(samples) == []
 
 
-def test_lock_rise_without_injection_is_early():
-    samples = pulses(count=40, injected_from=100, changes=(), lock_at=20)
+def test_lock_rise_outside_track_is_early():
+    samples = pulses(count=40, track_from=100, lock_at=20)
     assert early_locks(samples) == ["cycle 20 from None"]
 
 
 def test_correct_totals_pass():
     assert totals_misses(with_totals(pulses())) == ([], [], [])
+    assert totals_misses(with_totals(pulses(other=(61,)))) == ([], [], [])
 
 
 @pytest.mark.parametrize("fault", [
-    {"extra": (INJECTED_FROM + 15,)},
-    {"extra": (CHANGE_AT,)},
-    {"extra": (CHANGE_AT + 16,)},
+    {"extra": (TRACK_FROM - RULES_LEAD + 15,)},
+    {"extra": (TRACK_FROM - RULES_LEAD - 1,)},
     {"latency": 5},
     {"latency": 3},
     {"swap": True},
 ])
 def test_wrong_totals_are_found(fault):
     _, _, wrong = totals_misses(with_totals(pulses(), **fault))
+    assert wrong
+
+
+def test_a_counted_other_polarity_is_found():
+    samples = pulses(other=(61,))
+    _, _, wrong = totals_misses(with_totals(samples, extra=(61,)))
     assert wrong
 
 

@@ -1,11 +1,15 @@
-"""The logic bench's plant: sampler signs, band table and the ring's responses to the logic."""
+"""The logic bench's plant: sampler signs, trim windows, band table and the ring's responses to the logic."""
 
 import math
 
+import numpy as np
 import pytest
 
 from model.cycle_map import locking_range
-from rtl.tb.plant import F_REF, TWO_STATES, BandTable, Controls, Plant, dead_curve, ratio, sampler, two_state_curve
+from rtl.tb.plant import (CORNERS, F_REF, POLARITY_TIMED, TIMED, TWO_STATES, BandTable, Controls, Corner, Plant,
+                          dead_curve, ratio, sampler, timed_curve, two_state_curve)
+
+TT = CORNERS["tt"]
 
 
 @pytest.mark.parametrize("offset, expected", [
@@ -14,7 +18,7 @@ from rtl.tb.plant import F_REF, TWO_STATES, BandTable, Controls, Plant, dead_cur
     (0.6, (1, 1)),
     (0.4, (0, 1)),
 ])
-def test_sampler_sides_of_both_zeros(offset, expected):
+def test_sampler_sides_of_both_rests(offset, expected):
     assert sampler(0.2 + offset, 0.2) == expected
 
 
@@ -27,6 +31,49 @@ def test_sampler_wraps_the_cycle():
 def test_sampler_refuses_garbled_phase(phi, zero):
     with pytest.raises((ValueError, TypeError)):
         sampler(phi, zero)
+
+
+@pytest.mark.parametrize("name, n, first, end", [
+    ("tt", 16, 30, 76), ("slow", 16, 26, 52), ("fast", 16, 32, 112), ("tt", 12, 47, 98)])
+def test_trim_windows_at_the_ring_zero(name, n, first, end):
+    corner = CORNERS[name]
+    readings = [corner.reading(0.2, 0.2, code, n) for code in range(128)]
+    hits = [code for code, (early, polarity) in enumerate(readings) if early and polarity == POLARITY_TIMED]
+    assert hits[0] == first == corner.first_early(n)
+    assert hits == list(range(first, end + 1))
+    assert readings[0][1] == POLARITY_TIMED and readings[end + 1][1] != POLARITY_TIMED
+
+
+def test_decision_repeats_every_half_period_of_delay():
+    corner = CORNERS["slow"]
+    half = 416.667 / 2 / corner.step_ps
+    for code in (0, 10, 26, 40):
+        shifted = corner.reading(0.2, 0.2, code + half, 16)
+        assert shifted[0] == corner.reading(0.2, 0.2, code, 16)[0]
+        assert shifted[1] != corner.reading(0.2, 0.2, code, 16)[1]
+    # the other state's turn that a search from code 63 would meet at slow
+    readings = [corner.reading(0.2, 0.2, code, 16) for code in range(63, 128)]
+    assert [code for code, (early, _) in zip(range(63, 128), readings) if early][0] == 88
+
+
+def test_a_ring_ahead_of_its_zero_turns_at_a_lower_code():
+    early = [code for code in range(128) if TT.reading(0.2 + 0.01, 0.2, code, 16)[0]]
+    assert early[0] == 30 - round(0.01 * 416.667 / TT.step_ps)
+
+
+def test_window_missing_at_a_mode():
+    with pytest.raises(ValueError, match="N = 12"):
+        CORNERS["slow"].reading(0.2, 0.2, 10, 12)
+
+
+def test_timed_curve_has_one_stable_zero_and_a_branch_to_the_wrap():
+    phi, beta = TIMED.zeros()
+    assert phi == pytest.approx([0.2], abs=1e-6) and beta == pytest.approx([1.05], abs=1e-6)
+    branch = TIMED.branch(0.2)
+    assert branch["c_max"] == pytest.approx(0.315, abs=0.01) and branch["c_min"] == pytest.approx(-0.5)
+    minus, plus = locking_range(TIMED, 16)
+    assert minus == pytest.approx(0.5 / 16.5, rel=1e-6) and plus == pytest.approx(0.0197, abs=5e-4)
+    assert timed_curve(0.92).zeros()[1] == pytest.approx([0.92], abs=1e-6)
 
 
 def test_two_state_curve_has_its_stable_zeros_half_a_cycle_apart():
@@ -76,11 +123,29 @@ def run_plant(plant, controls, cycles):
     return plant
 
 
+def acquired(**settings):
+    return run_plant(Plant(**settings), Controls(bias_en=1, band=8, pfd_en=1), 800)
+
+
+def tracking(dly=30):
+    return Controls(bias_en=1, band=8, inj_en=1, trk_en=1, dly=dly)
+
+
 def test_preset_holds_the_band_centre_and_pfd_pulls_to_the_target():
     plant = run_plant(Plant(), Controls(bias_en=1, band=8, preset=1), 3)
     assert plant.frequency == pytest.approx(BandTable().centre(8))
     run_plant(plant, Controls(bias_en=1, band=8, pfd_en=1), 400)
-    assert plant.frequency == pytest.approx(16 * F_REF * (1 + 1e-3), rel=1e-5)
+    assert plant.frequency == pytest.approx(16 * F_REF, rel=1e-5)
+
+
+def test_acquisition_leaves_the_slow_pole_to_vc1():
+    # 1.5% fast at the preset: vc1 follows with the slow pole, vctl with the fast one
+    table = BandTable.holding(8, 2.4e9, 0.015)
+    plant = run_plant(Plant(table=table), Controls(bias_en=1, band=8, pfd_en=1), 262)
+    assert plant.frequency == pytest.approx(16 * F_REF, rel=1e-5)
+    assert plant.free_running_error(8) == pytest.approx(0.015 * np.exp(-262 / 90), rel=0.05)
+    run_plant(plant, Controls(bias_en=1, band=8, pfd_en=1), 300)
+    assert abs(plant.free_running_error(8)) < 50e-6
 
 
 def test_ring_is_off_without_bias():
@@ -88,43 +153,64 @@ def test_ring_is_off_without_bias():
     assert plant.frequency == 0.0
 
 
-@pytest.mark.parametrize("residual", [2e-3, -2e-3])
-def test_tracking_pulls_the_offset_in_from_either_side(residual):
-    plant = run_plant(Plant(acq_residual=residual), Controls(bias_en=1, band=8, pfd_en=1), 400)
+@pytest.mark.parametrize("error", [2e-3, -2e-3])
+def test_tracking_pulls_the_offset_in_from_either_side(error):
+    plant = acquired(handover_error=error)
+    run_plant(plant, tracking(), 1)
     start = plant.delta
-    run_plant(plant, Controls(bias_en=1, band=8, inj_en=1, trk_en=1), 150)
+    run_plant(plant, tracking(), 150)
     assert abs(plant.delta) < abs(start) / 2
     assert plant.locked()
 
 
 def test_dead_pump_and_dead_injection():
-    locked = Controls(bias_en=1, band=8, inj_en=1, trk_en=1)
-    plant = run_plant(Plant(pump_alive=False), Controls(bias_en=1, band=8, pfd_en=1), 400)
+    plant = acquired(pump_alive=False, handover_error=1e-3)
+    run_plant(plant, tracking(), 1)
     start = plant.delta
-    run_plant(plant, locked, 150)
-    assert plant.delta == pytest.approx(start, rel=1e-6)
+    run_plant(plant, tracking(), 150)
+    assert plant.delta == pytest.approx(start, rel=1e-3)
     assert plant.locked()
-    plant = run_plant(Plant(injection_alive=False, acq_residual=3e-3), Controls(bias_en=1, band=8, pfd_en=1), 400)
-    run_plant(plant, locked, 40)
+    plant = acquired(injection_alive=False, acq_residual=3e-3)
+    run_plant(plant, tracking(), 40)
     assert not plant.locked()
 
 
 def test_second_state_is_held_from_its_basin():
-    plant = run_plant(Plant(handover_phase=0.8), Controls(bias_en=1, band=8, pfd_en=1), 400)
-    run_plant(plant, Controls(bias_en=1, band=8, inj_en=1, trk_en=1), 100)
-    assert plant.state() == 1 and plant.polarity == 1 and plant.locked()
+    plant = run_plant(acquired(curve=TWO_STATES, handover_phase=0.8), Controls(bias_en=1, band=8, inj_en=1), 100)
+    assert plant.state() == 1 and plant.polarity != POLARITY_TIMED and not plant.locked()
+
+
+def test_ring_rests_past_the_wrap_with_the_polarity_inverted():
+    plant = run_plant(acquired(), tracking(), 100)
+    assert plant.locked() and plant.polarity == POLARITY_TIMED
+    plant.past_the_wrap()
+    decisions, polarities = [], set()
+    for _ in range(600):
+        plant.pulse(tracking())
+        decisions.append(plant.early)
+        polarities.add(plant.polarity)
+    changes = sum(1 for a, b in zip(decisions[300:], decisions[301:]) if a != b)
+    assert polarities == {1 - POLARITY_TIMED}
+    assert changes > 100
+    assert plant.harmonic == 16 and plant.delta == pytest.approx(-0.031, abs=2e-3)
+    assert not plant.locked()
+
+
+def test_decision_map_takes_the_sampler_place():
+    plant = acquired(decision_map=lambda code: (int(code >= 40), 0))
+    plant.pulse(Controls(bias_en=1, band=8, inj_en=1, dly=41))
+    assert (plant.early, plant.polarity) == (1, 1 - POLARITY_TIMED)
 
 
 def test_ring_at_17_16_is_held_at_n_plus_one():
-    plant = run_plant(Plant(), Controls(bias_en=1, band=8, pfd_en=1), 400)
+    plant = acquired()
     plant.scale *= 17 / 16
-    tracking = Controls(bias_en=1, band=8, inj_en=1, trk_en=1)
-    run_plant(plant, tracking, 150)
-    _, frequency = plant.pulse(tracking)
+    run_plant(plant, tracking(), 150)
+    _, frequency = plant.pulse(tracking())
     assert plant.harmonic == 17 and plant.locked()
     assert frequency / F_REF == pytest.approx(17, abs=0.05)
     assert plant.delta == pytest.approx(16 / 17 - 1, abs=2e-3)
-    assert plant.locking_range() == pytest.approx(locking_range(TWO_STATES, 17), rel=1e-9)
+    assert plant.locking_range() == pytest.approx(locking_range(TIMED, 17), rel=1e-9)
 
 
 def test_locking_range_follows_the_harmonic():
@@ -133,13 +219,13 @@ def test_locking_range_follows_the_harmonic():
     for harmonic in (12, 16, 17):
         plant.harmonic = harmonic
         ranges[harmonic] = plant.locking_range()
-    assert ranges[12] == pytest.approx(locking_range(TWO_STATES, 12), rel=1e-9)
+    assert ranges[12] == pytest.approx(locking_range(TIMED, 12), rel=1e-9)
     assert ranges[16][1] == pytest.approx(ranges[12][1] * 12 / 16, rel=0.02)
     assert ranges[17][0] < ranges[16][0] < ranges[12][0]
 
 
 def test_ring_between_harmonics_is_not_held():
-    plant = run_plant(Plant(), Controls(bias_en=1, band=8, pfd_en=1), 400)
+    plant = acquired(curve=TWO_STATES)
     plant.scale *= 16.5 / 16
-    run_plant(plant, Controls(bias_en=1, band=8, inj_en=1, trk_en=1), 150)
+    run_plant(plant, tracking(), 150)
     assert not plant.locked()

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from benches import model_bench as bench
-from model import startup
+from model import calibration, startup
 from model.correction import Correction
 
 PERIOD = bench.TRACK_PERIOD
@@ -157,6 +157,22 @@ def test_state_times_refuse_garbled_events():
         bench.state_times_us([(0, "BIAS"), (150, "BAND"), (100, "ACQ")])
     with pytest.raises(ValueError):
         bench.state_times_us([])
+
+
+def test_state_times_of_a_sequence_with_cal():
+    events = [(0, "BIAS"), (150, "BAND"), (1298, "ACQ"), (1860, "CAL"), (2168, "TRACK"), (2424, "LOCK")]
+    times = bench.state_times_us(events)
+    assert times["CAL"] == pytest.approx(308 / 150)
+    assert times["ACQ"] == pytest.approx(562 / 150)
+    assert sum(times.values()) == pytest.approx(2424 / 150)
+
+
+def test_one_restart_adds_a_whole_search():
+    search = calibration.run(calibration.turn_map(127))
+    assert bench.one_restart_us(16.0, search) == pytest.approx(16.0 + 308 / 150)
+    assert bench.one_restart_us(16.0, calibration.run(calibration.turn_map(30))) == pytest.approx(16.0 + 224 / 150)
+    with pytest.raises(ValueError):
+        bench.one_restart_us(16.0, calibration.run(calibration.turn_map(0)))
 
 
 def result(outcome, lock_time_us):
