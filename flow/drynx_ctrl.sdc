@@ -20,10 +20,10 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
-# sampler levels and the probe reading
+# sampler levels
 # The levels change at samp_clk, at least 50 ps after the ref_clk edge that captures the
 # previous ones, and settle at least 2 ns before the next edge.
-set sampled [get_ports {early_level polarity cmos_probe[*]}]
+set sampled [get_ports {early_level polarity}]
 set_input_delay -clock ref_clk -min 0.05 $sampled
 set_input_delay -clock ref_clk -max [expr {6.666 - 2.0}] $sampled
 

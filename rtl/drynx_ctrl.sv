@@ -479,9 +479,9 @@ module drynx_ctrl (
     // calibration's next step
     //
     // Coarse steps go up from code 0 to the first hit, and the bisection keeps the lowest
-    // hit above the highest code that read no hit. A hit at code 0, no hit up to DLY_TOP,
-    // or a decision of the other state at the final check is a miss, because the trim
-    // cannot bracket the timed state's turn.
+    // hit above the highest code that read no hit. A hit at code 0 or no hit up to DLY_TOP
+    // is a miss, since the trim cannot bracket the timed state's turn, and so is a decision
+    // of the other state at the final check.
     always @* begin : next_step
         step_next   = cal_step;
         code_next   = cal_code;
