@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from model.cycle_map import locking_range
-from rtl.tb.plant import (CORNERS, F_REF, POLARITY_TIMED, TIMED, TWO_STATES, BandTable, Controls, Corner, Plant,
+from rtl.tb.plant import (CORNERS, F_REF, POLARITY_TIMED, TIMED, TWO_STATES, BandTable, Controls, Plant,
                           dead_curve, ratio, sampler, timed_curve, two_state_curve)
 
 TT = CORNERS["tt"]
