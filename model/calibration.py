@@ -12,7 +12,7 @@ import math
 
 # the logic's calibration constants
 IGNORE_CYCLES = 16
-POLARITY_TIMED = 0
+POLARITY_TIMED = 1
 CAL_COARSE_STEP = 16
 COARSE_DECISIONS = 8
 BISECTION_DECISIONS = 32

@@ -65,8 +65,9 @@ module drynx_ctrl (
     localparam int RUN_MAX = 1023;
 
     // calibration
-    // The sampler bench's timed lock state reads polarity 0.
-    localparam logic POLARITY_TIMED = 1'b0;
+    // s1 reaches the polarity latch inverted in the top, so the timed lock state reads 1 there
+    // (the sampler bench, wired the other way, reads 0).
+    localparam logic POLARITY_TIMED = 1'b1;
     // 16 codes are about T/8 at the slow corner's trim step, the largest
     localparam int CAL_COARSE_STEP = 16;
     localparam int COARSE_DECISIONS = 8;

@@ -2,6 +2,7 @@
 
 import pytest
 
+from model.calibration import POLARITY_TIMED
 from rtl.tb.bench import RULES_LEAD, Sample, countable, early_locks, quiet_since, totals_misses, tracking_runs
 
 INJECTED_FROM = 4
@@ -16,7 +17,8 @@ def pulses(count=90, injected_from=INJECTED_FROM, track_from=TRACK_FROM, lock_at
         injecting = cycle >= injected_from
         state = "TRACK" if cycle >= track_from else "CAL" if injecting else "ACQ"
         outputs = {"inj_en": int(injecting), "bias_en": 1, "lock": int(lock_at is not None and cycle >= lock_at)}
-        samples.append(Sample(cycle, 0, outputs, False, 0.0, 0, int(cycle in other), True, state, cycle % 3 == 0,
+        polarity = 1 - POLARITY_TIMED if cycle in other else POLARITY_TIMED
+        samples.append(Sample(cycle, 0, outputs, False, 0.0, 0, polarity, True, state, cycle % 3 == 0,
                               16, None))
     return samples
 

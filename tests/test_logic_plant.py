@@ -12,19 +12,22 @@ from rtl.tb.plant import (CORNERS, F_REF, POLARITY_TIMED, TIMED, TWO_STATES, Ban
 TT = CORNERS["tt"]
 
 
+OTHER = 1 - POLARITY_TIMED
+
+
 @pytest.mark.parametrize("offset, expected", [
-    (0.1, (1, 0)),
-    (-0.1, (0, 0)),
-    (0.6, (1, 1)),
-    (0.4, (0, 1)),
+    (0.1, (1, POLARITY_TIMED)),
+    (-0.1, (0, POLARITY_TIMED)),
+    (0.6, (1, OTHER)),
+    (0.4, (0, OTHER)),
 ])
 def test_sampler_sides_of_both_rests(offset, expected):
     assert sampler(0.2 + offset, 0.2) == expected
 
 
 def test_sampler_wraps_the_cycle():
-    assert sampler(0.95 + 0.1, 0.95) == (1, 0)
-    assert sampler(0.05 - 0.1, 0.05) == (0, 0)
+    assert sampler(0.95 + 0.1, 0.95) == (1, POLARITY_TIMED)
+    assert sampler(0.05 - 0.1, 0.05) == (0, POLARITY_TIMED)
 
 
 @pytest.mark.parametrize("phi, zero", [(math.nan, 0.2), (0.3, math.inf), (None, 0.2)])

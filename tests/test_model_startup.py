@@ -46,7 +46,7 @@ def test_logic_constants():
     }
     assert startup.SEQUENCE_CONSTANTS == {"BAND_SETTLE_75": 15, "BAND_TOLERANCE": 3, "ACQ_WINDOWS": 16,
                                           "ACQ_HOLD_75": 150}
-    assert calibration.CONSTANTS == {"POLARITY_TIMED": 0, "CAL_COARSE_STEP": 16, "COARSE_DECISIONS": 8,
+    assert calibration.CONSTANTS == {"POLARITY_TIMED": 1, "CAL_COARSE_STEP": 16, "COARSE_DECISIONS": 8,
                                      "BISECTION_DECISIONS": 32, "CHECK_DECISIONS": 8, "CAL_RESTARTS": 1,
                                      "DLY_TOP": 127}
     assert calibration.IGNORE_CYCLES == startup.IGNORE_CYCLES

@@ -257,7 +257,7 @@ class Bench:
         dut.addr.value = 0
         dut.wdata.value = 0
         dut.early_level.value = 0
-        dut.polarity.value = 0
+        dut.polarity.value = POLARITY_TIMED
         dut.div_clk.value = 0
         dut.ref_clk.value = 0
         dut.clk75.value = 0

@@ -5,6 +5,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from model.calibration import POLARITY_TIMED
 from model.correction import Correction, fold, wrap
 from model.cycle_map import locking_range, offset_for, required_correction
 
@@ -14,7 +15,6 @@ BANDS = 32
 VCTL_MID = 0.6
 VCTL_LOW = 0.3
 VCTL_HIGH = 0.9
-POLARITY_TIMED = 0
 # The largest retard past the wrap that the pulses give, a little beyond the timed
 # curve's turn at -beta (1 - advance); the ring's own 1:1 lock runs to about 0.67 ring
 # cycles of retard at tt (-4.04%).
@@ -58,8 +58,8 @@ class Corner:
 
         x is the timed crossing's lead at the sampling instant, in ring cycles. The timing
         latch reads early on the half cycle above each of its turns, the polarity latch the
-        timed state on the half cycle below window_end, and the decision is their exclusive
-        or, so it repeats every half period of delay."""
+        timed state on the half cycle below window_end, and the decision is the lead's, turned
+        over where the polarity reads the other state, so it repeats every half period of delay."""
         phi, zero_phase = float(phi), float(zero_phase)
         if not (math.isfinite(phi) and math.isfinite(zero_phase)):
             raise ValueError(f"phase and zero must be finite, got {phi!r} and {zero_phase!r}")
@@ -69,7 +69,7 @@ class Corner:
         edge = (end - turn) * per_code
         timing = float(wrap(x)) < 0.5
         polarity = POLARITY_TIMED if float(wrap(x - edge + 0.5)) < 0.5 else 1 - POLARITY_TIMED
-        return int(timing != bool(polarity)), polarity
+        return int(timing != (polarity != POLARITY_TIMED)), polarity
 
 
 # trim steps and the turns of the whole transistor deck locked at f0 = N f_ref
@@ -208,7 +208,7 @@ class Plant:
         self.vctl = VCTL_MID
         self.vc1 = VCTL_MID
         self.early = 0
-        self.polarity = 0
+        self.polarity = POLARITY_TIMED
         self.injecting = False
         self.injecting_before = False
         self.tracking = False
