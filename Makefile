@@ -4,7 +4,7 @@ PYTHON ?= .venv/bin/python
 CONFIGS := signoff/drynx.toml
 CORNER ?= tt
 
-.PHONY: check test signoff pending venv behavioural tuning-plot plots flow replay-check
+.PHONY: check test signoff pending venv behavioural tuning-plot plots flow replay-check reversed-pump cal-check
 
 check: test signoff pending
 
@@ -59,3 +59,20 @@ runs/replay-check.txt: $(PYTHON) blocks/*.spice benches/injection.sp benches/kic
 	mkdir -p runs
 	$(PYTHON) -m benches.replay_check --corner tt --folder runs/replay-check > runs/replay-check.part 2>&1; \
 	  status=$$?; mv runs/replay-check.part $@; cat $@; exit $$status
+
+# the settling run at tt on a copy with the pump's tracking inputs swapped; the file is
+# written whatever the verdict, and the target fails unless the run is caught
+reversed-pump: runs/reversed-pump.txt
+
+runs/reversed-pump.txt: $(PYTHON) blocks/*.spice benches/*.py benches/*.sp benches/*.spice tests/reversed_pump.py tests/faults/loop_pump_reversed.patch
+	mkdir -p runs
+	$(PYTHON) -m tests.reversed_pump > runs/reversed-pump.part 2>&1; \
+	  status=$$?; mv runs/reversed-pump.part $@; tail -n 20 $@; exit $$status
+
+# CAL's search in the settling deck against the same search in the whole transistor deck, at tt
+cal-check: runs/cal-check.txt
+
+runs/cal-check.txt: $(PYTHON) blocks/*.spice benches/*.py benches/*.sp benches/*.spice model/*.py
+	mkdir -p runs
+	$(PYTHON) -m benches.loop_cal_check --corner tt --folder runs/cal-check > runs/cal-check.part 2>&1; \
+	  status=$$?; mv runs/cal-check.part $@; tail -n 30 $@; exit $$status

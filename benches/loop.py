@@ -10,16 +10,16 @@ import numpy as np
 
 from benches import band as band_bench
 from benches import kicks, loop_kicks, loop_ring, loop_settle, loop_transistor, refbuf, spice
-from benches.loop_settle import (EDGE, F_REF, FIRST_EDGE, REST_SPAN_PPM, SETTLE_CYCLES, SETTLE_OFFSET_PPM,
-                                 SETTLE_PHASE_ERROR, cpu_seconds)
-from model import cycle_map, startup
+from benches.loop_settle import (EDGE, F_REF, FIRST_EDGE, REST_HIGH_PPM, REST_LOW_PPM, SETTLE_CYCLES,
+                                 SETTLE_OFFSET_PPM, SETTLE_PHASE_ERROR, cpu_seconds)
+from model import cycle_map
 
 MODES = {"2g4": {"n": 16, "sel34": 1}, "1g8": {"n": 12, "sel34": 0}}
 # gain for the first vctl estimate when the band and vctl are given by hand
 K_RING_GUESS = 700e6
 # The kicks window holds the rest search's ramp and a settling run started 120 ppm beyond
 # either end of it, whichever side the run takes.
-WINDOW_OFFSETS_PPM = tuple(np.linspace(-1, 1, 5) * (REST_SPAN_PPM + SETTLE_OFFSET_PPM))
+WINDOW_OFFSETS_PPM = tuple(np.linspace(REST_LOW_PPM - SETTLE_OFFSET_PPM, REST_HIGH_PPM + SETTLE_OFFSET_PPM, 5))
 WINDOW_MARGIN = 10 / 360
 # the kicks come first in the bench's chain of runs, so they take four cores
 KICK_WORKERS = 4
@@ -46,21 +46,14 @@ def side_text(side, to_plus, to_minus, plus, minus):
             f"{100 * near:.3f}% from the rest point against {100 * far:.3f}% for the {other} edge")
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default=spice.corner_name())
-    parser.add_argument("--mode", choices=sorted(MODES), default="2g4")
-    parser.add_argument("--band", type=int, default=None, help="preset band; with --vctl, in place of the band search")
-    parser.add_argument("--vctl", type=float, default=None, help="preset vctl")
-    parser.add_argument("--folder", type=Path, default=None)
-    args = parser.parse_args(argv)
+def block_runs(args, cpu):
+    """Band preset, tuning, pw choice and kicks at the corner: everything the loop runs are built from."""
     mode = MODES[args.mode]
     n = mode["n"]
     target = n * F_REF
     corner = args.corner
     folder = args.folder or Path(os.environ.get("SIGNOFF_DIR", spice.ROOT / "runs" / f"loop_{args.mode}.{corner}"))
     vdd = spice.corners()[corner]["vdd"]
-    cpu = {}
 
     # The pw sweep needs no preset, so it runs beside the band search and the tuning; the
     # three share one CPU figure.
@@ -135,34 +128,58 @@ def main(argv=None):
     print(f"map_minus_pct = {100 * minus:.3f}")
     print(f"map_plus_pct = {100 * plus:.3f}")
 
-    # The tracking loop rests on the kicks' stable zero, where the pulse corrects nothing and
-    # the ring runs free at N f_ref; the sampler's trim code is the logic's default entry.
-    rest = target
-    print(f"rest_vctl_v = {loop_ring.vctl_for(curve, rest):.5f}")
-    print(f"dly_code = {startup.DLY_DEFAULT}")
-
+    # The sampler times s3 and reads its polarity on s1, so the behavioural ring places those
+    # two crossings where the kicks measured them at the zero.
+    zero = loop_kicks.window_point(0.0, correction, n, window)
+    if zero is None:
+        raise spice.SimulationError("the kicks give no stable lock inside their window at N f_ref")
+    taps = kicks.tap_gains(scan["single_phase"], scan["taps"], zero[0], scan["ring_period_s"])
+    for k, tap in enumerate(taps):
+        print(f"kicks_tap_s{k}_ps = {tap['time_s'] * 1e12:.2f}")
+        print(f"kicks_tap_s{k}_gain = {tap['gain']:.3f}")
+    shape, moves = loop_ring.placed_offsets(shape, taps, zero[0], target)
+    for k, move in moves.items():
+        print(f"model_s{k}_moved_ps = {move * 1e12:+.2f}")
     setup = {
-        "corner": corner, "mode": args.mode, "n": n, "sel34": mode["sel34"], "target": target, "vdd": vdd, "band": preset["band"],
-        "pw": pw, "curve": curve, "s2_offset": shape["offsets"][2], "rest": rest, "dly": startup.DLY_DEFAULT,
-        "pulse_delay": scan["pulse_delay_s"] - EDGE / 2, "window": window,
+        "corner": corner, "mode": args.mode, "n": n, "sel34": mode["sel34"], "target": target, "vdd": vdd,
+        "vcc": spice.corners()[corner]["params"]["vcc"], "band": preset["band"], "pw": pw, "curve": curve,
+        "s2_offset": shape["offsets"][2], "rest": target, "pulse_delay": scan["pulse_delay_s"] - EDGE / 2,
+        "window": window,
     }
-    setup["model"] = loop_ring.model_text(curve, shape, table, window, scan["pulse_width_s"], vdd,
-                                          spice.corners()[corner]["params"]["vcc"], target,
-                                          FIRST_EDGE + EDGE / 2 + setup["pulse_delay"])
+    setup["model"] = loop_ring.model_text(curve, shape, table, window, scan["pulse_width_s"], vdd, setup["vcc"],
+                                          target, FIRST_EDGE + EDGE / 2 + setup["pulse_delay"])
+    return {"setup": setup, "correction": correction, "minus": minus, "plus": plus, "folder": folder, "scan": scan}
 
-    # rest point: where the sampler's decisions turn along a ramp of the free-running offset
+
+def loop_runs(context, cpu, transistor_run=True):
+    """CAL and the rest search, the settling run with its locked cycles, and the transistor run."""
+    setup, correction, folder = context["setup"], context["correction"], context["folder"]
+    minus, plus = context["minus"], context["plus"]
+    corner, n, target, vdd, window = setup["corner"], setup["n"], setup["target"], setup["vdd"], setup["window"]
+    curve = setup["curve"]
+
+    # CAL's search and the rest search, with the ring free-running at N f_ref
     start = cpu_seconds()
-    low = loop_ring.vctl_for(curve, target * (1 - REST_SPAN_PPM * 1e-6))
-    found = loop_kicks.window_point(target / loop_ring.free_frequency(curve, low) - 1, correction, n, window)
-    if found is None:
-        raise spice.SimulationError(f"the kicks give no stable lock inside their window {REST_SPAN_PPM:.0f} ppm "
-                                    "below N f_ref, where the rest search starts")
-    spice.run(loop_settle.rest_text(setup, found[0]), folder / "rest", corner=corner, name="loop_settle")
-    cpu["rest"] = cpu_seconds() - start
-    turn = loop_settle.find_rest(spice.read_table(folder / "rest" / "loop_settle.txt"), correction, n, vdd, window)
+    zero = loop_kicks.window_point(0.0, correction, n, window)
+    search, readings, table_cal = loop_settle.cal_and_rest(folder / "cal", setup, zero[0], corner=corner)
+    cpu["cal_rest"] = cpu_seconds() - start
+    for reading in readings:
+        if reading["kind"] == "cal":
+            print(f"cal reading in cycle {reading['cycle']}: code {reading['code']}, early {reading['early']}, "
+                  f"timed {reading['timed']}")
+    print(f"cal_readings = {sum(r['kind'] == 'cal' for r in readings)}")
+    print(f"cal_outcome: {search.end}")
+    for miss in search.misses:
+        print(f"cal miss: {miss}")
+    if search.end != "found":
+        raise spice.SimulationError(f"CAL's search in the settling deck ended in {search.end}")
+    setup["dly"] = search.final
+    print(f"dly_code = {search.final}")
+
+    turn = loop_settle.find_rest(table_cal, readings, correction, n, vdd, window)
     if turn is None:
-        print(f"rest: no single turn from late to early decisions over +-{REST_SPAN_PPM:.0f} ppm, "
-              "so the settling run starts around N f_ref")
+        print(f"rest: no single turn from early to late decisions from {loop_settle.REST_HIGH_PPM:+.0f} to "
+              f"{loop_settle.REST_LOW_PPM:+.0f} ppm, so the settling run starts around N f_ref")
         print("rest_found = 0")
     else:
         rest = setup["rest"] = target / (1 + turn["delta"])
@@ -170,8 +187,10 @@ def main(argv=None):
         print(f"rest_phase_deg = {360 * turn['phase']:.2f}")
         print(f"rest_phase_step_deg = {turn['step_deg']:.3f}")
         print(f"rest_ppm = {(rest / target - 1) * 1e6:.1f}")
+        print(f"rest_between_ppm: {turn['ppm_between'][0]:+.0f} and {turn['ppm_between'][1]:+.0f}")
+    rest = setup["rest"]
 
-    # one settling run, from the side of the edge nearer the rest point
+    # one settling run, from the side of the edge nearer the rest point, then 40 locked cycles
     side, to_plus, to_minus = loop_settle.nearer_side(rest, target, minus, plus)
     offset = -side * SETTLE_OFFSET_PPM
     print(f"settle_side: {side_text(side, to_plus, to_minus, plus, minus)}")
@@ -187,26 +206,64 @@ def main(argv=None):
         raise spice.SimulationError(f"the settling run's start at {360 * (phase_start % 1.0):.1f} degrees lies "
                                     "outside the kicks window")
     ignored = loop_settle.ignored_cycles(correction, n, delta, target / rest - 1, phase_start, window, SETTLE_CYCLES)
-    text = loop_settle.settle_text(setup, vctl, phase_start)
-    settled, cpu["settle"] = loop_settle.run_settle(folder / "settle", text, curve, n, rest, vdd, window, ignored,
-                                                    setup["pulse_delay"], corner=corner)
-    reasons = settled.pop("reasons")
-    for key, value in settled.items():
-        printed(f"settle_{key}", value)
-    for reason in reasons:
-        print(f"settle not locked: {reason}")
 
-    # the transistor run starts where the settling run ended
-    setup["pulse_delay"] = settled["pulse_delay_s"]
-    probe = loop_transistor.transistor_text(setup, settled["vctl_end_v"], settled["vc1_end_v"],
-                                            2 * loop_transistor.TRANSISTOR_FIRST_EDGE, loop_transistor.PROBE_STOP)
-    transistor, cpu["transistor"] = loop_transistor.run_transistor(folder / "transistor", probe, setup, settled,
-                                                                   correction)
+    # The transistor run starts from the settling run's state at its verdict, so it runs
+    # beside the settling run's 40 locked cycles.
+    pool = ThreadPoolExecutor(max_workers=1)
+    started = {}
+
+    def start_transistor(verdict):
+        started["setup"] = dict(setup, pulse_delay=verdict["pulse_delay_s"])
+        probe = loop_transistor.transistor_text(started["setup"], verdict["vctl_end_v"], verdict["vc1_end_v"],
+                                                2 * loop_transistor.TRANSISTOR_FIRST_EDGE, loop_transistor.PROBE_STOP)
+        started["job"] = pool.submit(loop_transistor.run_transistor, folder / "transistor", probe, started["setup"],
+                                     verdict, correction)
+
+    start = cpu_seconds()
+    with pool:
+        settled, held, _ = loop_settle.run_settle(folder / "settle", setup, vctl, phase_start, ignored,
+                                                              corner=corner,
+                                                              on_verdict=start_transistor if transistor_run else None)
+        reasons = settled.pop("reasons")
+        for key, value in settled.items():
+            printed(f"settle_{key}", value)
+        for reason in reasons:
+            print(f"settle not locked: {reason}")
+        for key, value in held.items():
+            printed(f"held_{key}", value)
+        if not held["locked"]:
+            print("held cycles not locked: the 40 cycles after the verdict lose the phase or an edge")
+        if not transistor_run:
+            cpu["settle"] = cpu_seconds() - start
+            return settled, held, None
+        transistor, _ = started["job"].result()
+    # the two runs overlap, so their CPU is given together
+    cpu["settle_transistor"] = cpu_seconds() - start
     for key, value in transistor.items():
         printed(f"transistor_{key}", value)
 
-    print(f"locked = {int(settled['locked'] and transistor['locked'])}")
-    print(f"freq_err_ppm = {transistor['freq_err_ppm']:.6g}")
+    return settled, held, transistor
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=spice.corner_name())
+    parser.add_argument("--mode", choices=sorted(MODES), default="2g4")
+    parser.add_argument("--band", type=int, default=None, help="preset band; with --vctl, in place of the band search")
+    parser.add_argument("--vctl", type=float, default=None, help="preset vctl")
+    parser.add_argument("--folder", type=Path, default=None)
+    parser.add_argument("--settle-only", action="store_true", help="stop after the settling run")
+    args = parser.parse_args(argv)
+    cpu = {}
+    context = block_runs(args, cpu)
+    settled, held, transistor = loop_runs(context, cpu, transistor_run=not args.settle_only)
+    if transistor is None:
+        print(f"settle_verdict = {settled['locked']}")
+        for name, seconds in cpu.items():
+            print(f"cpu_s_{name} = {seconds:.1f}")
+        return 0
+    print(f"locked = {int(settled['locked'] and held['locked'] and transistor['locked'])}")
+    print(f"freq_err_ppm = {held['freq_err_ppm']:.6g}")
     print(f"power_mw = {transistor['power_mw']:.6g}")
     print(f"step_err_pct = {transistor['step_err_pct']:.6g}")
     for name, seconds in cpu.items():

@@ -205,6 +205,8 @@ def scan(corner, band, vctl, pw, folder, window_for, workers=2, drive=None):
 
     return {
         "phase": phase, "shift": shift, "runts": runts, "s0_lead_cycles": lead, "ring_period_s": period,
+        "single_phase": np.concatenate([(run["phase_s2"] + lead) % 1.0 for run in runs]),
+        "taps": np.concatenate([run["taps"] for run in runs]),
         "first_phases": int(kicks.joined(runs[:workers])[0].size), "first_kicks": int(sum(run["shift"].size for run in runs[:workers])),
         "first_cpu_s": first_cpu, "kicks": int(sum(run["shift"].size for run in runs)),
         "zero": zero, "window": window, "window_phases": inside, "window_needed": needed,

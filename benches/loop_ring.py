@@ -1,7 +1,6 @@
 """The loop's behavioural ring: tuning runs of the transistor ring and the subcircuit fitted to them."""
 
 import math
-import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from string import Template
@@ -169,6 +168,26 @@ def window_table(window, edge=1e-4):
     return table_text(*zip(*points))
 
 
+def placed_offsets(shape, taps, zero, frequency, stages=(1, 3)):
+    """The shape's stage offsets with each of `stages` moved so that its crossing nearest the
+    pulse centre falls where the kicks measured it at the zero, and the moves in seconds.
+
+    The behavioural ring crosses stage k rising at phase offsets[k] and falling half a cycle
+    later, the phase counted from s0's rising crossing; taps are kicks.tap_gains' figures."""
+    offsets = list(shape["offsets"])
+    moves = {}
+    for k in stages:
+        crossing = offsets[k] + (0.5 if taps[k]["edge"] == "fall" else 0.0)
+        model = ((crossing - zero + 0.5) % 1.0 - 0.5) / frequency
+        move = taps[k]["time_s"] - model
+        if abs(move) * frequency > 0.1:
+            raise spice.SimulationError(f"the kicks put s{k}'s crossing {move * 1e12:+.1f} ps from the behavioural "
+                                        "ring's, over a tenth of a cycle: the two do not describe one ring")
+        offsets[k] += move * frequency
+        moves[k] = move
+    return dict(shape, offsets=offsets), moves
+
+
 def shape_gain(shape):
     """tanh gain that gives the transistor ring's slope at the crossing for its swing."""
     ratio = shape["slope"] / (2 * math.pi * shape["f"] * shape["swing"])
@@ -197,34 +216,3 @@ def model_text(curve, shape, table, window, width, vdd, vcc, target, centre):
         values[f"cos{k}"] = f"{math.cos(2 * math.pi * shape['offsets'][k]):.6f}"
         values[f"sin{k}"] = f"{math.sin(2 * math.pi * shape['offsets'][k]):.6f}"
     return Template(RING_MODEL.read_text()).substitute(values)
-
-
-def injected_stage(ring_text):
-    """The ring's V-to-I and injected stage s0, as the ring instantiates them, for the settling run.
-
-    s0's outputs become stage_p and stage_n, so that the behavioural ring keeps s0, and the
-    ring's own parameters take their defaults."""
-    lines = spice.logical_lines(ring_text)
-    body, defaults, inside = [], {}, False
-    for line in lines:
-        words = line.split()
-        if words[0].lower() == ".subckt" and words[1].lower() == "ring":
-            inside = True
-            defaults = dict(word.split("=", 1) for word in words[2:] if "=" in word)
-        elif inside and words[0].lower() == ".ends":
-            break
-        elif inside and words[0].lower() in ("xv", "xs0"):
-            body.append(words)
-    if sorted(words[0].lower() for words in body) != ["xs0", "xv"]:
-        raise spice.SimulationError("the ring subcircuit has no XV and XS0 instances to copy")
-    rename = {"s0p": "stage_p", "s0n": "stage_n", "gnd": "0"}
-    out = []
-    for words in body:
-        copied = [f"xring_{words[0][1:].lower()}"]
-        for word in words[1:]:
-            word = rename.get(word.lower(), word)
-            out_word = re.sub(r"\{(\w+)\}", lambda match: defaults.get(match.group(1), match.group(0)), word)
-            copied.append(out_word)
-        out.append(" ".join(copied))
-    return "\n".join(out)
-

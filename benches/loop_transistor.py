@@ -8,7 +8,8 @@ import numpy as np
 from benches import judge, measure, spice
 from benches.loop_kicks import window_point, window_zeros
 from benches.loop_ring import error_ppm, free_frequency
-from benches.loop_settle import EDGE, F_REF, band_bits, cpu_seconds, decisions, pulse_centres, reference_pwl
+from benches.loop_settle import (EDGE, F_REF, VC1_AGREEMENT, band_bits, cpu_seconds, decisions, pulse_centres,
+                                 pump_agreement, reference_pwl, vc1_steps)
 from model import cycle_map
 
 TRANSISTOR_DECK = Path(__file__).resolve().parent / "loop.sp"
@@ -16,7 +17,10 @@ TRANSISTOR_DECK = Path(__file__).resolve().parent / "loop.sp"
 TRANSISTOR_CYCLES = 10
 STEP_AFTER = 3
 STEP_DEGREES = 10.0
-SIGN_MIN_PPM = 20.0
+# Decisions this close to the zero are not judged by their sign: CAL leaves the sampler's
+# turn up to half a trim step from it (1.5 degrees at slow), and the transistor ring's zero
+# sits a little off the kicks deck's.
+TURN_TOLERANCE_DEG = 3.5
 TRANSISTOR_FIRST_EDGE = 4e-9
 # the probe run for the ring's start: its end, and the start-up left out of it
 PROBE_STOP = 3.5e-9
@@ -96,18 +100,18 @@ def analyse_transistor(data, setup, correction):
     zero = min(stable, key=lambda phi: abs((wrapped[STEP_AFTER] - phi + 0.5) % 1.0 - 0.5))
     error = (wrapped - zero + 0.5) % 1.0 - 0.5
 
-    # The right decision before the step follows the free-running error (early when the
-    # ring runs fast), and in the cycle of the step the step's own lead. The sampler
-    # compares the ring's phase with its turn, which in the transistor ring need not sit
-    # on the kicks' zero, so every judged decision must also fit one turn: early at every
-    # phase above it, late at every phase below. The first pulse, where the ring's start
-    # may still settle, and small free-running errors are not judged.
+    # A decision is right when it says early while the ring leads the zero that CAL put the
+    # sampler's turn on, and late while it lags; within TURN_TOLERANCE_DEG of the zero it is
+    # not judged by its sign. In the step's cycle the ring leads by the step itself. Every
+    # judged decision must also fit one turn, early at every phase above it and late at every
+    # phase below, and vc1 must step the decision's way. The first pulse, where the ring's
+    # start may still settle, is not judged.
     decided = decisions(t, data["v(early)"], data["v(late)"], t_pulse, vdd)[:TRANSISTOR_CYCLES]
     free_ppm = error_ppm(setup["curve"], float(np.mean(data["v(vctl)"])), setup["rest"])
     moved = 360 * (phase[:TRANSISTOR_CYCLES] - phase[STEP_AFTER])
-    right = np.zeros(TRANSISTOR_CYCLES, dtype=int)
-    if abs(free_ppm) >= SIGN_MIN_PPM:
-        right[1:STEP_AFTER + 1] = np.sign(free_ppm)
+    lead_deg = 360 * error[:TRANSISTOR_CYCLES]
+    right = np.where(np.abs(lead_deg) > TURN_TOLERANCE_DEG, np.sign(lead_deg), 0).astype(int)
+    right[0] = 0
     right[STEP_AFTER + 1] = int(np.sign(STEP_DEGREES))
     agree = int(np.count_nonzero((decided != 0) & (right != 0) & (decided == right)))
     disagree = int(np.count_nonzero((decided != 0) & (right != 0) & (decided != right)))
@@ -115,11 +119,15 @@ def analyse_transistor(data, setup, correction):
     early_at = moved[judged & (decided == 1)]
     late_at = moved[judged & (decided == -1)]
     one_turn = bool(early_at.size and late_at.size and early_at.min() > late_at.max())
+    steps = vc1_steps(t, data["v(xdut.vc1)"], t_pulse)[:TRANSISTOR_CYCLES]
+    pumped, pump_counted = pump_agreement(steps[1:], decided[1:])
+    pump_ok = pump_counted > 0 and pumped >= VC1_AGREEMENT * pump_counted
+    sign_ok = agree > 0 and disagree == 0 and one_turn and pump_ok
 
     step = STEP_DEGREES / 360
     response = phase[STEP_AFTER + 1:] - phase[STEP_AFTER]
     figures = {
-        "locked": int(locked and agree > 0 and disagree == 0 and one_turn),
+        "locked": int(locked and sign_ok),
         "counts_locked": int(locked),
         "ring_cycles": ring,
         "edges": counts,
@@ -132,12 +140,15 @@ def analyse_transistor(data, setup, correction):
         "one_turn": int(one_turn),
         "turn_between_deg": (float(late_at.max()) if late_at.size else float("nan"),
                              float(early_at.min()) if early_at.size else float("nan")),
-        "correction_sign_ok": int(agree > 0 and disagree == 0 and one_turn),
+        "vc1_agreeing": pumped,
+        "vc1_counted": pump_counted,
+        "correction_sign_ok": int(sign_ok),
         "free_running_ppm": free_ppm,
         "phase_deg": 360 * wrapped,
         "phase_error_deg": 360 * error,
         "zero_deg": 360 * zero,
         "step_response_deg": 360 * response,
+        "step_own_deg": 360 * float(response[0]),
         "vctl_end_v": float(np.mean(data["v(vctl)"][t >= t_pulse[-2]])),
     }
     delta = n * F_REF / free_frequency(setup["curve"], float(np.mean(data["v(vctl)"]))) - 1

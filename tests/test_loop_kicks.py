@@ -153,7 +153,7 @@ class Ring:
         rise = np.arange(0.0, edges[0], self.period)
         result = {"phase_s2": phase, "shift": curve(phase + self.lead), "period": self.period, "lead": self.lead,
                   "delay": self.delay, "width": 80e-12, "runts": np.zeros(len(edges), dtype=int),
-                  "free_rise": rise[rise >= kicks.LEAD_IN]}
+                  "free_rise": rise[rise >= kicks.LEAD_IN], "taps": np.zeros((len(edges), 4, 2))}
         self.results.setdefault(name, []).append(result)
         return result
 
@@ -189,6 +189,9 @@ def test_scan_covers_the_cycle_and_fills_the_window(monkeypatch, tmp_path):
     assert found["largest_gap"] <= loop_kicks.COARSE_GAP
     assert found["window_phases"] >= needed and found["window_needed"] == needed
     assert found["window_gap"] < 1.5 / loop_kicks.WINDOW_DENSITY
+    # every kick of every run, unmerged, with its stage crossings, for the taps
+    assert found["single_phase"].size == found["kicks"] == found["taps"].shape[0]
+    assert found["taps"].shape[1:] == (4, 2)
     # the window holds 72 phases a cycle, the rest of the cycle far fewer
     outside = found["phase"].size - found["window_phases"]
     assert outside < 0.7 * 0.7 * loop_kicks.WINDOW_DENSITY

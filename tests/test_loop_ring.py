@@ -34,33 +34,6 @@ def test_fitted_curve_refuses_a_falling_curve_and_a_target_outside():
         loop_ring.vctl_for(curve, 2.5e9)
 
 
-
-RING_TEXT = """
-.subckt ring inj_p inj_n band4 band3 band2 band1 band0 vctl ibias_ring s0p s1p s2p s3p s0n s1n s2n s3n vcc vdd gnd pulsed=8
-XV vctl ibias_ring sw_bias cc_bias casc vcc vdd gnd ring_vtoi $ V-to-I
-XS0 s3n s3p s0p s0n inj_n inj_p vdd ibias_ring sw_bias cc_bias casc band4 band3 band2 band1 band0 vcc gnd ring_stage
-+ pulsed={pulsed}
-XS1 s0p s0n s1p s1n vdd gnd vdd ibias_ring sw_bias cc_bias casc band4 band3 band2 band1 band0 vcc gnd ring_stage pulsed={pulsed}
-.ends ring
-"""
-
-
-def test_injected_stage_copies_s0_and_the_v_to_i():
-    text = loop_ring.injected_stage(RING_TEXT)
-    lines = text.splitlines()
-    assert len(lines) == 2
-    assert lines[0].split()[0] == "xring_v" and lines[0].split()[-2:] == ["0", "ring_vtoi"]
-    words = lines[1].split()
-    assert words[:5] == ["xring_s0", "s3n", "s3p", "stage_p", "stage_n"]
-    assert words[-1] == "pulsed=8"
-    assert "s0p" not in words and "gnd" not in words
-
-
-def test_injected_stage_refuses_a_ring_without_s0():
-    with pytest.raises(SimulationError):
-        loop_ring.injected_stage(RING_TEXT.replace("XS0 ", "XS9 "))
-
-
 def test_model_text_fills_every_value():
     shape = {"f": TARGET, "offsets": [0.0, 0.125, 0.25, 0.375], "common": 2.24, "swing": 0.4, "slope": 6e9}
     phase = np.arange(72) / 72
@@ -142,3 +115,23 @@ def test_choose_pw_takes_the_code_nearest_the_middle_of_the_window():
     del figures[2]["rise_p_ps"]
     with pytest.raises(SimulationError):
         loop_ring.choose_pw(figures, period)
+
+
+def test_placed_offsets_move_the_taps_onto_the_kicks_crossings():
+    shape = {"f": TARGET, "offsets": [0.0, 0.125, 0.25, 0.375], "common": 2.24, "swing": 0.4, "slope": 6e9}
+    zero = 0.07
+    # s3 falls 3/8 + 1/2 - 0.07 cycles after the pulse centre in the model; the kicks put it 2 ps later
+    period = 1 / TARGET
+    taps = [{"time_s": 0.0, "edge": "rise"}, {"time_s": (0.125 - zero) * period - 1e-12, "edge": "rise"},
+            {"time_s": 0.0, "edge": "rise"}, {"time_s": ((0.875 - zero + 0.5) % 1.0 - 0.5) * period + 2e-12,
+                                              "edge": "fall"}]
+    placed, moves = loop_ring.placed_offsets(shape, taps, zero, TARGET)
+    assert moves[1] == pytest.approx(-1e-12) and moves[3] == pytest.approx(2e-12)
+    assert placed["offsets"][3] == pytest.approx(0.375 + 2e-12 * TARGET)
+    assert placed["offsets"][1] == pytest.approx(0.125 - 1e-12 * TARGET)
+    assert placed["offsets"][0] == 0.0 and placed["offsets"][2] == 0.25
+    assert shape["offsets"][3] == 0.375
+    far = [dict(tap) for tap in taps]
+    far[3]["time_s"] += 0.2 * period
+    with pytest.raises(SimulationError):
+        loop_ring.placed_offsets(shape, far, zero, TARGET)

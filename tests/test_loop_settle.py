@@ -339,3 +339,183 @@ def test_reference_edges_and_the_step():
     assert rises[:3] == pytest.approx([4e-9, 4e-9 + 1 / F_REF, 4e-9 + 2 / F_REF])
     assert rises[3] - (4e-9 + 3 / F_REF) == pytest.approx(11.6e-12, abs=1e-15)
     assert len(rises) == 6
+
+
+def test_reversed_pump_fails_on_vc1_against_the_decisions():
+    figures = analyse(settle_run(pump=-1))
+    assert figures["vc1_agreeing"] == 0 and figures["vc1_counted"] == 37 - IGNORED - 1
+    assert any("against the decisions" in reason for reason in figures["reasons"])
+    assert analyse(settle_run())["vc1_agreeing"] == figures["vc1_counted"]
+
+
+@pytest.mark.parametrize("wrong, passes", [(1, True), (3, False)])
+def test_vc1_must_step_with_nine_in_ten_counted_decisions(wrong, passes):
+    decided = np.array([1, -1] * 10)
+    steps = -decided * 30e-6
+    steps[:wrong] *= -1
+    agreeing, counted = loop_settle.pump_agreement(steps, decided)
+    assert (agreeing, counted) == (20 - wrong, 20)
+    assert (agreeing >= loop_settle.VC1_AGREEMENT * counted) is passes
+
+
+def test_pump_agreement_counts_small_steps_against_and_skips_empty_cycles():
+    decided = np.array([1, 0, -1, 1])
+    steps = np.array([-30e-6, 1e-3, 2e-6, -6e-6])
+    assert loop_settle.pump_agreement(steps, decided) == (2, 3)
+    with pytest.raises(ValueError):
+        loop_settle.pump_agreement(steps[:3], decided)
+
+
+def test_vc1_steps_read_at_the_pulses():
+    t = np.linspace(0.0, 30e-9, 3001)
+    vc1 = 0.6 - 46e-6 * np.floor(t / 10e-9)
+    steps = loop_settle.vc1_steps(t, vc1, [5e-9, 15e-9, 25e-9])
+    assert steps == pytest.approx([-46e-6, -46e-6], abs=1e-9)
+    with pytest.raises(ValueError):
+        loop_settle.vc1_steps(t, np.full_like(t, np.nan), [5e-9, 15e-9])
+
+
+def test_the_end_must_lie_within_300_ppm_of_n_f_ref():
+    # the ring settles on its rest point, which here sits 400 ppm above N f_ref
+    figures = loop_settle.analyse_settle(settle_run(), CURVE, N, TARGET, VDD, WINDOW, IGNORED,
+                                         target=TARGET / (1 + 400e-6))
+    assert figures["end_target_ppm"] == pytest.approx(400.0, abs=STEP_PPM + 1)
+    assert figures["locked"] == 0
+    assert any("300 ppm" in reason for reason in figures["reasons"])
+
+
+def test_the_verdict_reads_only_its_own_cycles():
+    data = settle_run(cycles=50)
+    whole = analyse(data)
+    first = loop_settle.analyse_settle(data, CURVE, N, TARGET, VDD, WINDOW, IGNORED, verdict=30)
+    assert first["cycles"] == 30 and whole["cycles"] == 50
+    with pytest.raises(ValueError):
+        loop_settle.analyse_settle(data, CURVE, N, TARGET, VDD, WINDOW, IGNORED, verdict=60)
+
+
+def locked_phases(cycles=44, error_ppm=0.0, missing=None, first=2e-9):
+    """The ring's four stages at N f_ref (1 + error_ppm), with pulses at each reference edge.
+
+    missing names a stage that loses one cycle in the tenth reference cycle."""
+    t = np.arange(0.0, first + (cycles + 0.5) / F_REF, 8e-12)
+    pulses = first + np.arange(cycles + 1) / F_REF
+    phase = TARGET * (1 + error_ppm * 1e-6) * (t - first) + 0.2
+    data = {"time": t}
+    width = 200e-12
+    data["v(inj_p)"] = pulse_train(t, pulses - width / 2, width)
+    for k in range(4):
+        wave = 0.2 * np.sin(2 * np.pi * (phase - k / 8))
+        if missing == k:
+            # held low for one period from a falling crossing, which takes out one rise
+            after = t > pulses[10] + 1e-9
+            falling = t[after][np.flatnonzero(np.diff(np.sign(wave[after])) < 0)[0] + 1]
+            hole = (t >= falling) & (t < falling + 1 / TARGET)
+            wave = np.where(hole, -0.2, wave)
+        data[f"v(s{k}p)"], data[f"v(s{k}n)"] = 2.3 + wave / 2, 2.3 - wave / 2
+    return data
+
+
+def test_locked_cycles_give_the_mean_frequency_error_of_every_phase():
+    figures = loop_settle.analyse_locked(locked_phases(), N, VDD, verdict=2)
+    assert figures["locked"] == 1 and figures["every_edge"] == 1
+    assert figures["freq_err_ppm"] < 1.0
+    # a ring 150 ppm off drifts out of phase lock, and the error reads its offset
+    off = loop_settle.analyse_locked(locked_phases(error_ppm=150.0), N, VDD, verdict=2)
+    assert off["freq_err_ppm"] == pytest.approx(150.0, rel=0.02)
+    assert off["phase_locked"] == 0 and off["locked"] == 0
+
+
+@pytest.mark.parametrize("missing", [0, 3])
+def test_a_lost_cycle_in_the_locked_cycles_fails(missing):
+    figures = loop_settle.analyse_locked(locked_phases(missing=missing), N, VDD, verdict=2)
+    assert figures["every_edge"] == 0 and figures["locked"] == 0
+    assert figures["freq_err_ppm"] == pytest.approx(1e6 / (N * 40), rel=0.05)
+
+
+def test_phases_four_to_seven_are_the_inverted_stages():
+    data = locked_phases()
+    worst, counts = loop_settle.phase_frequency_error(data["time"], data, 2e-9 + np.arange(41) / F_REF + 0.3e-9, N)
+    assert sorted(counts) == [f"phase{k}" for k in range(8)]
+    assert all(list(c) == [N] * 40 for c in counts.values())
+    # a stage held at one level leaves its phases without crossings
+    flat = dict(data, **{"v(s1p)": np.full_like(data["time"], 2.3), "v(s1n)": np.full_like(data["time"], 2.2)})
+    with pytest.raises(ValueError):
+        loop_settle.phase_frequency_error(flat["time"], flat, 2e-9 + np.arange(41) / F_REF + 0.3e-9, N)
+
+
+def test_locked_cycles_refuse_a_short_run_or_a_missing_stage():
+    with pytest.raises(ValueError):
+        loop_settle.analyse_locked(locked_phases(cycles=30), N, VDD, verdict=2)
+    data = locked_phases()
+    with pytest.raises(KeyError):
+        loop_settle.analyse_locked({k: v for k, v in data.items() if k != "v(s3n)"}, N, VDD, verdict=2)
+
+
+RING = """.subckt ring inj_p inj_n band4 band3 band2 band1 band0 vctl ibias_ring s0p s1p s2p s3p s0n s1n s2n s3n vcc vdd gnd pulsed=19
+XV vctl ibias_ring unit sw_bias cc_bias casc vcc vdd gnd ring_vtoi
+XS0 s3n s3p s0p s0n inj_n inj_p vdd unit sw_bias cc_bias casc band4 band3 band2 band1 band0 vcc gnd ring_stage pulsed={pulsed}
+XS1 s0p s0n s1p s1n vdd gnd vdd unit sw_bias cc_bias casc band4 band3 band2 band1 band0 vcc gnd ring_stage pulsed={pulsed}
+.ends ring
+"""
+
+
+def test_ring_copies_keep_the_v_to_i_and_the_injected_stage_only():
+    copied = loop_settle.ring_copies(RING).splitlines()
+    assert copied[0].startswith("xcopy_v vctl ibias_ring unit")
+    assert copied[1].startswith("xcopy_s0 s3n s3p stage_p stage_n inj_n inj_p")
+    assert copied[1].endswith("ring_stage pulsed=19")
+    assert len(copied) == 2
+    with pytest.raises(Exception, match="XV and XS0"):
+        loop_settle.ring_copies(RING.replace("XV ", "XW "))
+
+
+def test_dly_bits_count_from_the_lowest_bit():
+    assert loop_settle.dly_bits(29) == [1, 0, 1, 1, 1, 0, 0]
+    assert loop_settle.dly_bits(127) == [1] * 7
+    for bad in (-1, 128):
+        with pytest.raises(ValueError):
+            loop_settle.dly_bits(bad)
+
+
+def test_the_reversed_pump_verdict_reads_the_settling_run():
+    from tests import reversed_pump
+
+    caught = ("settle_locked = 0\nsettle not locked: vc1 moved with 0 of the 20 counted decisions, fewer than 90%: "
+              "vc1 moved against the decisions\n")
+    assert reversed_pump.verdict(caught) == (True, [caught.splitlines()[1][len("settle not locked: "):]])
+    other = "settle_locked = 0\nsettle not locked: after the first 4 cycles the decisions read 20 early and 0 late\n"
+    assert reversed_pump.verdict(other)[0] is False
+    assert reversed_pump.verdict("settle_locked = 1\n")[0] is False
+    with pytest.raises(ValueError):
+        reversed_pump.verdict("settle_locked = yes\n")
+
+
+@pytest.mark.parametrize("turn", [1, 25, 30, 127])
+def test_the_session_search_lands_on_the_turn_with_one_reading_a_code(turn):
+    from model import calibration
+
+    search = calibration.Search(coarse=1, bisection=1, check=1)
+    readings, codes = [], []
+
+    def read(k):
+        codes.append(search.code)
+        return search.code >= turn, True
+
+    changed = []
+    last = loop_settle.run_search(search, read, changed.append, 2, 2 + loop_settle.search_readings(search), readings)
+    assert search.end == calibration.FOUND and search.final == turn
+    assert codes[0] == 0 and last == 1 + len(codes)
+    assert [r["cycle"] for r in readings] == list(range(2, 2 + len(codes)))
+    # every code read after the first was set in the cycle before
+    assert changed == [c for previous, c in zip(codes, codes[1:]) if c != previous]
+
+
+def test_the_session_search_fails_past_its_readings_or_at_code_0():
+    from model import calibration
+
+    search = calibration.Search(coarse=1, bisection=1, check=1)
+    with pytest.raises(loop_settle.spice.SimulationError, match="readings"):
+        loop_settle.run_search(search, lambda k: (False, True), lambda code: None, 2, 5, [])
+    search = calibration.Search(coarse=1, bisection=1, check=1)
+    loop_settle.run_search(search, lambda k: (True, True), lambda code: None, 2, 40, [])
+    assert search.end == calibration.FAIL

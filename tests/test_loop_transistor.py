@@ -27,10 +27,11 @@ def pulse_train(t, starts, width, high=VDD, edge=20e-12):
 
 
 def transistor_run(lock_phase=ZERO, step_after=3, step_deg=10.0, missing=None, decision=1, stuck=False, seed=5,
-                   turn_deg=0.0, flipped=None, correction=CORRECTION):
+                   turn_deg=0.0, flipped=None, correction=CORRECTION, pump=1):
     """Ten reference cycles locked at lock_phase, with a reference step; the ring follows the
     step as the sine correction's map does. missing names a phase that skips one edge; the
-    sampler turns turn_deg above the zero, and flipped names a cycle whose decision is reversed."""
+    sampler turns turn_deg above the zero, and flipped names a cycle whose decision is reversed.
+    Each decision moves vc1 by 46 uV, down for early; pump = -1 reverses that, 0 leaves vc1 still."""
     rng = np.random.default_rng(seed)
     first = 4e-9
     step = step_deg / 360 / TARGET
@@ -77,6 +78,10 @@ def transistor_run(lock_phase=ZERO, step_after=3, step_deg=10.0, missing=None, d
     data["v(early)"] = pulse_train(t, early, 1e-9)
     data["v(late)"] = pulse_train(t, late, 1e-9)
     data["v(vctl)"] = np.full_like(t, 0.65)
+    vc1 = np.full_like(t, 0.65)
+    for p, e in zip(pulses, says_early):
+        vc1[t >= p + 1.4e-9] -= pump * (46e-6 if e else -46e-6)
+    data["v(xdut.vc1)"] = vc1
     data["v(vcc)"] = np.full_like(t, VCC)
     data["v(vdd)"] = np.full_like(t, VDD)
     data["i(vvcc)"] = np.full_like(t, -10e-3)
@@ -144,26 +149,29 @@ def test_missing_or_garbled_input_fails():
         loop_transistor.analyse_transistor(flat, SETUP, CORRECTION)
 
 
-def test_a_sampler_stuck_early_fails_on_a_slow_ring():
-    slow = dict(SETUP, curve=dict(CURVE, f0=TARGET * (1 - 100e-6)))
+def test_a_sampler_stuck_early_fails():
     data, _ = transistor_run(stuck=True)
-    figures = loop_transistor.analyse_transistor(data, slow, CORRECTION)
-    assert figures["free_running_ppm"] == pytest.approx(-100.0, abs=0.5)
-    # three settled cycles before the step want late, the step wants early
-    assert figures["decisions_disagreeing"] == 3
-    assert figures["decisions_agreeing"] >= 1
+    figures = loop_transistor.analyse_transistor(data, SETUP, CORRECTION)
+    # every cycle reads early, so no turn is shown
+    assert figures["late"] == 0 and figures["one_turn"] == 0
     assert figures["correction_sign_ok"] == 0
     assert figures["locked"] == 0
 
 
-def test_right_decisions_on_a_slow_ring_pass():
-    slow = dict(SETUP, curve=dict(CURVE, f0=TARGET * (1 - 100e-6)))
-    data, _ = transistor_run()
-    figures = loop_transistor.analyse_transistor(data, slow, CORRECTION)
-    # the run's decisions say late before the step (the phase sits on the zero) and early after it
+@pytest.mark.parametrize("pump", [-1, 0])
+def test_vc1_against_or_without_the_decisions_fails(pump):
+    data, _ = transistor_run(pump=pump)
+    figures = loop_transistor.analyse_transistor(data, SETUP, CORRECTION)
+    assert figures["vc1_agreeing"] == 0 and figures["vc1_counted"] == loop_transistor.TRANSISTOR_CYCLES - 1
     assert figures["decisions_disagreeing"] == 0
-    assert figures["decisions_agreeing"] >= 4
-    assert figures["correction_sign_ok"] == 1
+    assert figures["correction_sign_ok"] == 0
+    assert figures["locked"] == 0
+
+
+def test_the_step_prints_its_own_phase_change():
+    data, _ = transistor_run(step_deg=7.0)
+    figures = loop_transistor.analyse_transistor(data, SETUP, CORRECTION)
+    assert figures["step_own_deg"] == pytest.approx(7.0, abs=0.3)
 
 
 def test_first_edge_puts_the_first_pulse_on_the_wanted_phase():
