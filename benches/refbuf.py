@@ -18,7 +18,8 @@ PW_WINDOW = 0.1
 SHOWN = (
     "width_p_ps", "width_n_ps", "skew_lead_ps", "skew_trail_ps", "rise_p_ps", "fall_p_ps",
     "fall_n_ps", "rise_n_ps", "peak_p_pct", "trough_n_pct", "samp_delay_rise_ps",
-    "samp_delay_fall_ps", "samp_width_ps", "ref_to_pulse_ps", "power_uw",
+    "samp_delay_fall_ps", "samp_width_ps", "start_after_samp_ps", "centre_after_samp_ps",
+    "end_after_samp_ps", "ref_to_pulse_ps", "power_uw",
 )
 
 

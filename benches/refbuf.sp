@@ -27,16 +27,21 @@ Xenable inj_en enable_n vdd_load gnd sg13g2_inv_1
 
 Xdut ref inj_en pw1 pw0 0 0 0 0 0 0 0 ref_clk clk75 inj_p inj_n samp_clk vdd_block gnd refbuf
 
-* Stand-in for the ring's injection pair until the ring exists: two 20u switches
-* whose common source sits near 0.4 V on an rppd, as on the ring's s0 tail.
-Xsteer steer_drain inj_p injection_tail gnd sg13_lv_nmos w=20u l=0.13u ng=10
-Xnormal normal_drain inj_n injection_tail gnd sg13_lv_nmos w=20u l=0.13u ng=10
+* the ring's injection pair on s0's tail, whose common source sits near 0.4 V on an rppd
+Xsteer steer_drain inj_p injection_tail gnd sg13_lv_nmos w=8.36u l=0.13u ng=2
+Xnormal normal_drain inj_n injection_tail gnd sg13_lv_nmos w=8.36u l=0.13u ng=2
 Xsteer_load vdd_load steer_drain gnd rppd w=2u l=2u
 Xnormal_load vdd_load normal_drain gnd rppd w=2u l=2u
 Xtail_load injection_tail gnd gnd rppd w=2u l=3u
+Cwire_inj_p inj_p gnd 12f
+Cwire_inj_n inj_n gnd 12f
 
-* stand-in for the sampler's clock input
-Xsampler_clock gnd samp_clk gnd gnd sg13_lv_nmos w=6u l=0.13u ng=3
+* the sampler's clock input: its four gates on samp_clk, each pair drawn as an inverter
+Xcatch_n catch_n samp_clk gnd gnd sg13_lv_nmos w=3u l=0.13u ng=1
+Xcatch_p catch_n samp_clk vdd_load vdd_load sg13_lv_pmos w=1.5u l=0.13u ng=1
+Xtrack_n track_n samp_clk gnd gnd sg13_lv_nmos w=3u l=0.13u ng=2
+Xtrack_p track_n samp_clk vdd_load vdd_load sg13_lv_pmos w=1.5u l=0.13u ng=1
+Cwire_samp_clk samp_clk gnd 16f
 
 * pfd and logic flip-flops on ref_clk, logic flip-flop on clk75
 Xpfd_ref pfd_q pfd_q_n ref_clk pfd_q_n vdd_load vdd_load gnd sg13g2_dfrbp_1
@@ -95,7 +100,11 @@ if peak_samp > half
   let samp_delay_rise_ps = (t_s_rise - t_p_rise)*1e12
   let samp_delay_fall_ps = (t_s_fall - t_p_fall)*1e12
   let samp_width_ps = (t_s_fall - t_s_rise)*1e12
+  let start_after_samp_ps = (t_p_rise - t_s_rise)*1e12
+  let centre_after_samp_ps = ((t_p_rise + t_p_fall)/2 - t_s_rise)*1e12
+  let end_after_samp_ps = (t_p_fall - t_s_rise)*1e12
   print samp_delay_rise_ps samp_delay_fall_ps samp_width_ps
+  print start_after_samp_ps centre_after_samp_ps end_after_samp_ps
 end
 let peak_samp_pct = 100*peak_samp/supply
 print peak_samp_pct
