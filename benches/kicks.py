@@ -261,20 +261,25 @@ def probe_reading(table, vdd, edges, codes=PW_CODES):
 
 
 def choose_pw(corner, band, vctl, folder, pulsed=None, period=None, base=None, n=N):
-    """(code, widths, free-running Hz): the pw code whose pulse lies nearest WIDTH of the ring
-    period, within PW_WINDOW of it. period defaults to that of n f_ref.
+    """(code, widths, free-running Hz): the mode's default pw code and the probe's width of each
+    code. It fails when the default's pulse lies outside PW_WINDOW of WIDTH of the ring period,
+    which defaults to that of n f_ref.
 
     One probe run steps through the codes, in folder/pw."""
+    modes = {count: mode for mode, count in MODES.items()}
+    if n not in modes:
+        raise ValueError(f"no mode has N = {n}")
+    code = refbuf.PW_DEFAULT[modes[n]]
     period = 1 / (n * F_REF) if period is None else period
     edges, steps = probe_plan()
     table = simulate((corner, band, vctl, steps, pulsed, base, n), Path(folder) / "pw", edges, edges[-1] + PROBE_TAIL)
     widths, free = probe_reading(table, spice.corners()[corner]["vdd"], edges)
     low, high = (WIDTH - PW_WINDOW) * period, (WIDTH + PW_WINDOW) * period
-    inside = [code for code, width in widths.items() if low <= width <= high]
-    if not inside:
-        listed = ", ".join(f"{code}: {width * 1e12:.1f} ps" for code, width in widths.items())
-        raise spice.SimulationError(f"no pw code gives a pulse from {low * 1e12:.1f} to {high * 1e12:.1f} ps ({listed})")
-    code = min(inside, key=lambda c: abs(widths[c] - WIDTH * period))
+    if not low <= widths[code] <= high:
+        raise spice.SimulationError(
+            f"pw code {code} of the {modes[n]} mode gives a pulse of {widths[code] * 1e12:.1f} ps "
+            f"({widths[code] / period:.3f} T), outside {low * 1e12:.1f} to {high * 1e12:.1f} ps "
+            f"({WIDTH - PW_WINDOW:.2f} to {WIDTH + PW_WINDOW:.2f} T)")
     return code, widths, free
 
 

@@ -128,12 +128,8 @@ def tune(corner, band, vctl, k_ring, target, folder):
 # pulse width code
 
 def choose_pw(results, period):
-    """The refbuf's choice of code for this ring period."""
-    code = refbuf.choose(results, period)
-    if code < 0:
-        low, high = (refbuf.PW_WIDTH - refbuf.PW_WINDOW) * period, (refbuf.PW_WIDTH + refbuf.PW_WINDOW) * period
-        raise spice.SimulationError(f"no pw code gives a pulse inside {low:.4g} to {high:.4g} ps")
-    return code
+    """The refbuf's code for this ring period (ps): the mode's default, which fails outside the window."""
+    return refbuf.choose(results, period)
 
 
 # behavioural ring

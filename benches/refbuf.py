@@ -2,6 +2,7 @@
 
 import argparse
 import resource
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -14,6 +15,8 @@ MODES = {"2g4": 1e12 / 2.4e9, "1g8": 1e12 / 1.8e9}
 # pulse width as a share of the ring period, and how far from it a code may lie
 PW_WIDTH = 0.53
 PW_WINDOW = 0.1
+# the logic's pw code of each mode
+PW_DEFAULT = {"2g4": 1, "1g8": 2}
 
 SHOWN = (
     "width_p_ps", "width_n_ps", "skew_lead_ps", "skew_trail_ps", "rise_p_ps", "fall_p_ps",
@@ -21,6 +24,10 @@ SHOWN = (
     "samp_delay_fall_ps", "samp_width_ps", "start_after_samp_ps", "centre_after_samp_ps",
     "end_after_samp_ps", "ref_to_pulse_ps", "power_uw",
 )
+
+
+class PulseWidthError(spice.SimulationError):
+    """The mode's pw code gives a pulse outside the window."""
 
 
 def child_cpu():
@@ -48,18 +55,43 @@ def usable(figures):
     return "rise_p_ps" in figures and "rise_n_ps" in figures and "samp_delay_rise_ps" in figures
 
 
+def window(period):
+    return (PW_WIDTH - PW_WINDOW) * period, (PW_WIDTH + PW_WINDOW) * period
+
+
 def fits(figures, period):
     """Both pulses of a usable code lie within PW_WINDOW of PW_WIDTH of the ring period."""
-    low, high = (PW_WIDTH - PW_WINDOW) * period, (PW_WIDTH + PW_WINDOW) * period
+    low, high = window(period)
     return usable(figures) and all(low <= figures[key] <= high for key in ("width_p_ps", "width_n_ps"))
 
 
+def mode_of(period):
+    """The mode whose ring period (ps) this is."""
+    for mode, own in MODES.items():
+        if abs(period / own - 1) < 1e-6:
+            return mode
+    listed = ", ".join(f"{own:.2f} ps" for own in MODES.values())
+    raise ValueError(f"a ring period of {period!r} ps is no mode's ({listed})")
+
+
 def choose(results, period):
-    """The fitting code nearest PW_WIDTH of the period, or -1."""
-    inside = [code for code, figures in results.items() if fits(figures, period)]
-    if not inside:
-        return -1
-    return min(inside, key=lambda code: abs(results[code]["width_p_ps"] - PW_WIDTH * period))
+    """The mode's default code; fails when it is not usable or either pulse lies outside the window."""
+    mode = mode_of(period)
+    code = PW_DEFAULT[mode]
+    if code not in results:
+        raise PulseWidthError(f"no figures of pw code {code}, the {mode} mode's")
+    figures = results[code]
+    if not usable(figures):
+        raise PulseWidthError(f"pw code {code} of the {mode} mode does not reach the 20/80 % levels "
+                              f"on both lines or does not clock the sampler")
+    if not fits(figures, period):
+        low, high = window(period)
+        widths = " and ".join(f"{figures[key]:.1f} ps ({figures[key] / period:.3f} T)"
+                              for key in ("width_p_ps", "width_n_ps"))
+        raise PulseWidthError(f"pw code {code} of the {mode} mode gives {widths} on inj_p and inj_n, outside "
+                              f"{low:.1f} to {high:.1f} ps ({PW_WIDTH - PW_WINDOW:.2f} to "
+                              f"{PW_WIDTH + PW_WINDOW:.2f} T)")
+    return code
 
 
 def main():
@@ -81,16 +113,27 @@ def main():
     for key in ("ref_clk_mhz", "ref_clk_duty_pct", "clk75_mhz", "clk75_duty_pct", "ref_to_ref_clk_ps",
                 "off_inj_p_mv", "off_inj_n_drop_mv", "off_samp_mv", "power_gated_uw"):
         print(f"{key} = {first[key]:.4g}")
+    problems = []
     for mode, period in MODES.items():
         for code, figures in results.items():
             print(f"pw_fits_{mode}_code{code} = {int(fits(figures, period))}")
-        code = choose(results, period)
+        code = PW_DEFAULT[mode]
         print(f"pw_code_{mode} = {code}")
-        if code >= 0:
+        if "width_p_ps" in results[code]:
             width = results[code]["width_p_ps"]
             print(f"pw_width_{mode}_ps = {width:.4g}")
             print(f"pw_width_{mode}_of_period = {width / period:.4f}")
+        try:
+            choose(results, period)
+        except PulseWidthError as exc:
+            problems.append(str(exc))
+    if problems:
+        raise spice.SimulationError("; ".join(problems))
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as exc:
+        print(f"refbuf bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -423,17 +423,30 @@ def test_figures_give_the_inner_part_of_the_branch():
 
 
 @pytest.mark.parametrize("n, expected", [(16, 1), (12, 2)])
-def test_choose_pw_takes_the_code_nearest_the_share_of_the_period(monkeypatch, tmp_path, n, expected):
-    widths = {0: 144e-12, 1: 222e-12, 2: 332e-12, 3: 401e-12}
+def test_choose_pw_takes_the_modes_default_code(monkeypatch, tmp_path, n, expected):
+    # 0.53 T is 220.8 ps at 2.4 GHz and 294.4 ps at 1.8 GHz: code 3 lies nearer it in both
+    # modes, and each default still lies inside its window
+    widths = {0: 190e-12, 1: 250e-12, 2: 330e-12, 3: 294e-12 if n == 12 else 221e-12}
     table, _ = probe_table(widths)
     monkeypatch.setattr(kicks, "simulate", lambda *args, **kwargs: table)
     code, read, _ = kicks.choose_pw("tt", 11, 0.56, tmp_path, n=n)
     assert code == expected
     assert read[expected] == pytest.approx(widths[expected], abs=0.05e-12)
+    assert read[3] == pytest.approx(widths[3], abs=0.05e-12)
 
 
-def test_choose_pw_fails_without_a_code_near_the_share(monkeypatch, tmp_path):
-    table, _ = probe_table({0: 60e-12, 1: 80e-12, 2: 105e-12, 3: 125e-12})
+@pytest.mark.parametrize("width", [109e-12, 436e-12])
+def test_choose_pw_fails_with_the_width_and_the_window_when_the_default_lies_outside(monkeypatch, tmp_path,
+                                                                                    width):
+    # half and twice the share at 2.4 GHz, whose window is 179.2 to 262.5 ps; code 2 would fit
+    table, _ = probe_table({0: 150e-12, 1: width, 2: 221e-12, 3: 330e-12})
     monkeypatch.setattr(kicks, "simulate", lambda *args, **kwargs: table)
-    with pytest.raises(spice.SimulationError, match="no pw code"):
+    with pytest.raises(spice.SimulationError, match=rf"pw code 1 .*{width * 1e12:.1f} ps .*179\.2 to 262\.5 ps"):
         kicks.choose_pw("tt", 11, 0.56, tmp_path)
+
+
+def test_choose_pw_refuses_a_ratio_of_no_mode(monkeypatch, tmp_path):
+    table, _ = probe_table({0: 150e-12, 1: 221e-12, 2: 294e-12, 3: 330e-12})
+    monkeypatch.setattr(kicks, "simulate", lambda *args, **kwargs: table)
+    with pytest.raises(ValueError):
+        kicks.choose_pw("tt", 11, 0.56, tmp_path, n=14)

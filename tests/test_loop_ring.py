@@ -116,29 +116,31 @@ def test_shape_gain_matches_the_crossing_slope():
     assert gain / np.tanh(gain) == pytest.approx(1.5, rel=1e-6)
 
 
-def test_choose_pw_takes_the_code_nearest_the_middle_of_the_window():
+def test_choose_pw_takes_the_modes_default_code():
     period = 1e12 / TARGET
-    # 416.7 ps: the window is 179.2 to 262.5 ps around 220.8 ps
+    # 416.7 ps: the window is 179.2 to 262.5 ps around 220.8 ps, which code 3 lies nearer
     figures = {code: {"width_p_ps": width, "width_n_ps": width, "rise_p_ps": 30.0, "rise_n_ps": 30.0,
-                      "samp_delay_rise_ps": 47.0} for code, width in enumerate((138.0, 218.0, 332.0, 401.0))}
+                      "samp_delay_rise_ps": -140.0} for code, width in enumerate((175.0, 250.0, 294.0, 221.0))}
     assert loop_ring.choose_pw(figures, period) == 1
-    # half the width is out of the window, twice the width too
+    assert loop_ring.choose_pw(figures, 1e12 / (12 * F_REF)) == 2
+    # half the width is out of the window, twice the width too, whatever the other codes give
     figures[1]["width_p_ps"] = figures[1]["width_n_ps"] = 109.0
-    with pytest.raises(SimulationError):
+    with pytest.raises(SimulationError, match="109.0 ps"):
         loop_ring.choose_pw(figures, period)
     figures[1]["width_p_ps"] = figures[1]["width_n_ps"] = 436.0
-    with pytest.raises(SimulationError):
+    with pytest.raises(SimulationError, match="436.0 ps"):
         loop_ring.choose_pw(figures, period)
-    # of two codes inside, the nearer the middle wins in either order
-    figures[1]["width_p_ps"] = figures[1]["width_n_ps"] = 190.0
-    figures[2]["width_p_ps"] = figures[2]["width_n_ps"] = 230.0
-    assert loop_ring.choose_pw(figures, period) == 2
-    figures[1]["width_p_ps"] = figures[1]["width_n_ps"] = 225.0
-    assert loop_ring.choose_pw(figures, period) == 1
     # one pulse of the pair out of the window rules the code out
+    figures[1]["width_p_ps"] = 225.0
     figures[1]["width_n_ps"] = 270.0
-    assert loop_ring.choose_pw(figures, period) == 2
-    # a code without its rise figures is not usable
-    del figures[2]["rise_p_ps"]
     with pytest.raises(SimulationError):
         loop_ring.choose_pw(figures, period)
+    # a code without its rise figures is not usable
+    figures[1]["width_n_ps"] = 225.0
+    assert loop_ring.choose_pw(figures, period) == 1
+    del figures[1]["rise_p_ps"]
+    with pytest.raises(SimulationError):
+        loop_ring.choose_pw(figures, period)
+    # a ring period of neither mode
+    with pytest.raises(ValueError):
+        loop_ring.choose_pw(figures, 1e12 / (14 * F_REF))
