@@ -163,5 +163,8 @@ meas tran current_off avg i(Vblock) from=$&off_cycle_start to=$&off_cycle_stop
 let power_uw = -1e6*current_on*supply
 let power_gated_uw = -1e6*current_off*supply
 print power_uw power_gated_uw
+
+* largest voltage across each pair of terminals of the refbuf's lv devices, written by refbuf.py
+* LV_PAIRS
 .endc
 .end
