@@ -1,5 +1,33 @@
 * refbuf: reference squarer, logic clocks and injection pulse generator
-.subckt refbuf ref inj_en pw1 pw0 dly6 dly5 dly4 dly3 dly2 dly1 dly0 ref_clk clk75 inj_p inj_n samp_clk vdd gnd base=3.44u
+
+* half of the ramp resistor, 7.5 kohm
+* Each segment is a 0.5 um square, so its two contact heads carry about a third of its
+* 394 ohm. The kit gives the heads a temperature coefficient of -950 ppm/K and no wcs or
+* bcs spread, so the chain moves +4.6% at slow and -4.8% at fast, where one long rppd
+* moves +12% and -11%.
+.subckt refbuf_ramp_half a b gnd
+XR1 a n1 gnd rppd w=0.5u l=0.5u $ one square between two heads
+XR2 n1 n2 gnd rppd w=0.5u l=0.5u $ as XR1
+XR3 n2 n3 gnd rppd w=0.5u l=0.5u $ as XR1
+XR4 n3 n4 gnd rppd w=0.5u l=0.5u $ as XR1
+XR5 n4 n5 gnd rppd w=0.5u l=0.5u $ as XR1
+XR6 n5 n6 gnd rppd w=0.5u l=0.5u $ as XR1
+XR7 n6 n7 gnd rppd w=0.5u l=0.5u $ as XR1
+XR8 n7 n8 gnd rppd w=0.5u l=0.5u $ as XR1
+XR9 n8 n9 gnd rppd w=0.5u l=0.5u $ as XR1
+XR10 n9 n10 gnd rppd w=0.5u l=0.5u $ as XR1
+XR11 n10 n11 gnd rppd w=0.5u l=0.5u $ as XR1
+XR12 n11 n12 gnd rppd w=0.5u l=0.5u $ as XR1
+XR13 n12 n13 gnd rppd w=0.5u l=0.5u $ as XR1
+XR14 n13 n14 gnd rppd w=0.5u l=0.5u $ as XR1
+XR15 n14 n15 gnd rppd w=0.5u l=0.5u $ as XR1
+XR16 n15 n16 gnd rppd w=0.5u l=0.5u $ as XR1
+XR17 n16 n17 gnd rppd w=0.5u l=0.5u $ as XR1
+XR18 n17 n18 gnd rppd w=0.5u l=0.5u $ as XR1
+XR19 n18 b gnd rppd w=0.5u l=0.5u $ as XR1
+.ends refbuf_ramp_half
+
+.subckt refbuf ref inj_en pw1 pw0 dly6 dly5 dly4 dly3 dly2 dly1 dly0 ref_clk clk75 inj_p inj_n samp_clk vdd gnd base=2.1u
 
 * input squarer
 Xsquare_n ref_n ref gnd gnd sg13_lv_nmos w=1.5u l=0.13u ng=1 $ small pin load on the 50 ohm line
@@ -22,42 +50,48 @@ Xclk75_p clk75 half_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ p/n 2
 * The sampler must time a crossing that the pulse has not yet reached, within about
 * 60 ps after the pulse centre, and its latch decides some 55 ps after samp_clk. The
 * pulse therefore starts about 150 ps after the edge that samp_clk's trim starts from.
-Xlate1_n late1 ref_n gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 $ light load on ref_n
-Xlate1_p late1 ref_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ p/n 2
+Xlate1_n late1 ref_n gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 $ resets the ramp between pulses
+Xlate1_p late1 ref_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ starts the ramp: small on-resistance beside its 15 kohm
 Xlate2_n late2 late1 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum stage of the delay
 Xlate2_p late2 late1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ p/n 2
 Xlate3_n late3 late2 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum stage of the delay
 Xlate3_p late3 late2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ p/n 2
-Xlate4_n ref_late late3 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 $ drives what ref_n drove: positive and delay1
-Xlate4_p ref_late late3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ p/n 2
+Xlate4_n ref_late late3 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 $ drives positive alone, at the fanout it had with two loads
+Xlate4_p ref_late late3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ p/n 2
 
 * leading edge with enable
-Xpositive_n ref_pos ref_late gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 $ same size as delay1: ref_late splits its load evenly
+Xpositive_n ref_pos ref_late gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 $ fanout about 3 into the lead gate
 Xpositive_p ref_pos ref_late vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ p/n 2
 Xlead_a lead_src ref_pos lead_stack gnd sg13_lv_nmos w=3u l=0.13u ng=2 $ two-high stack, edge speed of the trail source
 Xlead_b lead_stack inj_en gnd gnd sg13_lv_nmos w=3u l=0.13u ng=2 $ two-high stack
 Xlead_c lead_src ref_pos vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ parallel pull-up
 Xlead_d lead_src inj_en vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ holds lead_src high when off
 
-* delay line
-Xdelay1_n delay1 ref_late gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 $ pw loads set this stage's delay
-Xdelay1_p delay1 ref_late vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ p/n 2
-Xdelay2_n delay2 delay1 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 $ weak fixed stage: sets the shortest width
-Xdelay2_p delay2 delay1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ p/n 2
-Xdelay3_n delay3 delay2 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 $ weak fixed stage
-Xdelay3_p delay3 delay2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ p/n 2
-Xdelay4_n trail_src delay3 gnd gnd sg13_lv_nmos w=1.5u l=0.13u ng=1 $ drives the trail splitter as the lead gate does
-Xdelay4_p trail_src delay3 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ p/n 2
+* pulse width ramp
+* The pulse ends where an RC ramp from late1 crosses sense's threshold, about a third of
+* vdd, so its width is mostly R C. The lead edge leaves late1 through five gates (about
+* 180 ps at tt) and the trail through the ramp and three (about 125 ps), so some 55 ps of
+* gate delay comes off the ramp's time, and its growth at slow takes back part of the R
+* C's. base is a parameter only so that design scans can move code 0.
+Xramp_a late1 ramp_mid gnd refbuf_ramp_half $ 7.5 kohm
+Xramp_b ramp_mid ramp gnd refbuf_ramp_half $ 7.5 kohm
+Xload_base ramp gnd cap_cmim w=base l=base $ 6.6 fF, always on: code 0 at about 175 ps at tt
+Xload0 ramp bottom0 cap_cmim w=2u l=2u $ 6 fF: code 1 about 47 ps wider
+Xswitch0 bottom0 pw0 gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 $ on-resistance a twentieth of the ramp's
+Xload1 ramp bottom1 cap_cmim w=3.1u l=3.1u $ 14.4 fF: code 2 about 119 ps wider than code 0
+Xswitch1 bottom1 pw1 gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 $ as switch0, for 2.4 times the load
+Xsense_n sense ramp gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1 $ strong nmos: trips near the nmos threshold
+Xsense_p sense ramp vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 $ minimum: only restores sense between pulses
+Xedge_n edge sense gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 $ light load on sense
+Xedge_p edge sense vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ p/n 2
 
-* pulse width loads
-* The codes are spaced unevenly so that the logic's speed reading can hold the pulse
-* near 0.53 T in both modes: the width grows about 1.5 times at slow and shrinks to
-* about 0.64 at fast. base is a parameter only so that design scans can move code 0.
-Xload_base delay1 gnd cap_cmim w=base l=base $ 17.8 fF, always on: code 0 at about 144 ps at tt
-Xload0 delay1 bottom0 cap_cmim w=5u l=5u $ 37.5 fF: code 1 about 79 ps wider
-Xswitch0 bottom0 pw0 gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1 $ on-resistance well below the load's reactance at the edge
-Xload1 delay1 bottom1 cap_cmim w=7.95u l=7.95u $ 94.8 fF: code 2 about 189 ps wider than code 0
-Xswitch1 bottom1 pw1 gnd gnd sg13_lv_nmos w=10u l=0.13u ng=2 $ as switch0, for 2.5 times the load
+* trailing edge with enable
+* With inj_en low the trail is held too. A trail that ran on left nor_stack and
+* nand_stack floating between the output gates' off devices, kicked 0.18 V past the rails.
+Xtrail_a trail_src edge trail_stack gnd sg13_lv_nmos w=3u l=0.13u ng=2 $ as lead_a
+Xtrail_b trail_stack inj_en gnd gnd sg13_lv_nmos w=3u l=0.13u ng=2 $ as lead_b
+Xtrail_c trail_src edge vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ as lead_c
+Xtrail_d trail_src inj_en vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ as lead_d
 
 * lead splitter
 * Each splitter makes a signal and its complement that cross together, which
