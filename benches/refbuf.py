@@ -1,4 +1,4 @@
-"""Pulse width sweep of refbuf over the four pw codes at one corner."""
+"""Pulse width sweep of refbuf over the four pw codes at one corner, with its lv devices' terminal voltages."""
 
 import argparse
 import os
@@ -25,7 +25,7 @@ SHOWN = (
     "width_p_ps", "width_n_ps", "skew_lead_ps", "skew_trail_ps", "rise_p_ps", "fall_p_ps",
     "fall_n_ps", "rise_n_ps", "peak_p_pct", "trough_n_pct", "samp_delay_rise_ps",
     "samp_delay_fall_ps", "samp_width_ps", "start_after_samp_ps", "centre_after_samp_ps",
-    "end_after_samp_ps", "ref_to_pulse_ps", "power_uw",
+    "end_after_samp_ps", "ref_to_pulse_ps", "ramp_ps", "trail_gates_ps", "lead_gates_ps", "power_uw",
 )
 
 LV_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")

@@ -109,6 +109,16 @@ end
 let peak_samp_pct = 100*peak_samp/supply
 print peak_samp_pct
 
+* the width's parts: late1 to sense is the ramp, sense to trail_src and late1 to lead_src are gates
+meas tran t_late1 when v(xdut.late1)=$&half rise=1 from=$&t_ref
+meas tran t_sense when v(xdut.sense)=$&half fall=1 from=$&t_ref
+meas tran t_trail_src when v(xdut.trail_src)=$&half fall=1 from=$&t_ref
+meas tran t_lead_src when v(xdut.lead_src)=$&half fall=1 from=$&t_ref
+let ramp_ps = (t_sense - t_late1)*1e12
+let trail_gates_ps = (t_trail_src - t_sense)*1e12
+let lead_gates_ps = (t_lead_src - t_late1)*1e12
+print ramp_ps trail_gates_ps lead_gates_ps
+
 * clocks
 meas tran ref_clk_rise when v(ref_clk)=$&half rise=3
 meas tran ref_clk_next when v(ref_clk)=$&half rise=4

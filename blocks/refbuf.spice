@@ -3,7 +3,7 @@
 * half of the ramp resistor, 7.5 kohm
 * Each segment is a 0.5 um square, so its two contact heads carry about a third of its
 * 394 ohm. The kit gives the heads a temperature coefficient of -950 ppm/K and no wcs or
-* bcs spread, so the chain moves +4.6% at slow and -4.8% at fast, where one long rppd
+* bcs spread, so the chain moves about +5% at slow and -5% at fast, where one long rppd
 * moves +12% and -11%.
 .subckt refbuf_ramp_half a b gnd
 XR1 a n1 gnd rppd w=0.5u l=0.5u $ one square between two heads
