@@ -26,7 +26,7 @@ F_REF = 150e6
 FIRST_EDGE = 2e-9
 EDGE = 100e-12
 
-SETTLE_CYCLES = 30
+SETTLE_CYCLES = 24
 SETTLE_JUDGED = 20
 LOCKED_CYCLES = 40
 SETTLE_OFFSET_PPM = 120.0
@@ -41,11 +41,10 @@ END_LIMIT_PPM = 300.0
 # decision is settled there, and the trim node sits low between the falling and the next
 # rising edge, so switching its capacitors kicks nothing.
 READ_AFTER = 5e-9
-CAL_SETTLE = 2
+CAL_SETTLE = 1
 CAL_DECISIONS = 1
 # CAL takes the first code that reads early, so the turn lies up to one trim step below the
-# zero and the rest on the slow side of N f_ref: the search steps vctl down from REST_HIGH_PPM.
-REST_SETTLE = 1
+# zero and the rest on the slow side of N f_ref: the search steps vctl down from N f_ref.
 REST_HIGH_PPM = 0.0
 REST_LOW_PPM = -700.0
 REST_STEP_PPM = 100.0
@@ -559,13 +558,13 @@ def cal_and_rest(folder, setup, phase_start, corner=None, search=None):
 
     The ring runs free at N f_ref with vctl held: after CAL_SETTLE cycles each reference cycle
     gives one reading (the held decision and the polarity) at the code set in the cycle before,
-    and the search moves the code. Then vctl steps by REST_STEP_PPM a cycle down from REST_HIGH_PPM
+    and the search moves the code. Then vctl steps by REST_STEP_PPM a cycle down from N f_ref
     until the decisions turn from early to late. Returns the search, the readings and the table."""
     search = search or calibration.Search(coarse=CAL_DECISIONS, bisection=CAL_DECISIONS, check=CAL_DECISIONS)
     curve, target = setup["curve"], setup["target"]
     held = vctl_for(curve, target)
     cal_cycles = CAL_SETTLE + search_readings(search)
-    rest_cycles = REST_SETTLE + int((REST_HIGH_PPM - REST_LOW_PPM) / REST_STEP_PPM) + REST_AFTER_TURN + 2
+    rest_cycles = int((REST_HIGH_PPM - REST_LOW_PPM) / REST_STEP_PPM) + REST_AFTER_TURN + 2
     cycles = cal_cycles + rest_cycles
     text = deck_text(setup, held, held, phase_start, cycles, search.code, tracking=False, forced=held)
     times = reading_times(cycles)
@@ -578,19 +577,22 @@ def cal_and_rest(folder, setup, phase_start, corner=None, search=None):
         if search.end != calibration.FOUND:
             session.close()
             return search, readings, None
-        set_code(search.final)
+        if readings[-1]["code"] != search.final:
+            raise spice.SimulationError(f"CAL's search ended on code {search.final} after reading code "
+                                        f"{readings[-1]['code']}")
 
         # rest search: the pump stays off and vctl steps down until the decisions turn late
-        first_rest = k + 1 + REST_SETTLE
-        ppm = REST_HIGH_PPM
+        # CAL's final check was read at N f_ref, so it is the search's first reading.
+        readings.append(dict(readings[-1], kind="rest", ppm=0.0))
+        ppm = -REST_STEP_PPM
         session.alter("vforce", vctl_for(curve, target * (1 + ppm * 1e-6)))
         turned_at = None
-        for j in range(first_rest, cycles):
+        for j in range(k + 1, cycles):
             early, timed = read(j)
             readings.append({"cycle": j, "code": search.final, "early": int(early), "timed": int(timed),
                              "kind": "rest", "ppm": ppm})
             previous = [r for r in readings if r["kind"] == "rest"][-2:]
-            if turned_at is None and len(previous) == 2 and previous[0]["early"] and not previous[1]["early"]:
+            if turned_at is None and previous[0]["early"] and not previous[1]["early"]:
                 turned_at = j
             if turned_at is not None and j >= turned_at + REST_AFTER_TURN:
                 break

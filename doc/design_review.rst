@@ -300,9 +300,10 @@ fixes are in the plan.
        the pw code by corner name.
      - Block benches cover them at every corner; pw and dly come from the logic.
      - The ``band`` bench runs both dividers, the divider's phase buffer and div34
-       at band 0, vctl 0.9 V, in both modes at every corner. The pw code is chosen
-       by each bench from a refbuf run at the corner, and by the logic from its
-       table. The pump at vctl 0.3 and 0.9 V is not yet a sign-off figure.
+       at band 0, vctl 0.9 V, in both modes at every corner. Every bench takes the
+       logic's pw code of its mode (1 at 2.4 GHz, 2 at 1.8 GHz) and fails when the
+       refbuf run at the corner puts its width outside 0.43 to 0.63 T. The pump at
+       vctl 0.3 and 0.9 V is not yet a sign-off figure.
    * - B7
      - serious
      - The review table claimed coverage that the benches did not give.
@@ -377,8 +378,10 @@ Review of the revised plan
      - serious
      - pw and dly chosen from the band do not follow the CMOS.
      - A CMOS speed probe read by the logic indexes the pw and dly tables.
-     - In part: the logic reads a speed code and indexes its tables (``logic``
-       bench). The refbuf's cmos_probe replica is not built.
+     - Replaced by C10's fix: no speed probe and no tables. The pulse width now
+       comes mainly from an rppd and cap_cmim ramp, so that one code a mode lies
+       within 0.43 to 0.63 T at every corner (``doc/failures/refbuf-pulse-width-spread.rst``),
+       and dly comes from CAL. Cross corners are not run.
    * - P4
      - fatal at slow
      - At slow the top band holds 2.4 GHz with 1.2% margin, and wire loads use it
@@ -437,11 +440,14 @@ a CPU projection of every bench still to come. The fixes are in the plan.
        rest 14 to 20 degrees below the weak zero, which the lock rule accepts.
      - One stable zero; a polarity reading of another state at CAL's final code
        restarts CAL, and the second restart ends in FAIL.
-     - In part. The kicks scans at slow, tt and fast show one stable zero, so
-       no second state remains to be led into. CAL and its logic case with the
-       plant in a second state come with the calibration state. The ``logic``
-       bench's ``state_change_in_track`` case checks the 256-cycle polarity rule
-       after a move into the second state.
+     - The kicks scans at slow, tt and fast show one stable zero, so no second
+       state remains to be led into. CAL's final check reads 8 decisions at its
+       code and counts a reading of the other state as a miss; the first miss
+       restarts CAL and the second ends in FAIL (``logic`` cases
+       ``second_state``, ``hop_in_cal``, ``turn_below_trim``). At slow a second
+       state half a ring period away would read the timed polarity at its own
+       turn (code 88) and CAL would calibrate to it, so there the kicks' one
+       stable zero is what excludes it.
    * - C3
      - fatal
      - One dly code at every corner: at fast the rest search finds no turn, at
@@ -453,9 +459,10 @@ a CPU projection of every bench still to come. The fixes are in the plan.
        and the sampler bench (commit 0c53144, schematic) counts no master that
        changes its decision during the hold in 36 cycles at tt, slow and fast,
        with the timing latch turning 99.2, 137.2 and 76.1 ps after samp_clk and
-       0.62, 0.24 and 0.90 ps of hysteresis. The CAL state that sets dly from
-       these apertures is not built, so the loop still uses code 63
-       (``sampler_alignment`` in ``signoff/pending``).
+       0.62, 0.24 and 0.90 ps of hysteresis. The logic's CAL state sets dly
+       (``logic`` cases ``lock_2g4``, ``lock_slow``, ``lock_fast``), and the
+       ``loop`` bench runs CAL's own search in its settling deck before every
+       settling run; the rest must lie within 300 ppm of N f_ref there.
    * - C4
      - fatal
      - At slow no band holds 2.4 GHz with the wire loads.
@@ -499,15 +506,16 @@ a CPU projection of every bench still to come. The fixes are in the plan.
      - ACQ needs an exact count of 128 twice, which the PFD's alignment of
        div_clk with the sampling clk75 edge makes random.
      - ACQ accepts 128 +-1 twice in a row.
-     - Not covered yet: the ACQ rule and its logic case come with the
-       calibration state.
+     - ``logic`` case ``acq_counts`` (counts of 128 + e(k+1) - e(k) from an
+       aligned edge, seeded); the mutant needing an exact count
+       (``logic_acq_exact_count``) fails it.
    * - C8
      - serious
      - The band search counts eight times where seven suffice.
      - Seven counts, reusing the last binary step's count.
-     - Not covered yet in the logic. The benches' band search (``band.search``)
-       compares the final code and its neighbours at mid-range vctl, as the
-       logic's counts do.
+     - The logic's search reuses its fifth count and takes seven (six at band 0
+       or 31); every locking case of the ``logic`` bench checks BAND's length
+       against the model's counts (``doc/failures/logic-band-search-eight-counts.rst``).
    * - C9
      - moderate
      - The reset case passed with enable's reset removed, because Icarus takes an
@@ -522,7 +530,10 @@ a CPU projection of every bench still to come. The fixes are in the plan.
      - pw and dly follow every CMOS reading in LOCK, so a reading on a table
        boundary switches pw in lock.
      - No tables: pw per mode, dly set once by CAL and held in LOCK.
-     - Not covered yet: the tables go with the calibration state.
+     - The tables and the speed reading are gone: pw is one field a mode and dly
+       changes only while injection is off. The ``logic`` case
+       ``dithering_in_lock`` writes both pw fields and the dly override in LOCK
+       and checks pw and dly on every cycle.
    * - C11
      - serious
      - A reversed pump is caught only by a magnitude check of the settling run,
@@ -531,25 +542,34 @@ a CPU projection of every bench still to come. The fixes are in the plan.
        free-running error crossing the rest point and ending within 300 ppm of
        N f_ref, and both signs after the ignored cycles; the deck instantiates
        the top level.
-     - In part. The ``loop`` bench's one settling run is locked only when vc1's
-       error reaches the rest point's far side (or comes within one tracking
-       step of it) and decisions of both signs follow the pull-in. The check of
-       vc1's steps against the decisions, the 300 ppm end, the deck built on the
-       top level and a reversed-pump patch are not built.
+     - The ``loop`` bench's settling deck is ``blocks/drynx.spice`` with only
+       the ring's and dividers' definitions replaced, and its run is locked only
+       when vc1 steps the way of at least nine in ten counted decisions, vc1's
+       error crosses the rest point, ends within 300 ppm of N f_ref and
+       decisions of both signs follow the ignored cycles; the transistor run
+       checks vc1's step after each decision too. ``make reversed-pump`` applies
+       ``tests/faults/loop_pump_reversed.patch`` to a copy and runs the settling
+       run at tt; its result is in the README.
    * - C12
      - serious
      - ACQ leaves while its slow pole still decays, so CAL calibrates to a ring
        770 to 900 ppm off at slow.
      - The PFD stays on 2 us after the counts; the model prints the held error.
-     - Not covered yet: the logic's ACQ rule and the model's held error come with
-       the calibration state.
+     - ACQ keeps the PFD on 2 us after its counts; the plant's ACQ is a type-II
+       loop with the slow pole, and ``acq_slow_pole`` checks the error held at
+       CAL's entry within 100 ppm (the mutant ``logic_acq_no_hold`` leaves
+       794 ppm). The model bench prints the held error at CAL's entry.
    * - C13
      - fatal at slow
      - CAL's binary search is not monotonic, since timing XOR polarity repeats
        every T/2 of delay.
      - Coarse steps of about T/8 to the window where polarity reads the timed
        state, then bisection inside it.
-     - Not covered yet: CAL and its logic case.
+     - CAL steps up by 16 codes from code 0 and bisects below the first hit; the
+       plant's decision repeats every T/2 of delay at each corner's trim step,
+       and ``lock_slow``, ``lock_2g4``, ``lock_fast`` and ``cal_maps`` land on
+       the first code above the turn (the mutant ``logic_cal_no_coarse`` ends on
+       code 127 at slow).
    * - C14
      - serious
      - A timing tap on s1 times an edge that carries the pulse's correction, so
@@ -565,7 +585,8 @@ a CPU projection of every bench still to come. The fixes are in the plan.
      - CAL's escape from a second state barely moves the ring, and CAL had no
        time-out.
      - One stable zero as a gating figure; the second restart ends in FAIL.
-     - Not covered yet, as for C1 and C2.
+     - As C2: the kicks' one stable zero, and CAL's restart then FAIL
+       (``second_state``, ``logic_cal_restart_forever`` caught).
    * - C16
      - serious
      - The CPU budget was a sum divided by 8, while the faults start only after
@@ -599,3 +620,181 @@ a CPU projection of every bench still to come. The fixes are in the plan.
        operating point through the start-up and reads f0 from 30 to 60 ns,
        printing its drift over that window (``f0_drift_ppm``,
        ``doc/failures/range-cascode-start-up.rst``).
+
+Review of the third transistor build
+------------------------------------
+
+The third build (one stable zero with a pulse of about 0.53 T, taps on s3 and s1,
+the faster ring, lean benches, the logic's flow) was read against the waveforms of
+a clean-clone run, short block runs, eight new mutants of the logic, a model check
+by separate computations, an independent lock judge at three corners and a trial
+of the sampler's calibration window at three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - fatal for the ADC
+     - At slow the ring held lock in the transistor run, but ph0 gave 15 edges in
+       8 of 10 reference cycles: each side of the phase buffer switched on its
+       own, and the pulse splits the steered side's half-cycle.
+     - The phase buffer's first stage compares sNp with sNn; the kicks and range
+       runs carry real phase buffers on s0 and count their edges.
+     - In part. The ``loop`` bench's transistor run counts N edges on every
+       phase in every reference cycle at every corner and is not locked without
+       them (results in the README). ``benches/phbuf_injected.py`` runs the
+       injected ring with real buffers on s0 at every corner. The range runs'
+       confirming reruns with two real buffers on s0 are not built yet; they come
+       with the range bench's bisection.
+   * - D2
+     - serious
+     - A reversed pump on the ``xcp`` line of the top passed both loop runs.
+     - The settling deck instantiates the top with only the ring's and
+       dividers' definitions replaced; both runs check vc1's step against each
+       decision.
+     - As C11: ``benches/loop_settle.py`` builds its deck from the transistor
+       deck and ``blocks/drynx.spice`` and drops only ``ring``, ``div2`` and
+       ``div34`` from the cells (``spice.drop_subcircuits`` fails unless each is
+       defined exactly once). ``make reversed-pump``, result in the README.
+   * - D3
+     - serious
+     - The edge-settling row is read where nothing settles slowly, and passes at
+       0% for a curve of the wrong slope.
+     - Compare where the model predicts 10 to 20 cycles, on a count or a decay
+       rate that resolves 10%; otherwise the row stays open with its reason.
+     - Not covered yet; it comes with the range bench's bisection.
+   * - D4
+     - serious
+     - The range bench takes no bisection step.
+     - At least three bisection steps inside each bracket.
+     - Not covered yet; it comes with the range bench's bisection.
+   * - D5
+     - moderate
+     - ``freq_err_ppm`` was read over the ten transistor cycles that hold the
+       bench's own reference step.
+     - Read it over 40 locked reference cycles without a step, and print the
+       step's own phase change apart.
+     - The ``loop`` bench's settling run goes on 40 reference cycles after its
+       verdict and reads ``freq_err_ppm`` over them on the ring's eight phases
+       (``held_freq_err_ppm``); the transistor run prints its own error over the
+       step (``transistor_freq_err_ppm``) and the step's own phase change
+       (``transistor_step_own_deg``).
+   * - D6
+     - moderate
+     - Cold at low supply and hot at high supply are never simulated.
+     - A recorded make target at those two corners.
+     - Not covered yet (``corners_cold_hot`` in ``signoff/pending``).
+   * - D7
+     - serious
+     - Two logic mutants passed: the BIAS wait cut to 0.29 us, and
+       ``coarse_flag`` out of the reset list; a polarity change in LOCK was caught
+       by one case only.
+     - Check BIAS's length; hold both clocks low with rst_n asserted before their
+       first edge; a second case for a polarity change in LOCK.
+     - Every locking case checks BIAS's length, the ``reset`` case holds both
+       clocks low for 5 ns first, and ``polarity_change_in_lock`` joins
+       ``wrap_in_lock``. ``logic_bias_short`` and ``logic_coarse_flag_no_reset``
+       are in ``tests/faults/`` and the bench fails both
+       (``doc/failures/logic-reset-before-first-edge.rst``).
+   * - D8
+     - moderate
+     - The model's lock time left out each count's restart, and its jitter and
+       supply transfer took the phase at the pulse.
+     - Lock time from the RTL's counts with the handshake; noise and supply
+       transfer on the edges between pulses; the refbuf and buffers in the
+       supply path.
+     - In part. ``model/startup.py`` takes the RTL's counts (6 reference cycles
+       of handshake a count, ACQ's 2 us, CAL from ``model/calibration.py``),
+       ``tests/test_logic_calibration.py`` runs the same decision maps through
+       the RTL and the model, and the model bench prints the lock time and the
+       lock time with one CAL restart at every corner. The noise and supply
+       transfer on the ADC's edges are not built yet.
+   * - D9
+     - moderate
+     - The ring's vdd sensitivity is 0.89 of its vctl gain, because the V-to-I
+       compares vctl with vdd / 2.
+     - A supply-independent reference from the bias cell.
+     - Not covered yet; it comes with the V-to-I's new reference.
+   * - D10
+     - serious
+     - CAL's plan failed at slow, and a code computed from the sampler bench and
+       the refbuf deck lands 4 to 11 codes off the whole deck's.
+     - CAL starts at code 0 and steps up by about T/8; every bench takes its code
+       from its own deck's decisions.
+     - In part. The logic's CAL and its cases (as C13); the ``loop`` bench finds
+       its code by CAL's own search (``model/calibration.py``, one reading a
+       code) in its settling deck at every corner, and ``make cal-check`` runs the
+       same search in the whole transistor deck at tt (result in the README).
+       The 1.8 GHz decks' step cap comes with the 1.8 GHz loop bench.
+   * - D11
+     - serious
+     - Past the curve's wrap the tracking loop has a second rest with inverted
+       polarity, which the logic would accept.
+     - In TRACK and LOCK a polarity reading of the other state is loss of lock;
+       the range bench prints the pull range.
+     - In part. ``logic`` cases ``wrap_in_track`` and ``wrap_in_lock`` (mutants
+       ``logic_other_state_taken`` and ``logic_lock_polarity_ignored`` caught).
+       The range bench's pull range is not built yet.
+   * - D12
+     - serious
+     - The range bench's edges are a threshold and a fold, not the ring's edges,
+       and no run beyond an edge beats.
+     - Count the ring's 1:1 lock on s2 with real buffers on s0, bisected; bisect
+       the N - 1 and N + 1 edges for the method gap.
+     - Not covered yet; it comes with the range bench's bisection.
+
+Review of the plan as revised by rows D1 to D12
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - E1
+     - serious
+     - The map predicts the minus edge at the fold, while the ring's 1:1 lock
+       runs further, so the bracket locks at both ends.
+     - The map on the whole folded curve; the bracket stepped outwards until it
+       closes; gaps printed with their reason.
+     - Not covered yet; it comes with the range bench's bisection.
+   * - E2
+     - serious
+     - Two real buffers in every range run and three bisection steps an edge
+       double the range bench.
+     - Bisect without the buffers, then rerun each edge's last locked rung with
+       them.
+     - Not covered yet; it comes with the range bench's bisection.
+   * - E3
+     - serious
+     - A settled free run, a dly search on the whole deck and 40 locked cycles
+       would take the loop bench past the spec check's 70 minutes.
+     - CAL's search in the settling deck, shown once at tt against the whole
+       deck; 40 locked cycles after the verdict.
+     - The ``loop`` bench as D5 and D10, with the transistor run started at the
+       verdict beside the 40 locked cycles. Its CPU at each corner is in the
+       README's table; it is over its budget (``ci_time`` in
+       ``signoff/pending``).
+   * - E4
+     - serious
+     - A supply-independent level from the bias cell as it stands is PTAT.
+     - A temperature-flat level on its own port.
+     - Not covered yet, as D9.
+   * - E5
+     - moderate
+     - The lock-time budget still said 16.1 us; the RTL's counts give 18.1 us.
+     - Budget from the RTL's counts; 8 decisions on a coarse step and 32 in the
+       bisection.
+     - ``model/startup.py`` with the RTL's counts and CAL's longest search over
+       the whole trim; the model bench prints ``model.lock_time_us`` and the lock
+       time with one restart at every corner (results in the README).
