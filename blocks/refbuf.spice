@@ -145,10 +145,10 @@ Xkeep_n_p inj_n inj_p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ p/n 2
 
 * sampler clock: the reference edge, gated, through the dly trim, then a pulse
 * The trim works on an edge, not on the pulse: 127 units on one node would swallow a
-* 50 ps pulse. Its steps are about 1.7 ps at fast, 2.1 ps at tt and 4.2 ps at slow.
+* 50 ps pulse. Its steps are about 0.79 ps at fast, 1.26 ps at tt and 1.93 ps at slow.
 Xtrim_n trim_a ref_n trim_stack gnd sg13_lv_nmos w=2u l=0.13u ng=1 $ nand with inj_en: only resets the node
 Xtrim_en_n trim_stack inj_en gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 $ series pull-down
-Xtrim_p trim_a ref_n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ sets the step with the unit capacitor
+Xtrim_p trim_a ref_n vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ sets the step with the unit capacitor: a step of at most 2 ps at slow
 Xtrim_en_p trim_a inj_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ holds the trim high, samp_clk low, when off
 Xtrim_c0 trim_a trim_b0 cap_cmim w=1.4u l=1.4u $ 3.1 fF unit
 Xtrim_s0 trim_b0 dly0 gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 $ switch width with the bit: one RC for every bit
