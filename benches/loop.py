@@ -222,20 +222,21 @@ def loop_runs(context, cpu, transistor_run=True):
     start = cpu_seconds()
     with pool:
         settled, held, _ = loop_settle.run_settle(folder / "settle", setup, vctl, phase_start, ignored,
-                                                              corner=corner,
-                                                              on_verdict=start_transistor if transistor_run else None)
+                                                  corner=corner,
+                                                  on_verdict=start_transistor if transistor_run else None,
+                                                  locked_cycles=None if transistor_run else 0)
         reasons = settled.pop("reasons")
         for key, value in settled.items():
             printed(f"settle_{key}", value)
         for reason in reasons:
             print(f"settle not locked: {reason}")
+        if not transistor_run:
+            cpu["settle"] = cpu_seconds() - start
+            return settled, held, None
         for key, value in held.items():
             printed(f"held_{key}", value)
         if not held["locked"]:
             print("held cycles not locked: the 40 cycles after the verdict lose the phase or an edge")
-        if not transistor_run:
-            cpu["settle"] = cpu_seconds() - start
-            return settled, held, None
         transistor, _ = started["job"].result()
     # the two runs overlap, so their CPU is given together
     cpu["settle_transistor"] = cpu_seconds() - start
@@ -252,7 +253,7 @@ def main(argv=None):
     parser.add_argument("--band", type=int, default=None, help="preset band; with --vctl, in place of the band search")
     parser.add_argument("--vctl", type=float, default=None, help="preset vctl")
     parser.add_argument("--folder", type=Path, default=None)
-    parser.add_argument("--settle-only", action="store_true", help="stop after the settling run")
+    parser.add_argument("--settle-only", action="store_true", help="stop at the settling run's verdict")
     args = parser.parse_args(argv)
     cpu = {}
     context = block_runs(args, cpu)

@@ -480,13 +480,15 @@ def analyse_locked(data, n, vdd, verdict, cycles=LOCKED_CYCLES):
             "cycles": cycles}
 
 
-def run_settle(folder, setup, vctl, phase_start, ignored, corner=None, on_verdict=None):
-    """The settling run and its 40 locked cycles; (figures, locked figures, CPU seconds).
+def run_settle(folder, setup, vctl, phase_start, ignored, corner=None, on_verdict=None, locked_cycles=None):
+    """The settling run and its locked cycles (LOCKED_CYCLES unless given); (figures, locked figures, CPU seconds).
 
     The run is one session: at the verdict its vectors so far are judged, and on_verdict, when
     given, is called with the figures (the loop bench starts its transistor run there) while
-    the session goes on through the locked cycles."""
-    cycles = SETTLE_CYCLES + LOCKED_CYCLES
+    the session goes on through the locked cycles. With no locked cycles it ends at the
+    verdict and the locked figures are None."""
+    locked_cycles = LOCKED_CYCLES if locked_cycles is None else locked_cycles
+    cycles = SETTLE_CYCLES + locked_cycles
     text = deck_text(setup, vctl, vctl, phase_start, cycles, setup["dly"])
     folder = Path(folder)
     before = cpu_seconds()
@@ -501,10 +503,13 @@ def run_settle(folder, setup, vctl, phase_start, ignored, corner=None, on_verdic
         figures["model_pulse_centre_error_ps"] = (figures["pulse_delay_s"] - setup["pulse_delay"]) * 1e12
         if on_verdict is not None:
             on_verdict(dict(figures))
-        session.finish("loop_settle.txt", list(VECTORS))
+        if locked_cycles:
+            session.finish("loop_settle.txt", list(VECTORS))
     cpu = cpu_seconds() - before
+    if not locked_cycles:
+        return figures, None, cpu
     locked = analyse_locked(renamed(spice.read_table(folder / "loop_settle.txt")), setup["n"], setup["vdd"],
-                            SETTLE_CYCLES, cycles=LOCKED_CYCLES)
+                            SETTLE_CYCLES, cycles=locked_cycles)
     return figures, locked, cpu
 
 
