@@ -17,7 +17,7 @@ HERE = Path(__file__).resolve().parent
 TOP_DECK = HERE / "loop.sp"
 MODELS = HERE / "loop_models.spice"
 # the top's blocks that the settling deck replaces, and nothing else
-REPLACED = ("ring", "div2", "div34")
+REPLACED = ("ring", "div2", "div34", "phbuf")
 # behavioural div2 levels: 400 uA into the latch's 1.14 kohm loads
 DIV_COMMON_DROP = 0.228
 DIV_AMPLITUDE = 0.228
@@ -109,11 +109,43 @@ def ring_copies(ring_text):
     return "\n".join(out)
 
 
+FRONT_MODELS = ("npn13g2", "sg13_hv_nmos", "sg13_hv_pmos")
+PASSIVE_MODELS = ("rppd", "rhigh", "rsil", "cap_cmim")
+
+
+def buffer_front(phbuf_text):
+    """The phase buffer's lines ahead of its crossing into the 1.2 V domain: its npn13G2 and hv
+    devices and every resistor and capacitor that touches no net of its lv devices.
+
+    These are what the ring's nodes and the bias line see of the buffer."""
+    body, inside = [], False
+    for line in spice.logical_lines(phbuf_text):
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1].lower() == "phbuf":
+            inside = True
+        elif inside and words[0].lower() == ".ends":
+            break
+        elif inside and words[0][0] in "xX":
+            body.append(words)
+    plain = [[word for word in words if "=" not in word] for words in body]
+    front = [k for k, words in enumerate(plain) if words[-1].lower() in FRONT_MODELS]
+    if not front:
+        raise spice.SimulationError("the phase buffer has no npn13G2 or hv device to copy")
+    low = {net for words in plain if words[-1].lower().startswith("sg13_lv") for net in words[1:-1]}
+    low -= {"vcc", "gnd"}
+    kept = set(front)
+    for k, words in enumerate(plain):
+        if words[-1].lower() in PASSIVE_MODELS and not any(net in low for net in words[1:3]):
+            kept.add(k)
+    return "\n".join(" ".join(body[k]) for k in sorted(kept))
+
+
 def models_text(setup):
     """The behavioural ring and dividers, filled in with the corner's figures."""
     vdd, vcc = setup["vdd"], setup["vcc"]
     values = {
         "ring_model": setup["model"], "injected": ring_copies((spice.ROOT / "blocks" / "ring.spice").read_text()),
+        "buffer_front": buffer_front((spice.ROOT / "blocks" / "phbuf.spice").read_text()),
         "vcc": f"{vcc:g}", "vdd": f"{vdd:g}", "div_common": f"{vcc - DIV_COMMON_DROP:.4f}",
         "div_amplitude": f"{DIV_AMPLITUDE:.4f}", "cmos_low": f"{0.4 * vdd:.4f}", "cmos_high": f"{0.6 * vdd:.4f}",
     }
@@ -151,7 +183,7 @@ def initial_phase(setup, vctl, phase_start):
 def deck_text(setup, vctl, vc1, phase_start, cycles, dly, tracking=True, forced=None):
     """The top-level deck on the behavioural ring and dividers, for `cycles` reference cycles.
 
-    tracking False holds trk_en low, as in CAL; forced gives vctl a source of that value
+    tracking False holds trk_en and buf_en low, as in CAL; forced gives vctl a source of that value
     through FORCE_OHMS. The deck ends with its .save line and no control block."""
     text = TOP_DECK.read_text()
     text = re.sub(r"^vref .*$", reference_pwl(setup["vdd"], FIRST_EDGE, cycles + 1), text, flags=re.MULTILINE)
@@ -159,11 +191,7 @@ def deck_text(setup, vctl, vc1, phase_start, cycles, dly, tracking=True, forced=
                   count=1, flags=re.MULTILINE)
     text = re.sub(r"^\.ic .*$", f".ic v(vctl)={vctl:.6f} v(xdut.vc1)={vc1:.6f} "
                   + initial_phase(setup, vctl, phase_start), text, flags=re.MULTILINE)
-    # The phase buffers take half the deck's devices and switch at every edge of the eight
-    # phases, but the behavioural ring does not feel their load, so every run of this deck
-    # has them off (buf_en low, as with the buffer enable cleared); the transistor run keeps
-    # them on and counts their edges.
-    held_low = ["rbuf high buf_en 1k"] + ([] if tracking else ["rtrk high trk_en 1k"])
+    held_low = [] if tracking else ["rtrk high trk_en 1k", "rbuf high buf_en 1k"]
     for line in held_low:
         text, count = re.subn(rf"^{line}$", line.replace(" high ", " 0 "), text, flags=re.MULTILINE)
         if count != 1:

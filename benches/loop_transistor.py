@@ -91,8 +91,11 @@ def analyse_transistor(data, setup, correction):
     supplies = [(data["i(vvcc)"], data["v(vcc)"]), (data["i(vvdd)"], data["v(vdd)"])]
     power = measure.mean_power(t, supplies, t_pulse[0], t_pulse[-1])
 
-    # ring phase at each pulse centre from s2, which the pulse does not disturb
-    phase = judge.pulse_phase(t, s2, t_pulse) - n * np.arange(t_pulse.size) + setup["s2_offset"]
+    # Ring phase at each pulse centre, from a line through s2's crossings before the pulse, as
+    # the kicks read it: s2's first crossing after the pulse centre already carries part of
+    # the pulse's correction, and an interpolation across it read a 10 degree step as 3.8.
+    before, _ = measure.kick_shifts(t, s2, t_pulse, period=1 / target)
+    phase = np.unwrap(2 * np.pi * before) / (2 * np.pi) + setup["s2_offset"]
     wrapped = np.mod(phase, 1.0)
     stable = [phi for phi, beta in zip(*window_zeros(correction, setup["window"])) if 0 < beta < 2]
     if not stable:

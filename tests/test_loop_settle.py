@@ -519,3 +519,26 @@ def test_the_session_search_fails_past_its_readings_or_at_code_0():
     search = calibration.Search(coarse=1, bisection=1, check=1)
     loop_settle.run_search(search, lambda k: (True, True), lambda code: None, 2, 40, [])
     assert search.end == calibration.FAIL
+
+
+BUFFER = """.subckt phbuf inp inn en out ibias_buf vcc vdd gnd
+XMENP enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XQFP vcc inp fp gnd npn13G2 Nx=1
+XMTP fp ibias_buf gnd gnd sg13_hv_nmos w=5u l=1u m=2
+XCEP fp gnd cap_cmim w=1.37u l=1.37u
+XQP1 cp fp e gnd npn13G2 Nx=1
+XMT e ibias_buf gnd gnd sg13_hv_nmos w=5u l=1u m=3
+XRC vcc top gnd rppd w=1u l=10.6u
+XRLP top cp gnd rppd w=1u l=9.5u
+XCCP gcp cp cap_cmim w=5.2u l=5.2u
+XRFP xp gcp gnd rhigh w=0.5u l=31u
+XMN1P xp gcp gnd gnd sg13_lv_nmos w=1u l=0.13u
+.ends phbuf
+"""
+
+
+def test_buffer_front_keeps_the_devices_ahead_of_the_cmos_stages():
+    kept = [line.split()[0] for line in loop_settle.buffer_front(BUFFER).splitlines()]
+    assert kept == ["XQFP", "XMTP", "XCEP", "XQP1", "XMT", "XRC", "XRLP"]
+    with pytest.raises(loop_settle.spice.SimulationError, match="npn13G2"):
+        loop_settle.buffer_front(BUFFER.replace("npn13G2", "sg13_lv_nmos").replace("sg13_hv_nmos", "sg13_lv_nmos"))

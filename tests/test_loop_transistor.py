@@ -37,11 +37,12 @@ def transistor_run(lock_phase=ZERO, step_after=3, step_deg=10.0, missing=None, d
     step = step_deg / 360 / TARGET
     pulses = first + np.arange(loop_transistor.TRANSISTOR_CYCLES + 1) / F_REF
     pulses[step_after + 1:] += step
-    stop = pulses[-1] + 1e-9
+    stop = pulses[-1] + 1 / F_REF
     t = np.arange(0.0, stop, 8e-12)
     t[1:-1] += rng.uniform(-1e-12, 1e-12, t.size - 2)
 
-    # phase at each pulse from the map, the ring's phase linear in between
+    # phase at each pulse from the map; the ring runs at N f_ref between pulses and each
+    # pulse moves its phase at once
     delta = 0.0
     phi = [lock_phase] * (step_after + 1)
     phi_new = lock_phase + step_deg / 360
@@ -49,10 +50,9 @@ def transistor_run(lock_phase=ZERO, step_after=3, step_deg=10.0, missing=None, d
         phi.append(phi_new)
         phi_new = phi_new + float(correction(phi_new))
     phi = np.array(phi)
-    turns = phi + N * np.arange(phi.size)
-    before = np.concatenate(([pulses[0] - 2e-9], pulses, [stop + 1e-9]))
-    cycles = np.concatenate(([turns[0] - 2e-9 * TARGET], turns, [turns[-1] + (stop + 1e-9 - pulses[-1]) * TARGET]))
-    phase = np.interp(t, before, cycles)
+    theta = phi + N * np.arange(phi.size) - TARGET * pulses
+    held = theta[np.clip(np.searchsorted(pulses, t, side="left"), 0, theta.size - 1)]
+    phase = TARGET * t + held
 
     data = {"time": t}
     for k in range(4):
