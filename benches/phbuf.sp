@@ -7,7 +7,9 @@
 .param cnode = 100f
 .param edge = 60p
 .param cycles = 8
-.param tstart = 4n
+* The coupling nodes settle to their self-bias over about 20 ns, so edges are read from
+* 40 ns on.
+.param tstart = 40n
 .param tstop = {tstart + (cycles + 2) / freq}
 * The step is also held at 4 ps so that the 35 ps output edges are resolved
 * at the divider's low input frequencies.
@@ -24,11 +26,10 @@ Vvccs vccs 0 {vcc}
 Vvdds vdds 0 {vdd}
 Ven en 0 {vdd}
 
-* bias lines
-Ibuf vccs ibias_buf 50u
-XMDB ibias_buf ibias_buf 0 0 sg13_hv_nmos w=5u l=1u
-Iring vccs ibias_ring 50u
-XMDR ibias_ring ibias_ring 0 0 sg13_hv_nmos w=5u l=1u
+* bias lines from the bias cell at this corner, enabled through a 1 kohm logic output
+Vbias_en bias_high 0 {vdd}
+Rbias_en bias_high bias_en 1k
+xbias bias_en ibias_ring ibias_div ibias_buf ibias_smp icp_ref vmid vccs vdds 0 bias
 
 * ring stage stand-in, 1 mA into 450 ohm
 XRLP vccs sp 0 rppd w=2u l=3.46u
@@ -117,11 +118,15 @@ let power_vdd_mw = -i_vdd * supply * 1e3
 let power_mw = power_vcc_mw + power_vdd_mw
 let in_swing_v = in_high - in_low
 
-* worst voltage between any lv node of the buffer and either rail
-let lv_worst_v = 0
-foreach node xdut.gp xdut.gn xdut.o1p xdut.o1n xdut.h2p xdut.h2n xdut.o2p xdut.o2n xdut.o3p xdut.o3n out
-  let lv_worst_v = max(lv_worst_v, max(vecmax(v($node)), supply - vecmin(v($node))))
+* worst voltage across the lv devices: the largest spread between any two of their
+* nodes, rails included, at any instant
+let lv_high = v(vdd)
+let lv_low = v(vdd) * 0
+foreach node xdut.enb xdut.bias ibias_buf xdut.gcp xdut.gcn xdut.xp xdut.xn xdut.ya xdut.yb xdut.z out
+  let lv_high = (lv_high + v($node) + abs(lv_high - v($node))) / 2
+  let lv_low = (lv_low + v($node) - abs(lv_low - v($node))) / 2
 end
+let lv_worst_v = vecmax(lv_high - lv_low)
 print delay_rise_ps delay_fall_ps delay_skew_ps duty_pct edge_rise_ps edge_fall_ps
 print power_vcc_mw power_vdd_mw power_mw in_swing_v lv_worst_v
 .endc

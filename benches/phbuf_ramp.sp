@@ -36,7 +36,6 @@ XDUT sp sn en out ibias_buf vccd vdd 0 phbuf
 CLOAD out 0 50f
 
 .csparam bias_start = {bias_on}
-.csparam vdd_level = {vdd}
 
 .option klu
 .tran 1n {tstop}
@@ -44,24 +43,22 @@ CLOAD out 0 50f
 .control
 run
 
-* worst voltage between any lv node of the buffer and either rail, over the
-* vcc ramp alone and over the whole run with its enable and bias steps
-let ramp_worst = 0
-let run_worst = 0
-foreach node ibias_buf xdut.bias xdut.enb xdut.gp xdut.gn xdut.o1p xdut.o1n xdut.h2p xdut.h2n xdut.o2p xdut.o2n xdut.o3p xdut.o3n out
-  meas tran node_max max v($node) from=0 to=$&bias_start
-  meas tran node_min min v($node) from=0 to=$&bias_start
-  let ramp_worst = max(ramp_worst, max(node_max, vdd_level - node_min))
-  let span = vecmax(v($node))
-  let dip = vdd_level - vecmin(v($node))
-  let run_worst = max(run_worst, max(span, dip))
+* worst voltage across the lv devices: the largest spread between any two of their
+* nodes, rails included, over the vcc ramp alone and over the whole run with its
+* enable and bias steps
+let lv_high = v(vdd)
+let lv_low = v(vdd) * 0
+foreach node ibias_buf xdut.bias xdut.enb xdut.gcp xdut.gcn xdut.xp xdut.xn xdut.ya xdut.yb xdut.z out
+  let lv_high = (lv_high + v($node) + abs(lv_high - v($node))) / 2
+  let lv_low = (lv_low + v($node) - abs(lv_low - v($node))) / 2
 end
-let lv_ramp_worst_v = ramp_worst
-let lv_run_worst_v = run_worst
+let lv_spread = lv_high - lv_low
+meas tran lv_ramp_worst_v max lv_spread from=0 to=$&bias_start
+let lv_run_worst_v = vecmax(lv_spread)
 meas tran i_vdd avg i(Vvdd) from=1.8u to=1.95u
 meas tran i_vcc avg i(Vvccd) from=1.8u to=1.95u
 let idle_vdd_ua = -i_vdd * 1e6
 let idle_vcc_ua = -i_vcc * 1e6
-print lv_ramp_worst_v lv_run_worst_v idle_vdd_ua idle_vcc_ua
+print lv_run_worst_v idle_vdd_ua idle_vcc_ua
 .endc
 .end

@@ -6,93 +6,77 @@ XMENP enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ minimum: static control
 XMENN enb en gnd gnd sg13_lv_nmos w=0.15u l=0.13u $ minimum: static control
 
 * tail bias switch
-* The pass device is long on purpose: the follower tails then turn on over
-* tens of ns, so the emitter step coupled into the inverter inputs stays small.
+* Both devices are long, so the tails turn on and off over tens of ns and the
+* collector steps that reach the coupling nodes stay small.
 XMBPS ibias_buf enb bias vdd sg13_lv_pmos w=0.15u l=4u $ long: slow tail turn-on, no DC from the line
-XMBPD bias enb gnd gnd sg13_lv_nmos w=0.3u l=0.13u $ small: discharges the tail gates only
+XMBPD bias enb gnd gnd sg13_lv_nmos w=0.15u l=4u $ long: slow tail turn-off
 
 * input followers
-XQFP vcc inp fp gnd npn13G2 Nx=1 $ Nx=1 alone: its offset is DC and stops at the coupling capacitor
-XQFN vcc inn fn gnd npn13G2 Nx=1 $ Nx=1 alone: as XQFP
+XQFP vcc inp fp gnd npn13G2 Nx=1 $ Nx=1 alone: the ring sees one base
+XQFN vcc inn fn gnd npn13G2 Nx=1 $ as XQFP
 XMTP fp bias gnd gnd sg13_hv_nmos w=5u l=1u m=2 $ 2 units, 100 uA: slew above the ring's edge
-XMTN fn bias gnd gnd sg13_hv_nmos w=5u l=1u m=2 $ 2 units, 100 uA: as XMTP
+XMTN fn bias gnd gnd sg13_hv_nmos w=5u l=1u m=2 $ as XMTP
+* The pair's bases alone loaded the followers less than the earlier buffer's coupling
+* capacitors did, and the ring ran 825 ppm faster with three such buffers at tt.
+XCEP fp gnd cap_cmim w=1.37u l=1.37u $ 2.8 fF: brings the ring's frequency back to the earlier buffer's
+XCEN fn gnd cap_cmim w=1.37u l=1.37u $ as XCEP
 
-* coupling into the 1.2 V domain
-XCP gp fp cap_cmim w=8u l=8u $ 96 fF: about 0.8 of the swing reaches the gate
-XCN gn fn cap_cmim w=8u l=8u $ 96 fF: as XCP
-XRP o1p gp gnd rhigh w=0.5u l=20u $ 65 kohm rhigh: a fifth of rppd's parasitic for the value
-XRN o1n gn gnd rhigh w=0.5u l=20u $ 65 kohm: as XRP
+* differential pre-amplifier, DC-coupled on the followers
+XQP1 cp fp e gnd npn13G2 Nx=1 $ 4 x Nx=1: matched pair, four area draws
+XQP2 cp fp e gnd npn13G2 Nx=1 $ as XQP1
+XQP3 cp fp e gnd npn13G2 Nx=1 $ as XQP1
+XQP4 cp fp e gnd npn13G2 Nx=1 $ as XQP1
+XQN1 cn fn e gnd npn13G2 Nx=1 $ as XQP1
+XQN2 cn fn e gnd npn13G2 Nx=1 $ as XQP1
+XQN3 cn fn e gnd npn13G2 Nx=1 $ as XQP1
+XQN4 cn fn e gnd npn13G2 Nx=1 $ as XQP1
+XMT e bias gnd gnd sg13_hv_nmos w=5u l=1u m=3 $ 3 units, 150 uA: 40 ps at the loads
+XRE e gnd gnd rhigh w=0.5u l=94u $ 300 kohm: a DC path for e while the tails are off
+
+* loads under a common drop, which keeps Vce under 1.6 V at fast
+XRC vcc top gnd rppd w=1u l=10.6u $ 3 kohm: 0.45 V common drop
+* e dips at every crossing and takes current from both loads at once. The
+* capacitor keeps that common step out of top.
+XCT top vcc cap_cmim w=11.5u l=11.5u $ 200 fF: 0.6 ns with XRC, long against a crossing
+XRLP top cp gnd rppd w=1u l=9.5u $ 2.67 kohm: 0.4 V swing
+XRLN top cn gnd rppd w=1u l=9.5u $ as XRLP
+
+* coupling into the 1.2 V domain, both sides
+XCCP gcp cp cap_cmim w=5.2u l=5.2u $ 40 fF: about 0.75 of the swing reaches the gates
+XCCN gcn cn cap_cmim w=5.2u l=5.2u $ as XCCP
+XRFP xp gcp gnd rhigh w=0.5u l=31u $ 100 kohm: self-bias, 5 ns against the 600 MHz input
+XRFN xn gcn gnd rhigh w=0.5u l=31u $ as XRFP
 
 * self-biased input inverters
-XMN1P o1p gp gnd gnd sg13_lv_nmos w=2u l=0.5u $ 1 um2: input pair area, matching
-XMP1P1 o1p gp vdd vdd sg13_lv_pmos w=3u l=0.25u $ 2 x 0.75 um2: input pair area, trip point near vdd/2
-XMP1P2 o1p gp vdd vdd sg13_lv_pmos w=3u l=0.25u $ as XMP1P1
-XMN1N o1n gn gnd gnd sg13_lv_nmos w=2u l=0.5u $ as XMN1P
-XMP1N1 o1n gn vdd vdd sg13_lv_pmos w=3u l=0.25u $ as XMP1P1
-XMP1N2 o1n gn vdd vdd sg13_lv_pmos w=3u l=0.25u $ as XMP1P1
+XMN1P xp gcp gnd gnd sg13_lv_nmos w=1u l=0.13u $ gain stage: trip at the input's mean
+XMP1P xp gcp vdd vdd sg13_lv_pmos w=2.5u l=0.13u $ 2.5 x XMN1P: trip near vdd / 2
+XMN1N xn gcn gnd gnd sg13_lv_nmos w=1u l=0.13u $ as XMN1P
+XMP1N xn gcn vdd vdd sg13_lv_pmos w=2.5u l=0.13u $ as XMP1P
 
-* second coupling
-XC2P h2p o1p cap_cmim w=5u l=5u $ 37.5 fF: removes the first stage's trip-point offset
-XC2N h2n o1n cap_cmim w=5u l=5u $ 37.5 fF: as XC2P
-XR2P o2p h2p gnd rhigh w=0.5u l=20u $ 65 kohm: as XRP
-XR2N o2n h2n gnd rhigh w=0.5u l=20u $ 65 kohm: as XRP
+* regenerative stage
+* The two sides switch together, so the common step that the pair's emitter puts on
+* both loads at every crossing cancels, and the edge follows cp - cn.
+XMN2P ya xp gnd gnd sg13_lv_nmos w=1u l=0.13u $ fan-out 1 from the input inverters
+XMP2P ya xp vdd vdd sg13_lv_pmos w=2.3u l=0.13u $ 2.3 x XMN2P: ratio of the input inverters
+XMN2N yb xn gnd gnd sg13_lv_nmos w=1u l=0.13u $ as XMN2P
+XMP2N yb xn vdd vdd sg13_lv_pmos w=2.3u l=0.13u $ as XMP2P
+XMNLA yb ya gnd gnd sg13_lv_nmos w=0.5u l=0.13u $ half of XMN2P: resolves each edge without hysteresis to speak of
+XMPLA yb ya vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ half of XMP2P
+XMNLB ya yb gnd gnd sg13_lv_nmos w=0.5u l=0.13u $ as XMNLA
+XMPLB ya yb vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ as XMPLA
 
-* self-biased second stage
-XMN2P o2p h2p gnd gnd sg13_lv_nmos w=3u l=0.26u $ 2 x minimum length: matching at little speed cost
-XMP2P1 o2p h2p vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ 6 x 1.5u: six length draws, sets the duty cycle with XMN2P
-XMP2P2 o2p h2p vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ as XMP2P1
-XMP2P3 o2p h2p vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ as XMP2P1
-XMP2P4 o2p h2p vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ as XMP2P1
-XMP2P5 o2p h2p vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ as XMP2P1
-XMP2P6 o2p h2p vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ as XMP2P1
-XMN2N o2n h2n gnd gnd sg13_lv_nmos w=3u l=0.26u $ as XMN2P
-XMP2N1 o2n h2n vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ as XMP2P1
-XMP2N2 o2n h2n vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ as XMP2N1
-XMP2N3 o2n h2n vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ as XMP2N1
-XMP2N4 o2n h2n vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ as XMP2N1
-XMP2N5 o2n h2n vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ as XMP2N1
-XMP2N6 o2n h2n vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ as XMP2N1
+* output stages, two after the regenerative pair so that a shift between nmos and
+* pmos strength moves both edges alike
+XMN3 z yb gnd gnd sg13_lv_nmos w=1.2u l=0.13u $ fan-out 3 into the output stage
+XMP3 z yb vdd vdd sg13_lv_pmos w=2.8u l=0.13u $ 2.3 x XMN3
+XMN3D gnd ya gnd gnd sg13_lv_nmos w=1.2u l=0.13u $ gate only: load twin of XMN3
+XMP3D vdd ya vdd vdd sg13_lv_pmos w=2.8u l=0.13u $ gate only: load twin of XMP3
+XMN4 out z gnd gnd sg13_lv_nmos w=3u l=0.13u $ 50 fF load, equal rise and fall delay
+XMP4A out z vdd vdd sg13_lv_pmos w=2.33u l=0.13u $ 3 x 2.33u: three length draws for the rising edge
+XMP4B out z vdd vdd sg13_lv_pmos w=2.33u l=0.13u $ as XMP4A
+XMP4C out z vdd vdd sg13_lv_pmos w=2.33u l=0.13u $ as XMP4A
 
-* cross-coupled pair
-XMNXP o2n o2p gnd gnd sg13_lv_nmos w=0.3u l=0.13u $ weak: keeps the halves complementary
-XMPXP o2n o2p vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ weak: as XMNXP
-XMNXN o2p o2n gnd gnd sg13_lv_nmos w=0.3u l=0.13u $ weak: as XMNXP
-XMPXN o2p o2n vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ weak: as XMNXP
-
-* third stage
-XMN3P1 o3p o2p gnd gnd sg13_lv_nmos w=2.25u l=0.26u $ 2 x 0.59 um2: matching
-XMN3P2 o3p o2p gnd gnd sg13_lv_nmos w=2.25u l=0.26u $ as XMN3P1
-XMP3P1 o3p o2p vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ 6 x 1.5u: six length draws, drives the output stage
-XMP3P2 o3p o2p vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ as XMP3P1
-XMP3P3 o3p o2p vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ as XMP3P1
-XMP3P4 o3p o2p vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ as XMP3P1
-XMP3P5 o3p o2p vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ as XMP3P1
-XMP3P6 o3p o2p vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ as XMP3P1
-XMN3N1 o3n o2n gnd gnd sg13_lv_nmos w=2.25u l=0.26u $ load twin of XMN3P1
-XMN3N2 o3n o2n gnd gnd sg13_lv_nmos w=2.25u l=0.26u $ load twin of XMN3P1
-XMP3N1 o3n o2n vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ load twin of XMP3P1
-XMP3N2 o3n o2n vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ as XMP3N1
-XMP3N3 o3n o2n vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ as XMP3N1
-XMP3N4 o3n o2n vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ as XMP3N1
-XMP3N5 o3n o2n vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ as XMP3N1
-XMP3N6 o3n o2n vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ as XMP3N1
-
-* output stage
-XMN4P out o3p gnd gnd sg13_lv_nmos w=4.6u l=0.2u $ 50 fF load, equal rise and fall delay
-XMP4P1 out o3p vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ 6 x 1.5u: six length draws, 50 fF load
-XMP4P2 out o3p vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ as XMP4P1
-XMP4P3 out o3p vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ as XMP4P1
-XMP4P4 out o3p vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ as XMP4P1
-XMP4P5 out o3p vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ as XMP4P1
-XMP4P6 out o3p vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ as XMP4P1
-
-* disable clamps, each node with one active and one dummy device
-XMCGP gp enb gnd gnd sg13_lv_nmos w=0.3u l=0.13u $ small: holds a static node
-XMCGPD gp vdd vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ dummy: load twin of XMCGN
-XMCGN gn en vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ small: holds a static node
-XMCGND gn gnd gnd gnd sg13_lv_nmos w=0.3u l=0.13u $ dummy: load twin of XMCGP
-XMCHP h2p en vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ small: holds out low
-XMCHPD h2p gnd gnd gnd sg13_lv_nmos w=0.3u l=0.13u $ dummy: load twin of XMCHN
-XMCHN h2n enb gnd gnd sg13_lv_nmos w=0.3u l=0.13u $ small: holds a static node
-XMCHND h2n vdd vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ dummy: load twin of XMCHP
+* disable clamps
+XMCGP gcp en vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ small: holds out low
+XMCGN gcn enb gnd gnd sg13_lv_nmos w=0.3u l=0.13u $ small: holds out low
 .ends phbuf

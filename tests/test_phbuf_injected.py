@@ -1,0 +1,164 @@
+"""Tests of the injected-stage buffer check's measures on synthetic edges with known answers."""
+
+import numpy as np
+import pytest
+
+from benches import kicks, spice
+from benches import phbuf_injected as check
+
+N = 16
+T = 1 / 2.4e9
+T_REF = N * T
+CYCLES = 12
+VDD = 1.2
+
+
+def square(edges_up, edges_down, stop, points=80):
+    """A 0 to VDD square wave with 5 ps edges centred on the given instants."""
+    t = np.arange(0.0, stop, T / points)
+    v = np.zeros_like(t)
+    for up in edges_up:
+        v += VDD * np.clip((t - up) / 5e-12 + 0.5, 0.0, 1.0)
+    for down in edges_down:
+        v -= VDD * np.clip((t - down) / 5e-12 + 0.5, 0.0, 1.0)
+    return t, v
+
+
+def buffer_wave(shift=0.0, drop=None, extra=None):
+    """A clock at N f_ref with its rising edges at k T + shift, one rising edge removed or one glitch added."""
+    count = N * (CYCLES + 2)
+    up = list(np.arange(count) * T + shift + 0.1 * T)
+    down = list(np.arange(count) * T + shift + 0.6 * T)
+    if drop is not None:
+        up.pop(drop)
+        down.pop(drop)
+    if extra is not None:
+        up.append(extra)
+        down.append(extra + 0.1 * T)
+    return square(sorted(up), sorted(down), (CYCLES + 2) * T_REF)
+
+
+PULSES = 0.37 * T + np.arange(1, CYCLES + 1) * T_REF
+
+
+# edge_counts
+
+def test_edge_counts_known_answer():
+    t, v = buffer_wave()
+    rising, falling = check.edge_counts(t, v, VDD / 2, PULSES)
+    assert rising.size == CYCLES - 1
+    assert np.all(rising == N) and np.all(falling == N)
+
+
+def test_edge_counts_see_a_dropped_edge_in_its_cycle():
+    index = 5 * N + 7
+    t, v = buffer_wave(drop=index)
+    rising, falling = check.edge_counts(t, v, VDD / 2, PULSES)
+    wrong = np.flatnonzero(rising != N)
+    assert wrong.size == 1 and rising[wrong[0]] == N - 1
+    assert np.all(falling[wrong] == N - 1)
+    assert np.sum(rising) == N * (CYCLES - 1) - 1
+
+
+def test_edge_counts_see_an_added_edge():
+    t, v = buffer_wave(extra=7 * T_REF + 3.75 * T)
+    rising, _ = check.edge_counts(t, v, VDD / 2, PULSES)
+    assert sorted(set(rising.tolist())) == [N, N + 1]
+    assert np.count_nonzero(rising == N + 1) == 1
+
+
+def test_edge_counts_refuse_a_signal_without_edges():
+    t = np.linspace(0.0, (CYCLES + 2) * T_REF, 5000)
+    with pytest.raises(ValueError):
+        check.edge_counts(t, np.zeros_like(t), VDD / 2, PULSES)
+
+
+# grid_deviation
+
+GRID = 0.2 * T + np.arange(N * (CYCLES + 2)) * T
+
+
+def test_grid_deviation_known_answer_both_ways():
+    late, early = 3e-12, -1.7e-12
+    ph0 = GRID - T / 4 + late
+    ph4 = GRID + T / 4 + early
+    start, stop = GRID[N], GRID[-N]
+    assert check.grid_deviation(ph0, GRID, -2, start, stop) == pytest.approx(np.full(ph0[(ph0 >= start) & (ph0 <= stop)].size, late), abs=1e-15)
+    assert check.grid_deviation(ph4, GRID, 2, start, stop) == pytest.approx(np.full(ph4[(ph4 >= start) & (ph4 <= stop)].size, early), abs=1e-15)
+
+
+def test_grid_deviation_catches_a_swapped_phase():
+    ph0 = GRID - T / 4 + 2e-12
+    swapped = check.grid_deviation(ph0, GRID, 2, GRID[N], GRID[-N])
+    assert np.all(np.abs(np.abs(swapped) - (T / 2 - 2e-12)) < 1e-15)
+
+
+def test_grid_deviation_follows_the_local_cycle():
+    grid = 0.2 * T + np.cumsum(np.full(N * 4, T * 1.01))
+    edges = grid[:-1] + 0.25 * np.diff(grid) + 1e-12
+    found = check.grid_deviation(edges, grid, 2, grid[2], grid[-3])
+    assert found == pytest.approx(np.full(found.size, 1e-12), abs=1e-15)
+
+
+def test_grid_deviation_refuses_garbled_input():
+    with pytest.raises(ValueError):
+        check.grid_deviation(GRID[::-1], GRID, 2, GRID[0], GRID[-1])
+    with pytest.raises(ValueError):
+        check.grid_deviation(GRID, GRID, 2.0, GRID[1], GRID[-2])
+    with pytest.raises(ValueError):
+        check.grid_deviation(GRID + T / 4, GRID, 2, GRID[-1] + T, GRID[-1] + 2 * T)
+    with pytest.raises(ValueError):
+        check.grid_deviation(GRID - T, GRID, 2, GRID[0] - T, GRID[-1])
+    with pytest.raises(ValueError):
+        check.grid_deviation([0.0, np.nan], GRID, 2, GRID[0], GRID[-1])
+
+
+def test_largest_keeps_the_sign_in_either_order():
+    assert check.largest([3e-12, -5e-12]) == -5e-12
+    assert check.largest([-5e-12, 3e-12]) == -5e-12
+    assert check.largest([5e-12, -3e-12]) == 5e-12
+    with pytest.raises(ValueError):
+        check.largest([])
+
+
+# deck and report
+
+def test_buffer_lines_swap_three_stand_ins_and_keep_the_rest():
+    text = check.buffer_lines(kicks.deck_text(None))
+    assert "xp0 s0p s0n vdd ph0 ibias_buf vcc vdd 0 phbuf" in text
+    assert "xp4 s0n s0p vdd ph4 ibias_buf vcc vdd 0 phbuf" in text
+    assert "xp2 s2p s2n vdd ph2 ibias_buf vcc vdd 0 phbuf" in text
+    assert text.count("bench_buffer_input\n") == 5 + 1
+    assert "cadc_ph4 ph4 0 30f" in text and "cwire_ph4 ph4 0 20f" in text
+
+
+def test_buffer_lines_fail_without_a_stand_in():
+    text = kicks.deck_text(None).replace("xp4 s0n s0p ibias_buf vcc 0 bench_buffer_input", "")
+    with pytest.raises(spice.SimulationError):
+        check.buffer_lines(text)
+
+
+def test_reading_fails_on_a_missing_buffer():
+    t, v = buffer_wave()
+    table = {"time": t, "s2": np.sin(2 * np.pi * t / T), "v(inj_p)": v, "v(ph0)": v, "v(ph2)": v}
+    with pytest.raises(spice.SimulationError):
+        check.reading(table, VDD, N)
+
+
+def found_with(counts, locked=True):
+    verdict = {"locked": locked, "kind": "lock" if locked else "slip", "spread_deg": 0.1, "phase_deg": 20.0}
+    entry = {"rising": np.array(counts), "falling": np.array(counts)}
+    return {"verdict": verdict, "buffers": {"ph0": dict(entry, deviation=np.array([1e-12, -2e-12]), worst=-2e-12),
+                                           "ph2": entry}}
+
+
+def test_report_passes_a_clean_run_and_fails_a_lost_edge_or_lock(capsys):
+    assert check.report(0.01, found_with([N] * 10), N) == []
+    assert "plus1.ph0_grid_worst_ps = -2.00" in capsys.readouterr().out
+    problems = check.report(-0.01, found_with([N] * 4 + [N - 1] + [N] * 5), N)
+    assert len(problems) == 4 and all("ph" in p for p in problems)
+    assert check.report(0.0, found_with([N] * 10, locked=False), N)
+
+
+def test_label_names_each_offset():
+    assert [check.label(o) for o in (0.01, -0.01, 0.0, -0.005)] == ["plus1", "minus1", "zero", "minus0p5"]
