@@ -10,8 +10,10 @@
 .param tstop = 3u
 
 * vdd is up before vcc ramps, bias and ring stand-in off during the ramp
-Vvcc vcc 0 PWL(0 0 {ramp} {vcc})
-Vvccd vccd 0 PWL(0 0 {ramp} {vcc})
+* vcc starts 10 mV above gnd: at exactly 0 V every junction of the stand-in and the
+* followers sits at zero bias, and the operating point at fast found no solution.
+Vvcc vcc 0 PWL(0 10m {ramp} {vcc})
+Vvccd vccd 0 PWL(0 10m {ramp} {vcc})
 Vvdd vdd 0 {vdd}
 Ven en 0 PWL(0 {vdd * enable_first} {enable_on} {vdd * enable_first} {enable_on + 100p} {vdd} {enable_off} {vdd} {enable_off + 100p} 0)
 

@@ -60,21 +60,21 @@ XMN2P ya xp gnd gnd sg13_lv_nmos w=1u l=0.13u $ fan-out 1 from the input inverte
 XMP2P ya xp vdd vdd sg13_lv_pmos w=2.3u l=0.13u $ 2.3 x XMN2P: ratio of the input inverters
 XMN2N yb xn gnd gnd sg13_lv_nmos w=1u l=0.13u $ as XMN2P
 XMP2N yb xn vdd vdd sg13_lv_pmos w=2.3u l=0.13u $ as XMP2P
-XMNLA yb ya gnd gnd sg13_lv_nmos w=0.5u l=0.13u $ half of XMN2P: resolves each edge without hysteresis to speak of
-XMPLA yb ya vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ half of XMP2P
-XMNLB ya yb gnd gnd sg13_lv_nmos w=0.5u l=0.13u $ as XMNLA
-XMPLB ya yb vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ as XMPLA
+XMNLA yb ya gnd gnd sg13_lv_nmos w=0.15u l=0.13u $ weak: a strong pair left the operating point of the ring decks without a solution at fast
+XMPLA yb ya vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ weak: as XMNLA
+XMNLB ya yb gnd gnd sg13_lv_nmos w=0.15u l=0.13u $ as XMNLA
+XMPLB ya yb vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ as XMPLA
 
 * output stages, two after the regenerative pair so that a shift between nmos and
 * pmos strength moves both edges alike
-XMN3 z yb gnd gnd sg13_lv_nmos w=1.2u l=0.13u $ fan-out 3 into the output stage
+XMN3 z yb gnd gnd sg13_lv_nmos w=1.5u l=0.13u $ fan-out 3 into the output stage
 XMP3 z yb vdd vdd sg13_lv_pmos w=2.8u l=0.13u $ 2.3 x XMN3
-XMN3D gnd ya gnd gnd sg13_lv_nmos w=1.2u l=0.13u $ gate only: load twin of XMN3
+XMN3D gnd ya gnd gnd sg13_lv_nmos w=1.5u l=0.13u $ gate only: load twin of XMN3
 XMP3D vdd ya vdd vdd sg13_lv_pmos w=2.8u l=0.13u $ gate only: load twin of XMP3
 XMN4 out z gnd gnd sg13_lv_nmos w=3u l=0.13u $ 50 fF load, equal rise and fall delay
-XMP4A out z vdd vdd sg13_lv_pmos w=2.33u l=0.13u $ 3 x 2.33u: three length draws for the rising edge
-XMP4B out z vdd vdd sg13_lv_pmos w=2.33u l=0.13u $ as XMP4A
-XMP4C out z vdd vdd sg13_lv_pmos w=2.33u l=0.13u $ as XMP4A
+XMP4A out z vdd vdd sg13_lv_pmos w=2.8u l=0.13u $ 3 x 2.8u: three length draws for the rising edge
+XMP4B out z vdd vdd sg13_lv_pmos w=2.8u l=0.13u $ as XMP4A
+XMP4C out z vdd vdd sg13_lv_pmos w=2.8u l=0.13u $ as XMP4A
 
 * disable clamps
 XMCGP gcp en vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ small: holds out low
