@@ -140,14 +140,19 @@ def largest(values):
 
 def reading(table, vdd, n, judged=JUDGED, least=CYCLES, buffers=BUFFERS, grid=GRID):
     """The lock verdict on s2 and, over the judged reference cycles, every buffer's edge counts and grid deviations."""
-    missing = [name for name in ("time", "s2", "v(inj_p)") + tuple(f"v({b})" for b in buffers) if name not in table]
+    missing = [name for name in ("time", "s0", "s2", "v(inj_p)") + tuple(f"v({b})" for b in buffers) if name not in table]
     if missing:
         raise spice.SimulationError(f"the run has no {', '.join(missing)}")
     t = table["time"]
     t_pulse = measure.crossings(t, table["v(inj_p)"], vdd / 2, "rise")
     verdict = judge.injected_run(t, table["s2"], t_pulse, n, judged=judged, least=least)
     window = t_pulse[-judged - 1:]
-    found = {"verdict": verdict, "buffers": {}}
+    found = {"verdict": verdict, "buffers": {}, "ring": {}}
+    # s0's own crossings against s2's, so that what the buffers add can be told apart
+    grid_ring = measure.crossings(t, table["s2"], 0.0, "rise")
+    for edge, steps in (("rise", -2), ("fall", 2)):
+        crossing = measure.crossings(t, table["s0"], 0.0, edge)
+        found["ring"][edge] = largest(grid_deviation(crossing, grid_ring, steps, window[0], window[-1]))
     rising = {name: measure.crossings(t, table[f"v({name})"], vdd / 2, "rise") for name in buffers}
     for name, (_, _, index) in buffers.items():
         up, down = edge_counts(t, table[f"v({name})"], vdd / 2, window)
@@ -175,6 +180,8 @@ def report(offset, found, n):
     print(f"{head}.kind = {verdict['kind']}")
     print(f"{head}.spread_deg = {verdict['spread_deg']:.3f}")
     print(f"{head}.phase_deg = {verdict['phase_deg']:.2f}")
+    for edge, worst in found.get("ring", {}).items():
+        print(f"{head}.ring_s0_{edge}_grid_worst_ps = {1e12 * worst:+.2f}")
     problems = []
     if not verdict["locked"]:
         problems.append(f"{head}: the ring is not in lock on s2 ({verdict['kind']})")

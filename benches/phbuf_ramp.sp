@@ -50,7 +50,7 @@ run
 * enable and bias steps
 let lv_high = v(vdd)
 let lv_low = v(vdd) * 0
-foreach node ibias_buf xdut.bias xdut.enb xdut.gcp xdut.gcn xdut.xp xdut.xn xdut.ya xdut.yb xdut.z out
+foreach node xdut.enb xdut.gcp xdut.gcn xdut.xp xdut.xn xdut.ya xdut.yb xdut.z out
   let lv_high = (lv_high + v($node) + abs(lv_high - v($node))) / 2
   let lv_low = (lv_low + v($node) - abs(lv_low - v($node))) / 2
 end

@@ -5,17 +5,13 @@
 XMENP enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ minimum: static control
 XMENN enb en gnd gnd sg13_lv_nmos w=0.15u l=0.13u $ minimum: static control
 
-* tail bias switch
-* Both devices are long, so the tails turn on and off over tens of ns and the
-* collector steps that reach the coupling nodes stay small.
-XMBPS ibias_buf enb bias vdd sg13_lv_pmos w=0.15u l=4u $ long: slow tail turn-on, no DC from the line
-XMBPD bias enb gnd gnd sg13_lv_nmos w=0.15u l=4u $ long: slow tail turn-off
-
+* The tails take the bias line directly, so the front end is biased whether or not
+* the buffer is enabled: a switched front end moved the ring by 1.9% as the buffers came on.
 * input followers
 XQFP vcc inp fp gnd npn13G2 Nx=1 $ Nx=1 alone: the ring sees one base
 XQFN vcc inn fn gnd npn13G2 Nx=1 $ as XQFP
-XMTP fp bias gnd gnd sg13_hv_nmos w=5u l=1u m=2 $ 2 units, 100 uA: slew above the ring's edge
-XMTN fn bias gnd gnd sg13_hv_nmos w=5u l=1u m=2 $ as XMTP
+XMTP fp ibias_buf gnd gnd sg13_hv_nmos w=5u l=1u m=2 $ 2 units, 100 uA: slew above the ring's edge
+XMTN fn ibias_buf gnd gnd sg13_hv_nmos w=5u l=1u m=2 $ as XMTP
 * The pair's bases alone loaded the followers less than the earlier buffer's coupling
 * capacitors did, and the ring ran 825 ppm faster with three such buffers at tt.
 XCEP fp gnd cap_cmim w=1.37u l=1.37u $ 2.8 fF: brings the ring's frequency back to the earlier buffer's
@@ -30,8 +26,8 @@ XQN1 cn fn e gnd npn13G2 Nx=1 $ as XQP1
 XQN2 cn fn e gnd npn13G2 Nx=1 $ as XQP1
 XQN3 cn fn e gnd npn13G2 Nx=1 $ as XQP1
 XQN4 cn fn e gnd npn13G2 Nx=1 $ as XQP1
-XMT e bias gnd gnd sg13_hv_nmos w=5u l=1u m=3 $ 3 units, 150 uA: 40 ps at the loads
-XRE e gnd gnd rhigh w=0.5u l=94u $ 300 kohm: a DC path for e while the tails are off
+XMT e ibias_buf gnd gnd sg13_hv_nmos w=5u l=1u m=3 $ 3 units, 150 uA: 40 ps at the loads
+XRE e gnd gnd rhigh w=0.5u l=94u $ 300 kohm: a DC path for e before the bias line comes up
 
 * loads under a common drop, which keeps Vce under 1.6 V at fast
 XRC vcc top gnd rppd w=1u l=10.6u $ 3 kohm: 0.45 V common drop

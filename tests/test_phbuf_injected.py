@@ -13,14 +13,14 @@ CYCLES = 12
 VDD = 1.2
 
 
-def square(edges_up, edges_down, stop, points=80):
-    """A 0 to VDD square wave with 5 ps edges centred on the given instants."""
+def square(edges_up, edges_down, stop, points=80, edge=5e-12):
+    """A 0 to VDD square wave with linear edges centred on the given instants."""
     t = np.arange(0.0, stop, T / points)
     v = np.zeros_like(t)
     for up in edges_up:
-        v += VDD * np.clip((t - up) / 5e-12 + 0.5, 0.0, 1.0)
+        v += VDD * np.clip((t - up) / edge + 0.5, 0.0, 1.0)
     for down in edges_down:
-        v -= VDD * np.clip((t - down) / 5e-12 + 0.5, 0.0, 1.0)
+        v -= VDD * np.clip((t - down) / edge + 0.5, 0.0, 1.0)
     return t, v
 
 
@@ -140,7 +140,8 @@ def test_buffer_lines_fail_without_a_stand_in():
 
 def test_reading_fails_on_a_missing_buffer():
     t, v = buffer_wave()
-    table = {"time": t, "s2": np.sin(2 * np.pi * t / T), "v(inj_p)": v, "v(ph0)": v, "v(ph2)": v}
+    table = {"time": t, "s0": np.sin(2 * np.pi * t / T), "s2": np.sin(2 * np.pi * t / T), "v(inj_p)": v,
+             "v(ph0)": v, "v(ph2)": v}
     with pytest.raises(spice.SimulationError):
         check.reading(table, VDD, N)
 
@@ -162,3 +163,29 @@ def test_report_passes_a_clean_run_and_fails_a_lost_edge_or_lock(capsys):
 
 def test_label_names_each_offset():
     assert [check.label(o) for o in (0.01, -0.01, 0.0, -0.005)] == ["plus1", "minus1", "zero", "minus0p5"]
+
+
+def test_reading_of_a_locked_run_known_answer():
+    cycles, judged = 24, 20
+    stop = (cycles + 1.5) * T_REF
+    t = np.arange(0.0, stop, T / 50)
+    s2 = np.sin(2 * np.pi * t / T)
+    s0 = np.sin(2 * np.pi * (t / T + 0.25))
+    pulses = 0.3 * T + np.arange(1, cycles + 2) * T_REF
+    _, inj = square(pulses, pulses + 0.4 * T, stop, points=50)
+    count = int(stop / T) + 2
+    k = np.arange(count) * T
+
+    def clock(shift):
+        return square(k + shift, k + shift + T / 2, stop, points=50, edge=30e-12)[1]
+
+    delay, early, late = 0.3 * T, -2.5e-12, 1.5e-12
+    table = {"time": t, "s0": s0, "s2": s2, "v(inj_p)": inj, "v(ph2)": clock(delay),
+             "v(ph0)": clock(delay - T / 4 + late), "v(ph4)": clock(delay + T / 4 + early)}
+    found = check.reading(table, VDD, N, judged=judged, least=cycles)
+    assert found["verdict"]["locked"]
+    for name in ("ph0", "ph4", "ph2"):
+        assert np.all(found["buffers"][name]["rising"] == N) and np.all(found["buffers"][name]["falling"] == N)
+    assert found["buffers"]["ph0"]["worst"] == pytest.approx(late, abs=0.05e-12)
+    assert found["buffers"]["ph4"]["worst"] == pytest.approx(early, abs=0.05e-12)
+    assert abs(found["ring"]["rise"]) < 0.05e-12 and abs(found["ring"]["fall"]) < 0.05e-12
