@@ -10,7 +10,8 @@ from benches import spice
 BENCHES = Path(__file__).resolve().parent
 
 DRIVE = ["delay_rise_ps", "delay_fall_ps", "delay_skew_ps", "duty_pct", "edge_rise_ps",
-         "edge_fall_ps", "power_vcc_mw", "power_vdd_mw", "power_mw", "in_swing_v", "lv_worst_v"]
+         "edge_fall_ps", "power_vcc_mw", "power_vdd_mw", "power_mw", "in_swing_v", "lv_worst_v",
+         "preamp_vce_max", "preamp_vce_min"]
 
 # case name, deck, parameters, figures printed
 CASES = [

@@ -128,6 +128,13 @@ foreach node xdut.enb xdut.gcp xdut.gcn xdut.xp xdut.xn xdut.ya xdut.yb xdut.z o
 end
 let lv_worst_v = vecmax(lv_high - lv_low)
 print delay_rise_ps delay_fall_ps delay_skew_ps duty_pct edge_rise_ps edge_fall_ps
+* the pre-amplifier's collector to emitter voltage on either side
+let vce_p = v(xdut.cp) - v(xdut.e)
+let vce_n = v(xdut.cn) - v(xdut.e)
+let vce_high = (vce_p + vce_n + abs(vce_p - vce_n)) / 2
+let vce_low = (vce_p + vce_n - abs(vce_p - vce_n)) / 2
+meas tran preamp_vce_max max vce_high from=$&tstart to=$&t_end
+meas tran preamp_vce_min min vce_low from=$&tstart to=$&t_end
 print power_vcc_mw power_vdd_mw power_mw in_swing_v lv_worst_v
 .endc
 .end

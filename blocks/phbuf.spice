@@ -29,11 +29,14 @@ XQN4 cn fn e gnd npn13G2 Nx=1 $ as XQP1
 XMT e ibias_buf gnd gnd sg13_hv_nmos w=5u l=1u m=3 $ 3 units, 150 uA: 40 ps at the loads
 XRE e gnd gnd rhigh w=0.5u l=94u $ 300 kohm: a DC path for e before the bias line comes up
 
-* loads under a common drop, which keeps Vce under 1.6 V at fast
-XRC vcc top gnd rppd w=1u l=10.6u $ 3 kohm: 0.45 V common drop
+* loads under a common drop. The pair's emitter dips by half the ring's swing at every
+* crossing while the side turning on still sits at top, so the drop bounds Vce there at
+* fast (cold, 2 Vbe high); at slow (hot) it sets how near the side that is on comes to
+* saturation.
+XRC vcc top gnd rppd w=1u l=12.35u $ 3.5 kohm: 0.52 V common drop, Vce 1.56 V at fast and 0.27 V at slow
 * e dips at every crossing and takes current from both loads at once. The
 * capacitor keeps that common step out of top.
-XCT top vcc cap_cmim w=11.5u l=11.5u $ 200 fF: 0.6 ns with XRC, long against a crossing
+XCT top vcc cap_cmim w=11.5u l=11.5u $ 200 fF: 0.7 ns with XRC, long against a crossing
 XRLP top cp gnd rppd w=1u l=9.5u $ 2.67 kohm: 0.4 V swing
 XRLN top cn gnd rppd w=1u l=9.5u $ as XRLP
 

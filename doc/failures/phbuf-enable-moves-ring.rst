@@ -13,8 +13,12 @@ Cause: the enable switches off the tails of the buffers' input followers. An off
 follower no longer bootstraps its base capacitance, and each ring node then sees
 the follower's base-emitter capacitance in series with the coupling capacitor.
 
-Fix: the input followers, and any stage ahead of the crossing into the 1.2 V
-domain, stay biased whatever the enable, so the ring's load does not depend on it;
-the enable gates only the CMOS stages. The whole transistor deck of ``make
-cal-check`` showed the same shift (its free run with the buffers off read 19789 ppm
-below the tuning deck's curve, which was fitted with them on).
+The whole transistor deck of ``make cal-check`` showed the same shift: its free run
+with the buffers off read 19789 ppm below the tuning deck's curve, which was fitted
+with them on.
+
+Fix: the input followers and the npn pre-amplifier, everything ahead of the crossing
+into the 1.2 V domain, take the bias line directly and stay biased whatever the
+enable, so the ring's load does not depend on it; the enable gates only the CMOS
+stages, through the clamps on their coupling nodes. A disabled buffer draws about
+355 uA from vcc (the buffer bench's disabled ramp, tt, commit ba59d6b).
