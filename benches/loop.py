@@ -260,16 +260,18 @@ def main(argv=None):
     settled, held, transistor = loop_runs(context, cpu, transistor_run=not args.settle_only)
     if transistor is None:
         print(f"settle_verdict = {settled['locked']}")
-        for name, seconds in cpu.items():
-            print(f"cpu_s_{name} = {seconds:.1f}")
+        loop_settle.print_cpu(cpu, total=False)
         return 0
     print(f"locked = {int(settled['locked'] and held['locked'] and transistor['locked'])}")
-    print(f"freq_err_ppm = {held['freq_err_ppm']:.6g}")
+    # the row is the lock run's: cycles held by injection after a settling run that is not
+    # locked are not the tracking loop's lock
+    if settled["locked"] and held["locked"]:
+        print(f"freq_err_ppm = {held['freq_err_ppm']:.6g}")
+    else:
+        print("freq_err_ppm: not printed, since the settling run or its held cycles are not locked")
     print(f"power_mw = {transistor['power_mw']:.6g}")
     print(f"step_err_pct = {transistor['step_err_pct']:.6g}")
-    for name, seconds in cpu.items():
-        print(f"cpu_s_{name} = {seconds:.1f}")
-    print(f"cpu_s = {sum(cpu.values()):.1f}")
+    loop_settle.print_cpu(cpu)
     return 0
 
 

@@ -111,9 +111,7 @@ def main(argv=None):
     print(f"whole_deck_code = {whole.final}")
     print(f"code_gap = {search.final - whole.final}")
     print(f"within_a_code = {int(abs(search.final - whole.final) <= 1)}")
-    for name, seconds in cpu.items():
-        print(f"cpu_s_{name} = {seconds:.1f}")
-    print(f"cpu_s = {sum(cpu.values()):.1f}")
+    loop_settle.print_cpu(cpu)
     return 0
 
 

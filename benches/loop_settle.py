@@ -109,33 +109,46 @@ def ring_copies(ring_text):
     return "\n".join(out)
 
 
-FRONT_MODELS = ("npn13g2", "sg13_hv_nmos", "sg13_hv_pmos")
 PASSIVE_MODELS = ("rppd", "rhigh", "rsil", "cap_cmim")
 
 
-def buffer_front(phbuf_text):
-    """The phase buffer's lines ahead of its crossing into the 1.2 V domain: its npn13G2 and hv
-    devices and every resistor and capacitor that touches no net of its lv devices.
+def print_cpu(cpu, total=True):
+    """One line for each part's CPU seconds, then their sum."""
+    for name, seconds in cpu.items():
+        print(f"cpu_s_{name} = {seconds:.1f}")
+    if total:
+        print(f"cpu_s = {sum(cpu.values()):.1f}")
 
-    These are what the ring's nodes and the bias line see of the buffer."""
-    body, inside = [], False
+
+def buffer_front(phbuf_text):
+    """What the ring's nodes and the bias line see of a phase buffer: the npn13G2 followers whose
+    bases sit on the buffer's inputs, every hv device (the tails on the bias line), and every
+    resistor and capacitor whose nets all belong to those devices or to the rails.
+
+    The behavioural ring drives each node through 50 ohm, so the pre-amplifier behind the
+    followers moves nothing in the settling deck, and its npn13G2 pairs would be most of the
+    buffers' cost there. The tails keep their gates on the bias line."""
+    body, inputs, inside = [], set(), False
     for line in spice.logical_lines(phbuf_text):
         words = line.split()
         if words[0].lower() == ".subckt" and words[1].lower() == "phbuf":
             inside = True
+            inputs = {words[2], words[3]}
         elif inside and words[0].lower() == ".ends":
             break
         elif inside and words[0][0] in "xX":
             body.append(words)
     plain = [[word for word in words if "=" not in word] for words in body]
-    front = [k for k, words in enumerate(plain) if words[-1].lower() in FRONT_MODELS]
-    if not front:
-        raise spice.SimulationError("the phase buffer has no npn13G2 or hv device to copy")
-    low = {net for words in plain if words[-1].lower().startswith("sg13_lv") for net in words[1:-1]}
-    low -= {"vcc", "gnd"}
-    kept = set(front)
+    kept = set()
     for k, words in enumerate(plain):
-        if words[-1].lower() in PASSIVE_MODELS and not any(net in low for net in words[1:3]):
+        model = words[-1].lower()
+        if model.startswith("sg13_hv") or (model == "npn13g2" and len(words) > 3 and words[2] in inputs):
+            kept.add(k)
+    if not kept:
+        raise spice.SimulationError("the phase buffer has no npn13G2 follower or hv device to copy")
+    nets = {net for k in kept for net in plain[k][1:-1]} | {"vcc", "gnd"}
+    for k, words in enumerate(plain):
+        if words[-1].lower() in PASSIVE_MODELS and all(net in nets for net in words[1:3]):
             kept.add(k)
     return "\n".join(" ".join(body[k]) for k in sorted(kept))
 

@@ -537,8 +537,15 @@ XMN1P xp gcp gnd gnd sg13_lv_nmos w=1u l=0.13u
 """
 
 
-def test_buffer_front_keeps_the_devices_ahead_of_the_cmos_stages():
+def test_buffer_front_keeps_the_followers_tails_and_their_passives():
     kept = [line.split()[0] for line in loop_settle.buffer_front(BUFFER).splitlines()]
-    assert kept == ["XQFP", "XMTP", "XCEP", "XQP1", "XMT", "XRC", "XRLP"]
+    assert kept == ["XQFP", "XMTP", "XCEP", "XMT"]
+
+
+def test_buffer_front_follows_the_subcircuit_inputs():
+    # a follower on the other input only is not a follower of this buffer's nodes
+    renamed = BUFFER.replace("XQFP vcc inp fp", "XQFP vcc ring fp")
+    kept = [line.split()[0] for line in loop_settle.buffer_front(renamed).splitlines()]
+    assert kept == ["XMTP", "XCEP", "XMT"]
     with pytest.raises(loop_settle.spice.SimulationError, match="npn13G2"):
         loop_settle.buffer_front(BUFFER.replace("npn13G2", "sg13_lv_nmos").replace("sg13_hv_nmos", "sg13_lv_nmos"))
