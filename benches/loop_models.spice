@@ -45,9 +45,9 @@ xbuf div_clk level vdd gnd sg13g2_buf_1
 .model div34_out dac_bridge(out_low=0 out_high=$vdd t_rise=50p t_fall=50p)
 .ends div34
 
-* phase buffer: its own input followers and bias-line tails, then a comparator of inp and inn
-* The behavioural ring drives every node through 50 ohm, so the buffers' pre-amplifiers and
-* CMOS stages act on nothing in this deck; they would take most of its time.
+* phase buffer: its own bias-line tails, drains on vcc, and a comparator of inp and inn
+* The behavioural ring drives every node through 50 ohm, so the buffers' followers,
+* pre-amplifiers and CMOS stages act on nothing in this deck (doc/failures/loop-settle-buffer-operating-point.rst).
 .subckt phbuf inp inn en out ibias_buf vcc vdd gnd
 $buffer_front
 bout out_source gnd v = $vdd*0.5*(1 + tanh((v(inp) - v(inn))/0.02))*(v(en) > $vdd/2 ? 1 : 0)

@@ -109,7 +109,6 @@ def ring_copies(ring_text):
     return "\n".join(out)
 
 
-PASSIVE_MODELS = ("rppd", "rhigh", "rsil", "cap_cmim")
 
 
 def print_cpu(cpu, total=True):
@@ -121,36 +120,28 @@ def print_cpu(cpu, total=True):
 
 
 def buffer_front(phbuf_text):
-    """What the ring's nodes and the bias line see of a phase buffer: the npn13G2 followers whose
-    bases sit on the buffer's inputs, every hv device (the tails on the bias line), and every
-    resistor and capacitor whose nets all belong to those devices or to the rails.
+    """What the bias line sees of a phase buffer: its hv tails, copied with their drains on vcc,
+    so that each draws its current from vcc as in the buffer.
 
-    The behavioural ring drives each node through 50 ohm, so the pre-amplifier behind the
-    followers moves nothing in the settling deck, and its npn13G2 pairs would be most of the
-    buffers' cost there. The tails keep their gates on the bias line."""
-    body, inputs, inside = [], set(), False
+    The behavioural ring drives each node through 50 ohm, so the buffer's followers and
+    pre-amplifier move nothing in the settling deck; with the followers in it, the deck's
+    operating point at fast failed in every gmin and source stepping
+    (doc/failures/loop-settle-buffer-operating-point.rst), and the pre-amplifier's npn13G2
+    pairs were most of the deck's cost."""
+    body, inside = [], False
     for line in spice.logical_lines(phbuf_text):
         words = line.split()
         if words[0].lower() == ".subckt" and words[1].lower() == "phbuf":
             inside = True
-            inputs = {words[2], words[3]}
         elif inside and words[0].lower() == ".ends":
             break
         elif inside and words[0][0] in "xX":
-            body.append(words)
-    plain = [[word for word in words if "=" not in word] for words in body]
-    kept = set()
-    for k, words in enumerate(plain):
-        model = words[-1].lower()
-        if model.startswith("sg13_hv") or (model == "npn13g2" and len(words) > 3 and words[2] in inputs):
-            kept.add(k)
-    if not kept:
-        raise spice.SimulationError("the phase buffer has no npn13G2 follower or hv device to copy")
-    nets = {net for k in kept for net in plain[k][1:-1]} | {"vcc", "gnd"}
-    for k, words in enumerate(plain):
-        if words[-1].lower() in PASSIVE_MODELS and all(net in nets for net in words[1:3]):
-            kept.add(k)
-    return "\n".join(" ".join(body[k]) for k in sorted(kept))
+            plain = [word for word in words if "=" not in word]
+            if plain[-1].lower().startswith("sg13_hv"):
+                body.append([words[0], "vcc"] + words[2:])
+    if not body:
+        raise spice.SimulationError("the phase buffer has no hv tail to copy")
+    return "\n".join(" ".join(words) for words in body)
 
 
 def models_text(setup):

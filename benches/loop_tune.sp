@@ -73,8 +73,10 @@ cw_inj_n inj_n 0 12f
 * start-up kick
 ikick s0p 0 pulse(0 300u 20p 20p 20p 100p)
 
-* Without noopiter the operating point ends in a singular matrix in a phase buffer.
-.option noopiter klu
+* Without noopiter the operating point ends in a singular matrix in a phase buffer. With
+* the buffers' 3.5 kohm common drop, one vctl point at slow failed every gmin and source
+* stepping until each node had 1 pS to ground (rshunt), far below any device's conductance.
+.option noopiter klu rshunt=1e12
 .save v(s0p) v(s0n) v(s1p) v(s1n) v(s2p) v(s2n) v(s3p) v(s3n)
 .tran {step} {stop} 0 {step}
 

@@ -33,7 +33,7 @@ XRE e gnd gnd rhigh w=0.5u l=94u $ 300 kohm: a DC path for e before the bias lin
 * crossing while the side turning on still sits at top, so the drop bounds Vce there at
 * fast (cold, 2 Vbe high); at slow (hot) it sets how near the side that is on comes to
 * saturation.
-XRC vcc top gnd rppd w=1u l=12.35u $ 3.5 kohm: 0.52 V common drop, Vce 1.56 V at fast and 0.27 V at slow
+XRC vcc top gnd rppd w=1u l=12.35u $ 3.5 kohm: 0.52 V common drop, Vce up to 1.53 V at fast, down to 0.27 V at slow
 * e dips at every crossing and takes current from both loads at once. The
 * capacitor keeps that common step out of top.
 XCT top vcc cap_cmim w=11.5u l=11.5u $ 200 fF: 0.7 ns with XRC, long against a crossing

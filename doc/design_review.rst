@@ -659,9 +659,12 @@ of the sampler's calibration window at three corners.
        dividers' definitions replaced; both runs check vc1's step against each
        decision.
      - As C11: ``benches/loop_settle.py`` builds its deck from the transistor
-       deck and ``blocks/drynx.spice`` and drops only ``ring``, ``div2`` and
-       ``div34`` from the cells (``spice.drop_subcircuits`` fails unless each is
-       defined exactly once). ``make reversed-pump``, result in the README.
+       deck and ``blocks/drynx.spice`` and drops only ``ring``, ``div2``,
+       ``div34`` and ``phbuf`` from the cells (``spice.drop_subcircuits`` fails
+       unless each is defined exactly once); each phase buffer keeps its own
+       bias-line tails from ``blocks/phbuf.spice`` with a comparator of its
+       inputs.
+       ``make reversed-pump``, result in the README.
    * - D3
      - serious
      - The edge-settling row is read where nothing settles slowly, and passes at

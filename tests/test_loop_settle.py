@@ -537,15 +537,9 @@ XMN1P xp gcp gnd gnd sg13_lv_nmos w=1u l=0.13u
 """
 
 
-def test_buffer_front_keeps_the_followers_tails_and_their_passives():
-    kept = [line.split()[0] for line in loop_settle.buffer_front(BUFFER).splitlines()]
-    assert kept == ["XQFP", "XMTP", "XCEP", "XMT"]
-
-
-def test_buffer_front_follows_the_subcircuit_inputs():
-    # a follower on the other input only is not a follower of this buffer's nodes
-    renamed = BUFFER.replace("XQFP vcc inp fp", "XQFP vcc ring fp")
-    kept = [line.split()[0] for line in loop_settle.buffer_front(renamed).splitlines()]
-    assert kept == ["XMTP", "XCEP", "XMT"]
-    with pytest.raises(loop_settle.spice.SimulationError, match="npn13G2"):
-        loop_settle.buffer_front(BUFFER.replace("npn13G2", "sg13_lv_nmos").replace("sg13_hv_nmos", "sg13_lv_nmos"))
+def test_buffer_front_keeps_the_tails_with_their_drains_on_vcc():
+    kept = loop_settle.buffer_front(BUFFER).splitlines()
+    assert kept == ["XMTP vcc ibias_buf gnd gnd sg13_hv_nmos w=5u l=1u m=2",
+                    "XMT vcc ibias_buf gnd gnd sg13_hv_nmos w=5u l=1u m=3"]
+    with pytest.raises(loop_settle.spice.SimulationError, match="hv tail"):
+        loop_settle.buffer_front(BUFFER.replace("sg13_hv_nmos", "sg13_lv_nmos"))

@@ -16,7 +16,9 @@ the common node's drop alone bounds that peak. At slow, hot, the same drop sets 
 near the side that is on comes to saturation, so the drop cannot simply grow.
 
 Fix: 3.5 kohm (0.52 V) instead of 3 kohm. The same 0.4 ns settling deck at fast
-reads 1.562 V; the buffer bench at 2.4 GHz reads the pair's Vce from 1.012 to
+reads 1.562 V. The loop bench's tuning deck at fast (ring and eight buffers as
+transistors, 8 ns from the operating point, vctl 0.5475 V) reads the worst pair
+Vce of the eight buffers as 1.579 V with 3 kohm and 1.528 V with 3.5 kohm. The buffer bench at 2.4 GHz reads the pair's Vce from 1.012 to
 1.426 V at fast, 0.704 to 1.248 V at tt and 0.266 to 0.964 V at slow, with duty
 49.9, 50.1 and 52.0% (commit of this note, schematic). A drop that tracks
 temperature with the emitter, or a smaller swing under a larger drop, would widen

@@ -35,25 +35,59 @@ part that is still open, each with its reason.
 ## How the loop is verified
 
 The whole transistor loop costs about 10 s of CPU a simulated nanosecond, so the
-loop is judged by two runs at each corner. The settling run keeps the refbuf,
-sampler, charge pump, filter, PFD and bias cell as transistors and replaces the
-ring and dividers by a behavioural ring fitted to this corner's tuning run and
-kicks scan. The kicks scan covers the whole cycle coarsely and the window of phases
-that the rest search and the settling run pass through finely; a pulse that lands
-outside that window voids the run, because the behavioural ring's correction there
-is not measured. The tracking rest point is found first, in the same deck with the
-pump's tracking input off, as the offset where the sampler's decisions turn from late
-to early along a ramp of the free-running offset over 16 reference cycles. One
-settling run then starts 120 ppm off that point on the side of the locking range's
-nearer edge, with a phase error, and is locked only when the phase has settled, vc1's
-error has reached the far side of the rest point (or come within one tracking step
-of it), and the sampler's decisions have taken both signs after the pull-in. The
-transistor run then starts every block in lock from the settling run's end for ten
-reference cycles, with a reference phase step after the third. It counts s2's cycles
-and every phase's edges in reference cycles whose bounds sit between the edges, and
-takes the correction's sign as right when the decisions before the step follow the
-free-running error, the step's own cycle reads early, and every early decision lies
-at a higher phase than every late one (one turn of the sampler).
+loop is judged by two runs at each corner. The settling deck is the top level
+itself (`blocks/drynx.spice` under the transistor deck `benches/loop.sp`) with the
+definitions of the ring, the dividers and the phase buffers replaced: the ring by a
+behavioural ring fitted to this corner's tuning run and kicks scan, which keeps the
+ring's own V-to-I and injected stage as the loads of vctl and the injection lines;
+each divider by a count of its input's crossings; and each phase buffer by its own
+bias-line tails (copied from `blocks/phbuf.spice` by `benches/loop_settle.py`, with
+their drains on vcc) and a comparator of its inputs. The behavioural ring drives
+every node through 50 ohm, so the buffers' followers, pre-amplifiers and CMOS stages
+act on nothing in this deck; with the followers in it, its operating point failed at
+fast, and the pre-amplifiers would take most of its time. The refbuf, sampler, pump, filter, PFD and
+bias cell are the top's, wired as the top wires them. The kicks scan covers the
+whole cycle coarsely and the window of phases that the rest search and the settling
+run pass through finely; a pulse that lands outside that window voids the run,
+because the behavioural ring's correction there is not measured.
+
+In that deck the bench first runs CAL's own search (`model/calibration.py`, the
+logic's coarse search and bisection with one reading a code, since a noiseless run
+decides the same way every time) with the ring free-running at N f_ref, tracking off
+and vctl held. One ngspice session is halted 5 ns after every reference edge to read
+the held decision and the polarity and to set the next code. In the same session
+vctl then steps down by 100 ppm a cycle, from 0 to -700 ppm, until the decisions
+turn from early to late; CAL's final check is the first of those readings. The rest
+point is the offset whose fixed point sits at the phase between the two readings of
+the turn. CAL takes the first code that reads early, so the rest lies up to one trim
+step on the slow side of N f_ref.
+
+The settling run then starts 120 ppm from the rest point on the side of the
+locking range's nearer edge, with a phase error of 72 degrees, and is judged after
+24 reference cycles. It is locked only when the ring's phase has settled over the
+last 20 (`judge.loop_lock`), vc1 steps the way of at least nine in ten counted
+decisions (down for early), vc1's free-running error has crossed the rest point and
+ends within 300 ppm of N f_ref, and decisions of both signs follow the ignored
+cycles. The run goes on for 40 reference cycles after its verdict, and
+`freq_err_ppm` is the worst mean frequency error of the ring's eight phases over
+them against N x 150 MHz.
+
+At the verdict the transistor run starts from the settling run's vctl, vc1 and
+ring phase, beside the 40 locked cycles: every block as transistors, the phase
+buffers on, ten reference cycles with a reference phase step of 10 degrees after
+the third. The ring's phase at each pulse is read from a line through s2's crossings
+before it, as the kicks read it. The run is locked only when every reference cycle
+holds N cycles of s2 and N rising edges on every phase; every decision beyond 3.5
+degrees of the zero that CAL put the sampler's turn on says early while the ring
+leads it and late while it lags; the step's own cycle reads early; every early
+decision lies at a higher phase than every late one (one turn); and vc1 steps the
+way of at least nine in ten decisions. The power row is read over this run.
+
+`make cal-check` compares CAL's code in the settling deck with the code that the
+whole transistor deck's own search settles on at tt. `make reversed-pump` applies
+`tests/faults/loop_pump_reversed.patch` (a deliberate test bug: the pump's tracking
+input reversed) to a copy of the project and runs the settling run at tt; the
+bench must call that loop unlocked.
 
 Lock of an injected ring is judged by the ring's phase at every pulse, counted on
 s2, which the pulse does not drive (`benches/judge.py`). A run is locked when that
@@ -81,8 +115,7 @@ transistors. Each records the refbuf's own loaded output at its corner in a shor
 run and replays it through the refbuf's output impedance: the injection pulses for
 the kicks and the range, the idle levels elsewhere. `make replay-check` compares
 c(phi) of the replayed and the full deck at eight phases at tt, and the replay is
-used only while every difference is within 0.5 degree. Loop decks keep every block
-but the ring and dividers as transistors.
+used only while every difference is within 0.5 degree.
 
 ## Results
 
@@ -168,7 +201,11 @@ The benches also run by hand from the project root, for example
 through the stock OpenROAD flow (the `flow` bench), `make replay-check` compares the
 replayed refbuf with the full deck at tt, `make tuning-plot` runs all 32 bands at tt
 and writes `doc/ring_tuning.png`, and `make behavioural` runs the first behavioural
-loop deck.
+loop deck. `make cal-check` compares CAL's code in the loop bench's settling deck
+with the whole transistor deck's at tt, and `make reversed-pump` runs the settling
+run at tt on a copy with the pump's tracking input reversed; each writes its result
+into `runs/`. The phase buffer's benches run with
+`.venv/bin/python -m benches.phbuf --corner tt`.
 
 ## Tools
 
