@@ -45,11 +45,12 @@ xbuf div_clk level vdd gnd sg13g2_buf_1
 .model div34_out dac_bridge(out_low=0 out_high=$vdd t_rise=50p t_fall=50p)
 .ends div34
 
-* phase buffer: its own bias-line tails, drains on vcc, and a comparator of inp and inn
+* phase buffer: its own bias-line tails, drains on vcc, and its output resting low
 * The behavioural ring drives every node through 50 ohm, so the buffers' followers,
-* pre-amplifiers and CMOS stages act on nothing in this deck (doc/failures/loop-settle-buffer-operating-point.rst).
+* pre-amplifiers and CMOS stages act on nothing in this deck, and no block of the loop reads
+* a phase output. A comparator of inp and inn on each output tripled the deck's CPU for
+* its 5 ps edges (doc/failures/loop-settle-buffer-operating-point.rst).
 .subckt phbuf inp inn en out ibias_buf vcc vdd gnd
 $buffer_front
-bout out_source gnd v = $vdd*0.5*(1 + tanh((v(inp) - v(inn))/0.02))*(v(en) > $vdd/2 ? 1 : 0)
-rout out_source out 200
+rout out gnd 200
 .ends phbuf

@@ -662,8 +662,7 @@ of the sampler's calibration window at three corners.
        deck and ``blocks/drynx.spice`` and drops only ``ring``, ``div2``,
        ``div34`` and ``phbuf`` from the cells (``spice.drop_subcircuits`` fails
        unless each is defined exactly once); each phase buffer keeps its own
-       bias-line tails from ``blocks/phbuf.spice`` with a comparator of its
-       inputs.
+       bias-line tails from ``blocks/phbuf.spice``, its output resting low.
        ``make reversed-pump``, result in the README.
    * - D3
      - serious

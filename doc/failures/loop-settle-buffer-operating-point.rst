@@ -30,7 +30,13 @@ the path of gmin stepping as much as adding them; KLU was not kept, since under 
 the settling deck's transient has stopped at the first pulse before.
 
 Fix: each buffer is its bias-line tails alone, with their drains on vcc so that
-they draw the buffer's current, and a comparator of its inputs. The behavioural
+they draw the buffer's current, and its output rests low through 200 ohm. The behavioural
 ring drives every node through 50 ohm, so the followers' base load moved nothing
 there, and the vcc source is ideal. The ring's own load from the real buffers is in
 the tuning deck, whose fit the behavioural ring takes.
+
+The comparator of inp and inn that stood on each output, a tanh over 20 mV into
+200 ohm, made 5 ps edges on eight outputs that nothing in the deck reads, and the
+timestep followed them: 12 ns of the settling deck at tt cost 213 s of CPU with
+the comparators and 73 s without (by hand, on the deck that the loop bench wrote on
+commit ace9dd1, other runs beside it). The outputs now rest low.

@@ -42,10 +42,10 @@ behavioural ring fitted to this corner's tuning run and kicks scan, which keeps 
 ring's own V-to-I and injected stage as the loads of vctl and the injection lines;
 each divider by a count of its input's crossings; and each phase buffer by its own
 bias-line tails (copied from `blocks/phbuf.spice` by `benches/loop_settle.py`, with
-their drains on vcc) and a comparator of its inputs. The behavioural ring drives
-every node through 50 ohm, so the buffers' followers, pre-amplifiers and CMOS stages
-act on nothing in this deck; with the followers in it, its operating point failed at
-fast, and the pre-amplifiers would take most of its time. The refbuf, sampler, pump, filter, PFD and
+their drains on vcc), its output resting low. The behavioural ring drives every node
+through 50 ohm, so the buffers' followers, pre-amplifiers and CMOS stages act on
+nothing in this deck, and no block of the loop reads a phase output; with the
+followers in it, its operating point failed at fast. The refbuf, sampler, pump, filter, PFD and
 bias cell are the top's, wired as the top wires them. The kicks scan covers the
 whole cycle coarsely and the window of phases that the rest search and the settling
 run pass through finely; a pulse that lands outside that window voids the run,
