@@ -214,7 +214,9 @@ def deck_text(setup, vctl, vc1, phase_start, cycles, dly, tracking=True, forced=
 
 
 def tstep(setup):
-    return 1 / (50 * setup["target"])
+    # 6.25 ps at 2.4 GHz: at 8.33 ps the slow corner's settling run stopped with "timestep
+    # too small" in the injected stage's steering npn (doc/failures/loop-settle-timestep-slow.rst)
+    return 3 / (200 * setup["target"])
 
 
 def stop_time(cycles):
