@@ -23,6 +23,5 @@ comparator on every phase-buffer output, took steps of a few ps at each of their
 edges, and the same pulse never stopped it; with the outputs resting low the steps
 grew to the 8.33 ps bound around the pulse.
 
-Fix: the settling deck's largest step is 6.25 ps (1/66.7 of the period); its trap
-integration is kept, since the behavioural ring's frequency error was fitted under
-it.
+Fix: the settling deck's largest step is 6.25 ps (1/66.7 of the period), with its
+trapezoidal integration kept, the one the tt and fast settling runs used before.
