@@ -26,7 +26,10 @@ F_REF = 150e6
 FIRST_EDGE = 2e-9
 EDGE = 100e-12
 
-SETTLE_CYCLES = 24
+# At 24 cycles the tt and fast runs still read late in every cycle after the first two: the
+# pump moves vc1 by about 13.5 ppm a decision, and vctl settles up to 0.22 mV below vc1
+# (doc/failures/loop-settle-verdict-early.rst)
+SETTLE_CYCLES = 36
 SETTLE_JUDGED = 20
 LOCKED_CYCLES = 40
 SETTLE_OFFSET_PPM = 120.0

@@ -64,7 +64,7 @@ step on the slow side of N f_ref.
 
 The settling run then starts 120 ppm from the rest point on the side of the
 locking range's nearer edge, with a phase error of 72 degrees, and is judged after
-24 reference cycles. It is locked only when the ring's phase has settled over the
+36 reference cycles. It is locked only when the ring's phase has settled over the
 last 20 (`judge.loop_lock`), vc1 steps the way of at least nine in ten counted
 decisions (down for early), vc1's free-running error has crossed the rest point and
 ends within 300 ppm of N f_ref, and decisions of both signs follow the ignored
