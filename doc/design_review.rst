@@ -649,9 +649,10 @@ of the sampler's calibration window at three corners.
      - In part. The ``loop`` bench's transistor run counts N edges on every
        phase in every reference cycle at every corner and is not locked without
        them (results in the README). ``benches/phbuf_injected.py`` runs the
-       injected ring with real buffers on s0 at every corner. The range runs'
-       confirming reruns with two real buffers on s0 are not built yet; they come
-       with the range bench's bisection.
+       injected ring with real buffers on s0 and s2 at a chosen corner; it was run
+       by hand on trial netlists of the buffer (its failure notes), not on the
+       present one. The range runs' confirming reruns with two real buffers on s0
+       are not built yet; they come with the range bench's bisection.
    * - D2
      - serious
      - A reversed pump on the ``xcp`` line of the top passed both loop runs.

@@ -18,10 +18,16 @@ method gear                                ran
 largest step 6.25 ps                       ran
 =========================================  ==========================
 
-Cause: not found beyond the device named. The earlier settling deck, with a
-comparator on every phase-buffer output, took steps of a few ps at each of their
-edges, and the same pulse never stopped it; with the outputs resting low the steps
-grew to the 8.33 ps bound around the pulse.
+Cause: not found beyond the device named. A trial settling deck with the phase
+buffers in full, whose CMOS edges held the step to a few ps, ran its whole settling
+run at slow (trial runs before commit ea4574f); with the outputs resting low the
+steps grow to the bound around the pulse.
 
-Fix: the settling deck's largest step is 6.25 ps (1/66.7 of the period), with its
-trapezoidal integration kept, the one the tt and fast settling runs used before.
+First fix, not enough: the settling deck's largest step became 6.25 ps (1/66.7 of the
+period), with its trapezoidal integration kept. In the clean-clone run of commit
+674ba7f the slow settling run then stopped at 119.9 ns on the same device, with a
+timestep of 7.8e-24 s, after CAL's code 62 and a rest point of -180.6 ppm; tt and
+fast ran on. Gear integration, which also passed the 52 ns trial, was not tried
+over a whole run. Not fixed: the slow settling run and the rows it feeds stay open.
+Two ways are open, neither built: a pulse edge that the ring's copy of the injected
+stage can follow at a larger step, or gear integration over the whole run.

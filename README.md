@@ -119,41 +119,44 @@ used only while every difference is within 0.5 degree.
 
 ## Results
 
-Every figure here comes from the clean-clone run of `.ci/run` on commit b9f9597
-(`signoff run signoff/drynx.toml`, each bench at tt, slow and fast) unless a row names
-another run. Transistor figures are from the schematic with estimated wire loads;
-rows marked model are model estimates from block runs that the same bench made at
-that corner. No figure comes from an extracted layout: the ring is not drawn.
+Each row names the run that made it. Rows marked 674ba7f come from the clean-clone
+run of `.ci/run` on commit 674ba7f (`signoff run signoff/drynx.toml`, each bench at
+tt, slow and fast); rows marked b9f9597 come from the clean-clone run of that commit
+and were not reprinted since (the band bench's figures below are the same in both
+runs). Transistor figures are from the schematic with estimated wire loads; rows
+marked model are model estimates from block runs that the same bench made at that
+corner. No figure comes from an extracted layout: the ring is not drawn.
 
 | figure | tt | slow | fast | bench, source |
 |---|---|---|---|---|
-| band for 2.4 GHz, margin to its nearer edge | 11, 9.38% | 4, 7.14% | 19, 10.12% | `band`, schematic |
-| band for 1.8 GHz, margin | 21, 10.07% | 13, 10.69% | 31, 9.82% | `band`, schematic |
-| K_ring at 2.4 GHz; least fine span of the bands the search can choose, 2.4 and 1.8 GHz | 847.3 MHz/V; 20.74%, 21.61% | 724.3 MHz/V; 17.63%, 21.67% | 824.6 MHz/V; 21.18%, 21.29% | `band`, schematic |
-| ring swing at 2.4 and 1.8 GHz; ring power at 2.4 GHz | 0.419, 0.422 V; 16.602 mW | 0.414, 0.402 V; 14.661 mW | 0.418, 0.424 V; 18.775 mW | `band`, schematic |
-| ring cycles a div_clk cycle at band 0, vctl 0.9 V, divide by 16 and by 12 | 16 and 12 | 16 and 12 | 16 and 12 | `band`, schematic |
-| vcc ramp, enable low: worst lv device; worst npn13G2 Vce | 1.2000 V; 0.5611 V | 1.1400 V; 0.3931 V | 1.2600 V; 0.6715 V | `band`, schematic |
-| ring running: worst lv device (the injection lines' gates); worst npn13G2 Vce | 1.2699 V; 1.2507 V | 1.2388 V; 1.1600 V | 1.3203 V; 1.2967 V | `band`, schematic |
-| pw code and width (about 0.53 T) | 1, 217.6 ps | 0, 208.0 ps | 2, 211.9 ps | `range`, schematic |
-| f0 from 30 to 60 ns of the held free run: error from 2.4 GHz; drift over the window; the kicks' early reading against it | -0.037%; -26.7 ppm; -379.6 ppm | -0.021%; -15.0 ppm; -216.8 ppm | -0.047%; -39.3 ppm; -469.6 ppm | `range`, schematic |
-| kicks scan (refbuf replayed): stable zeros; the timed zero (beta) | 1; 25.8 deg (1.05) | 1; 18.7 deg (0.92) | 1; 30.1 deg (0.96) | `range`, schematic |
-| timed branch: phases from start to end; c_max and c_min | 279.8 to 196.3 deg; +112.5, -180.0 deg | 268.7 to 197.8 deg; +120.7, -180.0 deg | 301.0 to 204.5 deg; +82.5, -180.0 deg | `range`, schematic |
-| beta along the branch; runts on s0 on it (within +-70 degrees of correction) | 0.84 to 1.32 (0.94 to 1.32); 3 (0) | 0.25 to 1.98 (0.87 to 1.29); 4 (0) | 0.62 to 1.83 (0.62 to 1.83); 0 (0) | `range`, schematic |
-| map's edges on the branch | +1.991%, -3.030% | +2.140%, -3.030% | +1.454%, -3.030% | `range`, model on the kicks |
-| shift of each stage's crossing per degree of phase error before the pulse, s0, s1, s2, s3 | 0.39, 0.33, 0.27, 0.92 | 0.39, 0.34, 0.29, 0.96 | 0.60, 0.55, 0.52, 0.93 | `range`, schematic |
-| locking range: last offset shown locked, + and - (bracket); s0 phase there | +1.493% (1.493 to 1.742), -2.652% (2.652 to 3.409); 306.9 and 174.5 deg | +1.605% (1.605 to 1.872), -2.652% (2.652 to 3.409); 291.4 and 175.7 deg | +1.272% (1.272 to 1.636), -2.652% (2.652 to 3.409); 306.4 and 182.2 deg | `range`, schematic |
-| settling at 90% of the nearer edge from 30 degrees off: bench and model cycles, error | at +1.344%: 2 and 2, 0.0% | at +1.444%: 3 and 3, 0.0% | at +1.145%: 2 and 2, 0.0% | `range`, schematic and model |
-| rest search with dly code 63 | no turn within +-800 ppm | no turn within +-800 ppm | no turn within +-800 ppm | `loop`, schematic and behavioural ring |
-| settling run (behavioural ring) from 120 ppm below N f_ref: counted early and late decisions; free-running error at the end; verdict | 28 and 0; -417 ppm; not locked | 0 and 29; +211 ppm; not locked | 29 and 0; -370 ppm; not locked | `loop`, schematic and behavioural ring |
-| transistor run: early and late decisions; N ring cycles and N edges on every phase; locked | 10 and 0; yes; 0 | 0 and 10; no; 0 | 10 and 0; yes; 0 | `loop`, schematic |
-| transistor run: worst output frequency error | 115.2 ppm | 51042.7 ppm | 87.5 ppm | `loop`, schematic |
-| power, both supplies, eight buffers on (transistor run) | 38.36 mW | (35.25 mW) | (42.59 mW) | `loop`, schematic |
-| step response against the model, worst error as a share of the step | 61.8% | 57.4% | 48.5% | `loop`, schematic and model |
-| lock time, cold start to LOCK, with the present logic's sequence (no CAL) | 12.85 us | 13.71 us | 13.71 us | `model`, model |
-| jitter of the ring's own devices, 10 kHz to 75 MHz (not the row's figure) | 1.04 ps | 1.60 ps | 0.92 ps | `model`, model |
-| supply-induced jitter, 20 mV at 1 MHz (stretch row, unmet) | 26.4 ps | 23.4 ps | 25.2 ps | `model`, model |
-| logic bench: failed checks, impossible calibration flagged, unknown outputs after reset | 0, 1, 0 (20 cases) | | | `logic`, Icarus on the model's plant |
-| logic through the stock OpenROAD flow: setup and hold slack at the slow and fast Liberty corners, 5% derate; route and antenna violations | slow 0.584 and 0.270 ns, fast 1.439 and 0.112 ns; 0 and 0 | | | `flow`, OpenROAD |
+| band for 2.4 GHz, margin to its nearer edge | 11, 9.38% | 4, 7.14% | 19, 10.12% | `band`, schematic, 674ba7f |
+| band for 1.8 GHz, margin | 21, 10.07% | 13, 10.69% | 31, 9.82% | `band`, schematic, 674ba7f |
+| K_ring at 2.4 GHz; least fine span of the bands the search can choose, 2.4 and 1.8 GHz | 847.3 MHz/V; 20.74%, 21.61% | 724.3 MHz/V; 17.63%, 21.67% | 824.6 MHz/V; 21.18%, 21.29% | `band`, schematic, 674ba7f |
+| ring swing at 2.4 and 1.8 GHz; ring power at 2.4 GHz | 0.419, 0.422 V; 16.602 mW | 0.414, 0.402 V; 14.661 mW | 0.418, 0.424 V; 18.775 mW | `band`, schematic, 674ba7f |
+| ring cycles a div_clk cycle at band 0, vctl 0.9 V, divide by 16 and by 12 | 16 and 12 | 16 and 12 | 16 and 12 | `band`, schematic, 674ba7f |
+| vcc ramp, enable low: worst lv device; worst npn13G2 Vce | 1.2000 V; 0.5611 V | 1.1400 V; 0.3931 V | 1.2600 V; 0.6715 V | `band`, schematic, 674ba7f |
+| ring running: worst lv device (the injection lines' gates); worst npn13G2 Vce | 1.2699 V; 1.2507 V | 1.2388 V; 1.1600 V | 1.3203 V; 1.2967 V | `band`, schematic, 674ba7f |
+| pw code and width (about 0.53 T) | 1, 217.6 ps | 0, 208.0 ps | 2, 211.9 ps | `range`, schematic, b9f9597 |
+| f0 from 30 to 60 ns of the held free run: error from 2.4 GHz; drift over the window; the kicks' early reading against it | -0.037%; -26.7 ppm; -379.6 ppm | -0.021%; -15.0 ppm; -216.8 ppm | -0.047%; -39.3 ppm; -469.6 ppm | `range`, schematic, b9f9597 (the same in 674ba7f) |
+| kicks scan (refbuf replayed): stable zeros; the timed zero (beta) | 1; 22.8 deg (1.05) | 1; 14.5 deg (0.97) | 1; 31.2 deg (0.80) | `range`, schematic, 674ba7f |
+| timed branch: phases from start to end; c_max and c_min | 279.8 to 196.3 deg; +112.5, -180.0 deg | 268.7 to 197.8 deg; +120.7, -180.0 deg | 301.0 to 204.5 deg; +82.5, -180.0 deg | `range`, schematic, b9f9597 |
+| beta along the branch; runts on s0 on it (within +-70 degrees of correction) | 0.84 to 1.32 (0.94 to 1.32); 3 (0) | 0.25 to 1.98 (0.87 to 1.29); 4 (0) | 0.62 to 1.83 (0.62 to 1.83); 0 (0) | `range`, schematic, b9f9597 |
+| map's edges on the branch | +1.991%, -3.030% | +2.140%, -3.030% | +1.454%, -3.030% | `range`, model on the kicks, b9f9597 |
+| shift of each stage's crossing per degree of phase error before the pulse, s0, s1, s2, s3 | 0.39, 0.33, 0.27, 0.92 | 0.39, 0.34, 0.29, 0.96 | 0.60, 0.55, 0.52, 0.93 | `range`, schematic, b9f9597 |
+| locking range: last offset shown locked, + and - | +1.408%, -2.652% | +1.420%, -2.652% | +1.302%, -2.652% | `range`, schematic, 674ba7f |
+| settling at 90% of the nearer edge from about 29 degrees off: bench and model cycles, error | at +1.267%: 2 and 2, 0.0% | at +1.278%: 2 and 2, 0.0% | at +1.172%: 2 and 2, 0.0% | `range`, schematic and model, 674ba7f |
+| CAL in the settling deck: dly code; rest point from the rest search | 63; -89.5 ppm | 62; -180.6 ppm | 52; no turn from 0 to -700 ppm, started at N f_ref | `loop`, schematic and behavioural ring, 674ba7f |
+| settling run from 120 ppm below the rest point, 36 cycles: counted late and early decisions; vc1 with them; free-running error at the end against N f_ref; verdict | 22 and 13; 34 of 34; -69.2 ppm; locked | stopped at 119.9 ns on its timestep (`doc/failures/loop-settle-timestep-slow.rst`) | 23 and 12; 34 of 34; +3.7 ppm; locked | `loop`, schematic and behavioural ring, 674ba7f |
+| 40 held cycles after the verdict: locked; `freq_err_ppm` (eight phases) | 1; 0.41 ppm | not run | 1; 0.63 ppm | `loop`, schematic and behavioural ring, 674ba7f |
+| transistor run, ten cycles with a 10 degree step: N ring cycles and N edges on every phase in each cycle; late and early; correction's sign; locked | yes; 8 and 2; right; 1 | not run | yes; 8 and 2; right; 1 | `loop`, schematic, 674ba7f |
+| transistor run: its own output frequency error over the step; the step's own phase change | 69.1 ppm; 9.68 deg | not run | 117.5 ppm; 8.75 deg | `loop`, schematic, 674ba7f |
+| power, both supplies, eight buffers on (transistor run) | 37.50 mW | not run | (39.45 mW) | `loop`, schematic, 674ba7f |
+| step response against the model, worst error as a share of the step | 4.92% | not run | 25.37% | `loop`, schematic and model, 674ba7f |
+| lock time, cold start to LOCK with CAL; with one CAL restart | 16.160 us; 18.213 us | 16.160 us; 18.213 us | 16.160 us; 18.213 us | `model`, model, 674ba7f |
+| jitter of the ring's own devices, 10 kHz to 75 MHz (not the row's figure) | 1.046 ps | 1.554 ps | 0.903 ps | `model`, model, 674ba7f |
+| supply-induced jitter, 20 mV at 1 MHz (stretch row, unmet) | 27.274 ps | 21.912 ps | 16.486 ps | `model`, model, 674ba7f |
+| logic bench: failed checks, impossible calibration flagged, unknown outputs after reset | 0, 1, 0 (30 cases) | | | `logic`, Icarus on the model's plant, 674ba7f |
+| logic through the stock OpenROAD flow: setup and hold slack at the slow and fast Liberty corners, 5% derate; route and antenna violations | slow 0.409 and 0.262 ns, fast 1.370 and 0.111 ns; 0 and 0 | | | `flow`, OpenROAD, 674ba7f |
 
 The ring now has 357 ohm loads and 32 units of 50 uA a stage, its cascode bias comes
 from a replica on one bias unit instead of a share of vcc, and its band bank is 1.6
@@ -170,16 +173,31 @@ the branch beyond +70 degrees of advance, and beta passes 1.5 there at slow
 (`ring_injection_branch` in `signoff/pending`); the range bench counts no lock while
 s0 makes runts.
 
-The sampler's timing latch taps s3, whose falling crossing comes 74 to 87 ps before
-the pulse centre, before the pulse can reach s3, and its polarity latch taps s1. The
-sampler bench (commit 0c53144, schematic) gives the timing latch's turn 99.2, 137.2
-and 76.1 ps after samp_clk at tt, slow and fast, with 0.62, 0.24 and 0.90 ps of
-hysteresis, and no master that changes its decision during the hold in 36 cycles at
-any corner. The loop still runs with dly code 63 at every corner, since the CAL
-state that sets dly is not built, and at that code the sampler decides one way in
-every cycle: the rest search finds no turn and no settling run locks, while the
-injection alone holds the ring at its timed zero in the tt transistor run. That lock
-is not the tracking loop's, so the loop rows stay open (`signoff/pending`).
+The sampler's timing latch taps s3 and its polarity latch s1. The logic's CAL state
+sets dly from the sampler's own decisions, starting at code 0 and stepping up by
+about T/8 before its bisection. The trim's charging device is twice as wide as
+before, so a step is 1.26, 1.93 and 0.79 ps at tt, slow and fast (refbuf deck, dly 0
+and 127, commit 80fc39f); CAL takes the first code that reads early, so the rest
+point lies up to one step on the slow side of N f_ref
+(`doc/failures/cal-residual-one-step.rst`). `make cal-check` at tt (commit
+8c8906c, schematic) put CAL's search in the settling deck on code 63 and the same
+search in the whole transistor deck on code 64, within a code; that run's whole
+deck, free-running with the buffers off, read 513 ppm below the tuning deck's curve.
+`make reversed-pump` (commit eb92665, tt, with the settling deck of that commit, the
+earlier phase buffers in full and a 24-cycle verdict) printed
+`reversed_pump_caught = 1`: the settling run was not locked, vc1 having moved with
+0 of its 22 counted decisions; it was not rerun on the present buffers and verdict.
+
+The phase buffers compare sNp with sNn in a DC-coupled npn13G2 pair on the input
+followers, under a common drop; each side of the pair is coupled into its own
+self-biased CMOS inverter, and a weakly cross-coupled pair of inverters combines
+them, so that only the differential crossing sets the edge. The front end takes
+the bias line directly, so enabling the buffers no longer moves the ring
+(`doc/failures/phbuf-enable-moves-ring.rst`). The buffer bench
+(`benches.phbuf`, commit 1ff0327, schematic, a sine stand-in for the ring at 2.4
+GHz) gives a duty cycle of 50.1, 52.0 and 49.9% and a delay skew of +0.5, +8.5 and
+-0.5 ps at tt, slow and fast, 1.38 to 1.42 mW a buffer, and the pair's Vce from
+0.704 to 1.248, 0.266 to 0.964 and 1.012 to 1.426 V.
 
 The model's figures at tt come from the same run. `make replay-check` was not rerun
 on the new ring and refbuf: its last run (tt, commit 1e995f3, schematic) compared
@@ -221,44 +239,42 @@ means that everything that failed is on the pending list.
 
 User time of ngspice (and of the model), as each bench prints it in `cpu_s`, in the
 clean-clone runs of `.ci/run` on this project's 8-core machine, with every bench at
-every corner running side by side: commit 1620c80 (the slow ring benches stopped at
-their band search, which the table gives as wall time) and commit b9f9597 (every
-bench at every corner in full). The budget is the architecture's, in core-minutes a
-corner.
+every corner running side by side: commit b9f9597 and commit 674ba7f. The budget is
+the architecture's, in core-minutes a corner.
 
-| bench | budget | tt, 1620c80 | tt, b9f9597 | slow, b9f9597 | fast, 1620c80 | fast, b9f9597 |
-|---|---|---|---|---|---|---|
-| `band` | 600 s | 648 s | 549 s | 538 s | 851 s | 709 s |
-| `range` | 1800 s | 2180 s | 2664 s | 2617 s | 2822 s | 3382 s |
-| `model` | 900 s | 909 s | 737 s | 708 s | 1191 s | 978 s |
-| `loop` | 2700 s | 3150 s | 2400 s | 2363 s | 3772 s | 3177 s |
-| `logic` | 180 s | 65 s | 46 s | | | |
-| `flow` | 900 s | 928 s | 683 s | | | |
+| bench | budget | tt, b9f9597 | slow, b9f9597 | fast, b9f9597 | tt, 674ba7f | slow, 674ba7f | fast, 674ba7f |
+|---|---|---|---|---|---|---|---|
+| `band` | 600 s | 549 s | 538 s | 709 s | 672 s | 689 s | 762 s |
+| `range` | 2400 s | 2664 s | 2617 s | 3382 s | 3352 s | 3298 s | 4112 s |
+| `model` | 900 s | 737 s | 708 s | 978 s | 981 s | 992 s | 1142 s |
+| `loop` | 3300 s | 2400 s | 2363 s | 3177 s | 4898 s | stopped at 35.2 minutes, no figure | 6091 s |
+| `logic` | 180 s | 46 s | | | 63 s | | |
+| `flow` | 900 s | 683 s | | | 760 s | | |
 
-The range bench grew by its settled f0 run (about 75 to 110 s) and its settling run
-at 90% of the edge (about 200 to 300 s), and its ladder now needs five runs where the
-runt rule moves the plus edge in. The band, model, loop, logic and flow benches are
-inside their budgets at tt and slow; the range bench misses its budget at every
-corner, and the model and loop benches at fast (`ci_time` in `signoff/pending`).
+The loop bench at 674ba7f runs CAL's search and the rest search (621 s at tt, 872 s
+at fast), a 36-cycle settling run with 40 held cycles beside the transistor run
+(3241 s and 3894 s together), and its block runs and kicks (about 1035 and 1325 s).
+It misses its budget at tt and fast, and the range, model and band benches miss
+theirs at every corner (`ci_time` in `signoff/pending`).
 
-### Schedule of the clean-clone run of commit b9f9597
+### Schedule of the clean-clone run of commit 674ba7f
 
-The whole run took 53.9 minutes of wall time (3231 s). The spec check started 1.8
-minutes in, after the venv and the tests (723 passed in 74 s), and took 3072 s; the
-fault took 53 s after it. Times are minutes from the start of `.ci/run`.
+The whole run took 82.7 minutes of wall time (4960 s); the spec check took 4670 s
+(77.8 minutes), starting 3.2 minutes in, after the venv and the tests (866 passed in
+139 s), and the fault took 96 s after it. Times are minutes from the start of
+`.ci/run`, read from the bench folders' files.
 
 | bench | tt | slow | fast |
 |---|---|---|---|
-| `loop` | 1.8 to 34.9 | 1.8 to 34.6 | 1.8 to 45.6 |
-| `range` | 1.8 to 49.0 | 1.8 to 48.9 | 1.8 to 53.0 |
-| `model` | 1.8 to 21.5 | 1.8 to 20.6 | 20.6 to 44.5 |
-| `band` | 21.5 to 33.1 | 33.1 to 41.1 | 34.6 to 43.4 |
-| `logic` | 34.9 to 35.7 | | |
-| `flow` | 35.7 to 46.5 | | |
-| fault | 53.0 to 53.9 | | |
+| `loop` | 3.2 to 68.9 | 3.2 to 35.2 (stopped) | 3.2 to 81.0 |
+| `range` | 3.2 to 67.5 | 3.2 to 66.8 | 3.2 to 71.3 |
+| `model` | 3.2 to 30.0 | 3.2 to 30.4 | 30.0 to 60.5 |
+| `band` | 30.4 to 43.0 | 35.2 to 48.0 | 43.0 to 55.8 |
+| `logic` | 48.0 to 49.0 | | |
+| `flow` | 49.0 to 63.1 | | |
+| fault | 81.0 to 82.6 | | |
 
-The range bench at fast, with its five ladder runs and its settling run, ends the
-spec check.
+The loop bench at fast, with its 76 cycles of settling run, ends the spec check.
 
 ## Layout of the repository
 
