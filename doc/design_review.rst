@@ -647,8 +647,10 @@ of the sampler's calibration window at three corners.
      - The phase buffer's first stage compares sNp with sNn; the kicks and range
        runs carry real phase buffers on s0 and count their edges.
      - In part. The ``loop`` bench's transistor run counts N edges on every
-       phase in every reference cycle at every corner and is not locked without
-       them (results in the README). ``benches/phbuf_injected.py`` runs the
+       phase in every reference cycle and is not locked without them; in the
+       clean-clone run of commit 674ba7f it kept them at tt and fast, and did not
+       run at slow, where the settling run stopped on its timestep (results in
+       the README). ``benches/phbuf_injected.py`` runs the
        injected ring with real buffers on s0 and s2 at a chosen corner; it was run
        by hand on trial netlists of the buffer (its failure notes), not on the
        present one. The range runs' confirming reruns with two real buffers on s0
