@@ -51,6 +51,6 @@ xbuf div_clk level vdd gnd sg13g2_buf_1
 * a phase output. A comparator of inp and inn on each output tripled the deck's CPU for
 * its 5 ps edges (doc/failures/loop-settle-buffer-operating-point.rst).
 .subckt phbuf inp inn en out ibias_buf vcc vdd gnd
-$buffer_front
+$buffer_tails
 rout out gnd 200
 .ends phbuf

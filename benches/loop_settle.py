@@ -112,8 +112,6 @@ def ring_copies(ring_text):
     return "\n".join(out)
 
 
-
-
 def print_cpu(cpu, total=True):
     """One line for each part's CPU seconds, then their sum."""
     for name, seconds in cpu.items():
@@ -122,7 +120,7 @@ def print_cpu(cpu, total=True):
         print(f"cpu_s = {sum(cpu.values()):.1f}")
 
 
-def buffer_front(phbuf_text):
+def buffer_tails(phbuf_text):
     """What the bias line sees of a phase buffer: its hv tails, copied with their drains on vcc,
     so that each draws its current from vcc as in the buffer.
 
@@ -152,7 +150,7 @@ def models_text(setup):
     vdd, vcc = setup["vdd"], setup["vcc"]
     values = {
         "ring_model": setup["model"], "injected": ring_copies((spice.ROOT / "blocks" / "ring.spice").read_text()),
-        "buffer_front": buffer_front((spice.ROOT / "blocks" / "phbuf.spice").read_text()),
+        "buffer_tails": buffer_tails((spice.ROOT / "blocks" / "phbuf.spice").read_text()),
         "vcc": f"{vcc:g}", "vdd": f"{vdd:g}", "div_common": f"{vcc - DIV_COMMON_DROP:.4f}",
         "div_amplitude": f"{DIV_AMPLITUDE:.4f}", "cmos_low": f"{0.4 * vdd:.4f}", "cmos_high": f"{0.6 * vdd:.4f}",
     }

@@ -537,9 +537,9 @@ XMN1P xp gcp gnd gnd sg13_lv_nmos w=1u l=0.13u
 """
 
 
-def test_buffer_front_keeps_the_tails_with_their_drains_on_vcc():
-    kept = loop_settle.buffer_front(BUFFER).splitlines()
+def test_buffer_tails_keep_the_tails_with_their_drains_on_vcc():
+    kept = loop_settle.buffer_tails(BUFFER).splitlines()
     assert kept == ["XMTP vcc ibias_buf gnd gnd sg13_hv_nmos w=5u l=1u m=2",
                     "XMT vcc ibias_buf gnd gnd sg13_hv_nmos w=5u l=1u m=3"]
     with pytest.raises(loop_settle.spice.SimulationError, match="hv tail"):
-        loop_settle.buffer_front(BUFFER.replace("sg13_hv_nmos", "sg13_lv_nmos"))
+        loop_settle.buffer_tails(BUFFER.replace("sg13_hv_nmos", "sg13_lv_nmos"))
