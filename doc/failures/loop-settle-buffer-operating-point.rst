@@ -4,14 +4,14 @@ Settling deck's operating point with the buffers' followers
 The settling deck replaces each phase buffer by what the rest of the chip sees of
 it. With the differential buffer's whole front end (followers, tails and the npn13G2
 pre-amplifier) in the deck, the loop bench at tt (``signoff sim signoff/drynx.toml
-loop --corner tt``, commit 1ff0327, schematic, three corners side by side) simulated
+loop --corner tt``, commit 020e3c1, schematic, three corners side by side) simulated
 107 ns of the settling run in 33 minutes, so the run with its 40 held cycles would
 have taken over two hours. The pre-amplifiers add 64 npn13G2 to the deck.
 
 With the followers and tails only, the deck ran at tt, but at fast the rest search's
 operating point failed: dynamic gmin, true gmin and source stepping all failed, and
 VBIC's temperature limiting received NaN. Trials by hand on that deck (fast, commit
-5f31ff9, 4 ps of transient each):
+5f31ff9, schematic blocks, 4 ps of transient each):
 
 =======================================================  ==================
 phase buffer in the deck                                 operating point
@@ -39,4 +39,4 @@ The comparator of inp and inn that stood on each output, a tanh over 20 mV into
 200 ohm, made 5 ps edges on eight outputs that nothing in the deck reads, and the
 timestep followed them: 12 ns of the settling deck at tt cost 213 s of CPU with
 the comparators and 73 s without (by hand, on the deck that the loop bench wrote on
-commit ace9dd1, other runs beside it). The outputs now rest low.
+commit ace9dd1, schematic blocks, other runs beside it). The outputs now rest low.

@@ -25,7 +25,7 @@ steps grow to the bound around the pulse.
 
 First fix, not enough: the settling deck's largest step became 6.25 ps (1/66.7 of the
 period), with its trapezoidal integration kept. In the clean-clone run of commit
-674ba7f the slow settling run then stopped at 119.9 ns on the same device, with a
+674ba7f (schematic) the slow settling run then stopped at 119.9 ns on the same device, with a
 timestep of 7.8e-24 s, after CAL's code 62 and a rest point of -180.6 ppm; tt and
 fast ran on. Gear integration, which also passed the 52 ns trial, was not tried
 over a whole run. Not fixed: the slow settling run and the rows it feeds stay open.

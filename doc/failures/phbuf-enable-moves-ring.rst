@@ -21,7 +21,7 @@ Fix: the input followers and the npn pre-amplifier, everything ahead of the cros
 into the 1.2 V domain, take the bias line directly and stay biased whatever the
 enable, so the ring's load does not depend on it; the enable gates only the CMOS
 stages, through the clamps on their coupling nodes. A disabled buffer draws about
-355 uA from vcc (the buffer bench's disabled ramp, tt, commit ba59d6b).
+355 uA from vcc (the buffer bench's disabled ramp, tt, commit ba59d6b, schematic).
 
 With the fix, ``make cal-check`` at tt (commit 8c8906c, schematic) read the whole
 transistor deck's free run with the buffers off 513 ppm below the tuning deck's

@@ -183,7 +183,7 @@ point lies up to one step on the slow side of N f_ref
 8c8906c, schematic) put CAL's search in the settling deck on code 63 and the same
 search in the whole transistor deck on code 64, within a code; that run's whole
 deck, free-running with the buffers off, read 513 ppm below the tuning deck's curve.
-`make reversed-pump` (commit eb92665, tt, with the settling deck of that commit, the
+`make reversed-pump` (commit eb92665, tt, schematic, with the settling deck of that commit, the
 earlier phase buffers in full and a 24-cycle verdict) printed
 `reversed_pump_caught = 1`: the settling run was not locked, vc1 having moved with
 0 of its 22 counted decisions; it was not rerun on the present buffers and verdict.
