@@ -204,7 +204,9 @@ def deck_text(setup, vctl, vc1, phase_start, cycles, dly, tracking=True, forced=
     if forced is not None:
         text += f"\n* vctl held for CAL and the rest search\nvforce force 0 dc {forced:.6f}\nrforce force vctl {FORCE_OHMS}\n"
     # The behavioural ring's solver: KLU leaves its operating point singular in gmin stepping.
-    text = re.sub(r"^\.option noopiter klu$", ".option noopiter", text, flags=re.MULTILINE)
+    # Gear integration: under trapezoidal the slow corner's settling run stopped with
+    # "timestep too small" in the injected stage's copy (doc/failures/loop-settle-timestep-slow.rst)
+    text = re.sub(r"^\.option noopiter klu$", ".option noopiter method=gear", text, flags=re.MULTILINE)
     text = re.sub(r"^\.save .*?(?=^\.csparam)", ".save " + " ".join(VECTORS) + "\n", text,
                   flags=re.MULTILINE | re.DOTALL)
     text = re.sub(r"^\.control.*?^\.endc\n", "", text, flags=re.MULTILINE | re.DOTALL)

@@ -249,6 +249,9 @@ class Session:
         self.count = 0
         self.process = subprocess.Popen(["ngspice", "-p", self.path.name], cwd=folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        # print gives 7 digits by default, too few for a halt's time: a halt just past
+        # `until` could read as short of it
+        self.command("set numdgt=15")
 
     def command(self, *lines):
         """Send lines, then wait for ngspice to finish them; the text it printed."""
@@ -278,7 +281,8 @@ class Session:
             raise ValueError(f"{until:.6g} s lies outside the run's 0 to {self.tstop:.6g} s")
         go = "resume" if self.started else f"tran {self.tstep:.6g} {self.tstop:.6g} 0 {self.tstep:.6g}"
         self.started = True
-        self.command("delete all", f"stop when time > {until:.6g}", go)
+        # the halt's time in full: at 6 digits the run can halt a few fs short of `until`
+        self.command("delete all", f"stop when time > {until:.15g}", go)
         reached = self.value("time")
         if reached < until:
             raise SimulationError(f"{self.path}: the run stopped at {reached:.6g} s, short of {until:.6g} s")

@@ -112,6 +112,31 @@ def test_a_session_halts_reads_and_alters_a_transient(tmp_path):
     assert table["v(b)"][-1] == pytest.approx(0.5 + (1 - math.exp(-2) - 0.5) * math.exp(-2), abs=0.01)
 
 
+DIVIDER = """* session precision test
+v1 a 0 dc 0
+r1 a b 1k
+r2 b 0 2k
+c1 b 0 1p
+.end
+"""
+
+
+def test_a_session_halts_and_reads_in_full_precision(tmp_path):
+    from benches import spice
+
+    # a halt at 61/30 ns: at 6 digits the stop condition would read 2.03333 ns
+    until = 61 / 30 * 1e-9
+    with spice.Session(DIVIDER, tmp_path / "div", corner="tt", name="div", tstep=10e-12, tstop=30e-9) as session:
+        session.alter("v1", 1.0)
+        assert session.advance(until) >= until
+        session.log.flush()
+        assert f"stop when time > {until:.15g}" in session.log_path.read_text()
+        session.advance(25e-9)
+        # 34 time constants of 0.667 ns after the step: v(b) is 2/3 V to 1e-9, where 7
+        # printed digits would give 0.6666667
+        assert session.value("v(b)") == pytest.approx(2 / 3, abs=1e-9)
+
+
 def test_a_session_fails_on_a_bad_command_an_unknown_vector_or_a_time_out_of_range(tmp_path):
     from benches import spice
 
