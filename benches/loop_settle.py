@@ -217,9 +217,10 @@ def deck_text(setup, vctl, vc1, phase_start, cycles, dly, tracking=True, forced=
 
 
 def tstep(setup):
-    # 6.25 ps at 2.4 GHz: at 8.33 ps the slow corner's settling run stopped with "timestep
-    # too small" in the injected stage's steering npn (doc/failures/loop-settle-timestep-slow.rst)
-    return 3 / (200 * setup["target"])
+    # 8.33 ps at 2.4 GHz, 50 points a ring period. Under trapezoidal integration the slow
+    # corner's settling run stopped on its timestep at this step and at 6.25 ps; under gear it
+    # runs, and 6.25 ps cost a quarter more CPU (doc/failures/loop-settle-timestep-slow.rst)
+    return 1 / (50 * setup["target"])
 
 
 def stop_time(cycles):
