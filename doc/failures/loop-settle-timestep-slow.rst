@@ -27,7 +27,21 @@ First fix, not enough: the settling deck's largest step became 6.25 ps (1/66.7 o
 period), with its trapezoidal integration kept. In the clean-clone run of commit
 674ba7f (schematic) the slow settling run then stopped at 119.9 ns on the same device, with a
 timestep of 7.8e-24 s, after CAL's code 62 and a rest point of -180.6 ppm; tt and
-fast ran on. Gear integration, which also passed the 52 ns trial, was not tried
-over a whole run. Not fixed: the slow settling run and the rows it feeds stay open.
-Two ways are open, neither built: a pulse edge that the ring's copy of the injected
-stage can follow at a larger step, or gear integration over the whole run.
+fast ran on.
+
+Likely cause, not isolated by a run of its own: the behavioural ring drives the copy's bases through 50 ohm, a
+time constant of well under a picosecond, against a step of several. Trapezoidal
+integration is not damped at such a node and rings from step to step, and the steering
+npn's exponential turns that ringing into the failed steps. Gear integration damps it.
+
+Fix: the settling deck (and CAL's run in it) integrates by gear. The same slow deck
+as that clean-clone run, with only gear added, ran its whole 512 ns by hand. The loop
+bench with gear (by hand, schematic, the three corners side by side) ran at every corner: at a
+6.25 ps step on the tree of commit ee25f3a and at 8.33 ps, 50 points a ring period,
+on commit b910eac. Under gear the 6.25 ps step took the tt settling run 29 minutes to its verdict, against
+23 under trapezoidal in the clean-clone run (other benches beside both), so the step is
+8.33 ps again.
+CAL's code and the rest point move with the integration by about one code and up to
+190 ppm (tt: code 63 and -89.5 ppm under trapezoidal at 6.25 ps, 63 and -279.6 ppm
+under gear at 6.25 ps, 62 and -89.5 ppm under gear at 8.33 ps), inside the one trim step
+that CAL leaves.

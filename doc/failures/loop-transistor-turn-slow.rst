@@ -1,0 +1,33 @@
+Slow transistor run: the sampler's turn lies off the settling deck's
+====================================================================
+
+The loop bench at slow (``signoff sim signoff/drynx.toml loop --corner slow``, by hand
+on commit b910eac, schematic; the same on the tree of commit ee25f3a at a 6.25 ps step)
+now runs through. CAL found code 61 in the settling deck, the settling run locked
+(18 early and 17 late counted decisions, vc1 with 34 of 34) and its 40 held cycles
+locked with 0.62 ppm. The transistor run from that state kept 16 ring cycles and 16
+edges on every phase in each of its ten reference cycles, and vc1 stepped the way of
+9 of its 9 decisions, but it was judged unlocked: the correction's sign was not shown.
+
+What it read: the ring's phase at the pulse fell from 14.3 degrees, where the settling
+deck had held it, to about 9.0 degrees within three cycles and stayed there, 5.5
+degrees below the kicks' zero of 14.5 degrees at which CAL puts the sampler's turn.
+Every judged decision read late, the step's own cycle too, although the 10 degree
+step put the ring 4.6 degrees ahead of that zero. So in the whole transistor deck at
+slow the sampler's turn lies more than 9.8 degrees (about 11 ps) above the phase at
+which the transistor ring locks, and the step does not reach it. At tt and fast the
+step crossed the turn (late below, early above, as the judge asks) and the ring sat
+2.5 and 5.4 degrees below the zero (fast: by hand on commit b910eac).
+
+Cause, not isolated: the settling deck's behavioural ring and the transistor ring
+put the ring's lock phase and s3's crossing at the sampler's instant in different
+places at slow, by several trim steps of 1.93 ps. Two candidates, neither measured
+apart: the whole deck's ring settles 5.5 degrees lower from the same vctl, as a
+free-running frequency off the tuning deck's curve would make it, and CAL's code from the settling deck is checked against
+the whole deck's own search at tt only (``make cal-check``, within a code).
+
+Not fixed. The row stays open at slow with its figures. Ways open: run
+``make cal-check`` at slow to size the code's error; fit the behavioural ring's
+free-running curve to the whole deck's ring rather than to the tuning deck; or give
+the transistor run a step large enough to cross the turn from where the transistor
+ring settles.
