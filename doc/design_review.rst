@@ -648,9 +648,9 @@ of the sampler's calibration window at three corners.
        runs carry real phase buffers on s0 and count their edges.
      - In part. The ``loop`` bench's transistor run counts N edges on every
        phase in every reference cycle and is not locked without them; in the
-       clean-clone run of commit 674ba7f it kept them at tt and fast, and did not
-       run at slow, where the settling run stopped on its timestep (results in
-       the README). ``benches/phbuf_injected.py`` runs the
+       clean-clone run of commit bd0c5de it kept them at tt, slow and fast, in
+       every one of its ten cycles (results in the README).
+       ``benches/phbuf_injected.py`` runs the
        injected ring with real buffers on s0 and s2 at a chosen corner; it was run
        by hand on trial netlists of the buffer (its failure notes), not on the
        present one. The range runs' confirming reruns with two real buffers on s0
@@ -736,6 +736,10 @@ of the sampler's calibration window at three corners.
        its code by CAL's own search (``model/calibration.py``, one reading a
        code) in its settling deck at every corner, and ``make cal-check`` runs the
        same search in the whole transistor deck at tt (result in the README).
+       At slow the transistor run's decisions put the whole deck's turn more
+       than 9.8 degrees from where the settling deck's code puts it, so the
+       settling deck's code does not carry to the whole deck there
+       (``doc/failures/loop-transistor-turn-slow.rst``); not covered at slow.
        The 1.8 GHz decks' step cap comes with the 1.8 GHz loop bench.
    * - D11
      - serious

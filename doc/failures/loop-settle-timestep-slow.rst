@@ -38,7 +38,8 @@ Fix: the settling deck (and CAL's run in it) integrates by gear. The same slow d
 as that clean-clone run, with only gear added, ran its whole 512 ns by hand. The loop
 bench with gear (by hand, schematic, the three corners side by side) ran at every corner: at a
 6.25 ps step on the tree of commit ee25f3a and at 8.33 ps, 50 points a ring period,
-on commit b910eac. Under gear the 6.25 ps step took the tt settling run 29 minutes to its verdict, against
+on commit b910eac, and the clean-clone run of commit bd0c5de gave the same figures
+at every corner. Under gear the 6.25 ps step took the tt settling run 29 minutes to its verdict, against
 23 under trapezoidal in the clean-clone run (other benches beside both), so the step is
 8.33 ps again.
 CAL's code and the rest point move with the integration by about one code and up to

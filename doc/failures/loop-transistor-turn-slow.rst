@@ -2,7 +2,8 @@ Slow transistor run: the sampler's turn lies off the settling deck's
 ====================================================================
 
 The loop bench at slow (``signoff sim signoff/drynx.toml loop --corner slow``, by hand
-on commit b910eac, schematic; the same on the tree of commit ee25f3a at a 6.25 ps step)
+on commit b910eac, schematic; the same on the tree of commit ee25f3a at a 6.25 ps step,
+and the same figures in the clean-clone run of commit bd0c5de)
 now runs through. CAL found code 61 in the settling deck, the settling run locked
 (18 early and 17 late counted decisions, vc1 with 34 of 34) and its 40 held cycles
 locked with 0.62 ppm. The transistor run from that state kept 16 ring cycles and 16

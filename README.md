@@ -46,7 +46,10 @@ their drains on vcc), its output resting low. The behavioural ring drives every 
 through 50 ohm, so the buffers' followers, pre-amplifiers and CMOS stages act on
 nothing in this deck, and no block of the loop reads a phase output; with the
 followers in it, its operating point failed at fast. The refbuf, sampler, pump, filter, PFD and
-bias cell are the top's, wired as the top wires them. The kicks scan covers the
+bias cell are the top's, wired as the top wires them. The deck integrates by gear
+with a largest step of 1/50 of the ring period, since under trapezoidal integration
+the slow corner's run stopped on its timestep in the ring's injected-stage copy
+(`doc/failures/loop-settle-timestep-slow.rst`). The kicks scan covers the
 whole cycle coarsely and the window of phases that the rest search and the settling
 run pass through finely; a pulse that lands outside that window voids the run,
 because the behavioural ring's correction there is not measured.
@@ -119,44 +122,45 @@ used only while every difference is within 0.5 degree.
 
 ## Results
 
-Each row names the run that made it. Rows marked 674ba7f come from the clean-clone
-run of `.ci/run` on commit 674ba7f (`signoff run signoff/drynx.toml`, each bench at
-tt, slow and fast); rows marked b9f9597 come from the clean-clone run of that commit
-and were not reprinted since (the band bench's figures below are the same in both
-runs). Transistor figures are from the schematic with estimated wire loads; rows
-marked model are model estimates from block runs that the same bench made at that
-corner. No figure comes from an extracted layout: the ring is not drawn.
+Each row names the run that made it. Rows marked bd0c5de come from the clean-clone
+run of `.ci/run` on commit bd0c5de (`signoff run signoff/drynx.toml`, each bench at
+tt, slow and fast); the band, range, model, logic and flow benches printed the same
+figures there as in the clean-clone run of commit 674ba7f. Rows marked b9f9597 come
+from the clean-clone run of that commit and were not reprinted since. Transistor
+figures are from the schematic with estimated wire loads; rows marked model are
+model estimates from block runs that the same bench made at that corner. No figure
+comes from an extracted layout: the ring is not drawn.
 
 | figure | tt | slow | fast | bench, source |
 |---|---|---|---|---|
-| band for 2.4 GHz, margin to its nearer edge | 11, 9.38% | 4, 7.14% | 19, 10.12% | `band`, schematic, 674ba7f |
-| band for 1.8 GHz, margin | 21, 10.07% | 13, 10.69% | 31, 9.82% | `band`, schematic, 674ba7f |
-| K_ring at 2.4 GHz; least fine span of the bands the search can choose, 2.4 and 1.8 GHz | 847.3 MHz/V; 20.74%, 21.61% | 724.3 MHz/V; 17.63%, 21.67% | 824.6 MHz/V; 21.18%, 21.29% | `band`, schematic, 674ba7f |
-| ring swing at 2.4 and 1.8 GHz; ring power at 2.4 GHz | 0.419, 0.422 V; 16.602 mW | 0.414, 0.402 V; 14.661 mW | 0.418, 0.424 V; 18.775 mW | `band`, schematic, 674ba7f |
-| ring cycles a div_clk cycle at band 0, vctl 0.9 V, divide by 16 and by 12 | 16 and 12 | 16 and 12 | 16 and 12 | `band`, schematic, 674ba7f |
-| vcc ramp, enable low: worst lv device; worst npn13G2 Vce | 1.2000 V; 0.5611 V | 1.1400 V; 0.3931 V | 1.2600 V; 0.6715 V | `band`, schematic, 674ba7f |
-| ring running: worst lv device (the injection lines' gates); worst npn13G2 Vce | 1.2699 V; 1.2507 V | 1.2388 V; 1.1600 V | 1.3203 V; 1.2967 V | `band`, schematic, 674ba7f |
+| band for 2.4 GHz, margin to its nearer edge | 11, 9.38% | 4, 7.14% | 19, 10.12% | `band`, schematic, bd0c5de |
+| band for 1.8 GHz, margin | 21, 10.07% | 13, 10.69% | 31, 9.82% | `band`, schematic, bd0c5de |
+| K_ring at 2.4 GHz; least fine span of the bands the search can choose, 2.4 and 1.8 GHz | 847.3 MHz/V; 20.74%, 21.61% | 724.3 MHz/V; 17.63%, 21.67% | 824.6 MHz/V; 21.18%, 21.29% | `band`, schematic, bd0c5de |
+| ring swing at 2.4 and 1.8 GHz; ring power at 2.4 GHz | 0.419, 0.422 V; 16.602 mW | 0.414, 0.402 V; 14.661 mW | 0.418, 0.424 V; 18.775 mW | `band`, schematic, bd0c5de |
+| ring cycles a div_clk cycle at band 0, vctl 0.9 V, divide by 16 and by 12 | 16 and 12 | 16 and 12 | 16 and 12 | `band`, schematic, bd0c5de |
+| vcc ramp, enable low: worst lv device; worst npn13G2 Vce | 1.2000 V; 0.5611 V | 1.1400 V; 0.3931 V | 1.2600 V; 0.6715 V | `band`, schematic, bd0c5de |
+| ring running: worst lv device (the injection lines' gates); worst npn13G2 Vce | 1.2699 V; 1.2507 V | 1.2388 V; 1.1600 V | 1.3203 V; 1.2967 V | `band`, schematic, bd0c5de |
 | pw code and width (about 0.53 T) | 1, 217.6 ps | 0, 208.0 ps | 2, 211.9 ps | `range`, schematic, b9f9597 |
-| f0 from 30 to 60 ns of the held free run: error from 2.4 GHz; drift over the window; the kicks' early reading against it | -0.037%; -26.7 ppm; -379.6 ppm | -0.021%; -15.0 ppm; -216.8 ppm | -0.047%; -39.3 ppm; -469.6 ppm | `range`, schematic, b9f9597 (the same in 674ba7f) |
-| kicks scan (refbuf replayed): stable zeros; the timed zero (beta) | 1; 22.8 deg (1.05) | 1; 14.5 deg (0.97) | 1; 31.2 deg (0.80) | `range`, schematic, 674ba7f |
+| f0 from 30 to 60 ns of the held free run: error from 2.4 GHz; drift over the window; the kicks' early reading against it | -0.037%; -26.7 ppm; -379.6 ppm | -0.021%; -15.0 ppm; -216.8 ppm | -0.047%; -39.3 ppm; -469.6 ppm | `range`, schematic, b9f9597 (the same in bd0c5de) |
+| kicks scan (refbuf replayed): stable zeros; the timed zero (beta) | 1; 22.8 deg (1.05) | 1; 14.5 deg (0.97) | 1; 31.2 deg (0.80) | `range`, schematic, bd0c5de |
 | timed branch: phases from start to end; c_max and c_min | 279.8 to 196.3 deg; +112.5, -180.0 deg | 268.7 to 197.8 deg; +120.7, -180.0 deg | 301.0 to 204.5 deg; +82.5, -180.0 deg | `range`, schematic, b9f9597 |
 | beta along the branch; runts on s0 on it (within +-70 degrees of correction) | 0.84 to 1.32 (0.94 to 1.32); 3 (0) | 0.25 to 1.98 (0.87 to 1.29); 4 (0) | 0.62 to 1.83 (0.62 to 1.83); 0 (0) | `range`, schematic, b9f9597 |
 | map's edges on the branch | +1.991%, -3.030% | +2.140%, -3.030% | +1.454%, -3.030% | `range`, model on the kicks, b9f9597 |
 | shift of each stage's crossing per degree of phase error before the pulse, s0, s1, s2, s3 | 0.39, 0.33, 0.27, 0.92 | 0.39, 0.34, 0.29, 0.96 | 0.60, 0.55, 0.52, 0.93 | `range`, schematic, b9f9597 |
-| locking range: last offset shown locked, + and - | +1.408%, -2.652% | +1.420%, -2.652% | +1.302%, -2.652% | `range`, schematic, 674ba7f |
-| settling at 90% of the nearer edge from about 29 degrees off: bench and model cycles, error | at +1.267%: 2 and 2, 0.0% | at +1.278%: 2 and 2, 0.0% | at +1.172%: 2 and 2, 0.0% | `range`, schematic and model, 674ba7f |
-| CAL in the settling deck: dly code; rest point from the rest search | 63; -89.5 ppm | 62; -180.6 ppm | 52; no turn from 0 to -700 ppm, started at N f_ref | `loop`, schematic and behavioural ring, 674ba7f |
-| settling run from 120 ppm below the rest point, 36 cycles: counted late and early decisions; vc1 with them; free-running error at the end against N f_ref; verdict | 22 and 13; 34 of 34; -69.2 ppm; locked | stopped at 119.9 ns on its timestep (`doc/failures/loop-settle-timestep-slow.rst`) | 23 and 12; 34 of 34; +3.7 ppm; locked | `loop`, schematic and behavioural ring, 674ba7f |
-| 40 held cycles after the verdict: locked; `freq_err_ppm` (eight phases) | 1; 0.41 ppm | not run | 1; 0.63 ppm | `loop`, schematic and behavioural ring, 674ba7f |
-| transistor run, ten cycles with a 10 degree step: N ring cycles and N edges on every phase in each cycle; late and early; correction's sign; locked | yes; 8 and 2; right; 1 | not run | yes; 8 and 2; right; 1 | `loop`, schematic, 674ba7f |
-| transistor run: its own output frequency error over the step; the step's own phase change | 69.1 ppm; 9.68 deg | not run | 117.5 ppm; 8.75 deg | `loop`, schematic, 674ba7f |
-| power, both supplies, eight buffers on (transistor run) | 37.50 mW | not run | (39.45 mW) | `loop`, schematic, 674ba7f |
-| step response against the model, worst error as a share of the step | 4.92% | not run | 25.37% | `loop`, schematic and model, 674ba7f |
-| lock time, cold start to LOCK with CAL; with one CAL restart | 16.160 us; 18.213 us | 16.160 us; 18.213 us | 16.160 us; 18.213 us | `model`, model, 674ba7f |
-| jitter of the ring's own devices, 10 kHz to 75 MHz (not the row's figure) | 1.046 ps | 1.554 ps | 0.903 ps | `model`, model, 674ba7f |
-| supply-induced jitter, 20 mV at 1 MHz (stretch row, unmet) | 27.274 ps | 21.912 ps | 16.486 ps | `model`, model, 674ba7f |
-| logic bench: failed checks, impossible calibration flagged, unknown outputs after reset | 0, 1, 0 (30 cases) | | | `logic`, Icarus on the model's plant, 674ba7f |
-| logic through the stock OpenROAD flow: setup and hold slack at the slow and fast Liberty corners, 5% derate; route and antenna violations | slow 0.409 and 0.262 ns, fast 1.370 and 0.111 ns; 0 and 0 | | | `flow`, OpenROAD, 674ba7f |
+| locking range: last offset shown locked, + and - | +1.408%, -2.652% | +1.420%, -2.652% | +1.302%, -2.652% | `range`, schematic, bd0c5de |
+| settling at 90% of the nearer edge from about 29 degrees off: bench and model cycles, error | at +1.267%: 2 and 2, 0.0% | at +1.278%: 2 and 2, 0.0% | at +1.172%: 2 and 2, 0.0% | `range`, schematic and model, bd0c5de |
+| CAL in the settling deck: dly code; rest point from the rest search | 62; -89.5 ppm | 61; -81.9 ppm | 52; -163.6 ppm | `loop`, schematic and behavioural ring, bd0c5de |
+| settling run from 120 ppm below the rest point, 36 cycles: counted late and early decisions; vc1 with them; vc1's free-running error at the end against N f_ref; verdict | 18 and 17; 34 of 34; -86.3 ppm; locked | 17 and 18; 34 of 34; -114.9 ppm; locked | 26 and 10; 35 of 35; +46.0 ppm; locked | `loop`, schematic and behavioural ring, bd0c5de |
+| 40 held cycles after the verdict: locked; `freq_err_ppm` (eight phases) | 1; 1.17 ppm | 1; 0.62 ppm | 1; 0.76 ppm | `loop`, schematic and behavioural ring, bd0c5de |
+| transistor run, ten cycles with a 10 degree step: N ring cycles and N edges on every phase in each cycle; late and early; correction's sign; locked | yes; 8 and 2; right; 1 | yes; 9 and 1; not shown, every judged decision late (`doc/failures/loop-transistor-turn-slow.rst`); 0 | yes; 8 and 2; right; 1 | `loop`, schematic, bd0c5de |
+| transistor run: its own output frequency error over the step; the step's own phase change | 76.8 ppm; 9.66 deg | 124.8 ppm; 9.83 deg | 126.8 ppm; 8.72 deg | `loop`, schematic, bd0c5de |
+| power, both supplies, eight buffers on (transistor run) | 37.50 mW | (36.51 mW) | (39.45 mW) | `loop`, schematic, bd0c5de |
+| step response against the model, worst error as a share of the step | 5.31% | 2.54% | 25.88% | `loop`, schematic and model, bd0c5de |
+| lock time, cold start to LOCK with CAL; with one CAL restart | 16.160 us; 18.213 us | 16.160 us; 18.213 us | 16.160 us; 18.213 us | `model`, model, bd0c5de |
+| jitter of the ring's own devices, 10 kHz to 75 MHz (not the row's figure) | 1.046 ps | 1.554 ps | 0.903 ps | `model`, model, bd0c5de |
+| supply-induced jitter, 20 mV at 1 MHz (stretch row, unmet) | 27.274 ps | 21.912 ps | 16.486 ps | `model`, model, bd0c5de |
+| logic bench: failed checks, impossible calibration flagged, unknown outputs after reset | 0, 1, 0 (30 cases) | | | `logic`, Icarus on the model's plant, bd0c5de |
+| logic through the stock OpenROAD flow: setup and hold slack at the slow and fast Liberty corners, 5% derate; route and antenna violations | slow 0.409 and 0.262 ns, fast 1.370 and 0.111 ns; 0 and 0 | | | `flow`, OpenROAD, bd0c5de |
 
 The ring now has 357 ohm loads and 32 units of 50 uA a stage, its cascode bias comes
 from a replica on one bias unit instead of a share of vcc, and its band bank is 1.6
@@ -180,13 +184,19 @@ before, so a step is 1.26, 1.93 and 0.79 ps at tt, slow and fast (refbuf deck, d
 and 127, commit 80fc39f); CAL takes the first code that reads early, so the rest
 point lies up to one step on the slow side of N f_ref
 (`doc/failures/cal-residual-one-step.rst`). `make cal-check` at tt (commit
-8c8906c, schematic) put CAL's search in the settling deck on code 63 and the same
-search in the whole transistor deck on code 64, within a code; that run's whole
-deck, free-running with the buffers off, read 513 ppm below the tuning deck's curve.
-`make reversed-pump` (commit eb92665, tt, schematic, with the settling deck of that commit, the
-earlier phase buffers in full and a 24-cycle verdict) printed
-`reversed_pump_caught = 1`: the settling run was not locked, vc1 having moved with
-0 of its 22 counted decisions; it was not rerun on the present buffers and verdict.
+8c8906c, schematic, with the settling deck then integrated by the trapezoidal rule)
+put CAL's search in the settling deck on code 63 and the same search in the whole
+transistor deck on code 64, within a code; that run's whole deck, free-running with
+the buffers off, read 513 ppm below the tuning deck's curve. It was not rerun on the
+gear deck, where CAL's code at tt is 62, nor at slow, where the transistor run's
+decisions put the whole deck's turn more than 9.8 degrees from the settling deck's
+(`doc/failures/loop-transistor-turn-slow.rst`). The reversed-pump test
+(`tests.reversed_pump`, the module that `make reversed-pump` runs, on commit b910eac,
+tt, schematic, the present settling deck) printed `reversed_pump_caught = 1`: with
+CAL's code 62 and the rest at -89.5 ppm, the settling run was not locked, since vc1
+moved with 0 of its 34 counted decisions, its free-running error came no nearer the
+rest point than -112.9 ppm from a start at -119.9 ppm, it ended 663.8 ppm from N
+f_ref, and after the ignored cycles the decisions read 0 early and 35 late.
 
 The phase buffers compare sNp with sNn in a DC-coupled npn13G2 pair on the input
 followers, under a common drop; each side of the pair is coupled into its own
@@ -239,42 +249,45 @@ means that everything that failed is on the pending list.
 
 User time of ngspice (and of the model), as each bench prints it in `cpu_s`, in the
 clean-clone runs of `.ci/run` on this project's 8-core machine, with every bench at
-every corner running side by side: commit b9f9597 and commit 674ba7f. The budget is
+every corner running side by side: commit 674ba7f and commit bd0c5de. The budget is
 the architecture's, in core-minutes a corner.
 
-| bench | budget | tt, b9f9597 | slow, b9f9597 | fast, b9f9597 | tt, 674ba7f | slow, 674ba7f | fast, 674ba7f |
+| bench | budget | tt, 674ba7f | slow, 674ba7f | fast, 674ba7f | tt, bd0c5de | slow, bd0c5de | fast, bd0c5de |
 |---|---|---|---|---|---|---|---|
-| `band` | 600 s | 549 s | 538 s | 709 s | 672 s | 689 s | 762 s |
-| `range` | 2400 s | 2664 s | 2617 s | 3382 s | 3352 s | 3298 s | 4112 s |
-| `model` | 900 s | 737 s | 708 s | 978 s | 981 s | 992 s | 1142 s |
-| `loop` | 3300 s | 2400 s | 2363 s | 3177 s | 4898 s | stopped at 35.2 minutes, no figure | 6091 s |
-| `logic` | 180 s | 46 s | | | 63 s | | |
-| `flow` | 900 s | 683 s | | | 760 s | | |
+| `band` | 600 s | 672 s | 689 s | 762 s | 696 s | 735 s | 954 s |
+| `range` | 2400 s | 3352 s | 3298 s | 4112 s | 3647 s | 3561 s | 4717 s |
+| `model` | 900 s | 981 s | 992 s | 1142 s | 980 s | 991 s | 1318 s |
+| `loop` | 3300 s | 4898 s | stopped at 35.2 minutes, no figure | 6091 s | 4967 s | 4827 s | 6439 s |
+| `logic` | 180 s | 63 s | | | 86 s | | |
+| `flow` | 900 s | 760 s | | | 908 s | | |
 
-The loop bench at 674ba7f runs CAL's search and the rest search (621 s at tt, 872 s
-at fast), a 36-cycle settling run with 40 held cycles beside the transistor run
-(3241 s and 3894 s together), and its block runs and kicks (about 1035 and 1325 s).
-It misses its budget at tt and fast, and the range, model and band benches miss
-theirs at every corner (`ci_time` in `signoff/pending`).
+The same benches printed the same figures in both runs, except the loop bench, whose
+settling deck integrates by gear in bd0c5de; the CPU of one bench moves with what runs
+beside it. The loop bench at bd0c5de runs its block runs and kicks, CAL's search and
+the rest search, then a 36-cycle settling run with 40 held cycles beside the
+transistor run. It misses its budget at every corner, and the range, model and band
+benches miss theirs at every corner; the flow misses its 900 s by 8 s
+(`ci_time` in `signoff/pending`).
 
-### Schedule of the clean-clone run of commit 674ba7f
+### Schedule of the clean-clone run of commit bd0c5de
 
-The whole run took 82.7 minutes of wall time (4960 s); the spec check took 4670 s
-(77.8 minutes), starting 3.2 minutes in, after the venv and the tests (866 passed in
-139 s), and the fault took 96 s after it. Times are minutes from the start of
+The whole run took 87.4 minutes of wall time (5242 s); the spec check took 4969 s
+(82.8 minutes), starting 3.0 minutes in, after the venv and the tests (867 passed in
+130 s), and the fault took 90 s after it. Times are minutes from the start of
 `.ci/run`, read from the bench folders' files.
 
 | bench | tt | slow | fast |
 |---|---|---|---|
-| `loop` | 3.2 to 68.9 | 3.2 to 35.2 (stopped) | 3.2 to 81.0 |
-| `range` | 3.2 to 67.5 | 3.2 to 66.8 | 3.2 to 71.3 |
-| `model` | 3.2 to 30.0 | 3.2 to 30.4 | 30.0 to 60.5 |
-| `band` | 30.4 to 43.0 | 35.2 to 48.0 | 43.0 to 55.8 |
-| `logic` | 48.0 to 49.0 | | |
-| `flow` | 49.0 to 63.1 | | |
-| fault | 81.0 to 82.6 | | |
+| `loop` | 3.0 to 67.1 | 3.0 to 65.3 | 3.0 to 85.8 |
+| `range` | 3.0 to 80.2 | 3.0 to 79.5 | 3.0 to 85.6 |
+| `model` | 3.0 to 28.3 | 3.0 to 29.0 | 28.4 to 71.9 |
+| `band` | 29.0 to 43.2 | 43.2 to 60.5 | 60.5 to 73.1 |
+| `logic` | 65.3 to 66.9 | | |
+| `flow` | 66.9 to 79.2 | | |
+| fault | 85.9 to 87.3 | | |
 
-The loop bench at fast, with its 76 cycles of settling run, ends the spec check.
+The loop bench at fast, with its 76 cycles of settling run, ends the spec check, with
+the range bench at fast beside it.
 
 ## Layout of the repository
 
