@@ -187,8 +187,11 @@ point lies up to one step on the slow side of N f_ref
 8c8906c, schematic, with the settling deck then integrated by the trapezoidal rule)
 put CAL's search in the settling deck on code 63 and the same search in the whole
 transistor deck on code 64, within a code; that run's whole deck, free-running with
-the buffers off, read 513 ppm below the tuning deck's curve. It was not rerun on the
-gear deck, where CAL's code at tt is 62, nor at slow, where the transistor run's
+the buffers off, read 513 ppm below the tuning deck's curve. Rerun on commit 20a704a
+(tt, schematic, the settling deck under gear), `make cal-check` put the settling
+deck's search on code 62 and the whole transistor deck's on code 64, a gap of
+-2 codes, with the whole deck's free run again 513.4 ppm below the curve. It was
+not run at slow, where the transistor run's
 decisions put the whole deck's turn more than 9.8 degrees from the settling deck's
 (`doc/failures/loop-transistor-turn-slow.rst`). The reversed-pump test
 (`tests.reversed_pump`, the module that `make reversed-pump` runs, on commit b910eac,
