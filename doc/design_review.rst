@@ -740,6 +740,11 @@ of the sampler's calibration window at three corners.
        than 9.8 degrees from where the settling deck's code puts it, so the
        settling deck's code does not carry to the whole deck there
        (``doc/failures/loop-transistor-turn-slow.rst``); not covered at slow.
+       At tt the check gives 62 against 64, and runs by hand show the settling
+       deck near the whole deck's code only by two errors that cancel (the
+       behavioural ring's frequency in CAL and its waveform at the sampler;
+       ``doc/failures/loop-cal-code-gap.rst``): the behavioural ring is not
+       yet fitted to the whole deck.
        The 1.8 GHz decks' step cap comes with the 1.8 GHz loop bench.
    * - D11
      - serious

@@ -20,12 +20,17 @@ which the transistor ring locks, and the step does not reach it. At tt and fast 
 step crossed the turn (late below, early above, as the judge asks) and the ring sat
 2.5 and 5.4 degrees below the zero (fast: by hand on commit b910eac).
 
-Cause, not isolated: the settling deck's behavioural ring and the transistor ring
-put the ring's lock phase and s3's crossing at the sampler's instant in different
-places at slow, by several trim steps of 1.93 ps. Two candidates, neither measured
-apart: the whole deck's ring settles 5.5 degrees lower from the same vctl, as a
-free-running frequency off the tuning deck's curve would make it, and CAL's code from the settling deck is checked against
-the whole deck's own search at tt only (``make cal-check``, within a code).
+Cause, not isolated at first: the settling deck's behavioural ring and the transistor
+ring put the ring's lock phase and s3's crossing at the sampler's instant in different
+places at slow, by several trim steps of 1.93 ps. Traced later at tt
+(``doc/failures/loop-cal-code-gap.rst``): the behavioural ring is fitted to the tuning
+deck, and the whole deck's ring runs off that curve by several hundred ppm in every
+state, with the pulses, the sampler's clock and the buffers' enable each moving it;
+from the settling run's vctl the transistor ring runs between pulses -710 to -850 ppm
+off N f_ref at slow (read from this run's transistor table), which places its lock
+about 5 degrees below the settling deck's. The sampler's turn on the transistor
+waveform also lies about 8 ps from where the behavioural ring's sine puts it. The
+states were separated and the sampler's turn measured at tt only.
 
 Not fixed. The row stays open at slow with its figures. Ways open: run
 ``make cal-check`` at slow to size the code's error; fit the behavioural ring's

@@ -26,3 +26,8 @@ stages, through the clamps on their coupling nodes. A disabled buffer draws abou
 With the fix, ``make cal-check`` at tt (commit 8c8906c, schematic) read the whole
 transistor deck's free run with the buffers off 513 ppm below the tuning deck's
 curve, against 19789 ppm before; the rest of that gap was not traced.
+
+Later, in the whole transistor deck at tt (by hand on the tree of commit d505190,
+schematic, ten cycles at vctl 0.56671 V), enabling the eight buffers still slowed the
+ring by about 830 ppm without injection and 750 ppm with it, about a twentieth of the
+shift before the fix (``doc/failures/loop-cal-code-gap.rst``). Not traced further.

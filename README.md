@@ -190,8 +190,15 @@ transistor deck on code 64, within a code; that run's whole deck, free-running w
 the buffers off, read 513 ppm below the tuning deck's curve. Rerun on commit 20a704a
 (tt, schematic, the settling deck under gear), `make cal-check` put the settling
 deck's search on code 62 and the whole transistor deck's on code 64, a gap of
--2 codes, with the whole deck's free run again 513.4 ppm below the curve. It was
-not run at slow, where the transistor run's
+-2 codes, with the whole deck's free run again 513.4 ppm below the curve. Runs by
+hand at tt on edited copies of that check's decks (tree of commit d505190, schematic;
+`doc/failures/loop-cal-code-gap.rst`) show that the two decks agree that closely only
+because two errors of about 5 and 6 codes cancel: in CAL the whole deck's ring runs
+about 1070 ppm fast of N f_ref between pulses (the pulses' own after-effect about 850
+ppm, the sampler's clock about 120 ppm), and the behavioural ring's sine puts the
+sampler's turn about 8 ps from where the transistor ring's waveform puts it. With both
+put into the behavioural ring, the settling deck's search gave code 63; the loop bench
+does not do that yet. It was not run at slow, where the transistor run's
 decisions put the whole deck's turn more than 9.8 degrees from the settling deck's
 (`doc/failures/loop-transistor-turn-slow.rst`). The reversed-pump test
 (`tests.reversed_pump`, the module that `make reversed-pump` runs, on commit b910eac,
