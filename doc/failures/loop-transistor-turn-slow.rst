@@ -30,10 +30,12 @@ from the settling run's vctl the transistor ring runs between pulses -710 to -85
 off N f_ref at slow (read from this run's transistor table), which places its lock
 about 5 degrees below the settling deck's. The sampler's turn on the transistor
 waveform also lies about 8 ps from where the behavioural ring's sine puts it. The
-states were separated and the sampler's turn measured at tt only.
+states were separated and the sampler's turn measured at tt only. CAL's search at slow
+(``make cal-check``'s module run by hand with ``--corner slow`` on the tree of commit
+d505190) lands on code 61 in the settling deck and on code 65 in the whole deck, about
+7.7 ps later, which is the turn the transistor run's late decisions point to.
 
-Not fixed. The row stays open at slow with its figures. Ways open: run
-``make cal-check`` at slow to size the code's error; fit the behavioural ring's
-free-running curve to the whole deck's ring rather than to the tuning deck; or give
-the transistor run a step large enough to cross the turn from where the transistor
-ring settles.
+Not fixed. The row stays open at slow with its figures. The way open is to fit the
+behavioural ring to the whole deck's ring, its frequency in each of the logic's states
+and its waveform, rather than to the tuning deck (``doc/failures/loop-cal-code-gap.rst``).
+A larger step in the transistor run would cross the turn without mending the code.

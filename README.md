@@ -198,8 +198,11 @@ about 1070 ppm fast of N f_ref between pulses (the pulses' own after-effect abou
 ppm, the sampler's clock about 120 ppm), and the behavioural ring's sine puts the
 sampler's turn about 8 ps from where the transistor ring's waveform puts it. With both
 put into the behavioural ring, the settling deck's search gave code 63; the loop bench
-does not do that yet. It was not run at slow, where the transistor run's
-decisions put the whole deck's turn more than 9.8 degrees from the settling deck's
+does not do that yet. At slow the same check, run by hand through its module
+(`python -m benches.loop_cal_check --corner slow`, tree of commit d505190, schematic,
+3041 s of CPU), put the settling deck on code 61 and the whole deck on code 65, a gap
+of -4 codes (about 7.7 ps), with the whole deck's free run 903.4 ppm below the curve;
+the slow transistor run's decisions, all late, agree with it
 (`doc/failures/loop-transistor-turn-slow.rst`). The reversed-pump test
 (`tests.reversed_pump`, the module that `make reversed-pump` runs, on commit b910eac,
 tt, schematic, the present settling deck) printed `reversed_pump_caught = 1`: with
