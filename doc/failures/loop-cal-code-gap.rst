@@ -74,9 +74,9 @@ d505190, 3041 s of CPU), put the settling deck on code 61 and the whole deck on 
 
 The same cause in the transistor runs: from the settling run's vctl, the loop bench's
 transistor ring (by hand on commit b910eac, the same figures as the clean-clone run of
-commit bd0c5de) runs between pulses -260 to -350 ppm off N f_ref at tt, -710 to -850
-ppm at slow and -800 to -860 ppm at fast, which is what puts its lock 4 to 5 degrees
-below the settling deck's at slow and fast
+commit bd0c5de) runs between pulses -240 to -360 ppm off N f_ref at tt, -710 to -850
+ppm at slow and -800 to -860 ppm at fast, which at the kicks' slopes puts its lock
+about 5 degrees below the settling deck's at slow and fast (5.5 and 5.4 degrees read)
 (``doc/failures/loop-transistor-turn-slow.rst``).
 
 Not fixed. The fix is to fit the behavioural ring to the whole deck rather than to the
