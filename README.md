@@ -52,7 +52,12 @@ the slow corner's run stopped on its timestep in the ring's injected-stage copy
 (`doc/failures/loop-settle-timestep-slow.rst`). The kicks scan covers the
 whole cycle coarsely and the window of phases that the rest search and the settling
 run pass through finely; a pulse that lands outside that window voids the run,
-because the behavioural ring's correction there is not measured.
+because the behavioural ring's correction there is not measured. This ring is fitted to the
+tuning deck, not to the whole deck: between pulses the whole deck's ring runs several
+hundred ppm off it in each of the logic's states, and the transistor ring's waveform
+moves the sampler's turn by about 8 ps at tt against the behavioural ring's sine, so
+CAL's code and the rest carry to the whole deck only to within several codes
+(`doc/failures/loop-cal-code-gap.rst`).
 
 In that deck the bench first runs CAL's own search (`model/calibration.py`, the
 logic's coarse search and bisection with one reading a code, since a noiseless run
