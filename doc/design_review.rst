@@ -744,8 +744,8 @@ of the sampler's calibration window at three corners.
        deck near the whole deck's code only by two errors that cancel (the
        behavioural ring's frequency in CAL and its waveform at the sampler;
        ``doc/failures/loop-cal-code-gap.rst``): the behavioural ring is not
-       yet fitted to the whole deck. At slow the check's module, run by hand,
-       gives 61 against 65.
+       yet fitted to the whole deck. At slow the check's module, run by hand on
+       the tree of commit d505190 (schematic), gives 61 against 65.
        The 1.8 GHz decks' step cap comes with the 1.8 GHz loop bench.
    * - D11
      - serious

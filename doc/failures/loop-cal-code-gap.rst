@@ -62,18 +62,18 @@ deck's curve at the same vctl, so the behavioural ring, fitted to that curve, is
 the whole deck's ring in any state.
 
 At slow and fast the same split, made on the loop bench's transistor decks (hand runs
-on commit b910eac) with tracking off, vctl held at the settling run's end and 10
+on commit b910eac, schematic) with tracking off, vctl held at the settling run's end and 10
 cycles in each state, gave, over cycles 6 to 9: at slow -960 ppm (ACQ, still drifting
 by about 40 ppm a cycle), -216 ppm (CAL) and -899 ppm (TRACK); at fast -410, -215 and
 -805 ppm. So the pulses and the sampler's clock move the ring by about +740 ppm at slow
 and +200 ppm at fast, and the buffers' enable by about -680 and -590 ppm.
 
 At slow ``make cal-check``'s module, run by hand with ``--corner slow`` (tree of commit
-d505190, 3041 s of CPU), put the settling deck on code 61 and the whole deck on code
+d505190, schematic, 3041 s of CPU), put the settling deck on code 61 and the whole deck on code
 65, with the whole deck's free run 903.4 ppm below the tuning deck's curve.
 
 The same cause in the transistor runs: from the settling run's vctl, the loop bench's
-transistor ring (by hand on commit b910eac, the same figures as the clean-clone run of
+transistor ring (by hand on commit b910eac, schematic, the same figures as the clean-clone run of
 commit bd0c5de) runs between pulses -240 to -360 ppm off N f_ref at tt, -710 to -850
 ppm at slow and -800 to -860 ppm at fast, which at the kicks' slopes puts its lock
 about 5 degrees below the settling deck's at slow and fast (5.5 and 5.4 degrees read)

@@ -32,7 +32,7 @@ about 5 degrees below the settling deck's. The sampler's turn on the transistor
 waveform also lies about 8 ps from where the behavioural ring's sine puts it. The
 states were separated and the sampler's turn measured at tt only. CAL's search at slow
 (``make cal-check``'s module run by hand with ``--corner slow`` on the tree of commit
-d505190) lands on code 61 in the settling deck and on code 65 in the whole deck, about
+d505190, schematic) lands on code 61 in the settling deck and on code 65 in the whole deck, about
 7.7 ps later, which is the turn the transistor run's late decisions point to.
 
 Not fixed. The row stays open at slow with its figures. The way open is to fit the

@@ -55,7 +55,8 @@ run pass through finely; a pulse that lands outside that window voids the run,
 because the behavioural ring's correction there is not measured. This ring is fitted to the
 tuning deck, not to the whole deck: between pulses the whole deck's ring runs several
 hundred ppm off it in each of the logic's states, and the transistor ring's waveform
-moves the sampler's turn by about 8 ps at tt against the behavioural ring's sine, so
+moves the sampler's turn by about 8 ps at tt against the behavioural ring's sine (runs by
+hand on the tree of commit d505190, schematic), so
 CAL's code and the rest carry to the whole deck only to within several codes
 (`doc/failures/loop-cal-code-gap.rst`).
 
@@ -130,7 +131,9 @@ used only while every difference is within 0.5 degree.
 Each row names the run that made it. Rows marked bd0c5de come from the clean-clone
 run of `.ci/run` on commit bd0c5de (`signoff run signoff/drynx.toml`, each bench at
 tt, slow and fast); the band, range, model, logic and flow benches printed the same
-figures there as in the clean-clone run of commit 674ba7f. Rows marked b9f9597 come
+figures there as in the clean-clone run of commit 674ba7f, and the clean-clone run of
+commit 7de8416, which changes only documents and the pending list, printed the same
+figures for every row. Rows marked b9f9597 come
 from the clean-clone run of that commit and were not reprinted since. Transistor
 figures are from the schematic with estimated wire loads; rows marked model are
 model estimates from block runs that the same bench made at that corner. No figure
@@ -267,42 +270,42 @@ means that everything that failed is on the pending list.
 
 User time of ngspice (and of the model), as each bench prints it in `cpu_s`, in the
 clean-clone runs of `.ci/run` on this project's 8-core machine, with every bench at
-every corner running side by side: commit 674ba7f and commit bd0c5de. The budget is
+every corner running side by side: commit bd0c5de and commit 7de8416. The budget is
 the architecture's, in core-minutes a corner.
 
-| bench | budget | tt, 674ba7f | slow, 674ba7f | fast, 674ba7f | tt, bd0c5de | slow, bd0c5de | fast, bd0c5de |
+| bench | budget | tt, bd0c5de | slow, bd0c5de | fast, bd0c5de | tt, 7de8416 | slow, 7de8416 | fast, 7de8416 |
 |---|---|---|---|---|---|---|---|
-| `band` | 600 s | 672 s | 689 s | 762 s | 696 s | 735 s | 954 s |
-| `range` | 2400 s | 3352 s | 3298 s | 4112 s | 3647 s | 3561 s | 4717 s |
-| `model` | 900 s | 981 s | 992 s | 1142 s | 980 s | 991 s | 1318 s |
-| `loop` | 3300 s | 4898 s | stopped at 35.2 minutes, no figure | 6091 s | 4967 s | 4827 s | 6439 s |
-| `logic` | 180 s | 63 s | | | 86 s | | |
-| `flow` | 900 s | 760 s | | | 908 s | | |
+| `band` | 600 s | 696 s | 735 s | 954 s | 811 s | 735 s | 868 s |
+| `range` | 2400 s | 3647 s | 3561 s | 4717 s | 3679 s | 3637 s | 4760 s |
+| `model` | 900 s | 980 s | 991 s | 1318 s | 964 s | 975 s | 1352 s |
+| `loop` | 3300 s | 4967 s | 4827 s | 6439 s | 5148 s | 4932 s | 6474 s |
+| `logic` | 180 s | 86 s | | | 86 s | | |
+| `flow` | 900 s | 908 s | | | 800 s | | |
 
-The same benches printed the same figures in both runs, except the loop bench, whose
-settling deck integrates by gear in bd0c5de; the CPU of one bench moves with what runs
-beside it. The loop bench at bd0c5de runs its block runs and kicks, CAL's search and
-the rest search, then a 36-cycle settling run with 40 held cycles beside the
-transistor run. It misses its budget at every corner, and the range, model and band
-benches miss theirs at every corner; the flow misses its 900 s by 8 s
-(`ci_time` in `signoff/pending`).
+Commit 7de8416 changes only documents and the pending list against bd0c5de, and every
+bench printed the same figures in both runs; the CPU of one bench moves with what runs
+beside it. The loop bench runs its block runs and kicks, CAL's search and the rest
+search, then a 36-cycle settling run with 40 held cycles beside the transistor run. In
+the run of 7de8416 the loop, range, model and band benches miss their budgets at every
+corner, and the flow keeps its 900 s (it missed it by 8 s in the run of bd0c5de;
+`ci_time` in `signoff/pending`).
 
-### Schedule of the clean-clone run of commit bd0c5de
+### Schedule of the clean-clone run of commit 7de8416
 
-The whole run took 87.4 minutes of wall time (5242 s); the spec check took 4969 s
-(82.8 minutes), starting 3.0 minutes in, after the venv and the tests (867 passed in
-130 s), and the fault took 90 s after it. Times are minutes from the start of
+The whole run took 87.3 minutes of wall time (5238 s); the spec check took 4962 s
+(82.7 minutes), starting 2.8 minutes in, after the venv and the tests (867 passed in
+118.6 s), and the fault took 108 s after it. Times are minutes from the start of
 `.ci/run`, read from the bench folders' files.
 
 | bench | tt | slow | fast |
 |---|---|---|---|
-| `loop` | 3.0 to 67.1 | 3.0 to 65.3 | 3.0 to 85.8 |
-| `range` | 3.0 to 80.2 | 3.0 to 79.5 | 3.0 to 85.6 |
-| `model` | 3.0 to 28.3 | 3.0 to 29.0 | 28.4 to 71.9 |
-| `band` | 29.0 to 43.2 | 43.2 to 60.5 | 60.5 to 73.1 |
-| `logic` | 65.3 to 66.9 | | |
-| `flow` | 66.9 to 79.2 | | |
-| fault | 85.9 to 87.3 | | |
+| `loop` | 2.8 to 69.0 | 2.8 to 66.3 | 2.8 to 85.5 |
+| `range` | 2.8 to 79.0 | 2.8 to 79.1 | 2.8 to 85.1 |
+| `model` | 2.8 to 27.0 | 2.8 to 28.0 | 27.0 to 71.9 |
+| `band` | 28.0 to 45.0 | 45.0 to 62.0 | 62.0 to 73.0 |
+| `logic` | 66.3 to 67.8 | | |
+| `flow` | 67.8 to 78.1 | | |
+| fault | 85.5 to 87.3 | | |
 
 The loop bench at fast, with its 76 cycles of settling run, ends the spec check, with
 the range bench at fast beside it.
