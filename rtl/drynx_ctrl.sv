@@ -831,8 +831,10 @@ module drynx_ctrl (
     // outputs
     //
     // Every control is a decoded flop. The watchdog hold then forces the BAND values
-    // through one gate each, since clk75 is not running when it acts. pw and dly change
-    // only while injection is off, except for CAL's own codes, so LOCK holds both.
+    // through one gate each, since clk75 is not running when it acts, and holds the
+    // buffers off. pw and dly change only while injection is off, except for CAL's own
+    // codes, so CAL, TRACK and LOCK hold both. The buffers stay on from BAND to LOL, so
+    // that the ring is loaded alike in every state that counts, calibrates or tracks.
     logic [3:0] state_shown;
     logic       bias_q, preset_q, pfd_q, trk_q, buf_q, sel34_q;
     logic [1:0] pw_q;
@@ -859,7 +861,7 @@ module drynx_ctrl (
             pfd_q          <= state == ACQ;
             inj_q          <= injecting;
             trk_q          <= state == TRACK || state == LOCK;
-            buf_q          <= buf_enable && (state == TRACK || state == LOCK);
+            buf_q          <= buf_enable && running;
             sel34_q        <= mode_2g4;
             tag_q          <= cal_tag;
             coarse_steps_q <= coarse_setting;

@@ -16,5 +16,5 @@ def test_logic_ends_each_map_as_the_model_does(tmp_path):
                             env=environment, capture_output=True, text=True)
     output = result.stdout + result.stderr
     assert result.returncode == 0, output
-    assert re.search(r"^case cal_maps: pass \(9 checks\)$", output, re.MULTILINE), output
+    assert re.search(r"^case cal_maps: pass \(14 checks\)$", output, re.MULTILINE), output
     assert re.search(r"^failures = 0$", output, re.MULTILINE), output

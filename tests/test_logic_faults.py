@@ -34,6 +34,8 @@ MUTANTS = {
     "logic_acq_no_hold": ("acq_slow_pole",),
     "logic_other_state_taken": ("wrap_in_track",),
     "logic_lock_polarity_ignored": ("wrap_in_lock", "polarity_change_in_lock"),
+    "logic_polarity_one_slot": ("polarity_slots",),
+    "logic_cal_restarts_kept": ("reenable_after_fail",),
 }
 
 # mutants that the bench passes, kept as listed misses

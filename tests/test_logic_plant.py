@@ -7,7 +7,7 @@ import pytest
 
 from model.cycle_map import locking_range
 from rtl.tb.plant import (CORNERS, F_REF, POLARITY_TIMED, TIMED, TWO_STATES, BandTable, Controls, Plant,
-                          dead_curve, ratio, sampler, timed_curve, two_state_curve)
+                          dead_curve, misread_map, ratio, sampler, split_map, timed_curve, two_state_curve)
 
 TT = CORNERS["tt"]
 
@@ -203,6 +203,55 @@ def test_decision_map_takes_the_sampler_place():
     plant = acquired(decision_map=lambda code: (int(code >= 40), 0))
     plant.pulse(Controls(bias_en=1, band=8, inj_en=1, dly=41))
     assert (plant.early, plant.polarity) == (1, 1 - POLARITY_TIMED)
+
+
+def test_misreads_turn_over_the_next_injected_pulses_alone():
+    plant = run_plant(acquired(), tracking(), 100)
+    plant.misreads = 2
+    plant.pulse(Controls(bias_en=1, band=8, preset=1))
+    assert plant.misreads == 2
+    readings = []
+    for _ in range(4):
+        plant.pulse(tracking())
+        readings.append((plant.early, plant.polarity))
+    other = 1 - POLARITY_TIMED
+    assert [polarity for _, polarity in readings] == [other, other, POLARITY_TIMED, POLARITY_TIMED]
+    assert plant.misreads == 0
+
+
+def test_misread_turns_the_decision_over_with_the_polarity():
+    base = Plant(sampler_noise=0.0)
+    flipped = Plant(sampler_noise=0.0, misreads=1)
+    for plant in (base, flipped):
+        run_plant(plant, Controls(bias_en=1, band=8, pfd_en=1), 800)
+        plant.pulse(tracking(dly=40))
+    assert flipped.early == 1 - base.early and flipped.polarity == 1 - base.polarity
+
+
+def test_split_map_reads_half_of_every_even_run_early():
+    reading = split_map(lambda code: (int(code >= 30), 1), 29)
+    runs = [[reading(29) for _ in range(32)], [reading(29) for _ in range(8)]]
+    assert [sum(early for early, _ in run) for run in runs] == [16, 4]
+    assert all(timed == 1 for run in runs for _, timed in run)
+    assert reading(30) == (1, 1) and reading(28) == (0, 1)
+
+
+@pytest.mark.parametrize("place", [1, 8])
+def test_misread_map_marks_one_place_in_each_run_at_its_code(place):
+    reading = misread_map(lambda code: (int(code >= 30), 1), 30, place)
+    first = [reading(30) for _ in range(10)]
+    between = [reading(29) for _ in range(3)]
+    second = [reading(30) for _ in range(10)]
+    for run in (first, second):
+        assert [index for index, (_, timed) in enumerate(run, 1) if not timed] == [place]
+        assert run[place - 1] == (0, 0)
+    assert between == [(0, 1)] * 3
+
+
+@pytest.mark.parametrize("place", [0, -1, 1.5, True, None])
+def test_misread_map_refuses_a_place_that_is_not_a_reading(place):
+    with pytest.raises(ValueError, match="place"):
+        misread_map(lambda code: (0, 1), 30, place)
 
 
 def test_ring_at_17_16_is_held_at_n_plus_one():

@@ -206,6 +206,7 @@ class Bench:
         self.pending_read = None
         self.read_value = None
         self.read_cycle = None
+        self.reads = []
 
     # checks
     def check(self, name, passed, detail=""):
@@ -314,6 +315,7 @@ class Bench:
         if self.pending_read is not None:
             self.read_value = int(dut.rdata.value)
             self.read_cycle = self.cycle
+            self.reads.append((self.cycle, self.pending_read, self.read_value))
             self.pending_read = None
         if self.write_active:
             dut.we.value = 0

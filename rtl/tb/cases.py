@@ -4,10 +4,11 @@ import cocotb
 from cocotb.triggers import Timer
 
 from model import calibration, startup
-from rtl.tb.bench import (ADDR_CALIBRATION, ADDR_COUNT, ADDR_DLY, ADDR_EARLY, ADDR_LATE, ADDR_PW, ADDR_STATUS,
-                          DECISION_LATENCY, OUTPUTS, Bench, calibration_fields, control_word, dly_word, pw_word,
-                          status_fields, unknown_bits)
-from rtl.tb.plant import CORNERS, POLARITY_TIMED, T_REF_PS, BandTable, Corner, Plant, ratio, two_state_curve
+from rtl.tb.bench import (ADDR_CALIBRATION, ADDR_CONTROL, ADDR_COUNT, ADDR_DLY, ADDR_EARLY, ADDR_LATE, ADDR_PW,
+                          ADDR_STATUS, DECISION_LATENCY, OUTPUTS, Bench, calibration_fields, control_word, dly_word,
+                          pw_word, status_fields, unknown_bits)
+from rtl.tb.plant import (CORNERS, POLARITY_TIMED, T_REF_PS, BandTable, Corner, Plant, misread_map, ratio,
+                          split_map, two_state_curve)
 
 US = 1e6 / T_REF_PS
 LOCK_BUDGET = round(20 * US)
@@ -24,6 +25,10 @@ HELD_ERROR = 100e-6
 # a polarity reading of the other state reaches the sequencer within this many pulses
 POLARITY_LATENCY = 8
 TIMEOUT = {"timeout_time": 2, "timeout_unit": "ms"}
+# Every decoded control follows the state one clk75 cycle late.
+DECODE_CYCLES = 2
+# reference cycles into TRACK before a misread, past the rules' 16 ignored decisions
+TRACK_SETTLE = 40
 BELOW_TRIM = Corner("below the trim", 2.15, 1.05, {16: (-3.5, 43.5)})
 PW_DEFAULT = {1: startup.PW_DEFAULT_2G4, 0: startup.PW_DEFAULT_1G8}
 
@@ -53,56 +58,135 @@ def state_runs(bench, name):
     return runs
 
 
-def sequence_checks(bench, search, band_counts=startup.BAND_COUNTS, override=False):
-    """The first attempt's state lengths against the model's counts of the logic."""
-    bias = state_runs(bench, "BIAS")
-    bench.check("BIAS lasts 1 us counted", bias and bias[0][1] == startup.BIAS_CYCLES,
-                f"{bias[0][1] if bias else None} reference cycles, {startup.BIAS_CYCLES} wanted")
-    counts = [s.count for s in bench.samples if s.state == "BAND" and s.count is not None]
-    band = state_runs(bench, "BAND")
+def runs_after(bench, name, since):
+    return [run for run in state_runs(bench, name) if run[0] >= since]
+
+
+def sequence_checks(bench, search, band_counts=startup.BAND_COUNTS, override=False, since=0, bias=True, label=""):
+    """The state lengths of the attempt that begins at cycle since against the model's counts
+    of the logic; a retry from LOL has no BIAS."""
+    if bias:
+        runs = runs_after(bench, "BIAS", since)
+        bench.check(f"{label}BIAS lasts 1 us counted", runs and runs[0][1] == startup.BIAS_CYCLES,
+                    f"{runs[0][1] if runs else None} reference cycles, {startup.BIAS_CYCLES} wanted")
+    counts = [s.count for s in bench.samples if s.cycle >= since and s.state == "BAND" and s.count is not None]
+    band = runs_after(bench, "BAND", since)
     if not override:
-        bench.check(f"band search takes {band_counts} counts of {startup.BAND_COUNT_CYCLES} reference cycles",
+        bench.check(f"{label}band search takes {band_counts} counts of {startup.BAND_COUNT_CYCLES} reference cycles",
                     len(counts) >= band_counts and band and band[0][1] == band_counts * startup.BAND_COUNT_CYCLES,
                     f"{band[0][1] if band else None} reference cycles, counts {counts[:band_counts]}")
-    acq = state_runs(bench, "ACQ")
-    acq_counts = [s.count for s in bench.samples if s.state == "ACQ" and s.count is not None]
-    bench.check("ACQ leaves 2 us after its first two counts of 128 +- 1",
+    acq = runs_after(bench, "ACQ", since)
+    acq_counts = [s.count for s in bench.samples if s.cycle >= since and s.state == "ACQ" and s.count is not None]
+    bench.check(f"{label}ACQ leaves 2 us after its first two counts of 128 +- 1",
                 acq and acq[0][1] == startup.ACQ_CYCLES and all(abs(c - 128) <= 1 for c in acq_counts[:2]),
                 f"{acq[0][1] if acq else None} reference cycles, {startup.ACQ_CYCLES} wanted, counts {acq_counts[:3]}")
     if search is not None:
-        cal = state_runs(bench, "CAL")
-        bench.check("CAL takes the cycles of the model's search", cal and cal[0][1] == search.cycles,
+        cal = runs_after(bench, "CAL", since)
+        bench.check(f"{label}CAL takes the cycles of the model's search", cal and cal[0][1] == search.cycles,
                     f"{cal[0][1] if cal else None} reference cycles, model {search.cycles}")
 
 
-async def lock_from_cold(bench, mode_2g4=1, band=None, band_override=None, band_counts=startup.BAND_COUNTS):
+def buffer_checks(bench, since, until, label=""):
+    """buf_en low before BAND and high from BAND's first clk75 cycle until cycle until, for an
+    enable written just before cycle since."""
+    band = bench.first(lambda s: s.state == "BAND", after=since)
+    if band is None:
+        bench.check(f"{label}buffers on from BAND", False, "no BAND")
+        return
+    on = band.cycle + DECODE_CYCLES
+    early = [s.cycle for s in bench.samples if since <= s.cycle < band.cycle and s.outputs["buf_en"] == 1]
+    bench.check(f"{label}buffers off until BAND", not early,
+                f"{len(early)} cycles" + (f", first {early[0]}" if early else ""))
+    off = [s.cycle for s in bench.samples if on <= s.cycle <= until and s.outputs["buf_en"] == 0]
+    bench.check(f"{label}buffers on from BAND's first clk75 cycle through lock", not off,
+                f"BAND from cycle {band.cycle}, {len(off)} cycles off" + (f", first {off[0]}" if off else ""))
+
+
+def calibration_reads(bench):
+    """A condition for run_until that never holds and reads the calibration register at every
+    clk75 edge of CAL."""
+    def read():
+        if bench.samples[-1].state == "CAL" and not bench.operations and bench.pending_read is None:
+            bench.read(ADDR_CALIBRATION)
+        return False
+    return read
+
+
+def calibration_read_checks(bench, since, expected, label=""):
+    """The calibration register read in CAL from cycle since shows the code and flag of the
+    last CAL that ended, not the codes on trial."""
+    samples = {s.cycle: s for s in bench.samples}
+    during = [(cycle, calibration_fields(value)) for cycle, addr, value in bench.reads
+              if addr == ADDR_CALIBRATION and cycle >= since and samples[cycle].state == "CAL"]
+    trials = sorted({samples[cycle].outputs["dly"] for cycle, _ in during})
+    wrong = [(cycle, fields) for cycle, fields in during
+             if (fields["found"], fields["valid"]) != (expected["found"], expected["valid"])]
+    bench.check(f"{label}calibration register in CAL shows the last code found, not the trial codes",
+                len(during) > 20 and len(trials) > 3 and not wrong,
+                f"{len(during)} reads at trial codes {trials}, expected {expected}"
+                + (f", read {wrong[0][1]} at cycle {wrong[0][0]}" if wrong else ""))
+
+
+async def lock_from_cold(bench, mode_2g4=1, band=None, band_override=None, band_counts=startup.BAND_COUNTS,
+                         watch=False):
     """Enable, wait for lock and check what the logic chose on the way."""
     await bench.start(mode_2g4, band_override=band_override)
-    taken = await bench.run_until(lambda: bench.samples[-1].outputs["lock"] == 1, LOCK_BUDGET)
-    bench.check("locks within 20 us of enable", taken is not None,
+    return await lock_after_enable(bench, mode_2g4, band, band_override, band_counts, watch=watch)
+
+
+async def lock_after_enable(bench, mode_2g4=1, band=None, band_override=None, band_counts=startup.BAND_COUNTS,
+                            watch=False, label=""):
+    """Wait for lock after an enable and check what the logic chose on the way; with watch,
+    the calibration register is read at every clk75 edge of CAL."""
+    since = bench.cycle
+    reading = calibration_reads(bench) if watch else lambda: False
+    taken = await bench.run_until(lambda: reading() or bench.samples[-1].outputs["lock"] == 1, LOCK_BUDGET)
+    bench.check(f"{label}locks within 20 us of enable", taken is not None,
                 "never" if taken is None else f"{taken / US:.2f} us")
     n = ratio(mode_2g4)
     search = calibration.run(corner_map(bench.plant.corner, n))
-    sequence_checks(bench, search, band_counts, override=band_override is not None)
+    sequence_checks(bench, search, band_counts, override=band_override is not None, since=since, label=label)
     if taken is None:
         return None
     sample = bench.samples[-1]
+    if band_override is None:
+        buffer_checks(bench, since, sample.cycle, label)
     expected = bench.plant.table.closest(n, bench.plant.scale) if band is None else band
-    bench.check("band search finds the closest band", sample.outputs["band"] == expected,
+    bench.check(f"{label}band search finds the closest band", sample.outputs["band"] == expected,
                 f"band {sample.outputs['band']}, closest {expected}")
-    bench.check("sel34 follows the mode", sample.outputs["sel34"] == mode_2g4, f"sel34 {sample.outputs['sel34']}")
-    bench.check("pw at the mode's default", sample.outputs["pw"] == PW_DEFAULT[mode_2g4],
+    bench.check(f"{label}sel34 follows the mode", sample.outputs["sel34"] == mode_2g4,
+                f"sel34 {sample.outputs['sel34']}")
+    bench.check(f"{label}pw at the mode's default", sample.outputs["pw"] == PW_DEFAULT[mode_2g4],
                 f"pw {sample.outputs['pw']}, default {PW_DEFAULT[mode_2g4]}")
     first_early = bench.plant.corner.first_early(n)
-    bench.check("CAL lands on the turn, as the model's search does",
+    bench.check(f"{label}CAL lands on the turn, as the model's search does",
                 sample.outputs["dly"] == first_early == search.final,
                 f"dly {sample.outputs['dly']}, first early code {first_early}, model {search.final}")
-    entry = bench.first(lambda s: s.state == "CAL")
-    bench.check("free-running error at CAL's entry within 100 ppm", entry is not None and abs(entry.held) < HELD_ERROR,
+    entry = bench.first(lambda s: s.state == "CAL", after=since)
+    bench.check(f"{label}free-running error at CAL's entry within 100 ppm",
+                entry is not None and abs(entry.held) < HELD_ERROR,
                 "no CAL" if entry is None else f"{entry.held * 1e6:.0f} ppm")
-    bench.check("free-running error at lock within 0.1%", abs(sample.delta) < CENTRED,
+    bench.check(f"{label}free-running error at lock within 0.1%", abs(sample.delta) < CENTRED,
                 f"{sample.delta * 1e6:.0f} ppm")
     return sample.cycle
+
+
+async def reenable(bench, mode_2g4=1, buf_enable=1):
+    """enable low for a few clk75 cycles and high again; returns the cycle of the new enable."""
+    bench.write(ADDR_CONTROL, control_word(enable=0, mode_2g4=mode_2g4, buf_enable=buf_enable))
+    await bench.run(16)
+    bench.write(ADDR_CONTROL, control_word(1, mode_2g4, buf_enable))
+    await bench.run(4)
+    return bench.cycle
+
+
+async def misread_one(bench, parity):
+    """The pulse of the next cycle of the given parity reads the other state; returns its
+    cycle. Even cycles carry the newer decision of a pair and odd ones the older."""
+    if bench.cycle % 2 != parity:
+        await bench.run(1)
+    bench.plant.misreads = 1
+    return bench.cycle
 
 
 async def hold_lock(bench, cycles, name=""):
@@ -280,9 +364,12 @@ async def dead_pump(dut):
     await never_locks(Bench(dut, Plant(pump_alive=False, handover_error=1e-3)), "dead_pump", attempts=3)
 
 
-async def calibration_fails(bench, name, search, mode_2g4=1, hop=None):
-    """CAL misses, restarts once and ends in FAIL without tracking."""
-    await bench.start(mode_2g4)
+async def calibration_fails(bench, search, mode_2g4=1, hop=None, since=None, label=""):
+    """CAL misses, restarts once and ends in FAIL without tracking, from reset or, with since,
+    from the enable written just before that cycle."""
+    if since is None:
+        await bench.start(mode_2g4)
+        since = bench.cycle
     hopped = None
 
     def failed():
@@ -294,19 +381,17 @@ async def calibration_fails(bench, name, search, mode_2g4=1, hop=None):
         return sample.outputs["cal_fail"] == 1
 
     taken = await bench.run_until(failed, LOCK_BUDGET)
-    bench.check("ends in FAIL", taken is not None, "never" if taken is None else f"{taken / US:.2f} us")
+    bench.check(f"{label}ends in FAIL", taken is not None, "never" if taken is None else f"{taken / US:.2f} us")
     if hop is not None:
         bench.check("the ring hopped into the second state during CAL", hopped is not None, f"cycle {hopped}")
-    bench.check("never tracked", not bench.ever("trk_en"), "")
-    bench.check("never locked", not bench.ever("lock"), "")
+    bench.check(f"{label}never tracked", not bench.ever("trk_en", after=since), "")
+    bench.check(f"{label}never locked", not bench.ever("lock", after=since), "")
     fields = await calibration_status(bench)
-    bench.check("CAL restarted once", fields["restarts"] == 1 and fields["valid"] == 0, fields)
-    cal = state_runs(bench, "CAL")
-    bench.check("CAL takes the cycles of the model's search, restart included",
+    bench.check(f"{label}CAL restarted once", fields["restarts"] == 1 and fields["valid"] == 0, fields)
+    cal = runs_after(bench, "CAL", since)
+    bench.check(f"{label}CAL takes the cycles of the model's search, restart included",
                 cal and cal[0][1] == search.cycles and search.end == calibration.FAIL and search.restarts == 1,
                 f"{cal[0][1] if cal else None} reference cycles, model {search.cycles} ({'; '.join(search.misses)})")
-    bench.common_checks()
-    bench.report(name)
 
 
 @cocotb.test(**TIMEOUT)
@@ -314,7 +399,10 @@ async def second_state(dut):
     """A ring with a second lock state half a cycle from the timed one sits in it at CAL (fast)."""
     corner = CORNERS["fast"]
     plant = Plant(corner=corner, curve=two_state_curve(), handover_phase=0.8)
-    await calibration_fails(Bench(dut, plant), "second_state", calibration.run(corner_map(corner, 16, 0.5)))
+    bench = Bench(dut, plant)
+    await calibration_fails(bench, calibration.run(corner_map(corner, 16, 0.5)))
+    bench.common_checks()
+    bench.report("second_state")
 
 
 @cocotb.test(**TIMEOUT)
@@ -329,15 +417,19 @@ async def hop_in_cal(dut):
     while search.end is None:
         state_map = corner_map(corner, 16, 0.5 if search.kind != calibration.COARSE or search.restarts else 0.0)
         search.tell(*state_map(search.code))
-    await calibration_fails(Bench(dut, plant), "hop_in_cal", search,
-                            hop=lambda s: s.state == "CAL" and s.outputs["dly"] == bisection)
+    bench = Bench(dut, plant)
+    await calibration_fails(bench, search, hop=lambda s: s.state == "CAL" and s.outputs["dly"] == bisection)
+    bench.common_checks()
+    bench.report("hop_in_cal")
 
 
 @cocotb.test(**TIMEOUT)
 async def turn_below_trim(dut):
     """The timing decision already reads early at code 0 in the timed state."""
-    plant = Plant(corner=BELOW_TRIM)
-    await calibration_fails(Bench(dut, plant), "turn_below_trim", calibration.run(corner_map(BELOW_TRIM, 16)))
+    bench = Bench(dut, Plant(corner=BELOW_TRIM))
+    await calibration_fails(bench, calibration.run(corner_map(BELOW_TRIM, 16)))
+    bench.common_checks()
+    bench.report("turn_below_trim")
 
 
 async def handover_off(bench, name):
@@ -407,6 +499,11 @@ async def loss_and_recovery(dut):
         bench.check("lol set", bench.ever("lol", after=since), "")
         again = await bench.run_until(lambda: bench.samples[-1].outputs["lock"] == 1, LOCK_BUDGET)
         bench.check("locks again within 20 us", again is not None, "never" if again is None else f"{again / US:.2f} us")
+        sequence_checks(bench, calibration.run(corner_map(bench.plant.corner, 16)), since=since, bias=False,
+                        label="retry: ")
+        off = [s.cycle for s in bench.samples if s.cycle >= since and s.outputs["buf_en"] == 0]
+        bench.check("buffers stay on through LOL and the retry", not off,
+                    f"{len(off)} cycles" + (f", first {off[0]}" if off else ""))
         if again is not None:
             band = bench.samples[-1].outputs["band"]
             expected = bench.plant.table.closest(16, bench.plant.scale)
@@ -685,17 +782,193 @@ async def polarity_change_in_lock(dut):
     bench.report("polarity_change_in_lock")
 
 
+@cocotb.test(**TIMEOUT)
+async def reenable_after_lock(dut):
+    """enable low and high again in LOCK: the whole sequence runs again as from reset, and the
+    calibration register shows the last code found while each CAL runs."""
+    bench = Bench(dut)
+    locked = await lock_from_cold(bench, 1, watch=True)
+    calibration_read_checks(bench, 0, {"found": 0, "valid": 0}, "first CAL: ")
+    if locked is not None:
+        await hold_lock(bench, 300)
+        code = bench.samples[-1].outputs["dly"]
+        since = await reenable(bench)
+        dropped = bench.first(lambda s: s.outputs["lock"] == 0, after=since - 20)
+        bench.check("lock drops with enable", dropped is not None and dropped.cycle < since, "")
+        again = await lock_after_enable(bench, watch=True, label="re-enabled: ")
+        calibration_read_checks(bench, since, {"found": code, "valid": 0}, "re-enabled: ")
+        if again is not None:
+            await hold_lock(bench, 300, "re-enabled: ")
+            fields = await calibration_status(bench)
+            bench.check("calibration register gives the code the new CAL found",
+                        fields == {"found": code, "valid": 1, "restarts": 0}, fields)
+    bench.common_checks()
+    bench.report("reenable_after_lock")
+
+
+@cocotb.test(**TIMEOUT)
+async def reenable_after_fail(dut):
+    """The turn lies below the trim, so CAL restarts once and ends in FAIL; after a re-enable,
+    with the phase buffers' bit clear, CAL restarts once again before FAIL."""
+    bench = Bench(dut, Plant(corner=BELOW_TRIM))
+    search = calibration.run(corner_map(BELOW_TRIM, 16))
+    await calibration_fails(bench, search)
+    await bench.run(8)
+    failed = bench.samples[-1]
+    bench.check("buffers off in FAIL", failed.state == "FAIL" and failed.outputs["buf_en"] == 0,
+                f"{failed.state}, buf_en {failed.outputs['buf_en']}")
+    since = await reenable(bench, buf_enable=0)
+    bench.check("re-enable clears cal_fail", bench.samples[-1].outputs["cal_fail"] == 0, "")
+    await calibration_fails(bench, search, since=since, label="re-enabled: ")
+    sequence_checks(bench, None, since=since, label="re-enabled: ")
+    on = [s.cycle for s in bench.samples if s.cycle >= since and s.outputs["buf_en"] == 1]
+    bench.check("buffers never on with their bit clear", not on,
+                f"{len(on)} cycles" + (f", first {on[0]}" if on else ""))
+    bench.common_checks()
+    bench.report("reenable_after_fail")
+
+
+OVERRIDE_CODE = 31
+
+
+@cocotb.test(**TIMEOUT)
+async def writes_while_injecting(dut):
+    """pw is written in CAL and pw and the dly override in TRACK's first cycles; both are held
+    until injection ends, and the retry that follows skips CAL and locks at the override's code."""
+    bench = Bench(dut)
+    await bench.start(1)
+    since = bench.cycle
+    await bench.run_until(lambda: bench.samples[-1].state == "CAL", LOCK_BUDGET)
+    bench.write(ADDR_PW, pw_word(2, 3))
+    await bench.run_until(lambda: bench.samples[-1].state == "TRACK", LOCK_BUDGET)
+    written = bench.cycle
+    bench.write(ADDR_PW, pw_word(3, 1))
+    bench.write(ADDR_DLY, dly_word(OVERRIDE_CODE))
+    taken = await bench.run_until(lambda: bench.samples[-1].outputs["lock"] == 1, LOCK_BUDGET)
+    bench.check("locks after the writes", taken is not None, "never" if taken is None else f"{taken} cycles")
+    if taken is not None:
+        await hold_lock(bench, 300)
+        found = (await calibration_status(bench))["found"]
+        bench.check("CAL found the turn", found == CORNERS["tt"].first_early(16), f"code {found}")
+        injecting = [s for s in bench.samples if s.cycle >= since and s.outputs["inj_en"] == 1]
+        moved = [s.cycle for s in injecting if s.outputs["pw"] != PW_DEFAULT[1]]
+        bench.check("pw at its default on every injected cycle of CAL, TRACK and LOCK", injecting and not moved,
+                    f"{len(moved)} cycles moved" + (f", first {moved[0]}" if moved else ""))
+        moved = [s.cycle for s in injecting if s.state in ("TRACK", "LOCK") and s.outputs["dly"] != found]
+        bench.check("dly at CAL's code on every cycle of TRACK and LOCK", not moved,
+                    f"written at cycle {written}, {len(moved)} cycles moved" + (f", first {moved[0]}" if moved else ""))
+
+        knock = await misread_one(bench, 0)
+        lost = await bench.run_until(lambda: bench.samples[-1].outputs["inj_en"] == 0, 100)
+        bench.check("a misread in LOCK ends injection", lost is not None, f"{lost} cycles")
+        off = bench.samples[-1]
+        bench.check("pw and dly take the written values as injection ends",
+                    (off.outputs["pw"], off.outputs["dly"]) == (3, OVERRIDE_CODE),
+                    f"pw {off.outputs['pw']}, dly {off.outputs['dly']} at cycle {off.cycle}")
+        again = await bench.run_until(lambda: bench.samples[-1].outputs["lock"] == 1, LOCK_BUDGET)
+        bench.check("retry locks with the override", again is not None, "")
+        bench.check("retry skips CAL", not runs_after(bench, "CAL", knock), "")
+        codes = {s.outputs["dly"] for s in bench.samples if s.cycle >= off.cycle}
+        bench.check("dly at the override's code through the retry", codes == {OVERRIDE_CODE}, sorted(codes))
+        if again is not None:
+            await hold_lock(bench, 300, "retry: ")
+            fields = await calibration_status(bench)
+            bench.check("calibration register keeps the code CAL found", fields["found"] == found
+                        and fields["valid"] == 1, fields)
+    bench.common_checks()
+    bench.report("writes_while_injecting")
+
+
+async def misread_ends(bench, state, parity, label):
+    """One pulse in state that reads the other polarity on a cycle of the given parity: the
+    state ends in LOL within POLARITY_LATENCY cycles."""
+    entered = await bench.run_until(lambda: bench.samples[-1].state == state, LOCK_BUDGET)
+    bench.check(f"{label}reaches {state}", entered is not None, "")
+    if entered is None:
+        return False
+    await bench.run(TRACK_SETTLE if state == "TRACK" else 300)
+    knock = await misread_one(bench, parity)
+    left = await bench.run_until(lambda: bench.samples[-1].state != state, 600)
+    sample = bench.first(lambda s: s.cycle == knock)
+    other = [s.cycle for s in bench.samples if s.cycle >= knock - 4 and s.polarity != POLARITY_TIMED]
+    bench.check(f"{label}the other polarity read on the one pulse",
+                other == [knock] and sample.outputs["inj_en"] == 1, other)
+    bench.check(f"{label}{state} ends in LOL", left is not None and left <= POLARITY_LATENCY
+                and bench.samples[-1].state == "LOL", f"{bench.samples[-1].state} after {left} cycles")
+    return left is not None
+
+
+@cocotb.test(**TIMEOUT)
+async def polarity_slots(dut):
+    """One pulse reads the other state's polarity, as the newer decision of its pair (an even
+    cycle) and as the older one (odd), in TRACK and again in LOCK; every one ends in LOL, and
+    each retry's band search, ACQ and CAL take the counts of a first attempt."""
+    bench = Bench(dut)
+    await bench.start(1)
+    search = calibration.run(corner_map(bench.plant.corner, 16))
+    events = [("TRACK", 0, "TRACK, newer decision: "), ("TRACK", 1, "TRACK, older decision: "),
+              ("LOCK", 0, "LOCK, newer decision: "), ("LOCK", 1, "LOCK, older decision: ")]
+    for index, (state, parity, label) in enumerate(events):
+        since = bench.cycle
+        if not await misread_ends(bench, state, parity, label):
+            break
+        if index:
+            sequence_checks(bench, search, since=since, bias=False, label=label)
+        if state == "LOCK":
+            lock = bench.first(lambda s: s.outputs["lock"] == 1, after=since)
+            bench.check(f"{label}locked before the misread", lock is not None, "")
+    else:
+        again = await bench.run_until(lambda: bench.samples[-1].outputs["lock"] == 1, LOCK_BUDGET)
+        bench.check("locks after the last retry", again is not None, "")
+        if again is not None:
+            await hold_lock(bench, 300)
+    bench.check("no cal_fail", not bench.ever("cal_fail"), "")
+    bench.common_checks()
+    bench.report("polarity_slots")
+
+
+@cocotb.test(**TIMEOUT)
+async def band_tolerance(dut):
+    """2.4 GHz lies 2.4% above the middle of band 0, where it counts 125, at the tolerance; then,
+    after a re-enable, 3.2% above it, one count beyond."""
+    table = BandTable.holding(0, 2.4e9, 125 / 128 - 1)
+    bench = Bench(dut, Plant(table=table))
+    if await lock_from_cold(bench, 1, band=0, band_counts=6) is not None:
+        counts = [s.count for s in bench.samples if s.state == "BAND" and s.count is not None]
+        bench.check("band 0 counts 3 below 128", counts and counts[-1] == 125, counts)
+        await hold_lock(bench, 300)
+    bench.plant.table = BandTable.holding(0, 2.4e9, 124 / 128 - 1)
+    since = await reenable(bench)
+    failed = await bench.run_until(lambda: bench.samples[-1].outputs["cal_fail"] == 1, LOCK_BUDGET)
+    counts = [s.count for s in bench.samples if s.cycle >= since and s.state == "BAND" and s.count is not None]
+    bench.check("one count beyond: band search ends in FAIL", failed is not None and counts and counts[-1] == 124,
+                f"counts {counts}")
+    bench.check("one count beyond: injection never enabled", not bench.ever("inj_en", after=since), "")
+    bench.common_checks()
+    bench.report("band_tolerance")
+
+
 # decision maps through CAL in the logic and in the model
+#
+# Each entry makes a new map, since the split and misread maps keep a count of their
+# readings. At tt code 29 is a bisection step and code 32 the first coarse hit; the
+# final check reads code 30.
+TT_MAP = corner_map(CORNERS["tt"], 16)
 MAPS = {
-    "tt": corner_map(CORNERS["tt"], 16),
-    "slow": corner_map(CORNERS["slow"], 16),
-    "fast": corner_map(CORNERS["fast"], 16),
-    "tt at 1.8 GHz": corner_map(CORNERS["tt"], 12),
-    "second state at slow": corner_map(CORNERS["slow"], 16, 0.5),
-    "second state at fast": corner_map(CORNERS["fast"], 16, 0.5),
-    "turn below the trim": corner_map(BELOW_TRIM, 16),
-    "first early code 1": calibration.turn_map(1),
-    "first early code 127": calibration.turn_map(127),
+    "tt": lambda: TT_MAP,
+    "slow": lambda: corner_map(CORNERS["slow"], 16),
+    "fast": lambda: corner_map(CORNERS["fast"], 16),
+    "tt at 1.8 GHz": lambda: corner_map(CORNERS["tt"], 12),
+    "second state at slow": lambda: corner_map(CORNERS["slow"], 16, 0.5),
+    "second state at fast": lambda: corner_map(CORNERS["fast"], 16, 0.5),
+    "turn below the trim": lambda: corner_map(BELOW_TRIM, 16),
+    "first early code 1": lambda: calibration.turn_map(1),
+    "first early code 127": lambda: calibration.turn_map(127),
+    "tt, half of a bisection step early": lambda: split_map(TT_MAP, 29),
+    "tt, half of a coarse step early": lambda: split_map(TT_MAP, 32),
+    "tt, the other state on the check's first reading": lambda: misread_map(TT_MAP, 30, 1),
+    "tt, the other state on the check's eighth reading": lambda: misread_map(TT_MAP, 30, 8),
+    "tt, the other state on the ninth reading at the check's code": lambda: misread_map(TT_MAP, 30, 9),
 }
 
 
@@ -704,13 +977,13 @@ async def cal_maps(dut):
     """Each map decides every reading by the code alone; the band override and a bench start
     per map keep the runs short."""
     found, passed = {}, {}
-    for name, reading in MAPS.items():
+    for name, make in MAPS.items():
         plant = Plant()
-        plant.decision_map = reading
+        plant.decision_map = make()
         bench = Bench(dut, plant)
         await bench.start(1, band_override=8)
         ended = await bench.run_until(lambda: bench.samples[-1].state in ("TRACK", "FAIL"), LOCK_BUDGET)
-        search = calibration.run(reading)
+        search = calibration.run(make())
         sample = bench.samples[-1]
         logic = (sample.state, sample.outputs["dly"] if sample.state == "TRACK" else None)
         model = ("TRACK" if search.end == calibration.FOUND else "FAIL", search.final)

@@ -1,5 +1,6 @@
 """Drynx ring, divider, pump and sampler as seen by the logic, one reference cycle a step."""
 
+import itertools
 import math
 from dataclasses import dataclass, field
 
@@ -155,6 +156,31 @@ def dead_curve(points=16):
     return Correction(phase, np.zeros(points))
 
 
+def split_map(reading, code):
+    """reading with the readings at code alternating early and late in the timed state, so
+    that every run of an even number of them is exactly half early."""
+    calls = itertools.count()
+
+    def split(at):
+        return (next(calls) % 2, 1) if at == code else reading(at)
+    return split
+
+
+def misread_map(reading, code, place):
+    """reading with the place-th reading (from 1) of every run of readings at code in the
+    other state, its decision turned over."""
+    if isinstance(place, bool) or not isinstance(place, int) or place < 1:
+        raise ValueError(f"place must be a positive integer, got {place!r}")
+    run = {"code": None, "length": 0}
+
+    def misread(at):
+        run["length"] = run["length"] + 1 if at == run["code"] else 1
+        run["code"] = at
+        early, timed = reading(at)
+        return (1 - early, 0) if at == code and run["length"] == place else (early, timed)
+    return misread
+
+
 @dataclass
 class Controls:
     """The logic's outputs that the plant reads at each pulse."""
@@ -179,7 +205,9 @@ class Plant:
     on which the ring runs once the PFD is off, with the slow pole acq_slow (R1 C1, about
     0.6 us). handover_phase is the ring phase at the first injected pulse, and
     handover_error steps the free-running frequency when tracking starts. A decision_map,
-    reading(code) giving (early, timed), takes the sampler's place."""
+    reading(code) giving (early, timed), takes the sampler's place. misreads is the number
+    of injected pulses still to come whose polarity latch reads the other state, which
+    turns the decision over with it."""
 
     table: BandTable = field(default_factory=BandTable)
     corner: Corner = CORNERS["tt"]
@@ -198,6 +226,7 @@ class Plant:
     pump_alive: bool = True
     seed: int = 7
     decision_map: object = None
+    misreads: int = 0
 
     def __post_init__(self):
         if self.curve is None:
@@ -277,6 +306,9 @@ class Plant:
             if self.decision_map is not None:
                 early, timed = self.decision_map(controls.dly)
                 self.early, self.polarity = early, POLARITY_TIMED if timed else 1 - POLARITY_TIMED
+            if self.misreads > 0:
+                self.early, self.polarity = 1 - self.early, 1 - self.polarity
+                self.misreads -= 1
             self.history.append(phi)
             del self.history[:-16]
         else:

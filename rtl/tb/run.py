@@ -19,7 +19,8 @@ CASES = ("reset", "lock_2g4", "lock_1g8", "lock_slow", "lock_fast", "impossible_
          "dead_pump", "second_state", "hop_in_cal", "turn_below_trim", "handover_low", "handover_high",
          "dithering_in_lock", "loss_and_recovery", "reference_stops", "dead_pfd", "same_sign_limit", "band_override",
          "dly_override", "band_edge_0", "band_edge_31", "acq_counts", "acq_slow_pole", "harmonic_track",
-         "harmonic_lock", "wrap_in_track", "wrap_in_lock", "polarity_change_in_lock", "cal_maps")
+         "harmonic_lock", "wrap_in_track", "wrap_in_lock", "polarity_change_in_lock", "reenable_after_lock",
+         "reenable_after_fail", "writes_while_injecting", "polarity_slots", "band_tolerance", "cal_maps")
 
 
 # the cocotb test of each case, where the names differ

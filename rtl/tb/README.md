@@ -47,10 +47,14 @@ A hit at code 0 (the turn lies below the trim), no hit up to code 127, or a
 decision of the other state at the final check is a miss. The first miss restarts
 CAL from its ignored decisions, and the second ends in FAIL, so CAL never hands
 TRACK a code that the trim has not bracketed. The code found goes to the
-calibration register, and dly holds it until the next CAL. With the dly override
-enabled, ACQ hands over to TRACK at the override's code and CAL is skipped. pw and
-dly change only while injection is off, apart from CAL's own codes, so a register
-write in LOCK takes effect at the next band search.
+calibration register, and dly holds it until the next CAL. While CAL runs the
+register still shows the code of the last CAL that found one, never a code on
+trial. With the dly override enabled, ACQ hands over to TRACK at the override's
+code and CAL is skipped. pw and dly change only while injection is off, apart from
+CAL's own codes, so a register write in CAL, TRACK or LOCK takes effect when
+injection ends, and an override written after CAL is taken at the next attempt.
+A step reads a hit only when more than half of its decisions are early, so a step
+that reads exactly half early (a turn right at its code) reads no hit.
 
 A ring in a second lock state half a cycle from the timed one reads the other
 polarity at every code and the same decision, since both latches' inputs invert.
@@ -63,10 +67,17 @@ such a state; the final check catches a ring that changes state during CAL.
 
 In TRACK and LOCK the first 16 injected decisions that reach the rules are
 ignored. After them a decision of the other state's polarity is loss of lock,
-because past the correction curve's wrap the tracking loop has a second rest with
-the polarity inverted and alternating decisions, where the count still reads 128.
-LOCK needs 256 injected decisions since the rules began with TRACK, four sign
-changes in the last 64 counted decisions and a count of 128 +- 1.
+whichever of the two decisions of a clk75 pair it is, because past the correction
+curve's wrap the tracking loop has a second rest with the polarity inverted and
+alternating decisions, where the count still reads 128. LOCK needs 256 injected
+decisions since the rules began with TRACK, four sign changes in the last 64
+counted decisions and a count of 128 +- 1.
+
+The phase buffers are enabled (buf_en, with the control register's bit 2) from
+BAND to LOL, so that the ring carries the same load in every state that counts,
+calibrates or tracks, and are off in OFF, BIAS and FAIL and while the watchdog's
+hold acts. Like every decoded control, buf_en follows the state one clk75 cycle
+late.
 
 ## Plant
 
@@ -85,6 +96,8 @@ toggles every N/2 ring cycles. The rest is first order:
 | sampler | the trim below: timing latch and polarity latch against the dly code, decision their exclusive or, repeating every half period of delay; 0.36 degrees rms of seeded noise |
 | harmonic | the pulses keep the ring at the harmonic they held while a shift within 0.75 cycles of the wrap gives it, else at the nearest one, so a ring at 17/16 is held at N + 1 while div_clk still divides by N |
 | aligned count | in `acq_counts` only: the PFD moves div_clk's rising edge onto the reference edge, at most 3% of a cycle a cycle, 5 ps early or late at random (seeded), so ACQ's counts are 128 + e(k+1) - e(k) with e in {0, 1} |
+| misread | for the cases that need one: the polarity latch reads the other state on a chosen pulse, and the decision turns over with it |
+| decision maps | in `cal_maps`: readings by code alone, or with the readings at one code alternating early and late (every step there reads exactly half early), or with the n-th reading of every run at one code in the other state |
 
 The trim at each corner, with the ring at its timed zero:
 
@@ -125,7 +138,10 @@ reference cycles (1 us), BAND 7 counts of 164, ACQ 562 (its first two windows an
 2 us), CAL as long as the model's search on the plant's noiseless readings, lock
 within 20 us of enable, the closest band, pw at the mode's default, dly on the
 first code above the turn, the free-running error within 100 ppm at CAL's entry
-and within 0.1% at lock.
+and within 0.1% at lock. Without the band override it also checks that buf_en is
+low before BAND and high from BAND's first clk75 cycle through lock. The cases
+with a re-enable or a retry check the same counts for the new attempt (a retry
+from LOL has no BIAS).
 
 | case | stimulus | checks |
 |---|---|---|
@@ -140,7 +156,7 @@ and within 0.1% at lock.
 | turn_below_trim | the timing decision reads early at code 0 in the timed state | one restart, FAIL, never tracked |
 | handover_low, handover_high | the free-running frequency steps 0.5% low and high as tracking starts | coarse tracking used, lock |
 | dithering_in_lock | in LOCK 3.6 degrees rms of sampler noise, a 0.3% free-running step, both pw fields and the dly override's value written | lock held 3000 cycles, offset back under 0.05%, pw and dly unchanged on every cycle of LOCK |
-| loss_and_recovery | 2% free-running step in LOCK, outside the pull range | lock drops, lol, new search finds the new band, lock again, lol cleared by its write |
+| loss_and_recovery | 2% free-running step in LOCK, outside the pull range | lock drops, lol, new search finds the new band with the counts of a first attempt, buffers on through LOL and the retry, lock again, lol cleared by its write |
 | reference_stops | reference and clk75 stopped for 2 us in LOCK | lock cleared within 24 div_clk cycles, with the clocks stopped lol 1 and the BAND controls, then a new search and lock |
 | dead_pfd | the PFD cannot pull and the chosen band counts 130 | ACQ times out to FAIL, injection never on |
 | same_sign_limit | in LOCK the pump dies and a 0.3% step follows | lock dropped after 512 to 600 same-sign decisions while the ring is still injection locked, lol |
@@ -154,7 +170,12 @@ and within 0.1% at lock.
 | wrap_in_track | as TRACK begins, the ring moves past the wrap to the tracking loop's second rest | the other state's polarity on every injected pulse after the move, LOL within 24 reference cycles, lock never rises |
 | wrap_in_lock | the same move in LOCK | lock drops within 8 reference cycles, lol |
 | polarity_change_in_lock | in LOCK the ring's phase is knocked half a cycle and the pulses bring it back | the other polarity read on one or two pulses, lock drops within 8 reference cycles, lol |
-| cal_maps | nine decision maps by code alone (the four corners, the second state at slow and at fast, the turn below the trim, first early codes 1 and 127), band override 8 | CAL ends as `model/calibration.py` does on the same map: the same code or FAIL, in the same number of cycles |
+| reenable_after_lock | enable low and high again in LOCK; the calibration register read at every clk75 edge of both CALs | the whole sequence again with the counts of a first attempt, lock again; in CAL the register shows code 0 and then the first CAL's code, not valid, at every trial code |
+| reenable_after_fail | the turn below the trim, FAIL, then a re-enable with the buffers' bit clear | CAL restarts once again before FAIL, in the model's cycles; BIAS, BAND and ACQ with the counts of a first attempt; buf_en low in FAIL and never high with its bit clear |
+| writes_while_injecting | pw written in CAL, pw and the dly override (code 31) in TRACK's first cycles, then a misread in LOCK | pw at its default and dly at CAL's code on every injected cycle; both take the written values as injection ends; the retry skips CAL, locks at code 31, and the calibration register keeps code 30 |
+| polarity_slots | a misread on an even pulse (the newer decision of a clk75 pair) and on an odd one (the older), in TRACK 40 cycles after its start and in LOCK 300 cycles after lock | each ends TRACK or LOCK in LOL within 8 reference cycles; each retry with the counts of a first attempt; lock after the last |
+| band_tolerance | 2.4 GHz 2.4% above the middle of band 0, which counts 125; then, re-enabled, 3.2% above it (124) | band 0 at the tolerance chosen after 6 counts and lock; one count beyond, FAIL from BAND with injection never on |
+| cal_maps | fourteen decision maps (the four corners, the second state at slow and at fast, the turn below the trim, first early codes 1 and 127; at tt half of the bisection step at code 29 early, half of the coarse step at code 32 early, and the other state on the final check's first, eighth and ninth reading), band override 8 | CAL ends as `model/calibration.py` does on the same map: the same code or FAIL, in the same number of cycles |
 
 `tests/test_logic_calibration.py` runs `cal_maps` alone as a test.
 
@@ -166,7 +187,7 @@ TRACK 5, LOCK 6, LOL 7 and FAIL 8.
 
 | address | register | bits |
 |---|---|---|
-| 0x00 | control | 0 enable, 1 mode (1 for 2.4 GHz), 2 phase buffers, 3 band override, 8:4 override band |
+| 0x00 | control | 0 enable, 1 mode (1 for 2.4 GHz), 2 phase buffers (on from BAND to LOL), 3 band override, 8:4 override band |
 | 0x01 | pump | 3:0 coarse step in fine steps (8 after reset) |
 | 0x02 | status | 3:0 state, 8:4 band, 9 lock, 10 lol (write 1 to clear), 11 cal_fail, 13:12 retries |
 | 0x03 | count | 9:0 last count of div_clk over 128 reference cycles |
@@ -180,15 +201,22 @@ ties to `model/startup.py`.
 
 ## Results
 
-The run of `.venv/bin/python -B -m rtl.tb.run` on commit 1b774e1 passed all 30
-cases: failures = 0, cal_fail_flagged = 1, reset_unknowns = 0, cpu_s = 85.7, with
-84.8 s of wall time on the 8-core machine while a model bench ran beside it. The
-cold starts locked 15.63 us after enable at 2.4 GHz at every corner's trim and
-15.73 us at 1.8 GHz, 256 reference cycles after TRACK began; these are figures of
-the bench's plant, not the model's lock time. CAL took 224 reference cycles at
-2.4 GHz (codes 0, 16 and 32, four bisection steps and the check) and 238 at
-1.8 GHz, and the free-running error at CAL's entry was within 30 ppm in every case
-(28 ppm from the 1.5% preset of `acq_slow_pole`).
+The run of `.venv/bin/python -B -m rtl.tb.run` on the working tree on top of
+commit e3f2425 passed all 35 cases: failures = 0, cal_fail_flagged = 1,
+reset_unknowns = 0, cpu_s = 37.0, with 36.3 s of wall time on the 8-core machine
+while other benches ran beside it. The cold starts locked 15.63 us after enable at
+2.4 GHz at every corner's trim and 15.73 us at 1.8 GHz, 256 reference cycles after
+TRACK began; these are figures of the bench's plant, not the model's lock time. CAL
+took 224 reference cycles at 2.4 GHz (codes 0, 16 and 32, four bisection steps and
+the check) and 238 at 1.8 GHz. The free-running error at CAL's entry was within
+30 ppm in every case (28 ppm from the 1.5% preset of `acq_slow_pole`) except
+`band_tolerance`, where ACQ pulls band 0 by 2.4% and leaves -44 ppm. Every retry
+and re-enable took the counts of a first attempt, and buf_en was high from BAND's
+first clk75 cycle through lock in every cold start.
+
+The same bench on the logic of commit e3f2425, which enabled the buffers in TRACK
+and LOCK only, gave failures = 21 in 19 cases, every one a buffer check (in
+`lock_2g4` buf_en was low on 1934 cycles from BAND to lock).
 
 On the logic of commit 9243b9a the band search took 8 counts, 1312 reference
 cycles (`doc/failures/logic-band-search-eight-counts.rst`), and the reset case of
@@ -223,8 +251,11 @@ below. None is at present.
 | `logic_acq_no_hold` | ACQ leaves one clk75 cycle after its counts, without the 2 us | acq_slow_pole | 54 failed checks in 19 cases: ACQ 264 reference cycles, and in acq_slow_pole 794 ppm held at CAL's entry and CAL on code 28 for 30 |
 | `logic_other_state_taken` | the rules take the other state's polarity as the timed one, in TRACK and LOCK | wrap_in_track | 21 failed checks in 5 cases: lock at the second rest past the wrap, in wrap_in_track after a 2% step in loss_and_recovery and with dead injection |
 | `logic_lock_polarity_ignored` | LOCK does not drop lock on the other state's polarity | wrap_in_lock, polarity_change_in_lock | 9 failed checks, in those two cases and in loss_and_recovery: lock does not drop |
+| `logic_polarity_one_slot` | the rules read the older decision's polarity for both decisions of a pair, in TRACK and LOCK | polarity_slots | 8 failed checks in 3 cases: TRACK goes on to LOCK past a misread newer decision, a misread in LOCK keeps lock in writes_while_injecting, and the totals take the misread decision in those two and in loss_and_recovery |
+| `logic_cal_restarts_kept` | CAL's restart count is never cleared | reenable_after_fail | 1 failed check, in reenable_after_fail: after the re-enable CAL ends in FAIL at its first miss, 30 reference cycles where the model's search takes 60 |
 
 The figures of the last column come from one run of the whole bench a patch on a
-copy of commit 1b774e1, made by hand; `.venv/bin/python -m pytest -q
-tests/test_logic_faults.py`, which runs the named cases only, passed all 35 of its
-tests on that commit.
+copy of commit 1b774e1, made by hand, and for the last two patches on a copy of
+the working tree on top of commit e3f2425. `.venv/bin/python -m pytest -q
+tests/test_logic_faults.py`, which runs the named cases only, passed all 39 of its
+tests on that working tree.
