@@ -4,7 +4,7 @@ PYTHON ?= .venv/bin/python
 CONFIGS := signoff/drynx.toml
 CORNER ?= tt
 
-.PHONY: check test signoff pending venv behavioural tuning-plot plots flow replay-check reversed-pump cal-check
+.PHONY: check test signoff pending venv behavioural tuning-plot lock-plot plots flow replay-check reversed-pump
 
 check: test signoff pending
 
@@ -18,11 +18,14 @@ $(PYTHON): requirements.txt
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-# every configuration, whole; SIGNOFF FAIL (exit 1) or ERROR (exit 2) stops the check
+# Every configuration, whole; SIGNOFF FAIL (exit 1) or ERROR (exit 2) stops the check. One run
+# more than there are cores, so that every long chain of runs starts at once.
+JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
+
 signoff: venv
 	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  PATH="$(CURDIR)/.venv/bin:$$PATH" signoff run $$config || exit $$?; \
+	  echo "== signoff run $$config (-j $(JOBS))"; \
+	  PATH="$(CURDIR)/.venv/bin:$$PATH" signoff run -j $(JOBS) $$config || exit $$?; \
 	done
 
 pending:
@@ -49,7 +52,19 @@ doc/ring_tuning.png: runs/tuning-plot.txt benches/plots.py
 	$(PYTHON) -m benches.plots tuning $@ runs/tuning-plot.txt \
 	  --title "Ring tuning per band at tt, schematic (make tuning-plot)"
 
-plots: tuning-plot
+# the loop session at tt and the plot of its lock transient
+lock-plot: doc/loop_lock_tt.png
+
+runs/lock-tt/bench.txt: $(PYTHON) blocks/*.spice benches/*.py benches/*.sp model/*.py
+	mkdir -p runs/lock-tt
+	$(PYTHON) -m benches.loop --corner tt --folder runs/lock-tt > runs/lock-tt/bench.part 2>&1; \
+	  status=$$?; mv runs/lock-tt/bench.part $@; tail -n 40 $@; exit $$status
+
+doc/loop_lock_tt.png: runs/lock-tt/bench.txt benches/plots.py
+	$(PYTHON) -m benches.plots lock $@ runs/lock-tt/transient.csv \
+	  --title "Loop session at tt, schematic (make lock-plot)"
+
+plots: tuning-plot lock-plot
 
 # c(phi) of the ring benches' replayed refbuf against the full deck at eight phases, at tt;
 # the file is written whatever the verdict, and the target fails when the replay is not usable
@@ -60,19 +75,11 @@ runs/replay-check.txt: $(PYTHON) blocks/*.spice benches/injection.sp benches/kic
 	$(PYTHON) -m benches.replay_check --corner tt --folder runs/replay-check > runs/replay-check.part 2>&1; \
 	  status=$$?; mv runs/replay-check.part $@; cat $@; exit $$status
 
-# the settling run at tt on a copy with the pump's tracking inputs swapped; the file is
-# written whatever the verdict, and the target fails unless the run is caught
+# the loop session at tt on a copy with the pump's tracking inputs swapped; the file is
+# written whatever the verdict, and the target fails unless the session is called unlocked
 reversed-pump: runs/reversed-pump.txt
 
-runs/reversed-pump.txt: $(PYTHON) blocks/*.spice benches/*.py benches/*.sp benches/*.spice tests/reversed_pump.py tests/faults/loop_pump_reversed.patch
+runs/reversed-pump.txt: $(PYTHON) blocks/*.spice benches/*.py benches/*.sp model/*.py tests/reversed_pump.py tests/faults/loop_pump_reversed.patch
 	mkdir -p runs
 	$(PYTHON) -m tests.reversed_pump > runs/reversed-pump.part 2>&1; \
 	  status=$$?; mv runs/reversed-pump.part $@; tail -n 20 $@; exit $$status
-
-# CAL's search in the settling deck against the same search in the whole transistor deck, at tt
-cal-check: runs/cal-check.txt
-
-runs/cal-check.txt: $(PYTHON) blocks/*.spice benches/*.py benches/*.sp benches/*.spice model/*.py
-	mkdir -p runs
-	$(PYTHON) -m benches.loop_cal_check --corner tt --folder runs/cal-check > runs/cal-check.part 2>&1; \
-	  status=$$?; mv runs/cal-check.part $@; tail -n 30 $@; exit $$status

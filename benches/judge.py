@@ -213,8 +213,9 @@ def on_branch(phase, branch):
         raise ValueError(f"the branch or the phase is garbled: {exc!r}") from exc
     if not all(np.isfinite([zero, start, end, phase])):
         raise ValueError("the branch's phases and the phase must be finite")
-    span = (end - start) % 1.0
-    if span == 0 or (zero - start) % 1.0 > span:
+    # a branch that runs the whole cycle starts and ends at one phase, so its span is taken as given
+    span = float(branch["span"]) if "span" in branch else (end - start) % 1.0
+    if not 0 < span <= 1 or (zero - start) % 1.0 > span:
         raise ValueError(f"the branch from {start:.4g} to {end:.4g} cycles does not hold its zero at {zero:.4g}")
     return bool((phase - start) % 1.0 <= span)
 

@@ -1,4 +1,4 @@
-"""Correction curve c(phi) of the injection: single refbuf pulses into the free-running ring."""
+"""Correction curve c(phi) of the injection from single refbuf pulses into the free-running ring, and the pulses' after-effect in lock."""
 
 import argparse
 import math
@@ -18,12 +18,19 @@ N = 16
 TARGET = N * F_REF
 MODES = {"2g4": 16, "1g8": 12}
 EDGE = 100e-12
-HIGH = 1.5e-9
+# long enough for the replay's record of each edge, replay.BEFORE + replay.AFTER
+HIGH = 2.4e-9
 FIRST = 5e-9
 LEAD_IN = 2e-9
-SPACING = 10
-SETTLE = 3
+# Each kick is read one reference period after its pulse centre, where a locked ring takes
+# its next pulse, so that c(phi) holds what the pulse leaves in the ring's frequency until
+# then. The next pulse of a run comes CLEARANCE ring periods after that instant.
+READ_AFTER = 1 / F_REF
+CLEARANCE = 2
 FIT = 6
+# Kicks and lock trains take the reference high for half a period, as in a locked loop, so
+# that the refbuf's falling-edge glitch lands where lock puts it.
+LOCK_HIGH = 0.5 / F_REF - EDGE
 GOLDEN = (5**0.5 - 1) / 2
 STAGES = 4
 # Kicks closer than this are averaged into one point. A kick repeats to about half a
@@ -310,10 +317,10 @@ def run_kicks(setup, folder, edges, drive=None):
     """One transient with a pulse from each reference edge: per-pulse phase, shift and runts."""
     vdd = spice.corners()[setup[0]]["vdd"]
     n = parts(setup)[6]
-    # the last pulse's centre comes under 1 ns after its edge, and its fit ends SETTLE + FIT
-    # crossings after it
-    stop = edges[-1] + 1e-9 + (SETTLE + FIT + 1) / (n * F_REF)
-    table = simulate(setup, folder, edges, stop, drive=drive)
+    # the last pulse's centre comes under 1 ns after its edge, and it is read a reference
+    # period later
+    stop = edges[-1] + 1e-9 + READ_AFTER + 1 / (n * F_REF)
+    table = simulate(setup, folder, edges, stop, drive=drive, high=LOCK_HIGH)
     t = table["time"]
     s0, s2 = table["s0"], table["s2"]
     leading, trailing = pulse_edges(table, vdd)
@@ -324,7 +331,7 @@ def run_kicks(setup, folder, edges, drive=None):
     period = ring_period(t, s2, edges[0])
     centres = (leading + trailing) / 2
     # counted on s2, which the pulse never drives, so a runt on s0 adds no crossing
-    phase, shift = measure.kick_shifts(t, s2, centres, period=period, settle=SETTLE, fit=FIT)
+    phase, shift = cycle_shifts(t, s2, centres, period=period)
     free = (t >= LEAD_IN) & (t < edges[0])
     return {
         "phase_s2": phase, "shift": shift, "period": period,
@@ -335,6 +342,52 @@ def run_kicks(setup, folder, edges, drive=None):
         "free_rise": measure.crossings(t[free], s2[free]),
         "taps": stage_crossings(t, [table.get(f"s{k}") for k in range(STAGES)], centres),
     }
+
+
+def line_at(times, instant):
+    """Crossing count at instant on a line fitted to consecutive crossings at `times`, with its own slope."""
+    offset = np.asarray(times, dtype=float) - instant
+    return float(np.polyfit(offset, np.arange(offset.size, dtype=float), 1)[1])
+
+
+def cycle_shifts(t, v, centres, period=None, fit=FIT, after=READ_AFTER):
+    """(phase at each pulse, shift) in cycles, each shift read `after` past its pulse centre, > 0 for an advance.
+
+    The free line is fitted to the `fit` rising crossings of v that end one before the pulse,
+    the late line to the `fit` that end before the instant centre + after, each with its own
+    slope, and the shift is the late line's count at that instant less the free line's. The
+    phase is the free line's at the centre, in cycles since its last rising crossing. With
+    period, the crossings must lie about a period apart."""
+    edges = measure.crossings(t, v)
+    centres = np.asarray(centres, dtype=float)
+    if centres.ndim != 1 or centres.size == 0 or not np.all(np.isfinite(centres)) or np.any(np.diff(centres) <= 0):
+        raise ValueError("pulse centres must be one or more increasing instants")
+    if int(fit) != fit or fit < 2:
+        raise ValueError(f"a line needs at least two crossings, got fit = {fit!r}")
+    if not after > 0:
+        raise ValueError(f"the reading must come after the pulse, got {after!r} s")
+    if period is not None:
+        spacing = np.median(np.diff(edges)) / period if edges.size > 1 else 0.0
+        if abs(spacing - 1) > 0.1:
+            raise ValueError(f"crossing spacing is {spacing:.4g} periods")
+    fences = np.concatenate(([-np.inf], centres, [np.inf]))
+    phase, shift = [], []
+    for k, centre in enumerate(centres):
+        instant = centre + after
+        last = int(np.searchsorted(edges, centre, side="right")) - 1
+        end = int(np.searchsorted(edges, instant, side="left"))
+        before, late = slice(last - fit, last), slice(end - fit, end)
+        if before.start < 0 or edges[before.start] <= fences[k]:
+            raise ValueError(f"pulse at {centre:.6g} s has too few rising crossings between it and the one before")
+        if instant >= fences[k + 2]:
+            raise ValueError(f"pulse at {centre:.6g} s has another pulse within {after:.4g} s")
+        if late.start <= last or t[-1] < instant:
+            raise ValueError(f"pulse at {centre:.6g} s has too few rising crossings before its reading at {instant:.6g} s")
+        free_at_centre = line_at(edges[before], centre)
+        free_at_instant = line_at(edges[before], instant) + last - fit
+        phase.append(free_at_centre % 1.0)
+        shift.append(line_at(edges[late], instant) + end - fit - free_at_instant)
+    return np.array(phase), np.array(shift)
 
 
 def stage_crossings(t, stages, centres):
@@ -351,12 +404,19 @@ def stage_crossings(t, stages, centres):
     return found
 
 
+def spacing(period):
+    """Ring periods from one pulse of a run to the next: a reference period's worth and CLEARANCE more."""
+    if not period or not period > 0:
+        raise ValueError(f"the ring period must be positive, got {period!r}")
+    return round(READ_AFTER / period) + CLEARANCE
+
+
 def first_schedule(workers, kicks, period):
-    """Reference edges of the first round: spacing SPACING periods plus a golden-ratio fraction."""
+    """Reference edges of the first round: spacing(period) ring periods plus a golden-ratio fraction."""
     plans = []
     for w in range(workers):
         fractions = ((w * kicks + np.arange(kicks)) * GOLDEN) % 1.0
-        gaps = (SPACING + fractions) * period
+        gaps = (spacing(period) + fractions) * period
         plans.append(list(FIRST + w * period / workers + np.concatenate(([0.0], np.cumsum(gaps[:-1])))))
     return plans
 
@@ -406,7 +466,7 @@ def gap_schedule(first, targets, runs, period):
             centre += ((target - phase) % 1.0) * period
             edges.append(centre - first["delay"])
             shifted += float(np.interp(target, knots, values))
-            centre += SPACING * period
+            centre += spacing(period) * period
         if edges:
             plans.append(edges)
     return plans
@@ -435,7 +495,8 @@ def scan(corner, band, vctl, pw, folder, phases=72, workers=4, pulsed=None, driv
     of kicks around each stable zero until it is no wider, since beta there is the slope of
     the line between those two kicks; the curve is known well near a zero, so these rounds
     share their pulses among the workers. phase is s0's at the pulse centre, in cycles after its
-    last rising crossing; shift is in cycles, > 0 an advance."""
+    last rising crossing; shift is in cycles, > 0 an advance, read a reference period after the
+    pulse as cycle_shifts reads it."""
     folder = Path(folder)
     setup = (corner, band, vctl, pw, pulsed, base, n)
     per_round = math.ceil(phases / 2 / workers)
@@ -614,6 +675,120 @@ def tap_gains(phase, crossings, zero, period, reach=TAP_REACH):
     return gains
 
 
+# The after-effect is read on a train of AFTER_PULSES pulses, one every reference period from
+# AFTER_START, each interval from AFTER_SKIP past a pulse centre to the next pulse's leading
+# edge, the last AFTER_READ intervals against the free ring from AFTER_FREE to AFTER_START.
+AFTER_FREE = 20e-9
+AFTER_START = 30e-9
+AFTER_PULSES = 10
+AFTER_READ = 4
+AFTER_SKIP = 1e-9
+# Both lines are held at their operating point through the start-up, so that the free ring
+# has settled to a few ppm by AFTER_FREE. Left alone the cascode line relaxes from its
+# start-up step with a time constant of about 48 ns. The ring's own heating settles with
+# one of about 6 ns.
+HELD_LINES = ("xring.casc", "xring.unit")
+HOLD_UNTIL = 1e-9
+HOLD_RAMP = 100e-12
+HOLD_SIEMENS = 0.1
+START_RUN = 0.1e-9
+# what the spur budget allows the pulses to leave in the ring's frequency between them
+AFTER_EFFECT_MAX_PPM = 200.0
+
+
+def hold_lines(levels):
+    """Netlist lines that hold each node of `levels` at its value (volts) until HOLD_UNTIL, released over HOLD_RAMP."""
+    share = f"max(0, min(1, ({HOLD_UNTIL:.6g} - time) / {HOLD_RAMP:.6g}))"
+    return "".join(f"bstart{k} {node} 0 i=(v({node}) - {value:.6f}) * {HOLD_SIEMENS:g} * {share}\n"
+                   for k, (node, value) in enumerate(levels.items()))
+
+
+def after_effect(t, v, centres, leads, free_start, free_stop, n, read=AFTER_READ, skip=AFTER_SKIP):
+    """The ring's mean frequency between pulses against its free run, in ppm, > 0 for a faster ring.
+
+    Each interval runs from `skip` past a pulse centre to the next pulse's leading edge, and
+    the last `read` of them are read, each as its rising crossings' mean frequency, against
+    the mean frequency of the crossings from free_start to free_stop, which must end before
+    the first pulse. Every read interval must hold n crossings from centre to centre."""
+    edges = measure.crossings(t, v)
+    centres, leads = np.asarray(centres, dtype=float), np.asarray(leads, dtype=float)
+    if centres.ndim != 1 or centres.shape != leads.shape or not np.all(np.isfinite(centres)):
+        raise ValueError(f"{centres.size} pulse centres for {leads.size} leading edges")
+    if np.any(np.diff(centres) <= 0) or np.any(leads >= centres):
+        raise ValueError("pulse centres must increase, each after its leading edge")
+    if int(read) != read or not 1 <= read < centres.size:
+        raise ValueError(f"{centres.size} pulses give {centres.size - 1} intervals, {read!r} to read")
+    if not 0 <= free_start < free_stop <= leads[0]:
+        raise ValueError(f"the free window {free_start:.4g} to {free_stop:.4g} s must end before the first pulse")
+    free = edges[(edges >= free_start) & (edges < free_stop)]
+    if free.size < 8:
+        raise ValueError(f"{free.size} rising crossings in the free window, at least 8 needed")
+    free_hz = (free.size - 1) / (free[-1] - free[0])
+    ppm, counts = [], []
+    for k in range(centres.size - 1 - read, centres.size - 1):
+        inside = edges[(edges > centres[k] + skip) & (edges < leads[k + 1])]
+        if inside.size < 4:
+            raise ValueError(f"{inside.size} rising crossings between the pulses at {centres[k]:.6g} "
+                             f"and {centres[k + 1]:.6g} s")
+        ppm.append(1e6 * ((inside.size - 1) / (inside[-1] - inside[0]) / free_hz - 1))
+        counts.append(int(np.count_nonzero((edges > centres[k]) & (edges <= centres[k + 1]))))
+    if any(count != n for count in counts):
+        raise ValueError(f"the train is not locked: {counts} ring cycles in its read intervals, {n} expected")
+    return {"free_hz": float(free_hz), "cycles_ppm": np.array(ppm), "after_effect_ppm": float(np.mean(ppm)),
+            "counts": counts}
+
+
+def operating_levels(setup, folder, drive, nodes=HELD_LINES):
+    """Each node's voltage at the operating point of the injection deck with the drive idle."""
+    outputs = tuple(f"v({node})" for node in nodes)
+    edges = [START_RUN + 1e-9]
+    rises, falls = replay.events(edges, EDGE, HIGH)
+    files = {DRIVE_TABLE: replay.table_text(replay.source_table(drive["record"], rises, falls))}
+    table = run_deck(setup, folder, START_RUN, 1, source="vref refsrc 0 0\n",
+                     drive_lines=replay.netlist(DRIVE_TABLE), outputs=outputs, files=files)
+    return {node: float(table[f"v({node})"][0]) for node in nodes}
+
+
+def lock_train(setup, folder, drive):
+    """The after-effect figures of a train of pulses at f_ref into the ring at setup's vctl, in folder.
+
+    The reference source sets no breakpoints, because the replayed drive needs none between
+    its pulses. At 50 points a ring cycle the step at each of the reference's edges moved
+    the ring's phase by 0.2 to 0.3 degree, and in a train at tt the two read as about
+    170 ppm between pulses (schematic)."""
+    if drive is None:
+        raise ValueError("the lock train replays the refbuf's recorded drive")
+    matching(drive, setup)
+    folder = Path(folder)
+    n = parts(setup)[6]
+    vdd = spice.corners()[setup[0]]["vdd"]
+    levels = operating_levels(setup, folder / "start", drive)
+    edges = [AFTER_START + k / F_REF for k in range(AFTER_PULSES)]
+    rises, falls = replay.events(edges, EDGE, LOCK_HIGH)
+    files = {DRIVE_TABLE: replay.table_text(replay.source_table(drive["record"], rises, falls))}
+    stop = edges[-1] + 1e-9
+    table = run_deck(setup, folder, stop, 1, source="vref refsrc 0 0\n" + hold_lines(levels),
+                     drive_lines=replay.netlist(DRIVE_TABLE), files=files)
+    leading, trailing = pulse_edges(table, vdd)
+    if leading.size != len(edges) or trailing.size != len(edges):
+        raise spice.SimulationError(f"{folder}: {leading.size} pulses on inj_p, {len(edges)} expected")
+    found = after_effect(table["time"], table["s2"], (leading + trailing) / 2, leading, AFTER_FREE, AFTER_START, n)
+    found.update(levels=levels, target_hz=n * F_REF)
+    return found
+
+
+def report_after_effect(found, prefix="kicks", check=True):
+    """Print the lock train's figures; with check, then fail on an after-effect beyond AFTER_EFFECT_MAX_PPM."""
+    for k, value in enumerate(found["cycles_ppm"]):
+        print(f"{prefix}_after_effect_cycle{k}_ppm = {value:.1f}")
+    print(f"{prefix}_after_effect_free_ghz = {found['free_hz'] / 1e9:.5f}")
+    print(f"{prefix}_after_effect_free_err_ppm = {1e6 * (found['free_hz'] / found['target_hz'] - 1):.1f}")
+    print(f"{prefix}_after_effect_ppm = {found['after_effect_ppm']:.1f}")
+    if check and abs(found["after_effect_ppm"]) > AFTER_EFFECT_MAX_PPM:
+        raise KicksFailure(f"the pulses leave the ring {found['after_effect_ppm']:+.1f} ppm off its free run "
+                           f"between them, beyond {AFTER_EFFECT_MAX_PPM:.0f} ppm")
+
+
 class KicksFailure(spice.SimulationError):
     """The kicks were read, and their figures fail a rule of the curve or the sampler's taps."""
 
@@ -712,13 +887,22 @@ def main(argv=None):
         for code, width in widths.items():
             print(f"kicks.pw{code}_width_ps = {width * 1e12:.1f}")
     print(f"kicks.pw = {pw}")
-    drive = record_drive(args.corner, band, vctl, pw, folder, args.pulsed, args.base, n) if args.replay else None
-    found = scan(args.corner, band, vctl, pw, folder, args.phases, args.workers, args.pulsed, drive=drive,
-                 base=args.base, n=n)
-    try:
-        report(found)
-    finally:
-        print(f"kicks.cpu_s = {cpu_seconds() - start:.1f}")
+    # the lock train replays the drive whether or not the scan does
+    drive = record_drive(args.corner, band, vctl, pw, folder, args.pulsed, args.base, n)
+    found = scan(args.corner, band, vctl, pw, folder, args.phases, args.workers, args.pulsed,
+                 drive=drive if args.replay else None, base=args.base, n=n)
+    mark = cpu_seconds()
+    train = lock_train((args.corner, band, vctl, pw, args.pulsed, args.base, n), folder / "after", drive)
+    problems = []
+    for show in (lambda: report(found), lambda: report_after_effect(train)):
+        try:
+            show()
+        except KicksFailure as exc:
+            problems.append(str(exc))
+    print(f"kicks.after_effect_cpu_s = {cpu_seconds() - mark:.1f}")
+    print(f"kicks.cpu_s = {cpu_seconds() - start:.1f}")
+    if problems:
+        raise KicksFailure("; ".join(problems))
     return 0
 
 

@@ -1,10 +1,10 @@
-* loop: the whole Drynx transistor loop, started in lock, with a reference phase step
+* loop: the whole Drynx transistor loop in one session, from a free run through CAL and TRACK
 .include header.spice
 .include cells.spice
 .include top.spice
 
-.param tstop = 72n
-.param tstep = 8p
+.param tstop = 500n
+.param tstep = 8.33p
 .param b4 = 0
 .param b3 = 0
 .param b2 = 1
@@ -12,18 +12,23 @@
 .param b0 = 1
 .param bpw1 = 0
 .param bpw0 = 1
-.param dly = 63
+.param dly = 0
 .param bsel34 = 1
+.param vhold = 0.6
 
 * supplies
 vvcc vcc 0 {vcc}
 vvdd vdd 0 {vdd}
 
-* reference: 50 ohm source, 100 ps edges; the driver writes the edges and the step
+* Reference: two 50 ohm sources with 100 ps edges, the second one a phase step ahead of
+* the first. The driver writes both and swaps them while both are low, which steps the
+* reference at the next rising edge without a glitch.
 vref refsrc 0 0
+vref_step stepsrc 0 0
 rref refsrc ref 50
+rref_step stepsrc ref 1e12
 
-* logic outputs held in TRACK: injection and sampler on, pfd off, preset off
+* logic outputs through 1 kohm; the driver alters the sources of inj_en and trk_en
 vhigh high 0 {vdd}
 rlogic_en high en 1k
 rlogic_rst high rst_n 1k
@@ -57,8 +62,10 @@ rd1 dlyb1 dly1 1k
 rd0 dlyb0 dly0 1k
 vsel sel34src 0 {bsel34*vdd}
 rsel sel34src sel34 1k
-rinj high inj_en 1k
-rtrk high trk_en 1k
+vinj injsrc 0 0
+rinj injsrc inj_en 1k
+vtrk trksrc 0 0
+rtrk trksrc trk_en 1k
 rpfd 0 pfd_en 1k
 rpreset 0 preset 1k
 rbuf high buf_en 1k
@@ -87,25 +94,17 @@ clate late 0 5f
 cearly_level early_level 0 5f
 cpol polarity 0 5f
 
-* The ring starts by itself from the chip's operating point, the same way in every
-* run, so the driver places the first reference edge from a short probe run.
-
-* vctl and vc1 from the end of the settling run
-.ic v(vctl)=0.6
+* Hold of vctl and vc1 for the free run, CAL and the rest search, as ACQ leaves them.
+* The driver moves it and releases it into TRACK by raising both resistors.
+vhold hold 0 {vhold}
+rhold hold vctl 1
+vhold_c1 hold_c1 0 {vhold}
+rhold_c1 hold_c1 xdut.vc1 1
 
 * Without noopiter the whole chip's operating point fails in gmin and source
 * stepping; with it, the operating point converges at every corner.
 .option noopiter klu
-.save v(xdut.s0p) v(xdut.s0n) v(xdut.s2p) v(xdut.s2n) v(xdut.inj_p) v(vctl) v(xdut.vc1)
+.save v(xdut.s0p) v(xdut.s0n) v(xdut.s2p) v(xdut.s2n) v(xdut.inj_p) v(xdut.samp_clk) v(vctl) v(xdut.vc1)
 + v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(vcc) v(vdd) i(vvcc) i(vvdd)
-+ v(early) v(late) v(polarity)
-.csparam tstop = {tstop}
-.csparam tstep = {tstep}
-.control
-tran $&tstep $&tstop 0 $&tstep
-set wr_singlescale
-set wr_vecnames
-wrdata loop.txt v(xdut.s0p) v(xdut.s0n) v(xdut.s2p) v(xdut.s2n) v(xdut.inj_p) v(vctl) v(xdut.vc1) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(vcc) v(vdd) i(vvcc) i(vvdd) v(early) v(late) v(polarity)
-quit
-.endc
++ v(early) v(late) v(early_level) v(polarity)
 .end

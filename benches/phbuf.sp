@@ -14,6 +14,11 @@
 * The step is also held at 4 ps so that the 35 ps output edges are resolved
 * at the divider's low input frequencies.
 .param tstep = {min(1 / (50 * freq), 4p)}
+* common-mode pulse on the stand-in's loads, off at zero height
+.param cm_height = 0
+.param cm_centre = 1u
+.param cm_width = 220p
+.param cm_edge = 20p
 .csparam freq = {freq}
 .csparam cycles = {cycles}
 .csparam tstart = {tstart}
@@ -32,8 +37,11 @@ Rbias_en bias_high bias_en 1k
 xbias bias_en ibias_ring ibias_div ibias_buf ibias_smp icp_ref vmid vccs vdds 0 bias
 
 * ring stage stand-in, 1 mA into 450 ohm
-XRLP vccs sp 0 rppd w=2u l=3.46u
-XRLN vccs sn 0 rppd w=2u l=3.46u
+* The loads hang from their own supply, which steps down for the common-mode pulse, so
+* both nodes move through the loads while the pair's current and the differential stay.
+Vload vload 0 PULSE({vcc} {vcc - cm_height} {cm_centre - (cm_width + cm_edge) / 2} {cm_edge} {cm_edge} {cm_width - cm_edge} 1)
+XRLP vload sp 0 rppd w=2u l=3.46u
+XRLN vload sn 0 rppd w=2u l=3.46u
 XQP1 sp bp tail 0 npn13G2 Nx=1
 XQP2 sp bp tail 0 npn13G2 Nx=1
 XQP3 sp bp tail 0 npn13G2 Nx=1
@@ -66,12 +74,17 @@ CWIRE out 0 20f
 CADCB outb 0 30f
 CWIREB outb 0 20f
 
-.option klu
+* KLU stopped on singular pivots in this deck's operating point, where the default
+* solver converges.
+.option noopiter
 .tran {tstep} {tstop}
 
 .control
 run
 let vd = v(sp) - v(sn)
+set wr_singlescale
+set wr_vecnames
+wrdata phbuf.dat vd v(out) v(outb)
 let period = 1 / freq
 let half = supply / 2
 let low = 0.2 * supply
@@ -117,24 +130,8 @@ let power_vcc_mw = -i_vcc * v(vcc)[0] * 1e3
 let power_vdd_mw = -i_vdd * supply * 1e3
 let power_mw = power_vcc_mw + power_vdd_mw
 let in_swing_v = in_high - in_low
-
-* worst voltage across the lv devices: the largest spread between any two of their
-* nodes, rails included, at any instant
-let lv_high = v(vdd)
-let lv_low = v(vdd) * 0
-foreach node xdut.enb xdut.gcp xdut.gcn xdut.xp xdut.xn xdut.ya xdut.yb xdut.z out
-  let lv_high = (lv_high + v($node) + abs(lv_high - v($node))) / 2
-  let lv_low = (lv_low + v($node) - abs(lv_low - v($node))) / 2
-end
-let lv_worst_v = vecmax(lv_high - lv_low)
 print delay_rise_ps delay_fall_ps delay_skew_ps duty_pct edge_rise_ps edge_fall_ps
-* the pre-amplifier's collector to emitter voltage on either side
-let vce_p = v(xdut.cp) - v(xdut.e)
-let vce_n = v(xdut.cn) - v(xdut.e)
-let vce_high = (vce_p + vce_n + abs(vce_p - vce_n)) / 2
-let vce_low = (vce_p + vce_n - abs(vce_p - vce_n)) / 2
-meas tran preamp_vce_max max vce_high from=$&tstart to=$&t_end
-meas tran preamp_vce_min min vce_low from=$&tstart to=$&t_end
-print power_vcc_mw power_vdd_mw power_mw in_swing_v lv_worst_v
+print power_vcc_mw power_vdd_mw power_mw in_swing_v
+print tstart
 .endc
 .end

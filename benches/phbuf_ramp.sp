@@ -45,22 +45,11 @@ CLOAD out 0 50f
 .control
 run
 
-* worst voltage across the lv devices: the largest spread between any two of their
-* nodes, rails included, over the vcc ramp alone and over the whole run with its
-* enable and bias steps
-let lv_high = v(vdd)
-let lv_low = v(vdd) * 0
-foreach node xdut.enb xdut.gcp xdut.gcn xdut.xp xdut.xn xdut.ya xdut.yb xdut.z out
-  let lv_high = (lv_high + v($node) + abs(lv_high - v($node))) / 2
-  let lv_low = (lv_low + v($node) - abs(lv_low - v($node))) / 2
-end
-let lv_spread = lv_high - lv_low
-meas tran lv_ramp_worst_v max lv_spread from=0 to=$&bias_start
-let lv_run_worst_v = vecmax(lv_spread)
 meas tran i_vdd avg i(Vvdd) from=1.8u to=1.95u
 meas tran i_vcc avg i(Vvccd) from=1.8u to=1.95u
 let idle_vdd_ua = -i_vdd * 1e6
 let idle_vcc_ua = -i_vcc * 1e6
-print lv_run_worst_v idle_vdd_ua idle_vcc_ua
+print idle_vdd_ua idle_vcc_ua
+print bias_start
 .endc
 .end

@@ -445,6 +445,11 @@ def main(argv=None):
                       workers=args.workers, drive=drive)
     kicks.report(scan)
     print(f"kicks_cpu_s = {cpu_seconds() - mark:.1f}")
+
+    # the pulses' after-effect on the ring between them, on a lock train at this vctl
+    mark = cpu_seconds()
+    kicks.report_after_effect(kicks.lock_train(setup, folder / "after", drive), check=False)
+    print(f"after_effect_cpu_s = {cpu_seconds() - mark:.1f}")
     print(f"f0_against_kicks_ppm = {1e6 * (f0 * scan['ring_period_s'] - 1):.1f}")
     branch = scan.get("branch")
     if branch is None:

@@ -11,11 +11,11 @@ difference, and the ring's kickback acts anew at each replayed pulse."""
 
 import numpy as np
 
-# Each reference edge's record runs from BEFORE ahead of the edge to AFTER past it. At tt
-# the pulse ends 0.56 ns after its edge and the falling edge's glitch 0.65 ns after that
-# edge, both settled to 0.3 mV by 1.2 ns.
+# Each reference edge's record runs from BEFORE ahead of the edge to AFTER past it. The
+# falling edge resets the pulse's trailing half last, 1.16 ns after the edge at tt and
+# 1.55 ns at slow, so a record that ended 1.45 ns after the edge left that reset out at slow.
 BEFORE = 0.1e-9
-AFTER = 1.45e-9
+AFTER = 2.2e-9
 LINES = ("p", "n")
 COLUMNS = ("th_p", "g_p", "th_n", "g_n")
 # the last row of the replay's table, long after any run ends, holds the idle drive

@@ -236,9 +236,12 @@ class Session:
     Every line that ngspice prints goes to the log, and a line that would void a batch run
     raises at once. close() ends the run and returns the log."""
 
-    def __init__(self, deck, folder, corner=None, name="deck", tstep=None, tstop=None, drop=()):
+    def __init__(self, deck, folder, corner=None, name="deck", tstep=None, tstop=None, drop=(), saved=()):
         if not (tstep and tstop and tstep > 0 and tstop > tstep):
             raise ValueError(f"a session needs a positive step under its stop, got {tstep!r} and {tstop!r}")
+        # "delete all" before each halt removes the deck's .save with the old stops, so the
+        # vectors to keep are saved again just before the transient starts
+        self.saved = list(saved)
         folder = prepare(folder, corner, deck, drop)
         (folder / f"{name}.sp").write_text(deck)
         self.path = folder / f"{name}.sp"
@@ -279,10 +282,8 @@ class Session:
         """Run the transient on to the first time point after `until`."""
         if not self.tstep < until < self.tstop:
             raise ValueError(f"{until:.6g} s lies outside the run's 0 to {self.tstop:.6g} s")
-        go = "resume" if self.started else f"tran {self.tstep:.6g} {self.tstop:.6g} 0 {self.tstep:.6g}"
-        self.started = True
         # the halt's time in full: at 6 digits the run can halt a few fs short of `until`
-        self.command("delete all", f"stop when time > {until:.15g}", go)
+        self.command("delete all", *self._saves(), f"stop when time > {until:.15g}", self._go())
         reached = self.value("time")
         if reached < until:
             raise SimulationError(f"{self.path}: the run stopped at {reached:.6g} s, short of {until:.6g} s")
@@ -300,11 +301,17 @@ class Session:
     def alter(self, source, value):
         self.command(f"alter {source} dc={value:.6g}")
 
+    def _saves(self):
+        return [f"save {' '.join(self.saved)}"] if self.saved and not self.started else []
+
+    def _go(self):
+        go = "resume" if self.started else f"tran {self.tstep:.6g} {self.tstop:.6g} 0 {self.tstep:.6g}"
+        self.started = True
+        return go
+
     def finish(self, table, vectors):
         """Run to the stop and write the vectors to table in the run folder."""
-        self.command("delete all", "resume" if self.started else
-                     f"tran {self.tstep:.6g} {self.tstop:.6g} 0 {self.tstep:.6g}")
-        self.started = True
+        self.command("delete all", *self._saves(), self._go())
         self.command("set wr_singlescale", "set wr_vecnames", f"wrdata {table} {' '.join(vectors)}")
 
     def close(self):

@@ -106,7 +106,7 @@ Xlead_align2_n lead_true lead_comp gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as
 Xlead_align2_p lead_true lead_comp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ p/n 2
 Xlead_buf1_n lead_bar lead_comp gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 $ drives the output nor
 Xlead_buf1_p lead_bar lead_comp vdd vdd sg13_lv_pmos w=10.4u l=0.13u ng=4 $ p/n 2.6: equal rise and fall into the output gate
-Xlead_buf2_n lead lead_true gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 $ drives the output nand
+Xlead_buf2_n lead lead_true gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 $ weak: lead falls only to reset, slowly, so its kick into inj_n stays low
 Xlead_buf2_p lead lead_true vdd vdd sg13_lv_pmos w=10.4u l=0.13u ng=4 $ p/n 2.6: equal rise and fall into the output gate
 
 * trail splitter
@@ -119,7 +119,7 @@ Xtrail_align1_p trail_comp trail_true vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ p
 Xtrail_align2_n trail_true trail_comp gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as the lead splitter
 Xtrail_align2_p trail_true trail_comp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ p/n 2
 Xtrail_buf1_n trail trail_comp gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 $ drives the output nand
-Xtrail_buf1_p trail trail_comp vdd vdd sg13_lv_pmos w=10.4u l=0.13u ng=4 $ p/n 2.6: equal rise and fall into the output gate
+Xtrail_buf1_p trail trail_comp vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 $ weak: trail rises only to reset, slowly, as lead falls
 Xtrail_buf2_n trail_bar trail_true gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 $ drives the output nor
 Xtrail_buf2_p trail_bar trail_true vdd vdd sg13_lv_pmos w=10.4u l=0.13u ng=4 $ p/n 2.6: equal rise and fall into the output gate
 
@@ -136,6 +136,19 @@ Xnand_lead_n inj_n lead nand_stack gnd sg13_lv_nmos w=10u l=0.13u ng=5 $ series 
 Xnand_trail_n nand_stack trail gnd gnd sg13_lv_nmos w=10u l=0.13u ng=5 $ series pull-down
 Xnand_lead_p inj_n lead vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10 $ parallel pull-up, matched to the nor's pull-down
 Xnand_trail_p inj_n trail vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10 $ ends the pulse
+
+* inj_n neutralization
+* Both resets reach inj_n through the nand's gate-drain capacitance, about 15 fC each,
+* and the normal switch on inj_n turns that into a kick of s0's tail current: at tt the
+* two kicks left the ring about 430 ppm fast between pulses. A small inverter on each
+* splitter drives the reset's complement onto inj_n through a capacitor that takes the
+* charge back. inj_p needs none, since the steer switch stays far below its threshold.
+Xlead_neut_n lead_neut lead_comp gnd gnd sg13_lv_nmos w=1.7u l=0.13u ng=1 $ falls with lead's rise at the pulse
+Xlead_neut_p lead_neut lead_comp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ weak: rises with lead's slow reset
+Xtrail_neut_n trail_neut trail_true gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 $ weak: falls with trail's slow reset
+Xtrail_neut_p trail_neut trail_true vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 $ rises with trail's fall at the pulse's end
+Xlead_cancel inj_n lead_neut cap_cmim w=3.42u l=3.42u $ 18.5 fF: the lead reset's charge on inj_n
+Xtrail_cancel inj_n trail_neut cap_cmim w=1.96u l=1.96u $ 6.1 fF: the trail reset's charge on inj_n
 
 * output alignment
 Xkeep_p_n inj_p inj_n gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 $ cross-coupled pair pulls the two crossings together

@@ -174,9 +174,18 @@ XCband2 band2 gnd cap_cmim w=20u l=20u $ as XCband4
 XCband1 band1 gnd cap_cmim w=20u l=20u $ as XCband4
 XCband0 band0 gnd cap_cmim w=20u l=20u $ as XCband4
 
+* s0's fixed units on their own line
+* Each pulse drops s0's tail node by about 60 mV and pulls the pulsed units' gates down
+* with it, since those units sit near triode there. On the shared unit line the dip was
+* made up between pulses, which left the line about 60 uV high and every stage's tail
+* with it, and the ring ran about 130 ppm fast between pulses at tt. Behind the resistor
+* the dip stays on s0's own units, and the capacitor keeps it small.
+XRinjected unit injected_unit gnd rppd w=0.5u l=4u $ 2.1 kohm: no DC current, only keeps the dip off the shared line
+XCinjected injected_unit gnd cap_cmim w=65u l=65u $ 6.7 pF: at 3.4 pF the ring ran about 25 ppm further off between pulses at tt
+
 * stages, one inversion from s3 to s0
 * Only s0 is injected. The other stages hold the same switches idle.
-XS0 s3n s3p s0p s0n inj_n inj_p vdd unit sw_bias cc_bias casc band4 band3 band2 band1 band0 vcc gnd ring_stage pulsed={pulsed}
+XS0 s3n s3p s0p s0n inj_n inj_p vdd injected_unit sw_bias cc_bias casc band4 band3 band2 band1 band0 vcc gnd ring_stage pulsed={pulsed}
 XS1 s0p s0n s1p s1n vdd gnd vdd unit sw_bias cc_bias casc band4 band3 band2 band1 band0 vcc gnd ring_stage pulsed={pulsed}
 XS2 s1p s1n s2p s2n vdd gnd vdd unit sw_bias cc_bias casc band4 band3 band2 band1 band0 vcc gnd ring_stage pulsed={pulsed}
 XS3 s2p s2n s3p s3n vdd gnd vdd unit sw_bias cc_bias casc band4 band3 band2 band1 band0 vcc gnd ring_stage pulsed={pulsed}

@@ -99,10 +99,18 @@ XQTP vcc timed_p ftp gnd npn13G2 Nx=1 $ Nx=1: standard tap load
 XQTN vcc timed_n ftn gnd npn13G2 Nx=1 $ Nx=1: standard tap load
 XQPP vcc polar_p fpp gnd npn13G2 Nx=1 $ Nx=1: standard tap load
 XQPN vcc polar_n fpn gnd npn13G2 Nx=1 $ Nx=1: standard tap load
-XMTP ftp ibias_smp gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=2 $ two units: keeps up with the ring's edges into the latch inputs
-XMTN ftn ibias_smp gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=2 $ as XMTP
-XMPP fpp ibias_smp gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=2 $ as XMTP
-XMPN fpn ibias_smp gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=2 $ as XMTP
+XMTP ftp follow_bias gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=2 $ two units: keeps up with the ring's edges into the latch inputs
+XMTN ftn follow_bias gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=2 $ as XMTP
+XMPP fpp follow_bias gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=2 $ as XMTP
+XMPN fpn follow_bias gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=2 $ as XMTP
+
+* the followers' own bias line
+* The latches' clock switches kick ibias_smp at every sample, and the line made up the
+* charge between samples, so the followers on s1 and s3 ran at another current there
+* and the ring ran about 100 ppm fast between pulses in the whole deck's CAL state at
+* tt. Behind the filter the followers see only the line's mean.
+XRfollow ibias_smp follow_bias gnd rppd w=0.5u l=48u $ 25 kohm: with XCfollow a 50 ns filter, no DC current
+XCfollow follow_bias gnd cap_cmim w=36u l=36u $ 2 pF
 
 * clock: samp_clk rising sets a small latch, an RC ends the hold about 1 ns later at tt
 * Gates here are skewed for a fast rising samp_clk edge; their other edges only end the hold.

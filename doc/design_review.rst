@@ -813,3 +813,145 @@ Review of the plan as revised by rows D1 to D12
      - ``model/startup.py`` with the RTL's counts and CAL's longest search over
        the whole trim; the model bench prints ``model.lock_time_us`` and the lock
        time with one restart at every corner (results in the README).
+
+Review of the fourth transistor build
+-------------------------------------
+
+The fourth build was read and measured at commit e3f2425: its clean-clone run, replays of
+the recorded ring waveforms into the phase buffers, ten hidden mutants of the logic against
+its bench, a CPU profile of that run and whole-deck runs at slow. The loop is now proved by
+one whole-transistor session a corner (``benches/loop_session.py``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - serious
+     - The phase buffers follow s0's common-mode step at the pulse: adjacent phases
+       up to 16 ps apart in the loop, and a 150 mV common-mode pulse moves the edges
+       by -10 to +19 ps.
+     - Both sides combined in a differential stage before any threshold; delay well
+       under half a period at slow.
+     - Open. The buffer bench's common-mode pulse case (``benches.phbuf``, ``cm_2g4``, at most 1 ps) fails at every corner with the present buffer (+18.60, +22.70, +16.96 ps), and ``benches.phbuf_injected --eight`` reads -8.89, +9.73 and -4.43 ps of spacing with the ring's own injected-stage crossing 6 ps off T/8 at tt and slow. The loop session prints ``spacing_err_ps`` and ``duty_pct`` at every corner (``phase_spacing_corners`` in ``signoff/pending``). The converter tried is in ``doc/failures/phbuf-follower-coupled-converter.rst``.
+   * - F2
+     - serious
+     - The transistor run is not started in lock and at slow cannot show the
+       sampler's turn; the judge reads against the kicks' zero.
+     - One whole-transistor session a corner: free run, CAL and the rest search in
+       the whole deck, TRACK from 120 ppm off with a reference step.
+     - ``loop`` bench at tt, slow and fast (``loop_1g8`` is not built yet).
+   * - F3
+     - moderate
+     - ``freq_err_ppm`` was read on the behavioural ring with the phases resting low.
+     - Read on ph0 to ph7 over the last 40 cycles of the session.
+     - ``loop`` bench, ``loop_analysis.analyse``; tested in
+       ``tests/test_loop_analysis.py``.
+   * - F4
+     - moderate
+     - The ten-cycle verdict's count passes a free ring within 3000 ppm and its sign
+       check rests on one cycle.
+     - Lock judged on the phase at the pulse on s2, and the sign by TRACK's own
+       settling: one way until vc1 crosses the rest, both after, vc1 with them.
+     - ``loop`` bench; ``tests/test_loop_analysis.py`` (reversed pump, late turn,
+       drift, lost edge, the step's sign).
+   * - F5
+     - serious
+     - The buffers were enabled in TRACK and LOCK only, and enabling them moves the
+       ring by 590 to 800 ppm.
+     - Buffers on from BAND.
+     - ``logic`` bench (buf_en from BAND's first clk75 cycle through lock, and through
+       LOL); the ``loop`` session runs with the buffers on throughout.
+   * - F6
+     - serious
+     - The pulses leave the ring 850, 740 and 200 ppm fast between pulses, so at the
+       rest each pulse takes back about 6 degrees.
+     - Kicks read a reference cycle after the pulse; the after-effect printed and
+       cut to 200 ppm.
+     - The kicks read each shift a reference period after its pulse (``kicks.cycle_shifts``, tested in ``tests/test_kicks_cycle.py``), and the kicks and range benches print ``kicks_after_effect_ppm`` from a lock train. The three nodes found and cut (the refbuf's resets on inj_n, the shared unit line, the sampler's bias line) are in ``doc/failures/ring-pulse-after-effect.rst``. The loop session prints ``after_effect_ppm``: within 200 ppm at tt and slow, -289 ppm at fast (``after_effect`` in ``signoff/pending``).
+   * - F7
+     - serious
+     - Eight of ten hidden mutants of the logic passed its bench.
+     - Cases after a re-enable and a retry, writes in TRACK, register reads in CAL,
+       split readings, the band tolerance, either polarity slot.
+     - ``logic`` bench, 35 cases; ten mutants written from the row each fail it
+       (``doc/failures/logic-bench-escapes.rst``), two kept in ``tests/faults/``
+       and run by ``tests/test_logic_faults.py``.
+   * - F8
+     - serious
+     - With every part built the sign-off would take about 169 minutes.
+     - One session a corner and mode with the spur and the corner phase rows in it,
+       the range bracketed from the map, lean mismatch samples.
+     - The ``loop`` session replaces the settling and transistor runs; the clean-clone run's wall time and every bench's CPU are in the README. The range, phases and 1.8 GHz parts of the fix are not built yet.
+   * - F9
+     - moderate
+     - The range bench takes no bisection step.
+     - Bracket from the map's prediction to 3% of the edge.
+     - Not covered yet; it comes with the range bench's bisection.
+   * - F10
+     - moderate
+     - ``edge_settle_err_pct`` passes on counts of 2 against 2.
+     - As D3.
+     - Not covered yet; it comes with the range bench's settling near the edge.
+   * - F11
+     - minor
+     - The README labelled the settling run's end error against N f_ref.
+     - Retired with the settling deck; every ppm figure names its reference.
+     - README.
+
+Review of the plan as revised by rows F1 to F11
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - serious
+     - TRACK started 120 ppm from CAL's vctl can lie 380 ppm from its rest and read
+       one way for all 44 cycles, as a reversed loop does; the step's overshoot reads
+       the other way.
+     - A rest search after CAL, TRACK 120 ppm beyond the rest, the one-way rule from
+       the fourth cycle after the step.
+     - ``loop`` bench: the rest search, TRACK 120 ppm below the rest, the step's first cycle read for its sign and the one-way rule from the fourth cycle (``benches/loop_analysis.py``, ``tests/test_loop_analysis.py``); ``make reversed-pump`` calls the reversed loop unlocked (README). The search reads a step in the third cycle after it, since the ring follows vctl slowly (``doc/failures/loop-session-rest-dwell.rst``); at fast it still put the rest too low.
+   * - P2
+     - serious
+     - With the after-effect in c(phi) the lock stays where it was and the spur
+       budget's sum passes -35 dBc.
+     - The after-effect at most 200 ppm at every corner.
+     - As F6. The spur is read at slow in the locked session on the schematic (``loop.spur_dbc``); on the extracted ring it is not (``spur`` in ``signoff/pending``).
+   * - P3
+     - serious
+     - In row order the ninth long chain starts near 39 minutes and the run ends at
+       114 to 123 minutes.
+     - Sign-off with one run more than there are cores; the whole deck's cost a ns
+       cut by profiling.
+     - ``make check`` runs ``signoff run -j`` with the cores plus one. The profile of the whole deck by block and the cause of the extra iterations at fast are in the README; the fast corner still costs more a ns than the budget allows (``ci_time``).
+   * - P4
+     - moderate
+     - The loop's budget at fast left room for two kicks, and the step comparison
+       needs c(phi) along the step's path.
+     - A local scan of eight phases from the zero to 25 degrees past it, used only
+       while the session's lock phase lies within a degree of its zero.
+     - ``loop`` bench (``benches/loop_step.py``), tested in
+       ``tests/test_loop_step.py``. At tt and fast the session's lock phase lay 1.33 and 3.94 degrees from the scan's zero, so no figure was printed (``model_agreement`` in ``signoff/pending``).
+   * - P5
+     - moderate
+     - A phases sample takes about 104 s, not 70.
+     - Re-costed at 52 core-minutes.
+     - Not covered yet; it comes with the phases bench.
+   * - P6
+     - minor
+     - 50 points a ring cycle at 1.8 GHz is 11.1 ps, where div2 stops.
+     - The 8.33 ps cap kept for the 1.8 GHz decks.
+     - ``loop_session.TSTEP`` is 8.33 ps in both modes; ``loop_1g8`` is not built.

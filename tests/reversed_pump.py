@@ -1,4 +1,4 @@
-"""The loop bench's settling run at tt on a copy of the project with the pump's tracking inputs swapped."""
+"""The loop bench's session at tt on a copy of the project with the pump's tracking inputs swapped."""
 
 import re
 import shutil
@@ -10,15 +10,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 PATCH = ROOT / "tests" / "faults" / "loop_pump_reversed.patch"
 COPIED = ("blocks", "benches", "model", "signoff")
-REASON = "vc1 moved against the decisions"
+REASON = "vc1 stepped the decisions' way"
 
 
 def verdict(output):
-    """(caught, reasons): caught when the settling run is not locked and vc1's reason is among its reasons."""
-    match = re.search(r"^settle_locked = (\d+)$", output, re.MULTILINE)
+    """(caught, reasons): caught when the session is not locked and vc1's reason is among its reasons."""
+    match = re.search(r"^locked = (\d+)$", output, re.MULTILINE)
     if match is None:
-        raise ValueError("the loop bench printed no settle_locked")
-    reasons = re.findall(r"^settle not locked: (.*)$", output, re.MULTILINE)
+        raise ValueError("the loop bench printed no locked")
+    reasons = re.findall(r"^not locked: (.*)$", output, re.MULTILINE)
     return int(match.group(1)) == 0 and any(REASON in reason for reason in reasons), reasons
 
 
@@ -32,8 +32,8 @@ def main():
         if applied.returncode != 0 or re.search(r"offset|fuzz|reject", applied.stdout + applied.stderr, re.I):
             print(f"reversed pump: the patch does not apply cleanly: {applied.stdout}{applied.stderr}")
             return 2
-        run = subprocess.run([sys.executable, "-B", "-m", "benches.loop", "--corner", "tt", "--settle-only",
-                              "--folder", str(where / "runs")], cwd=where, capture_output=True, text=True)
+        run = subprocess.run([sys.executable, "-B", "-m", "benches.loop", "--corner", "tt", "--folder", str(where / "runs")],
+                             cwd=where, capture_output=True, text=True)
         print(run.stdout)
         if run.returncode != 0:
             print(f"reversed pump: the loop bench failed on the copy (exit {run.returncode}): {run.stderr[-2000:]}")

@@ -257,6 +257,18 @@ def test_on_branch_takes_the_arc_through_the_zero(phase, inside):
     assert judge.on_branch(phase, BRANCH) is inside
 
 
+def test_on_branch_of_a_whole_cycle():
+    whole = {"zero": 0.3, "start": 0.5655, "end": 0.5655, "span": 1.0}
+    assert all(judge.on_branch(phase, whole) for phase in (0.0, 0.3, 0.5655, 0.9))
+    # the span, when given, is the branch's own, in either order of start and end
+    part = {"zero": 0.3, "start": 0.1, "end": 0.6, "span": 0.5}
+    assert judge.on_branch(0.55, part) and not judge.on_branch(0.65, part)
+    with pytest.raises(ValueError):
+        judge.on_branch(0.1, {"zero": 0.3, "start": 0.5, "end": 0.5})
+    with pytest.raises(ValueError):
+        judge.on_branch(0.1, dict(whole, span=1.5))
+
+
 def test_on_branch_refuses_a_garbled_or_missing_branch():
     with pytest.raises(ValueError):
         judge.on_branch(0.1, None)

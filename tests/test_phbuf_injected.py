@@ -189,3 +189,158 @@ def test_reading_of_a_locked_run_known_answer():
     assert found["buffers"]["ph0"]["worst"] == pytest.approx(late, abs=0.05e-12)
     assert found["buffers"]["ph4"]["worst"] == pytest.approx(early, abs=0.05e-12)
     assert abs(found["ring"]["rise"]) < 0.05e-12 and abs(found["ring"]["fall"]) < 0.05e-12
+
+
+# eight phases in lock
+
+def eight_edges(shift=None, duty=0.5, cycles=6, drop=None):
+    """Rising and falling edges of ph0..ph7 on a T/8 grid; shift = (phase, s) moves one phase's rising edges."""
+    rising, falling = {}, {}
+    count = N * cycles + 4
+    for k in range(8):
+        up = 1e-9 + (np.arange(count) + k / 8) * T
+        if shift is not None and shift[0] == k:
+            up = up + shift[1]
+        down = up + duty * T
+        if drop is not None and drop[0] == k:
+            up = np.delete(up, drop[1])
+        rising[f"ph{k}"], falling[f"ph{k}"] = up, down
+    return rising, falling
+
+
+ORDER = [f"ph{k}" for k in range(8)]
+
+
+def test_phase_sequence_and_spacing_known_answer_both_signs():
+    rising, _ = eight_edges(shift=(3, 1.5e-12))
+    start, stop = 1e-9 + 2 * T - T / 16, 1e-9 + 5 * T - T / 16
+    times, phases = check.phase_sequence(rising, ORDER, start, stop)
+    assert times.size == 3 * 8 + 1 and phases[0] == 0
+    errors = check.spacing_errors(times, phases, T)
+    assert errors.size == 24
+    late = errors[phases[:-1] == 2]
+    early = errors[phases[:-1] == 3]
+    assert late == pytest.approx(np.full(3, 1.5e-12), abs=1e-16)
+    assert early == pytest.approx(np.full(3, -1.5e-12), abs=1e-16)
+    assert np.all(np.abs(errors[(phases[:-1] != 2) & (phases[:-1] != 3)]) < 1e-16)
+
+
+def test_spacing_fails_on_a_swapped_or_lost_edge():
+    rising, _ = eight_edges()
+    rising["ph2"], rising["ph3"] = rising["ph3"], rising["ph2"]
+    times, phases = check.phase_sequence(rising, ORDER, 1e-9 + T, 1e-9 + 3 * T)
+    with pytest.raises(ValueError):
+        check.spacing_errors(times, phases, T)
+    rising, _ = eight_edges(drop=(5, 2))
+    times, phases = check.phase_sequence(rising, ORDER, 1e-9 + T, 1e-9 + 4 * T)
+    with pytest.raises(ValueError):
+        check.spacing_errors(times, phases, T)
+
+
+def test_spacing_refuses_garbled_input():
+    with pytest.raises(ValueError):
+        check.spacing_errors([2e-9, 1e-9], [0, 1], T)
+    with pytest.raises(ValueError):
+        check.spacing_errors([1e-9, 2e-9], [0], T)
+    rising, _ = eight_edges()
+    del rising["ph6"]
+    with pytest.raises(ValueError):
+        check.phase_sequence(rising, ORDER, 1e-9, 2e-9)
+    rising, _ = eight_edges(cycles=1)
+    with pytest.raises(ValueError):
+        check.phase_sequence(rising, ORDER, 1e-9, 1e-9 + 40 * T)
+
+
+def test_duty_cycles_known_answer_and_a_missing_falling_edge():
+    rising, falling = eight_edges(duty=0.47)
+    duty = check.duty_cycles(rising["ph1"], falling["ph1"], 1e-9 + T, 1e-9 + 5 * T)
+    assert duty.size == 4 and duty == pytest.approx(np.full(4, 0.47), abs=1e-9)
+    rising, falling = eight_edges(duty=0.53)
+    assert check.duty_cycles(rising["ph6"], falling["ph6"], 1e-9, 1e-9 + 3 * T) == pytest.approx(np.full(3, 0.53), abs=1e-9)
+    with pytest.raises(ValueError):
+        check.duty_cycles(rising["ph1"], np.delete(falling["ph1"], 3), 1e-9, 1e-9 + 6 * T)
+
+
+def test_cycle_bounds_fall_between_edges():
+    rising, _ = eight_edges()
+    merged = np.sort(np.concatenate(list(rising.values())))
+    pulses = 1e-9 + 0.02 * T + np.arange(1, 5) * T_REF
+    bounds = check.cycle_bounds(merged, pulses)
+    place = np.mod(np.interp(bounds, merged, np.arange(merged.size, dtype=float)), 1.0)
+    assert place == pytest.approx(np.full(4, 0.5), abs=1e-6)
+    with pytest.raises(ValueError):
+        check.cycle_bounds(merged, pulses + 10 * T_REF)
+
+
+def eight_table(shift=None, duty=0.5, cycles=22, drop=None):
+    stop = (cycles + 1.6) * T_REF
+    t = np.arange(0.0, stop, T / 64)
+    table = {"time": t}
+    for k in range(4):
+        table[f"s{k}"] = np.sin(2 * np.pi * (t / T - 0.2 - k / 8))
+    pulses = 0.3 * T + np.arange(1, cycles + 2) * T_REF
+    _, inj = square(pulses, pulses + 0.4 * T, stop, points=64)
+    table["v(inj_p)"] = inj
+    count = int(stop / T) + 2
+    for k in range(8):
+        up = (np.arange(count) + k / 8 + 0.45) * T
+        if shift is not None and shift[0] == k:
+            up = up + shift[1]
+        down = up + duty * T
+        if drop is not None and drop[0] == k:
+            up, down = np.delete(up, drop[1]), np.delete(down, drop[1])
+        table[f"v(ph{k})"] = square(up, down, stop, points=64, edge=20e-12)[1]
+    return table
+
+
+def test_eight_reading_of_a_locked_run_known_answer():
+    found = check.eight_reading(eight_table(shift=(5, -2.2e-12), duty=0.48), VDD, N, judged=20, least=20)
+    assert found["verdict"]["locked"]
+    assert found["spacing"].size == 20 * N * 8
+    assert check.largest(found["spacing"]) == pytest.approx(-2.2e-12, abs=0.05e-12) or \
+        check.largest(found["spacing"]) == pytest.approx(2.2e-12, abs=0.05e-12)
+    assert np.max(found["spacing"][found["pairs"] == 4]) == pytest.approx(-2.2e-12, abs=0.05e-12)
+    assert np.min(found["spacing"][found["pairs"] == 5]) == pytest.approx(2.2e-12, abs=0.05e-12)
+    assert abs(check.largest(found["ring_spacing"])) < 0.05e-12
+    for name in ORDER:
+        assert np.all(found["buffers"][name]["rising"] == N)
+        assert found["buffers"][name]["duty"] == pytest.approx(np.full(20 * N, 0.48), abs=1e-3)
+
+
+def test_eight_reading_fails_on_a_lost_edge_or_a_missing_phase():
+    with pytest.raises(ValueError):
+        check.eight_reading(eight_table(drop=(2, 150)), VDD, N, judged=20, least=20)
+    table = eight_table()
+    del table["v(ph7)"]
+    with pytest.raises(spice.SimulationError):
+        check.eight_reading(table, VDD, N, judged=20, least=20)
+
+
+def eight_found(spacing=1e-12, duty=(0.49, 0.51), counts=N, locked=True):
+    verdict = {"locked": locked, "kind": "lock" if locked else "slip", "spread_deg": 0.2, "phase_deg": 20.0}
+    errors = np.tile([spacing, -spacing / 2], 8)
+    pairs = np.tile(np.repeat(np.arange(8), 1), 2)
+    entry = {"rising": np.full(20, N), "falling": np.full(20, N), "duty": np.array(duty)}
+    buffers = {name: dict(entry) for name in ORDER}
+    buffers["ph3"] = dict(entry, rising=np.array([N] * 19 + [counts]))
+    return {"verdict": verdict, "spacing": errors, "pairs": pairs, "ring_spacing": np.array([0.3e-12]),
+            "buffers": buffers}
+
+
+def test_eight_report_passes_a_clean_run_and_fails_each_limit(capsys):
+    assert check.eight_report(eight_found(), N) == []
+    out = capsys.readouterr().out
+    assert "eight.spacing_err_ps = +1.00" in out and "eight.duty_min_pct = 49.00" in out
+    assert len(check.eight_report(eight_found(spacing=5.5e-12), N)) == 1
+    assert len(check.eight_report(eight_found(spacing=-5.5e-12), N)) == 1
+    assert len(check.eight_report(eight_found(duty=(0.465, 0.5)), N)) == 1
+    assert len(check.eight_report(eight_found(duty=(0.5, 0.535)), N)) == 1
+    assert len(check.eight_report(eight_found(counts=N - 1), N)) == 1
+    assert len(check.eight_report(eight_found(locked=False), N)) == 1
+
+
+def test_phases_cover_each_stage_side_once():
+    assert check.PHASES["ph0"] == ("s0p", "s0n", 0) and check.PHASES["ph4"] == ("s0n", "s0p", 4)
+    assert check.PHASES["ph7"] == ("s3n", "s3p", 7)
+    text = check.buffer_lines(kicks.deck_text(None), check.PHASES)
+    assert "bench_buffer_input\n" in text and text.count(" phbuf\n") == 8

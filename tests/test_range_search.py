@@ -490,6 +490,8 @@ def stubbed_bench(monkeypatch, branch):
                             "beta_min": 0.3, "beta_max": 0.63, "runts": 0})
     monkeypatch.setattr(kicks, "scan", lambda *args, **keywords: scan)
     monkeypatch.setattr(kicks, "report", lambda found: None)
+    monkeypatch.setattr(kicks, "lock_train", lambda setup, folder, drive: {
+        "cycles_ppm": np.array([40.0, 44.0]), "free_hz": F0, "target_hz": kicks.TARGET, "after_effect_ppm": 42.0})
     ring = Ring(upper=0.0062, lower=0.0160)
     monkeypatch.setattr(lock_range, "injected",
                         lambda setup, folder, f0, offset, drive, watched, timing: dict(ring(offset, watched),
@@ -512,6 +514,7 @@ def test_bench_with_a_branch_prints_the_edges_on_it_and_the_settling(monkeypatch
     assert "edge_settle_cycles = 6" in out and "edge_settle_model_cycles = 5" in out
     assert "edge_settle_err_pct = 20.0" in out
     assert "f0_drift_ppm = 0.5" in out
+    assert "kicks_after_effect_ppm = 42.0" in out
 
 
 def test_bench_without_a_branch_prints_no_edge_figure_and_fails(monkeypatch, capsys, tmp_path):

@@ -9,7 +9,7 @@ from benches import kicks, replay
 
 VDD = 1.2
 EDGE_AT = 5e-9
-FALL_AT = EDGE_AT + 1.6e-9
+FALL_AT = EDGE_AT + kicks.EDGE + kicks.HIGH
 R_IDLE = {"p": 40.0, "n": 90.0}
 R_PULSE = {"p": 200.0, "n": 220.0}
 LOAD = 30e-15
@@ -28,7 +28,7 @@ def lines_of(test_current, r_pulse):
     """Lines driven by source_of through a conductance that follows the line, into LOAD and a
     small ring current, integrated by backward Euler with the conductance taken at each new
     sample."""
-    t = np.arange(0.0, FALL_AT + 1.6e-9, STEP)
+    t = np.arange(0.0, FALL_AT + replay.AFTER + 0.15e-9, STEP)
     table = {"time": t}
     for name, r_active in zip(replay.LINES, r_pulse):
         source = source_of(name, t)

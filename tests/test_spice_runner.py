@@ -155,3 +155,16 @@ def test_a_session_fails_on_a_bad_command_an_unknown_vector_or_a_time_out_of_ran
         session.process.kill()
         session.process.wait()
         session.log.close()
+
+
+def test_a_session_keeps_only_its_saved_vectors(tmp_path):
+    from benches import spice
+
+    for saved, kept in (((), {"a", "b"}), (("v(b)",), {"b"})):
+        folder = tmp_path / f"saved{len(saved)}"
+        with spice.Session(RC, folder, corner="tt", name="rc", tstep=10e-12, tstop=6e-9, saved=saved) as session:
+            session.advance(1e-9)
+            session.advance(2e-9)
+            listed = session.command("display")
+        names = {line.split(":")[0].strip() for line in listed.splitlines() if ": voltage" in line}
+        assert names == kept

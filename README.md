@@ -26,105 +26,100 @@ under the control logic `rtl/drynx_ctrl.sv`.
  [bias]: ibias_ring, ibias_div, ibias_buf, ibias_smp, icp_ref, vmid      vcc 2.5 V, vdd 1.2 V
 ```
 
-Every analog block is a first-cut transistor design; none is drawn yet, so every
-transistor figure below comes from the schematic with estimated wire loads. The
-model (`model/`, NumPy and SciPy) takes its parameters from block runs at the same
-corner, and its figures are model estimates. `signoff/pending` lists every row and
-part that is still open, each with its reason.
+The IP is a first-cut transistor design on the schematic with estimated wire loads;
+none of it is drawn yet, so no figure below comes from an extracted layout. The model
+(`model/`, NumPy and SciPy) takes its parameters from block runs at the same corner, and
+its figures are model estimates. Only `signoff run` ending in SIGNOFF PASS signs the IP off;
+today it ends in SIGNOFF OPEN, with every open row in `signoff/pending`.
+
+## Getting started
+
+On a fresh machine with the tools below, from the project root:
+
+    make lock-plot
+
+runs the main job: the loop session at tt, the whole transistor loop from a free run through
+CAL and TRACK into lock, and draws its lock transient into `doc/loop_lock_tt.png`. It takes
+about 32 minutes of one core (1919 s of CPU in the session of the working tree on top of commit f5c1d9f, by hand, schematic).
+
+    make check
+
+runs the tests and the sign-off of every configuration, then prints `signoff/pending`. This is
+what `.ci/run` calls, after it installs what the check uses; on 8 cores it takes about
+an hour and a half (the schedule below).
 
 ## How the loop is verified
 
-The whole transistor loop costs about 10 s of CPU a simulated nanosecond, so the
-loop is judged by two runs at each corner. The settling deck is the top level
-itself (`blocks/drynx.spice` under the transistor deck `benches/loop.sp`) with the
-definitions of the ring, the dividers and the phase buffers replaced: the ring by a
-behavioural ring fitted to this corner's tuning run and kicks scan, which keeps the
-ring's own V-to-I and injected stage as the loads of vctl and the injection lines;
-each divider by a count of its input's crossings; and each phase buffer by its own
-bias-line tails (copied from `blocks/phbuf.spice` by `benches/loop_settle.py`, with
-their drains on vcc), its output resting low. The behavioural ring drives every node
-through 50 ohm, so the buffers' followers, pre-amplifiers and CMOS stages act on
-nothing in this deck, and no block of the loop reads a phase output; with the
-followers in it, its operating point failed at fast. The refbuf, sampler, pump, filter, PFD and
-bias cell are the top's, wired as the top wires them. The deck integrates by gear
-with a largest step of 1/50 of the ring period, since under trapezoidal integration
-the slow corner's run stopped on its timestep in the ring's injected-stage copy
-(`doc/failures/loop-settle-timestep-slow.rst`). The kicks scan covers the
-whole cycle coarsely and the window of phases that the rest search and the settling
-run pass through finely; a pulse that lands outside that window voids the run,
-because the behavioural ring's correction there is not measured. This ring is fitted to the
-tuning deck, not to the whole deck: between pulses the whole deck's ring runs several
-hundred ppm off it in each of the logic's states, and the transistor ring's waveform
-moves the sampler's turn by about 8 ps at tt against the behavioural ring's sine (runs by
-hand on the tree of commit d505190, schematic), so
-CAL's code and the rest carry to the whole deck only to within several codes
-(`doc/failures/loop-cal-code-gap.rst`).
+The loop is proved by one session of the whole transistor deck at each corner: the top
+level `blocks/drynx.spice` with every block as transistors, under `benches/loop.sp`, driven
+through ngspice's pipe by `benches/loop_session.py`. The deck holds the logic's outputs on
+1 kohm sources, and the driver moves them at the instants that the logic would, 5 ns after a
+rising reference edge, where the held decision has settled and the trim node sits low.
 
-In that deck the bench first runs CAL's own search (`model/calibration.py`, the
-logic's coarse search and bisection with one reading a code, since a noiseless run
-decides the same way every time) with the ring free-running at N f_ref, tracking off
-and vctl held. One ngspice session is halted 5 ns after every reference edge to read
-the held decision and the polarity and to set the next code. In the same session
-vctl then steps down by 100 ppm a cycle, from 0 to -700 ppm, until the decisions
-turn from early to late; CAL's final check is the first of those readings. The rest
-point is the offset whose fixed point sits at the phase between the two readings of
-the turn. CAL takes the first code that reads early, so the rest lies up to one trim
-step on the slow side of N f_ref.
+1. Preset. The band search runs on the ring deck (`benches/band.py`) and gives the band,
+   its vctl for N f_ref and the ring's gain K_ring. A probe run of the whole deck free-runs
+   for 22 ns from the operating point (buffers on, reference running, injection off), and
+   its frequency from 16 to 22 ns, corrected once through K_ring, sets the hold. The session
+   then starts from the operating point at that hold, reads its own free run from 18 to 28
+   ns and makes a second, small correction. The bias lines that the ring's taps and buffers
+   load settle for about 20 ns after the operating point, and the ring follows a step of
+   vctl with a tail of some 20 ns, hence the probe
+   (`doc/failures/loop-session-free-run-start.rst`).
+2. CAL. Injection turns on with both pumps off and vctl and vc1 held through 1 ohm. After
+   two pulses the logic's own search (`model/calibration.py`: coarse steps of 16 codes from
+   code 0, then bisection and the final check) reads one decision a code, since a noiseless
+   run decides the same way every time.
+3. Rest search. The held vctl is bisected on the sampler's decision from +-400 ppm to 25 ppm
+   of CAL's vctl, CAL's final check being the first reading. The ring follows each step
+   slowly, so a step is read in the third cycle after it
+   (`doc/failures/loop-session-rest-dwell.rst`). A search that reads one way to the edge of
+   its span voids the session.
+4. TRACK. vctl and vc1 are moved 120 ppm below the rest, towards the locking range's nearer
+   edge (the plus edge, at the branch's advance extreme; the minus edge lies at the curve's
+   wrap), and at the next reference edge the hold is released, tracking turns on and the
+   reference steps 20 degrees earlier, which makes the ring lag by the step like the offset
+   does. The step swaps two 50 ohm sources while both are low. TRACK runs 44 reference
+   cycles.
+5. At slow the session runs 4 more reference cycles with every time step at most 1/200 of
+   a ring cycle, forced by a breakpoint grid, for the reference spur.
 
-The settling run then starts 120 ppm from the rest point on the side of the
-locking range's nearer edge, with a phase error of 72 degrees, and is judged after
-36 reference cycles. It is locked only when the ring's phase has settled over the
-last 20 (`judge.loop_lock`), vc1 steps the way of at least nine in ten counted
-decisions (down for early), vc1's free-running error has crossed the rest point and
-ends within 300 ppm of N f_ref, and decisions of both signs follow the ignored
-cycles. The run goes on for 40 reference cycles after its verdict, and
-`freq_err_ppm` is the worst mean frequency error of the ring's eight phases over
-them against N x 150 MHz.
+The session is locked (`benches/loop_analysis.py`) only when every one of these holds:
 
-At the verdict the transistor run starts from the settling run's vctl, vc1 and
-ring phase, beside the 40 locked cycles: every block as transistors, the phase
-buffers on, ten reference cycles with a reference phase step of 10 degrees after
-the third. The ring's phase at each pulse is read from a line through s2's crossings
-before it, as the kicks read it. The run is locked only when every reference cycle
-holds N cycles of s2 and N rising edges on every phase; every decision beyond 3.5
-degrees of the zero that CAL put the sampler's turn on says early while the ring
-leads it and late while it lags; the step's own cycle reads early; every early
-decision lies at a higher phase than every late one (one turn); and vc1 steps the
-way of at least nine in ten decisions. The power row is read over this run.
+| rule | read on |
+|---|---|
+| the ring's phase at the pulse spreads by at most 2 degrees, with no growth, over the last 20 cycles | s0's phase from s2's crossings before each pulse, as the kicks read it |
+| every TRACK cycle holds 16 cycles of s2 and 16 rising edges on each of ph0 to ph7 | s2 and the eight CMOS phases |
+| the step's first cycle reads late, the step's sign | the sampler's trk_up and trk_dn pulses |
+| from the fourth cycle after the step the decisions read late until vc1 crosses the rest, and both ways after it | decisions against vc1 at each pulse |
+| vc1 steps the way of at least nine in ten decisions | vc1 over each reference cycle |
+| the rest search bracketed a turn, the polarity latch read the timed state and the pulse is 0.43 to 0.63 T wide | the driver's record and inj_p |
 
-`make cal-check` compares CAL's code in the settling deck with the code that the
-whole transistor deck's own search settles on at tt. `make reversed-pump` applies
-`tests/faults/loop_pump_reversed.patch` (a deliberate test bug: the pump's tracking
-input reversed) to a copy of the project and runs the settling run at tt; the
-bench must call that loop unlocked.
+The bench also prints how many cycles after that crossing the decisions turned
+(`turn_after_crossing`): vctl lags vc1 by about seven cycles through R1 and C2, so a much
+later turn says that the rest search put the rest away from the loop's own.
 
-Lock of an injected ring is judged by the ring's phase at every pulse, counted on
-s2, which the pulse does not drive (`benches/judge.py`). A run is locked when that
-phase spreads by at most 2 degrees with no growth over its last 20 of at least 36
-reference cycles, a line fitted to it drifts by less than 0.01 degree a cycle, and
-every reference cycle holds exactly N ring cycles; a period-2 hop, a p:q orbit and
-a beat are told apart and never read as lock. The range bench counts a locked run
-only when s0's phase at the pulse, read as the kicks read it, lies on the timed
-branch of the kicks' c(phi), and only when s0 makes no runt. It reads f0 from 30 to
-60 ns of a free run whose cascode line is held at its operating point through the
-start-up, since the line otherwise relaxes for about 50 ns and slows the ring by
-about 190 ppm (`doc/failures/range-cascode-start-up.rst`). The bench brackets each
-edge with runs at 12.5% inside and outside the edge that the kicks' map predicts,
-stepping out or in only where no bracket forms, and gives the edge as the last
-offset shown locked with its bracket. A monitor that only observes s2 and inj_p
-stops an unlocked run at its first judged reference cycle without N ring cycles
-(cycles before the judged ones may miss a count while the ring pulls in); the run
-whose beat is read runs its full length. At 90% of the nearer edge one more run
-starts 30 degrees from the model's fixed point, and its count of reference cycles
-to settle within 2 degrees is set against the model's count on the same kicks.
+`freq_err_ppm` is the worst mean frequency of ph0 to ph7 over TRACK's last 40 cycles against
+16 x 150 MHz. Power, the phase spacing (every rising and every falling edge of each phase to
+the next phase's, against T/8, the injected stage's included) and the duty cycle of each
+phase are read over the last 20. The after-effect is the ring's frequency between pulses
+(from 1 ns after each pulse to 0.3 ns before the next) in those 20 cycles against its free
+run at the same vctl. At slow, `spur_dbc` is the worst phase's sideband at f_ref, from a line
+and tone fitted together to its rising edges over the 4 spur cycles, read only when TRACK
+showed decisions of both signs. A session that is not locked prints these figures under
+other names, so that no row takes them.
 
-The ring benches (the kicks scans, the range bench's injected runs, the model's
-ISF and supply runs, the band table and the presets) do not simulate the refbuf's
-transistors. Each records the refbuf's own loaded output at its corner in a short
-run and replays it through the refbuf's output impedance: the injection pulses for
-the kicks and the range, the idle levels elsewhere. `make replay-check` compares
-c(phi) of the replayed and the full deck at eight phases at tt, and the replay is
-used only while every difference is within 0.5 degree.
+The model is set against the session on its reference step (`benches/loop_step.py`). Beside
+the session, once CAL has ended, the ring deck with the refbuf's recorded output replayed
+gives eight single kicks from 5 degrees above CAL's phase to 25 degrees below it, each read a
+whole reference cycle after its pulse. The map on that local curve, with the model's own
+tracking step through vc1, R1 and C2, starts from the session's phase before the step, and
+`step_err_pct` is its worst departure from the session's phase over the ten cycles after the
+step, as a share of the step. It is printed only while the session's lock phase lies within
+a degree of the local curve's zero.
+
+`make reversed-pump` runs the session at tt on a copy with the pump's tracking inputs
+swapped (`tests/faults/loop_pump_reversed.patch`, a deliberate test bug), which must be
+called unlocked for vc1 stepping against its decisions.
 
 ## Results
 
@@ -157,13 +152,6 @@ comes from an extracted layout: the ring is not drawn.
 | shift of each stage's crossing per degree of phase error before the pulse, s0, s1, s2, s3 | 0.39, 0.33, 0.27, 0.92 | 0.39, 0.34, 0.29, 0.96 | 0.60, 0.55, 0.52, 0.93 | `range`, schematic, b9f9597 |
 | locking range: last offset shown locked, + and - | +1.408%, -2.652% | +1.420%, -2.652% | +1.302%, -2.652% | `range`, schematic, bd0c5de |
 | settling at 90% of the nearer edge from about 29 degrees off: bench and model cycles, error | at +1.267%: 2 and 2, 0.0% | at +1.278%: 2 and 2, 0.0% | at +1.172%: 2 and 2, 0.0% | `range`, schematic and model, bd0c5de |
-| CAL in the settling deck: dly code; rest point from the rest search | 62; -89.5 ppm | 61; -81.9 ppm | 52; -163.6 ppm | `loop`, schematic and behavioural ring, bd0c5de |
-| settling run from 120 ppm below the rest point, 36 cycles: counted late and early decisions; vc1 with them; vc1's free-running error at the end against N f_ref; verdict | 18 and 17; 34 of 34; -86.3 ppm; locked | 17 and 18; 34 of 34; -114.9 ppm; locked | 26 and 10; 35 of 35; +46.0 ppm; locked | `loop`, schematic and behavioural ring, bd0c5de |
-| 40 held cycles after the verdict: locked; `freq_err_ppm` (eight phases) | 1; 1.17 ppm | 1; 0.62 ppm | 1; 0.76 ppm | `loop`, schematic and behavioural ring, bd0c5de |
-| transistor run, ten cycles with a 10 degree step: N ring cycles and N edges on every phase in each cycle; late and early; correction's sign; locked | yes; 8 and 2; right; 1 | yes; 9 and 1; not shown, every judged decision late (`doc/failures/loop-transistor-turn-slow.rst`); 0 | yes; 8 and 2; right; 1 | `loop`, schematic, bd0c5de |
-| transistor run: its own output frequency error over the step; the step's own phase change | 76.8 ppm; 9.66 deg | 124.8 ppm; 9.83 deg | 126.8 ppm; 8.72 deg | `loop`, schematic, bd0c5de |
-| power, both supplies, eight buffers on (transistor run) | 37.50 mW | (36.51 mW) | (39.45 mW) | `loop`, schematic, bd0c5de |
-| step response against the model, worst error as a share of the step | 5.31% | 2.54% | 25.88% | `loop`, schematic and model, bd0c5de |
 | lock time, cold start to LOCK with CAL; with one CAL restart | 16.160 us; 18.213 us | 16.160 us; 18.213 us | 16.160 us; 18.213 us | `model`, model, bd0c5de |
 | jitter of the ring's own devices, 10 kHz to 75 MHz (not the row's figure) | 1.046 ps | 1.554 ps | 0.903 ps | `model`, model, bd0c5de |
 | supply-induced jitter, 20 mV at 1 MHz (stretch row, unmet) | 27.274 ps | 21.912 ps | 16.486 ps | `model`, model, bd0c5de |
@@ -184,40 +172,6 @@ at 17.7 degrees (beta 1.02) with pw code 2 (332 ps, 0.60 T). s0 still makes runt
 the branch beyond +70 degrees of advance, and beta passes 1.5 there at slow
 (`ring_injection_branch` in `signoff/pending`); the range bench counts no lock while
 s0 makes runts.
-
-The sampler's timing latch taps s3 and its polarity latch s1. The logic's CAL state
-sets dly from the sampler's own decisions, starting at code 0 and stepping up by
-about T/8 before its bisection. The trim's charging device is twice as wide as
-before, so a step is 1.26, 1.93 and 0.79 ps at tt, slow and fast (refbuf deck, dly 0
-and 127, commit 80fc39f); CAL takes the first code that reads early, so the rest
-point lies up to one step on the slow side of N f_ref
-(`doc/failures/cal-residual-one-step.rst`). `make cal-check` at tt (commit
-8c8906c, schematic, with the settling deck then integrated by the trapezoidal rule)
-put CAL's search in the settling deck on code 63 and the same search in the whole
-transistor deck on code 64, within a code; that run's whole deck, free-running with
-the buffers off, read 513 ppm below the tuning deck's curve. Rerun on commit 20a704a
-(tt, schematic, the settling deck under gear), `make cal-check` put the settling
-deck's search on code 62 and the whole transistor deck's on code 64, a gap of
--2 codes, with the whole deck's free run again 513.4 ppm below the curve. Runs by
-hand at tt on edited copies of that check's decks (tree of commit d505190, schematic;
-`doc/failures/loop-cal-code-gap.rst`) show that the two decks agree that closely only
-because two errors of about 5 and 6 codes cancel: in CAL the whole deck's ring runs
-about 1070 ppm fast of N f_ref between pulses (the pulses' own after-effect about 850
-ppm, the sampler's clock about 120 ppm), and the behavioural ring's sine puts the
-sampler's turn about 8 ps from where the transistor ring's waveform puts it. With both
-put into the behavioural ring, the settling deck's search gave code 63; the loop bench
-does not do that yet. At slow the same check, run by hand through its module
-(`python -m benches.loop_cal_check --corner slow`, tree of commit d505190, schematic,
-3041 s of CPU), put the settling deck on code 61 and the whole deck on code 65, a gap
-of -4 codes (about 7.7 ps), with the whole deck's free run 903.4 ppm below the curve;
-the slow transistor run's decisions, all late, agree with it
-(`doc/failures/loop-transistor-turn-slow.rst`). The reversed-pump test
-(`tests.reversed_pump`, the module that `make reversed-pump` runs, on commit b910eac,
-tt, schematic, the present settling deck) printed `reversed_pump_caught = 1`: with
-CAL's code 62 and the rest at -89.5 ppm, the settling run was not locked, since vc1
-moved with 0 of its 34 counted decisions, its free-running error came no nearer the
-rest point than -112.9 ppm from a start at -119.9 ppm, it ended 663.8 ppm from N
-f_ref, and after the ignored cycles the decisions read 0 early and 35 late.
 
 The phase buffers compare sNp with sNn in a DC-coupled npn13G2 pair on the input
 followers, under a common drop; each side of the pair is coupled into its own
