@@ -845,7 +845,7 @@ one whole-transistor session a corner (``benches/loop_session.py``).
        sampler's turn; the judge reads against the kicks' zero.
      - One whole-transistor session a corner: free run, CAL and the rest search in
        the whole deck, TRACK from 120 ppm off with a reference step.
-     - ``loop`` bench at tt, slow and fast (``loop_1g8`` is not built yet).
+     - ``loop`` bench at tt, slow and fast: locked at tt and slow, not at fast (``lock_transistors_corners`` in ``signoff/pending``); ``loop_1g8`` is not built yet.
    * - F3
      - moderate
      - ``freq_err_ppm`` was read on the behavioural ring with the phases resting low.
@@ -887,7 +887,7 @@ one whole-transistor session a corner (``benches/loop_session.py``).
      - With every part built the sign-off would take about 169 minutes.
      - One session a corner and mode with the spur and the corner phase rows in it,
        the range bracketed from the map, lean mismatch samples.
-     - The ``loop`` session replaces the settling and transistor runs; the clean-clone run's wall time and every bench's CPU are in the README. The range, phases and 1.8 GHz parts of the fix are not built yet.
+     - The ``loop`` session replaces the settling and transistor runs: 1871, 1962 and 2581 s of CPU at tt, slow and fast in the clean-clone run of commit 7734657, which took 42.8 minutes (every bench's CPU and schedule in the README). The range bracketing, the phases bench and the 1.8 GHz session of the fix are not built yet.
    * - F9
      - moderate
      - The range bench takes no bisection step.
@@ -936,7 +936,7 @@ Review of the plan as revised by rows F1 to F11
        114 to 123 minutes.
      - Sign-off with one run more than there are cores; the whole deck's cost a ns
        cut by profiling.
-     - ``make check`` runs ``signoff run -j`` with the cores plus one. The profile of the whole deck by block and the cause of the extra iterations at fast are in the README; the fast corner still costs more a ns than the budget allows (``ci_time``).
+     - ``make check`` runs ``signoff run -j`` with the cores plus one. The clean-clone run of commit 7734657 took 42.8 minutes, the loop session at fast ending it at 2581 s of CPU. The profile of the whole deck by block and the cause of the extra iterations at fast are in the README.
    * - P4
      - moderate
      - The loop's budget at fast left room for two kicks, and the step comparison
@@ -944,7 +944,10 @@ Review of the plan as revised by rows F1 to F11
      - A local scan of eight phases from the zero to 25 degrees past it, used only
        while the session's lock phase lies within a degree of its zero.
      - ``loop`` bench (``benches/loop_step.py``), tested in
-       ``tests/test_loop_step.py``. At tt and fast the session's lock phase lay 1.33 and 3.94 degrees from the scan's zero, so no figure was printed (``model_agreement`` in ``signoff/pending``).
+       ``tests/test_loop_step.py``. At slow the model lies 4.41% from the
+       session; at tt and fast the session's lock phase lay 1.33 and 3.94 degrees
+       from the scan's zero, so no figure was printed (``model_agreement`` in
+       ``signoff/pending``).
    * - P5
      - moderate
      - A phases sample takes about 104 s, not 70.

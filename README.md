@@ -26,11 +26,84 @@ under the control logic `rtl/drynx_ctrl.sv`.
  [bias]: ibias_ring, ibias_div, ibias_buf, ibias_smp, icp_ref, vmid      vcc 2.5 V, vdd 1.2 V
 ```
 
-The IP is a first-cut transistor design on the schematic with estimated wire loads;
-none of it is drawn yet, so no figure below comes from an extracted layout. The model
+The IP is a first-cut transistor design on the schematic with estimated wire loads.
+None of it is drawn yet, so no figure below comes from an extracted layout. The model
 (`model/`, NumPy and SciPy) takes its parameters from block runs at the same corner, and
-its figures are model estimates. Only `signoff run` ending in SIGNOFF PASS signs the IP off;
-today it ends in SIGNOFF OPEN, with every open row in `signoff/pending`.
+its figures are model estimates. Only `signoff run` ending in SIGNOFF PASS signs the IP
+off; today it ends in SIGNOFF OPEN, with every open row in `signoff/pending`.
+
+## Results
+
+Every figure comes from the clean-clone run of `.ci/run` on commit 7734657 (`signoff run
+signoff/drynx.toml`, each bench at tt, slow and fast), on the schematic unless it says
+model. A figure in brackets was read in a loop session that was not locked, so its row
+takes none.
+
+| row of the specification | limit | tt | slow | fast | bench |
+|---|---|---|---|---|---|
+| whole transistor loop locked at 2.4 GHz | 1 | 1 | 1 | 0 | `loop` |
+| output frequency error over the last 40 cycles | 200 ppm | 1.67 ppm | 0.43 ppm | (14.26 ppm) | `loop` |
+| power, both supplies, eight buffers on (the row is tt's) | 40 mW | 37.46 mW | 36.48 mW | (39.43 mW) | `loop` |
+| worst adjacent phase spacing against T/8 | 5 ps | 9.74 ps | 10.75 ps | (5.15 ps) | `loop` |
+| duty cycle of the eight phases | 50 +-3% | 49.97 to 50.02% | 52.73 to 52.84% | (49.48 to 49.51%) | `loop` |
+| model against transistors on a 20 degree reference step | 20% | (2.60%, outside the gate) | 4.41% | (4.36%, outside the gate) | `loop`, schematic and model |
+| reference spur (on the schematic, not the extracted ring) | -35 dBc, stretch -40 | | -41.48 dBc | | `loop` |
+| locking range above and below 2.4 GHz | 1% | +1.397%, -2.652% | +1.202%, -2.652% | +1.079%, -2.652% | `range` |
+| settling at 90% of the nearer edge, bench against model | 20% | 0.0% (2 and 2 cycles) | 0.0% (2 and 2) | 0.0% (2 and 2) | `range`, schematic and model |
+| band for 2.4 GHz and its margin | 3% | 11, 9.40% | 4, 7.14% | 19, 10.16% | `band` |
+| band for 1.8 GHz and its margin | 3% | 21, 10.06% | 13, 10.69% | 31, 9.81% | `band` |
+| lock time, cold start to LOCK, CAL included | 20 us | 16.160 us | 16.160 us | 16.160 us | `model`, model |
+| supply-induced jitter, 20 mV at 1 MHz | stretch 2 ps | 30.063 ps | 20.478 ps | 18.013 ps | `model`, model |
+| logic bench: failed checks, impossible calibration flagged, unknown outputs after reset | 0, 1, 0 | 0, 1, 0 (35 cases) | | | `logic`, Icarus on the model's plant |
+| logic through the stock OpenROAD flow: setup and hold slack, slow and fast Liberty, 5% derate; route and antenna violations | 0 ns; 0 | slow 0.491 and 0.260 ns, fast 1.399 and 0.110 ns; 0 and 0 | | | `flow`, OpenROAD |
+
+Not printed yet: the 1.8 GHz lock (`loop_1g8` is not built), the locking range by the beat
+extremes, the integrated random jitter (the model estimates the ring's own devices only,
+0.929, 1.485 and 0.782 ps at tt, slow and fast), and the phases over the mismatch run
+(the `phases` bench is not built).
+
+The loop session's own figures, from the same run:
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| probe's free run at the preset vctl; the session's free run at the probe's hold, against N f_ref | -648.9; -15.1 ppm | -5869.6; +29.9 ppm | +2366.5; -426.8 ppm |
+| CAL's code; the phase's spread over CAL's readings | 62; 1.94 deg | 62; 3.70 deg | 61; 4.41 deg |
+| rest from the rest search, against CAL's vctl | -12.5 ppm | -37.5 ppm | -212.5 ppm |
+| TRACK: late and early decisions; vc1 with them; cycles from vc1 crossing the rest to the turn | 21 and 23; 44 of 44; 3 | 28 and 20; 48 of 48; 3 | 44 and 0; 44 of 44; no turn |
+| phase at the pulse over the last 20 cycles: spread; lock phase | 0.73 deg; 29.43 deg | 0.38 deg; 21.81 deg | 1.48 deg; 27.60 deg |
+| the pulses' after-effect: the ring between pulses against its free run at the same vctl | -16.3 ppm | -36.8 ppm | -289.2 ppm |
+| the injection pulse's width at pw code 1 | 216.1 ps (0.52 T) | 213.7 ps (0.51 T) | 199.6 ps (0.48 T) |
+| local kicks scan's zero (beta); the session's lock phase against it | 30.76 deg (1.007); -1.33 deg | 22.10 deg (0.941); -0.29 deg | 31.53 deg (0.734); -3.94 deg |
+
+At fast the session is not locked. The whole deck's ring keeps slowing through CAL, the
+rest search and TRACK (its phase moved 4.4 degrees over CAL's readings with vctl held), the
+rest search put the rest too low, and all 44 TRACK decisions read late although vc1 had
+passed the search's rest by cycle 12. The pulses leave the fast ring 289 ppm slow of its free
+run between pulses in the whole deck, against -34 ppm in the ring deck's lock train, and the
+probe's correction through the ring deck's gain left the session's free run 427 ppm slow
+(`doc/failures/loop-session-rest-dwell.rst`). The phase spacing misses its 5 ps at tt and slow:
+the buffers follow s0's common-mode step at the pulse, and the ring's own injected-stage
+crossing lies about 6 ps off T/8 there (`doc/failures/phbuf-injected-stage-crossing.rst`).
+
+`make reversed-pump` (`tests/reversed_pump.py`, by hand on the working tree of commit 7734657, tt,
+schematic) printed `reversed_pump_caught = 1`: with the pump's tracking inputs swapped the
+session was not locked, since vc1 stepped the decisions' way in 0 of 44 cycles, never reached
+the rest, and the decisions read late in all 44 cycles. Injection alone held the phase at the
+pulse within 1.05 degrees, which the judge does not take for the loop's lock.
+
+Other figures of the same run:
+
+| figure | tt | slow | fast | bench |
+|---|---|---|---|---|
+| K_ring at 2.4 GHz; least fine span of the bands the search can choose, 2.4 and 1.8 GHz | 847.7 MHz/V; 20.75%, 21.62% | 724.4 MHz/V; 17.64%, 21.67% | 825.7 MHz/V; 21.22%, 21.33% | `band` |
+| ring swing at 2.4 and 1.8 GHz; ring power at 2.4 GHz | 0.418, 0.421 V; 16.595 mW | 0.413, 0.402 V; 14.660 mW | 0.416, 0.422 V; 18.757 mW | `band` |
+| vcc ramp, enable low: worst lv device; worst npn13G2 Vce | 1.2000 V; 0.5611 V | 1.1400 V; 0.3931 V | 1.2600 V; 0.6715 V | `band` |
+| kicks (refbuf replayed, read a reference cycle after each pulse): stable zeros; the timed zero (beta) | 1; 30.7 deg (0.993) | 1; 22.4 deg (0.939) | 1; 29.1 deg (0.748) | `range` |
+| beta along the branch; its advance extreme; the map's edges | 0.96 to 1.33; +105.4 deg; +1.863%, -3.030% | 0.88 to 1.97; +108.7 deg; +1.923%, -3.030% | 0.62 to 1.42; +70.2 deg; +1.233%, -3.030% | `range` |
+| s3's crossing shift per degree of phase error before the pulse | 0.960 | 1.021 | 0.965 | `range` |
+| the pulses' after-effect in the ring deck's lock train | +20.0 ppm | +10.1 ppm | -34.1 ppm | `range` |
+| locking range: first offset shown unlocked beyond each edge | +1.630%, -3.409% | +1.442%, -3.409% | +1.387%, -3.409% | `range` |
+| the tracking step, model | 15.66 ppm | 12.64 ppm | 15.82 ppm | `model`, model |
 
 ## Getting started
 
@@ -38,15 +111,24 @@ On a fresh machine with the tools below, from the project root:
 
     make lock-plot
 
-runs the main job: the loop session at tt, the whole transistor loop from a free run through
-CAL and TRACK into lock, and draws its lock transient into `doc/loop_lock_tt.png`. It takes
-about 32 minutes of one core (1919 s of CPU in the session of the working tree on top of commit f5c1d9f, by hand, schematic).
+runs the main job: the loop session at tt, the whole transistor loop from a free run
+through CAL and TRACK into lock, and draws its lock transient into `doc/loop_lock_tt.png`.
+It takes about 31 minutes of one core (1871 s of CPU for the tt loop bench in the
+clean-clone run of commit 7734657).
 
     make check
 
-runs the tests and the sign-off of every configuration, then prints `signoff/pending`. This is
-what `.ci/run` calls, after it installs what the check uses; on 8 cores it takes about
-an hour and a half (the schedule below).
+runs the tests and the sign-off of every configuration, then prints `signoff/pending`. This
+is what `.ci/run` calls after it installs what the check uses; on 8 cores the clean-clone
+run of commit 7734657 took 42.8 minutes.
+
+Other make targets: `make reversed-pump` (the session at tt with the pump's tracking inputs
+swapped), `make flow` (the logic through the stock OpenROAD flow), `make replay-check`,
+`make tuning-plot` and `make behavioural` (the first behavioural loop deck). One bench at
+one corner runs with `signoff sim signoff/drynx.toml band --corner slow`, or by hand from the
+project root, for example `.venv/bin/python -m benches.loop --corner tt`.
+
+![Lock transient of the tt session](doc/loop_lock_tt.png)
 
 ## How the loop is verified
 
@@ -121,44 +203,9 @@ a degree of the local curve's zero.
 swapped (`tests/faults/loop_pump_reversed.patch`, a deliberate test bug), which must be
 called unlocked for vc1 stepping against its decisions.
 
-## Results
+## Blocks
 
-Each row names the run that made it. Rows marked bd0c5de come from the clean-clone
-run of `.ci/run` on commit bd0c5de (`signoff run signoff/drynx.toml`, each bench at
-tt, slow and fast); the band, range, model, logic and flow benches printed the same
-figures there as in the clean-clone run of commit 674ba7f, and the clean-clone run of
-commit 7de8416, which changes only documents and the pending list, printed the same
-figures for every row. Rows marked b9f9597 come
-from the clean-clone run of that commit and were not reprinted since. Transistor
-figures are from the schematic with estimated wire loads; rows marked model are
-model estimates from block runs that the same bench made at that corner. No figure
-comes from an extracted layout: the ring is not drawn.
-
-| figure | tt | slow | fast | bench, source |
-|---|---|---|---|---|
-| band for 2.4 GHz, margin to its nearer edge | 11, 9.38% | 4, 7.14% | 19, 10.12% | `band`, schematic, bd0c5de |
-| band for 1.8 GHz, margin | 21, 10.07% | 13, 10.69% | 31, 9.82% | `band`, schematic, bd0c5de |
-| K_ring at 2.4 GHz; least fine span of the bands the search can choose, 2.4 and 1.8 GHz | 847.3 MHz/V; 20.74%, 21.61% | 724.3 MHz/V; 17.63%, 21.67% | 824.6 MHz/V; 21.18%, 21.29% | `band`, schematic, bd0c5de |
-| ring swing at 2.4 and 1.8 GHz; ring power at 2.4 GHz | 0.419, 0.422 V; 16.602 mW | 0.414, 0.402 V; 14.661 mW | 0.418, 0.424 V; 18.775 mW | `band`, schematic, bd0c5de |
-| ring cycles a div_clk cycle at band 0, vctl 0.9 V, divide by 16 and by 12 | 16 and 12 | 16 and 12 | 16 and 12 | `band`, schematic, bd0c5de |
-| vcc ramp, enable low: worst lv device; worst npn13G2 Vce | 1.2000 V; 0.5611 V | 1.1400 V; 0.3931 V | 1.2600 V; 0.6715 V | `band`, schematic, bd0c5de |
-| ring running: worst lv device (the injection lines' gates); worst npn13G2 Vce | 1.2699 V; 1.2507 V | 1.2388 V; 1.1600 V | 1.3203 V; 1.2967 V | `band`, schematic, bd0c5de |
-| pw code and width (about 0.53 T) | 1, 217.6 ps | 0, 208.0 ps | 2, 211.9 ps | `range`, schematic, b9f9597 |
-| f0 from 30 to 60 ns of the held free run: error from 2.4 GHz; drift over the window; the kicks' early reading against it | -0.037%; -26.7 ppm; -379.6 ppm | -0.021%; -15.0 ppm; -216.8 ppm | -0.047%; -39.3 ppm; -469.6 ppm | `range`, schematic, b9f9597 (the same in bd0c5de) |
-| kicks scan (refbuf replayed): stable zeros; the timed zero (beta) | 1; 22.8 deg (1.05) | 1; 14.5 deg (0.97) | 1; 31.2 deg (0.80) | `range`, schematic, bd0c5de |
-| timed branch: phases from start to end; c_max and c_min | 279.8 to 196.3 deg; +112.5, -180.0 deg | 268.7 to 197.8 deg; +120.7, -180.0 deg | 301.0 to 204.5 deg; +82.5, -180.0 deg | `range`, schematic, b9f9597 |
-| beta along the branch; runts on s0 on it (within +-70 degrees of correction) | 0.84 to 1.32 (0.94 to 1.32); 3 (0) | 0.25 to 1.98 (0.87 to 1.29); 4 (0) | 0.62 to 1.83 (0.62 to 1.83); 0 (0) | `range`, schematic, b9f9597 |
-| map's edges on the branch | +1.991%, -3.030% | +2.140%, -3.030% | +1.454%, -3.030% | `range`, model on the kicks, b9f9597 |
-| shift of each stage's crossing per degree of phase error before the pulse, s0, s1, s2, s3 | 0.39, 0.33, 0.27, 0.92 | 0.39, 0.34, 0.29, 0.96 | 0.60, 0.55, 0.52, 0.93 | `range`, schematic, b9f9597 |
-| locking range: last offset shown locked, + and - | +1.408%, -2.652% | +1.420%, -2.652% | +1.302%, -2.652% | `range`, schematic, bd0c5de |
-| settling at 90% of the nearer edge from about 29 degrees off: bench and model cycles, error | at +1.267%: 2 and 2, 0.0% | at +1.278%: 2 and 2, 0.0% | at +1.172%: 2 and 2, 0.0% | `range`, schematic and model, bd0c5de |
-| lock time, cold start to LOCK with CAL; with one CAL restart | 16.160 us; 18.213 us | 16.160 us; 18.213 us | 16.160 us; 18.213 us | `model`, model, bd0c5de |
-| jitter of the ring's own devices, 10 kHz to 75 MHz (not the row's figure) | 1.046 ps | 1.554 ps | 0.903 ps | `model`, model, bd0c5de |
-| supply-induced jitter, 20 mV at 1 MHz (stretch row, unmet) | 27.274 ps | 21.912 ps | 16.486 ps | `model`, model, bd0c5de |
-| logic bench: failed checks, impossible calibration flagged, unknown outputs after reset | 0, 1, 0 (30 cases) | | | `logic`, Icarus on the model's plant, bd0c5de |
-| logic through the stock OpenROAD flow: setup and hold slack at the slow and fast Liberty corners, 5% derate; route and antenna violations | slow 0.409 and 0.262 ns, fast 1.370 and 0.111 ns; 0 and 0 | | | `flow`, OpenROAD, bd0c5de |
-
-The ring now has 357 ohm loads and 32 units of 50 uA a stage, its cascode bias comes
+The ring has 357 ohm loads and 32 units of 50 uA a stage, its cascode bias comes
 from a replica on one bias unit instead of a share of vcc, and its band bank is 1.6
 times larger (`doc/failures/ring-slow-band-top.rst`). Band 0 spans 2.569 to 2.988
 GHz at slow and 3.328 to 3.848 GHz at tt (band deck, commit 48b4e55, schematic),
@@ -173,42 +220,65 @@ the branch beyond +70 degrees of advance, and beta passes 1.5 there at slow
 (`ring_injection_branch` in `signoff/pending`); the range bench counts no lock while
 s0 makes runts.
 
-The phase buffers compare sNp with sNn in a DC-coupled npn13G2 pair on the input
-followers, under a common drop; each side of the pair is coupled into its own
-self-biased CMOS inverter, and a weakly cross-coupled pair of inverters combines
-them, so that only the differential crossing sets the edge. The front end takes
-the bias line directly, so enabling the buffers no longer moves the ring
-(`doc/failures/phbuf-enable-moves-ring.rst`). The buffer bench
-(`benches.phbuf`, commit 1ff0327, schematic, a sine stand-in for the ring at 2.4
-GHz) gives a duty cycle of 50.1, 52.0 and 49.9% and a delay skew of +0.5, +8.5 and
--0.5 ps at tt, slow and fast, 1.38 to 1.42 mW a buffer, and the pair's Vce from
-0.704 to 1.248, 0.266 to 0.964 and 1.012 to 1.426 V.
+The injection pulse left the ring 544 to 569 ppm fast between pulses at tt and slow in the
+ring deck and 590 ppm in the whole deck at tt. Three nodes carried it: the refbuf's lead and
+trail resets reached inj_n through its output nand, s0's tail dip pulled the shared unit line,
+and the sampler's clock kicked its bias line. The refbuf now takes each reset's charge back
+through a small cancelling capacitor, s0's fixed units sit on their own filtered line, and
+the sampler's tap followers on a filtered copy of ibias_smp
+(`doc/failures/ring-pulse-after-effect.rst`). The kicks read each shift a reference period
+after its pulse, where a locked ring takes its next one, so c(phi) holds what the pulse
+leaves until then.
 
-The model's figures at tt come from the same run. `make replay-check` was not rerun
-on the new ring and refbuf: its last run (tt, commit 1e995f3, schematic) compared
-the second build's ring.
+The phase buffers compare sNp with sNn in a DC-coupled npn13G2 pair on the input followers,
+under a common drop; each side of the pair is coupled into its own self-biased CMOS
+inverter, and a weakly cross-coupled pair of inverters combines them. The front end takes
+the bias line directly, so enabling the buffers does not move the ring
+(`doc/failures/phbuf-enable-moves-ring.rst`). The buffer bench (`benches.phbuf`, the working
+tree on top of commit e3f2425, schematic, a sine stand-in for the ring) gives a delay of 285,
+349 and 227 ps and a duty cycle of 50.1, 52.0 and 49.9% at 2.4 GHz at tt, slow and fast, and
+about 1.4 mW a buffer. Its common-mode case lowers the stand-in's common mode by 150 mV for 220
+ps over a crossing and between crossings: the edges move by up to +18.6, +22.7 and +17.0 ps
+against 1 ps, while the input's differential crossing moves by 0.3, 0.9 and 0.2 ps
+(`doc/failures/phbuf-common-mode-pulse.rst`). A converter coupled to the followers was tried
+and not kept (`doc/failures/phbuf-follower-coupled-converter.rst`). `benches.phbuf_injected
+--eight` locks the injected ring with all eight real buffers and reads the phases' spacing
+beside the ring's own.
 
-## Commands
+## CPU time and schedule
 
-The tests, then the sign-off of every configuration in `signoff/`, then the
-pending list (this is what `.ci/run` calls):
+User time of ngspice (and of the model), as each bench prints it in `cpu_s`, in the
+clean-clone run of commit 7734657 on this project's 8-core machine, with sign-off starting one
+run more than there are cores. The budget is the architecture's, in core-minutes a corner.
+Times are minutes from the start of `.ci/run`, read from the bench folders' files; the
+venv and the tests (841 passed in 56.9 s) took the first 1.3 minutes.
 
-    make check
+| bench | budget | tt | slow | fast | tt, from and to | slow | fast |
+|---|---|---|---|---|---|---|---|
+| `loop` | 58 / 60 / 72 min | 1871 s | 1962 s | 2581 s | 1.3 to 31.0 | 1.3 to 32.5 | 1.3 to 42.0 |
+| `range` | 45 / 45 / 55 min | 1460 s | 1710 s | 1698 s | 1.3 to 28.3 | 1.3 to 32.8 | 1.3 to 28.9 |
+| `model` | 12 / 12 / 15 min | 508 s | 489 s | 661 s | 1.3 to 12.6 | 1.3 to 12.4 | 1.3 to 17.9 |
+| `band` | 8 / 9 / 12 min | 273 s | 273 s | 348 s | 12.4 to 18.3 | 12.6 to 18.4 | 17.9 to 23.9 |
+| `logic` | 2 min | 38 s | | | 18.3 to 18.9 | | |
+| `flow` | 12 min | 303 s | | | 18.4 to 26.1 | | |
+| fault | | | | | 42.0 to 42.7 | | |
 
-One bench at one corner while designing, for example the band table at slow:
+The whole run took 42.8 minutes (2566 s). The loop session at fast ends it; the loop bench
+runs its chain on one core, with two kicks workers beside it after CAL.
 
-    signoff sim signoff/drynx.toml band --corner slow
-
-The benches also run by hand from the project root, for example
-`.venv/bin/python -m benches.range --corner tt`. `make flow` takes the logic
-through the stock OpenROAD flow (the `flow` bench), `make replay-check` compares the
-replayed refbuf with the full deck at tt, `make tuning-plot` runs all 32 bands at tt
-and writes `doc/ring_tuning.png`, and `make behavioural` runs the first behavioural
-loop deck. `make cal-check` compares CAL's code in the loop bench's settling deck
-with the whole transistor deck's at tt, and `make reversed-pump` runs the settling
-run at tt on a copy with the pump's tracking input reversed; each writes its result
-into `runs/`. The phase buffer's benches run with
-`.venv/bin/python -m benches.phbuf --corner tt`.
+A profile of the whole deck by block (short runs by hand on the blocks of commit e3f2425,
+schematic, one thread) finds every device evaluated at every Newton iteration, so a block's
+share of the run is its share of the device load: a psp103 MOSFET costs 3.4 to 3.7 us an
+iteration, an npn13G2 1.9 us and an rppd 0.5 us. The nine phase buffers take 27% of the load,
+the ring 15%, the sampler 14%, the charge pump 13%, the refbuf 12%, the PFD 9% and the
+dividers 10%. The fast corner takes 6.1 Newton iterations a time point in the free run, CAL
+and TRACK alike, against 4.2 at tt and 4.1 at slow, because the npn13G2 junctions move by more
+than two thermal voltages in a larger share of the 8.33 ps steps at -40 C, first in the
+ring's CML pairs, then in the buffers and div2; with every npn13G2 but the bias cell's warmed
+to 27 C the fast deck takes tt's 4.14. No solver option within the plan removes them. The
+PFD, the acquisition pump and the divider chain do no work in the session's states but are
+kept, as the chip has them. Merging identical parallel devices of nominal runs cut the
+transient by 9% in paired runs and is not done.
 
 ## Tools
 
@@ -216,53 +286,10 @@ The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` (with its
 OSDI models), Python 3.11 with the packages of `requirements.txt` (cocotb among
 them), Icarus Verilog for the logic bench, OpenROAD-flow-scripts under
 `$FLOW_HOME` with Yosys (its `read_slang`), OpenROAD, KLayout, Tcl and GNU time
-for the logic's flow, GNU make, and `signoff`, the sign-off command. `signoff run signoff/drynx.toml` judges every row of the specification.
+for the logic's flow, GNU make, and `signoff`, the sign-off command.
+`signoff run signoff/drynx.toml` judges every row of the specification.
 Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN
 means that everything that failed is on the pending list.
-
-## CPU time
-
-User time of ngspice (and of the model), as each bench prints it in `cpu_s`, in the
-clean-clone runs of `.ci/run` on this project's 8-core machine, with every bench at
-every corner running side by side: commit bd0c5de and commit 7de8416. The budget is
-the architecture's, in core-minutes a corner.
-
-| bench | budget | tt, bd0c5de | slow, bd0c5de | fast, bd0c5de | tt, 7de8416 | slow, 7de8416 | fast, 7de8416 |
-|---|---|---|---|---|---|---|---|
-| `band` | 600 s | 696 s | 735 s | 954 s | 811 s | 735 s | 868 s |
-| `range` | 2400 s | 3647 s | 3561 s | 4717 s | 3679 s | 3637 s | 4760 s |
-| `model` | 900 s | 980 s | 991 s | 1318 s | 964 s | 975 s | 1352 s |
-| `loop` | 3300 s | 4967 s | 4827 s | 6439 s | 5148 s | 4932 s | 6474 s |
-| `logic` | 180 s | 86 s | | | 86 s | | |
-| `flow` | 900 s | 908 s | | | 800 s | | |
-
-Commit 7de8416 changes only documents and the pending list against bd0c5de, and every
-bench printed the same figures in both runs; the CPU of one bench moves with what runs
-beside it. The loop bench runs its block runs and kicks, CAL's search and the rest
-search, then a 36-cycle settling run with 40 held cycles beside the transistor run. In
-the run of 7de8416 the loop, range, model and band benches miss their budgets at every
-corner, and the flow keeps its 900 s (it missed it by 8 s in the run of bd0c5de;
-`ci_time` in `signoff/pending`).
-
-### Schedule of the clean-clone run of commit 7de8416
-
-The whole run took 87.3 minutes of wall time (5238 s); the spec check took 4962 s
-(82.7 minutes), starting 2.8 minutes in, after the venv and the tests (867 passed in
-118.6 s), and the fault took 108 s after it. Times are minutes from the start of
-`.ci/run`, read from the bench folders' files.
-
-| bench | tt | slow | fast |
-|---|---|---|---|
-| `loop` | 2.8 to 69.0 | 2.8 to 66.3 | 2.8 to 85.5 |
-| `range` | 2.8 to 79.0 | 2.8 to 79.1 | 2.8 to 85.1 |
-| `model` | 2.8 to 27.0 | 2.8 to 28.0 | 27.0 to 71.9 |
-| `band` | 28.0 to 45.0 | 45.0 to 62.0 | 62.0 to 73.0 |
-| `logic` | 66.3 to 67.8 | | |
-| `flow` | 67.8 to 78.1 | | |
-| fault | 85.5 to 87.3 | | |
-
-The loop bench at fast, with its 76 cycles of settling run, ends the spec check, with
-the range bench at fast beside it.
 
 ## Layout of the repository
 
