@@ -85,8 +85,9 @@ probe's correction through the ring deck's gain left the session's free run 427 
 the buffers follow s0's common-mode step at the pulse, and the ring's own injected-stage
 crossing lies about 6 ps off T/8 there (`doc/failures/phbuf-injected-stage-crossing.rst`).
 
-`make reversed-pump` (`tests/reversed_pump.py`, by hand on the working tree of commit 7734657, tt,
-schematic) printed `reversed_pump_caught = 1`: with the pump's tracking inputs swapped the
+`make reversed-pump` (`tests/reversed_pump.py`, run by hand at tt on the working tree just before
+commit 7734657, schematic, with its blocks and session; the analysis changed after it only in
+how a session's last decision is binned) printed `reversed_pump_caught = 1`: with the pump's tracking inputs swapped the
 session was not locked, since vc1 stepped the decisions' way in 0 of 44 cycles, never reached
 the rest, and the decisions read late in all 44 cycles. Injection alone held the phase at the
 pulse within 1.05 degrees, which the judge does not take for the loop's lock.
