@@ -228,7 +228,7 @@ def ppm_volts(ppm, target, k_ring):
 
 
 def run(folder, corner, plan, band, pw, sel34, vdd, hold, k_ring, on_cal=None):
-    """The session from the preset's vctl to TRACK's end (and the spur segment); its table and Record.
+    """The session from the probe's hold to TRACK's end (and the spur segment); its table and Record.
 
     on_cal, when given, is called with the table up to CAL's end and the Record, while the
     session goes on."""
