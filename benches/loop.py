@@ -45,7 +45,7 @@ def write_transient(path, rows):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def step_figures(found, scan, n, k_ring):
+def step_figures(found, scan, n, gain):
     """The model against the session on the reference step, gated on the scan's zero lying at the session's lock."""
     phase, shift = scan
     zero = loop_step.local_zero(phase, shift, found["lock_phase_deg"] / 360)
@@ -59,7 +59,7 @@ def step_figures(found, scan, n, k_ring):
     step = loop_session.STEP_DEGREES / 360
     before = found["step_before"]
     measured = found["step_response"][:loop_step.RESPONSE_CYCLES + 1]
-    track = loop_step.tracking_fraction(k_ring, n * F_REF)
+    track = loop_step.tracking_fraction(gain, n * F_REF)
     try:
         model = loop_step.step_response(phase, shift, zero[0], before, step, n, measured.size - 1, track=track,
                                         offset=loop_session.TRACK_OFFSET_PPM * 1e-6, share=found["step_share"])
@@ -115,20 +115,27 @@ def main(argv=None):
                                                                  drive.result(), folder / "kicks",
                                                                  found["cal_phase_deg"] / 360, n, SCAN_WORKERS))
 
-    # the probe's free run of the whole deck sets the session's hold for N f_ref
+    # two probes of the whole deck's free run give its own gain and the session's hold for N f_ref
     before = cpu_seconds()
-    f_probe = loop_session.probe(folder / "probe", corner, plan, preset["band"], pw, mode["sel34"], vdd, preset["vctl"])
-    hold = loop_session.corrected_hold(preset["vctl"], f_probe, target, k_ring)
+    first = preset["vctl"]
+    f_first = loop_session.probe(folder / "probe", corner, plan, preset["band"], pw, mode["sel34"], vdd, first)
+    print(f"probe_error_ppm = {(f_first / target - 1) * 1e6:.1f}", flush=True)
+    second = loop_session.second_probe_hold(first, loop_session.corrected_hold(first, f_first, target, k_ring))
+    f_second = loop_session.probe(folder / "probe_second", corner, plan, preset["band"], pw, mode["sel34"], vdd,
+                                  second)
+    gain = loop_session.whole_deck_gain((first, f_first), (second, f_second), k_ring)
+    hold = loop_session.corrected_hold(second, f_second, target, gain)
     cpu["probe"] = cpu_seconds() - before
-    print(f"probe_error_ppm = {(f_probe / target - 1) * 1e6:.1f}")
+    print(f"probe_second_error_ppm = {(f_second / target - 1) * 1e6:.1f}")
+    print(f"whole_deck_k_mhz_per_v = {gain / 1e6:.1f}")
     print(f"probe_hold_v = {hold:.5f}")
 
     before = cpu_seconds()
     with pool:
         table, record = loop_session.run(folder / "session", corner, plan, preset["band"], pw, mode["sel34"], vdd,
-                                         hold, k_ring, on_cal=on_cal)
+                                         hold, gain, on_cal=on_cal)
         session_report(record)
-        found, reasons = loop_analysis.analyse(table, record, plan, k_ring)
+        found, reasons = loop_analysis.analyse(table, record, plan, gain)
         write_transient(folder / "transient.csv", loop_analysis.transient_rows(table, record, plan, found))
         scan, failed = None, None
         try:
@@ -143,7 +150,7 @@ def main(argv=None):
     if scan is not None and "lock_phase_deg" in found:
         for phi, shift in sorted(zip(*scan)):
             print(f"scan kick at {360 * phi:.2f} degrees: shift {360 * shift:+.3f} degrees")
-        step_figures(found, scan, n, k_ring)
+        step_figures(found, scan, n, gain)
     rows = ("freq_err_ppm", "power_mw", "spacing_err_ps", "step_err_pct", "spur_dbc")
     for key, value in found.items():
         if key in rows or key in ("duty_low_pct", "duty_high_pct", "lock_window"):

@@ -57,7 +57,7 @@ def analyse_cal(table, record, plan):
             "cal_phase_spread_deg": float(360 * np.ptp(cal_phase))}, cal_phase
 
 
-def analyse(table, record, plan, k_ring):
+def analyse(table, record, plan, gain):
     """Figures of one session and the reasons it is not locked (none when it is)."""
     n, vdd = plan.n, record.vdd
     target = n * F_REF
@@ -176,11 +176,14 @@ def analyse(table, record, plan, k_ring):
             for name in figures_of.PHASES]
     found["duty_low_pct"], found["duty_high_pct"] = 100 * min(duty), 100 * max(duty)
 
-    # the pulses' after-effect: the ring between pulses against its free run at the same vctl
+    # the pulses' after-effect: the ring between pulses against the late free run at the same vctl
+    if not record.late_free:
+        raise SessionError("the record holds no late free run for the after-effect")
     between = figures_of.between_pulses(t, s2, window)
     held = float(np.mean(vctl[(t >= window[0]) & (t <= window[-1])]))
-    free = record.free["f_hz"] + k_ring * (held - record.free["vctl_start"])
+    free = record.late_free["f_hz"] + gain * (held - record.late_free["vctl"])
     found["after_effect_ppm"] = (between / free - 1) * 1e6
+    found["late_free_error_ppm"] = (record.late_free["f_hz"] / target - 1) * 1e6
     found["vctl_lock_v"] = held
     found["lock_window"] = (float(window[0]), float(window[-1]))
 
@@ -193,8 +196,16 @@ def analyse(table, record, plan, k_ring):
     # the spur segment, after decisions of both signs
     if record.spur_edge is not None:
         start = centres[at(record.spur_edge)]
+        inside = t[(t >= start) & (t <= start + SPUR_CYCLES / F_REF)]
+        if inside.size < 2:
+            raise SessionError("the table holds no spur segment")
+        found["spur_step_ps"] = float(np.max(np.diff(inside))) * 1e12
+        step = period / loop_session.SPUR_POINTS
         if not both:
             found["spur_note"] = "not read: TRACK showed no decisions of both signs"
+        elif found["spur_step_ps"] > 1.001 * step * 1e12:
+            found["spur_note"] = (f"not read: a step of {found['spur_step_ps']:.3f} ps in the spur segment, over "
+                                  f"1/{loop_session.SPUR_POINTS} of a ring cycle")
         else:
             levels = []
             for name in figures_of.PHASES:

@@ -28,11 +28,14 @@ READ_AFTER = 5e-9
 # Free run, ACQ's state without the PFD: buffers on, reference running, injection off. The
 # bias lines that the ring's taps and buffers load settle for about 20 ns from the operating
 # point, and the ring slows by about 900 ppm meanwhile (tt, schematic), so the frequency is
-# read after that. The ring follows a step of vctl with a tail of some 20 ns, so a probe run
-# of the same deck sets the hold first and the session starts from the operating point there;
-# the session's own free run then makes a small second correction.
+# read after that. The ring follows a step of vctl with a tail of some 20 ns, so two probe
+# runs of the same deck set the hold first and the session starts from the operating point
+# there; the session's own free run then makes a small second correction.
 PROBE_START = 16e-9
 PROBE_STOP = 22e-9
+# The whole deck's gain is not the ring deck's (18% lower at fast), so the second probe sits
+# at the ring deck's correction, at least this far from the first, and the two give the gain.
+PROBE_SPAN = 2e-3
 FREE_START = 18e-9
 FREE_STOP = 28e-9
 INJECTION_EDGE = 5
@@ -42,11 +45,12 @@ CAL_SETTLE = 2
 ONE = 1
 
 # Rest search: the held vctl bisected on the decision, CAL's final check the first reading.
-# The ring's frequency follows a step of vctl to about 60% in 5 ns and 90% in 15 ns (the
-# V-to-I's bias lines and the tails), so each step is read in the third cycle after it.
+# The ring's frequency follows a step of vctl to about 60% in 5 ns and 90% in 15 ns at tt
+# (the V-to-I's bias lines and the tails), more slowly at fast, so each step is read in the
+# fourth cycle after it.
 REST_SPAN_PPM = 400.0
 REST_READINGS = 5
-REST_DWELL = 3
+REST_DWELL = 4
 
 # TRACK
 TRACK_OFFSET_PPM = 120.0
@@ -58,6 +62,14 @@ TRACK_TAIL = 3e-9
 # reference spur at slow: whole periods of its tone at 200 points a ring cycle
 SPUR_CYCLES = 4
 SPUR_POINTS = 200
+
+# The free run read at 18 to 28 ns is not the ring's at the loop's rest: at fast the whole
+# deck's free ring ran -300 ppm from 30 to 300 ns against +62 ppm there (schematic). The
+# after-effect's free run is therefore read at the session's end, at the lock's vctl, with
+# injection and tracking off, from a settling time after the last pulse: s0's unit line
+# relaxes with 14 ns.
+LATE_FREE_CYCLES = 8
+LATE_FREE_SKIP = 20e-9
 
 HOLD_OHMS = 1.0
 RELEASED_OHMS = 1e12
@@ -108,10 +120,17 @@ def step_seconds(n, degrees=STEP_DEGREES):
     return degrees / 360 / (n * F_REF)
 
 
-def grid_source(start, n):
-    """A breakpoint grid from start on, so that every step is at most 1 / SPUR_POINTS of a ring cycle."""
+def grid_source(start, n, cycles=SPUR_CYCLES):
+    """A breakpoint grid over `cycles` reference periods from start, every step at most 1 / SPUR_POINTS of a ring cycle.
+
+    A pulse whose rise and fall fill its period sets breakpoints over its first period only
+    (ngspice-45), so rise, top, fall and base take one step each. The corners sit half a
+    step off the reference's own, because a grid corner on the reference's falling edge
+    stopped the deck with "timestep too small"."""
     h = 1 / (SPUR_POINTS * n * F_REF)
-    return f"vgrid grid 0 pulse(0 1m {start:.12g} {h:.6g} {h:.6g} 0 {2 * h:.6g})\nrgrid grid 0 1k\n"
+    count = math.ceil(cycles / F_REF / (4 * h)) + 1
+    return (f"vgrid grid 0 pulse(0 1m {start + h / 2:.12g} {h:.6g} {h:.6g} {h:.6g} {4 * h:.6g} {count})\n"
+            "rgrid grid 0 1k\n")
 
 
 @dataclass
@@ -131,7 +150,7 @@ class Plan:
         self.cal_most = search_readings()
         self.track_latest = INJECTION_EDGE + CAL_SETTLE + self.cal_most + REST_DWELL * (REST_READINGS - 1)
         self.track_end_latest = self.track_latest + TRACK_CYCLES[self.n]
-        last = self.track_end_latest + (SPUR_CYCLES if self.spur else 0)
+        last = self.track_end_latest + (SPUR_CYCLES if self.spur else 0) + LATE_FREE_CYCLES
         self.edges = last + 2
         self.stop = edge_time(last) + TRACK_TAIL + 0.5e-9
 
@@ -184,6 +203,7 @@ class Record:
     track_edge: int = None
     track_end: int = None
     spur_edge: int = None
+    late_free: dict = field(default_factory=dict)
 
 
 def corrected_hold(hold, f_free, target, k_ring):
@@ -205,6 +225,26 @@ def probe(folder, corner, plan, band, pw, sel34, vdd, hold):
     return free_frequency(spice.read_table(folder / "probe.txt"), PROBE_START, PROBE_STOP)
 
 
+def second_probe_hold(first_hold, corrected):
+    """The second probe's hold: the ring deck's correction, moved out to PROBE_SPAN from the first when nearer."""
+    span = corrected - first_hold
+    if abs(span) >= PROBE_SPAN:
+        return corrected
+    return first_hold + (PROBE_SPAN if span >= 0 else -PROBE_SPAN)
+
+
+def whole_deck_gain(first, second, k_ring):
+    """The whole deck's gain from two probes, (hold, frequency) each, checked against the ring deck's."""
+    (v1, f1), (v2, f2) = first, second
+    if v2 == v1:
+        raise spice.SimulationError("the two probes sit at the same hold, so they give no gain")
+    gain = (f2 - f1) / (v2 - v1)
+    if not 0.5 * k_ring <= gain <= 1.5 * k_ring:
+        raise spice.SimulationError(f"the probes give the whole deck a gain of {gain / 1e6:.1f} MHz/V against the "
+                                    f"ring deck's {k_ring / 1e6:.1f}: outside half to one and a half times it")
+    return gain
+
+
 def held(session, value):
     session.alter("vhold", value)
     session.alter("vhold_c1", value)
@@ -223,12 +263,15 @@ def set_code(session, vdd, code):
         session.alter(f"vd{bit}", value * vdd)
 
 
-def ppm_volts(ppm, target, k_ring):
-    return ppm * 1e-6 * target / k_ring
+def ppm_volts(ppm, target, gain):
+    return ppm * 1e-6 * target / gain
 
 
-def run(folder, corner, plan, band, pw, sel34, vdd, hold, k_ring, on_cal=None):
-    """The session from the probe's hold to TRACK's end (and the spur segment); its table and Record.
+def run(folder, corner, plan, band, pw, sel34, vdd, hold, gain, on_cal=None):
+    """The session from the probes' hold to TRACK's end (and the spur segment); its table and Record.
+
+    gain is the whole deck's, from the probes: the second correction and the rest search's
+    ppm go through it.
 
     on_cal, when given, is called with the table up to CAL's end and the Record, while the
     session goes on."""
@@ -243,7 +286,7 @@ def run(folder, corner, plan, band, pw, sel34, vdd, hold, k_ring, on_cal=None):
         session.command("set wr_singlescale", "set wr_vecnames", "wrdata free.txt " + " ".join(FREE_VECTORS))
         table = spice.read_table(folder / "free.txt")
         f_free = free_frequency(table, FREE_START, FREE_STOP)
-        corrected = corrected_hold(hold, f_free, target, k_ring)
+        corrected = corrected_hold(hold, f_free, target, gain)
         held(session, corrected)
         record.free = {"f_hz": f_free, "vctl_start": hold, "vctl": corrected}
         record.hold.append((session.value("time"), corrected))
@@ -277,8 +320,8 @@ def run(folder, corner, plan, band, pw, sel34, vdd, hold, k_ring, on_cal=None):
         for _ in range(REST_READINGS - 1):
             low, high = (low, ppm) if early else (ppm, high)
             ppm = (low + high) / 2
-            held(session, corrected + ppm_volts(ppm, target, k_ring))
-            record.hold.append((session.value("time"), corrected + ppm_volts(ppm, target, k_ring)))
+            held(session, corrected + ppm_volts(ppm, target, gain))
+            record.hold.append((session.value("time"), corrected + ppm_volts(ppm, target, gain)))
             k += REST_DWELL
             early, timed = read_decision(session, vdd, k)
             record.readings.append({"edge": k, "kind": "rest", "ppm": ppm, "early": early, "timed": timed})
@@ -286,8 +329,8 @@ def run(folder, corner, plan, band, pw, sel34, vdd, hold, k_ring, on_cal=None):
         low, high = (low, ppm) if early else (ppm, high)
         rest_ppm = (low + high) / 2
         start_ppm = rest_ppm - TRACK_OFFSET_PPM
-        record.rest = {"ppm": rest_ppm, "bracket_ppm": (low, high), "vctl": corrected + ppm_volts(rest_ppm, target, k_ring),
-                       "start_ppm": start_ppm, "start_vctl": corrected + ppm_volts(start_ppm, target, k_ring),
+        record.rest = {"ppm": rest_ppm, "bracket_ppm": (low, high), "vctl": corrected + ppm_volts(rest_ppm, target, gain),
+                       "start_ppm": start_ppm, "start_vctl": corrected + ppm_volts(start_ppm, target, gain),
                        "steps": steps}
 
         # TRACK: the hold moved 120 ppm below the rest, then released with the step and tracking on
@@ -311,5 +354,19 @@ def run(folder, corner, plan, band, pw, sel34, vdd, hold, k_ring, on_cal=None):
             raise spice.SimulationError(f"TRACK from edge {k} to {record.track_end} is shorter than "
                                         f"{TRACK_CYCLES[plan.n]} cycles")
         session.advance(edge_time(last) + TRACK_TAIL)
+
+        # late free run: injection and tracking off, vctl and vc1 held where they are
+        vctl, vc1 = session.value("v(vctl)"), session.value("v(xdut.vc1)")
+        session.alter("vhold", vctl)
+        session.alter("vhold_c1", vc1)
+        for name in ("rhold", "rhold_c1"):
+            session.command(f"alter {name} = {HOLD_OHMS:g}")
+        session.alter("vtrk", 0.0)
+        session.alter("vinj", 0.0)
+        off = session.value("time")
+        session.advance(edge_time(last + LATE_FREE_CYCLES) + TRACK_TAIL)
         session.command("set wr_singlescale", "set wr_vecnames", "wrdata loop.txt " + " ".join(VECTORS))
-    return spice.read_table(folder / "loop.txt"), record
+    table = spice.read_table(folder / "loop.txt")
+    start, stop = off + LATE_FREE_SKIP, edge_time(last + LATE_FREE_CYCLES) + TRACK_TAIL
+    record.late_free = {"vctl": vctl, "start": start, "stop": stop, "f_hz": free_frequency(table, start, stop)}
+    return table, record

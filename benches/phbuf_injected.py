@@ -68,6 +68,15 @@ def buffer_lines(text, buffers=BUFFERS):
     return text
 
 
+def chosen_buffers(eight, stand_ins):
+    """The buffers that take the place of stand-ins: none, all eight phases, or ph0, ph4 and ph2."""
+    if stand_ins and eight:
+        raise ValueError("a run with every stand-in kept has no eight buffers")
+    if stand_ins:
+        return {}
+    return PHASES if eight else BUFFERS
+
+
 def run_deck(setup, folder, edges, stop, drive, start=None, high=kicks.HIGH, outputs=(), buffers=BUFFERS):
     """One run of the injection deck with the phase buffers in, reference edges at `edges`.
 
@@ -407,7 +416,12 @@ def main(argv=None):
     parser.add_argument("--pw", type=int, default=None)
     parser.add_argument("--eight", action="store_true",
                         help="all eight buffers on the ring, one run in lock at N f_ref = f0, spacing and duty")
+    parser.add_argument("--free", action="store_true", help="stop after the free run's f0")
+    parser.add_argument("--stand-ins", action="store_true",
+                        help="every stand-in kept, no real buffer; the free run's f0 only")
     args = parser.parse_args(argv)
+    if args.stand_ins and args.eight:
+        parser.error("--stand-ins keeps every stand-in, so it takes no --eight")
     folder = args.folder or spice.ROOT / "runs" / f"phbuf_injected{'.eight' if args.eight else ''}.{args.corner}"
     start = cpu_seconds()
 
@@ -426,10 +440,12 @@ def main(argv=None):
     drive = kicks.record_drive(args.corner, band, vctl, code, folder) if args.refbuf == "replayed" else None
     print(f"refbuf = {args.refbuf}")
 
-    buffers = PHASES if args.eight else BUFFERS
+    buffers = chosen_buffers(args.eight, args.stand_ins)
     held, f0 = settled_ring(setup, folder, drive, buffers)
     print(f"f0_ghz = {f0 / 1e9:.5f}")
     print(f"preset_cpu_s = {cpu_seconds() - start:.1f}")
+    if args.free or args.stand_ins:
+        return 0
 
     if args.eight:
         cycles = EIGHT_LEAD + EIGHT_JUDGED

@@ -174,10 +174,10 @@ def metastability(folder, corner, vdd, bracket, lead, report):
 # aperture search: crossings tried, in ps after the samp_clk edge (less than half a ring
 # period wide, so the timing latch turns once inside it), and the halvings of each bracket
 WINDOW = (-40.0, 160.0)
-BISECTIONS = 10
+BISECTIONS = 11
 # bracket around the first turn for the search after an early decision
 HYSTERESIS_SPAN = 4.0
-HYSTERESIS_BISECTIONS = 5
+HYSTERESIS_BISECTIONS = 6
 # the cycle before the tested one sets the previous decision from this far outside the window
 MARGIN = 20.0
 # distance from the aperture of the crossings that prove the decision's sign
@@ -230,14 +230,25 @@ def bisect(test, low, high, count):
     if count < 1:
         raise BenchError("bisection needs at least one step")
     readings = []
+    # A run lands up to LEAD_TOLERANCE from where it was asked. The lead is learnt from
+    # both cycles of a run, so near the turn the tested crossing came about 0.17 ps late
+    # in every run (this bench at tt, schematic, the working tree on top of commit
+    # 823111a). When the last two misses agree in sign, a step asks for the middle less
+    # the smaller of them, and the bracket moves to the measured place whenever that
+    # lies inside it.
+    misses = []
     for _ in range(count):
         middle = 0.5 * (low + high)
-        reading, place = test(middle)
+        shift = min(misses[-2:], key=abs) if len(misses) >= 2 and misses[-1] * misses[-2] > 0 else 0.0
+        asked = middle - shift
+        reading, place = test(asked)
+        misses.append(place - asked)
         readings.append((place, bool(reading)))
+        bound = place if low < place < high else middle
         if reading:
-            low = middle
+            low = bound
         else:
-            high = middle
+            high = bound
     return turn_of(readings)
 
 

@@ -57,6 +57,12 @@ XCT top vcc cap_cmim w=8.2u l=8.2u $ 100 fF: steadies top while the tail changes
 * input pair
 XQP outn inp ein gnd npn13G2 Nx=1 $ Nx=1: input is already full swing
 XQN outp inn ein gnd npn13G2 Nx=1 $ Nx=1: input is already full swing
+* While the master resolves, the held slave's outputs move by some 50 mV (sampler bench's
+* deck at fast, schematic), and through the input pair's base-collector capacitance they
+* pulled the master towards the last decision. These caps give each master output the
+* same capacitance to both slave outputs.
+XCKP inp outp cap_cmim w=1.14u l=1.14u $ 2.1 fF: about XQP's base-collector capacitance, to the other output
+XCKN inn outn cap_cmim w=1.14u l=1.14u $ 2.1 fF: about XQN's base-collector capacitance, to the other output
 
 * cross-coupled pair
 XQXP outn outp ex gnd npn13G2 Nx=1 $ Nx=1: 125 uA when holding
@@ -71,19 +77,22 @@ XMI tail ibias gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=4 $ 4 units: about 125 uA
 * CML to 1.2 V CMOS
 .subckt sampler_level inp inn out out_n ibias vcc vdd gnd
 * level shift; the collector drop keeps Vce under 1.6 V at fast
-XRF vcc follow gnd rppd w=1u l=15.2u $ 4 kohm: 0.4 V below vcc at 100 uA
+XRF vcc follow gnd rppd w=1u l=15.2u $ 4 kohm: 0.2 V below vcc at 50 uA
 XCF follow vcc cap_cmim w=5.8u l=5.8u $ 50 fF: steadies the shared collector
-XQP follow inp shp gnd npn13G2 Nx=1 $ Nx=1: follower on a one-unit tail
-XQN follow inn shn gnd npn13G2 Nx=1 $ Nx=1: follower on a one-unit tail
-XMP shp ibias gnd gnd sg13_hv_nmos w=5u l=1u ng=1 $ one unit, 50 uA
-XMN shn ibias gnd gnd sg13_hv_nmos w=5u l=1u ng=1 $ one unit, 50 uA
+XQP follow inp shp gnd npn13G2 Nx=1 $ Nx=1: follower on a half-unit tail
+XQN follow inn shn gnd npn13G2 Nx=1 $ Nx=1: follower on a half-unit tail
+XMP shp ibias gnd gnd sg13_hv_nmos w=2.5u l=1u ng=1 $ half a unit, 25 uA: drives only the pair's gate
+XMN shn ibias gnd gnd sg13_hv_nmos w=2.5u l=1u ng=1 $ as XMP
 
 * hv pair into an lv mirror
 XMA mirror shp common gnd sg13_hv_nmos w=4u l=0.45u ng=1 $ 4 um: steers fully with the 0.28 V swing
 XMB amp shn common gnd sg13_hv_nmos w=4u l=0.45u ng=1 $ 4 um: steers fully with the 0.28 V swing
 XMC common ibias gnd gnd sg13_hv_nmos w=5u l=1u ng=1 m=3 $ 3 units: 150 uA from vdd for speed
-XMD mirror mirror vdd vdd sg13_lv_pmos w=3u l=0.26u ng=1 $ 3 um, 2 x Lmin: mirror for 150 uA
-XME amp mirror vdd vdd sg13_lv_pmos w=3u l=0.26u ng=1 $ 3 um, 2 x Lmin: mirror for 150 uA
+* At slow a 3 um mirror took 0.77 V of gate, which left the hv pair about 0.13 V of drain
+* and a decision that reached A after the window had opened (sampler bench's deck,
+* schematic). At 8 um A rose early enough but fell later than at 5 um.
+XMD mirror mirror vdd vdd sg13_lv_pmos w=5u l=0.26u ng=1 $ 5 um, 2 x Lmin: the pair's headroom at slow, rise and fall alike
+XME amp mirror vdd vdd sg13_lv_pmos w=5u l=0.26u ng=1 $ as XMD
 
 * squaring
 XIA out_n amp vdd gnd sg13g2_inv_1 $ inv_1: light load on the mirror output

@@ -838,14 +838,14 @@ one whole-transistor session a corner (``benches/loop_session.py``).
        by -10 to +19 ps.
      - Both sides combined in a differential stage before any threshold; delay well
        under half a period at slow.
-     - Open. The buffer bench's common-mode pulse case (``benches.phbuf``, ``cm_2g4``, at most 1 ps) fails at every corner with the present buffer (+18.60, +22.70, +16.96 ps), and ``benches.phbuf_injected --eight`` reads -8.89, +9.73 and -4.43 ps of spacing with the ring's own injected-stage crossing 6 ps off T/8 at tt and slow. The loop session prints ``spacing_err_ps`` and ``duty_pct`` at every corner (``phase_spacing_corners`` in ``signoff/pending``). The converter tried is in ``doc/failures/phbuf-follower-coupled-converter.rst``.
+     - Open. The buffer bench's common-mode pulse case (``benches.phbuf``, ``cm_2g4``, at most 1 ps) fails at every corner with the present buffer (+18.60, +22.70, +16.96 ps), and ``benches.phbuf_injected --eight`` reads -8.89, +9.73 and -4.43 ps of spacing with the ring's own injected-stage crossing 6 ps off T/8 at tt and slow. The loop session prints ``spacing_err_ps`` and ``duty_pct`` at every corner (``phase_spacing_corners`` in ``signoff/pending``). Two designs were tried and not kept: a converter coupled to the followers (``doc/failures/phbuf-follower-coupled-converter.rst``), and two CML stages on the ring nodes ahead of the CMOS stages, which cut the common-mode case to 1.26, 2.47 and 0.87 ps at tt, slow and fast and the slow delay to 302 ps but slowed the ring by 2.1 to 3.1%, while the emitter degeneration that gave the load back failed the eight-phase check (``doc/failures/phbuf-degenerated-input-pair.rst``).
    * - F2
      - serious
      - The transistor run is not started in lock and at slow cannot show the
        sampler's turn; the judge reads against the kicks' zero.
      - One whole-transistor session a corner: free run, CAL and the rest search in
        the whole deck, TRACK from 120 ppm off with a reference step.
-     - ``loop`` bench at tt, slow and fast: locked at tt and slow, not at fast (``lock_transistors_corners`` in ``signoff/pending``); ``loop_1g8`` is not built yet.
+     - ``loop`` bench at tt, slow and fast: locked at every corner, at fast once the hold came from two probes of the whole deck, the rest search read each step in its fourth cycle and the sampler's memory was cut to 0.33 ps (``doc/failures/loop-session-probe-gain.rst``, ``doc/failures/loop-session-rest-dwell.rst``, ``doc/failures/sampler-held-slave-memory.rst``); ``loop_1g8`` is not built yet.
    * - F3
      - moderate
      - ``freq_err_ppm`` was read on the behavioural ring with the phases resting low.
@@ -873,7 +873,7 @@ one whole-transistor session a corner (``benches/loop_session.py``).
        rest each pulse takes back about 6 degrees.
      - Kicks read a reference cycle after the pulse; the after-effect printed and
        cut to 200 ppm.
-     - The kicks read each shift a reference period after its pulse (``kicks.cycle_shifts``, tested in ``tests/test_kicks_cycle.py``), and the kicks and range benches print ``kicks_after_effect_ppm`` from a lock train. The three nodes found and cut (the refbuf's resets on inj_n, the shared unit line, the sampler's bias line) are in ``doc/failures/ring-pulse-after-effect.rst``. The loop session prints ``after_effect_ppm``: within 200 ppm at tt and slow, -289 ppm at fast (``after_effect`` in ``signoff/pending``).
+     - The kicks read each shift a reference period after its pulse (``kicks.cycle_shifts``, tested in ``tests/test_kicks_cycle.py``), and the kicks and range benches print ``kicks_after_effect_ppm`` from a lock train. The three nodes found and cut (the refbuf's resets on inj_n, the shared unit line, the sampler's bias line) are in ``doc/failures/ring-pulse-after-effect.rst``. The loop session prints ``after_effect_ppm`` against a free run read at its end at the lock's vctl, since the early free run was not the ring's at the rest: +47.95 ppm at tt, -334.70 ppm at fast (``after_effect`` in ``signoff/pending``).
    * - F7
      - serious
      - Eight of ten hidden mutants of the logic passed its bench.
@@ -923,7 +923,7 @@ Review of the plan as revised by rows F1 to F11
        the other way.
      - A rest search after CAL, TRACK 120 ppm beyond the rest, the one-way rule from
        the fourth cycle after the step.
-     - ``loop`` bench: the rest search, TRACK 120 ppm below the rest, the step's first cycle read for its sign and the one-way rule from the fourth cycle (``benches/loop_analysis.py``, ``tests/test_loop_analysis.py``); ``make reversed-pump`` calls the reversed loop unlocked (README). The search reads a step in the third cycle after it, since the ring follows vctl slowly (``doc/failures/loop-session-rest-dwell.rst``); at fast it still put the rest too low.
+     - ``loop`` bench: the rest search, TRACK 120 ppm below the rest, the step's first cycle read for its sign and the one-way rule from the fourth cycle (``benches/loop_analysis.py``, ``tests/test_loop_analysis.py``); ``make reversed-pump`` calls the reversed loop unlocked (README). The search reads a step in the fourth cycle after it, since the ring follows vctl slowly (``doc/failures/loop-session-rest-dwell.rst``); at fast the decisions still turned 19 cycles after vc1 crossed the search's rest.
    * - P2
      - serious
      - With the after-effect in c(phi) the lock stays where it was and the spur
@@ -944,9 +944,10 @@ Review of the plan as revised by rows F1 to F11
      - A local scan of eight phases from the zero to 25 degrees past it, used only
        while the session's lock phase lies within a degree of its zero.
      - ``loop`` bench (``benches/loop_step.py``), tested in
-       ``tests/test_loop_step.py``. At slow the model lies 4.41% from the
-       session; at tt and fast the session's lock phase lay 1.33 and 3.94 degrees
-       from the scan's zero, so no figure was printed (``model_agreement`` in
+       ``tests/test_loop_step.py``. The model lies 5.02% and 2.91% from the
+       session at tt and slow, with the lock phase 0.74 and 0.95 degree from the
+       scan's zero; at fast the lock sits about 5 degrees below the zero and the
+       scan does not reach it, so no figure is printed (``model_agreement`` in
        ``signoff/pending``).
    * - P5
      - moderate

@@ -23,7 +23,7 @@ def volts(ppm):
     return ppm * 1e-6 * TARGET / K_RING
 
 
-def session(reverse=False, skew=None, missing=None, first=-1, drift_ppm=0.0, cross=True, after_ppm=300.0):
+def session(reverse=False, skew=None, missing=None, first=-1, drift_ppm=0.0, cross=True, after_ppm=300.0, dt=DT):
     """A table and record of a loop session whose ring locks to every pulse, with the faults asked for."""
     plan = Plan(N)
     search = calibration.run(calibration.turn_map(65), coarse=1, bisection=1, check=1, restarts=0)
@@ -32,7 +32,7 @@ def session(reverse=False, skew=None, missing=None, first=-1, drift_ppm=0.0, cro
     track_edge = int(rest_edges[-1]) + 1
     track_end = track_edge + loop_session.TRACK_CYCLES[N]
     stop = edge_time(track_end) + 3e-9
-    t = np.arange(0.0, stop, DT)
+    t = np.arange(0.0, stop, dt)
 
     # pulses, the stepped ones from TRACK's first edge
     edges = np.arange(loop_session.INJECTION_EDGE, track_end + 1)
@@ -105,7 +105,9 @@ def session(reverse=False, skew=None, missing=None, first=-1, drift_ppm=0.0, cro
     table["i(vvcc)"], table["i(vvdd)"] = np.full_like(t, -0.012), np.full_like(t, -0.006)
 
     record = Record(vdd=VDD)
-    record.free = {"f_hz": TARGET * (1 - after_ppm * 1e-6), "vctl_start": VCTL, "vctl": VCTL}
+    record.free = {"f_hz": TARGET * (1 + 400e-6), "vctl_start": VCTL, "vctl": VCTL}
+    record.late_free = {"f_hz": TARGET * (1 - after_ppm * 1e-6), "vctl": VCTL + volts(50.0),
+                        "start": stop - 1e-9, "stop": stop}
     record.cal = search
     record.readings = [{"edge": int(e), "kind": "cal", "code": code, "early": int(hit), "timed": 1}
                        for e, (_, code, hit, _) in zip(cal_edges, search.steps)]
@@ -129,9 +131,10 @@ def test_a_locked_session_has_no_reason_and_its_figures():
     assert 49.5 < found["duty_low_pct"] <= found["duty_high_pct"] < 50.5
     assert found["freq_err_ppm"] < 2.0
     window = (table["time"] > found["lock_window"][0]) & (table["time"] < found["lock_window"][1])
-    free = record.free["f_hz"] + K_RING * (np.mean(table["v(vctl)"][window]) - VCTL)
+    free = record.late_free["f_hz"] + K_RING * (np.mean(table["v(vctl)"][window]) - record.late_free["vctl"])
     assert found["after_effect_ppm"] == pytest.approx((TARGET / free - 1) * 1e6, abs=5.0)
-    assert 350 < found["after_effect_ppm"] < 400
+    assert 400 < found["after_effect_ppm"] < 450
+    assert found["late_free_error_ppm"] == pytest.approx(-300.0, abs=1e-6)
     assert found["one_way"] == 1 and found["both_after"] == 1
     response = 360 * found["step_response"]
     assert response[1] == pytest.approx(-20, abs=0.5)
@@ -186,3 +189,39 @@ def test_a_missing_column_fails():
     del table["v(late)"]
     with pytest.raises(loop_analysis.SessionError, match="v\\(late\\)"):
         loop_analysis.analyse(table, record, plan, K_RING)
+
+
+def test_the_after_effect_needs_the_late_free_run():
+    table, record, plan = session()
+    record.late_free = {}
+    with pytest.raises(loop_analysis.SessionError):
+        loop_analysis.analyse(table, record, plan, K_RING)
+
+
+def test_the_after_effect_follows_the_late_free_run_not_the_early_one():
+    table, record, plan = session(after_ppm=100.0)
+    found, _ = loop_analysis.analyse(table, record, plan, K_RING)
+    record.free["f_hz"] = TARGET * (1 - 900e-6)
+    again, _ = loop_analysis.analyse(table, record, plan, K_RING)
+    assert again["after_effect_ppm"] == pytest.approx(found["after_effect_ppm"], abs=1e-9)
+    assert 200 < found["after_effect_ppm"] < 250
+
+
+def spur_session(dt):
+    table, record, plan = session(dt=dt)
+    record.spur_edge = record.track_end - loop_session.SPUR_CYCLES
+    return table, record, plan
+
+
+def test_the_spur_is_read_at_two_hundred_points_a_cycle():
+    found, _ = loop_analysis.analyse(*spur_session(1.5e-12), K_RING)
+    assert found["spur_step_ps"] == pytest.approx(1.5, abs=1e-3)
+    assert found["spur_dbc"] < -60
+    assert found["spur_phase"] in ("ph0", "ph1", "ph2", "ph3", "ph4", "ph5", "ph6", "ph7")
+
+
+def test_the_spur_is_not_read_on_a_coarser_step():
+    found, _ = loop_analysis.analyse(*spur_session(4e-12), K_RING)
+    assert "spur_dbc" not in found
+    assert "step" in found["spur_note"]
+    assert found["spur_step_ps"] == pytest.approx(4.0, abs=1e-3)

@@ -138,6 +138,27 @@ def test_buffer_lines_fail_without_a_stand_in():
         check.buffer_lines(text)
 
 
+def test_chosen_buffers_in_each_mode():
+    assert check.chosen_buffers(eight=False, stand_ins=True) == {}
+    assert check.chosen_buffers(eight=True, stand_ins=False) is check.PHASES
+    assert check.chosen_buffers(eight=False, stand_ins=False) is check.BUFFERS
+    with pytest.raises(ValueError):
+        check.chosen_buffers(eight=True, stand_ins=True)
+
+
+def test_buffer_lines_without_buffers_keep_every_stand_in():
+    deck = kicks.deck_text(None)
+    text = check.buffer_lines(deck, check.chosen_buffers(eight=False, stand_ins=True))
+    assert text == deck
+    assert text.count("bench_buffer_input\n") == 8 + 1 and " phbuf\n" not in text
+
+
+def test_stand_ins_refuse_the_eight_phase_check(capsys):
+    with pytest.raises(SystemExit):
+        check.main(["--stand-ins", "--eight", "--band", "4", "--vctl", "0.5", "--pw", "1"])
+    assert "--stand-ins" in capsys.readouterr().err
+
+
 def test_reading_fails_on_a_missing_buffer():
     t, v = buffer_wave()
     table = {"time": t, "s0": np.sin(2 * np.pi * t / T), "s2": np.sin(2 * np.pi * t / T), "v(inj_p)": v,

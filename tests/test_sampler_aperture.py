@@ -234,3 +234,42 @@ def test_the_short_form_gives_the_turn_after_a_late_decision(monkeypatch):
     assert figures["aperture_ps"] == pytest.approx(46.5, abs=figures["bracket_ps"])
     assert math.isnan(figures["hysteresis_ps"])
     assert figures["runs"] == 8 and figures["sign_checked"] == 0
+
+
+def test_the_bracket_follows_a_reading_taken_off_its_place():
+    # the first run lands 0.4 ps late, as after a change of the previous decision
+    calls = []
+
+    def test(x):
+        place = x + (0.4 if not calls else 0.0)
+        calls.append(place)
+        return place < 75.3, place
+
+    turn, gap = sampler.bisect(test, 71.3, 79.3, 5)
+    assert abs(turn - 75.3) <= gap
+    assert gap < 0.3
+
+
+def test_a_steady_miss_is_asked_away():
+    # every reading lands 0.17 ps later than asked; the bracket still closes
+    turn, gap = sampler.bisect(lambda x: (x + 0.17 < 98.9, x + 0.17), -40.0, 160.0, 11)
+    assert abs(turn - 98.9) <= gap
+    assert gap < 0.15
+
+
+@pytest.mark.parametrize("misses, shift", [((0.3, 0.1), 0.1), ((0.1, 0.3), 0.1), ((-0.3, -0.1), -0.1),
+                                           ((0.3, -0.1), 0.0)])
+def test_the_third_step_asks_away_the_smaller_agreeing_miss(misses, shift):
+    asked = []
+
+    def test(x):
+        place = x + (misses[len(asked)] if len(asked) < 2 else 0.0)
+        asked.append(x)
+        return place < 10.0, place
+
+    sampler.bisect(test, 0.0, 40.0, 3)
+    low, high = 0.0, 40.0
+    for x, miss in zip(asked[:2], misses):
+        place = x + miss
+        low, high = (place, high) if place < 10.0 else (low, place)
+    assert asked[2] == pytest.approx(0.5 * (low + high) - shift)

@@ -27,3 +27,11 @@ then in progress) the phase at the pulse was still moving 0.09 degrees a cycle a
 the search, the search put the rest at -212.5 ppm, and the decisions turned 24 cycles after
 vc1 had crossed it, near +150 ppm from the search's rest. The tracking loop still reached its
 own rest inside TRACK. The search's span and step are the plan's and were not changed.
+
+With the sampler's memory cut from 1.40 to 0.33 ps at fast and the hold set by two probes,
+the search now reads each step in the fourth cycle after it. The fast session (schematic,
+the working tree on top of commit 823111a) put the rest at -162.5 ppm, TRACK released at
+-282.5 ppm read late until cycle 31 and turned 19 cycles after vc1 had crossed the search's
+rest, and the session was locked; with the sampler as it was, the same session put the rest
+at -37.5 ppm and turned 20 cycles after the crossing. The fast ring still follows vctl too
+slowly for the search's five readings to place the loop's own rest within the plan's 25 ppm.

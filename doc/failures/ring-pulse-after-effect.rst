@@ -147,3 +147,27 @@ fixes, where the reading rose by less than 1 ppm over the last interval. With th
 blocks the whole deck's free ring at the same vctl ran 107 ppm below its run with the
 first form of the fixes. The two changes in between, the sampler's filter and s0's kept
 units on the ring's own line, were not run apart.
+
+The whole deck at fast
+----------------------
+
+In the loop session at fast the after-effect read -289.2 ppm (clean-clone run of commit
+7734657) against the free run that the session reads from 18 to 28 ns. That reference was
+wrong. The whole deck was run free at fast for 300 ns (schematic, the blocks of commit
+823111a, buffers on, reference running, injection off, vctl held at the session's 0.589287 V
+and then at its correction, 0.589128 V, from 28 ns). Its frequency against N f_ref, in 10 ns
+windows, was +288 ppm at 10 ns, -0.1 ppm at 20 ns, -124 ppm at 30 ns and -171 to -175 ppm from
+50 to 70 ns, and then swung between -160 and -505 ppm with a period of about 88 ns, while every
+bias line held within 0.1 mV. A line fitted over 30 to 300 ns gives -300.2 ppm, against
++62.4 ppm over 18 to 28 ns. Cycle by cycle, six ring cycles of each half reference period ran
+0.14 ps long and the two at the reference's edge ran short by an amount that moved as the
+ring slid against the reference; whether that is coupling from the reference's edges or the
+integration restarting at their breakpoints was not separated.
+
+The session now reads the after-effect's free run at its end: injection and tracking off,
+vctl and vc1 held where TRACK left them, read from 20 ns after the last pulse over the
+remaining 33 ns, where the ring stays within a few degrees of its lock phase against the
+reference. With that reference the after-effect is +47.95 ppm at tt and -334.70 ppm at fast
+(loop bench, schematic, the working tree on top of commit 823111a), where the same session
+read -510.60 ppm against the early free run. At fast it is still past 200 ppm, and its node
+in the whole deck is not traced.

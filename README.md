@@ -141,20 +141,22 @@ rising reference edge, where the held decision has settled and the trim node sit
 
 1. Preset. The band search runs on the ring deck (`benches/band.py`) and gives the band,
    its vctl for N f_ref and the ring's gain K_ring. A probe run of the whole deck free-runs
-   for 22 ns from the operating point (buffers on, reference running, injection off), and
-   its frequency from 16 to 22 ns, corrected once through K_ring, sets the hold. The session
-   then starts from the operating point at that hold, reads its own free run from 18 to 28
-   ns and makes a second, small correction. The bias lines that the ring's taps and buffers
-   load settle for about 20 ns after the operating point, and the ring follows a step of
-   vctl with a tail of some 20 ns, hence the probe
-   (`doc/failures/loop-session-free-run-start.rst`).
+   for 22 ns from the operating point (buffers on, reference running, injection off) and
+   reads its frequency from 16 to 22 ns. A second probe sits at the first one's correction
+   through K_ring (at least 2 mV from it), and the two give the whole deck's own gain and
+   the hold. The session then starts from the operating point at that hold, reads its own
+   free run from 18 to 28 ns and makes a second, small correction through the whole deck's
+   gain, which the rest search and the after-effect also use. The bias lines that the
+   ring's taps and buffers load settle for about 20 ns after the operating point, and the
+   ring follows a step of vctl with a tail of some 20 ns, hence the probes
+   (`doc/failures/loop-session-free-run-start.rst`, `doc/failures/loop-session-probe-gain.rst`).
 2. CAL. Injection turns on with both pumps off and vctl and vc1 held through 1 ohm. After
    two pulses the logic's own search (`model/calibration.py`: coarse steps of 16 codes from
    code 0, then bisection and the final check) reads one decision a code, since a noiseless
    run decides the same way every time.
 3. Rest search. The held vctl is bisected on the sampler's decision from +-400 ppm to 25 ppm
    of CAL's vctl, CAL's final check being the first reading. The ring follows each step
-   slowly, so a step is read in the third cycle after it
+   slowly, so a step is read in the fourth cycle after it
    (`doc/failures/loop-session-rest-dwell.rst`). A search that reads one way to the edge of
    its span voids the session.
 4. TRACK. vctl and vc1 are moved 120 ppm below the rest, towards the locking range's nearer
@@ -164,7 +166,11 @@ rising reference edge, where the held decision has settled and the trim node sit
    does. The step swaps two 50 ohm sources while both are low. TRACK runs 44 reference
    cycles.
 5. At slow the session runs 4 more reference cycles with every time step at most 1/200 of
-   a ring cycle, forced by a breakpoint grid, for the reference spur.
+   a ring cycle, forced by a breakpoint grid, for the reference spur
+   (`doc/failures/loop-spur-grid-first-period.rst`).
+6. Late free run. Injection and tracking turn off with vctl and vc1 held where TRACK left
+   them, and the free ring's frequency is read from 20 ns after the last pulse to 8
+   reference cycles on, for the after-effect.
 
 The session is locked (`benches/loop_analysis.py`) only when every one of these holds:
 
@@ -185,11 +191,14 @@ later turn says that the rest search put the rest away from the loop's own.
 16 x 150 MHz. Power, the phase spacing (every rising and every falling edge of each phase to
 the next phase's, against T/8, the injected stage's included) and the duty cycle of each
 phase are read over the last 20. The after-effect is the ring's frequency between pulses
-(from 1 ns after each pulse to 0.3 ns before the next) in those 20 cycles against its free
-run at the same vctl. At slow, `spur_dbc` is the worst phase's sideband at f_ref, from a line
-and tone fitted together to its rising edges over the 4 spur cycles, read only when TRACK
-showed decisions of both signs. A session that is not locked prints these figures under
-other names, so that no row takes them.
+(from 1 ns after each pulse to 0.3 ns before the next) in those 20 cycles against the late
+free run, moved to the same vctl through the whole deck's gain. The free run at 18 to 28 ns
+is not the ring's at the loop's rest: at fast the whole deck's free ring ran 362 ppm slower
+from 30 to 300 ns than there (`doc/failures/ring-pulse-after-effect.rst`). At slow,
+`spur_dbc` is the worst phase's sideband at f_ref, from a line and tone fitted together to
+its rising edges over the 4 spur cycles, read only when TRACK showed decisions of both signs
+and no step of the segment passed 1/200 of a ring cycle. A session that is not locked prints
+these figures under other names, so that no row takes them.
 
 The model is set against the session on its reference step (`benches/loop_step.py`). Beside
 the session, once CAL has ended, the ring deck with the refbuf's recorded output replayed
@@ -242,9 +251,32 @@ about 1.4 mW a buffer. Its common-mode case lowers the stand-in's common mode by
 ps over a crossing and between crossings: the edges move by up to +18.6, +22.7 and +17.0 ps
 against 1 ps, while the input's differential crossing moves by 0.3, 0.9 and 0.2 ps
 (`doc/failures/phbuf-common-mode-pulse.rst`). A converter coupled to the followers was tried
-and not kept (`doc/failures/phbuf-follower-coupled-converter.rst`). `benches.phbuf_injected
---eight` locks the injected ring with all eight real buffers and reads the phases' spacing
-beside the ring's own.
+and not kept (`doc/failures/phbuf-follower-coupled-converter.rst`). A second design put two
+CML stages with npn-cascoded tails on the ring nodes ahead of the CMOS stages. It cut the
+common-mode move to 1.26, 2.47 and 0.87 ps at tt, slow and fast and the slow delay to 302 ps,
+but its input pair slowed the ring by 2.1 to 3.1%, more than the top band's margin at slow,
+and the emitter degeneration that gave the load back broke the eight-phase check (-14.83 ps
+at tt, an edge out of order at slow), so it was not kept either
+(`doc/failures/phbuf-input-pair-ring-load.rst`, `doc/failures/phbuf-degenerated-input-pair.rst`,
+`doc/failures/phbuf-single-ended-path-slow.rst`; buffer bench and eight-phase check, the
+working tree on top of commit 823111a, schematic). `benches.phbuf_injected --eight` locks the
+injected ring with all eight real buffers and reads the phases' spacing beside the ring's own;
+with `--stand-ins` and `--eight --free` it prints the ring's free frequency with the ring
+benches' stand-ins and with eight real buffers, which run +196, -3751 and +2193 ppm off the
+stand-ins at tt, slow and fast (bands 11, 4 and 19).
+
+The sampler's timing latch turns 98.95 ps after samp_clk after a late decision and 99.25 ps
+after an early one at tt, 137.40 and 137.58 ps at slow, and 75.54 and 75.87 ps at fast, so
+its hysteresis is 0.30, 0.18 and 0.33 ps, against 0.87 and 1.40 ps at tt and fast before
+(sampler bench, the working tree on top of commit 823111a, schematic). While the master
+resolved, the held slave's outputs moved by some 50 mV and pulled it towards the last
+decision through the slave's input pair; a 2.1 fF capacitor from each slave input to the
+other output now gives each master output the same capacitance to both
+(`doc/failures/sampler-held-slave-memory.rst`). At slow the level shifter's mirror left its
+hv pair in triode, so the decision reached the gates after the window opened; the mirror is
+wider now and the decision is there 113 ps before it (`doc/failures/sampler-level-shift-slow.rst`).
+The masters held in every checked cycle, the sign is right in both lock states, and the
+sampler draws 2.83 mW at tt (2.44 mW from vcc, 0.39 mW from vdd).
 
 ## CPU time and schedule
 
