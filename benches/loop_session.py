@@ -62,6 +62,9 @@ TRACK_TAIL = 3e-9
 # reference spur at slow: whole periods of its tone at 200 points a ring cycle
 SPUR_CYCLES = 4
 SPUR_POINTS = 200
+# the spur's edges run from the first pulse's centre, 0.74 ns after its edge at slow, so the
+# grid outlasts the segment's reference cycles by a quarter of one
+SPUR_TAIL = 0.25
 
 # The free run read at 18 to 28 ns is not the ring's at the loop's rest: at fast the whole
 # deck's free ring ran -300 ppm from 30 to 300 ns against +62 ppm there (schematic). The
@@ -128,7 +131,7 @@ def grid_source(start, n, cycles=SPUR_CYCLES):
     step off the reference's own, because a grid corner on the reference's falling edge
     stopped the deck with "timestep too small"."""
     h = 1 / (SPUR_POINTS * n * F_REF)
-    count = math.ceil(cycles / F_REF / (4 * h)) + 1
+    count = math.ceil((cycles + SPUR_TAIL) / F_REF / (4 * h)) + 1
     return (f"vgrid grid 0 pulse(0 1m {start + h / 2:.12g} {h:.6g} {h:.6g} {h:.6g} {4 * h:.6g} {count})\n"
             "rgrid grid 0 1k\n")
 

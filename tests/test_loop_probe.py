@@ -76,8 +76,9 @@ def test_the_spur_grid_places_a_corner_every_step_over_its_cycles():
     assert gaps.max() == pytest.approx(step, rel=1e-3)
     assert gaps.min() == pytest.approx(step, rel=1e-3)
     assert corners[0] == pytest.approx(start + step / 2)
-    assert corners[-1] >= start + loop_session.SPUR_CYCLES / F_REF
-    assert corners[-1] < start + loop_session.SPUR_CYCLES / F_REF + 10 * step
+    # the spur's edges start at the first pulse's centre, up to 0.74 ns after its edge
+    assert corners[-1] >= start + loop_session.SPUR_CYCLES / F_REF + 1.5e-9
+    assert corners[-1] < start + (loop_session.SPUR_CYCLES + 0.5) / F_REF
 
 
 def test_the_spur_grid_keeps_off_the_reference_corners():

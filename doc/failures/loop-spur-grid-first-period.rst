@@ -21,3 +21,10 @@ points. After each breakpoint ngspice takes a small first step and grows from th
 test deck by hand with corners 5 ps apart the largest step was 2.66 ps. The analysis reads the
 largest step inside the segment and takes no spur figure when it passes T/200, and tests read
 the pulse line's corners.
+
+The grid first ended with the segment's four reference cycles, while the spur is read on the
+64 rising edges from the first pulse's centre, 0.74 ns after its reference edge at slow. The
+last steps of that window were 8.33 ps, so the analysis took no figure (slow, schematic, the
+working tree on top of commit 823111a; the worst phase read -40.76 dBc from the same table
+with the step check left out). The grid now outlasts the segment by a quarter of a
+reference period.
