@@ -34,20 +34,19 @@ off; today it ends in SIGNOFF OPEN, with every open row in `signoff/pending`.
 
 ## Results
 
-Every figure comes from the clean-clone run of `.ci/run` on commit 7734657 (`signoff run
+Every figure comes from the clean-clone run of `.ci/run` on commit d7d256b (`signoff run
 signoff/drynx.toml`, each bench at tt, slow and fast), on the schematic unless it says
-model. A figure in brackets was read in a loop session that was not locked, so its row
-takes none.
+model. A figure in brackets was read in a loop session but takes no row.
 
 | row of the specification | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| whole transistor loop locked at 2.4 GHz | 1 | 1 | 1 | 0 | `loop` |
-| output frequency error over the last 40 cycles | 200 ppm | 1.67 ppm | 0.43 ppm | (14.26 ppm) | `loop` |
-| power, both supplies, eight buffers on (the row is tt's) | 40 mW | 37.46 mW | 36.48 mW | (39.43 mW) | `loop` |
-| worst adjacent phase spacing against T/8 | 5 ps | 9.74 ps | 10.75 ps | (5.15 ps) | `loop` |
-| duty cycle of the eight phases | 50 +-3% | 49.97 to 50.02% | 52.73 to 52.84% | (49.48 to 49.51%) | `loop` |
-| model against transistors on a 20 degree reference step | 20% | (2.60%, outside the gate) | 4.41% | (4.36%, outside the gate) | `loop`, schematic and model |
-| reference spur (on the schematic, not the extracted ring) | -35 dBc, stretch -40 | | -41.48 dBc | | `loop` |
+| whole transistor loop locked at 2.4 GHz | 1 | 1 | 1 | 1 | `loop` |
+| output frequency error over the last 40 cycles | 200 ppm | 2.07 ppm | 1.37 ppm | 8.32 ppm | `loop` |
+| power, both supplies, eight buffers on (the row is tt's) | 40 mW | 37.25 mW | 36.22 mW | 39.23 mW | `loop` |
+| worst adjacent phase spacing against T/8 | 5 ps | 9.51 ps | 11.05 ps | 5.34 ps | `loop` |
+| duty cycle of the eight phases | 50 +-3% | 49.97 to 50.02% | 52.74 to 52.84% | 49.48 to 49.51% | `loop` |
+| model against transistors on a 20 degree reference step | 20% | 5.02% | 2.91% | | `loop`, schematic and model |
+| reference spur (on the schematic, not the extracted ring) | -35 dBc, stretch -40 | | -40.70 dBc | | `loop` |
 | locking range above and below 2.4 GHz | 1% | +1.397%, -2.652% | +1.202%, -2.652% | +1.079%, -2.652% | `range` |
 | settling at 90% of the nearer edge, bench against model | 20% | 0.0% (2 and 2 cycles) | 0.0% (2 and 2) | 0.0% (2 and 2) | `range`, schematic and model |
 | band for 2.4 GHz and its margin | 3% | 11, 9.40% | 4, 7.14% | 19, 10.16% | `band` |
@@ -59,38 +58,33 @@ takes none.
 
 Not printed yet: the 1.8 GHz lock (`loop_1g8` is not built), the locking range by the beat
 extremes, the integrated random jitter (the model estimates the ring's own devices only,
-0.929, 1.485 and 0.782 ps at tt, slow and fast), and the phases over the mismatch run
-(the `phases` bench is not built).
+0.929, 1.485 and 0.782 ps at tt, slow and fast), the phases over the mismatch run (the
+`phases` bench is not built), and the model's step comparison at fast, where the session's
+lock lies about 5 degrees below the local scan's zero and the scan does not reach it.
 
 The loop session's own figures, from the same run:
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| probe's free run at the preset vctl; the session's free run at the probe's hold, against N f_ref | -648.9; -15.1 ppm | -5869.6; +29.9 ppm | +2366.5; -426.8 ppm |
-| CAL's code; the phase's spread over CAL's readings | 62; 1.94 deg | 62; 3.70 deg | 61; 4.41 deg |
-| rest from the rest search, against CAL's vctl | -12.5 ppm | -37.5 ppm | -212.5 ppm |
-| TRACK: late and early decisions; vc1 with them; cycles from vc1 crossing the rest to the turn | 21 and 23; 44 of 44; 3 | 28 and 20; 48 of 48; 3 | 44 and 0; 44 of 44; no turn |
-| phase at the pulse over the last 20 cycles: spread; lock phase | 0.73 deg; 29.43 deg | 0.38 deg; 21.81 deg | 1.48 deg; 27.60 deg |
-| the pulses' after-effect: the ring between pulses against its free run at the same vctl | -16.3 ppm | -36.8 ppm | -289.2 ppm |
+| first probe at the preset vctl; second probe; the whole deck's gain, against the ring deck's | -689.3; +91.5 ppm; 937.0 against 847.7 MHz/V | -5850.8; +106.9 ppm; 737.7 against 724.4 MHz/V | +2152.7; -112.6 ppm; 868.9 against 825.7 MHz/V |
+| the session's free run at 18 to 28 ns at the probes' hold, against N f_ref | -141.6 ppm | -36.9 ppm | +105.5 ppm |
+| CAL's code; the phase's spread over CAL's readings | 62; 1.92 deg | 63; 3.71 deg | 65; 3.65 deg |
+| rest from the rest search, against CAL's vctl | -37.5 ppm | -187.5 ppm | -162.5 ppm |
+| TRACK: late and early decisions; vc1 with them; cycles from vc1 crossing the rest to the turn | 25 and 19; 44 of 44; 3 | 28 and 20; 48 of 48; 7 | 31 and 13; 44 of 44; 19 |
+| phase at the pulse over the last 20 cycles: spread; lock phase | 0.34 deg; 30.02 deg | 0.72 deg; 21.13 deg | 0.74 deg; 26.31 deg |
+| the late free run at the lock's vctl, against N f_ref; the pulses' after-effect against it | -16.4 ppm; +47.95 ppm | -245.0 ppm; -13.18 ppm | -232.1 ppm; -334.70 ppm |
 | the injection pulse's width at pw code 1 | 216.1 ps (0.52 T) | 213.7 ps (0.51 T) | 199.6 ps (0.48 T) |
-| local kicks scan's zero (beta); the session's lock phase against it | 30.76 deg (1.007); -1.33 deg | 22.10 deg (0.941); -0.29 deg | 31.53 deg (0.734); -3.94 deg |
+| local kicks scan's zero (beta); the session's lock phase against it | 30.76 deg (1.007); -0.74 deg | 22.09 deg (0.962); -0.95 deg | not reached by the scan |
 
-At fast the session is not locked. The whole deck's ring keeps slowing through CAL, the
-rest search and TRACK (its phase moved 4.4 degrees over CAL's readings with vctl held), the
-rest search put the rest too low, and all 44 TRACK decisions read late although vc1 had
-passed the search's rest by cycle 12. The pulses leave the fast ring 289 ppm slow of its free
-run between pulses in the whole deck, against -34 ppm in the ring deck's lock train, and the
-probe's correction through the ring deck's gain left the session's free run 427 ppm slow
-(`doc/failures/loop-session-rest-dwell.rst`). The phase spacing misses its 5 ps at tt and slow:
-the buffers follow s0's common-mode step at the pulse, and the ring's own injected-stage
-crossing lies about 6 ps off T/8 there (`doc/failures/phbuf-injected-stage-crossing.rst`).
+The session locks at every corner. At fast the pulses leave the ring 335 ppm slow of its
+free run between them, so each pulse takes back about 3.3 degrees and the lock sits about 5
+degrees below the kicks' zero, and the fast ring follows vctl so slowly that the rest
+search's five readings place the rest well below the loop's own: the decisions turned 19
+cycles after vc1 crossed it. The phase spacing misses its 5 ps at every corner: the buffers
+follow s0's common-mode step at the pulse, and the ring's own injected-stage crossing lies
+about 6 ps off T/8 at tt and slow (`doc/failures/phbuf-injected-stage-crossing.rst`).
 
-`make reversed-pump` (`tests/reversed_pump.py`, run by hand at tt on the working tree just before
-commit 7734657, schematic, with its blocks and session; the analysis changed after it only in
-how a session's last decision is binned) printed `reversed_pump_caught = 1`: with the pump's tracking inputs swapped the
-session was not locked, since vc1 stepped the decisions' way in 0 of 44 cycles, never reached
-the rest, and the decisions read late in all 44 cycles. Injection alone held the phase at the
-pulse within 1.05 degrees, which the judge does not take for the loop's lock.
+`make reversed-pump` (`tests/reversed_pump.py`, run by hand at tt on the tree of commit 229034b, schematic) printed `reversed_pump_caught = 1`: with the pump's tracking inputs swapped the session was not locked, since vc1 stepped the decisions' way in 0 of 44 cycles, never reached the rest, and the decisions read late in all 44 cycles. Injection alone held the phase at the pulse within 1.06 degrees, which the judge does not take for the loop's lock.
 
 Other figures of the same run:
 
@@ -114,14 +108,15 @@ On a fresh machine with the tools below, from the project root:
 
 runs the main job: the loop session at tt, the whole transistor loop from a free run
 through CAL and TRACK into lock, and draws its lock transient into `doc/loop_lock_tt.png`.
-It takes about 31 minutes of one core (1871 s of CPU for the tt loop bench in the
-clean-clone run of commit 7734657).
+It takes about 36 minutes of one core (2142 s of CPU for the tt loop bench by hand on the
+tree of commit 229034b; the plot is drawn from the tt session of the clean-clone run of
+commit d7d256b, whose session is the same).
 
     make check
 
 runs the tests and the sign-off of every configuration, then prints `signoff/pending`. This
 is what `.ci/run` calls after it installs what the check uses; on 8 cores the clean-clone
-run of commit 7734657 took 42.8 minutes.
+run of commit d7d256b took 69.4 minutes.
 
 Other make targets: `make reversed-pump` (the session at tt with the pump's tracking inputs
 swapped), `make flow` (the logic through the stock OpenROAD flow), `make replay-check`,
@@ -281,23 +276,27 @@ sampler draws 2.83 mW at tt (2.44 mW from vcc, 0.39 mW from vdd).
 ## CPU time and schedule
 
 User time of ngspice (and of the model), as each bench prints it in `cpu_s`, in the
-clean-clone run of commit 7734657 on this project's 8-core machine, with sign-off starting one
+clean-clone run of commit d7d256b on this project's 8-core machine, with sign-off starting one
 run more than there are cores. The budget is the architecture's, in core-minutes a corner.
 Times are minutes from the start of `.ci/run`, read from the bench folders' files; the
-venv and the tests (841 passed in 56.9 s) took the first 1.3 minutes.
+venv and the tests (863 passed in 54.09 s) took the first 1.3 minutes.
 
 | bench | budget | tt | slow | fast | tt, from and to | slow | fast |
 |---|---|---|---|---|---|---|---|
-| `loop` | 58 / 60 / 72 min | 1871 s | 1962 s | 2581 s | 1.3 to 31.0 | 1.3 to 32.5 | 1.3 to 42.0 |
-| `range` | 45 / 45 / 55 min | 1460 s | 1710 s | 1698 s | 1.3 to 28.3 | 1.3 to 32.8 | 1.3 to 28.9 |
-| `model` | 12 / 12 / 15 min | 508 s | 489 s | 661 s | 1.3 to 12.6 | 1.3 to 12.4 | 1.3 to 17.9 |
-| `band` | 8 / 9 / 12 min | 273 s | 273 s | 348 s | 12.4 to 18.3 | 12.6 to 18.4 | 17.9 to 23.9 |
-| `logic` | 2 min | 38 s | | | 18.3 to 18.9 | | |
-| `flow` | 12 min | 303 s | | | 18.4 to 26.1 | | |
-| fault | | | | | 42.0 to 42.7 | | |
+| `loop` | 58 / 60 / 72 min | 2888 s | 4166 s | 3932 s | 1.3 to 47.3 | 1.3 to 68.7 | 1.3 to 64.5 |
+| `range` | 45 / 45 / 55 min | 1957 s | 2252 s | 2328 s | 1.3 to 37.5 | 1.3 to 42.6 | 1.3 to 38.0 |
+| `model` | 12 / 12 / 15 min | 579 s | 566 s | 823 s | 1.3 to 15.0 | 1.3 to 14.4 | 1.3 to 22.4 |
+| `band` | 8 / 9 / 12 min | 390 s | 377 s | 536 s | 14.4 to 22.3 | 15.0 to 22.7 | 22.3 to 31.6 |
+| `logic` | 2 min | 62 s | | | 22.4 to 23.4 | | |
+| `flow` | 12 min | 441 s | | | 22.7 to 34.1 | | |
+| fault | | | | | 68.7 to 69.3 | | |
 
-The whole run took 42.8 minutes (2566 s). The loop session at fast ends it; the loop bench
-runs its chain on one core, with two kicks workers beside it after CAL.
+The whole run took 69.3 minutes (4161 s). The loop bench runs its chain on one core,
+with two kicks workers beside it after CAL; with nine runs and the kicks workers on eight
+cores for the first 40 minutes, each run's CPU time is 20 to 35% above its time on a machine
+half loaded (the loop at tt took 2142 s by hand). The slow session's spur segment at 200
+points a ring cycle is the longest part of the slow chain: by hand it ran about 22 minutes,
+and the loop at slow took 69 core-minutes against its budget of 60.
 
 A profile of the whole deck by block (short runs by hand on the blocks of commit e3f2425,
 schematic, one thread) finds every device evaluated at every Newton iteration, so a block's
