@@ -33,7 +33,7 @@ READ_AFTER = 5e-9
 # there; the session's own free run then makes a small second correction.
 PROBE_START = 16e-9
 PROBE_STOP = 22e-9
-# The whole deck's gain is not the ring deck's (18% lower at fast), so the second probe sits
+# The whole deck's gain is not the ring deck's (14% above it at fast), so the second probe sits
 # at the ring deck's correction, at least this far from the first, and the two give the gain.
 PROBE_SPAN = 2e-3
 FREE_START = 18e-9
@@ -271,7 +271,7 @@ def ppm_volts(ppm, target, gain):
 
 
 def run(folder, corner, plan, band, pw, sel34, vdd, hold, gain, on_cal=None):
-    """The session from the probes' hold to TRACK's end (and the spur segment); its table and Record.
+    """The session from the probes' hold to TRACK's end, the spur segment and the late free run; its table and Record.
 
     gain is the whole deck's, from the probes: the second correction and the rest search's
     ppm go through it.
