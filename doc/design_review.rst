@@ -750,7 +750,10 @@ of the sampler's calibration window at three corners.
    * - D11
      - serious
      - Past the curve's wrap the tracking loop has a second rest with inverted
-       polarity, which the logic would accept.
+       polarity, which the logic would accept. The other state does not start at
+       the curve's wrap but on the branch itself, once the ring's phase just
+       before the pulse has moved about a quarter of a ring period from the zero:
+       the polarity latch reads s1, 90 degrees from the timing latch's s3.
      - In TRACK and LOCK a polarity reading of the other state is loss of lock;
        the range bench prints the pull range.
      - In part. ``logic`` cases ``wrap_in_track`` and ``wrap_in_lock`` (mutants

@@ -36,7 +36,9 @@ off; today it ends in SIGNOFF OPEN, with every open row in `signoff/pending`.
 
 Every figure comes from the clean-clone run of `.ci/run` on commit d7d256b (`signoff run
 signoff/drynx.toml`, each bench at tt, slow and fast), on the schematic unless it says
-model. A figure in brackets was read in a loop session but takes no row.
+model. A figure in brackets was read in a loop session but takes no row. Each phase output
+is loaded with 50 fF (30 fF of ADC clock input and 20 fF of wire), the load the phase
+buffers are sized for; power, duty and spacing hold for that load.
 
 | row of the specification | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
@@ -47,7 +49,7 @@ model. A figure in brackets was read in a loop session but takes no row.
 | duty cycle of the eight phases | 50 +-3% | 49.97 to 50.02% | 52.74 to 52.84% | 49.48 to 49.51% | `loop` |
 | model against transistors on a 20 degree reference step | 20% | 5.02% | 2.91% | | `loop`, schematic and model |
 | reference spur (on the schematic, not the extracted ring) | -35 dBc, stretch -40 | | -40.70 dBc | | `loop` |
-| locking range above and below 2.4 GHz | 1% | +1.397%, -2.652% | +1.202%, -2.652% | +1.079%, -2.652% | `range` |
+| 1:1 locking range of the injected ring above and below 2.4 GHz | 1% | +1.397%, -2.652% | +1.202%, -2.652% | +1.079%, -2.652% | `range` |
 | settling at 90% of the nearer edge, bench against model | 20% | 0.0% (2 and 2 cycles) | 0.0% (2 and 2) | 0.0% (2 and 2) | `range`, schematic and model |
 | band for 2.4 GHz and its margin | 3% | 11, 9.40% | 4, 7.14% | 19, 10.16% | `band` |
 | band for 1.8 GHz and its margin | 3% | 21, 10.06% | 13, 10.69% | 31, 9.81% | `band` |
@@ -55,6 +57,10 @@ model. A figure in brackets was read in a loop session but takes no row.
 | supply-induced jitter, 20 mV at 1 MHz | stretch 2 ps | 30.063 ps | 20.478 ps | 18.013 ps | `model`, model |
 | logic bench: failed checks, impossible calibration flagged, unknown outputs after reset | 0, 1, 0 | 0, 1, 0 (35 cases) | | | `logic`, Icarus on the model's plant |
 | logic through the stock OpenROAD flow: setup and hold slack, slow and fast Liberty, 5% derate; route and antenna violations | 0 ns; 0 | slow 0.491 and 0.260 ns, fast 1.399 and 0.110 ns; 0 and 0 | | | `flow`, OpenROAD |
+
+On the minus side the sampler's polarity latch reads the other state well before the 1:1
+lock's edge, and the logic takes that for loss of lock, so the loop holds lock over a
+narrower span there. That span is not measured yet.
 
 Not printed yet: the 1.8 GHz lock (`loop_1g8` is not built), the locking range by the beat
 extremes, the integrated random jitter (the model estimates the ring's own devices only,
@@ -238,9 +244,11 @@ leaves until then.
 The phase buffers compare sNp with sNn in a DC-coupled npn13G2 pair on the input followers,
 under a common drop; each side of the pair is coupled into its own self-biased CMOS
 inverter, and a weakly cross-coupled pair of inverters combines them. The front end takes
-the bias line directly, so enabling the buffers does not move the ring
-(`doc/failures/phbuf-enable-moves-ring.rst`). The buffer bench (`benches.phbuf`, the working
-tree on top of commit e3f2425, schematic, a sine stand-in for the ring) gives a delay of 285,
+the bias line directly, so enabling the buffers moves the ring by about 750 to 830 ppm at
+tt in the whole deck (by hand on the tree of commit d505190, schematic), against 1.9% before
+(tuning deck, blocks of commit 0401ec5, schematic; `doc/failures/phbuf-enable-moves-ring.rst`).
+The buffer bench (`benches.phbuf`, the working tree on top of commit e3f2425, schematic, a
+sine stand-in for the ring) gives a delay of 285,
 349 and 227 ps and a duty cycle of 50.1, 52.0 and 49.9% at 2.4 GHz at tt, slow and fast, and
 about 1.4 mW a buffer. Its common-mode case lowers the stand-in's common mode by 150 mV for 220
 ps over a crossing and between crossings: the edges move by up to +18.6, +22.7 and +17.0 ps
