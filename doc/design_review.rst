@@ -890,7 +890,7 @@ one whole-transistor session a corner (``benches/loop_session.py``).
      - With every part built the sign-off would take about 169 minutes.
      - One session a corner and mode with the spur and the corner phase rows in it,
        the range bracketed from the map, lean mismatch samples.
-     - The ``loop`` session replaces the settling and transistor runs: 2888, 4166 and 3932 s of CPU at tt, slow and fast in the clean-clone run of commit d7d256b, which took 69.4 minutes (every bench's CPU and schedule in the README); at slow it passes its 60 core-minutes by the spur segment's 200 points a ring cycle. The range bracketing, the phases bench and the 1.8 GHz session of the fix are not built yet.
+     - The ``loop`` session replaces the settling and transistor runs: 2888, 4166 and 3932 s of CPU at tt, slow and fast in the clean-clone run of commit d7d256b, which took 69.4 minutes, where at slow it passed its 60 core-minutes by the spur segment's 200 points a ring cycle; 2142, 3182 and 3050 s in the clean-clone run of commit 089f94c on the same benches, which took 53.3 minutes (every bench's CPU and schedule in the README). The range bracketing, the phases bench and the 1.8 GHz session of the fix are not built yet.
    * - F9
      - moderate
      - The range bench takes no bisection step.
@@ -939,7 +939,7 @@ Review of the plan as revised by rows F1 to F11
        114 to 123 minutes.
      - Sign-off with one run more than there are cores; the whole deck's cost a ns
        cut by profiling.
-     - ``make check`` runs ``signoff run -j`` with the cores plus one. The clean-clone run of commit d7d256b took 69.4 minutes, the loop session at slow ending it at 4166 s of CPU. The profile of the whole deck by block and the cause of the extra iterations at fast are in the README.
+     - ``make check`` runs ``signoff run -j`` with the cores plus one. The clean-clone run of commit d7d256b took 69.4 minutes, the loop session at slow ending it at 4166 s of CPU; that of commit 089f94c took 53.3 minutes, the loop at slow ending at 52.6 minutes with 3182 s. The profile of the whole deck by block and the cause of the extra iterations at fast are in the README.
    * - P4
      - moderate
      - The loop's budget at fast left room for two kicks, and the step comparison

@@ -36,7 +36,9 @@ off; today it ends in SIGNOFF OPEN, with every open row in `signoff/pending`.
 
 Every figure comes from the clean-clone run of `.ci/run` on commit d7d256b (`signoff run
 signoff/drynx.toml`, each bench at tt, slow and fast), on the schematic unless it says
-model. A figure in brackets was read in a loop session but takes no row. Each phase output
+model. The clean-clone run of commit 089f94c, on the same circuits, benches and model, printed
+the same figures in the three results tables (its values file and each bench's log, read by
+corner). A figure in brackets was read in a loop session but takes no row. Each phase output
 is loaded with 50 fF (30 fF of ADC clock input and 20 fF of wire), the load the phase
 buffers are sized for; power, duty and spacing hold for that load.
 
@@ -122,7 +124,7 @@ commit d7d256b, whose session is the same).
 
 runs the tests and the sign-off of every configuration, then prints `signoff/pending`. This
 is what `.ci/run` calls after it installs what the check uses; on 8 cores the clean-clone
-run of commit d7d256b took 69.4 minutes.
+run of commit 089f94c took 53.3 minutes.
 
 Other make targets: `make reversed-pump` (the session at tt with the pump's tracking inputs
 swapped), `make flow` (the logic through the stock OpenROAD flow), `make replay-check`,
@@ -248,8 +250,7 @@ the bias line directly, so enabling the buffers moves the ring by about 750 to 8
 tt in the whole deck (by hand on the tree of commit d505190, schematic), against 1.9% before
 (tuning deck, blocks of commit 0401ec5, schematic; `doc/failures/phbuf-enable-moves-ring.rst`).
 The buffer bench (`benches.phbuf`, the working tree on top of commit e3f2425, schematic, a
-sine stand-in for the ring) gives a delay of 285,
-349 and 227 ps and a duty cycle of 50.1, 52.0 and 49.9% at 2.4 GHz at tt, slow and fast, and
+sine stand-in for the ring) gives a delay of 285, 349 and 227 ps and a duty cycle of 50.1, 52.0 and 49.9% at 2.4 GHz at tt, slow and fast, and
 about 1.4 mW a buffer. Its common-mode case lowers the stand-in's common mode by 150 mV for 220
 ps over a crossing and between crossings: the edges move by up to +18.6, +22.7 and +17.0 ps
 against 1 ps, while the input's differential crossing moves by 0.3, 0.9 and 0.2 ps
@@ -284,27 +285,30 @@ sampler draws 2.83 mW at tt (2.44 mW from vcc, 0.39 mW from vdd).
 ## CPU time and schedule
 
 User time of ngspice (and of the model), as each bench prints it in `cpu_s`, in the
-clean-clone run of commit d7d256b on this project's 8-core machine, with sign-off starting one
+clean-clone run of commit 089f94c on this project's 8-core machine, with sign-off starting one
 run more than there are cores. The budget is the architecture's, in core-minutes a corner.
-Times are minutes from the start of `.ci/run`, read from the bench folders' files; the
-venv and the tests (863 passed in 54.09 s) took the first 1.3 minutes.
+Times are minutes from the start of `.ci/run`, read from the bench folders' files (each
+folder's command file for the start, its log for the end); the venv and the tests (863 passed
+in 46.32 s) took the first 1.1 minutes.
 
 | bench | budget | tt | slow | fast | tt, from and to | slow | fast |
 |---|---|---|---|---|---|---|---|
-| `loop` | 58 / 60 / 72 min | 2888 s | 4166 s | 3932 s | 1.3 to 47.3 | 1.3 to 68.7 | 1.3 to 64.5 |
-| `range` | 45 / 45 / 55 min | 1957 s | 2252 s | 2328 s | 1.3 to 37.5 | 1.3 to 42.6 | 1.3 to 38.0 |
-| `model` | 12 / 12 / 15 min | 579 s | 566 s | 823 s | 1.3 to 15.0 | 1.3 to 14.4 | 1.3 to 22.4 |
-| `band` | 8 / 9 / 12 min | 390 s | 377 s | 536 s | 14.4 to 22.3 | 15.0 to 22.7 | 22.3 to 31.6 |
-| `logic` | 2 min | 62 s | | | 22.4 to 23.4 | | |
-| `flow` | 12 min | 441 s | | | 22.7 to 34.1 | | |
-| fault | | | | | 68.7 to 69.3 | | |
+| `loop` | 58 / 60 / 72 min | 2142 s | 3182 s | 3050 s | 1.1 to 35.3 | 1.1 to 52.6 | 1.1 to 49.8 |
+| `range` | 45 / 45 / 55 min | 1444 s | 1713 s | 1714 s | 1.1 to 27.8 | 1.1 to 32.7 | 1.1 to 28.4 |
+| `model` | 12 / 12 / 15 min | 449 s | 431 s | 611 s | 1.1 to 12.0 | 1.1 to 11.1 | 1.1 to 16.6 |
+| `band` | 8 / 9 / 12 min | 268 s | 270 s | 377 s | 11.1 to 16.7 | 12.0 to 17.8 | 16.6 to 23.0 |
+| `logic` | 2 min | 41 s | | | 16.7 to 17.4 | | |
+| `flow` | 12 min | 323 s | | | 17.4 to 25.5 | | |
+| fault | | | | | 52.6 to 53.3 | | |
 
-The whole run took 69.3 minutes (4161 s). The loop bench runs its chain on one core,
-with two kicks workers beside it after CAL; with nine runs and the kicks workers on eight
-cores for the first 40 minutes, each run's CPU time is 20 to 35% above its time on a machine
-half loaded (the loop at tt took 2142 s by hand). The slow session's spur segment at 200
-points a ring cycle is the longest part of the slow chain: by hand it ran about 22 minutes,
-and the loop at slow took 69 core-minutes against its budget of 60.
+The whole run took 53.3 minutes (3196 s), and every bench stayed inside its budget at every
+corner; the loop at slow took 53.0 core-minutes against its 60. The loop bench runs its chain
+on one core, with two kicks workers beside it after CAL. Each bench's CPU time was 22 to 34%
+below that of the clean-clone run of commit d7d256b (4161 s in all, the loop at slow 4166 s),
+on the same circuits and benches; the loop at tt took 2142 s, as it did by hand on the tree of
+commit 229034b. The cause of the difference between the two runs was not traced. The slow
+session's spur segment at 200 points a ring cycle is the longest part of the slow chain: by
+hand it ran about 22 minutes.
 
 A profile of the whole deck by block (short runs by hand on the blocks of commit e3f2425,
 schematic, one thread) finds every device evaluated at every Newton iteration, so a block's
